@@ -5,14 +5,15 @@ CMAKE_BUILD ?= $(BUILD)/cmake
 ADAPT := $(BUILD)/bin/adapttables
 UNIT := $(BUILD)/bin/unit_tests
 RECHECK := $(BUILD)/bin/proof_recheck
+STUDY := $(BUILD)/bin/grid_study
 MODEL_INPUTS := $(wildcard kits/*.toml cells/*.toml decks/*)
-SOURCES := CMakeLists.txt $(shell find src tests/unit tests/proof -name '*.cpp' -o -name '*.h')
+SOURCES := CMakeLists.txt $(shell find src tests/unit tests/proof tests/study -name '*.cpp' -o -name '*.h')
 SIGNOFF_CONFIGS := signoff/sky130hd.toml signoff/ihp-sg13g2.toml signoff/sky130hd-extracted.toml
 APT_PACKAGES := cmake g++ make libeigen3-dev libgtest-dev nlohmann-json3-dev libtomlplusplus-dev libcli11-dev libssl-dev rsync
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps binaries libraries jobs prove unit recheck signoff check samples report ci-time rebuild-one clean
+.PHONY: all deps binaries libraries jobs prove grids check-grids study unit recheck signoff check samples report ci-time rebuild-one clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -26,11 +27,11 @@ deps:
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
 
-$(ADAPT) $(UNIT) $(RECHECK) &: $(SOURCES)
+$(ADAPT) $(UNIT) $(RECHECK) $(STUDY) &: $(SOURCES)
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_BUILD) -j $(NPROC)
 	@mkdir -p $(BUILD)/bin
-	cp $(CMAKE_BUILD)/adapttables $(CMAKE_BUILD)/unit_tests $(CMAKE_BUILD)/proof_recheck $(BUILD)/bin/
+	cp $(CMAKE_BUILD)/adapttables $(CMAKE_BUILD)/unit_tests $(CMAKE_BUILD)/proof_recheck $(CMAKE_BUILD)/grid_study $(BUILD)/bin/
 
 binaries: $(ADAPT)
 
@@ -38,7 +39,7 @@ binaries: $(ADAPT)
 $(BUILD)/jobs.mk: $(ADAPT) $(MODEL_INPUTS)
 	$(ADAPT) --build $(BUILD) jobs --group ci --make > $@
 
-ifneq ($(filter-out all deps clean rebuild-one ci-time,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out all deps clean rebuild-one ci-time study,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
@@ -53,6 +54,20 @@ prove/%: $(LIBRARIES)
 
 prove: $(PROVE)
 
+# the dense truth grids in tests/cases/model, simulated again through the job's bench
+.PHONY: $(GRIDS)
+grids: $(GRIDS)
+
+check-grids/%: $(LIBRARIES)
+	$(ADAPT) --build $(BUILD) check-grids --kit $(word 1,$(subst /, ,$*)) --variant $(word 2,$(subst /, ,$*)) \
+	  --corner $(word 3,$(subst /, ,$*))
+
+check-grids: $(CHECK_GRIDS)
+
+# the sampling loop on the committed grids under the job's rule and its alternatives; gates nothing
+study: $(STUDY)
+	$(STUDY)
+
 unit: $(UNIT)
 	cd $(CURDIR) && $(UNIT)
 
@@ -66,7 +81,7 @@ signoff: $(LIBRARIES)
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
-check: unit prove recheck signoff
+check: unit prove recheck check-grids signoff
 
 # the committed Liberty samples in liberty/, which signoff's rebuilt check compares with build/lib
 samples: $(LIBRARIES)

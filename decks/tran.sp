@@ -2,12 +2,16 @@
 {{models}}
 .include "{{netlist}}"
 .temp {{temperature}}
-* Gear with a tight truncation-error bound; with the default trtol an output edge far
-* faster than a slow input ramp is stepped too coarsely and loses several ps
-.option noinit method=gear reltol=1e-4 trtol=0.15
+* The tolerances are tight because a slow input ramp into a small load lets
+* the truncation-error control take steps far longer than the output edge. At
+* reltol 1e-4 and trtol 0.15, sky130 xor2_1 read transitions there up to 1.7%
+* high against reltol 1e-6 with a 0.2 ps step. Every job compares against such
+* a run at its slowest slew and smallest load.
+.option noinit method=gear {{tolerances}}
 {{supplies}}
 {{inputs}}
 xdut {{ports}} {{cell}}
 {{loads}}
+* reads the simulator's own temperature at every point
 btemper tsense 0 v=temper
 .end

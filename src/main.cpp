@@ -2,6 +2,7 @@
 #include <iostream>
 
 #include "job/characterise.h"
+#include "job/grids.h"
 #include "job/library.h"
 #include "job/prove.h"
 #include "kit/kit.h"
@@ -38,6 +39,18 @@ int main(int argc, char** argv) {
     prove->add_option("--cell", proveOptions.cells, "only these cells");
     prove->add_option("--pending", proveOptions.pending)->capture_default_str();
 
+    std::string unitLabel;
+    auto* grid = app.add_subcommand("grid", "simulate the dense truth grid of one unit into tests/cases/model");
+    grid->add_option("--kit", job.kit)->required();
+    grid->add_option("--corner", job.corner)->required();
+    grid->add_option("--cell", job.cell)->required();
+    grid->add_option("--unit", unitLabel, "unit label, such as A@!B>X")->required();
+
+    auto* checkGrids = app.add_subcommand("check-grids", "look the written tables up at every node of their grids");
+    checkGrids->add_option("--kit", kitName)->required();
+    checkGrids->add_option("--variant", variant)->capture_default_str();
+    checkGrids->add_option("--corner", corner)->required();
+
     std::string group = "ci";
     bool makeRules = false;
     auto* jobs = app.add_subcommand("jobs", "list the jobs of a corner group");
@@ -64,6 +77,15 @@ int main(int argc, char** argv) {
             for (const auto& item : leftOut) std::cout << "left out: " << item << "\n";
             return 0;
         }
+        if (*grid) {
+            job.root = root;
+            job.build = build;
+            const auto path = job::gridPath(root, job.kit, job.corner, job.cell, unitLabel);
+            job::writeTruthGrid(path, job::simulateGrid(job, unitLabel));
+            std::cout << "wrote " << path << "\n";
+            return 0;
+        }
+        if (*checkGrids) return job::checkGrids(root, build, kitName, variant, corner, std::cout) == 0 ? 0 : 1;
         if (*prove) {
             proveOptions.root = root;
             proveOptions.build = build;

@@ -29,6 +29,9 @@ double clock() {
 
 }  // namespace
 
+const char* const kDeckTolerances = "reltol=1e-5 trtol=0.03";
+const char* const kTightTolerances = "reltol=1e-6 trtol=0.05";
+
 void checkTemperature(double reported, const std::string& requestedText) {
     const double requested = std::stod(requestedText);
     if (!std::isfinite(reported) || std::fabs(reported - requested) > 0.01)
@@ -86,6 +89,7 @@ Bench::Bench(const std::string& root, const std::string& buildFolder, const kit:
     values["loads"] = loads;
     values["ports"] = ports;
     values["cell"] = cell.name;
+    values["tolerances"] = kDeckTolerances;
     deckText_ = spice::render(spice::readFile((fs::path(root) / "decks" / "tran.sp").string()), values);
     {
         std::ofstream out(fs::path(runFolder_) / "deck.sp");
@@ -97,8 +101,9 @@ Bench::Bench(const std::string& root, const std::string& buildFolder, const kit:
     // the .spiceinit names OSDI files through $PDK_ROOT and $PDK
     for (const auto& [key, value] : environment_) ::setenv(key.c_str(), value.c_str(), 1);
     if (!std::getenv("PDK_ROOT")) ::setenv("PDK_ROOT", "/opt/pdk", 1);
-    auto files = spice::includedFiles(deckText_, runFolder_, search, (fs::path(runFolder_) / ".spiceinit").string());
-    deckKey_ = spice::deckKey(deckText_, spice::ngspiceVersion(), files);
+    const auto spiceinit = (fs::path(runFolder_) / ".spiceinit").string();
+    const auto files = spice::includedFiles(deckText_, runFolder_, search, spiceinit);
+    deckKey_ = spice::deckKey(deckText_, spice::ngspiceVersion(), files, spiceinit);
 }
 
 Bench::~Bench() = default;
@@ -118,7 +123,7 @@ void Bench::finish() {
     session_.reset();
 }
 
-Bench::Plan Bench::plan(const Unit& unit, const Point& point, double stepScale, double windowScale) const {
+Bench::Plan Bench::plan(const Unit& unit, const Point& point, const Accuracy& accuracy, double windowScale) const {
     Plan plan;
     plan.rampRise = header_.rampForSlew(point.slew, true);
     plan.rampFall = header_.rampForSlew(point.slew, false);
@@ -129,11 +134,13 @@ Bench::Plan Bench::plan(const Unit& unit, const Point& point, double stepScale, 
     plan.riseStart = kLeadTime;
     plan.fallStart = plan.riseStart + plan.rampRise + window;
     plan.stop = plan.fallStart + plan.rampFall + window;
-    const double step = stepScale * std::min(plan.rampRise, plan.rampFall) / 20;
+    const double step =
+        accuracy.step > 0 ? accuracy.step : accuracy.stepScale * std::min(plan.rampRise, plan.rampFall) / 20;
 
     const double vdd = corner_.vdd;
     std::ostringstream text;
     text << "option temp=" << spice::temperatureText(corner_.temp) << "\n";
+    if (accuracy.tight) text << "option " << kTightTolerances << "\n";
     for (const auto& input : cell_.inputs) {
         if (input == unit.state.pin) {
             text << "alter @v" << input << "[pwl] = [ 0 0 " << number(plan.riseStart) << " 0 "
@@ -152,6 +159,7 @@ Bench::Plan Bench::plan(const Unit& unit, const Point& point, double stepScale, 
     text << "tran " << number(step) << " " << number(plan.stop) << " 0 " << number(step) << "\n";
     text << "wrdata wave.txt v(" << unit.state.pin << ") v(" << unit.output << ") i(v" << unit.state.pin
          << ") v(tsense)\n";
+    if (accuracy.tight) text << "option " << kDeckTolerances << "\n";
     plan.text = text.str();
     return plan;
 }
@@ -219,7 +227,7 @@ void Bench::calibrate(const Unit& unit, double slewMax, double loadMax) {
     drive_[unit.label()] = std::max(settle, 10e-12) / (loadMax + kParasiticLoad);
 }
 
-std::vector<Values> Bench::measure(const Unit& unit, const std::vector<Point>& points, double stepScale) {
+std::vector<Values> Bench::measure(const Unit& unit, const std::vector<Point>& points, const Accuracy& accuracy) {
     std::vector<Values> results(points.size());
     std::vector<double> windowScale(points.size(), 1.0);
     std::vector<std::size_t> open;
@@ -231,7 +239,7 @@ std::vector<Values> Bench::measure(const Unit& unit, const std::vector<Point>& p
         std::vector<Plan> plans(points.size());
         std::vector<std::string> keys(points.size());
         for (auto i : open) {
-            plans[i] = plan(unit, points[i], stepScale, windowScale[i]);
+            plans[i] = plan(unit, points[i], accuracy, windowScale[i]);
             keys[i] = spice::Cache::pointKey(deckKey_, plans[i].text);
             const auto hit = cache_.get(keys[i]);
             if (!hit) {

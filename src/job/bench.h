@@ -31,6 +31,18 @@ struct Point {
     double load = 0;
 };
 
+// Simulator accuracy of one measurement: the deck's own settings unless a
+// convergence test asks for a finer step or tight tolerances.
+struct Accuracy {
+    double stepScale = 1.0;   // maximum step as a share of the deck's ramp / 20
+    double step = 0;          // a fixed maximum step in seconds instead, when above 0
+    bool tight = false;       // kTightTolerances for this run, then the deck's again
+};
+
+// Tolerances of the deck, and of the tight run it is compared with.
+extern const char* const kDeckTolerances;
+extern const char* const kTightTolerances;
+
 struct Counters {
     int transients = 0;      // run in ngspice
     int cached = 0;          // answered by the cache
@@ -59,15 +71,16 @@ public:
     void calibrate(const Unit& unit, double slewMax, double loadMax);
 
     // Measures each point of a unit, answering from the cache where it can and
-    // running the rest in one batch. stepScale < 1 tightens the time step (the
-    // convergence test). Throws on any point that fails.
-    std::vector<Values> measure(const Unit& unit, const std::vector<Point>& points, double stepScale = 1.0);
+    // running the rest in one batch. Throws on any point that fails.
+    std::vector<Values> measure(const Unit& unit, const std::vector<Point>& points, const Accuracy& accuracy = {});
 
     // Ends the session and checks it ran on one thread.
     void finish();
 
     // The batch text of one point, as cached and sent (with the canonical wave file name).
-    std::string batchText(const Unit& unit, const Point& point) const { return plan(unit, point, 1.0, 1.0).text; }
+    std::string batchText(const Unit& unit, const Point& point, const Accuracy& accuracy = {}) const {
+        return plan(unit, point, accuracy, 1.0).text;
+    }
 
     // Drive estimate of a unit, for tests that need a batch without a transient.
     void setDrive(const Unit& unit, double secondsPerFarad) { drive_[unit.label()] = secondsPerFarad; }
@@ -78,7 +91,7 @@ private:
         double rampRise = 0, rampFall = 0;
         double riseStart = 0, fallStart = 0, stop = 0;
     };
-    Plan plan(const Unit& unit, const Point& point, double stepScale, double windowScale) const;
+    Plan plan(const Unit& unit, const Point& point, const Accuracy& accuracy, double windowScale) const;
     Values evaluate(const Unit& unit, const Plan& plan, const std::string& waveFile, bool& settled) const;
     spice::Session& session();
 

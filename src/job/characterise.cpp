@@ -1,20 +1,22 @@
 #include "job/characterise.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <limits>
 #include <set>
 
-#include "liberty/header.h"
 #include "liberty/parser.h"
-#include "model/sampling.h"
 #include "spice/deck.h"
 
 namespace adapt::job {
 
 namespace fs = std::filesystem;
+using model::LatticePoint;
+using model::Place;
 using nlohmann::json;
 
 const std::vector<std::string> kQuantities = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
@@ -25,42 +27,24 @@ const table::Bound kInterpolationShare{0.01, 0.4e-12};
 namespace {
 
 constexpr double kEdgeLoadMargin = 1.1;
-using model::LatticePoint;
-
-// One unit or one default group on its way to tables.
-struct Arc {
-    std::string name;                     // label used for seeds, logs and pending rows
-    std::vector<Unit> units;              // one for a side state; several for a default
-    bool isDefault = false;
-    std::vector<LatticePoint> lattice;    // samples (units only)
-    std::vector<Values> values;
-    std::map<std::string, model::Fit> fits;
-    std::vector<double> gridSlew, gridLoad;
-    std::map<std::string, table::Table> tables;
-    json proofRounds = json::array();
-    bool passed = false;
-    std::string reason;
-    double worstRatio = 0;
-    json worst;
-    int refits = 0;
-    bool gridCapped = false;   // refinement stopped at 24 points per axis
-};
-
-json tableJson(const table::Table& table) {
-    json rows = json::array();
-    for (int i = 0; i < table.values.rows(); ++i) {
-        json row = json::array();
-        for (int j = 0; j < table.values.cols(); ++j) row.push_back(table.values(i, j));
-        rows.push_back(row);
-    }
-    return {{"slew", table.index1}, {"load", table.index2}, {"values", rows}};
-}
+// side points sit half a pitch inside 1/16 and 15/16 along their side, so none is a node
+constexpr std::array<double, 2> kSideAlong{1.0 / 16 + 0.5 * model::kPitch, 15.0 / 16 - 0.5 * model::kPitch};
 
 std::vector<double> sortedUnique(std::vector<double> values) {
     std::sort(values.begin(), values.end());
     std::vector<double> out;
     for (double value : values)
         if (out.empty() || value > out.back() * (1 + 1e-9)) out.push_back(value);
+    return out;
+}
+
+ProofPoint atPlace(const model::Domain& domain, const Place& place, const char* kind) {
+    return {domain.slewAt(place.u), domain.loadAt(place.v), place, kind};
+}
+
+std::vector<Place> places(const std::vector<ProofPoint>& points) {
+    std::vector<Place> out;
+    for (const auto& point : points) out.push_back(point.place);
     return out;
 }
 
@@ -76,29 +60,58 @@ std::vector<Unit> cellUnits(const kit::Cell& cell) {
     return units;
 }
 
-std::vector<json> proofPoints(const std::string& seedName, const model::Domain& domain,
-                              const std::vector<double>& edgeLoads, int round) {
-    std::vector<json> points;
-    const auto halton = table::halton(kHaltonPoints * (round + 1), table::nameHash(seedName));
-    for (const auto& point : halton)
-        points.push_back({{"slew", domain.slewAt(point[0])}, {"load", domain.loadAt(point[1])}, {"kind", "halton"}});
+Unit findUnit(const kit::Cell& cell, const std::string& label) {
+    for (const auto& unit : cellUnits(cell))
+        if (unit.label() == label) return unit;
+    throw std::runtime_error(cell.name + " has no unit " + label);
+}
 
-    // the same number again on the sides of the domain, two a side a round,
-    // where a fit is least constrained and Halton points seldom fall
-    for (std::size_t k = 0; k < halton.size(); ++k) {
-        double u = halton[k][0], v = halton[k][1];
-        switch (k % 4) {
-            case 0: v = 0; break;
-            case 1: v = 1; break;
-            case 2: u = 0; break;
-            default: u = 1; break;
-        }
-        points.push_back({{"slew", domain.slewAt(u)}, {"load", domain.loadAt(v)}, {"kind", "side"}});
+CellDomain cellDomain(const kit::Kit& kit, const std::string& corner, const kit::Cell& cell) {
+    const auto shipped = liberty::read(kit.indexLiberty(corner));
+    const auto header = liberty::readHeader(shipped);
+    CellDomain out;
+    out.index = liberty::readCellIndex(shipped, header, cell.name);
+    out.domain = {out.index.slew.front(), out.index.slew.back(), out.index.load.front(), out.index.load.back()};
+    return out;
+}
+
+std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const model::Domain& domain,
+                                         const std::vector<double>& edgeLoads) {
+    std::vector<ProofPoint> points;
+
+    // Halton points, each moved to the centre of its lattice cell; a second
+    // point in a cell, or one in a cell that touches a first-round sample, is
+    // passed over
+    std::vector<Place> centres;
+    for (const auto& point : table::halton(8 * kHaltonPoints, table::nameHash(seedName))) {
+        const Place centre = model::snapToCentre(point[0], point[1]);
+        if (std::find(centres.begin(), centres.end(), centre) != centres.end()) continue;
+        bool nearSample = false;
+        for (const auto& node : model::firstLattice())
+            nearSample = nearSample || std::hypot(node.uf() - centre.u, node.vf() - centre.v) < model::kPitch;
+        if (nearSample) continue;
+        centres.push_back(centre);
+        points.push_back(atPlace(domain, centre, "halton"));
+        if (int(centres.size()) == kHaltonPoints) break;
     }
-    const double middle = std::sqrt(domain.slewMin * domain.slewMax);
-    for (double load : edgeLoads)
-        for (double slew : {domain.slewMin, middle, domain.slewMax})
-            points.push_back({{"slew", slew}, {"load", load}, {"kind", "edge"}});
+    if (int(centres.size()) < kHaltonPoints) throw std::logic_error("Halton sequence gave too few distinct cells");
+
+    for (double along : kSideAlong) {
+        points.push_back(atPlace(domain, {along, 0}, "side"));
+        points.push_back(atPlace(domain, {along, 1}, "side"));
+        points.push_back(atPlace(domain, {0, along}, "side"));
+        points.push_back(atPlace(domain, {1, along}, "side"));
+    }
+
+    // an edge load inside the domain must lie off the lattice rows, or its
+    // points at the first, middle and last slew would be nodes
+    for (double load : edgeLoads) {
+        const double v = domain.v(load);
+        const double row = v * (model::kLattice - 1);
+        if (v > -1e-9 && v < 1 + 1e-9 && std::fabs(row - std::round(row)) < 1e-9)
+            throw std::invalid_argument("edge load " + spice::number(load) + " lies on a lattice row of the domain");
+        for (double u : {0.0, 0.5, 1.0}) points.push_back({domain.slewAt(u), load, {u, v}, "edge"});
+    }
     return points;
 }
 
@@ -116,75 +129,205 @@ std::string modelPath(const Job& job) {
     return (fs::path(job.build) / job.kit / job.variant / job.corner / job.cell / "model.json").string();
 }
 
+// Sampling
+
+void fitAll(SampleSet& set, const model::Domain& domain, const SamplingRule& rule) {
+    for (const auto& quantity : kQuantities) {
+        std::vector<model::Sample> samples;
+        for (std::size_t i = 0; i < set.lattice.size(); ++i)
+            samples.push_back({domain.slewAt(set.lattice[i].uf()), domain.loadAt(set.lattice[i].vf()),
+                               set.values[i].at(quantity)});
+        model::Families fits;
+        if (rule.needsPolynomial()) {
+            fits = model::fitFamilies(samples, domain, kSurrogateShare);
+            if (!rule.keepByLeaveOneOut) fits.processKept = true;
+        } else {
+            fits.process = model::fitGaussianProcess(samples, domain, kSurrogateShare);
+            fits.processKept = true;
+        }
+        set.fits[quantity] = std::move(fits);
+    }
+}
+
 namespace {
+
+double worstRisk(const SampleSet& set, const model::Domain& domain, const Place& place, model::Indicator indicator) {
+    const double slew = domain.slewAt(place.u), load = domain.loadAt(place.v);
+    double worst = 0;
+    for (const auto& quantity : kQuantities) {
+        const double risk = model::risk(set.fits.at(quantity), slew, load, kSurrogateShare, indicator);
+        if (!std::isfinite(risk)) return std::numeric_limits<double>::infinity();
+        worst = std::max(worst, risk);
+    }
+    return worst;
+}
+
+}  // namespace
+
+std::vector<double> nodeRisk(const SampleSet& set, const model::Domain& domain, model::Indicator indicator) {
+    std::vector<double> risk(std::size_t(model::kLattice * model::kLattice));
+    for (int u = 0; u < model::kLattice; ++u)
+        for (int v = 0; v < model::kLattice; ++v) {
+            const LatticePoint node{u, v};
+            risk[std::size_t(model::nodeIndex(node))] = worstRisk(set, domain, {node.uf(), node.vf()}, indicator);
+        }
+    return risk;
+}
+
+std::vector<double> centreRisk(const SampleSet& set, const model::Domain& domain, model::Indicator indicator) {
+    const int cells = model::kLattice - 1;
+    std::vector<double> risk(std::size_t(cells * cells));
+    for (int i = 0; i < cells; ++i)
+        for (int j = 0; j < cells; ++j)
+            risk[std::size_t(model::centreIndex(i, j))] = worstRisk(set, domain, model::cellCentre(i, j), indicator);
+    return risk;
+}
+
+void sampleRounds(SampleSet& set, const model::Domain& domain, const std::vector<Place>& proof,
+                  const MeasureNodes& measure, const SamplingRule& rule) {
+    if (set.lattice.empty()) {
+        set.lattice = model::firstLattice();
+        set.values = measure(set.lattice);
+    }
+    while (true) {
+        fitAll(set, domain, rule);
+        auto risk = nodeRisk(set, domain, rule.indicator);
+        if (!rule.candidates.empty())
+            for (std::size_t k = 0; k < risk.size(); ++k)
+                if (!rule.candidates[k]) risk[k] = -std::numeric_limits<double>::infinity();
+        set.stopRisk = model::highestFreeRisk(risk, set.lattice, proof);
+        const int room = rule.limit - int(set.lattice.size());
+        if (set.stopRisk < kStopRisk || room <= 0) return;
+        const auto picks =
+            model::riskPicks(risk, set.lattice, proof, std::min(kPicksPerRound, room), kRoundSpacing);
+        if (picks.empty()) return;
+        const auto values = measure(picks);
+        set.lattice.insert(set.lattice.end(), picks.begin(), picks.end());
+        set.values.insert(set.values.end(), values.begin(), values.end());
+    }
+}
+
+namespace {
+
+// One unit or one default group on its way to tables.
+struct Arc {
+    std::string name;                     // label used for seeds, logs and pending rows
+    std::vector<Unit> units;              // one for a side state; several for a default
+    bool isDefault = false;
+    SampleSet set;                        // units only
+    std::vector<const Arc*> states;       // defaults only
+    std::vector<double> gridSlew, gridLoad;
+    std::map<std::string, table::Table> tables;
+    std::vector<ProofPoint> proof;        // every point so far; each round proves them all
+    json proofRounds = json::array();
+    json convergence;
+    bool passed = false;
+    std::string reason;
+    double worstRatio = 0;
+    json worst;
+    int refits = 0;
+    bool gridCapped = false;              // refinement stopped at kGridCap points per axis
+};
+
+json tableJson(const table::Table& table) {
+    json rows = json::array();
+    for (int i = 0; i < table.values.rows(); ++i) {
+        json row = json::array();
+        for (int j = 0; j < table.values.cols(); ++j) row.push_back(table.values(i, j));
+        rows.push_back(row);
+    }
+    return {{"slew", table.index1}, {"load", table.index2}, {"values", rows}};
+}
+
+json pointJson(const ProofPoint& point) {
+    return {{"slew", point.slew}, {"load", point.load}, {"u", point.place.u}, {"v", point.place.v},
+            {"kind", point.kind}};
+}
 
 class Characteriser {
 public:
-    Characteriser(const Job& job, Bench& bench, const model::Domain& domain, const liberty::CellIndex& index)
-        : job_(job), bench_(bench), domain_(domain), index_(index) {
+    Characteriser(const Job& job, Bench& bench, const CellDomain& domain)
+        : job_(job), bench_(bench), domain_(domain.domain), index_(domain.index) {
         const auto& cell = bench.cell();
-        std::vector<double> loads = index.load;
-        double edge = index.load.back();
+        std::vector<double> loads = index_.load;
+        double last = index_.load.back();
         for (double load : cell.extraLoads) {
             loads.push_back(load);
-            edge = std::max(edge, load);
+            last = std::max(last, load);
         }
-        if (edge > domain.loadMax) {
-            edge *= kEdgeLoadMargin;
-            loads.push_back(edge);
+        // the last load is a proof-only point only where it lies beyond the samples
+        edgeLoads_ = cell.extraLoads;
+        if (last > domain_.loadMax) {
+            loads.push_back(last * kEdgeLoadMargin);
+            edgeLoads_.push_back(last * kEdgeLoadMargin);
         }
         startLoads_ = sortedUnique(loads);
-        edgeLoads_ = sortedUnique(cell.extraLoads);
-        edgeLoads_.push_back(startLoads_.back());
         edgeLoads_ = sortedUnique(edgeLoads_);
     }
+
+    const std::vector<double>& edgeLoads() const { return edgeLoads_; }
 
     void sample(Arc& arc) {
         const Unit& unit = arc.units.front();
         bench_.calibrate(unit, domain_.slewMax, domain_.loadMax);
+        arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_);
+        const MeasureNodes measure = [&](const std::vector<LatticePoint>& nodes) { return measureNodes(unit, nodes); };
 
-        add(arc, model::firstLattice());
+        arc.set.lattice = model::firstLattice();
+        arc.set.values = measure(arc.set.lattice);
         convergence(arc);
-
-        while (true) {
-            fit(arc);
-            std::vector<double> ratios(arc.lattice.size(), 0.0);
-            for (std::size_t i = 0; i < arc.lattice.size(); ++i)
-                for (const auto& quantity : kQuantities)
-                    ratios[i] = std::max(ratios[i], arc.fits[quantity].looRatio[i]);
-            const double worst = *std::max_element(ratios.begin(), ratios.end());
-            const int room = kSampleCap - kRefitRoom - int(arc.lattice.size());
-            if (worst <= kStopRatio || room <= 0) break;
-            const auto picks = model::nextSamples(arc.lattice, ratios, std::min(3, room));
-            if (picks.empty()) break;
-            add(arc, picks);
-        }
+        sampleRounds(arc.set, domain_, places(arc.proof), measure);
     }
 
     void grid(Arc& arc) {
-        arc.gridSlew = index_.slew;
-        arc.gridLoad = startLoads_;
         std::vector<table::Function2> functions;
-        for (const auto& quantity : kQuantities) functions.push_back(predictor(arc, quantity));
-        // The share only steers the grid: a table held at 24 points per axis
-        // still stands or falls by its proof against the whole bound.
-        arc.gridCapped = !table::refineGrid(functions, arc.gridSlew, arc.gridLoad, kInterpolationShare, 24);
-        for (std::size_t q = 0; q < kQuantities.size(); ++q)
-            arc.tables[kQuantities[q]] = table::tabulate(functions[q], arc.gridSlew, arc.gridLoad);
+        for (const auto& quantity : kQuantities) {
+            const model::Surrogate* surrogate = arc.set.fits.at(quantity).kept().model.get();
+            functions.push_back([surrogate](double slew, double load) { return surrogate->predict(slew, load); });
+        }
+        tabulate(arc, functions, index_.slew, startLoads_);
     }
 
-    // one proof round; returns the failing points
+    // The slowest side state at every point, on the union of the states' grids.
+    void makeDefault(Arc& arc) {
+        std::vector<double> slews, loads;
+        for (const auto* state : arc.states) {
+            slews.insert(slews.end(), state->gridSlew.begin(), state->gridSlew.end());
+            loads.insert(loads.end(), state->gridLoad.begin(), state->gridLoad.end());
+        }
+        std::vector<table::Function2> functions;
+        for (const auto& quantity : kQuantities)
+            functions.push_back([states = arc.states, quantity](double slew, double load) {
+                double value = -std::numeric_limits<double>::infinity();
+                for (const auto* state : states)
+                    value = std::max(value, state->set.fits.at(quantity).kept().model->predict(slew, load));
+                return value;
+            });
+        tabulate(arc, functions, sortedUnique(slews), sortedUnique(loads));
+        arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_);
+    }
+
+    // One proof round on every point so far plus eight fresh risk points;
+    // returns the failing points, worst first.
     std::vector<json> prove(Arc& arc, int round) {
-        auto points = proofPoints(job_.kit + "/" + job_.cell + "/" + arc.name, domain_, edgeLoads_, round);
+        addRiskPoints(arc);
+        std::vector<LatticePoint> samples;
+        if (arc.isDefault)
+            for (const auto* state : arc.states)
+                samples.insert(samples.end(), state->set.lattice.begin(), state->set.lattice.end());
+        else
+            samples = arc.set.lattice;
+        model::checkOffSamples(places(arc.proof), samples);
+
         std::vector<Point> requests;
-        for (const auto& point : points) requests.push_back({point["slew"], point["load"]});
+        for (const auto& point : arc.proof) requests.push_back({point.slew, point.load});
         const auto direct = directValues(arc, requests);
 
         std::vector<json> failing;
         std::vector<double> ratios;
         json log = json::array();
-        for (std::size_t i = 0; i < points.size(); ++i) {
-            json entry = points[i];
+        for (std::size_t i = 0; i < arc.proof.size(); ++i) {
+            json entry = pointJson(arc.proof[i]);
             double ratio = 0;
             for (const auto& quantity : kQuantities) {
                 const double tableValue = arc.tables[quantity].lookup(requests[i].slew, requests[i].load);
@@ -193,7 +336,7 @@ public:
                 entry["table"][quantity] = tableValue;
                 entry["direct"][quantity] = directValue;
                 entry["ratio"][quantity] = r;
-                ratio = std::max(ratio, r);
+                ratio = std::max(ratio, std::isfinite(r) ? r : std::numeric_limits<double>::infinity());
             }
             entry["worst_ratio"] = ratio;
             ratios.push_back(ratio);
@@ -204,88 +347,100 @@ public:
         arc.worstRatio = ratios[worst];
         arc.worst = log[worst];
         arc.proofRounds.push_back({{"round", round}, {"points", log}});
+        std::stable_sort(failing.begin(), failing.end(), [](const json& a, const json& b) {
+            return a["worst_ratio"].get<double>() > b["worst_ratio"].get<double>();
+        });
         return failing;
     }
 
-    void refit(Arc& arc, const std::vector<json>& failing) {
+    // Adds the free nodes next to the worst failing points, at most three and
+    // within the cap, and fits again. Returns false when no node could be added.
+    bool refit(Arc& arc, const std::vector<json>& failing) {
         std::vector<LatticePoint> picks;
+        const auto proof = places(arc.proof);
         for (const auto& point : failing) {
-            if (int(arc.lattice.size() + picks.size()) >= kSampleCap) break;
-            const double u = std::clamp(domain_.u(point["slew"]), 0.0, 1.0);
-            const double v = std::clamp(domain_.v(point["load"]), 0.0, 1.0);
-            auto taken = arc.lattice;
+            if (int(picks.size()) == kRefitPicks || int(arc.set.lattice.size() + picks.size()) >= kSampleCap) break;
+            const Place place{std::clamp(point["u"].get<double>(), 0.0, 1.0),
+                              std::clamp(point["v"].get<double>(), 0.0, 1.0)};
+            auto taken = arc.set.lattice;
             taken.insert(taken.end(), picks.begin(), picks.end());
             LatticePoint pick;
-            if (model::nearestFree(u, v, taken, pick)) picks.push_back(pick);
+            if (model::nearestFree(place, taken, proof, pick)) picks.push_back(pick);
         }
-        if (!picks.empty()) add(arc, picks);
-        fit(arc);
+        if (picks.empty()) return false;
+        const auto values = measureNodes(arc.units.front(), picks);
+        arc.set.lattice.insert(arc.set.lattice.end(), picks.begin(), picks.end());
+        arc.set.values.insert(arc.set.values.end(), values.begin(), values.end());
+        fitAll(arc.set, domain_);
+        return true;
     }
-
-    void makeDefault(Arc& arc, const std::vector<Arc*>& states) {
-        std::vector<double> slews, loads;
-        for (const auto* state : states) {
-            slews.insert(slews.end(), state->gridSlew.begin(), state->gridSlew.end());
-            loads.insert(loads.end(), state->gridLoad.begin(), state->gridLoad.end());
-        }
-        arc.gridSlew = sortedUnique(slews);
-        arc.gridLoad = sortedUnique(loads);
-        std::vector<table::Function2> functions;
-        for (const auto& quantity : kQuantities)
-            functions.push_back([states, quantity](double slew, double load) {
-                double value = -1e9;
-                for (const auto* state : states)
-                    value = std::max(value, state->fits.at(quantity).model->predict(slew, load));
-                return value;
-            });
-        arc.gridCapped = !table::refineGrid(functions, arc.gridSlew, arc.gridLoad, kInterpolationShare, 24);
-        for (std::size_t q = 0; q < kQuantities.size(); ++q)
-            arc.tables[kQuantities[q]] = table::tabulate(functions[q], arc.gridSlew, arc.gridLoad);
-    }
-
-    const std::vector<double>& edgeLoads() const { return edgeLoads_; }
 
 private:
-    table::Function2 predictor(const Arc& arc, const std::string& quantity) const {
-        const model::Surrogate* surrogate = arc.fits.at(quantity).model.get();
-        return [surrogate](double slew, double load) { return surrogate->predict(slew, load); };
+    std::string seed(const Arc& arc) const { return job_.kit + "/" + job_.cell + "/" + arc.name; }
+
+    void tabulate(Arc& arc, const std::vector<table::Function2>& functions, std::vector<double> slews,
+                  std::vector<double> loads) {
+        // The share only steers the grid: a capped table still stands or falls
+        // by its proof against the whole bound.
+        arc.gridCapped = !table::refineGrid(functions, slews, loads, kInterpolationShare, kGridCap);
+        arc.gridSlew = slews;
+        arc.gridLoad = loads;
+        for (std::size_t q = 0; q < kQuantities.size(); ++q)
+            arc.tables[kQuantities[q]] = table::tabulate(functions[q], slews, loads);
     }
 
-    void add(Arc& arc, const std::vector<LatticePoint>& picks) {
+    void addRiskPoints(Arc& arc) {
+        std::vector<double> risk;
+        std::vector<LatticePoint> samples;
+        if (arc.isDefault) {
+            for (const auto* state : arc.states) {
+                const auto stateRisk = centreRisk(state->set, domain_, kIndicator);
+                if (risk.empty()) risk = stateRisk;
+                for (std::size_t k = 0; k < risk.size(); ++k) risk[k] = std::max(risk[k], stateRisk[k]);
+                samples.insert(samples.end(), state->set.lattice.begin(), state->set.lattice.end());
+            }
+        } else {
+            risk = centreRisk(arc.set, domain_, kIndicator);
+            samples = arc.set.lattice;
+        }
+        std::vector<Place> earlier;
+        for (const auto& point : arc.proof)
+            if (point.kind == "risk") earlier.push_back(point.place);
+        for (const auto& place :
+             model::riskCentres(risk, samples, places(arc.proof), earlier, kRiskPoints, kRiskPointSpacing))
+            arc.proof.push_back(atPlace(domain_, place, "risk"));
+    }
+
+    std::vector<Values> measureNodes(const Unit& unit, const std::vector<LatticePoint>& nodes) {
         std::vector<Point> points;
-        for (const auto& pick : picks) points.push_back({domain_.slewAt(pick.uf()), domain_.loadAt(pick.vf())});
-        const auto values = bench_.measure(arc.units.front(), points);
-        for (std::size_t i = 0; i < picks.size(); ++i) {
-            arc.lattice.push_back(picks[i]);
-            arc.values.push_back(values[i]);
-        }
+        for (const auto& node : nodes) points.push_back({domain_.slewAt(node.uf()), domain_.loadAt(node.vf())});
+        return bench_.measure(unit, points);
     }
 
-    void fit(Arc& arc) {
-        for (const auto& quantity : kQuantities) {
-            std::vector<model::Sample> samples;
-            for (std::size_t i = 0; i < arc.lattice.size(); ++i)
-                samples.push_back({domain_.slewAt(arc.lattice[i].uf()), domain_.loadAt(arc.lattice[i].vf()),
-                                   arc.values[i].at(quantity)});
-            arc.fits[quantity] = model::fitBest(samples, domain_, kSurrogateShare);
-        }
-    }
-
-    // The centre point again at half the time step: each delay must move less
-    // than 0.2% or 0.05 ps.
+    // The centre sample again at half the time step, each delay within 0.2%
+    // or 0.05 ps; and the slowest slew into the smallest load again with tight
+    // tolerances and a 0.2 ps step, every quantity within the same limit.
     void convergence(Arc& arc) {
-        const LatticePoint centre{model::kLattice / 2, model::kLattice / 2};
-        std::size_t at = 0;
-        while (at < arc.lattice.size() && (arc.lattice[at].u != centre.u || arc.lattice[at].v != centre.v)) ++at;
-        const Point point{domain_.slewAt(centre.uf()), domain_.loadAt(centre.vf())};
-        const auto fine = bench_.measure(arc.units.front(), {point}, 0.5).front();
-        for (const char* quantity : {"cell_rise", "cell_fall"}) {
-            const double coarse = arc.values[at].at(quantity);
-            const double moved = std::fabs(fine.at(quantity) - coarse);
-            if (!converged(coarse, fine.at(quantity)))
-                throw std::runtime_error(arc.name + ": " + quantity + " moved " + std::to_string(moved * 1e12) +
-                                         " ps at half the time step (convergence test)");
-        }
+        const Unit& unit = arc.units.front();
+        auto check = [&](const LatticePoint& node, const Accuracy& accuracy, const std::vector<std::string>& quantities,
+                         const char* test) {
+            const auto at = std::find(arc.set.lattice.begin(), arc.set.lattice.end(), node) - arc.set.lattice.begin();
+            const Point point{domain_.slewAt(node.uf()), domain_.loadAt(node.vf())};
+            const auto fine = bench_.measure(unit, {point}, accuracy).front();
+            json record = {{"slew", point.slew}, {"load", point.load}};
+            for (const auto& quantity : quantities) {
+                const double coarse = arc.set.values[std::size_t(at)].at(quantity);
+                record[quantity] = {{"deck", coarse}, {"fine", fine.at(quantity)}};
+                if (!converged(coarse, fine.at(quantity)))
+                    throw std::runtime_error(arc.name + ": " + quantity + " reads " + std::to_string(coarse * 1e12) +
+                                             " ps with the deck and " + std::to_string(fine.at(quantity) * 1e12) +
+                                             " ps in the " + test + " run at slew " + spice::number(point.slew) +
+                                             " load " + spice::number(point.load));
+            }
+            arc.convergence[test] = record;
+        };
+        check({model::kLattice / 2, model::kLattice / 2}, Accuracy{0.5}, {"cell_rise", "cell_fall"}, "half_step");
+        check({model::kLattice - 1, 0}, Accuracy{1.0, 0.2e-12, true}, kQuantities, "tight");
     }
 
     std::vector<Values> directValues(const Arc& arc, const std::vector<Point>& points) {
@@ -332,38 +487,28 @@ json arcJson(const Arc& arc, const model::Domain& domain) {
     out["grid"] = {{"slew", arc.gridSlew.size()}, {"load", arc.gridLoad.size()}, {"capped", arc.gridCapped}};
     for (const auto& [quantity, table] : arc.tables) out["tables"][quantity] = tableJson(table);
     out["proof"] = arc.proofRounds;
-    if (!arc.isDefault) {
-        json samples = json::array();
-        for (std::size_t i = 0; i < arc.lattice.size(); ++i)
-            samples.push_back({{"slew", domain.slewAt(arc.lattice[i].uf())},
-                               {"load", domain.loadAt(arc.lattice[i].vf())},
-                               {"values", arc.values[i]}});
-        out["samples"] = samples;
-        for (const auto& [quantity, fit] : arc.fits) {
-            out["models"][quantity] = fit.model->describe();
-            out["models"][quantity]["loo_worst_ratio"] = fit.worstRatio;
-        }
+    if (arc.isDefault) return out;
+
+    json samples = json::array();
+    for (std::size_t i = 0; i < arc.set.lattice.size(); ++i)
+        samples.push_back({{"slew", domain.slewAt(arc.set.lattice[i].uf())},
+                           {"load", domain.loadAt(arc.set.lattice[i].vf())},
+                           {"node", {arc.set.lattice[i].u, arc.set.lattice[i].v}},
+                           {"values", arc.set.values[i]}});
+    out["samples"] = samples;
+    out["stop_risk"] = arc.set.stopRisk;
+    out["indicator"] = model::indicatorName(kIndicator);
+    out["convergence"] = arc.convergence;
+    for (const auto& [quantity, fits] : arc.set.fits) {
+        out["models"][quantity] = fits.kept().model->describe();
+        out["models"][quantity]["loo_worst_ratio"] = fits.kept().worstRatio;
     }
     return out;
 }
 
-}  // namespace
+// Steps of one job
 
-json characterise(const Job& job) {
-    const auto kit = kit::load(job.root, job.kit);
-    const auto& corner = kit.corner(job.corner);
-    const auto cells = kit::loadCells(job.root, job.kit);
-    const auto& cell = kit::findCell(cells, job.cell);
-
-    const auto shipped = liberty::read(kit.indexLiberty(corner.name));
-    const auto header = liberty::readHeader(shipped);
-    const auto index = liberty::readCellIndex(shipped, header, cell.name);
-    model::Domain domain{index.slew.front(), index.slew.back(), index.load.front(), index.load.back()};
-
-    Bench bench(job.root, job.build, kit, job.variant, corner, cell, "characterise");
-    Characteriser work(job, bench, domain, index);
-
-    // units
+std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell) {
     std::vector<Arc> arcs;
     for (const auto& unit : cellUnits(cell)) {
         Arc arc;
@@ -376,81 +521,119 @@ json characterise(const Job& job) {
         work.grid(arc);
         for (int round = 0;; ++round) {
             const auto failing = work.prove(arc, round);
-            if (failing.empty() && arc.reason.empty()) {
+            if (failing.empty()) {
                 arc.passed = true;
                 break;
             }
-            if (round == kRefits || !arc.reason.empty()) break;
+            if (round == kRefits) {
+                arc.reason = "proof missed after " + std::to_string(kRefits) + " refits";
+                break;
+            }
+            if (!work.refit(arc, failing)) {
+                arc.reason = "proof missed and the refit could add no sample";
+                break;
+            }
             ++arc.refits;
-            work.refit(arc, failing);
             work.grid(arc);
         }
-        if (!arc.passed && arc.reason.empty()) arc.reason = "proof missed after " + std::to_string(kRefits) + " refits";
-        std::cerr << job.cell << " " << arc.name << ": " << arc.lattice.size() << " samples, worst proof "
-                  << arc.worstRatio << " of the bound, " << (arc.passed ? "passed" : "missed: " + arc.reason)
-                  << "\n";
+        std::cerr << cell.name << " " << arc.name << ": " << arc.set.lattice.size() << " samples, stop risk "
+                  << arc.set.stopRisk << ", worst proof " << arc.worstRatio << " of the bound, "
+                  << (arc.passed ? "passed" : "missed: " + arc.reason) << "\n";
     }
+    return arcs;
+}
 
-    // default groups: one per related pin, output and sense, over its side states
-    std::vector<Arc> defaults;
-    std::map<std::string, std::vector<std::size_t>> groups;
-    for (std::size_t i = 0; i < arcs.size(); ++i) {
-        const auto& unit = arcs[i].units.front();
-        groups[unit.output + "/" + unit.state.pin + "/" + (unit.state.positive ? "pos" : "neg")].push_back(i);
+// One default group per related pin, output and sense, over its side states.
+std::vector<Arc> buildDefaults(Characteriser& work, const std::vector<Arc>& arcs) {
+    std::map<std::string, std::vector<const Arc*>> groups;
+    for (const auto& arc : arcs) {
+        const auto& unit = arc.units.front();
+        groups[unit.output + "/" + unit.state.pin + "/" + (unit.state.positive ? "pos" : "neg")].push_back(&arc);
     }
+    std::vector<Arc> defaults;
     for (const auto& [key, members] : groups) {
         Arc arc;
         arc.isDefault = true;
-        const auto& first = arcs[members.front()].units.front();
+        const auto& first = members.front()->units.front();
         arc.name = first.state.pin + "~" + (first.state.positive ? "pos" : "neg") + ">" + first.output;
-        std::vector<Arc*> states;
         bool statesPassed = true;
-        for (auto i : members) {
-            arc.units.push_back(arcs[i].units.front());
-            states.push_back(&arcs[i]);
-            statesPassed = statesPassed && arcs[i].passed;
+        for (const auto* member : members) {
+            arc.units.push_back(member->units.front());
+            arc.states.push_back(member);
+            statesPassed = statesPassed && member->passed;
         }
         if (members.size() == 1) {
             // one side state: the default is that state's table and proof
-            const Arc& only = arcs[members.front()];
+            const Arc& only = *members.front();
             arc.gridSlew = only.gridSlew;
             arc.gridLoad = only.gridLoad;
+            arc.gridCapped = only.gridCapped;
             arc.tables = only.tables;
             arc.proofRounds = only.proofRounds;
             arc.passed = only.passed;
             arc.reason = only.passed ? "" : "its side state " + only.name + " missed";
             arc.worstRatio = only.worstRatio;
             arc.worst = only.worst;
+        } else if (!statesPassed) {
+            arc.reason = "a side state missed";
         } else {
-            work.makeDefault(arc, states);
-            if (!statesPassed) {
-                arc.reason = "a side state missed";
-            } else if (arc.reason.empty()) {
-                const auto failing = work.prove(arc, 0);
-                arc.passed = failing.empty();
-                if (!arc.passed) arc.reason = "proof of the slowest-state table missed";
-            }
+            work.makeDefault(arc);
+            arc.passed = work.prove(arc, 0).empty();
+            if (!arc.passed) arc.reason = "proof of the slowest-state table missed";
         }
         defaults.push_back(std::move(arc));
     }
+    return defaults;
+}
 
-    // pin capacitance at the centre of the domain, from the first unit of each pin
+// Charge over swing at the centre sample of the first unit of each pin, a
+// state where the pin switches the output, so the Miller charge is included.
+json pinCapacitance(const kit::Cell& cell, const std::vector<Arc>& arcs, const model::Domain& domain) {
+    const LatticePoint centre{model::kLattice / 2, model::kLattice / 2};
     json capacitance;
     for (const auto& pin : cell.inputs) {
         for (const auto& arc : arcs) {
             if (arc.units.front().state.pin != pin) continue;
-            for (std::size_t i = 0; i < arc.lattice.size(); ++i) {
-                if (arc.lattice[i].u != model::kLattice / 2 || arc.lattice[i].v != model::kLattice / 2) continue;
-                capacitance[pin] = {{"rise", arc.values[i].at("rise_capacitance")},
-                                    {"fall", arc.values[i].at("fall_capacitance")},
-                                    {"state", arc.name},
-                                    {"slew", domain.slewAt(0.5)},
-                                    {"load", domain.loadAt(0.5)}};
-            }
+            const auto at = std::find(arc.set.lattice.begin(), arc.set.lattice.end(), centre);
+            if (at == arc.set.lattice.end()) break;
+            const auto& values = arc.set.values[std::size_t(at - arc.set.lattice.begin())];
+            capacitance[pin] = {{"rise", values.at("rise_capacitance")},
+                                {"fall", values.at("fall_capacitance")},
+                                {"state", arc.name},
+                                {"slew", domain.slewAt(centre.uf())},
+                                {"load", domain.loadAt(centre.vf())}};
             break;
         }
         if (!capacitance.contains(pin)) throw std::runtime_error(cell.name + ": no sensitised state for pin " + pin);
     }
+    return capacitance;
+}
+
+void writeModel(const std::string& path, const json& model) {
+    fs::create_directories(fs::path(path).parent_path());
+    const auto temporary = path + ".tmp";
+    {
+        std::ofstream file(temporary);
+        file << model.dump(1) << "\n";
+        if (!file) throw std::runtime_error("cannot write " + temporary);
+    }
+    fs::rename(temporary, path);
+}
+
+}  // namespace
+
+json characterise(const Job& job) {
+    const auto kit = kit::load(job.root, job.kit);
+    const auto& corner = kit.corner(job.corner);
+    const auto cells = kit::loadCells(job.root, job.kit);
+    const auto& cell = kit::findCell(cells, job.cell);
+    const auto domain = cellDomain(kit, corner.name, cell);
+
+    Bench bench(job.root, job.build, kit, job.variant, corner, cell, "characterise");
+    Characteriser work(job, bench, domain);
+    const auto arcs = proveUnits(work, cell);
+    const auto defaults = buildDefaults(work, arcs);
+    const auto capacitance = pinCapacitance(cell, arcs, domain.domain);
     bench.finish();
 
     json out;
@@ -461,11 +644,12 @@ json characterise(const Job& job) {
     out["vdd"] = corner.vdd;
     out["temperature"] = corner.temp;
     out["deck_key"] = bench.deckKey();
-    out["domain"] = {{"slew", {domain.slewMin, domain.slewMax}}, {"load", {domain.loadMin, domain.loadMax}}};
-    out["kit_grid"] = {{"slew", index.slew.size()}, {"load", index.load.size()}};
+    out["domain"] = {{"slew", {domain.domain.slewMin, domain.domain.slewMax}},
+                     {"load", {domain.domain.loadMin, domain.domain.loadMax}}};
+    out["kit_grid"] = {{"slew", domain.index.slew.size()}, {"load", domain.index.load.size()}};
     out["edge_loads"] = work.edgeLoads();
-    for (const auto& arc : arcs) out["arcs"].push_back(arcJson(arc, domain));
-    for (const auto& arc : defaults) out["defaults"].push_back(arcJson(arc, domain));
+    for (const auto& arc : arcs) out["arcs"].push_back(arcJson(arc, domain.domain));
+    for (const auto& arc : defaults) out["defaults"].push_back(arcJson(arc, domain.domain));
     out["capacitance"] = capacitance;
     const auto& counters = bench.counters();
     out["counters"] = {{"transients", counters.transients},
@@ -473,15 +657,7 @@ json characterise(const Job& job) {
                        {"retries", counters.retries},
                        {"batches", counters.batches},
                        {"model_load_s", counters.modelLoadSeconds}};
-
-    const auto path = modelPath(job);
-    fs::create_directories(fs::path(path).parent_path());
-    const auto temporary = path + ".tmp";
-    {
-        std::ofstream file(temporary);
-        file << out.dump(1) << "\n";
-    }
-    fs::rename(temporary, path);
+    writeModel(modelPath(job), out);
     return out;
 }
 

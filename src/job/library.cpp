@@ -8,6 +8,7 @@
 #include <sstream>
 
 #include "job/characterise.h"
+#include "job/grids.h"
 #include "liberty/writer.h"
 
 namespace adapt::job {
@@ -74,10 +75,6 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
         std::ifstream in(modelPath(job));
         if (!in) throw std::runtime_error("no model for " + cell.name + " (" + modelPath(job) + ")");
         const json model = json::parse(in);
-        if (!cell.leftOut.empty()) {
-            leftOut.push_back(cell.name + " (" + cell.leftOut + ")");
-            continue;
-        }
 
         liberty::Cell out;
         out.name = cell.name;
@@ -216,6 +213,23 @@ std::vector<std::string> jobList(const std::string& root, const std::string& bui
                             " --corner " + corner.name);
             lines.push_back("LIBRARIES += " + library);
             lines.push_back("PROVE += prove/" + kitName + "/" + variant + "/" + corner.name);
+
+            // dense truth grids, made on demand by make grids and checked by make check
+            bool anyGrid = false;
+            for (const auto& cell : cells) {
+                if (std::find(cell.gridCorners.begin(), cell.gridCorners.end(), corner.name) == cell.gridCorners.end())
+                    continue;
+                anyGrid = true;
+                for (const auto& unit : gridUnits(cell)) {
+                    const auto target = "grid/" + kitName + "/" + corner.name + "/" + cell.name + "/" +
+                                        unitSlug(unit.label());
+                    lines.push_back(target + ": $(ADAPT)");
+                    lines.push_back("\t$(ADAPT) --build " + build + " grid --kit " + kitName + " --corner " +
+                                    corner.name + " --cell " + cell.name + " --unit '" + unit.label() + "'");
+                    lines.push_back("GRIDS += " + target);
+                }
+            }
+            if (anyGrid) lines.push_back("CHECK_GRIDS += check-grids/" + kitName + "/" + variant + "/" + corner.name);
         }
     }
     return lines;

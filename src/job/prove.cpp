@@ -11,11 +11,28 @@
 #include "job/library.h"
 #include "liberty/header.h"
 #include "liberty/parser.h"
+#include "spice/deck.h"
 
 namespace adapt::job {
 
 namespace fs = std::filesystem;
 using nlohmann::json;
+
+const liberty::Group* findTiming(const liberty::Group& cell, const std::string& output, const std::string& pin,
+                                 const std::string& sense, const std::string& when) {
+    const auto* pinGroup = cell.child("pin", output);
+    if (!pinGroup) return nullptr;
+    for (const auto* timing : pinGroup->children("timing")) {
+        const auto* related = timing->attribute("related_pin");
+        const auto* timingSense = timing->attribute("timing_sense");
+        const auto* condition = timing->attribute("when");
+        if (!related || related->values.empty() || related->values[0] != pin) continue;
+        if (!timingSense || timingSense->values.empty() || timingSense->values[0] != sense) continue;
+        const std::string whenText = condition && !condition->values.empty() ? condition->values[0] : "";
+        if (whenText == when) return timing;
+    }
+    return nullptr;
+}
 
 std::string describeError(double table, double direct, double slew, double load) {
     char text[160];
@@ -43,23 +60,23 @@ std::string entryError(const json& entry) {
                          entry.at("load"));
 }
 
-const liberty::Group* findTiming(const liberty::Group& cell, const json& arc) {
-    const auto* pin = cell.child("pin", arc.at("output"));
-    if (!pin) return nullptr;
-    for (const auto* timing : pin->children("timing")) {
-        const auto* related = timing->attribute("related_pin");
-        const auto* sense = timing->attribute("timing_sense");
-        const auto* when = timing->attribute("when");
-        if (!related || related->values.empty() || related->values[0] != arc.at("pin")) continue;
-        if (!sense || sense->values.empty() || sense->values[0] != arc.at("sense")) continue;
-        const std::string whenText = when && !when->values.empty() ? when->values[0] : "";
-        if (whenText != arc.at("when").get<std::string>()) continue;
-        return timing;
-    }
-    return nullptr;
-}
-
 }  // namespace
+
+std::string proofOnSample(const json& model, const json& arc) {
+    std::vector<std::pair<double, double>> samples;
+    for (const auto& state : arc.at("states"))
+        for (const auto& unit : model.at("arcs"))
+            if (unit.at("name") == state && unit.contains("samples"))
+                for (const auto& sample : unit.at("samples")) samples.push_back({sample.at("slew"), sample.at("load")});
+    auto same = [](double a, double b) { return std::fabs(a - b) <= 1e-9 * std::fabs(b); };
+    for (const auto& round : arc.at("proof"))
+        for (const auto& point : round.at("points"))
+            for (const auto& [slew, load] : samples)
+                if (same(point.at("slew"), slew) && same(point.at("load"), load))
+                    return "proof point at slew " + spice::number(slew) + " load " + spice::number(load) +
+                           " lies on a sample";
+    return "";
+}
 
 int prove(const ProveOptions& options) {
     const auto kit = kit::load(options.root, options.kit);
@@ -90,19 +107,6 @@ int prove(const ProveOptions& options) {
         if (!in) throw std::runtime_error("no model for " + cell.name + " (" + modelPath(job) + ")");
         const json model = json::parse(in);
         const auto* cellGroup = library.child("cell", cell.name);
-        if (!cell.leftOut.empty()) {
-            // a cell its description leaves out must be absent and listed
-            const std::string key =
-                "prove:" + options.kit + "/" + options.variant + "/" + options.corner + "/" + cell.name;
-            if (cellGroup || !listed(key, "left out")) {
-                ++misses;
-                std::cout << "MISS     " << cell.name << ": its description leaves it out (" << cell.leftOut
-                          << "), so it must be absent from the library and listed as " << key << "\n";
-            } else {
-                std::cout << "pending  " << cell.name << ": left out and listed (" << cell.leftOut << ")\n";
-            }
-            continue;
-        }
 
         model::Domain domain{model["domain"]["slew"][0], model["domain"]["slew"][1], model["domain"]["load"][0],
                              model["domain"]["load"][1]};
@@ -116,7 +120,9 @@ int prove(const ProveOptions& options) {
                 const std::string name = arc.at("name");
                 const std::string key =
                     "prove:" + options.kit + "/" + options.variant + "/" + options.corner + "/" + cell.name + "/" + name;
-                const auto* timing = cellGroup ? findTiming(*cellGroup, arc) : nullptr;
+                const auto* timing = cellGroup ? findTiming(*cellGroup, arc.at("output"), arc.at("pin"), arc.at("sense"),
+                                                                    arc.at("when"))
+                                                        : nullptr;
                 if (!timing) {
                     const std::string error = arc.at("worst").is_null() ? arc.at("reason").get<std::string>()
                                                                         : entryError(arc.at("worst"));
@@ -153,12 +159,16 @@ int prove(const ProveOptions& options) {
                 const auto& points = rounds.back().at("points");
                 std::vector<Point> requests;
                 for (const auto& point : points) requests.push_back({point.at("slew"), point.at("load")});
+
+                // a proof point on a sample proves nothing
+                const auto onSample = proofOnSample(model, arc);
+                if (!onSample.empty()) {
+                    ++misses;
+                    std::cout << "MISS     " << cell.name << " " << name << ": " << onSample << "\n";
+                }
                 std::vector<Values> direct;
                 for (const auto& state : arc.at("states")) {
-                    Unit unit;
-                    for (const auto& candidate : cellUnits(cell))
-                        if (candidate.label() == state.get<std::string>()) unit = candidate;
-                    if (unit.output.empty()) throw std::runtime_error(cell.name + ": unknown state " + state.dump());
+                    const Unit unit = findUnit(cell, state.get<std::string>());
                     if (!calibrated[unit.label()]) {
                         bench.calibrate(unit, domain.slewMax, domain.loadMax);
                         calibrated[unit.label()] = true;

@@ -1,6 +1,9 @@
 #pragma once
 
+#include <nlohmann/json.hpp>
 #include <string>
+
+#include "liberty/parser.h"
 #include <vector>
 
 namespace adapt::job {
@@ -21,6 +24,15 @@ struct ProveOptions {
 // is neither written nor listed in the pending list with its measured error.
 // Returns the number of such misses.
 int prove(const ProveOptions& options);
+
+// The timing group of an output with this related pin, sense and when ("" for a
+// default group); none when absent.
+const liberty::Group* findTiming(const liberty::Group& cell, const std::string& output, const std::string& pin,
+                                 const std::string& sense, const std::string& when);
+
+// Names the first proof point of an arc of model.json that lies on one of its
+// states' samples; empty when none does.
+std::string proofOnSample(const nlohmann::json& model, const nlohmann::json& arc);
 
 // "7.31% (12.4 ps) at slew 1.5 ns, load 118.6 fF" for a proof entry of model.json
 std::string describeError(double table, double direct, double slew, double load);

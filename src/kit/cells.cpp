@@ -61,7 +61,13 @@ std::vector<Cell> loadCells(const std::string& root, const std::string& kitName)
                     throw KitError(where + ": function of " + output + " reads '" + variable + "', not an input");
             cell.functions[output] = *text;
         }
-        cell.leftOut = table["left_out"].value<std::string>().value_or("");
+        if (table.contains("left_out"))
+            throw KitError(where + ": left_out is gone; a cell is left out only by its own measured miss");
+        if (table.contains("grids")) cell.gridCorners = strings(view["grids"], where + " grids");
+        const std::string units = table["grid_units"].value<std::string>().value_or("first_per_pin");
+        if (units != "every" && units != "first_per_pin")
+            throw KitError(where + ": grid_units is '" + units + "', not every or first_per_pin");
+        cell.gridEveryUnit = units == "every";
         if (const auto* loads = table["extra_loads_ff"].as_array())
             for (const auto& load : *loads) cell.extraLoads.push_back(load.value<double>().value_or(0) * 1e-15);
         cells.push_back(cell);

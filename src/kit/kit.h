@@ -59,7 +59,8 @@ struct Cell {
     std::vector<std::string> outputs;
     std::map<std::string, std::string> functions;   // output -> Liberty function
     std::vector<double> extraLoads;                 // farads
-    std::string leftOut;                            // why the writer leaves it out, if it does
+    std::vector<std::string> gridCorners;           // corners with dense truth grids
+    bool gridEveryUnit = false;                     // else the first unit of each related pin
 };
 
 std::vector<Cell> loadCells(const std::string& root, const std::string& kitName);

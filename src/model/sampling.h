@@ -4,30 +4,64 @@
 
 namespace adapt::model {
 
-// Samples sit on a 17 by 17 lattice over the domain in (u, v).
-constexpr int kLattice = 17;
+// Candidate lattice of 33 by 33 nodes over the domain in (u, v), one pitch
+// (1/32) apart. Samples sit on its nodes and proof points off them.
+constexpr int kLattice = 33;
+constexpr double kPitch = 1.0 / (kLattice - 1);
 
 struct LatticePoint {
     int u = 0, v = 0;
-    double uf() const { return double(u) / (kLattice - 1); }
-    double vf() const { return double(v) / (kLattice - 1); }
+    double uf() const { return u * kPitch; }
+    double vf() const { return v * kPitch; }
     bool operator==(const LatticePoint& other) const { return u == other.u && v == other.v; }
+};
+
+// A place in the unit square of (u, v), for proof points.
+struct Place {
+    double u = 0, v = 0;
+    bool operator==(const Place& other) const { return u == other.u && v == other.v; }
 };
 
 // The first round: corners, edge middles and centre.
 std::vector<LatticePoint> firstLattice();
 
-// Up to count new lattice points, each at least 0.1 in (u, v) from every sample
-// and earlier pick. A point scores its distance to the nearest sample or pick
-// times the worst leave-one-out ratio of the samples nearest to it, taken as at
-// least 2, so picks fill the largest gaps and only a sample fitted worse than
-// twice the share draws them closer. A non-finite ratio counts as the worst.
-// Ties go to the lower lattice index.
-std::vector<LatticePoint> nextSamples(const std::vector<LatticePoint>& samples,
-                                      const std::vector<double>& looRatio, int count);
+// Node index in a risk vector: u * kLattice + v.
+inline int nodeIndex(const LatticePoint& node) { return node.u * kLattice + node.v; }
 
-// The free lattice point nearest to (u, v), at least 0.1 from every taken point;
-// none when the lattice is full there.
-bool nearestFree(double u, double v, const std::vector<LatticePoint>& taken, LatticePoint& found);
+// The centre of lattice cell (i, j), half a pitch from its four nodes, and
+// the index of a cell in a risk vector of centres: i * (kLattice - 1) + j.
+Place cellCentre(int i, int j);
+inline int centreIndex(int i, int j) { return i * (kLattice - 1) + j; }
+
+// The centre of the cell that holds (u, v), which is clamped to the square.
+Place snapToCentre(double u, double v);
+
+// A node is free when it lies at least one pitch from every sample and proof point.
+bool isFree(const LatticePoint& node, const std::vector<LatticePoint>& samples, const std::vector<Place>& proof);
+
+// Up to count free nodes of highest risk, each at least spacing (and one
+// pitch) from the picks before it. NaN counts as the highest risk and minus
+// infinity marks a node that may not be sampled; ties go to the lower index.
+// nodeRisk holds kLattice * kLattice values.
+std::vector<LatticePoint> riskPicks(const std::vector<double>& nodeRisk, const std::vector<LatticePoint>& samples,
+                                    const std::vector<Place>& proof, int count, double spacing = kPitch);
+
+// The highest risk over the free nodes; -1 when none is free.
+double highestFreeRisk(const std::vector<double>& nodeRisk, const std::vector<LatticePoint>& samples,
+                       const std::vector<Place>& proof);
+
+// The free node nearest to a place; none when the lattice is full there.
+bool nearestFree(const Place& place, const std::vector<LatticePoint>& samples, const std::vector<Place>& proof,
+                 LatticePoint& found);
+
+// Up to count cell centres of highest risk, each one pitch from every sample,
+// at least spacing from each other and from the places in apart, and not one
+// of the places in taken. centreRisk holds (kLattice - 1)^2 values.
+std::vector<Place> riskCentres(const std::vector<double>& centreRisk, const std::vector<LatticePoint>& samples,
+                               const std::vector<Place>& taken, const std::vector<Place>& apart, int count,
+                               double spacing);
+
+// Throws std::logic_error when a proof point lies on a sample.
+void checkOffSamples(const std::vector<Place>& proof, const std::vector<LatticePoint>& samples);
 
 }  // namespace adapt::model

@@ -225,9 +225,11 @@ class GaussianProcess : public Surrogate {
 public:
     GaussianProcess(const Domain& domain, double lengthU, double lengthV,
                     std::vector<std::array<double, 2>> points, Eigen::VectorXd beta,
-                    Eigen::VectorXd alpha)
+                    Eigen::VectorXd alpha, Eigen::MatrixXd inverse, Eigen::MatrixXd trend,
+                    Eigen::MatrixXd gramInverse, double variance)
         : Surrogate(domain), lengthU_(lengthU), lengthV_(lengthV), points_(std::move(points)),
-          beta_(std::move(beta)), alpha_(std::move(alpha)) {}
+          beta_(std::move(beta)), alpha_(std::move(alpha)), inverse_(std::move(inverse)),
+          trend_(std::move(trend)), gramInverse_(std::move(gramInverse)), variance_(variance) {}
 
     std::string family() const override { return "gaussian_process"; }
 
@@ -250,7 +252,24 @@ public:
                 {"trend", std::vector<const char*>(trendNames.begin(), trendNames.begin() + beta_.size())},
                 {"trend_coefficients", beta},
                 {"points_uv", points},
-                {"weights", alpha}};
+                {"weights", alpha},
+                {"variance_ps2", variance_}};
+    }
+
+    // Universal kriging: 1 - k^T K^-1 k + w^T (H^T K^-1 H)^-1 w with
+    // w = h - H^T K^-1 k, scaled by the calibrated variance
+    double deviation(double slew, double load) const override {
+        const auto point = processPoint(domain_, slew, load);
+        const Eigen::Index n = Eigen::Index(points_.size());
+        Eigen::VectorXd k(n);
+        for (Eigen::Index i = 0; i < n; ++i)
+            k(i) = kernel(point[0] - points_[std::size_t(i)][0], point[1] - points_[std::size_t(i)][1], lengthU_,
+                          lengthV_);
+        const Eigen::VectorXd inverseK = inverse_ * k;
+        const Eigen::VectorXd w =
+            trendRow(int(beta_.size()), slew / domain_.slewMax, load / domain_.loadMax) - trend_.transpose() * inverseK;
+        const double share = 1.0 - k.dot(inverseK) + w.dot(gramInverse_ * w);
+        return std::sqrt(variance_ * std::max(share, 0.0)) * picosecond;
     }
 
 protected:
@@ -270,11 +289,15 @@ private:
     std::vector<std::array<double, 2>> points_;
     Eigen::VectorXd beta_;   // ps
     Eigen::VectorXd alpha_;  // ps
+    Eigen::MatrixXd inverse_, trend_, gramInverse_;
+    double variance_;        // ps^2
 };
 
 struct KrigingFit {
     double lengthU = 0, lengthV = 0;
     Eigen::VectorXd beta, alpha;
+    Eigen::MatrixXd inverse, gramInverse;
+    double variance = 0;   // ps^2
     std::vector<double> residual;   // ps
     std::vector<double> ratio;
     double worst = std::numeric_limits<double>::infinity();
@@ -310,6 +333,13 @@ KrigingFit krige(const std::vector<std::array<double, 2>>& points, const Eigen::
     fit.alpha = inverse * (valuesPs - trend * fit.beta);
     const Eigen::MatrixXd q = inverse - inverseTrend * gramLu.solve(inverseTrend.transpose());
     const Eigen::VectorXd qy = q * valuesPs;
+    fit.inverse = inverse;
+    fit.gramInverse = gramLu.inverse();
+    // A sample with no leave-one-out residual leaves the variance unknown, so
+    // it is taken as infinite and every deviation with it; such a fit has an
+    // infinite worst ratio below and loses to any other length scale.
+    fit.variance = (q.diagonal().array() > 0).all() ? calibratedVariance(q, valuesPs)
+                                                    : std::numeric_limits<double>::infinity();
 
     fit.worst = 0;
     for (Eigen::Index i = 0; i < n; ++i) {
@@ -352,8 +382,9 @@ Fit gaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
         throw std::runtime_error("Gaussian process fit failed at every length scale");
 
     Fit fit;
-    fit.model = std::make_unique<GaussianProcess>(domain, best.lengthU, best.lengthV, points,
-                                                  best.beta, best.alpha);
+    fit.model = std::make_unique<GaussianProcess>(domain, best.lengthU, best.lengthV, points, best.beta,
+                                                  best.alpha, best.inverse, trend, best.gramInverse,
+                                                  best.variance);
     for (double residual : best.residual)
         fit.looResidual.push_back(residual * picosecond);
     fit.looRatio = best.ratio;
@@ -390,6 +421,10 @@ double Domain::loadAt(double v) const {
 }
 
 // Prediction
+
+double Surrogate::deviation(double, double) const {
+    throw std::logic_error(family() + " has no posterior deviation");
+}
 
 double Surrogate::predict(double slew, double load) const {
     checkPoint(slew, load);
@@ -515,14 +550,49 @@ Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
     return gaussianProcess(samples, domain, share, {{lengthU, lengthV}});
 }
 
+Families fitFamilies(const std::vector<Sample>& samples, const Domain& domain, const table::Bound& share) {
+    Families fits;
+    fits.polynomial = fitPolynomial(samples, domain, share);
+    fits.process = fitGaussianProcess(samples, domain, share);
+    fits.processKept = clearlyBelow(fits.process.worstRatio, fits.polynomial.worstRatio);
+    return fits;
+}
+
 Fit fitBest(const std::vector<Sample>& samples, const Domain& domain,
             const table::Bound& share) {
-    Fit polynomial = fitPolynomial(samples, domain, share);
-    Fit process = fitGaussianProcess(samples, domain, share);
+    Families fits = fitFamilies(samples, domain, share);
+    return fits.processKept ? std::move(fits.process) : std::move(fits.polynomial);
+}
 
-    // The polynomial is kept on a tie
-    if (clearlyBelow(process.worstRatio, polynomial.worstRatio)) return process;
-    return polynomial;
+double calibratedVariance(const Eigen::MatrixXd& q, const Eigen::VectorXd& values) {
+    if (q.rows() != q.cols() || q.rows() != values.size() || values.size() == 0)
+        throw std::invalid_argument("calibratedVariance needs a square Q and one value per row");
+    const Eigen::VectorXd qy = q * values;
+    double sum = 0;
+    for (Eigen::Index i = 0; i < values.size(); ++i) {
+        if (!(q(i, i) > 0)) throw std::invalid_argument("Q has a diagonal entry that is not positive");
+        const double residual = qy(i) / q(i, i);
+        sum += residual * residual * q(i, i);
+    }
+    return sum / double(values.size());
+}
+
+const char* indicatorName(Indicator indicator) {
+    switch (indicator) {
+        case Indicator::disagreement: return "disagreement";
+        case Indicator::deviation: return "deviation";
+        default: return "larger";
+    }
+}
+
+double risk(const Families& fits, double slew, double load, const table::Bound& share, Indicator indicator) {
+    const double allowed = share.allowed(fits.kept().model->predict(slew, load));
+    const double deviation = 2 * fits.process.model->deviation(slew, load) / allowed;
+    if (indicator == Indicator::deviation) return deviation;
+    if (!fits.polynomial.model) throw std::logic_error("the disagreement needs both families fitted");
+    const double disagreement =
+        std::fabs(fits.polynomial.model->predict(slew, load) - fits.process.model->predict(slew, load)) / allowed;
+    return indicator == Indicator::disagreement ? disagreement : std::max(disagreement, deviation);
 }
 
 }  // namespace adapt::model

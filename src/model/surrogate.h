@@ -1,5 +1,6 @@
 #pragma once
 
+#include <Eigen/Dense>
 #include <functional>
 #include <memory>
 #include <nlohmann/json.hpp>
@@ -35,6 +36,9 @@ public:
     double predict(double slew, double load) const;
     virtual std::string family() const = 0;
     virtual nlohmann::json describe() const = 0;
+    // Posterior standard deviation inside the domain (seconds); the Gaussian
+    // process has one, the polynomial throws.
+    virtual double deviation(double slew, double load) const;
 
 protected:
     explicit Surrogate(const Domain& domain) : domain_(domain) {}
@@ -70,8 +74,34 @@ Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
 Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
                        const table::Bound& share, double lengthU, double lengthV);
 
-// Both families, keeping the one with the lower worst leave-one-out ratio.
+// The families fitted to one quantity and the one that is kept. fitFamilies
+// fits both and keeps the lower worst leave-one-out ratio, the polynomial on a
+// tie; the job fits the process alone and keeps it.
+struct Families {
+    Fit polynomial;
+    Fit process;
+    bool processKept = false;
+    const Fit& kept() const { return processKept ? process : polynomial; }
+};
+Families fitFamilies(const std::vector<Sample>& samples, const Domain& domain, const table::Bound& share);
+
+// The kept family of fitFamilies.
 Fit fitBest(const std::vector<Sample>& samples, const Domain& domain,
             const table::Bound& share);
+
+// The process variance calibrated from leave-one-out: the mean over samples of
+// e_i^2 Q_ii, where e_i = (Q y)_i / Q_ii is the leave-one-out residual and Q
+// the top-left block of the inverse kriging matrix. Throws on a Q_ii that is
+// not positive.
+double calibratedVariance(const Eigen::MatrixXd& q, const Eigen::VectorXd& values);
+
+// Where sampling looks next: the difference between the two families, twice
+// the process's posterior standard deviation, or the larger of the two.
+enum class Indicator { disagreement, deviation, larger };
+const char* indicatorName(Indicator indicator);
+
+// The risk at a point inside the domain: the indicator over the share of the
+// kept family's prediction. The disagreement needs both families.
+double risk(const Families& fits, double slew, double load, const table::Bound& share, Indicator indicator);
 
 }  // namespace adapt::model

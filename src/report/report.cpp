@@ -98,11 +98,8 @@ void write(const Options& options) {
                             gridRuns += grid;
                         }
                         const bool passed = arc.at("passed");
-                        const bool leftOut = !passed || !cell.leftOut.empty();
-                        (leftOut ? missed : written) += 1;
-                        const std::string status = !passed ? "left out, proof missed"
-                                                   : cell.leftOut.empty() ? "written"
-                                                                          : "proven, left out by its description";
+                        (passed ? written : missed) += 1;
+                        const std::string status = passed ? "written" : "left out, proof missed";
                         rows << "| " << kitName << " | " << corner.name << " | " << cell.name << " | "
                              << arc.at("name").get<std::string>() << " | "
                              << (isDefault ? (arc.at("states").size() == 1 ? "as its state"

@@ -28,10 +28,11 @@ std::string sha256(const std::string& data) {
     return out;
 }
 
-std::string deckKey(const std::string& deckText, const std::string& version,
-                    const std::vector<std::string>& files) {
+std::string deckKey(const std::string& deckText, const std::string& version, const std::vector<std::string>& files,
+                    const std::string& spiceinit) {
     std::string material = "deck\n" + deckText + "\nversion\n" + version + "\n";
     for (const auto& file : files) material += "file " + file + "\n" + sha256(readFile(file)) + "\n";
+    if (!spiceinit.empty()) material += "file .spiceinit\n" + sha256(readFile(spiceinit)) + "\n";
     return sha256(material);
 }
 

@@ -103,7 +103,6 @@ std::vector<std::string> includedFiles(const std::string& deckText, const std::s
     std::set<std::string> seen;
     follow(deckText, fs::path(deckFolder), search, seen);
     if (!spiceinit.empty()) {
-        seen.insert(fs::weakly_canonical(spiceinit).string());
         std::istringstream lines(readFile(spiceinit));
         std::string line;
         while (std::getline(lines, line)) {

@@ -16,7 +16,8 @@ std::string render(const std::string& templateText, const std::map<std::string, 
 std::string readFile(const std::string& path);
 
 // Every file a deck reads: .include, .inc and .lib targets, followed through the
-// included files, plus `osdi` lines of a .spiceinit. Relative paths resolve
+// included files, plus the files that `osdi` lines of a .spiceinit load (the
+// .spiceinit itself is not listed). Relative paths resolve
 // against the including file's folder, then the search folders. A target that
 // cannot be found throws.
 std::vector<std::string> includedFiles(const std::string& deckText, const std::string& deckFolder,

@@ -13,6 +13,7 @@
 #include <map>
 #include <sstream>
 
+#include "job/bench.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
 #include "liberty/parser.h"
@@ -23,14 +24,17 @@ using nlohmann::json;
 namespace {
 
 // The characteriser's own simulator options, so that the second simulation
-// checks the measurement, thresholds and edges rather than the time step. With
-// reltol 1e-6 the sg13g2_xor2_1 rise_transition at 2.08 ns and 4.9 fF read
-// 0.9% below the characteriser's value.
+// checks the measurement, thresholds and edges rather than the time step
 std::string simulatorOptions() {
     std::ifstream deck(std::string(ADAPT_SOURCE_DIR) + "/decks/tran.sp");
     std::string line;
-    while (std::getline(deck, line))
-        if (line.rfind(".option", 0) == 0) return line.substr(0, line.find(" noinit")) + line.substr(line.find("noinit") + 6);
+    while (std::getline(deck, line)) {
+        if (line.rfind(".option", 0) != 0) continue;
+        line.erase(line.find(" noinit"), 7);
+        const auto slot = line.find("{{tolerances}}");
+        if (slot == std::string::npos) throw std::runtime_error("decks/tran.sp: .option has no {{tolerances}}");
+        return line.replace(slot, 14, adapt::job::kDeckTolerances);
+    }
     throw std::runtime_error("decks/tran.sp has no .option line");
 }
 

@@ -3,6 +3,10 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <set>
+#include <string>
+#include <utility>
+#include <vector>
 
 #include "job/characterise.h"
 #include "job/library.h"
@@ -32,41 +36,188 @@ TEST(Proof, WorstPointInBothOrders) {
     EXPECT_THROW(worstPoint({}), std::invalid_argument);
 }
 
-TEST(Proof, PointsAreSeededByNameAndKeepTheEdgeLoads) {
-    adapt::model::Domain domain{10e-12, 1.5e-9, 0.5e-15, 76.9e-15};
-    const auto first = proofPoints("sky130hd/xor2/A@!B>X", domain, {45e-15, 118.6e-15, 130.5e-15}, 0);
-    const auto again = proofPoints("sky130hd/xor2/A@!B>X", domain, {45e-15, 118.6e-15, 130.5e-15}, 0);
-    const auto other = proofPoints("sky130hd/xor2/A@B>X", domain, {45e-15, 118.6e-15, 130.5e-15}, 0);
-    ASSERT_EQ(first.size(), 8u + 8u + 9u);
-    int onSides = 0;
-    for (const auto& point : first) {
-        if (point["kind"] != "side") continue;
-        ++onSides;
-        const double u = domain.u(point["slew"]), v = domain.v(point["load"]);
-        EXPECT_TRUE(std::fabs(u) < 1e-9 || std::fabs(u - 1) < 1e-9 || std::fabs(v) < 1e-9 || std::fabs(v - 1) < 1e-9);
-    }
-    EXPECT_EQ(onSides, 8);
-    EXPECT_EQ(first, again);
-    EXPECT_NE(first[0]["slew"], other[0]["slew"]);
-    int atRoutedLoad = 0;
-    for (const auto& point : first)
-        if (point["kind"] == "edge" && std::fabs(point["load"].get<double>() - 118.6e-15) < 1e-20) ++atRoutedLoad;
-    EXPECT_EQ(atRoutedLoad, 3);
+namespace {
 
-    // a later round keeps the earlier Halton points and adds eight
-    const auto second = proofPoints("sky130hd/xor2/A@!B>X", domain, {130.5e-15}, 1);
-    ASSERT_EQ(second.size(), 16u + 16u + 3u);
-    for (int i = 0; i < 8; ++i) EXPECT_EQ(second[i], first[i]);
-    for (int i = 0; i < 8; ++i) EXPECT_EQ(second[16 + i], first[8 + i]);
+using adapt::model::Domain;
+using adapt::model::Place;
+
+constexpr double ps = 1e-12, ns = 1e-9, fF = 1e-15;
+constexpr int cells = adapt::model::kLattice - 1;
+
+// xor2_1 domains of both kits with the edge loads of their runs
+const Domain skyDomain{10 * ps, 1.5 * ns, 0.5 * fF, 76.9 * fF};
+const std::vector<double> skyEdgeLoads{45 * fF, 118.6 * fF, 130.46 * fF};
+const Domain ihpDomain{18.6 * ps, 2.5074 * ns, 1 * fF, 300 * fF};
+const std::vector<double> ihpEdgeLoads{45 * fF, 118.6 * fF};
+
+const std::string skySeed = "sky130hd/sky130_fd_sc_hd__xor2_1/A@!B>X";
+const std::string ihpSeed = "ihp-sg13g2/sg13g2_xor2_1/A@!B>X";
+const std::vector<std::string> xorUnits{"A@!B>X", "A@B>X", "B@!A>X", "B@A>X"};
+
+struct XorRun {
+    std::string prefix;
+    Domain domain;
+    std::vector<double> edgeLoads;
+};
+const std::vector<XorRun> xorRuns{{"sky130hd/sky130_fd_sc_hd__xor2_1/", skyDomain, skyEdgeLoads},
+                                  {"ihp-sg13g2/sg13g2_xor2_1/", ihpDomain, ihpEdgeLoads}};
+
+std::vector<ProofPoint> ofKind(const std::vector<ProofPoint>& points, const std::string& kind) {
+    std::vector<ProofPoint> out;
+    for (const auto& point : points)
+        if (point.kind == kind) out.push_back(point);
+    return out;
 }
 
-TEST(Proof, HaltonPointsStayOffTheSampleLattice) {
-    adapt::model::Domain domain{10e-12, 1.5e-9, 0.5e-15, 76.9e-15};
-    for (const auto& point : proofPoints("ihp-sg13g2/buf8/A>X", domain, {}, 2)) {
-        if (point["kind"] != "halton") continue;
-        const double u = domain.u(point["slew"]) * (adapt::model::kLattice - 1), v = domain.v(point["load"]) * (adapt::model::kLattice - 1);
-        EXPECT_FALSE(std::fabs(u - std::round(u)) < 1e-6 && std::fabs(v - std::round(v)) < 1e-6);
+std::vector<Place> places(const std::vector<ProofPoint>& points) {
+    std::vector<Place> out;
+    for (const auto& point : points) out.push_back(point.place);
+    return out;
+}
+
+bool onGrid(double x) { return std::fabs(x * cells - std::round(x * cells)) < 1e-9; }
+bool atCellMiddle(double x) { return std::fabs(x * cells - std::floor(x * cells) - 0.5) < 1e-9; }
+
+}  // namespace
+
+TEST(Proof, FixedPointsCountEachKind) {
+    const auto sky = fixedProofPoints(skySeed, skyDomain, skyEdgeLoads);
+    EXPECT_EQ(sky.size(), 8u + 8u + 9u);
+    EXPECT_EQ(ofKind(sky, "halton").size(), std::size_t(kHaltonPoints));
+    EXPECT_EQ(ofKind(sky, "side").size(), std::size_t(kSidePoints));
+    EXPECT_EQ(ofKind(sky, "edge").size(), 9u);
+
+    const auto ihp = fixedProofPoints(ihpSeed, ihpDomain, ihpEdgeLoads);
+    EXPECT_EQ(ofKind(ihp, "edge").size(), 6u);
+    EXPECT_EQ(fixedProofPoints(ihpSeed, ihpDomain, {}).size(), 16u);
+}
+
+TEST(Proof, EdgePointsTakeThreeSlewsAtEachLoad) {
+    const auto edge = ofKind(fixedProofPoints(skySeed, skyDomain, skyEdgeLoads), "edge");
+    ASSERT_EQ(edge.size(), 9u);
+    for (std::size_t i = 0; i < edge.size(); ++i) {
+        EXPECT_DOUBLE_EQ(edge[i].load, skyEdgeLoads[i / 3]);
+        EXPECT_DOUBLE_EQ(edge[i].place.u, 0.5 * double(i % 3));
+        EXPECT_NEAR(edge[i].place.v, skyDomain.v(edge[i].load), 1e-12);
     }
+    EXPECT_NEAR(edge[0].slew, 10 * ps, 1e-9 * ps);
+    EXPECT_NEAR(edge[1].slew, std::sqrt(10 * ps * 1.5 * ns), 1e-9 * ps);
+    EXPECT_NEAR(edge[2].slew, 1.5 * ns, 1e-9 * ps);
+}
+
+TEST(Proof, FixedPointsAreSeededByName) {
+    const auto first = fixedProofPoints(skySeed, skyDomain, skyEdgeLoads);
+    const auto again = fixedProofPoints(skySeed, skyDomain, skyEdgeLoads);
+    const auto other = fixedProofPoints("sky130hd/sky130_fd_sc_hd__xor2_1/A@B>X", skyDomain, skyEdgeLoads);
+    EXPECT_EQ(places(first), places(again));
+    for (std::size_t i = 0; i < first.size(); ++i) {
+        EXPECT_EQ(first[i].slew, again[i].slew);
+        EXPECT_EQ(first[i].load, again[i].load);
+        EXPECT_EQ(first[i].kind, again[i].kind);
+    }
+
+    // another name moves the Halton points only
+    EXPECT_NE(places(ofKind(first, "halton")), places(ofKind(other, "halton")));
+    EXPECT_EQ(places(ofKind(first, "side")), places(ofKind(other, "side")));
+    EXPECT_EQ(places(ofKind(first, "edge")), places(ofKind(other, "edge")));
+}
+
+TEST(Proof, HaltonPointsSitAtCellCentresClearOfTheFirstRound) {
+    // a cell touches a first-round node when both its indices are 0, 15, 16 or 31
+    const auto touches = [](int index) { return index == 0 || index == 15 || index == 16 || index == 31; };
+    for (const auto& run : xorRuns)
+        for (const auto& unit : xorUnits) {
+            const std::string seed = run.prefix + unit;
+            const auto halton = ofKind(fixedProofPoints(seed, run.domain, run.edgeLoads), "halton");
+            ASSERT_EQ(halton.size(), 8u) << seed;
+            std::set<std::pair<int, int>> seen;
+            for (const auto& point : halton) {
+                EXPECT_TRUE(atCellMiddle(point.place.u)) << seed << " u " << point.place.u;
+                EXPECT_TRUE(atCellMiddle(point.place.v)) << seed << " v " << point.place.v;
+                const int i = int(std::floor(point.place.u * cells)), j = int(std::floor(point.place.v * cells));
+                EXPECT_FALSE(touches(i) && touches(j)) << seed << " cell " << i << "," << j;
+                EXPECT_TRUE(seen.insert({i, j}).second) << seed << " cell " << i << "," << j << " twice";
+                EXPECT_NEAR(run.domain.u(point.slew), point.place.u, 1e-12);
+                EXPECT_NEAR(run.domain.v(point.load), point.place.v, 1e-12);
+            }
+        }
+}
+
+TEST(Proof, SidePointsLieOnTheSidesNearTheEnds) {
+    // 1/16 + 1/64 = 5/64 and 15/16 - 1/64 = 59/64, both at cell middles
+    const auto side = ofKind(fixedProofPoints(skySeed, skyDomain, skyEdgeLoads), "side");
+    ASSERT_EQ(side.size(), 8u);
+    std::set<std::pair<double, double>> seen;
+    for (const auto& point : side) {
+        const double u = point.place.u, v = point.place.v;
+        const bool acrossU = u == 0 || u == 1, acrossV = v == 0 || v == 1;
+        EXPECT_NE(acrossU, acrossV) << u << "," << v;
+        const double along = acrossU ? v : u;
+        EXPECT_TRUE(along == 5.0 / 64 || along == 59.0 / 64) << u << "," << v;
+        seen.insert({u, v});
+    }
+    EXPECT_EQ(seen.size(), 8u);
+}
+
+TEST(Proof, NoFixedPointOnALatticeNode) {
+    for (const auto& run : xorRuns)
+        for (const auto& unit : xorUnits)
+            for (const auto& point : fixedProofPoints(run.prefix + unit, run.domain, run.edgeLoads))
+                EXPECT_FALSE(onGrid(point.place.u) && onGrid(point.place.v))
+                    << run.prefix << unit << " " << point.kind << " point at " << point.place.u << ","
+                    << point.place.v;
+
+    // both IHP edge loads lie inside its domain, off the lattice rows
+    for (double load : ihpEdgeLoads) {
+        EXPECT_GT(ihpDomain.v(load), 0.0);
+        EXPECT_LT(ihpDomain.v(load), 1.0);
+        EXPECT_FALSE(onGrid(ihpDomain.v(load)));
+    }
+}
+
+TEST(Proof, FixedPointsPassCheckOffSamples) {
+    const auto first = adapt::model::firstLattice();
+    for (const auto& run : xorRuns)
+        for (const auto& unit : xorUnits)
+            EXPECT_NO_THROW(adapt::model::checkOffSamples(
+                places(fixedProofPoints(run.prefix + unit, run.domain, run.edgeLoads)), first))
+                << run.prefix << unit;
+}
+
+TEST(Proof, FixedPointsRejectGarbledInput) {
+    EXPECT_THROW(fixedProofPoints(skySeed, skyDomain, {std::nan("")}), std::invalid_argument);
+    EXPECT_THROW(fixedProofPoints(skySeed, skyDomain, {0.0}), std::invalid_argument);
+    EXPECT_THROW(fixedProofPoints(skySeed, skyDomain, {-45 * fF}), std::invalid_argument);
+    const Domain reversed{1.5 * ns, 10 * ps, 0.5 * fF, 76.9 * fF};
+    EXPECT_THROW(fixedProofPoints(skySeed, reversed, skyEdgeLoads), std::invalid_argument);
+}
+
+TEST(Proof, EdgeLoadOnALatticeRowIsRefused) {
+    // at loadMax (v = 1) and at the geometric middle (v = 0.5) the edge points
+    // would be first-round samples
+    for (double load : {300 * fF, std::sqrt(300.0) * fF})
+        EXPECT_THROW(fixedProofPoints(ihpSeed, ihpDomain, {load}), std::invalid_argument) << load / fF;
+
+    // one part in a million off the middle row passes and stays off the samples
+    const auto points = fixedProofPoints(ihpSeed, ihpDomain, {std::sqrt(300.0) * 1.000001 * fF});
+    EXPECT_NO_THROW(adapt::model::checkOffSamples(places(points), adapt::model::firstLattice()));
+}
+
+TEST(Proof, PointOnASampleIsNamed) {
+    using nlohmann::json;
+    auto point = [](double slew, double load) { return json{{"slew", slew}, {"load", load}}; };
+    json model;
+    model["arcs"] = json::array({json{{"name", "A@!B>X"}, {"samples", {point(1e-11, 5e-16), point(1.5e-9, 5e-16)}}},
+                                 json{{"name", "A@B>X"}, {"samples", {point(2e-10, 3e-15)}}}});
+    auto arc = [&](const std::vector<std::string>& states, double slew, double load) {
+        json round{{"round", 0}, {"points", {point(4e-10, 9e-15), point(slew, load)}}};
+        return json{{"states", states}, {"proof", json::array({round})}};
+    };
+    EXPECT_EQ(proofOnSample(model, arc({"A@!B>X"}, 1.1e-9, 5e-16)), "");
+    EXPECT_NE(proofOnSample(model, arc({"A@!B>X"}, 1.5e-9, 5e-16)).find("lies on a sample"), std::string::npos);
+    // a default group is checked against the samples of each of its states
+    EXPECT_NE(proofOnSample(model, arc({"A@!B>X", "A@B>X"}, 2e-10, 3e-15)), "");
+    EXPECT_EQ(proofOnSample(model, arc({"A@!B>X"}, 2e-10, 3e-15)), "");
 }
 
 TEST(Proof, ErrorTextNamesPercentAndPicoseconds) {
@@ -128,6 +279,19 @@ TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
     // a 100 ps slew between 20% and 80% is a 166.7 ps ramp, from 50 ps, stepped at a twentieth of it
     EXPECT_NE(text.find("5e-11 0 2.166666667e-10 1.62"), std::string::npos) << text;
     EXPECT_NE(text.find("tran 8.333333333e-12 "), std::string::npos) << text;
+
+    // the tight run of the convergence test sets its tolerances for its own
+    // transient only and puts the deck's back after it
+    const auto tight = bench.batchText(unit, {100e-12, 10e-15}, Accuracy{1.0, 0.2e-12, true});
+    const auto set = tight.find(std::string("option ") + kTightTolerances);
+    const auto run = tight.find("tran 2e-13 ");
+    const auto back = tight.find(std::string("option ") + kDeckTolerances);
+    ASSERT_NE(set, std::string::npos) << tight;
+    ASSERT_NE(run, std::string::npos) << tight;
+    ASSERT_NE(back, std::string::npos) << tight;
+    EXPECT_LT(set, run);
+    EXPECT_LT(run, back);
+    EXPECT_EQ(text.find("reltol"), std::string::npos) << text;
     std::filesystem::remove_all(build);
     EXPECT_THROW(Bench(ADAPT_SOURCE_DIR, build.string(), kit, "extracted", kit.corner("tt_025C_1v80"), cell, "test"),
                  std::runtime_error);

@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <filesystem>
+#include <fstream>
+
 #include "kit/kit.h"
 
 using namespace adapt::kit;
@@ -66,8 +69,23 @@ TEST(Cells, PortsAndAreaFromTheKit) {
     EXPECT_THROW(lefArea(ihp.lef, "sg13g2_nocell"), KitError);
 }
 
-TEST(Cells, LeftOutCellsCarryTheirReason) {
+TEST(Cells, GridCornersAndUnits) {
     const auto cells = loadCells(root, "sky130hd");
-    EXPECT_FALSE(findCell(cells, "sky130_fd_sc_hd__clkinv_8").leftOut.empty());
-    EXPECT_TRUE(findCell(cells, "sky130_fd_sc_hd__xor2_1").leftOut.empty());
+    const auto& xor2 = findCell(cells, "sky130_fd_sc_hd__xor2_1");
+    EXPECT_EQ(xor2.gridCorners, (std::vector<std::string>{"tt_025C_1v80", "ss_125C_1v62"}));
+    EXPECT_TRUE(xor2.gridEveryUnit);
+}
+
+TEST(Cells, FixedLeftOutFlagAndBadGridUnitsAreRefused) {
+    const auto folder = std::filesystem::path(::testing::TempDir()) / "cells_refused";
+    std::filesystem::create_directories(folder / "cells");
+    const std::string head = "[[cell]]\nname = \"inv\"\ninputs = [\"A\"]\noutputs = [\"Y\"]\nfunction = { Y = \"!A\" }\n";
+    for (const std::string extra : {"left_out = \"misses\"\n", "grid_units = \"some\"\n", "grids = \"tt\"\n"}) {
+        std::ofstream(folder / "cells" / "nokit.toml") << head << extra;
+        EXPECT_THROW(loadCells(folder.string(), "nokit"), KitError) << extra;
+    }
+    std::ofstream(folder / "cells" / "nokit.toml") << head;
+    const auto plain = loadCells(folder.string(), "nokit");
+    EXPECT_TRUE(plain.front().gridCorners.empty());
+    EXPECT_FALSE(plain.front().gridEveryUnit);
 }

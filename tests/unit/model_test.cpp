@@ -1,8 +1,5 @@
 #include "model/surrogate.h"
 
-#include "job/characterise.h"
-#include "model/sampling.h"
-
 #include <gtest/gtest.h>
 
 #include <Eigen/Dense>
@@ -21,13 +18,10 @@
 
 using adapt::model::Domain;
 using adapt::model::extendInLoad;
-using adapt::model::firstLattice;
 using adapt::model::Fit;
 using adapt::model::fitBest;
 using adapt::model::fitGaussianProcess;
 using adapt::model::fitPolynomial;
-using adapt::model::LatticePoint;
-using adapt::model::nextSamples;
 using adapt::model::Sample;
 using adapt::table::Bound;
 
@@ -589,272 +583,154 @@ TEST(ModelDescribe, NamesFamilyAndParameters) {
     EXPECT_EQ(process.at("weights").size(), 16u);
 }
 
-// Dense ngspice grids
+// Calibrated variance
+
+using adapt::model::calibratedVariance;
+
+TEST(ModelCalibratedVariance, MatchesHandCalculationOnThreePoints) {
+    // Q = I - (1/3) 1 1^T for three uncorrelated points with a constant trend
+    const Eigen::MatrixXd q = Eigen::MatrixXd::Identity(3, 3) - Eigen::MatrixXd::Constant(3, 3, 1.0 / 3);
+    const Eigen::Vector3d values(1, 2, 6);
+
+    // Q y = y - 3 = (-2, -1, 3) and Q_ii = 2/3, so e = (-3, -1.5, 4.5),
+    // e_i^2 Q_ii = (6, 1.5, 13.5) and the mean is 21 / 3 = 7
+    EXPECT_NEAR(calibratedVariance(q, values), 7.0, 1e-12);
+}
+
+TEST(ModelCalibratedVariance, MatchesHandCalculationWithUnequalDiagonal) {
+    // Q = [[4, -2], [-2, 2]] and y = (1, 3): Q y = (-2, 4), e = (-0.5, 2),
+    // e_i^2 Q_ii = (1, 8), mean 4.5
+    Eigen::Matrix2d q;
+    q << 4, -2, -2, 2;
+    EXPECT_NEAR(calibratedVariance(q, Eigen::Vector2d(1, 3)), 4.5, 1e-12);
+
+    // the same two points in the other order
+    Eigen::Matrix2d swapped;
+    swapped << 2, -2, -2, 4;
+    EXPECT_NEAR(calibratedVariance(swapped, Eigen::Vector2d(3, 1)), 4.5, 1e-12);
+}
+
+TEST(ModelCalibratedVariance, GarbledInputThrows) {
+    const Eigen::Vector2d two(1, 3);
+    EXPECT_THROW(calibratedVariance(Eigen::MatrixXd::Identity(2, 3), two), std::invalid_argument);
+    EXPECT_THROW(calibratedVariance(Eigen::MatrixXd::Identity(3, 3), two), std::invalid_argument);
+    EXPECT_THROW(calibratedVariance(Eigen::MatrixXd(0, 0), Eigen::VectorXd(0)), std::invalid_argument);
+
+    for (double diagonal : {0.0, -1e-12, std::nan("")}) {
+        Eigen::Matrix2d q;
+        q << 4, -2, -2, diagonal;
+        EXPECT_THROW(calibratedVariance(q, two), std::invalid_argument) << diagonal;
+        q << diagonal, -2, -2, 2;
+        EXPECT_THROW(calibratedVariance(q, two), std::invalid_argument) << diagonal;
+    }
+}
+
+// Posterior deviation
+
+using adapt::model::Families;
+using adapt::model::fitFamilies;
+using adapt::model::Indicator;
+
+TEST(ModelDeviation, NearZeroAtSamplesAndLargerBetween) {
+    const std::vector<Sample> samples = lattice(smooth, 3);
+    const Fit fit = fitGaussianProcess(samples, domain, share);
+
+    double atSamples = 0;
+    for (const auto& sample : samples) atSamples = std::max(atSamples, fit.model->deviation(sample.slew, sample.load));
+
+    double between = std::numeric_limits<double>::infinity();
+    for (double u : {0.25, 0.75})
+        for (double v : {0.25, 0.75})
+            between = std::min(between, fit.model->deviation(domain.slewAt(u), domain.loadAt(v)));
+    std::printf("deviation %.3g ps at samples, %.3g ps between\n", atSamples / ps, between / ps);
+    // only the nugget keeps it off zero at a sample, about 0.02 ps here against 4 ps between
+    EXPECT_LT(atSamples, 0.1 * ps);
+    EXPECT_GT(between, 1 * ps);
+    EXPECT_GT(between, 100 * atSamples);
+}
+
+TEST(ModelDeviation, PolynomialHasNone) {
+    const Fit fit = fitPolynomial(lattice(threeTerms, 3), domain, share);
+    EXPECT_THROW(fit.model->deviation(100 * ps, 10 * fF), std::logic_error);
+}
+
+// Both families
 
 namespace {
 
-constexpr int gridPoints = 17;
-
-struct Grid {
-    Domain domain;
-    std::vector<double> slews, loads;                 // 17 each
-    std::map<std::string, Eigen::MatrixXd> values;    // rows follow slews
-};
-
-const std::vector<std::string> quantities{"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-
-Grid readGrid(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("cannot open " + path);
-
-    std::string line;
-    std::getline(file, line);
-    if (line.rfind("#", 0) != 0) throw std::runtime_error(path + ": first line is not a comment");
-    std::getline(file, line);
-    if (line != "slew_s,load_f,cell_rise_s,cell_fall_s,rise_transition_s,fall_transition_s")
-        throw std::runtime_error(path + ": unexpected header");
-
-    std::vector<std::array<double, 6>> rows;
-    while (std::getline(file, line)) {
-        if (line.empty()) continue;
-        std::array<double, 6> row{};
-        std::istringstream fields(line);
-        std::string field;
-        for (double& cell : row) {
-            if (!std::getline(fields, field, ',')) throw std::runtime_error(path + ": short row " + line);
-            std::size_t used = 0;
-            try {
-                cell = std::stod(field, &used);
-            } catch (const std::logic_error&) {
-                used = 0;
-            }
-            if (used == 0 || used != field.size() || !std::isfinite(cell))
-                throw std::runtime_error(path + ": bad number " + field);
-        }
-        if (std::getline(fields, field)) throw std::runtime_error(path + ": long row " + line);
-        rows.push_back(row);
-    }
-    if (rows.size() != gridPoints * gridPoints)
-        throw std::runtime_error(path + ": " + std::to_string(rows.size()) + " rows, 289 expected");
-
-    Grid grid;
-    for (int i = 0; i < gridPoints; ++i) {
-        grid.slews.push_back(rows[static_cast<std::size_t>(gridPoints * i)][0]);
-        grid.loads.push_back(rows[static_cast<std::size_t>(i)][1]);
-    }
-    for (int i = 0; i < gridPoints; ++i)
-        for (int j = 0; j < gridPoints; ++j) {
-            const auto& row = rows[static_cast<std::size_t>(gridPoints * i + j)];
-            if (row[0] != grid.slews[static_cast<std::size_t>(i)] || row[1] != grid.loads[static_cast<std::size_t>(j)])
-                throw std::runtime_error(path + ": rows are not a slew-major 17 by 17 grid");
-        }
-    for (std::size_t q = 0; q < quantities.size(); ++q) {
-        Eigen::MatrixXd values(gridPoints, gridPoints);
-        for (int i = 0; i < gridPoints; ++i)
-            for (int j = 0; j < gridPoints; ++j) values(i, j) = rows[static_cast<std::size_t>(gridPoints * i + j)][q + 2];
-        grid.values[quantities[q]] = values;
-    }
-    grid.domain = {grid.slews.front(), grid.slews.back(), grid.loads.front(), grid.loads.back()};
-    return grid;
-}
-
-std::string casePath(const std::string& name) {
-    return std::string(ADAPT_SOURCE_DIR) + "/tests/cases/model/" + name;
-}
-
-// The file with one line changed, in the test's temporary directory
-std::string changedCopy(const std::string& name, const std::function<void(std::vector<std::string>&)>& change) {
-    std::ifstream source(casePath(name));
-    std::vector<std::string> lines;
-    for (std::string line; std::getline(source, line);) lines.push_back(line);
-    change(lines);
-    const std::string path = ::testing::TempDir() + "model_test_changed.csv";
-    std::ofstream copy(path);
-    for (const auto& line : lines) copy << line << "\n";
-    return path;
-}
-
-struct Outcome {
-    int samples = 0;
-    std::string family;
-    double worstRatio = 0;   // against the written bound, over all 289 points
-    double overShare = 0;    // fraction of the 289 points over it
-    double worstSlew = 0, worstLoad = 0;
-    double looWorst = 0;     // worst leave-one-out ratio of the last fit, to the share
-};
-
-// The job's sampling loop on the lattice of the grid: fit, stop on the worst
-// leave-one-out ratio of the given quantities or at the cap, else up to three
-// picks a round
-std::map<std::string, Outcome> adaptiveLoop(const Grid& grid, const std::vector<std::string>& fitted, int cap) {
-    constexpr int picksPerRound = 3;
-    std::vector<LatticePoint> taken = firstLattice();
-    std::map<std::string, Fit> fits;
-
-    while (true) {
-        std::vector<double> ratios(taken.size(), 0.0);
-        for (const auto& quantity : fitted) {
-            std::vector<Sample> samples;
-            for (const auto& point : taken)
-                samples.push_back({grid.slews[static_cast<std::size_t>(point.u)], grid.loads[static_cast<std::size_t>(point.v)],
-                                   grid.values.at(quantity)(point.u, point.v)});
-            fits[quantity] = fitBest(samples, grid.domain, share);
-            for (std::size_t i = 0; i < taken.size(); ++i)
-                ratios[i] = std::max(ratios[i], fits[quantity].looRatio[i]);
-        }
-
-        const double worst = *std::max_element(ratios.begin(), ratios.end());
-        const int room = cap - static_cast<int>(taken.size());
-        if (worst <= adapt::job::kStopRatio || room <= 0) break;
-        const auto picks = nextSamples(taken, ratios, std::min(picksPerRound, room));
-        if (picks.empty()) break;
-        taken.insert(taken.end(), picks.begin(), picks.end());
-    }
-
-    std::map<std::string, Outcome> outcomes;
-    for (const auto& quantity : fitted) {
-        Outcome& outcome = outcomes[quantity];
-        outcome.samples = static_cast<int>(taken.size());
-        outcome.family = fits[quantity].model->family();
-        outcome.looWorst = fits[quantity].worstRatio;
-        int over = 0;
-        for (int i = 0; i < gridPoints; ++i)
-            for (int j = 0; j < gridPoints; ++j) {
-                const double predicted = fits[quantity].model->predict(grid.slews[static_cast<std::size_t>(i)],
-                                                                       grid.loads[static_cast<std::size_t>(j)]);
-                const double ratio = written.ratio(predicted, grid.values.at(quantity)(i, j));
-                if (ratio > outcome.worstRatio) {
-                    outcome.worstRatio = ratio;
-                    outcome.worstSlew = grid.slews[static_cast<std::size_t>(i)];
-                    outcome.worstLoad = grid.loads[static_cast<std::size_t>(j)];
-                }
-                if (ratio > 1) ++over;
-            }
-        outcome.overShare = static_cast<double>(over) / (gridPoints * gridPoints);
-    }
-    return outcomes;
-}
-
-const std::vector<std::pair<std::string, std::string>> arcs{
-    {"sky130_xor2_a", "sky130 xor2_1 A, B low"},
-    {"sky130_xor2_b", "sky130 xor2_1 B, A high"},
-    {"sky130_clkinv8", "sky130 clkinv_8 A"},
-    {"ihp_xor2_a", "IHP sg13g2_xor2_1 A, B low"}};
-
-// Runs the loop on every arc, prints the table and asserts every quantity that
-// is not listed in notAsserted. A quantity that now holds prints a note.
-void study(const std::string& title, int cap, bool joint, const std::map<std::string, double>& notAsserted) {
-    std::printf("\n%s\n%-28s %-16s %8s %-17s %8s %12s %8s %16s\n", title.c_str(), "arc", "quantity", "samples",
-                "family", "loo", "worst/bound", "over", "worst at ps, fF");
-    for (const auto& [name, label] : arcs) {
-        const Grid grid = readGrid(casePath(name + ".csv"));
-        std::map<std::string, Outcome> outcomes;
-        if (joint) {
-            outcomes = adaptiveLoop(grid, quantities, cap);
-        } else {
-            for (const auto& quantity : quantities)
-                outcomes[quantity] = adaptiveLoop(grid, {quantity}, cap).at(quantity);
-        }
-
-        for (const auto& quantity : quantities) {
-            const Outcome& outcome = outcomes.at(quantity);
-            std::printf("%-28s %-16s %8d %-17s %8.3f %12.3f %7.1f%% %7.0f %8.1f\n", label.c_str(), quantity.c_str(),
-                        outcome.samples, outcome.family.c_str(), outcome.looWorst, outcome.worstRatio,
-                        100 * outcome.overShare, outcome.worstSlew / ps, outcome.worstLoad / fF);
-            EXPECT_LE(outcome.samples, cap);
-
-            const std::string key = name + " " + quantity;
-            const auto listed = notAsserted.find(key);
-            if (listed == notAsserted.end())
-                EXPECT_LE(outcome.worstRatio, 1.0) << key;
-            else if (outcome.worstRatio <= 0.9)
-                std::printf("  %s now holds with margin, drop it from the list\n", key.c_str());
-            else
-                std::printf("  %s\n", listed->second > 1 ? "expected miss" : "within 10% of the bound, not asserted");
-        }
-    }
+// Four basis terms, two of them outside the process trend below 13 samples
+double rootedLoad(double slew, double load) {
+    return 20 * ps + 300 * ps * std::sqrt(normalisedSlew(slew)) + 900 * ps * normalisedLoad(load) +
+           200 * ps * std::sqrt(normalisedLoad(load));
 }
 
 }  // namespace
 
-TEST(ModelRealGrids, ReaderTakesEveryGrid) {
-    for (const auto& [name, label] : arcs) {
-        const Grid grid = readGrid(casePath(name + ".csv"));
-        EXPECT_EQ(grid.slews.size(), 17u) << label;
-        EXPECT_EQ(grid.loads.size(), 17u) << label;
-        EXPECT_TRUE(std::is_sorted(grid.slews.begin(), grid.slews.end())) << label;
-        EXPECT_TRUE(std::is_sorted(grid.loads.begin(), grid.loads.end())) << label;
-    }
-    const Grid inverter = readGrid(casePath("sky130_clkinv8.csv"));
-    EXPECT_DOUBLE_EQ(inverter.domain.slewMin, 10e-12);
-    EXPECT_DOUBLE_EQ(inverter.domain.slewMax, 1.5e-9);
-    EXPECT_DOUBLE_EQ(inverter.domain.loadMin, 0.5e-15);
-    EXPECT_DOUBLE_EQ(inverter.domain.loadMax, 1.3815e-12);
-    EXPECT_DOUBLE_EQ(inverter.values.at("cell_rise")(0, 0), 1.10708e-11);
-    EXPECT_DOUBLE_EQ(inverter.values.at("fall_transition")(16, 16), 1.23293e-09);
+TEST(ModelFitFamilies, FillsBothAndKeepsTheLower) {
+    const Families bumped = fitFamilies(lattice(bump(60 * ps), 5), domain, share);
+    EXPECT_EQ(bumped.polynomial.model->family(), "polynomial");
+    EXPECT_EQ(bumped.process.model->family(), "gaussian_process");
+    EXPECT_LT(bumped.process.worstRatio, bumped.polynomial.worstRatio);
+    EXPECT_TRUE(bumped.processKept);
+    EXPECT_EQ(&bumped.kept(), &bumped.process);
+
+    const Families rooted = fitFamilies(lattice(rootedLoad, 3), domain, share);
+    EXPECT_EQ(rooted.polynomial.model->family(), "polynomial");
+    EXPECT_EQ(rooted.process.model->family(), "gaussian_process");
+    EXPECT_LT(rooted.polynomial.worstRatio, rooted.process.worstRatio);
+    EXPECT_FALSE(rooted.processKept);
+    EXPECT_EQ(&rooted.kept(), &rooted.polynomial);
 }
 
-TEST(ModelRealGrids, ReaderRejectsMissingOrGarbledFile) {
-    EXPECT_THROW(readGrid(casePath("nokit_xor2.csv")), std::runtime_error);
-
-    const std::string name = "sky130_xor2_a.csv";
-    const std::vector<std::function<void(std::vector<std::string>&)>> changes{
-        [](auto& lines) { lines[2].back() = 'x'; },                                  // value turned into text
-        [](auto& lines) { lines[6] = lines[6].substr(0, lines[6].rfind(',') + 1) + "nan"; },  // value not a number
-        [](auto& lines) { lines[2] = lines[2].substr(0, lines[2].rfind(',')); },      // field missing
-        [](auto& lines) { lines[2] += ",1e-12"; },                                   // field extra
-        [](auto& lines) { lines[5].replace(lines[5].rfind(','), 1, ",,"); },         // field empty
-        [](auto& lines) { lines.pop_back(); },                                       // row missing
-        [](auto& lines) { std::swap(lines[3], lines[4]); },                          // rows out of order
-        [](auto& lines) { lines[1] = "slew_s,load_f,cell_fall_s,cell_rise_s,rise_transition_s,fall_transition_s"; },
-        [](auto& lines) { lines.erase(lines.begin()); }};                            // comment missing
-    for (std::size_t k = 0; k < changes.size(); ++k) {
-        const std::string path = changedCopy(name, changes[k]);
-        EXPECT_THROW(readGrid(path), std::runtime_error) << "change " << k;
-        std::remove(path.c_str());
-    }
-
-    // The unchanged copy reads
-    const std::string path = changedCopy(name, [](auto&) {});
-    EXPECT_NO_THROW(readGrid(path));
-    std::remove(path.c_str());
+TEST(ModelFitFamilies, FewSamplesThrow) {
+    std::vector<Sample> three = lattice(smooth, 3);
+    three.resize(3);
+    EXPECT_THROW(fitFamilies(three, domain, share), std::invalid_argument);
+    EXPECT_THROW(fitFamilies({}, domain, share), std::invalid_argument);
 }
 
-// The job samples up to the cap less the room it keeps for refits, with the
-// four quantities sharing one sample set.
-TEST(ModelRealGrids, JobLoopOnDenseGrids) {
-    // Misses, and passes within 10% of the bound, with the measured worst error
-    // over 5% or 2 ps
-    const std::map<std::string, double> notAsserted{
-        {"sky130_xor2_a cell_rise", 1.083},
-        {"sky130_xor2_b cell_fall", 2.079},
-        {"sky130_xor2_b fall_transition", 0.978},
-        {"sky130_clkinv8 cell_rise", 2.014},
-        {"sky130_clkinv8 cell_fall", 2.159},
-        {"sky130_clkinv8 rise_transition", 2.486},
-        {"sky130_clkinv8 fall_transition", 3.118}};
-    study("job loop: four quantities, cap " + std::to_string(adapt::job::kSampleCap - adapt::job::kRefitRoom),
-          adapt::job::kSampleCap - adapt::job::kRefitRoom, true, notAsserted);
+// Sampling risk
+
+using adapt::model::indicatorName;
+
+namespace {
+
+// Each indicator against its own arithmetic at (u, v) = (0.31, 0.17)
+void expectRisks(const Families& fits) {
+    const double slew = domain.slewAt(0.31), load = domain.loadAt(0.17);
+    const double polynomial = fits.polynomial.model->predict(slew, load);
+    const double process = fits.process.model->predict(slew, load);
+    const double allowed = share.allowed(fits.kept().model->predict(slew, load));
+    const double disagreement = std::fabs(polynomial - process) / allowed;
+    const double deviation = 2 * fits.process.model->deviation(slew, load) / allowed;
+    std::printf("%s kept: polynomial %.4f ps, process %.4f ps, deviation %.4f ps, allowed %.4f ps\n",
+                fits.kept().model->family().c_str(), polynomial / ps, process / ps,
+                fits.process.model->deviation(slew, load) / ps, allowed / ps);
+
+    EXPECT_NEAR(adapt::model::risk(fits, slew, load, share, Indicator::disagreement), disagreement, 1e-12);
+    EXPECT_NEAR(adapt::model::risk(fits, slew, load, share, Indicator::deviation), deviation, 1e-12);
+    EXPECT_NEAR(adapt::model::risk(fits, slew, load, share, Indicator::larger), std::max(disagreement, deviation),
+                1e-12);
+
+    // the other family's share would give another risk
+    const double otherAllowed = share.allowed(fits.processKept ? polynomial : process);
+    EXPECT_GT(std::fabs(std::fabs(polynomial - process) / otherAllowed - disagreement), 1e-6);
 }
 
-// The same with the whole cap of 32 spent on sampling
-TEST(ModelRealGrids, JointLoopToFullCapOnDenseGrids) {
-    const std::map<std::string, double> notAsserted{
-        {"sky130_clkinv8 cell_rise", 1.045},
-        {"sky130_clkinv8 cell_fall", 3.094},
-        {"sky130_clkinv8 rise_transition", 1.818},
-        {"sky130_clkinv8 fall_transition", 1.683}};
-    study("four quantities, cap " + std::to_string(adapt::job::kSampleCap), adapt::job::kSampleCap, true,
-          notAsserted);
+}  // namespace
+
+TEST(ModelRisk, EachIndicatorOverTheKeptShare) {
+    const Families bumped = fitFamilies(lattice(bump(60 * ps), 5), domain, share);
+    ASSERT_TRUE(bumped.processKept);
+    expectRisks(bumped);
+
+    const Families rooted = fitFamilies(lattice(rootedLoad, 3), domain, share);
+    ASSERT_FALSE(rooted.processKept);
+    expectRisks(rooted);
 }
 
-// One quantity at a time, each with its own samples
-TEST(ModelRealGrids, SingleQuantityLoopOnDenseGrids) {
-    const std::map<std::string, double> notAsserted{
-        {"sky130_xor2_b cell_fall", 2.726},
-        {"sky130_clkinv8 cell_fall", 3.094},
-        {"sky130_clkinv8 rise_transition", 1.497},
-        {"sky130_clkinv8 fall_transition", 1.358}};
-    study("one quantity at a time, cap " + std::to_string(adapt::job::kSampleCap), adapt::job::kSampleCap, false,
-          notAsserted);
+TEST(ModelRisk, IndicatorNames) {
+    EXPECT_STREQ(indicatorName(Indicator::disagreement), "disagreement");
+    EXPECT_STREQ(indicatorName(Indicator::deviation), "deviation");
+    EXPECT_STREQ(indicatorName(Indicator::larger), "larger");
 }

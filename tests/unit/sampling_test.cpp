@@ -4,7 +4,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <limits>
 #include <set>
 #include <stdexcept>
@@ -12,19 +11,35 @@
 #include <utility>
 #include <vector>
 
+using adapt::model::cellCentre;
+using adapt::model::centreIndex;
+using adapt::model::checkOffSamples;
 using adapt::model::firstLattice;
+using adapt::model::highestFreeRisk;
+using adapt::model::isFree;
 using adapt::model::kLattice;
+using adapt::model::kPitch;
 using adapt::model::LatticePoint;
 using adapt::model::nearestFree;
-using adapt::model::nextSamples;
+using adapt::model::nodeIndex;
+using adapt::model::Place;
+using adapt::model::riskCentres;
+using adapt::model::riskPicks;
+using adapt::model::snapToCentre;
 
 namespace {
 
-constexpr double spacing = 0.1;
+constexpr int cells = kLattice - 1;
+constexpr double infinity = std::numeric_limits<double>::infinity();
+const double notANumber = std::nan("");
 
-double distance(const LatticePoint& a, const LatticePoint& b) {
-    return std::hypot(a.uf() - b.uf(), a.vf() - b.vf());
-}
+// Every node barred, so a test opens only the nodes it names
+std::vector<double> barredNodes() { return std::vector<double>(std::size_t(kLattice * kLattice), -infinity); }
+
+std::vector<double> flatCentres(double risk = 0) { return std::vector<double>(std::size_t(cells * cells), risk); }
+
+double& at(std::vector<double>& risk, const LatticePoint& node) { return risk[std::size_t(nodeIndex(node))]; }
+double& at(std::vector<double>& risk, int i, int j) { return risk[std::size_t(centreIndex(i, j))]; }
 
 std::set<std::pair<int, int>> asSet(const std::vector<LatticePoint>& points) {
     std::set<std::pair<int, int>> set;
@@ -32,238 +47,357 @@ std::set<std::pair<int, int>> asSet(const std::vector<LatticePoint>& points) {
     return set;
 }
 
-// Every pick at least 0.1 from every sample and every other pick, on the lattice
-void expectSpaced(const std::vector<LatticePoint>& samples, const std::vector<LatticePoint>& picks) {
-    for (std::size_t i = 0; i < picks.size(); ++i) {
-        EXPECT_GE(picks[i].u, 0);
-        EXPECT_LT(picks[i].u, kLattice);
-        EXPECT_GE(picks[i].v, 0);
-        EXPECT_LT(picks[i].v, kLattice);
-        for (const auto& sample : samples)
-            EXPECT_GE(distance(picks[i], sample), spacing) << picks[i].u << "," << picks[i].v;
-        for (std::size_t j = 0; j < i; ++j)
-            EXPECT_GE(distance(picks[i], picks[j]), spacing) << picks[i].u << "," << picks[i].v;
-    }
-}
-
-std::string describe(const std::vector<LatticePoint>& points) {
-    std::string text;
-    for (const auto& point : points) text += "(" + std::to_string(point.u) + "," + std::to_string(point.v) + ") ";
-    return text;
-}
-
-// Two samples on the middle row, A at u = 2/16 and B at u = 10/16. On gap alone
-// the pick is the far corner (16, 0) next to B. A ratio on A far enough above
-// B's brings the pick to A's side, which ends at the bisector u = 6/16.
-const LatticePoint sampleA{2, 8};
-const LatticePoint sampleB{10, 8};
-
-LatticePoint pickFor(double ratioA, double ratioB, bool aFirst) {
-    const std::vector<LatticePoint> samples = aFirst ? std::vector<LatticePoint>{sampleA, sampleB}
-                                                     : std::vector<LatticePoint>{sampleB, sampleA};
-    const std::vector<double> ratios = aFirst ? std::vector<double>{ratioA, ratioB}
-                                              : std::vector<double>{ratioB, ratioA};
-    const auto picks = nextSamples(samples, ratios, 1);
-    if (picks.size() != 1) throw std::runtime_error("expected one pick");
-    return picks.front();
-}
-
-bool nearerA(const LatticePoint& pick) { return distance(pick, sampleA) <= distance(pick, sampleB) + 1e-12; }
-bool nearerB(const LatticePoint& pick) { return distance(pick, sampleB) <= distance(pick, sampleA) + 1e-12; }
+double distance(const Place& a, const Place& b) { return std::hypot(a.u - b.u, a.v - b.v); }
+double distance(const LatticePoint& node, const Place& place) { return distance(Place{node.uf(), node.vf()}, place); }
 
 }  // namespace
 
 // First round
 
-TEST(SamplingFirstLattice, CornersEdgeMiddlesAndCentre) {
+TEST(SamplingFirstLattice, ThreeByThreeAtNodesZeroSixteenThirtyTwo) {
     const auto points = firstLattice();
     ASSERT_EQ(points.size(), 9u);
     std::set<std::pair<int, int>> expected;
-    for (int u : {0, 8, 16})
-        for (int v : {0, 8, 16}) expected.insert({u, v});
+    for (int u : {0, 16, 32})
+        for (int v : {0, 16, 32}) expected.insert({u, v});
     EXPECT_EQ(asSet(points), expected);
 
-    const LatticePoint centre{8, 8};
-    EXPECT_DOUBLE_EQ(centre.uf(), 0.5);
-    EXPECT_DOUBLE_EQ(centre.vf(), 0.5);
-    const LatticePoint corner{16, 0};
-    EXPECT_DOUBLE_EQ(corner.uf(), 1.0);
-    EXPECT_DOUBLE_EQ(corner.vf(), 0.0);
+    EXPECT_DOUBLE_EQ((LatticePoint{16, 32}).uf(), 0.5);
+    EXPECT_DOUBLE_EQ((LatticePoint{16, 32}).vf(), 1.0);
 }
 
-// Next samples
+// Cell centres
 
-TEST(SamplingNextSamples, KeepsSpacingFromSamplesAndPicks) {
-    // Rounds of three from the first lattice, with the worst ratio moving around
-    std::vector<LatticePoint> samples = firstLattice();
-    for (int round = 0; round < 6; ++round) {
-        std::vector<double> ratios(samples.size(), 0.3);
-        ratios[static_cast<std::size_t>(round * 5) % samples.size()] = 4.0 + round;
-        const auto picks = nextSamples(samples, ratios, 3);
-        EXPECT_EQ(picks.size(), 3u) << "round " << round;
-        expectSpaced(samples, picks);
-        samples.insert(samples.end(), picks.begin(), picks.end());
+TEST(SamplingCellCentre, HalfAPitchFromItsNodes) {
+    for (const auto& cell : std::vector<std::pair<int, int>>{{0, 0}, {7, 20}, {31, 0}, {31, 31}}) {
+        const Place centre = cellCentre(cell.first, cell.second);
+        EXPECT_DOUBLE_EQ(centre.u - cell.first * kPitch, 1.0 / 64);
+        EXPECT_DOUBLE_EQ((cell.first + 1) * kPitch - centre.u, 1.0 / 64);
+        EXPECT_DOUBLE_EQ(centre.v - cell.second * kPitch, 1.0 / 64);
+        EXPECT_DOUBLE_EQ((cell.second + 1) * kPitch - centre.v, 1.0 / 64);
     }
-
-    // The closest allowed spacing on the lattice is two steps (0.125), a diagonal
-    // step (0.088) is too close
-    const auto around = nextSamples({{8, 8}}, {1.0}, 200);
-    expectSpaced({{8, 8}}, around);
-    for (const auto& pick : around) EXPECT_FALSE(std::abs(pick.u - 8) == 1 && std::abs(pick.v - 8) == 1);
-    bool twoSteps = false;
-    for (std::size_t i = 0; i < around.size(); ++i)
-        for (std::size_t j = 0; j < i; ++j) twoSteps = twoSteps || std::fabs(distance(around[i], around[j]) - 0.125) < 1e-12;
-    EXPECT_TRUE(twoSteps);
+    EXPECT_EQ(centreIndex(31, 31), cells * cells - 1);
 }
 
-TEST(SamplingNextSamples, ReturnsAtMostCount) {
+TEST(SamplingCellCentre, OutOfRangeThrows) {
+    EXPECT_THROW(cellCentre(-1, 0), std::out_of_range);
+    EXPECT_THROW(cellCentre(0, -1), std::out_of_range);
+    EXPECT_THROW(cellCentre(32, 0), std::out_of_range);
+    EXPECT_THROW(cellCentre(0, 32), std::out_of_range);
+    EXPECT_NO_THROW(cellCentre(31, 31));
+}
+
+TEST(SamplingSnapToCentre, CentreOfTheHoldingCell) {
+    // 0.3 * 32 = 9.6 and 0.71 * 32 = 22.72
+    EXPECT_EQ(snapToCentre(0.3, 0.71), cellCentre(9, 22));
+
+    // a node belongs to the cell above it
+    EXPECT_EQ(snapToCentre(kPitch - 1e-9, 0.5), cellCentre(0, 16));
+    EXPECT_EQ(snapToCentre(kPitch, 0.5 - 1e-9), cellCentre(1, 15));
+}
+
+TEST(SamplingSnapToCentre, ClampsToTheSquare) {
+    EXPECT_EQ(snapToCentre(0, 0), cellCentre(0, 0));
+    EXPECT_EQ(snapToCentre(1.0, 1.0), cellCentre(31, 31));
+    EXPECT_EQ(snapToCentre(1.0 - 1e-9, 0), cellCentre(31, 0));
+    EXPECT_EQ(snapToCentre(-0.4, 1.7), cellCentre(0, 31));
+    EXPECT_EQ(snapToCentre(1e9, -1e9), cellCentre(31, 0));
+}
+
+TEST(SamplingSnapToCentre, NonFinitePlaceThrows) {
+    EXPECT_THROW(snapToCentre(notANumber, 0.5), std::invalid_argument);
+    EXPECT_THROW(snapToCentre(0.5, notANumber), std::invalid_argument);
+    EXPECT_THROW(snapToCentre(infinity, 0.5), std::invalid_argument);
+    EXPECT_THROW(snapToCentre(0.5, -infinity), std::invalid_argument);
+}
+
+// Free nodes
+
+TEST(SamplingIsFree, OnePitchFromASample) {
+    const LatticePoint node{8, 8};
+    EXPECT_TRUE(isFree(node, {}, {}));
+    EXPECT_FALSE(isFree(node, {{8, 8}}, {}));
+    EXPECT_TRUE(isFree(node, {{9, 8}}, {}));
+    EXPECT_TRUE(isFree(node, {{8, 7}}, {}));
+    EXPECT_TRUE(isFree(node, {{9, 9}}, {}));
+    EXPECT_FALSE(isFree(node, {{0, 0}, {20, 3}, {8, 8}}, {}));
+}
+
+TEST(SamplingIsFree, OnePitchFromAProofPlace) {
+    const LatticePoint node{8, 8};
+    EXPECT_FALSE(isFree(node, {}, {{node.uf() + kPitch - 1e-6, node.vf()}}));
+    EXPECT_TRUE(isFree(node, {}, {{node.uf() + kPitch + 1e-6, node.vf()}}));
+    EXPECT_FALSE(isFree(node, {}, {{node.uf(), node.vf() - kPitch + 1e-6}}));
+    EXPECT_TRUE(isFree(node, {}, {{node.uf(), node.vf() - kPitch - 1e-6}}));
+    EXPECT_TRUE(isFree(node, {}, {{node.uf() + kPitch, node.vf()}}));
+
+    // a cell centre bars its four nodes, sqrt(2) / 64 away, and none beyond
+    const Place centre = cellCentre(8, 8);
+    for (const LatticePoint corner : {LatticePoint{8, 8}, {9, 8}, {8, 9}, {9, 9}})
+        EXPECT_FALSE(isFree(corner, {}, {centre})) << corner.u << "," << corner.v;
+    for (const LatticePoint beyond : {LatticePoint{7, 8}, {10, 9}, {8, 10}, {9, 7}})
+        EXPECT_TRUE(isFree(beyond, {}, {centre})) << beyond.u << "," << beyond.v;
+}
+
+// Risk picks
+
+TEST(SamplingRiskPicks, HigherRiskWinsInEitherOrder) {
+    // (2, 3) comes first in node order
+    const LatticePoint early{2, 3}, late{20, 25};
+    ASSERT_LT(nodeIndex(early), nodeIndex(late));
+    for (const auto& risks : std::vector<std::pair<double, double>>{{2.0, 1.0}, {1.0, 2.0}}) {
+        auto risk = barredNodes();
+        at(risk, early) = risks.first;
+        at(risk, late) = risks.second;
+        const auto picks = riskPicks(risk, {}, {}, 1);
+        ASSERT_EQ(picks.size(), 1u);
+        EXPECT_EQ(picks.front(), risks.first > risks.second ? early : late);
+
+        // asked for both, the higher comes first
+        const auto both = riskPicks(risk, {}, {}, 2);
+        ASSERT_EQ(both.size(), 2u);
+        EXPECT_EQ(both.front(), picks.front());
+    }
+}
+
+TEST(SamplingRiskPicks, TieGoesToLowerIndex) {
+    auto risk = barredNodes();
+    at(risk, {20, 25}) = 1.5;
+    at(risk, {2, 3}) = 1.5;
+    EXPECT_EQ(riskPicks(risk, {}, {}, 1), (std::vector<LatticePoint>{{2, 3}}));
+
+    // NaN against infinity is a tie as well
+    at(risk, {20, 25}) = notANumber;
+    at(risk, {2, 3}) = infinity;
+    EXPECT_EQ(riskPicks(risk, {}, {}, 1), (std::vector<LatticePoint>{{2, 3}}));
+}
+
+TEST(SamplingRiskPicks, NaNRanksHighest) {
+    for (bool nanFirst : {true, false}) {
+        auto risk = barredNodes();
+        at(risk, {2, 3}) = nanFirst ? notANumber : 1e300;
+        at(risk, {20, 25}) = nanFirst ? 1e300 : notANumber;
+        const LatticePoint expected = nanFirst ? LatticePoint{2, 3} : LatticePoint{20, 25};
+        EXPECT_EQ(riskPicks(risk, {}, {}, 1), std::vector<LatticePoint>{expected});
+    }
+}
+
+TEST(SamplingRiskPicks, MinusInfinityIsNeverPicked) {
+    EXPECT_TRUE(riskPicks(barredNodes(), {}, {}, 3).empty());
+
+    // one open node is picked once, whatever the count
+    auto risk = barredNodes();
+    at(risk, {5, 6}) = -1e300;
+    EXPECT_EQ(riskPicks(risk, {}, {}, 3), (std::vector<LatticePoint>{{5, 6}}));
+}
+
+TEST(SamplingRiskPicks, CountZeroOrNegativeGivesNone) {
+    const std::vector<double> risk(std::size_t(kLattice * kLattice), 1.0);
+    EXPECT_TRUE(riskPicks(risk, {}, {}, 0).empty());
+    EXPECT_TRUE(riskPicks(risk, {}, {}, -1).empty());
+    EXPECT_EQ(riskPicks(risk, {}, {}, 1).size(), 1u);
+}
+
+TEST(SamplingRiskPicks, KeepsOffSamplesProofAndEarlierPicks) {
+    // risks fall from (16, 16), a sample, through its neighbour and the four
+    // nodes of cell (10, 10), which holds a proof place
+    auto risk = barredNodes();
+    at(risk, {16, 16}) = 9;
+    at(risk, {10, 10}) = 8;
+    at(risk, {11, 10}) = 7;
+    at(risk, {10, 11}) = 6;
+    at(risk, {11, 11}) = 5;
+    at(risk, {16, 17}) = 4;
+    at(risk, {3, 30}) = 3;
     const auto samples = firstLattice();
-    const std::vector<double> ratios(samples.size(), 1.0);
-    EXPECT_TRUE(nextSamples(samples, ratios, 0).empty());
-    EXPECT_TRUE(nextSamples(samples, ratios, -2).empty());
-    EXPECT_EQ(nextSamples(samples, ratios, 1).size(), 1u);
-    EXPECT_EQ(nextSamples(samples, ratios, 3).size(), 3u);
+    const std::vector<Place> proof{cellCentre(10, 10)};
 
-    // Asked for more than the lattice holds, it stops when no point is free
-    const auto all = nextSamples(samples, ratios, 1000);
-    EXPECT_LT(all.size(), 1000u);
-    expectSpaced(samples, all);
-    std::vector<LatticePoint> taken = samples;
-    taken.insert(taken.end(), all.begin(), all.end());
-    EXPECT_TRUE(nextSamples(taken, std::vector<double>(taken.size(), 1.0), 3).empty());
-    LatticePoint found;
-    EXPECT_FALSE(nearestFree(0.5, 0.5, taken, found));
+    const auto picks = riskPicks(risk, samples, proof, 5);
+    EXPECT_EQ(picks, (std::vector<LatticePoint>{{16, 17}, {3, 30}}));
+
+    // without the proof place its nodes come first
+    EXPECT_EQ(riskPicks(risk, samples, {}, 2), (std::vector<LatticePoint>{{10, 10}, {11, 10}}));
 }
 
-TEST(SamplingNextSamples, PicksGapNextToWorseSample) {
-    // Gap alone: the far corner next to B, in either order
-    for (bool aFirst : {true, false}) {
-        const LatticePoint pick = pickFor(1.0, 1.0, aFirst);
-        EXPECT_EQ(pick, (LatticePoint{16, 0})) << describe({pick});
-    }
+TEST(SamplingRiskPicks, FullLatticeGivesFewerThanAsked) {
+    std::vector<LatticePoint> samples;
+    for (int u = 0; u < kLattice; ++u)
+        for (int v = 0; v < kLattice; ++v) samples.push_back({u, v});
+    const std::vector<LatticePoint> open{{4, 4}, {17, 2}, {30, 31}};
+    for (const auto& node : open) samples.erase(std::find(samples.begin(), samples.end(), node));
 
-    // Unequal ratios, the worse one first and second
-    for (bool aFirst : {true, false}) {
-        const LatticePoint towardsA = pickFor(6.0, 2.5, aFirst);
-        EXPECT_TRUE(nearerA(towardsA)) << describe({towardsA}) << (aFirst ? "A first" : "B first");
-        const LatticePoint towardsB = pickFor(2.5, 6.0, aFirst);
-        EXPECT_TRUE(nearerB(towardsB)) << describe({towardsB}) << (aFirst ? "A first" : "B first");
-        EXPECT_FALSE(nearerA(towardsB)) << describe({towardsB});
-    }
+    const std::vector<double> risk(std::size_t(kLattice * kLattice), 1.0);
+    EXPECT_EQ(asSet(riskPicks(risk, samples, {}, 5)), asSet(open));
+
+    samples.insert(samples.end(), open.begin(), open.end());
+    EXPECT_TRUE(riskPicks(risk, samples, {}, 5).empty());
 }
 
-TEST(SamplingNextSamples, RatiosBelowFloorCountAsFloor) {
-    // Ratios of 1.9 and 0.5 both count as 2, so gap alone decides. Just past the
-    // floor, 2.5 against 2 is enough to move the pick to A's side.
-    for (bool aFirst : {true, false}) {
-        EXPECT_EQ(pickFor(1.9, 0.5, aFirst), (LatticePoint{16, 0}));
-        EXPECT_TRUE(nearerA(pickFor(2.5, 2.0, aFirst))) << (aFirst ? "A first" : "B first");
-    }
+TEST(SamplingRiskPicks, WrongSizeThrows) {
+    const std::size_t nodes = std::size_t(kLattice * kLattice);
+    EXPECT_THROW(riskPicks(std::vector<double>(nodes - 1, 1.0), {}, {}, 1), std::invalid_argument);
+    EXPECT_THROW(riskPicks(std::vector<double>(nodes + 1, 1.0), {}, {}, 1), std::invalid_argument);
+    EXPECT_THROW(riskPicks(flatCentres(1.0), {}, {}, 1), std::invalid_argument);
+    EXPECT_THROW(riskPicks({}, {}, {}, 1), std::invalid_argument);
+    EXPECT_THROW(highestFreeRisk({}, {}, {}), std::invalid_argument);
 }
 
-TEST(SamplingNextSamples, NonFiniteRatioIsWorst) {
-    const double infinity = std::numeric_limits<double>::infinity();
-    for (bool aFirst : {true, false}) {
-        EXPECT_TRUE(nearerA(pickFor(infinity, 50.0, aFirst))) << (aFirst ? "A first" : "B first");
-        EXPECT_TRUE(nearerA(pickFor(std::nan(""), 50.0, aFirst))) << (aFirst ? "A first" : "B first");
-        EXPECT_TRUE(nearerB(pickFor(50.0, infinity, aFirst))) << (aFirst ? "A first" : "B first");
-    }
-
-    // a non-finite ratio outranks any finite one, however large
-    for (bool aFirst : {true, false})
-        EXPECT_TRUE(nearerA(pickFor(infinity, 1e7, aFirst))) << (aFirst ? "A first" : "B first");
-}
-
-TEST(SamplingNextSamples, OrderOfSamplesDoesNotChangePicks) {
-    // Equal ratios on the symmetric first lattice
-    auto samples = firstLattice();
-    std::vector<double> ratios(samples.size(), 1.0);
-    auto reversed = samples;
-    std::reverse(reversed.begin(), reversed.end());
-    EXPECT_EQ(asSet(nextSamples(samples, ratios, 4)), asSet(nextSamples(reversed, ratios, 4)));
-
-    // a lattice point as near to two samples takes the worse of their ratios,
-    // so the picks do not depend on the order of the samples
-    ratios[4] = 5.0;
-    std::vector<double> reversedRatios(ratios.rbegin(), ratios.rend());
-    EXPECT_EQ(asSet(nextSamples(samples, ratios, 3)), asSet(nextSamples(reversed, reversedRatios, 3)));
-    EXPECT_EQ(pickFor(6.0, 2.5, true), pickFor(6.0, 2.5, false));
-}
-
-TEST(SamplingNextSamples, RejectsMismatchedOrMissingRatios) {
+TEST(SamplingHighestFreeRisk, BestFreeNodeOrMinusOne) {
+    auto risk = barredNodes();
+    at(risk, {16, 16}) = 9;   // a sample
+    at(risk, {3, 4}) = 0.7;
+    at(risk, {4, 3}) = 0.2;
     const auto samples = firstLattice();
-    EXPECT_THROW(nextSamples(samples, std::vector<double>(8, 1.0), 3), std::invalid_argument);
-    EXPECT_THROW(nextSamples(samples, std::vector<double>(10, 1.0), 3), std::invalid_argument);
-    EXPECT_THROW(nextSamples(samples, {}, 3), std::invalid_argument);
-    EXPECT_THROW(nextSamples({}, {}, 3), std::invalid_argument);
+    EXPECT_DOUBLE_EQ(highestFreeRisk(risk, samples, {}), 0.7);
+    EXPECT_DOUBLE_EQ(highestFreeRisk(risk, samples, {cellCentre(3, 3)}), -1.0);
+    EXPECT_DOUBLE_EQ(highestFreeRisk(barredNodes(), {}, {}), -1.0);
+
+    at(risk, {4, 3}) = notANumber;
+    EXPECT_EQ(highestFreeRisk(risk, samples, {}), infinity);
 }
 
-// Nearest free point
+// Nearest free node
 
-TEST(SamplingNearestFree, FindsNearestFreePoint) {
+TEST(SamplingNearestFree, NearestOfTheFreeNodes) {
+    // (0.3, 0.71) is (9.6, 22.72) in pitches
+    const Place place{0.3, 0.71};
     LatticePoint found;
+    ASSERT_TRUE(nearestFree(place, {}, {}, found));
+    EXPECT_EQ(found, (LatticePoint{10, 23}));
 
-    // Nothing taken: the lattice point itself, rounded either way
-    ASSERT_TRUE(nearestFree(0.30, 0.71, {}, found));
-    EXPECT_EQ(found, (LatticePoint{5, 11}));
-    ASSERT_TRUE(nearestFree(0.34, 0.66, {}, found));
-    EXPECT_EQ(found, (LatticePoint{5, 11}));
+    // squared distances in pitches: (9, 23) 0.4384 against (10, 22) 0.6784
+    ASSERT_TRUE(nearestFree(place, {{10, 23}}, {}, found));
+    EXPECT_EQ(found, (LatticePoint{9, 23}));
 
-    // A free lattice point two steps from a taken one is its own nearest
-    ASSERT_TRUE(nearestFree(10.0 / 16, 0.5, {{8, 8}}, found));
-    EXPECT_EQ(found, (LatticePoint{10, 8}));
+    // with cell (9, 22) barred: (10, 24) 1.7984 against (9, 24) 1.9984 and (11, 23) 2.0384
+    ASSERT_TRUE(nearestFree(place, {}, {cellCentre(9, 22)}, found));
+    EXPECT_EQ(found, (LatticePoint{10, 24}));
 
-    // The diagonal neighbour is too close, so its query moves one step on
-    ASSERT_TRUE(nearestFree(9.0 / 16, 9.0 / 16, {{8, 8}}, found));
-    EXPECT_GE(distance(found, {8, 8}), spacing);
-    EXPECT_NEAR(std::hypot(found.uf() - 9.0 / 16, found.vf() - 9.0 / 16), 1.0 / 16, 1e-12);
-
-    // Outside the lattice the nearest edge point
-    ASSERT_TRUE(nearestFree(1.3, 0.5, {}, found));
-    EXPECT_EQ(found, (LatticePoint{16, 8}));
+    // outside the square the nearest side node
+    ASSERT_TRUE(nearestFree({1.3, 0.5}, {}, {}, found));
+    EXPECT_EQ(found, (LatticePoint{32, 16}));
 }
 
-TEST(SamplingNearestFree, PicksLeastDistanceInBothOrders) {
-    // (9, 10) comes before (10, 9) in lattice order. Nudged off (9, 9), either can
-    // be the nearer one.
-    LatticePoint found;
-    ASSERT_TRUE(nearestFree(9.0 / 16 + 0.01, 9.0 / 16, {{8, 8}}, found));
-    EXPECT_EQ(found, (LatticePoint{10, 9}));
-    ASSERT_TRUE(nearestFree(9.0 / 16, 9.0 / 16 + 0.01, {{8, 8}}, found));
-    EXPECT_EQ(found, (LatticePoint{9, 10}));
-
-    // The same with the taken point mirrored, so the lattice order runs the other way
-    ASSERT_TRUE(nearestFree(7.0 / 16 - 0.01, 7.0 / 16, {{8, 8}}, found));
-    EXPECT_EQ(found, (LatticePoint{6, 7}));
-    ASSERT_TRUE(nearestFree(7.0 / 16, 7.0 / 16 - 0.01, {{8, 8}}, found));
-    EXPECT_EQ(found, (LatticePoint{7, 6}));
-}
-
-TEST(SamplingNearestFree, FalseOnFullLattice) {
-    // Every point with even u and v leaves no point 0.1 clear of all of them
-    std::vector<LatticePoint> even;
-    for (int u = 0; u < kLattice; u += 2)
-        for (int v = 0; v < kLattice; v += 2) even.push_back({u, v});
+TEST(SamplingNearestFree, FalseWhenNothingIsFree) {
+    std::vector<Place> everyCentre;
+    for (int i = 0; i < cells; ++i)
+        for (int j = 0; j < cells; ++j) everyCentre.push_back(cellCentre(i, j));
     LatticePoint found{3, 3};
-    for (double u : {0.0, 0.37, 1.0})
-        EXPECT_FALSE(nearestFree(u, 0.5, even, found));
+    for (const Place place : {Place{0, 0}, Place{0.37, 0.5}, Place{1, 1}})
+        EXPECT_FALSE(nearestFree(place, {}, everyCentre, found));
     EXPECT_EQ(found, (LatticePoint{3, 3}));
-
-    // One point fewer and that point is free again
-    even.erase(std::find(even.begin(), even.end(), LatticePoint{8, 8}));
-    ASSERT_TRUE(nearestFree(0.1, 0.9, even, found));
-    EXPECT_EQ(found, (LatticePoint{8, 8}));
 }
 
-TEST(SamplingNearestFree, GarbledQueryFindsNothing) {
-    for (const auto& query : {std::pair<double, double>{std::nan(""), 0.5}, {0.5, std::nan("")}}) {
-        LatticePoint found;
-        bool any = false;
-        try {
-            any = nearestFree(query.first, query.second, {{8, 8}}, found);
-        } catch (const std::invalid_argument&) {
-            any = false;
-        }
-        EXPECT_FALSE(any);
+TEST(SamplingNearestFree, NaNPlaceFindsNothing) {
+    LatticePoint found;
+    EXPECT_FALSE(nearestFree(Place{notANumber, 0.5}, {}, {}, found));
+    EXPECT_FALSE(nearestFree(Place{0.5, notANumber}, {}, {}, found));
+}
+
+// Risk centres
+
+TEST(SamplingRiskCentres, HighestFirstInEitherOrder) {
+    for (const auto& risks : std::vector<std::pair<double, double>>{{2.0, 1.0}, {1.0, 2.0}}) {
+        auto risk = flatCentres();
+        at(risk, 5, 5) = risks.first;
+        at(risk, 20, 20) = risks.second;
+        const auto chosen = riskCentres(risk, {}, {}, {}, 2, 0.1);
+        const std::vector<Place> expected = risks.first > risks.second
+                                                ? std::vector<Place>{cellCentre(5, 5), cellCentre(20, 20)}
+                                                : std::vector<Place>{cellCentre(20, 20), cellCentre(5, 5)};
+        EXPECT_EQ(chosen, expected);
     }
+
+    // ties go to the lower index and NaN ranks highest
+    auto risk = flatCentres();
+    at(risk, 20, 20) = 3;
+    at(risk, 5, 5) = 3;
+    EXPECT_EQ(riskCentres(risk, {}, {}, {}, 1, 0.1), std::vector<Place>{cellCentre(5, 5)});
+    at(risk, 25, 1) = notANumber;
+    EXPECT_EQ(riskCentres(risk, {}, {}, {}, 1, 0.1), std::vector<Place>{cellCentre(25, 1)});
+
+    EXPECT_TRUE(riskCentres(risk, {}, {}, {}, 0, 0.1).empty());
+    EXPECT_TRUE(riskCentres(risk, {}, {}, {}, -1, 0.1).empty());
+}
+
+TEST(SamplingRiskCentres, SpacedFromEachOther) {
+    // three cells over and one up is sqrt(10) / 32 = 0.0988 away, two up 0.1127
+    auto risk = flatCentres();
+    at(risk, 10, 10) = 3;
+    at(risk, 13, 11) = 2;
+    at(risk, 13, 12) = 1;
+    EXPECT_EQ(riskCentres(risk, {}, {}, {}, 2, 0.1), (std::vector<Place>{cellCentre(10, 10), cellCentre(13, 12)}));
+    EXPECT_EQ(riskCentres(risk, {}, {}, {}, 2, 0.098),
+              (std::vector<Place>{cellCentre(10, 10), cellCentre(13, 11)}));
+
+    // whatever the count, no two chosen are closer than the spacing
+    const auto many = riskCentres(flatCentres(1.0), {}, {}, {}, 200, 0.1);
+    EXPECT_GT(many.size(), 50u);
+    EXPECT_LT(many.size(), 200u);
+    for (std::size_t i = 0; i < many.size(); ++i)
+        for (std::size_t k = 0; k < i; ++k) EXPECT_GE(distance(many[i], many[k]), 0.1 - 1e-12);
+}
+
+TEST(SamplingRiskCentres, SpacedFromApartPlaces) {
+    auto risk = flatCentres();
+    at(risk, 10, 10) = 3;
+    at(risk, 20, 20) = 2;
+    const Place centre = cellCentre(10, 10);
+    EXPECT_EQ(riskCentres(risk, {}, {}, {{centre.u + 0.1 - 1e-6, centre.v}}, 1, 0.1),
+              std::vector<Place>{cellCentre(20, 20)});
+    EXPECT_EQ(riskCentres(risk, {}, {}, {{centre.u + 0.1 + 1e-6, centre.v}}, 1, 0.1), std::vector<Place>{centre});
+    EXPECT_EQ(riskCentres(risk, {}, {}, {{centre.u, centre.v - 0.1 + 1e-6}}, 1, 0.1),
+              std::vector<Place>{cellCentre(20, 20)});
+}
+
+TEST(SamplingRiskCentres, NeverATakenCentre) {
+    // a taken centre is passed over but does not hold its neighbours off
+    auto risk = flatCentres();
+    at(risk, 10, 10) = 3;
+    at(risk, 10, 11) = 2;
+    const auto chosen = riskCentres(risk, {}, {cellCentre(10, 10)}, {}, 1, 0.1);
+    EXPECT_EQ(chosen, std::vector<Place>{cellCentre(10, 11)});
+}
+
+TEST(SamplingRiskCentres, NeverWithinAPitchOfASample) {
+    // the four cells round node (10, 10) are sqrt(2) / 64 from it, (10, 11) is
+    // sqrt(10) / 64, just past a pitch
+    auto risk = flatCentres();
+    for (int i : {9, 10})
+        for (int j : {9, 10}) at(risk, i, j) = 5;
+    at(risk, 10, 11) = 1;
+    const auto chosen = riskCentres(risk, {{10, 10}}, {}, {}, 1, 0.1);
+    ASSERT_EQ(chosen, std::vector<Place>{cellCentre(10, 11)});
+    EXPECT_GE(distance(LatticePoint{10, 10}, chosen.front()), kPitch);
+
+    // no centre is a pitch clear of a sample on every node
+    std::vector<LatticePoint> everyNode;
+    for (int u = 0; u < kLattice; ++u)
+        for (int v = 0; v < kLattice; ++v) everyNode.push_back({u, v});
+    EXPECT_TRUE(riskCentres(flatCentres(1.0), everyNode, {}, {}, 3, 0.1).empty());
+}
+
+TEST(SamplingRiskCentres, WrongSizeThrows) {
+    EXPECT_THROW(riskCentres(std::vector<double>(std::size_t(cells * cells) - 1, 1.0), {}, {}, {}, 1, 0.1),
+                 std::invalid_argument);
+    EXPECT_THROW(riskCentres(std::vector<double>(std::size_t(kLattice * kLattice), 1.0), {}, {}, {}, 1, 0.1),
+                 std::invalid_argument);
+    EXPECT_THROW(riskCentres({}, {}, {}, {}, 1, 0.1), std::invalid_argument);
+}
+
+// Proof points off samples
+
+TEST(SamplingCheckOffSamples, ProofOnASampleThrows) {
+    const auto samples = firstLattice();
+    EXPECT_THROW(checkOffSamples({{0.5, 0.5}}, samples), std::logic_error);
+    EXPECT_THROW(checkOffSamples({cellCentre(3, 3), {1.0, 0.0}}, samples), std::logic_error);
+    EXPECT_THROW(checkOffSamples({{3 * kPitch, 7 * kPitch}}, {{3, 7}}), std::logic_error);
+}
+
+TEST(SamplingCheckOffSamples, JustOffPasses) {
+    const auto samples = firstLattice();
+    EXPECT_NO_THROW(checkOffSamples({{0.5 + 1e-6, 0.5}}, samples));
+    EXPECT_NO_THROW(checkOffSamples({{1.0, 1e-6}}, samples));
+    EXPECT_NO_THROW(checkOffSamples({}, samples));
+    EXPECT_NO_THROW(checkOffSamples({{0.5, 0.5}}, {}));
 }

@@ -62,6 +62,24 @@ TEST(Cache, KeyChangesWhenAnIncludedFileChanges) {
     fs::remove_all(folder);
 }
 
+TEST(Cache, RunFoldersShareKeysAndTheSpiceinitCounts) {
+    const std::string deck = "* two run folders\n.include \"" + cases + "/top.sp\"\n.end\n";
+    const auto first = scratch("cachekey_first");
+    const auto second = scratch("cachekey_second");
+    for (const auto& folder : {first, second}) std::ofstream((folder / ".spiceinit").string()) << "set num_threads=1\n";
+    auto key = [&](const fs::path& folder) {
+        const auto init = (folder / ".spiceinit").string();
+        return Cache::pointKey(deckKey(deck, "ngspice-45", includedFiles(deck, folder.string(), {}, init), init),
+                               "tran 1p 1n");
+    };
+    EXPECT_EQ(key(first), key(second));
+
+    std::ofstream((second / ".spiceinit").string()) << "set num_threads=1\nset ngbehavior=hs\n";
+    EXPECT_NE(key(first), key(second));
+    fs::remove_all(first);
+    fs::remove_all(second);
+}
+
 TEST(Cache, PutAndGetByKey) {
     const auto folder = scratch("cache");
     Cache cache(folder.string());

@@ -1,0 +1,238 @@
+// The job's sampling loop run on the committed dense grids, where every node's
+// true value is known. For each risk indicator it prints how well the indicator's
+// highest-risk nodes find the largest true errors, and what a loop driven by
+// it leaves over 5% or 2 ps, with the process kept and with the plan's
+// leave-one-out choice between the families. Run by make study; it gates nothing.
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <future>
+#include <map>
+#include <string>
+#include <thread>
+#include <vector>
+
+#include "job/characterise.h"
+#include "job/grids.h"
+
+namespace fs = std::filesystem;
+using namespace adapt;
+using model::Indicator;
+using model::LatticePoint;
+
+namespace {
+
+constexpr int kTopNodes = 8;
+const std::vector<Indicator> kIndicators{Indicator::disagreement, Indicator::deviation, Indicator::larger};
+
+struct Unit {
+    std::string name;
+    job::TruthGrid grid;
+    model::Domain domain;
+};
+
+std::vector<Unit> units() {
+    std::vector<Unit> out;
+    const fs::path root = fs::path(ADAPT_SOURCE_DIR) / "tests" / "cases" / "model";
+    std::vector<fs::path> files;
+    for (const auto& entry : fs::recursive_directory_iterator(root))
+        if (entry.path().extension() == ".csv") files.push_back(entry.path());
+    std::sort(files.begin(), files.end());
+    for (const auto& file : files) {
+        Unit unit;
+        unit.grid = job::readTruthGrid(file.string());
+        unit.name = unit.grid.cell + " " + unit.grid.corner + " " + unit.grid.unit;
+        unit.domain = {unit.grid.slews.front(), unit.grid.slews.back(), unit.grid.loads.front(), unit.grid.loads.back()};
+        out.push_back(unit);
+    }
+    if (out.empty()) throw std::runtime_error("no grids under " + root.string());
+    return out;
+}
+
+// grid nodes are the even nodes of the candidate lattice
+bool onGrid(const LatticePoint& node) { return node.u % 2 == 0 && node.v % 2 == 0; }
+
+// true error of the kept fits at a grid node, worst over the quantities, to 5% or 2 ps
+double trueError(const job::SampleSet& set, const Unit& unit, int i, int j) {
+    double worst = 0;
+    for (const auto& quantity : job::kQuantities) {
+        const double predicted = set.fits.at(quantity).kept().model->predict(unit.grid.slews[std::size_t(i)],
+                                                                             unit.grid.loads[std::size_t(j)]);
+        worst = std::max(worst, job::kProofBound.ratio(predicted, unit.grid.values.at(quantity)(i, j)));
+    }
+    return worst;
+}
+
+struct Capture {
+    double sum = 0;
+    int rounds = 0;
+    int over = 0;    // rounds with a node over the bound
+    int found = 0;   // of those, rounds whose top nodes hold one
+};
+
+struct Outcome {
+    std::string label;
+    int samples = 0;
+    double stopRisk = 0;
+    double worst = 0;
+    int over = 0;
+    int worstI = 0, worstJ = 0;
+    std::map<Indicator, Capture> capture;
+};
+
+// Scores each indicator's top nodes against the true errors of the set's fits.
+void score(const job::SampleSet& set, const Unit& unit, std::map<Indicator, Capture>& capture) {
+    job::SampleSet both;
+    both.lattice = set.lattice;
+    both.values = set.values;
+    job::SamplingRule rule;
+    rule.indicator = Indicator::larger;
+    job::fitAll(both, unit.domain, rule);
+
+    double largest = 0;
+    std::vector<std::pair<int, int>> free;
+    for (int i = 0; i < job::kGridPoints; ++i)
+        for (int j = 0; j < job::kGridPoints; ++j) {
+            if (std::find(set.lattice.begin(), set.lattice.end(), LatticePoint{2 * i, 2 * j}) != set.lattice.end())
+                continue;
+            free.push_back({i, j});
+            largest = std::max(largest, trueError(both, unit, i, j));
+        }
+    for (auto indicator : kIndicators) {
+        const auto risk = job::nodeRisk(both, unit.domain, indicator);
+        auto ranked = free;
+        std::stable_sort(ranked.begin(), ranked.end(), [&](const auto& a, const auto& b) {
+            return risk[std::size_t(model::nodeIndex({2 * a.first, 2 * a.second}))] >
+                   risk[std::size_t(model::nodeIndex({2 * b.first, 2 * b.second}))];
+        });
+        double best = 0;
+        for (int k = 0; k < kTopNodes && k < int(ranked.size()); ++k)
+            best = std::max(best, trueError(both, unit, ranked[std::size_t(k)].first, ranked[std::size_t(k)].second));
+        auto& entry = capture[indicator];
+        entry.sum += largest > 0 ? best / largest : 1.0;
+        ++entry.rounds;
+        if (largest > 1) {
+            ++entry.over;
+            if (best > 1) ++entry.found;
+        }
+    }
+}
+
+// The job's loop on the grid nodes under one rule, one round at a time.
+Outcome run(const Unit& unit, job::SamplingRule rule, bool scored) {
+    rule.candidates.assign(std::size_t(model::kLattice * model::kLattice), false);
+    for (int u = 0; u < model::kLattice; ++u)
+        for (int v = 0; v < model::kLattice; ++v) rule.candidates[std::size_t(model::nodeIndex({u, v}))] = onGrid({u, v});
+    std::vector<model::Place> proof;
+    for (const auto& point : job::fixedProofPoints(unit.name, unit.domain, {})) proof.push_back(point.place);
+
+    const job::MeasureNodes measure = [&](const std::vector<LatticePoint>& nodes) {
+        std::vector<job::Values> out;
+        for (const auto& node : nodes) {
+            if (!onGrid(node)) throw std::logic_error("node off the grid");
+            job::Values values;
+            for (const auto& quantity : job::kQuantities)
+                values[quantity] = unit.grid.values.at(quantity)(node.u / 2, node.v / 2);
+            out.push_back(values);
+        }
+        return out;
+    };
+
+    Outcome outcome;
+    job::SampleSet set;
+    const int limit = rule.limit;
+    for (int size = 9;; size += job::kPicksPerRound) {
+        rule.limit = std::min(size, limit);
+        job::sampleRounds(set, unit.domain, proof, measure, rule);
+        if (scored) score(set, unit, outcome.capture);
+        if (set.stopRisk < job::kStopRisk || int(set.lattice.size()) < rule.limit || rule.limit == limit) break;
+    }
+
+    outcome.samples = int(set.lattice.size());
+    outcome.stopRisk = set.stopRisk;
+    for (int i = 0; i < job::kGridPoints; ++i)
+        for (int j = 0; j < job::kGridPoints; ++j) {
+            const double error = trueError(set, unit, i, j);
+            if (error > 1) ++outcome.over;
+            if (error > outcome.worst) {
+                outcome.worst = error;
+                outcome.worstI = i;
+                outcome.worstJ = j;
+            }
+        }
+    return outcome;
+}
+
+}  // namespace
+
+int main() {
+    const auto all = units();
+
+    // every unit under every rule, on every core
+    struct Task {
+        const Unit* unit;
+        std::string label;
+        job::SamplingRule rule;
+        bool scored;
+    };
+    std::vector<Task> tasks;
+    for (const auto& unit : all) {
+        for (auto indicator : kIndicators) {
+            job::SamplingRule rule;
+            rule.indicator = indicator;
+            tasks.push_back({&unit, model::indicatorName(indicator), rule, indicator == job::kIndicator});
+        }
+        job::SamplingRule plan;
+        plan.keepByLeaveOneOut = true;
+        tasks.push_back({&unit, "deviation, LOO family", plan, false});
+    }
+    std::vector<Outcome> outcomes(tasks.size());
+    const std::size_t workers = std::max(1u, std::thread::hardware_concurrency());
+    for (std::size_t start = 0; start < tasks.size(); start += workers) {
+        std::vector<std::future<Outcome>> running;
+        for (std::size_t k = start; k < std::min(tasks.size(), start + workers); ++k)
+            running.push_back(std::async(std::launch::async, [&task = tasks[k]] {
+                return run(*task.unit, task.rule, task.scored);
+            }));
+        for (std::size_t k = 0; k < running.size(); ++k) outcomes[start + k] = running[k].get();
+    }
+
+    std::printf("Loops to the job's limit of %d samples, true error of the kept fits at the 289 nodes\n",
+                job::kSampleCap - job::kRefitRoom);
+    std::printf("%-52s %-22s %7s %6s %7s %6s %18s\n", "unit", "rule", "samples", "stop", "worst", "over",
+                "worst at ps, fF");
+    std::map<std::string, std::pair<int, double>> summary;
+    for (std::size_t k = 0; k < tasks.size(); ++k) {
+        const auto& task = tasks[k];
+        const auto& outcome = outcomes[k];
+        std::printf("%-52s %-22s %7d %6.2f %7.2f %6d %9.1f %8.2f\n", task.unit->name.c_str(), task.label.c_str(),
+                    outcome.samples, outcome.stopRisk, outcome.worst, outcome.over,
+                    task.unit->grid.slews[std::size_t(outcome.worstI)] * 1e12,
+                    task.unit->grid.loads[std::size_t(outcome.worstJ)] * 1e15);
+        auto& line = summary[task.label];
+        if (outcome.worst > 1) ++line.first;
+        line.second = std::max(line.second, outcome.worst);
+    }
+    std::printf("\n%-22s %16s %14s\n", "rule", "units over bound", "worst of all");
+    for (const auto& [label, line] : summary)
+        std::printf("%-22s %10d of %zu %14.2f\n", label.c_str(), line.first, all.size(), line.second);
+
+    std::printf("\nHighest %d risk nodes against the largest true error, every round of the job's loop\n", kTopNodes);
+    std::printf("%-13s %7s %14s %24s\n", "ranked by", "rounds", "mean capture", "rounds found over bound");
+    std::map<Indicator, Capture> total;
+    for (const auto& outcome : outcomes)
+        for (const auto& [indicator, capture] : outcome.capture) {
+            auto& sum = total[indicator];
+            sum.sum += capture.sum;
+            sum.rounds += capture.rounds;
+            sum.over += capture.over;
+            sum.found += capture.found;
+        }
+    for (auto indicator : kIndicators) {
+        const auto& capture = total[indicator];
+        std::printf("%-13s %7d %14.3f %17d of %d\n", model::indicatorName(indicator), capture.rounds,
+                    capture.rounds ? capture.sum / capture.rounds : 0.0, capture.found, capture.over);
+    }
+    return 0;
+}
