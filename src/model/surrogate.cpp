@@ -179,11 +179,10 @@ std::vector<std::vector<int>> termSubsets(int maxCount) {
 // Gaussian process family
 
 // Values are fitted in ps with unit kernel variance, so the nugget is relative
-// to the kernel. The process works in square-root coordinates of slew and load
-// with a Matern 5/2 kernel: on dense ngspice grids of four arcs (tests/cases/model)
-// this met the bound from fewer samples than ln coordinates or a squared
-// exponential, whose smoothness cannot follow the knee where an output edge
-// turns from input-limited to load-limited.
+// to the kernel. The process works in cube-root coordinates of slew and load
+// with a Matern 5/2 kernel. Cube roots spread the small slews and loads more
+// than square roots and less than logarithms, and on the dense grids in
+// tests/cases/model they left the smallest written-table error (doc/method.md).
 constexpr double relativeNugget = 1e-6;
 constexpr std::array<double, 7> lengthGrid{0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0};
 constexpr std::size_t fullTrendSamples = 13;
@@ -211,7 +210,7 @@ Eigen::VectorXd trendRow(int size, double s, double c) {
 }
 
 std::array<double, 2> processPoint(const Domain& domain, double slew, double load) {
-    return {std::sqrt(slew / domain.slewMax), std::sqrt(load / domain.loadMax)};
+    return {std::cbrt(slew / domain.slewMax), std::cbrt(load / domain.loadMax)};
 }
 
 double kernel(double du, double dv, double lengthU, double lengthV) {
@@ -245,7 +244,7 @@ public:
         return {{"family", family()},
                 {"value_unit", "ps"},
                 {"kernel", "matern_5_2"},
-                {"coordinates", "sqrt(slew / slew_max), sqrt(load / load_max)"},
+                {"coordinates", "cbrt(slew / slew_max), cbrt(load / load_max)"},
                 {"length_u", lengthU_},
                 {"length_v", lengthV_},
                 {"nugget", relativeNugget},

@@ -64,8 +64,8 @@ struct Fit {
 Fit fitPolynomial(const std::vector<Sample>& samples, const Domain& domain,
                   const table::Bound& share);
 
-// Gaussian process with a Matern 5/2 kernel in (sqrt(slew / slewMax),
-// sqrt(load / loadMax)) and a trend that grows with the samples from [1, C] to
+// Gaussian process with a Matern 5/2 kernel in (cbrt(slew / slewMax),
+// cbrt(load / loadMax)) and a trend that grows with the samples from [1, C] to
 // the tensor basis of the polynomial family.
 Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
                        const table::Bound& share);

@@ -455,7 +455,7 @@ double matern52(double r) {
 }
 
 // The process rebuilt from its own description: the trend terms by name plus
-// the kernel in sqrt(slew / slewMax), sqrt(load / loadMax)
+// the kernel in cbrt(slew / slewMax), cbrt(load / loadMax)
 double replay(const nlohmann::json& description, double slew, double load) {
     const double s = normalisedSlew(slew);
     const double c = normalisedLoad(load);
@@ -469,14 +469,14 @@ double replay(const nlohmann::json& description, double slew, double load) {
     double sum = 0;
     for (std::size_t k = 0; k < names.size(); ++k) sum += beta[k] * termValue(names[k], s, c);
     for (std::size_t i = 0; i < points.size(); ++i)
-        sum += alpha[i] * matern52(std::hypot((std::sqrt(s) - points[i][0]) / lengthU,
-                                              (std::sqrt(c) - points[i][1]) / lengthV));
+        sum += alpha[i] * matern52(std::hypot((std::cbrt(s) - points[i][0]) / lengthU,
+                                              (std::cbrt(c) - points[i][1]) / lengthV));
     return sum * ps;
 }
 
 }  // namespace
 
-TEST(ModelGaussianProcess, MaternInSquareRootCoordinates) {
+TEST(ModelGaussianProcess, MaternInCubeRootCoordinates) {
     const std::vector<Sample> samples = lattice(smooth, 4);
     const std::vector<double> lengths{0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0};
 
@@ -488,8 +488,8 @@ TEST(ModelGaussianProcess, MaternInSquareRootCoordinates) {
         const auto points = description.at("points_uv").get<std::vector<std::array<double, 2>>>();
         ASSERT_EQ(points.size(), samples.size());
         for (std::size_t i = 0; i < samples.size(); ++i) {
-            EXPECT_NEAR(points[i][0], std::sqrt(normalisedSlew(samples[i].slew)), 1e-12);
-            EXPECT_NEAR(points[i][1], std::sqrt(normalisedLoad(samples[i].load)), 1e-12);
+            EXPECT_NEAR(points[i][0], std::cbrt(normalisedSlew(samples[i].slew)), 1e-12);
+            EXPECT_NEAR(points[i][1], std::cbrt(normalisedLoad(samples[i].load)), 1e-12);
         }
 
         // Off the lattice in both axes and in the last interval of each
@@ -557,9 +557,9 @@ TEST(ModelFitBest, KeepsGaussianProcessWhenLower) {
 
 TEST(ModelFitBest, KeepsPolynomialOnTie) {
     // Ratios within a part in a million of the bound tie. Both scale with the
-    // bump, the process lower: a bump of 1e-5 ps leaves them 0.9e-6 apart and
-    // 2e-5 ps leaves them 1.8e-6 apart.
-    const std::vector<Sample> tied = lattice(bump(1e-5 * ps), 5);
+    // bump, the process lower: a bump of 8e-6 ps leaves them 0.82e-6 apart and
+    // 2e-5 ps leaves them 2.04e-6 apart.
+    const std::vector<Sample> tied = lattice(bump(8e-6 * ps), 5);
     const Fit polynomial = fitPolynomial(tied, domain, share);
     const Fit process = fitGaussianProcess(tied, domain, share);
     EXPECT_LT(process.worstRatio, polynomial.worstRatio);
