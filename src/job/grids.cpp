@@ -229,8 +229,8 @@ GridVerdict compareGrid(const TruthGrid& grid, const std::string& deckKey,
     return verdict;
 }
 
-int checkGrids(const std::string& root, const std::string& build, const std::string& kitName,
-               const std::string& variant, const std::string& cornerName, std::ostream& out) {
+std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& build, const std::string& kitName,
+                                   const std::string& variant, const std::string& cornerName) {
     const auto kit = kit::load(root, kitName);
     const auto& corner = kit.corner(cornerName);
     const auto cells = kit::loadCells(root, kitName);
@@ -238,13 +238,7 @@ int checkGrids(const std::string& root, const std::string& build, const std::str
     const auto library = liberty::read(libraryFile);
     const auto header = liberty::readHeader(library);
 
-    int failures = 0;
-    int tables = 0;
-    auto fail = [&](const std::string& text) {
-        ++failures;
-        out << "MISS     " << text << "\n";
-    };
-
+    std::vector<GroupCheck> checks;
     for (const auto& cell : cells) {
         if (std::find(cell.gridCorners.begin(), cell.gridCorners.end(), cornerName) == cell.gridCorners.end())
             continue;
@@ -260,24 +254,27 @@ int checkGrids(const std::string& root, const std::string& build, const std::str
             return false;
         };
 
-        // every unit's grid, then the default groups whose side states all have one
+        // every unit's grid
         std::map<std::string, TruthGrid> grids;
         for (const auto& unit : gridUnits(cell)) {
             const auto path = gridPath(root, kitName, cornerName, cell.name, unit.label());
-            TruthGrid grid;
+            GroupCheck unreadable{cell.name, unit.label()};
             try {
-                grid = readTruthGrid(path);
+                grids[unit.label()] = readTruthGrid(path);
             } catch (const std::exception& error) {
-                fail(error.what());
+                unreadable.problem = error.what();
+                checks.push_back(unreadable);
                 continue;
             }
+            const auto& grid = grids[unit.label()];
             if (grid.kit != kitName || grid.corner != cornerName || grid.cell != cell.name || grid.unit != unit.label()) {
-                fail(path + ": made for " + grid.kit + " " + grid.corner + " " + grid.cell + " " + grid.unit);
-                continue;
+                unreadable.problem = path + ": made for " + grid.kit + " " + grid.corner + " " + grid.cell + " " + grid.unit;
+                checks.push_back(unreadable);
+                grids.erase(unit.label());
             }
-            grids[unit.label()] = grid;
         }
 
+        // the units with a grid, then the default groups whose side states all have one
         struct Target {
             std::string name, output, pin, sense, when;
             std::vector<std::string> states;
@@ -302,22 +299,19 @@ int checkGrids(const std::string& root, const std::string& build, const std::str
         }
 
         for (const auto& target : targets) {
-            const std::string label = cell.name + " " + target.name;
+            GroupCheck check{cell.name, target.name};
             const auto* timing =
                 cellGroup ? findTiming(*cellGroup, target.output, target.pin, target.sense, target.when) : nullptr;
             if (!timing) {
-                // an arc that missed its proof is left out, and adapttables prove
-                // fails unless signoff/pending names it with its error
-                if (missedProof(target.name))
-                    out << "unwritten " << label << ": missed its proof, so it has no table to check\n";
-                else
-                    fail(label + ": has a grid but no table in " + libraryFile);
+                check.missedProof = missedProof(target.name);
+                if (!check.missedProof) check.problem = "has a grid but no table in " + libraryFile;
+                checks.push_back(check);
                 continue;
             }
             std::map<std::string, table::Table> written;
             for (const auto& quantity : kQuantities) {
                 const auto groups = timing->children(quantity);
-                if (groups.empty()) throw liberty::ParseError(label + ": no " + quantity + " table");
+                if (groups.empty()) throw liberty::ParseError(cell.name + " " + target.name + ": no " + quantity + " table");
                 written[quantity] = liberty::readTable(*groups.front(), header, true);
             }
 
@@ -327,30 +321,56 @@ int checkGrids(const std::string& root, const std::string& build, const std::str
                 for (const auto& quantity : kQuantities)
                     truth.values[quantity] = truth.values[quantity].cwiseMax(grids.at(state).values.at(quantity));
 
-            const auto verdict = compareGrid(truth, bench.deckKey(), written);
-            ++tables;
-            if (verdict.stale) {
-                fail(label + ": stale grid, made with deck " + truth.deckKey.substr(0, 12) + " where the deck is now " +
-                     bench.deckKey().substr(0, 12) + "; run make grids");
-                continue;
-            }
-            for (const auto& worst : verdict.worst) {
-                char text[200];
-                std::snprintf(text, sizeof text, "%s %s worst %.2f%% (%.2f ps, %.2f of the bound) at %.4g ns, %.4g fF",
-                              label.c_str(), worst.quantity.c_str(), 100 * std::fabs(worst.table - worst.direct) /
-                                                                         std::fabs(worst.direct),
-                              1e12 * std::fabs(worst.table - worst.direct), worst.ratio, worst.slew * 1e9,
-                              worst.load * 1e15);
-                if (worst.ratio > 1)
-                    fail(std::string(text));
-                else
-                    out << "grid     " << text << "\n";
-            }
-            if (verdict.nodesOver) out << "         " << label << ": " << verdict.nodesOver << " nodes over the bound\n";
+            check.verdict = compareGrid(truth, bench.deckKey(), written);
+            check.checked = true;
+            if (check.verdict.stale)
+                check.problem = "stale grid, made with deck " + truth.deckKey.substr(0, 12) + " where the deck is now " +
+                                bench.deckKey().substr(0, 12) + "; run make grids";
+            checks.push_back(check);
         }
         bench.finish();
     }
-    if (tables == 0) fail(kitName + "/" + cornerName + ": no grid was checked");
+    return checks;
+}
+
+std::string describeNode(const NodeError& node) {
+    char text[160];
+    std::snprintf(text, sizeof text, "%.2f%% (%.2f ps, %.2f of the bound) at %.4g ns, %.4g fF",
+                  100 * std::fabs(node.table - node.direct) / std::fabs(node.direct),
+                  1e12 * std::fabs(node.table - node.direct), node.ratio, node.slew * 1e9, node.load * 1e15);
+    return text;
+}
+
+int checkGrids(const std::string& root, const std::string& build, const std::string& kitName,
+               const std::string& variant, const std::string& cornerName, std::ostream& out) {
+    int failures = 0;
+    int tables = 0;
+    for (const auto& check : gridChecks(root, build, kitName, variant, cornerName)) {
+        const std::string label = check.cell + " " + check.name;
+        if (!check.problem.empty()) {
+            ++failures;
+            out << "MISS     " << label << ": " << check.problem << "\n";
+            continue;
+        }
+        // an arc that missed its proof is left out, and adapttables prove fails
+        // unless signoff/pending names it with its error
+        if (check.missedProof) {
+            out << "unwritten " << label << ": missed its proof, so it has no table to check\n";
+            continue;
+        }
+        ++tables;
+        for (const auto& worst : check.verdict.worst) {
+            const bool over = worst.ratio > 1;
+            failures += over;
+            out << (over ? "MISS     " : "grid     ") << label << " " << worst.quantity << " worst "
+                << describeNode(worst) << "\n";
+        }
+        if (check.verdict.nodesOver) out << "         " << label << ": " << check.verdict.nodesOver << " nodes over the bound\n";
+    }
+    if (tables == 0) {
+        ++failures;
+        out << "MISS     " << kitName << "/" << cornerName << ": no grid was checked\n";
+    }
     out << (failures ? "GRIDS FAIL " : "GRIDS PASS ") << kitName << "/" << variant << "/" << cornerName << ": " << tables
         << " timing groups against their grids, " << failures << " failures\n";
     return failures;

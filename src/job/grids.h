@@ -60,6 +60,20 @@ struct GridVerdict {
 GridVerdict compareGrid(const TruthGrid& grid, const std::string& deckKey,
                         const std::map<std::string, table::Table>& tables);
 
+// One timing group with a grid, against the written library.
+struct GroupCheck {
+    std::string cell, name;
+    std::string problem;        // an unreadable or foreign grid, a stale key or a missing table
+    bool missedProof = false;   // not written because its proof missed
+    bool checked = false;
+    GridVerdict verdict;
+};
+std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& build, const std::string& kit,
+                                   const std::string& variant, const std::string& corner);
+
+// "3.12% (4.50 ps, 0.62 of the bound) at 0.1675 ns, 43.13 fF"
+std::string describeNode(const NodeError& node);
+
 // The gate: every grid of the corner against the written library. Prints the
 // worst node of every table and returns the number of failures (stale grids,
 // missing tables and tables with a node over the bound).

@@ -5,10 +5,12 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <nlohmann/json.hpp>
 #include <sstream>
 
 #include "job/characterise.h"
+#include "job/grids.h"
 #include "job/library.h"
 #include "kit/kit.h"
 
@@ -61,9 +63,9 @@ double median(std::vector<double> values) {
 
 void write(const Options& options) {
     std::ostringstream rows;
-    std::vector<double> samples;
-    int written = 0, missed = 0;
-    long runs = 0, kitRuns = 0, gridRuns = 0;
+    std::vector<double> samples, transients;
+    int written = 0, missed = 0, gridTables = 0;
+    double gridWorst = 0;
 
     std::vector<std::string> kits;
     for (const auto& entry : fs::directory_iterator(fs::path(options.root) / "kits"))
@@ -75,41 +77,78 @@ void write(const Options& options) {
         const auto cells = kit::loadCells(options.root, kitName);
         for (const auto& corner : kit.corners) {
             if (corner.group != "ci") continue;
+
+            // worst grid node of every written group that has a grid
+            std::map<std::string, job::NodeError> gridError;
+            bool anyGrid = false;
+            for (const auto& cell : cells)
+                anyGrid = anyGrid || std::count(cell.gridCorners.begin(), cell.gridCorners.end(), corner.name);
+            if (anyGrid)
+                for (const auto& check : job::gridChecks(options.root, options.build, kitName, "plain", corner.name)) {
+                    if (!check.checked || !check.problem.empty()) continue;
+                    job::NodeError worst;
+                    worst.ratio = -1;
+                    for (const auto& node : check.verdict.worst)
+                        if (node.ratio > worst.ratio) worst = node;
+                    gridError[check.cell + " " + check.name] = worst;
+                }
+
             for (const auto& cell : cells) {
                 const job::Job job{options.root, options.build, kitName, "plain", corner.name, cell.name};
                 std::ifstream in(job::modelPath(job));
                 if (!in) throw std::runtime_error("report: no model " + job::modelPath(job));
                 const json model = json::parse(in);
-                const long kitGrid = model["kit_grid"]["slew"].get<long>() * model["kit_grid"]["load"].get<long>();
                 for (const char* kind : {"arcs", "defaults"}) {
                     for (const auto& arc : model.at(kind)) {
+                        const std::string name = arc.at("name");
                         const bool isDefault = arc.at("default");
-                        const int sampleCount = isDefault ? 0 : int(arc.at("samples").size());
-                        // each round holds the points of the rounds before it
-                        int proofCount = arc.at("proof").empty() ? 0 : int(arc.at("proof").back().at("points").size());
-                        if (isDefault && arc.at("states").size() == 1) proofCount = 0;
+                        const bool shared = isDefault && arc.at("states").size() == 1;
+
+                        // proof points of the last round, which holds every round's points, by kind
+                        std::map<std::string, int> kinds;
+                        if (!arc.at("proof").empty())
+                            for (const auto& point : arc.at("proof").back().at("points")) ++kinds[point.at("kind")];
+                        int proofCount = 0;
+                        for (const auto& [kindName, count] : kinds) proofCount += count;
+                        const std::string proofText =
+                            shared ? "as its state"
+                                   : std::to_string(kinds["halton"]) + "/" + std::to_string(kinds["side"]) + "/" +
+                                         std::to_string(kinds["risk"]) + "/" + std::to_string(kinds["edge"]);
+
+                        std::string sampleText = shared ? "as its state" : std::to_string(arc.at("states").size()) + " states";
+                        std::string stopText = "", transientText = "";
+                        if (!isDefault) {
+                            const int sampleCount = int(arc.at("samples").size());
+                            // a calibration run and the two convergence runs besides samples and proof
+                            const int unitRuns = sampleCount + proofCount + 3;
+                            samples.push_back(sampleCount);
+                            transients.push_back(unitRuns);
+                            sampleText = std::to_string(sampleCount);
+                            stopText = format("%.2f", arc.at("stop_risk").get<double>());
+                            transientText = std::to_string(unitRuns);
+                        }
+
                         const auto [percent, picoseconds] =
                             arc.at("worst").is_null() ? std::pair<double, double>{0, 0} : entryError(arc.at("worst"));
-                        const long grid = arc["grid"]["slew"].get<long>() * arc["grid"]["load"].get<long>();
-                        if (!isDefault) {
-                            samples.push_back(sampleCount);
-                            runs += sampleCount + proofCount;
-                            kitRuns += kitGrid;
-                            gridRuns += grid;
+                        std::string gridText = "no grid";
+                        const auto found = gridError.find(cell.name + " " + name);
+                        if (found != gridError.end()) {
+                            const auto& node = found->second;
+                            gridText = format("%.2f%%", 100 * std::fabs(node.table - node.direct) / std::fabs(node.direct)) +
+                                       format(", %.2f ps", 1e12 * std::fabs(node.table - node.direct)) +
+                                       format(" at %.4g ns", node.slew * 1e9) + format(", %.4g fF", node.load * 1e15);
+                            ++gridTables;
+                            gridWorst = std::max(gridWorst, node.ratio);
                         }
+
                         const bool passed = arc.at("passed");
                         (passed ? written : missed) += 1;
-                        const std::string status = passed ? "written" : "left out, proof missed";
-                        rows << "| " << kitName << " | " << corner.name << " | " << cell.name << " | "
-                             << arc.at("name").get<std::string>() << " | "
-                             << (isDefault ? (arc.at("states").size() == 1 ? "as its state"
-                                                                           : std::to_string(arc.at("states").size()) +
-                                                                                 " states")
-                                           : std::to_string(sampleCount))
-                             << " | " << (proofCount ? std::to_string(proofCount) : "shared") << " | "
-                             << format("%.2f", percent) << " | " << format("%.2f", picoseconds) << " | "
-                             << arc["grid"]["slew"].get<int>() << "x" << arc["grid"]["load"].get<int>() << " | "
-                             << kitGrid << " | " << grid << " | " << status << " |\n";
+                        rows << "| " << kitName << " | " << corner.name << " | " << cell.name << " | " << name << " | "
+                             << sampleText << " | " << stopText << " | " << proofText << " | "
+                             << (isDefault ? "" : std::to_string(arc.at("refits").get<int>())) << " | "
+                             << format("%.2f", percent) << " | " << format("%.2f", picoseconds) << " | " << gridText
+                             << " | " << transientText << " | " << (passed ? "written" : "left out, proof missed")
+                             << " |\n";
                     }
                 }
             }
@@ -118,40 +157,48 @@ void write(const Options& options) {
 
     const std::string commit = command("git -C '" + options.root + "' rev-parse --short HEAD 2>/dev/null");
     const std::string dirty = command("git -C '" + options.root + "' status --porcelain -- src decks kits cells 2>/dev/null");
+    auto largest = [](const std::vector<double>& values) {
+        return values.empty() ? 0 : int(*std::max_element(values.begin(), values.end()));
+    };
+    auto within = [](const std::vector<double>& values, double limit) {
+        return std::count_if(values.begin(), values.end(), [limit](double n) { return n <= limit; });
+    };
 
     std::ostringstream out;
     out << "# Release 1: sampled arcs of the first cells\n\n";
-    out << "Made by `make report` (adapttables report) from the models of the CI corners, at commit " << commit
+    out << "Made by `make report` (adapttables report) from the models of the CI corners built at commit " << commit
         << (dirty.empty() ? "" : " with uncommitted changes to the sources") << ".\n\n";
-    out << "Every arc was sampled from the 3 by 3 lattice, fitted, gridded and proven at eight Halton points, "
-           "eight points on the sides of the domain and the proof-only points beyond the samples (three slews at "
-           "each edge load), with eight more Halton and side points for each refit. A sample is one transient with "
-           "a rising and a falling input edge, so it gives both output edges. Default groups take the slowest side "
-           "state; with one side state they share its table and proof. Internal power is not written in release 1. "
-           "The method is in doc/method.md.\n\n";
-    out << "## Samples against the target of 12\n\n";
+    out << "Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes where the process's "
+           "posterior deviation was largest, until twice that deviation was under half the surrogate's share "
+           "everywhere or the samples reached " << job::kSampleCap - job::kRefitRoom << ". Each table was proven at "
+           "eight Halton points, eight points on the sides of the domain, eight points of highest risk and three "
+           "slews at each load beyond the samples, with eight fresh risk points for each refit. A sample is one "
+           "transient with a rising and a falling input edge, so it gives both output edges. Default groups take the "
+           "slowest side state, and with one side state they share its table and proof. Internal power is not "
+           "written in release 1. The method is in doc/method.md.\n\n";
+    out << "## Samples and runs\n\n";
     out << "| Figure | Value |\n|---|---|\n";
     out << "| arcs sampled (side states) | " << samples.size() << " |\n";
-    out << "| median samples per arc | " << format("%.1f", median(samples)) << " |\n";
-    out << "| largest samples per arc | "
-        << (samples.empty() ? 0 : int(*std::max_element(samples.begin(), samples.end()))) << " |\n";
-    out << "| arcs within the target of 12 | "
-        << std::count_if(samples.begin(), samples.end(), [](double n) { return n <= 12; }) << " of " << samples.size()
-        << " |\n";
+    out << "| median and largest samples per arc, against the target of 12 | " << format("%.1f", median(samples))
+        << ", " << largest(samples) << " |\n";
+    out << "| arcs within the target of 12 | " << within(samples, 12) << " of " << samples.size() << " |\n";
+    out << "| median and largest transients per unit, against 49 on the kit's 7 by 7 grid | "
+        << format("%.1f", median(transients)) << ", " << largest(transients) << " |\n";
+    out << "| units within 49 transients | " << within(transients, 49) << " of " << transients.size() << " |\n";
     out << "| timing groups written, left out | " << written << ", " << missed << " |\n";
-    out << "| transients of the side-state arcs (samples and proof points) | " << runs << " |\n";
-    out << "| the same arcs on the kit's 7 by 7 grid | " << kitRuns << " |\n";
-    out << "| the same arcs on the written grids | " << gridRuns << " |\n\n";
-    out << "The median and the largest number of samples miss the target of 12, because sampling stops only when "
-           "every leave-one-out residual is within half the surrogate's share or at 26 samples, and on the dense "
-           "ngspice grids fewer samples left parts of the domain over 5% or 2 ps (doc/method.md, Sampling). "
-           "signoff/pending carries the miss as target:samples_per_arc.\n\n";
+    out << "| written groups checked on their dense grid, worst node | " << gridTables << ", "
+        << format("%.2f", gridWorst) << " of the bound |\n\n";
+    out << "Neither the samples nor the transients meet their targets, and signoff/pending carries both misses. "
+           "On the dense grids of tests/cases/model the job's loop needs that many samples before no node is over "
+           "5% or 2 ps (doc/method.md, Sampling).\n\n";
     out << "## Arcs\n\n";
-    out << "Errors are the worst proof point of the last proof round, of any of the four tables, written table "
-           "against a direct ngspice run.\n\n";
-    out << "| Kit | Corner | Cell | Arc | Samples | Proof points | Worst % | Worst ps | Grid | Kit-grid runs | "
-           "Written-grid runs | Status |\n";
-    out << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    out << "The proof error is the worst point of the last proof round, written table against a direct ngspice run, "
+           "over the four tables. The grid error is the worst node of the written tables on the unit's dense grid, "
+           "as `make check` finds it. Proof points are counted as Halton, side, risk and edge points. Transients "
+           "count the samples, the proof points, one calibration run and the two convergence runs.\n\n";
+    out << "| Kit | Corner | Cell | Arc | Samples | Stop risk | Proof points | Refits | Worst proof % | Worst proof ps "
+           "| Worst grid node | Transients | Status |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     out << rows.str() << "\n";
 
     if (!options.timingFile.empty()) {

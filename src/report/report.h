@@ -11,8 +11,8 @@ struct Options {
     std::string timingFile;
 };
 
-// Per arc: samples, proof points, worst proof error, grid size, and the runs a
-// full characterisation on the kit's grid and on the written grid would take.
+// Per arc: samples, stop risk, proof points by kind, refits, worst proof
+// error, worst dense-grid node and transients; medians against the targets.
 void write(const Options& options);
 
 }  // namespace adapt::report

@@ -12,6 +12,8 @@
 #include <nlohmann/json.hpp>
 #include <map>
 #include <sstream>
+#include <tuple>
+#include <vector>
 
 #include "job/bench.h"
 #include "kit/kit.h"
@@ -142,6 +144,40 @@ double secondSimulation(const Case& c, double slew, double load) {
     return found.at("result");
 }
 
+// The written table read by hand at (slew, load): bilinear interpolation
+// between its four surrounding entries, in the library's units.
+double writtenByHand(const Case& c, const std::string& libraryFile, double slew, double load) {
+    const auto library = adapt::liberty::read(libraryFile);
+    const auto header = adapt::liberty::readHeader(library);
+    const auto* cell = library.child("cell", c.cell);
+    if (!cell) throw std::runtime_error(c.cell + " is not in " + libraryFile);
+    const adapt::liberty::Group* table = nullptr;
+    for (const auto* timing : cell->child("pin", c.output)->children("timing")) {
+        const auto* when = timing->attribute("when");
+        const auto* related = timing->attribute("related_pin");
+        std::string whenText = when ? when->values.at(0) : "";
+        if (related->values.at(0) == c.pin && whenText == c.arc.substr(c.arc.find('@') + 1, c.arc.find('>') - c.arc.find('@') - 1))
+            table = timing->children(c.quantity).at(0);
+    }
+    if (!table) throw std::runtime_error(c.arc + " " + c.quantity + " is not in the library");
+    const auto slews = adapt::liberty::numbers(table->attribute("index_1")->values.at(0));
+    const auto loads = adapt::liberty::numbers(table->attribute("index_2")->values.at(0));
+    std::vector<std::vector<double>> values;
+    for (const auto& row : table->attribute("values")->values) values.push_back(adapt::liberty::numbers(row));
+
+    const double x = slew / header.timeUnit, y = load / header.capUnit;
+    std::size_t i = 0, j = 0;
+    while (i + 2 < slews.size() && slews[i + 1] < x) ++i;
+    while (j + 2 < loads.size() && loads[j + 1] < y) ++j;
+    if (!(slews[i] <= x && x <= slews[i + 1] && loads[j] <= y && y <= loads[j + 1]))
+        throw std::runtime_error("the point lies outside the written table");
+    const double tx = (x - slews[i]) / (slews[i + 1] - slews[i]);
+    const double ty = (y - loads[j]) / (loads[j + 1] - loads[j]);
+    return ((1 - tx) * (1 - ty) * values[i][j] + (1 - tx) * ty * values[i][j + 1] + tx * (1 - ty) * values[i + 1][j] +
+            tx * ty * values[i + 1][j + 1]) *
+           header.timeUnit;
+}
+
 void recheck(const Case& c) {
     const fs::path model = fs::path(buildFolder()) / c.kit / "plain" / c.corner / c.cell;
     std::ifstream proofFile(model / "proof.json");
@@ -158,38 +194,7 @@ void recheck(const Case& c) {
     ASSERT_NE(point, nullptr) << "no Halton point of " << c.arc << " " << c.quantity;
     const double slew = point->at("slew"), load = point->at("load");
 
-    // the four surrounding entries of the written table, in the library's units
-    const auto library = adapt::liberty::read(proof.at("library"));
-    const auto header = adapt::liberty::readHeader(library);
-    const auto* cell = library.child("cell", c.cell);
-    ASSERT_NE(cell, nullptr);
-    const adapt::liberty::Group* table = nullptr;
-    for (const auto* timing : cell->child("pin", c.output)->children("timing")) {
-        const auto* when = timing->attribute("when");
-        const auto* related = timing->attribute("related_pin");
-        std::string whenText = when ? when->values.at(0) : "";
-        if (related->values.at(0) == c.pin && whenText == c.arc.substr(c.arc.find('@') + 1, c.arc.find('>') - c.arc.find('@') - 1))
-            table = timing->children(c.quantity).at(0);
-    }
-    ASSERT_NE(table, nullptr) << c.arc << " " << c.quantity << " not in the library";
-    const auto slews = adapt::liberty::numbers(table->attribute("index_1")->values.at(0));
-    const auto loads = adapt::liberty::numbers(table->attribute("index_2")->values.at(0));
-    std::vector<std::vector<double>> values;
-    for (const auto& row : table->attribute("values")->values) values.push_back(adapt::liberty::numbers(row));
-
-    const double x = slew / header.timeUnit, y = load / header.capUnit;
-    std::size_t i = 0, j = 0;
-    while (i + 2 < slews.size() && slews[i + 1] < x) ++i;
-    while (j + 2 < loads.size() && loads[j + 1] < y) ++j;
-    ASSERT_LE(slews[i], x);
-    ASSERT_LE(x, slews[i + 1]);
-    ASSERT_LE(loads[j], y);
-    ASSERT_LE(y, loads[j + 1]);
-    const double tx = (x - slews[i]) / (slews[i + 1] - slews[i]);
-    const double ty = (y - loads[j]) / (loads[j + 1] - loads[j]);
-    const double byHand = ((1 - tx) * (1 - ty) * values[i][j] + (1 - tx) * ty * values[i][j + 1] +
-                           tx * (1 - ty) * values[i + 1][j] + tx * ty * values[i + 1][j + 1]) *
-                          header.timeUnit;
+    const double byHand = writtenByHand(c, proof.at("library"), slew, load);
     EXPECT_NEAR(byHand, point->at("table").get<double>(), 1e-6 * std::fabs(byHand));
 
     // the direct value against the second simulation, and the proof error from both
@@ -208,6 +213,27 @@ void recheck(const Case& c) {
 }
 
 }  // namespace
+
+// The points where the first build's written tables read 5.4 to 10% fast while
+// its proof passed: cell_rise of sky130 xor2_1 at tt_025C_1v80 with B rising
+// and A low, and with A rising and B low, against a second simulation.
+TEST(ProofRecheck, Sky130Xor2SlowInputIntoSmallLoad) {
+    const Case bRising{"sky130hd", "tt_025C_1v80", "sky130_fd_sc_hd__xor2_1", "B@!A>X", "cell_rise", "B", "X", true,
+                       {{"A", 0}}};
+    const Case aRising{"sky130hd", "tt_025C_1v80", "sky130_fd_sc_hd__xor2_1", "A@!B>X", "cell_rise", "A", "X", true,
+                       {{"B", 0}}};
+    const auto library = (fs::path(buildFolder()) / "lib" / "sky130hd" / "plain" / "tt_025C_1v80.lib").string();
+    for (const auto& [c, slew, load] : std::vector<std::tuple<Case, double, double>>{
+             {bRising, 1.168e-9, 0.5e-15}, {bRising, 1.0e-9, 0.5e-15}, {bRising, 0.9e-9, 0.8e-15},
+             {aRising, 1.0e-9, 0.5e-15}}) {
+        const double table = writtenByHand(c, library, slew, load);
+        const double second = secondSimulation(c, slew, load);
+        const double ratio = std::fabs(table - second) / std::max(0.05 * std::fabs(second), 2e-12);
+        EXPECT_LE(ratio, 1.0) << c.arc << " at " << slew * 1e9 << " ns, " << load * 1e15 << " fF";
+        std::printf("%s %s at %.4g ns, %.4g fF: table %.2f ps, second run %.2f ps, %.2f of the bound\n", c.arc.c_str(),
+                    c.quantity.c_str(), slew * 1e9, load * 1e15, table * 1e12, second * 1e12, ratio);
+    }
+}
 
 // A rises with B low, so X rises: a swapped rise and fall would read cell_fall here
 TEST(ProofRecheck, Sky130Xor2CellRise) {

@@ -186,6 +186,13 @@ int main() {
         job::SamplingRule plan;
         plan.keepByLeaveOneOut = true;
         tasks.push_back({&unit, "deviation, LOO family", plan, false});
+
+        // the plan's stop at 26 samples, with either choice of family
+        job::SamplingRule short26;
+        short26.limit = 26;
+        tasks.push_back({&unit, "deviation, 26", short26, false});
+        short26.keepByLeaveOneOut = true;
+        tasks.push_back({&unit, "deviation, LOO, 26", short26, false});
     }
     std::vector<Outcome> outcomes(tasks.size());
     const std::size_t workers = std::max(1u, std::thread::hardware_concurrency());
