@@ -199,7 +199,7 @@ void sampleRounds(SampleSet& set, const model::Domain& domain, const std::vector
         const int room = rule.limit - int(set.lattice.size());
         if (set.stopRisk < kStopRisk || room <= 0) return;
         const auto picks =
-            model::riskPicks(risk, set.lattice, proof, std::min(kPicksPerRound, room), kRoundSpacing);
+            model::riskPicks(risk, set.lattice, proof, std::min(kPicksPerRound, room), rule.roundSpacing);
         if (picks.empty()) return;
         const auto values = measure(picks);
         set.lattice.insert(set.lattice.end(), picks.begin(), picks.end());

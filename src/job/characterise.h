@@ -93,6 +93,7 @@ struct SamplingRule {
     int limit = kSampleCap - kRefitRoom;
     model::Indicator indicator = kIndicator;
     bool keepByLeaveOneOut = false;   // the two-family choice of the plan instead of the process
+    double roundSpacing = kRoundSpacing;
     std::vector<bool> candidates;     // nodes that may be sampled; empty means every node
     bool needsPolynomial() const { return keepByLeaveOneOut || indicator != model::Indicator::deviation; }
 };

@@ -4,6 +4,7 @@
 // it leaves over 5% or 2 ps, with the process kept and with the plan's
 // leave-one-out choice between the families. Run by make study; it gates nothing.
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -73,6 +74,7 @@ struct Capture {
 
 struct Outcome {
     std::string label;
+    double seconds = 0;
     int samples = 0;
     double stopRisk = 0;
     double worst = 0;
@@ -181,11 +183,19 @@ int main() {
         for (auto indicator : kIndicators) {
             job::SamplingRule rule;
             rule.indicator = indicator;
-            tasks.push_back({&unit, model::indicatorName(indicator), rule, indicator == job::kIndicator});
+            tasks.push_back({&unit, model::indicatorName(indicator), rule, false});
         }
+
+        // the job's rule again with every round scored, which fits both families each round
+        tasks.push_back({&unit, "deviation, scored", job::SamplingRule{}, true});
         job::SamplingRule plan;
         plan.keepByLeaveOneOut = true;
         tasks.push_back({&unit, "deviation, LOO family", plan, false});
+
+        // picks of a round one pitch apart, as the plan has them
+        job::SamplingRule near;
+        near.roundSpacing = model::kPitch;
+        tasks.push_back({&unit, "deviation, one pitch", near, false});
 
         // the plan's stop at 26 samples, with either choice of family
         job::SamplingRule short26;
@@ -200,7 +210,10 @@ int main() {
         std::vector<std::future<Outcome>> running;
         for (std::size_t k = start; k < std::min(tasks.size(), start + workers); ++k)
             running.push_back(std::async(std::launch::async, [&task = tasks[k]] {
-                return run(*task.unit, task.rule, task.scored);
+                const auto start = std::chrono::steady_clock::now();
+                Outcome outcome = run(*task.unit, task.rule, task.scored);
+                outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+                return outcome;
             }));
         for (std::size_t k = 0; k < running.size(); ++k) outcomes[start + k] = running[k].get();
     }
@@ -209,7 +222,12 @@ int main() {
                 job::kSampleCap - job::kRefitRoom);
     std::printf("%-52s %-22s %7s %6s %7s %6s %18s\n", "unit", "rule", "samples", "stop", "worst", "over",
                 "worst at ps, fF");
-    std::map<std::string, std::pair<int, double>> summary;
+    struct Line {
+        int over = 0;
+        double worst = 0, seconds = 0;
+        int units = 0;
+    };
+    std::map<std::string, Line> summary;
     for (std::size_t k = 0; k < tasks.size(); ++k) {
         const auto& task = tasks[k];
         const auto& outcome = outcomes[k];
@@ -218,12 +236,16 @@ int main() {
                     task.unit->grid.slews[std::size_t(outcome.worstI)] * 1e12,
                     task.unit->grid.loads[std::size_t(outcome.worstJ)] * 1e15);
         auto& line = summary[task.label];
-        if (outcome.worst > 1) ++line.first;
-        line.second = std::max(line.second, outcome.worst);
+        if (outcome.worst > 1) ++line.over;
+        line.worst = std::max(line.worst, outcome.worst);
+        line.seconds += outcome.seconds;
+        ++line.units;
     }
-    std::printf("\n%-22s %16s %14s\n", "rule", "units over bound", "worst of all");
+    std::printf("\nThe loop's time is the wall time of one task among as many as there are cores, scored rounds included\n");
+    std::printf("%-22s %16s %14s %18s\n", "rule", "units over bound", "worst of all", "mean loop time s");
     for (const auto& [label, line] : summary)
-        std::printf("%-22s %10d of %zu %14.2f\n", label.c_str(), line.first, all.size(), line.second);
+        std::printf("%-22s %10d of %zu %14.2f %18.1f\n", label.c_str(), line.over, all.size(), line.worst,
+                    line.seconds / line.units);
 
     std::printf("\nHighest %d risk nodes against the largest true error, every round of the job's loop\n", kTopNodes);
     std::printf("%-13s %7s %14s %24s\n", "ranked by", "rounds", "mean capture", "rounds found over bound");

@@ -1,6 +1,6 @@
 # Method
 
-AdaptTables characterises one cell at one corner per job. A job derives the cell's timing arcs from its function, samples each arc with ngspice at a few (slew, load) points, fits a surrogate to each of the four quantities (cell_rise, cell_fall, rise_transition, fall_transition), writes NLDM tables on a grid fine enough for bilinear lookup, and proves the tables at points the fit never saw. This page describes the design as built. Where it departs from the plan in shared/architecture.md, the section says so and gives the reason, and doc/design_review.rst carries the review of the change.
+AdaptTables characterises one cell at one corner per job. A job derives the cell's timing arcs from its function, samples each arc with ngspice where its surrogate is least certain, fits a Gaussian process to each of the four quantities (cell_rise, cell_fall, rise_transition, fall_transition), writes NLDM tables on a grid fine enough for bilinear lookup, and proves the written tables at points the fit never saw. Dense ngspice grids of the first cells check the whole method in `make check`. This page describes the design as built. Where it departs from the plan (the architecture document), the section says so and gives the reason, and doc/design_review.rst carries the review of the change.
 
 ## Arcs
 
@@ -15,42 +15,72 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 | Setting | Value | Why |
 |---|---|---|
 | method | gear | stable on stiff CMOS edges |
-| reltol | 1e-4 | |
-| trtol | 0.15 | with the default of 7 a fast output edge under a slow input ramp is stepped too coarsely: on sky130 xor2 at 1.5 ns and 0.5 fF the transition read 70.9 ps against 45.4 ps at tight settings |
-| maximum step | ramp / 20 | halving it moves the delay by less than 0.2% or 0.05 ps (checked once per arc) |
+| reltol, trtol | 1e-5, 0.03 | a slow input ramp into a small load lets truncation-error control step far past a fast output edge |
+| maximum step | ramp / 20 | |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
+
+Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 20 CI units was 0.77 of the limit, in sky130 xor2_1 B@A rise_transition at tt_025C_1v80 (173.01 ps against 172.74 ps), read from the convergence records of the models built at 44b0140. The tight run costs about 20 s a unit on sky130 and 50 s on IHP, whose device models are slower at a 0.2 ps step.
 
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 
 The time window after each edge is sized from a calibration transient at the largest slew and load of the unit: window = 2 x ramp + 2.5 x (delay + transition per farad) x (load + 5 fF) + 200 ps. If the output is not within 2% of its rail before the next edge and at the end, the window is doubled, at most three times, and the point fails after that.
 
-Pin capacitance is the charge drawn from the input source over each edge divided by the supply, in the first side state of the pin at the centre of the domain, so the output switches and the Miller charge is included. rise_capacitance and fall_capacitance come from the two edges and capacitance is the larger.
+Pin capacitance is the charge drawn from the input source over each edge divided by the supply, in the first side state of the pin at the centre sample, so the output switches and the Miller charge is included. rise_capacitance and fall_capacitance come from the two edges and capacitance is the larger.
 
-Results are cached by key under build/cache. A deck's key covers its text, the ngspice version and the contents of every file it reads (followed through `.include` and `.lib`, plus the OSDI files named in .spiceinit). A point's key adds its batch text.
+Results are cached by key under build/cache. A deck's key covers its text, the ngspice version, the contents of every file it reads (followed through `.include` and `.lib`, plus the OSDI files named in .spiceinit) and the contents of the run folder's .spiceinit under that fixed name, so run folders and build folders share keys. A point's key adds its batch text.
 
 ## Sampling
 
-The sampled domain is the kit's index range of the cell, in u = ln slew and v = ln load scaled to [0, 1]. Samples sit on a 17 by 17 lattice. The first round is the 3 by 3 lattice. After each round both model families are fitted to all four quantities, and each sample gets its worst leave-one-out ratio over the quantities (residual over the surrogate's share, 4% or 1.6 ps). Up to three new lattice points are taken a round, where the gap to the nearest sample or pick times the worst ratio of the samples nearest to the point (taken as at least 2) is largest, at least 0.1 apart from every sample.
+The sampled domain is the kit's index range of the cell, in u = ln slew and v = ln load scaled to [0, 1]. Samples sit on the nodes of a 33 by 33 candidate lattice, one pitch (1/32) apart. The first round is the 3 by 3 lattice of nodes 0, 16 and 32. After each round the process is fitted to all four quantities, and every node gets a risk: twice the process's posterior standard deviation there over the surrogate's share of the bound (4% or 1.6 ps of the predicted value), worst over the quantities. The process variance is calibrated from the leave-one-out residuals as the mean of e_i^2 Q_ii, where Q is the inverse kriging matrix the fit already forms, and a fit whose variance cannot be calibrated gets an infinite one, so it never ends sampling early. Up to three free nodes of highest risk are sampled a round. A node is free when it lies at least one pitch from every sample and every proof point, and the picks of one round lie at least 0.2 apart, because neighbouring nodes carry nearly the same risk and three picks side by side buy little more than one. Sampling stops when the highest free risk is below 0.5, or at 66 samples, which leaves 6 of the cap of 72 for the two refits.
 
-Sampling stops when the worst ratio is at most 0.5, or at 26 samples, which leaves 6 of the cap of 32 for the lattice points that refits add next to failing proof points. **Change from the plan:** the plan stops at a ratio of 1 and picks the lattice points nearest the largest residuals. On dense 17 by 17 ngspice grids of four arcs (tests/cases/model) the leave-one-out residual of a sparse design underestimated the worst error, and picks next to the worst sample left large gaps unsampled. In the job's own loop on those grids (ModelRealGrids.JobLoopOnDenseGrids, run at 593307f) 10 of 16 quantities meet 5% or 2 ps at every grid point. The six misses are the four of clkinv_8, xor2 B@A cell_fall (2.08 of the bound, 11.8% of the points) and xor2 A@!B cell_rise (1.08, 0.7%), and the proof then decides per arc. The twelve samples of the plan are kept as the figure we report against.
+We chose the indicator on the 14 dense grids with `make study` (tests/study/grid_study.cpp), which runs the job's own loop with the grid nodes as candidates and scores every round. It was run at 44b0140.
 
-## Surrogates
+| Risk indicator | Mean share of the largest true error found by the 8 highest-risk nodes | Rounds with a node over the bound in which the 8 held one | Units over the bound after the loop |
+|---|---|---|---|
+| posterior deviation (kept) | 0.644 | 61 of 99 | 0 of 14, worst 0.96 |
+| difference between the families | 0.594 | 56 of 99 | 3 of 14, worst 3.42 |
+| the larger of the two | 0.567 | 54 of 99 | 2 of 14, worst 1.14 |
 
-Two families are fitted and the one with the lower worst leave-one-out ratio is kept.
+The difference between the families mostly measures the polynomial's own error, which is large at small loads and fast slews where the process is already right, so its picks crowd onto the sides of the domain. The posterior deviation is the process's own estimate of its error, so its stop rule is also meaningful. In the same study every unit that stopped on risk before 66 samples had its worst true error under 0.5 of the bound.
 
-The polynomial is a weighted least-squares fit of at most six terms of {1, s, sqrt s} x {1, C, sqrt C}, with s and C normalised to the domain's maxima and weights 1 / max(5% of the value, 2 ps). The subset is chosen by leave-one-out. **Change from the plan:** its leave-one-out error is taken with the subset chosen again without each sample in turn, because the error of the winning subset on its own samples is biased low by the search over 465 subsets and made the polynomial win where it was worse.
+**Changes from the plan.** The plan caps samples at 32, keeps the family with the lower leave-one-out error, and places the picks of a round only one pitch apart.
 
-The Gaussian process uses a Matern 5/2 kernel in (sqrt(slew / slewMax), sqrt(load / loadMax)), length scales from {0.3, 0.5, 0.7, 1, 1.4, 2, 3} per axis chosen by leave-one-out, a trend linear in load ([1, C], then [1, C, s, sC] from 8 samples and the whole tensor basis from 13), and values in ps. **Change from the plan:** the plan's process works in (u, v) with a squared-exponential kernel. In a prototype of the sampling loop on the first version of those grids, fitting one quantity at a time, the square-root coordinates with Matern 5/2 met the bound on more quantities than ln coordinates or a squared exponential; that prototype is not in the repository. With the job's rules, fitting one quantity at a time to 32 samples (ModelRealGrids.SingleQuantityLoopOnDenseGrids, run at 593307f), the process meets 5% or 2 ps at every grid point on 12 of 16 quantities. The misses are three of clkinv_8, whose loads span 0.5 fF to 1.38 pF, and xor2 B@A cell_fall (2.73 of the bound).
+| Change | Measured on the grids (`make study` at 44b0140) |
+|---|---|
+| Sampling stops at 66 and the cap is 72, not 26 and 32. | Stopped at 26, 7 of the 14 units are left over the bound (worst 3.85 of it), with either family choice. At 66, none is. |
+| The process is the only family fitted and kept. | Kept by leave-one-out instead, no unit is over the bound either (worst 0.93 against 0.96), but the stop rule then judges a model other than the one written. Fitting the polynomial with its nested leave-one-out took 16 s of a 16.7 s loop on sky130 xor2_1 B@A at tt_025C_1v80, against 0.6 s for the process alone (tests/study, run by hand at 44b0140). |
+| The picks of a round lie 0.2 apart. | In the first version of the loop the three picks of a round were often neighbours, such as (0,12), (1,12) and (2,12) on the 17-node grid of sky130 xor2_1 A@B at tt_025C_1v80. |
 
-Beyond the largest sampled load both families continue through one shared routine. The slope in load at the largest sampled load, taken over the last fifth of the loads, decays towards the slope of the fastest slew, taken over the upper half, as (loadMax / load) squared. The slope of a slow input edge is larger at the top of the sampled range and falls towards the fast-input slope once the output edge is slower than the input: on sky130 xor2 with A high and B switching at 1.5 ns, cell_fall rises by 7.1 ps/fF between 64 and 77 fF and by 5.4 ps/fF between 119 and 130 fF, where a 10 ps slew gives 5.35 ps/fF throughout (ngspice runs of that arc at four slews and eleven loads). On those runs the routine, fed with the simulated values, predicts 119 and 130 fF within 2.3% at every slew, where a straight continuation of the last stretch reached 9% (1365 ps against 1256 ps at 1.5 ns and 130 fF). **Change from the plan:** the plan has both families linear in load at large load. The routine is what a fault test patches: dropping its slope terms makes every prediction flat beyond the sampled loads.
+The cap costs budget: samples per arc now have a median of 43.5 against the target of 12, and every unit costs more transients than the kit's 49 (reports/release1.md, and the target rows in signoff/pending).
+
+## Surrogate
+
+The process is a Gaussian process with a Matern 5/2 kernel in (cbrt(slew / slewMax), cbrt(load / loadMax)), length scales from {0.3, 0.5, 0.7, 1, 1.4, 2, 3} per axis chosen by leave-one-out, a trend linear in load ([1, C], then [1, C, s, sC] from 8 samples and the tensor basis {1, s, sqrt s} x {1, C, sqrt C} from 13), and values in ps. Beyond the largest sampled load predictions continue through one routine, whose slope in load at the largest sampled load (over its last fifth) decays towards the slope of the fastest slew (over the upper half) as (loadMax / load) squared. On sky130 xor2 with A high and B switching at 1.5 ns, cell_fall rises by 7.1 ps/fF between 64 and 77 fF and by 5.4 ps/fF between 119 and 130 fF, where a 10 ps slew gives 5.35 ps/fF throughout, so a straight continuation of the last stretch overshoots by up to 9%. The routine is what the slew_term_dropped fault patches.
+
+**Change from the plan.** The plan's process works in (u, v) with a squared exponential kernel. With the job's whole flow on the five cell-corners that have grids, built into scratch build folders and looked up with `adapttables check-grids`, square-root coordinates (478ac10) left sky130 clkinv_8 cell_fall 1.49 times the bound off at 0.1675 ns and 43.13 fF, and cube roots (d15b71c) left every written table within 0.64 of it. Cube roots spread the small slews and loads more than square roots and less than logarithms. clkinv_8's loads span 0.5 fF to 1.38 pF, and neither a split of the load range nor coordinates that follow the output time constant were needed once the cap and the coordinates changed, so neither was built.
+
+The polynomial family of the plan (at most six terms of the tensor basis by weighted least squares, weights 1 / max(5% of the value, 2 ps), terms chosen by nested leave-one-out) is still in src/model, for the study's family comparison and its difference indicator.
 
 ## Grids and proof
 
-The grid starts from the kit's index of the cell, plus the routed loads of the reference study on the xor2 cells (45 and 118.6 fF) and 1.1 x 118.6 fF as the last load. A point is inserted in the middle of an interval where bilinear interpolation of the surrogate misses the surrogate by more than 1% or 0.4 ps at the middle of the interval's edge, or at a cell middle whose intervals did not already split, up to 24 points per axis. The share only steers the grid. A table that reaches 24 points per axis with misses left is recorded as capped and still stands or falls by its proof against the whole bound, because the proof points fall between grid points where STA interpolates.
+The grid starts from the kit's index of the cell, plus the routed loads of the reference study on the xor2 cells (45 and 118.6 fF) and 1.1 x 118.6 fF as the last load where it lies beyond the kit's. A point is inserted in the middle of an interval where bilinear interpolation of the surrogate misses the surrogate by more than 1% or 0.4 ps at the middle of the interval's edge, or at a cell middle whose intervals did not already split, up to 32 points per axis. The share only steers the grid. A table that reaches 32 points with misses left is marked capped and still stands or falls by its proof.
 
-The proof of an arc is eight scrambled Halton points in the sampled domain, seeded by a hash of the kit, cell and arc names, eight more on the sides of the domain (two a side, placed by the same sequence), and three slews (the first, the geometric middle and the last) at each proof-only load: the last load index and, on the xor2 cells, 45 and 118.6 fF. Every proof point is looked up in the written table by bilinear interpolation and compared with a direct run, against 5% or 2 ps. Proof points never enter the fit. On a miss, the lattice points nearest the failing points join the samples (within the cap of 32), the arc is fitted and gridded again and proven on the same points plus eight fresh Halton points and eight fresh side points. After two refits an arc that still misses is left out of the library, and `adapttables prove` fails until signoff/pending names it with its measured error.
+The proof of an arc starts with 24 points in the sampled domain and the points beyond it.
 
-**Change from the plan:** the plan's proof has no side points. In the first full run, sky130 xor2_1 B@!A>X at ss_125C_1v62 passed its proof while signoff arcs found its rise_transition at 1.075 ns and 0.5 fF 7.5% low, and the dense-grid study puts most worst errors on the sides of the domain (the smallest load and the slowest slew), where a fit is least constrained and Halton points seldom fall.
+| Kind | Count | Placed |
+|---|---|---|
+| Halton | 8 | a scrambled Halton sequence seeded by a hash of the kit, cell and arc names, each point moved to the centre of its lattice cell; a second point in a cell, or one in a cell that touches a first-round sample, is passed over |
+| side | 8 | on each of the four sides, half a pitch inside 1/16 and 15/16 along it, so none is a node (for sky130 xor2_1 at v = 0 that is 1.18 ns and 1.02 ns, where the first build missed) |
+| risk | 8 | the cell centres of highest risk after the last fit, each one pitch from every sample and 0.1 from the other risk points |
+| edge | 3 per load | the first, geometric middle and last slew at each load beyond the samples (on sky130 xor2_1 45, 118.6 and 130.5 fF) and at the routed loads that lie inside the domain (on sg13g2_xor2_1 45 and 118.6 fF) |
+
+A cell centre lies half a pitch from its nodes in both axes, and samples keep one pitch from every proof point, so no sample can coincide with a proof point. The job still checks it before every round and fails on a coincidence, `adapttables prove` checks it again from model.json, and an edge load on a lattice row of the domain is refused when the points are made. Every proof point is looked up in the written table by bilinear interpolation and compared with a direct run, against 5% or 2 ps, and proof points never enter the fit. On a miss, the free nodes nearest the three worst failing points join the samples (a point beyond the domain is taken at its largest load), the arc is fitted and gridded again and proven on the same points plus eight fresh risk points. A refit that can add no sample ends the arc as a miss at once, and so does a third failed round. An arc that misses is left out of the library, and `adapttables prove` fails until signoff/pending names it with its measured error.
+
+## Dense grids
+
+`make grids` simulates a 17 by 17 grid, evenly spaced in ln slew and ln load over the sampled domain, for every unit of sky130 xor2_1 and clkinv_8 at tt_025C_1v80, of sg13g2_xor2_1 and sg13g2_buf_8 at typ_1p20V_25C and of sky130 xor2_1 at ss_125C_1v62, and for the first unit of each related pin of later cells (cells/KIT.toml, `grids` and `grid_units`). Each grid is run through the job's own bench, deck, windows and measurement, one run folder a unit, and written to tests/cases/model/KIT/CORNER/CELL/UNIT.csv with node coordinates to six significant digits and values to four. The first line holds the deck key and the command that made the grid.
+
+`adapttables check-grids`, run by `make check`, looks every written table of those units up at every node, and a default group whose side states all have grids at the slowest of them, and fails on any node over 5% or 2 ps. It also fails on a grid that cannot be read, on a grid whose deck key is not the deck's (the grid is then stale and `make grids` must run again), and on a unit with a grid but no table, unless the arc missed its proof and was left out. It prints the worst node of every table. This is an accuracy gate and never a pending row. The grids steer no job, but the method's settings were chosen on them, so they are not unseen in that sense. The proofs at the other corners are.
 
 ## Rules for parts not built yet
 
