@@ -3,9 +3,10 @@ Design review
 =============
 
 The plan was reviewed twice before the build, and the build then departed from
-it in eight places, which the method describes with their reasons. This page
-keeps one row for every finding of the two reviews and one for every fault we
-found in the changes. A finding is closed by a fix and by a test or run that
+it in eight places, which the method describes with their reasons. The
+sampling and proof sections of the plan were then rewritten and reviewed a
+third time (findings 17 to 21). This page keeps one row for every finding of
+the reviews and one for every fault we found in the changes. A finding is closed by a fix and by a test or run that
 fails without it. A finding whose part is not built yet stands in
 signoff/pending under the row key given here, and leaves the list when the part
 is built with its test.
@@ -44,8 +45,8 @@ Findings of the design review of the plan
        says "load 118.6 fF"). For this review the patch was applied to a copy
        of commit 1026355 and the sky130 xor2_1 job was run at tt_025C_1v80.
        ``adapttables prove`` then exited with 1 and named load 118.6 fF in 24
-       lines. Unit tests Proof.PointsAreSeededByNameAndKeepTheEdgeLoads,
-       Proof.HaltonPointsStayOffTheSampleLattice and ModelExtendInLoad.*.
+       lines. Unit tests Proof.EdgePointsTakeThreeSlewsAtEachLoad,
+       Proof.NoFixedPointOnALatticeNode and ModelExtendInLoad.*.
    * - 2
      - serious
      - An a2111oi_2 surrogate 4.6% off passed a 5% proof, gridding added 1.9%,
@@ -134,18 +135,14 @@ Findings of the design review of the plan
      - serious
      - The stop rule ended every arc at 12 points, a 9-term basis could not be
        fitted from 6 points, and refit points were not counted in the cap.
-     - The first round is the 3 by 3 lattice. The polynomial has at most six
-       terms and at most n - 3 from n samples, so its leave-one-out error is
-       defined from nine. Sampling stops on the leave-one-out ratio, and the
-       cap of 32 counts the lattice points that refits add. Twelve is the
-       target we report against. The study was repeated on four dense 17 by
-       17 ngspice grids (tests/cases/model).
-     - SamplingFirstLattice.CornersEdgeMiddlesAndCentre,
-       ModelPolynomial.TermCountFollowsSampleCount,
-       ModelPolynomial.LeaveOneOutReselectsTermsWithoutEachSample and
-       ModelRealGrids.JobLoopOnDenseGrids. The cap on refit points has no unit
-       test. In the fault run of finding 1 every xor2_1 arc ended at exactly
-       32 samples. Findings 3 and 4 of our own review below.
+     - The first round is the 3 by 3 lattice. Sampling stops on the
+       process's risk, and the cap, now 72, counts the nodes that refits add.
+       Twelve is the target we report against. The study is repeated by
+       ``make study`` on the 14 dense grids in tests/cases/model.
+     - SamplingFirstLattice.ThreeByThreeAtNodesZeroSixteenThirtyTwo and
+       Refit.AtMostThreeNearestFreeNodesWithinTheCap. The samples per arc
+       against 12 are in reports/release1.md and stand as
+       ``target:samples_per_arc``.
    * - 10
      - serious
      - sky130 xor2_1 state !A&B leaks about 300 times more at 100 C than at
@@ -365,10 +362,12 @@ every proof round, but not the runs served from the cache.
        it. The job's proof. After the side points of finding 2 were added,
        clkinv_8 passed its proof at both corners, but signoff arcs then found
        its fall_transition at ss_125C_1v62 5.4% low at 969 ps and 9.4 fF.
-     - open. clkinv_8 is characterised and reported but left out of both
-       libraries by its cell description, and stands in signoff/pending
-       (``prove:sky130hd/plain/*/sky130_fd_sc_hd__clkinv_8`` and
-       ``review:dense_grid_misses``)
+     - closed. The process now works in cube-root coordinates and samples up
+       to 66 points, the fixed left-out flag is gone, and clkinv_8 is written
+       at both sky130 CI corners. Its tables are within 0.58 of the bound at
+       every node of its grid (``check-grids`` on the models built at
+       d15b71c), and signoff arcs passes it at both corners. A split of the
+       load range was not needed (doc/method.md, Surrogate)
    * - 2
      - Grid capped at 24 and stop at half the share, which both leave the last
        word to the proof
@@ -420,10 +419,13 @@ every proof round, but not the runs served from the cache.
        a ratio of 1 would have ended xor2_1 A at 21 samples with a true worst
        error of 0.81 of the bound, and would not have ended the other three
        grids before 26.
-     - ModelRealGrids.JobLoopOnDenseGrids prints samples and leave-one-out
-       ratios. ``make ci-time`` on eca0387: 18 min 42 s on two cores
-       (reports/release1.md).
-     - open
+     - ``make study`` prints samples, stop risk and true error per unit for
+       the job's rule and its alternatives. ``make ci-time`` measures the
+       whole of CI on two cores (reports/release1.md).
+     - superseded. Sampling now stops on the process's own risk, and 14 of the
+       14 units in the study stopped before the limit (doc/method.md,
+       Sampling). The samples and runs a unit still miss their targets, and
+       stand as ``target:samples_per_arc`` and ``target:runs_per_unit``
    * - 4
      - Six samples of room under the cap for refits
      - minor
@@ -437,8 +439,12 @@ every proof round, but not the runs served from the cache.
        second round of B@A>X did with eight.
      - Give each refit at most three picks, and report the miss at once when
        a refit adds no sample.
-     - none yet
-     - open (``review:refit_room``)
+     - Refit.AtMostThreeNearestFreeNodesWithinTheCap checks three picks, the
+       nearest free nodes, a failing point beyond the largest load and the
+       cap just short of and at its limit. The refit that adds nothing ends
+       the arc in ``proveUnits``.
+     - closed: each refit adds at most three nodes, next to the worst failing
+       points, and a refit that can add none ends the arc as a miss
    * - 5
      - Grid capped at 24, still judged by proof
      - minor
@@ -452,8 +458,10 @@ every proof round, but not the runs served from the cache.
      - Raise the cap to 32 points, or add the worst remaining midpoints of a
        capped table to its proof set.
      - RefineGrid.CapJustAboveStartReturnsFalse and
-       RefineGrid.CapOnePointShortReturnsFalse cover only the capped return.
-     - open (``review:grid_cap``)
+       RefineGrid.CapOnePointShortReturnsFalse cover the capped return. In the
+       models built at d15b71c no table of the 40 timing groups is capped, and
+       the largest grid is 19 by 23.
+     - closed: the cap is 32 points per axis
    * - 6
      - The deck's trtol=0.15 with maximum step ramp/20
      - minor
@@ -473,12 +481,15 @@ every proof round, but not the runs served from the cache.
        point). Let the convergence test also tighten reltol and trtol, check
        transitions, and run at the slowest slew and smallest load as well as
        at the centre.
-     - none yet. ProofRecheck.* runs its second deck with the deck's own
-       options, so it checks the measurement and the edges but not this
-       bias. At reltol 1e-6 the IHP point it rechecks (sg13g2_xor2_1
-       rise_transition at 2.08 ns and 4.9 fF) read 0.9% below the
-       characteriser's value.
-     - open (``review:deck_tolerance_bias``)
+     - Every job runs the tight run at the slowest slew and smallest load of
+       each unit and fails on a move over 0.2% or 0.05 ps in any of the four
+       quantities. In the models built at 44b0140 the largest move over the
+       20 CI units was 0.77 of that limit.
+       Batch.PointLoopAltersSourcesAndSetsTemperatureWithoutReset checks that
+       the tight tolerances hold for that run alone. The grids were made again
+       with the new deck.
+     - closed: the deck runs at reltol 1e-5 and trtol 0.03 (doc/method.md,
+       Decks and measurement)
 
 We found no fault in the other two changes. The load extension towards the
 fastest slew's slope held at the proof-only loads. In the last proof round of
@@ -490,3 +501,107 @@ Note that at nine samples the nested refits allow five terms while the kept
 polynomial may have six, so the first round's error of the polynomial is
 pessimistic (ModelPolynomial.TermCountFollowsSampleCount shows it). This costs
 at most one round, and every unit samples well past the first round anyway.
+
+
+Review of the sampling and proof change
+=======================================
+
+The first build's proof passed a written table that was 8.6% optimistic, and
+on IHP three proof points of every arc were fitted samples. The plan's
+sections on sampling, proof, grids and budgets were rewritten around a risk
+ranking, risk-placed proof points and committed dense grids, and the rewrite
+was reviewed once (findings 17 to 21). The row after them is the failing case
+that started the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 26 30 34
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - 17
+     - serious
+     - The xor2 patch lies at u = 0.92 to 0.95 and v = 0, within 0.1 of the
+       first-round corner sample, so the old spacing rule kept every round
+       from sampling there, and random side points hit it 6% of the time.
+     - Samples may lie one pitch (1/32) from each other. The side points sit
+       on every side half a pitch inside 1/16 and 15/16 along it, which puts
+       one at u = 59/64 and v = 0 (1.01 ns and 0.5 fF on sky130 xor2_1).
+     - SamplingIsFree.OnePitchFromASample,
+       Proof.SidePointsLieOnTheSidesNearTheEnds.
+       ProofRecheck.Sky130Xor2SlowInputIntoSmallLoad reads the written B@!A>X
+       cell_rise at 1.168 ns and 0.5 fF as 93.92 ps against 94.09 ps from its
+       second simulation (models built at 44b0140), and ``check-grids`` holds
+       every sky130 xor2_1 table within 0.54 of the bound at both CI corners.
+   * - 18
+     - serious
+     - A failing risk point on a lattice node made the refit add the point
+       itself, and the next round found a proof point equal to a sample, which
+       failed the whole cell job.
+     - Halton and risk points lie at lattice-cell centres, side points half a
+       pitch off the nodes along their side, and an edge load on a lattice
+       row is refused. Samples and refit nodes keep one pitch from every proof
+       point. A proof point on a sample fails the job before its proof round
+       and fails ``adapttables prove``.
+     - SamplingCheckOffSamples.ProofOnASampleThrows,
+       SamplingIsFree.OnePitchFromAProofPlace,
+       SamplingRiskCentres.NeverWithinAPitchOfASample,
+       Proof.NoFixedPointOnALatticeNode, Proof.EdgeLoadOnALatticeRowIsRefused,
+       Proof.PointOnASampleIsNamed and
+       Refit.AtMostThreeNearestFreeNodesWithinTheCap.
+   * - 19
+     - serious
+     - With the process variance fixed at 1 ps^2, twice the standard deviation
+       over the share stayed under 0.12 at 427 ps with no sample anywhere, and
+       reached 1.25 at 15.6 ps, so sampling chased small values.
+     - The variance is the mean of e_i^2 Q_ii over the samples. A fit whose
+       leave-one-out residuals are undefined gets an infinite variance, so it
+       can never end sampling with a silent zero.
+     - ModelCalibratedVariance.MatchesHandCalculationOnThreePoints (7 from the
+       three-point case worked by hand in the test),
+       ModelCalibratedVariance.GarbledInputThrows and
+       ModelDeviation.NearZeroAtSamplesAndLargerBetween. ``make study``
+       shows the stop rule ending every unit before the sample limit.
+   * - 20
+     - serious
+     - 58 measured transients a unit plus 8 more proof points, over 124 units,
+       came to 47 to 65 minutes on two cores, over the 60-minute limit at the
+       cap.
+     - A refit round adds eight fresh risk points and nothing else. The
+       sample cap had to rise to 72 for the grids to pass (doc/method.md,
+       Sampling), so units now cost more, not less, and the budget stands on
+       the measured CI time.
+     - ``make ci-time`` on two cores (reports/release1.md). The transients a
+       unit stand as ``target:runs_per_unit``.
+   * - 21
+     - serious
+     - The committed grids carried no deck key and came from a script of their
+       own with their own windows, so a trtol change moved a grid value from
+       70.9 to 45.4 ps, and the script could not make the ss grids.
+     - ``make grids`` runs every grid through the job's bench and writes the
+       deck key and the command into its first line. ``check-grids`` fails on
+       a key that is not the deck's.
+     - GridFiles.EveryCommittedGridReadsAndNamesItsUnit,
+       GridFiles.MissingOrGarbledFilesFail, GridCompare.WrongKeyIsStale and
+       GridCompare.JustPastTheBoundFails, and ``check-grids`` in ``make check``
+       on all 14 grids.
+   * - first build
+     - serious
+     - sky130 xor2_1 B@!A>X cell_rise at tt_025C_1v80 read 86.0 ps at 1.168 ns
+       and 0.5 fF where a direct run gives 94.1 ps (8.6% optimistic), and 5.4
+       to 10% low at three other points, while the proof and signoff arcs
+       passed. On IHP the three edge points at the last load index were
+       first-round samples.
+     - The risk ranking, the side points of finding 17 and the dense-grid
+       gate. An edge point is run at the last load index only where that load
+       lies beyond the samples, so IHP's last index (300 fF, a first-round
+       row) has none.
+     - ProofRecheck.Sky130Xor2SlowInputIntoSmallLoad runs the four points
+       of the failing case again: the written tables now read 0.04 to 0.10 of
+       the bound from the second simulation. Proof.NoFixedPointOnALatticeNode
+       on the IHP domain with its edge loads. The corner at which the first
+       build's clkinv_8 missed (tt, 1.70 V, -40 C) is not one of the kit's
+       corners and was not run again.

@@ -207,6 +207,20 @@ void sampleRounds(SampleSet& set, const model::Domain& domain, const std::vector
     }
 }
 
+std::vector<LatticePoint> refitPicks(const std::vector<Place>& failing, const std::vector<LatticePoint>& samples,
+                                     const std::vector<Place>& proof) {
+    std::vector<LatticePoint> picks;
+    for (const auto& place : failing) {
+        if (int(picks.size()) == kRefitPicks || int(samples.size() + picks.size()) >= kSampleCap) break;
+        auto taken = samples;
+        taken.insert(taken.end(), picks.begin(), picks.end());
+        LatticePoint pick;
+        if (model::nearestFree({std::clamp(place.u, 0.0, 1.0), std::clamp(place.v, 0.0, 1.0)}, taken, proof, pick))
+            picks.push_back(pick);
+    }
+    return picks;
+}
+
 namespace {
 
 // One unit or one default group on its way to tables.
@@ -356,17 +370,9 @@ public:
     // Adds the free nodes next to the worst failing points, at most three and
     // within the cap, and fits again. Returns false when no node could be added.
     bool refit(Arc& arc, const std::vector<json>& failing) {
-        std::vector<LatticePoint> picks;
-        const auto proof = places(arc.proof);
-        for (const auto& point : failing) {
-            if (int(picks.size()) == kRefitPicks || int(arc.set.lattice.size() + picks.size()) >= kSampleCap) break;
-            const Place place{std::clamp(point["u"].get<double>(), 0.0, 1.0),
-                              std::clamp(point["v"].get<double>(), 0.0, 1.0)};
-            auto taken = arc.set.lattice;
-            taken.insert(taken.end(), picks.begin(), picks.end());
-            LatticePoint pick;
-            if (model::nearestFree(place, taken, proof, pick)) picks.push_back(pick);
-        }
+        std::vector<Place> worstFirst;
+        for (const auto& point : failing) worstFirst.push_back({point["u"], point["v"]});
+        const auto picks = refitPicks(worstFirst, arc.set.lattice, places(arc.proof));
         if (picks.empty()) return false;
         const auto values = measureNodes(arc.units.front(), picks);
         arc.set.lattice.insert(arc.set.lattice.end(), picks.begin(), picks.end());

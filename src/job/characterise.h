@@ -113,6 +113,13 @@ using MeasureNodes = std::function<std::vector<Values>(const std::vector<model::
 void sampleRounds(SampleSet& set, const model::Domain& domain, const std::vector<model::Place>& proof,
                   const MeasureNodes& measure, const SamplingRule& rule = {});
 
+// The nodes a refit adds: for each failing place, worst first, the free node
+// nearest to it (a place beyond the domain is clamped into it), at most
+// kRefitPicks and no more than the cap leaves room for.
+std::vector<model::LatticePoint> refitPicks(const std::vector<model::Place>& failing,
+                                            const std::vector<model::LatticePoint>& samples,
+                                            const std::vector<model::Place>& proof);
+
 std::string modelPath(const Job& job);
 
 // Samples, fits, grids and proves every arc of the cell and writes model.json.

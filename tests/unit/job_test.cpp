@@ -203,6 +203,35 @@ TEST(Proof, EdgeLoadOnALatticeRowIsRefused) {
     EXPECT_NO_THROW(adapt::model::checkOffSamples(places(points), adapt::model::firstLattice()));
 }
 
+TEST(Refit, AtMostThreeNearestFreeNodesWithinTheCap) {
+    using adapt::model::LatticePoint;
+    using adapt::model::Place;
+    const auto first = adapt::model::firstLattice();
+    // four failing centres, worst first; the fourth gets no node
+    const std::vector<Place> failing{{20.5 / 32, 20.5 / 32}, {5.5 / 32, 9.5 / 32}, {27.5 / 32, 3.5 / 32},
+                                     {11.5 / 32, 25.5 / 32}};
+    const auto picks = refitPicks(failing, first, failing);
+    ASSERT_EQ(picks.size(), 3u);
+    // the nodes one pitch from (20.5, 20.5) lie 1.58 pitches away; the first in index order is (19, 20)
+    EXPECT_EQ(picks[0], (LatticePoint{19, 20}));
+    for (std::size_t k = 0; k < picks.size(); ++k)
+        EXPECT_TRUE(adapt::model::isFree(picks[k], first, failing)) << k;
+
+    // a failing edge point beyond the largest load is taken at the largest load
+    const auto beyond = refitPicks({{0.5, 1.3}}, first, {});
+    ASSERT_EQ(beyond.size(), 1u);
+    EXPECT_EQ(beyond[0].v, 32);
+    EXPECT_EQ(std::abs(beyond[0].u - 16), 1);
+
+    // one sample short of the cap leaves room for one node, at the cap for none
+    std::vector<LatticePoint> full;
+    for (int u = 0; u < adapt::model::kLattice && int(full.size()) < kSampleCap - 1; u += 2)
+        for (int v = 0; v < adapt::model::kLattice && int(full.size()) < kSampleCap - 1; v += 2) full.push_back({u, v});
+    EXPECT_EQ(refitPicks(failing, full, {}).size(), 1u);
+    full.push_back({31, 31});
+    EXPECT_TRUE(refitPicks(failing, full, {}).empty());
+}
+
 TEST(Proof, PointOnASampleIsNamed) {
     using nlohmann::json;
     auto point = [](double slew, double load) { return json{{"slew", slew}, {"load", load}}; };

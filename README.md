@@ -1,6 +1,6 @@
 # AdaptTables
 
-AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at a dozen or so (slew, load) points where its fit is worst, fits a surrogate, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
+AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. Dense ngspice grids of the first cells, committed under tests/cases/model, check the written tables at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
 
 Release 1 characterises four cells at the corners checked in CI:
 
@@ -9,7 +9,7 @@ Release 1 characterises four cells at the corners checked in CI:
 | sky130hd (kit netlists) | sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__clkinv_8 | tt_025C_1v80, ss_125C_1v62 |
 | ihp-sg13g2 | sg13g2_xor2_1, sg13g2_buf_8 | typ_1p20V_25C, slow_1p08V_m40C |
 
-sky130_fd_sc_hd__clkinv_8 is characterised and reported but left out of both libraries: its proof passes, but its model misses between the proof points (signoff arcs found one transition 5.4% low at ss_125C_1v62). Everything else of the plan stands in [signoff/pending](signoff/pending), one row each with its reason.
+Everything else of the plan stands in [signoff/pending](signoff/pending), one row each with its reason.
 
 ## Setting up a fresh machine
 
@@ -19,11 +19,13 @@ The main job installs what is missing, builds, characterises the CI corners and 
 
     make
 
-The tests run the unit tests, prove every written table with `adapttables prove`, recompute one proof point per kit from the four surrounding table entries and with a second ngspice deck, check one pin capacitance per kit the same way, and run `signoff run` on each configuration in signoff/:
+The tests run the unit tests, prove every written table with `adapttables prove`, recompute one proof point per kit from the four surrounding table entries and with a second ngspice deck, check one pin capacitance per kit the same way, look every written table of the gridded units up at every node of its dense grid with `adapttables check-grids`, and run `signoff run` on each configuration in signoff/:
 
     make check
 
 `make -j N` runs N characterisation jobs at once. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing.
+
+`make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. `make study` runs the sampling loop on the committed grids under the job's rule and its alternatives, which is how the method's settings were chosen.
 
 ## Sign-off
 
@@ -36,5 +38,7 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | `adapttables characterise --kit K --corner C --cell X` | samples, fits, grids and proves one cell at one corner, writing build/K/plain/C/X/model.json |
 | `adapttables write --kit K --corner C` | writes the corner's Liberty from its models, leaving out every arc whose proof missed |
 | `adapttables prove --kit K --corner C` | reads the written Liberty and compares every proof point with a direct run; fails on any miss that signoff/pending does not name with its measured error |
+| `adapttables grid --kit K --corner C --cell X --unit U` | simulates the 17 by 17 dense grid of one unit into tests/cases/model |
+| `adapttables check-grids --kit K --corner C` | looks every written table with a grid up at every node; fails on a node over 5% or 2 ps or a stale grid |
 | `adapttables jobs` | prints one command per job, for a batch system |
 | `adapttables report` | writes reports/release1.md from the models |

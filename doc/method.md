@@ -19,7 +19,7 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 | maximum step | ramp / 20 | |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
 
-Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 20 CI units was 0.77 of the limit, in sky130 xor2_1 B@A rise_transition at tt_025C_1v80 (173.01 ps against 172.74 ps), read from the convergence records of the models built at 44b0140. The tight run costs about 20 s a unit on sky130 and 50 s on IHP, whose device models are slower at a 0.2 ps step.
+Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 20 CI units was 0.77 of the limit, in sky130 xor2_1 B@A rise_transition at tt_025C_1v80 (173.01 ps against 172.74 ps), read from the convergence records of the models built at 44b0140.
 
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 
@@ -31,9 +31,9 @@ Results are cached by key under build/cache. A deck's key covers its text, the n
 
 ## Sampling
 
-The sampled domain is the kit's index range of the cell, in u = ln slew and v = ln load scaled to [0, 1]. Samples sit on the nodes of a 33 by 33 candidate lattice, one pitch (1/32) apart. The first round is the 3 by 3 lattice of nodes 0, 16 and 32. After each round the process is fitted to all four quantities, and every node gets a risk: twice the process's posterior standard deviation there over the surrogate's share of the bound (4% or 1.6 ps of the predicted value), worst over the quantities. The process variance is calibrated from the leave-one-out residuals as the mean of e_i^2 Q_ii, where Q is the inverse kriging matrix the fit already forms, and a fit whose variance cannot be calibrated gets an infinite one, so it never ends sampling early. Up to three free nodes of highest risk are sampled a round. A node is free when it lies at least one pitch from every sample and every proof point, and the picks of one round lie at least 0.2 apart, because neighbouring nodes carry nearly the same risk and three picks side by side buy little more than one. Sampling stops when the highest free risk is below 0.5, or at 66 samples, which leaves 6 of the cap of 72 for the two refits.
+The sampled domain is the kit's index range of the cell, in u = ln slew and v = ln load scaled to [0, 1]. Samples sit on the nodes of a 33 by 33 candidate lattice, one pitch (1/32) apart. The first round is the 3 by 3 lattice of nodes 0, 16 and 32. After each round the process is fitted to all four quantities, and every node gets a risk: twice the process's posterior standard deviation there over the surrogate's share of the bound (4% or 1.6 ps of the predicted value), worst over the quantities. The process variance is calibrated from the leave-one-out residuals as the mean of e_i^2 Q_ii, where Q is the inverse kriging matrix the fit already forms, and a fit whose variance cannot be calibrated gets an infinite one, so it never ends sampling early. Up to three free nodes of highest risk are sampled a round. A node is free when it lies at least one pitch from every sample and every proof point, and the picks of one round lie at least 0.2 apart, because neighbouring nodes carry nearly the same risk. Sampling stops when the highest free risk is below 0.5, or at 66 samples, which leaves 6 of the cap of 72 for the two refits.
 
-We chose the indicator on the 14 dense grids with `make study` (tests/study/grid_study.cpp), which runs the job's own loop with the grid nodes as candidates and scores every round. It was run at 44b0140.
+We chose the indicator on the 14 dense grids with `make study` (tests/study/grid_study.cpp), which runs the job's own loop with the grid nodes as candidates and scores every round. The figures below are from its run at a6c8e90.
 
 | Risk indicator | Mean share of the largest true error found by the 8 highest-risk nodes | Rounds with a node over the bound in which the 8 held one | Units over the bound after the loop |
 |---|---|---|---|
@@ -41,15 +41,15 @@ We chose the indicator on the 14 dense grids with `make study` (tests/study/grid
 | difference between the families | 0.594 | 56 of 99 | 3 of 14, worst 3.42 |
 | the larger of the two | 0.567 | 54 of 99 | 2 of 14, worst 1.14 |
 
-The difference between the families mostly measures the polynomial's own error, which is large at small loads and fast slews where the process is already right, so its picks crowd onto the sides of the domain. The posterior deviation is the process's own estimate of its error, so its stop rule is also meaningful. In the same study every unit that stopped on risk before 66 samples had its worst true error under 0.5 of the bound.
+The difference between the families mostly measures the polynomial's own error, which is large at small loads and fast slews where the process is already right, so its picks crowd onto the sides of the domain. The posterior deviation is the process's own estimate of its error, so it also serves as the stop rule. In the same study all 14 units stopped on risk, after 21 to 60 samples, but the stop is optimistic: their worst true errors reach 0.96 of the bound (clkinv_8, stopped at 51), where a stop at 0.5 of the share would promise 0.4. The proof and the dense grids stand behind it.
 
 **Changes from the plan.** The plan caps samples at 32, keeps the family with the lower leave-one-out error, and places the picks of a round only one pitch apart.
 
-| Change | Measured on the grids (`make study` at 44b0140) |
+| Change | Measured on the grids (`make study` at a6c8e90) |
 |---|---|
 | Sampling stops at 66 and the cap is 72, not 26 and 32. | Stopped at 26, 7 of the 14 units are left over the bound (worst 3.85 of it), with either family choice. At 66, none is. |
-| The process is the only family fitted and kept. | Kept by leave-one-out instead, no unit is over the bound either (worst 0.93 against 0.96), but the stop rule then judges a model other than the one written. Fitting the polynomial with its nested leave-one-out took 16 s of a 16.7 s loop on sky130 xor2_1 B@A at tt_025C_1v80, against 0.6 s for the process alone (tests/study, run by hand at 44b0140). |
-| The picks of a round lie 0.2 apart. | In the first version of the loop the three picks of a round were often neighbours, such as (0,12), (1,12) and (2,12) on the 17-node grid of sky130 xor2_1 A@B at tt_025C_1v80. |
+| The process is the only family fitted and kept. | Kept by leave-one-out instead, no unit is over the bound either (worst 0.93 against 0.96), but the stop rule then judges a model other than the one written, and a loop takes 17.6 s on average against 1.0 s, because the polynomial's nested leave-one-out refits every term subset without each sample. |
+| The picks of a round lie 0.2 apart. | With picks one pitch apart no unit is over the bound either (worst 0.63), but the loops take 52.5 samples on average and 5 of the 14 reach the limit of 66. With 0.2 they take 42.9 and none reaches it. |
 
 The cap costs budget: samples per arc now have a median of 43.5 against the target of 12, and every unit costs more transients than the kit's 49 (reports/release1.md, and the target rows in signoff/pending).
 
@@ -70,7 +70,7 @@ The proof of an arc starts with 24 points in the sampled domain and the points b
 | Kind | Count | Placed |
 |---|---|---|
 | Halton | 8 | a scrambled Halton sequence seeded by a hash of the kit, cell and arc names, each point moved to the centre of its lattice cell; a second point in a cell, or one in a cell that touches a first-round sample, is passed over |
-| side | 8 | on each of the four sides, half a pitch inside 1/16 and 15/16 along it, so none is a node (for sky130 xor2_1 at v = 0 that is 1.18 ns and 1.02 ns, where the first build missed) |
+| side | 8 | on each of the four sides, half a pitch inside 1/16 and 15/16 along it, so none is a node (on sky130 xor2_1 at v = 0 that is 14.8 ps and 1.01 ns, the second inside the patch where the first build missed) |
 | risk | 8 | the cell centres of highest risk after the last fit, each one pitch from every sample and 0.1 from the other risk points |
 | edge | 3 per load | the first, geometric middle and last slew at each load beyond the samples (on sky130 xor2_1 45, 118.6 and 130.5 fF) and at the routed loads that lie inside the domain (on sg13g2_xor2_1 45 and 118.6 fF) |
 
