@@ -586,8 +586,10 @@ that started the change.
        a key that is not the deck's.
      - GridFiles.EveryCommittedGridReadsAndNamesItsUnit,
        GridFiles.MissingOrGarbledFilesFail, GridCompare.WrongKeyIsStale and
-       GridCompare.JustPastTheBoundFails, and ``check-grids`` in ``make check``
-       on all 14 grids.
+       GridCompare.JustPastTheBoundFails. GridGate.StaleOrGarbledGridFails runs
+       the gate on copies of the grids and the built library, with one grid
+       given another key and then a garbled line. ``check-grids`` in
+       ``make check`` on all 14 grids.
    * - first build
      - serious
      - sky130 xor2_1 B@!A>X cell_rise at tt_025C_1v80 read 86.0 ps at 1.168 ns

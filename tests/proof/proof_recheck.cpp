@@ -16,6 +16,7 @@
 #include <vector>
 
 #include "job/bench.h"
+#include "job/grids.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
 #include "liberty/parser.h"
@@ -315,4 +316,63 @@ TEST(CapacitanceRecheck, Sky130Xor2PinA) {
 
 TEST(CapacitanceRecheck, IhpBuf8PinA) {
     recheckCapacitance("ihp-sg13g2", "typ_1p20V_25C", "sg13g2_buf_8", "A", "X", {}, true);
+}
+
+// The grid gate on copies of the project's grids and of the built library and
+// models: unchanged it passes, and a grid with another deck key or a garbled
+// line fails it.
+TEST(GridGate, StaleOrGarbledGridFails) {
+    const fs::path scratch = fs::path(buildFolder()) / "recheck" / "gate";
+    const fs::path root = scratch / "root", build = scratch / "build";
+    fs::remove_all(scratch);
+    fs::create_directories(root / "tests" / "cases");
+    for (const char* folder : {"kits", "cells", "decks"})
+        fs::create_directory_symlink(fs::path(ADAPT_SOURCE_DIR) / folder, root / folder);
+    fs::copy(fs::path(ADAPT_SOURCE_DIR) / "tests" / "cases" / "model", root / "tests" / "cases" / "model",
+             fs::copy_options::recursive);
+    const std::string corner = "tt_025C_1v80";
+    fs::create_directories(build / "lib" / "sky130hd" / "plain");
+    fs::create_directories(build / "sky130hd" / "plain");
+    fs::copy(fs::path(buildFolder()) / "lib" / "sky130hd" / "plain" / (corner + ".lib"),
+             build / "lib" / "sky130hd" / "plain");
+    fs::copy(fs::path(buildFolder()) / "sky130hd" / "plain" / corner, build / "sky130hd" / "plain" / corner,
+             fs::copy_options::recursive);
+
+    auto gate = [&](std::string& text) {
+        std::ostringstream out;
+        const int failures = adapt::job::checkGrids(root.string(), build.string(), "sky130hd", "plain", corner, out);
+        text = out.str();
+        return failures;
+    };
+    std::string text;
+    EXPECT_EQ(gate(text), 0) << text;
+
+    const fs::path grid = root / "tests" / "cases" / "model" / "sky130hd" / corner / "sky130_fd_sc_hd__xor2_1" /
+                          "A_at_notB_to_X.csv";
+    std::vector<std::string> lines;
+    {
+        std::ifstream in(grid);
+        for (std::string line; std::getline(in, line);) lines.push_back(line);
+    }
+    auto writeWith = [&](std::size_t index, const std::string& line) {
+        auto changed = lines;
+        changed[index] = line;
+        std::ofstream out(grid);
+        for (const auto& each : changed) out << each << "\n";
+    };
+
+    // another deck key: the gate names the grid stale
+    std::string key = lines[0];
+    key[7] = key[7] == '0' ? '1' : '0';
+    writeWith(0, key);
+    EXPECT_GT(gate(text), 0);
+    EXPECT_NE(text.find("A@!B>X: stale grid"), std::string::npos) << text;
+
+    // a value turned into text
+    std::string row = lines[10];
+    row.back() = 'x';
+    writeWith(10, row);
+    EXPECT_GT(gate(text), 0);
+    EXPECT_NE(text.find("is not a number"), std::string::npos) << text;
+    fs::remove_all(scratch);
 }
