@@ -607,3 +607,83 @@ that started the change.
        on the IHP domain with its edge loads. The corner at which the first
        build's clkinv_8 missed (tt, 1.70 V, -40 C) is not one of the kit's
        corners and was not run again.
+
+
+Review of the sampling build's changes from the plan
+=====================================================
+
+The changes that the sampling build made against the rewritten plan (the cap
+of 72, the process as the only family, the deviation as the risk, picks 0.2
+apart, cube-root coordinates, the proof point placement, the deck tolerances
+with the tight run, and the grid gate) were reviewed by one reader who had
+the plan, the reviews, the method and the code at d47f914, and who ran its
+own drivers against the project's library. The reader found no fault in the
+process as the only family, the 0.2 spacing, the cube-root coordinates, the
+grid gate or the refit arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - 1
+     - serious
+     - The tight run fails a release job. sky130 clkinv_8 at ss_n40C_1v62, at
+       1.5 ns and 0.5 fF, reads rise_transition 133.994 ps with the deck and
+       133.703 ps in the tight run (1.09 of the 0.2% limit) and
+       fall_transition 126.118 against 125.829 ps (1.14), so the whole job
+       fails. 26 of the 27 release units the reader ran pass, the closest at
+       0.81 of the limit.
+     - Not fixed. The release corners are not built yet, and the limit is the
+       plan's convergence limit, which stays. When they are built the deck
+       must meet it there, for example with a tighter trtol at the cold ss
+       corners.
+     - Pending ``review:tight_run_release_corners``.
+   * - 2
+     - serious
+     - The budget was not recounted for the cap of 72 and the tight run. From
+       the run folders' batch times a unit costs 47.5 s of simulation on
+       average, 16 s of it in the tight run, so the plan's 124 CI units would
+       take about 98 CPU minutes of unit simulation and about 74 minutes on
+       two cores with the plan's other rows.
+     - Every job records its simulation and convergence seconds in model.json,
+       and reports/release1.md gives the time a unit and the projection to
+       124 units from a build that started with an empty cache, next to the
+       measured CI time.
+     - ``make ci-time`` and ``make report`` (reports/release1.md). Pending
+       ``review:budget_at_full_plan``.
+   * - 3
+     - serious
+     - The calibrated deviation is over-confident. In the study loop clkinv_8
+       at tt_025C_1v80 stops at 51 samples with fall_transition at 1.097 ns
+       and 841.9 fF 4.78% off (1.2 times the share) where 2 sigma is 9.6 ps,
+       a 7.7 sigma error. In the built jobs 8 to 43% of the unsampled node
+       values lie beyond 2 sigma where a calibrated process would leave about
+       5%, the worst being sg13g2_xor2_1 A@!B>X cell_fall at 2.507 ns and
+       103 fF, a 12.3 sigma error. The stop rule and the risk proof points
+       rest on that deviation.
+     - Not fixed. The calibration is the plan's mean of e_i^2 Q_ii. In a
+       trial of the study loop on the 14 grids, with a copy of the sources of
+       d47f914 whose variance was changed (not in the repository), a variance
+       four times larger left 0.2 to 3.1% of the node values beyond 2 sigma
+       but raised the samples from 44.8 to 58.5 a unit on average, and the
+       90th percentile of e_i^2 Q_ii left clkinv_8 1.45 times the bound off,
+       so neither was taken. The dense grids and the proof stand behind the
+       written tables.
+     - ``make study`` prints the share of unsampled node values beyond 2 sigma
+       for every unit. Pending ``review:risk_calibration``.
+   * - 4
+     - minor
+     - An edge load of 17.3205 fF on the sg13g2_xor2_1 domain lies 2.6e-6
+       pitch off the middle lattice row, so its three edge points replay the
+       first-round samples (0,16), (16,16) and (32,16), and the check for a
+       proof point on a sample (within 1e-9) passed them.
+     - An edge load within one pitch of a row of first-round samples is
+       refused, and a proof point within one pitch of any sample fails the
+       job.
+     - Proof.EdgeLoadNearAFirstRoundRowIsRefused and
+       SamplingCheckOffSamples.ProofOnOrNearASampleThrows.

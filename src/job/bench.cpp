@@ -271,7 +271,12 @@ std::vector<Values> Bench::measure(const Unit& unit, const std::vector<Point>& p
             ++counters_.batches;
             for (std::size_t k = 0; k < run.size(); ++k)
                 fs::remove(fs::path(runFolder_) / ("wave" + std::to_string(k) + ".txt"));
-            const auto output = session().batch(commands);
+            auto& running = session();
+            const double start = clock();
+            const auto output = running.batch(commands);
+            const double seconds = clock() - start;
+            counters_.simulationSeconds += seconds;
+            if (accuracy.tight || accuracy.stepScale != 1.0 || accuracy.step > 0) counters_.convergenceSeconds += seconds;
 
             // errors are charged to the point whose commands printed them
             std::vector<std::string> errors(run.size());

@@ -49,6 +49,8 @@ struct Counters {
     int retries = 0;         // window doubled because the output had not settled
     int batches = 0;
     double modelLoadSeconds = 0;
+    double simulationSeconds = 0;    // wall time of the batches, model load excluded
+    double convergenceSeconds = 0;   // the share of it spent in convergence runs
 };
 
 // The cell at one corner, set up for transients. The ngspice session starts on

@@ -103,13 +103,15 @@ std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const mode
         points.push_back(atPlace(domain, {1, along}, "side"));
     }
 
-    // an edge load inside the domain must lie off the lattice rows, or its
-    // points at the first, middle and last slew would be nodes
+    // the points of an edge load sit at the first, middle and last slew, which
+    // are columns of first-round samples, so the load must keep one pitch from
+    // those samples' rows
     for (double load : edgeLoads) {
         const double v = domain.v(load);
-        const double row = v * (model::kLattice - 1);
-        if (v > -1e-9 && v < 1 + 1e-9 && std::fabs(row - std::round(row)) < 1e-9)
-            throw std::invalid_argument("edge load " + spice::number(load) + " lies on a lattice row of the domain");
+        for (double row : {0.0, 0.5, 1.0})
+            if (std::fabs(v - row) < model::kPitch - 1e-12)
+                throw std::invalid_argument("edge load " + spice::number(load) +
+                                            " lies within one pitch of a row of first-round samples");
         for (double u : {0.0, 0.5, 1.0}) points.push_back({domain.slewAt(u), load, {u, v}, "edge"});
     }
     return points;
@@ -662,7 +664,9 @@ json characterise(const Job& job) {
                        {"cached", counters.cached},
                        {"retries", counters.retries},
                        {"batches", counters.batches},
-                       {"model_load_s", counters.modelLoadSeconds}};
+                       {"model_load_s", counters.modelLoadSeconds},
+                       {"simulation_s", counters.simulationSeconds},
+                       {"convergence_s", counters.convergenceSeconds}};
     writeModel(modelPath(job), out);
     return out;
 }

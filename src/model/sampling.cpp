@@ -142,9 +142,10 @@ std::vector<Place> riskCentres(const std::vector<double>& centreRisk, const std:
 void checkOffSamples(const std::vector<Place>& proof, const std::vector<LatticePoint>& samples) {
     for (const auto& place : proof)
         for (const auto& sample : samples)
-            if (distance(sample, place) < 1e-9)
+            if (distance(sample, place) < kPitch - kSlack)
                 throw std::logic_error("proof point at u " + std::to_string(place.u) + ", v " + std::to_string(place.v) +
-                                       " lies on a sample");
+                                       " lies within one pitch of the sample at node (" + std::to_string(sample.u) +
+                                       ", " + std::to_string(sample.v) + ")");
 }
 
 }  // namespace adapt::model

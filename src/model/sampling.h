@@ -61,7 +61,9 @@ std::vector<Place> riskCentres(const std::vector<double>& centreRisk, const std:
                                const std::vector<Place>& taken, const std::vector<Place>& apart, int count,
                                double spacing);
 
-// Throws std::logic_error when a proof point lies on a sample.
+// Throws std::logic_error when a proof point lies within one pitch of a
+// sample, so that no proof point replays a fitted value. Cell centres,
+// which lie 0.71 pitch from their nodes, count as well.
 void checkOffSamples(const std::vector<Place>& proof, const std::vector<LatticePoint>& samples);
 
 }  // namespace adapt::model

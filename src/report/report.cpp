@@ -65,7 +65,8 @@ void write(const Options& options) {
     std::ostringstream rows;
     std::vector<double> samples, transients;
     int written = 0, missed = 0, gridTables = 0;
-    double gridWorst = 0;
+    double gridWorst = 0, simulationSeconds = 0, convergenceSeconds = 0;
+    std::vector<double> unitSeconds;
 
     std::vector<std::string> kits;
     for (const auto& entry : fs::directory_iterator(fs::path(options.root) / "kits"))
@@ -98,6 +99,11 @@ void write(const Options& options) {
                 std::ifstream in(job::modelPath(job));
                 if (!in) throw std::runtime_error("report: no model " + job::modelPath(job));
                 const json model = json::parse(in);
+                const auto& counters = model.at("counters");
+                const double seconds = counters.value("simulation_s", 0.0);
+                simulationSeconds += seconds;
+                convergenceSeconds += counters.value("convergence_s", 0.0);
+                unitSeconds.push_back(seconds / double(model.at("arcs").size()));
                 for (const char* kind : {"arcs", "defaults"}) {
                     for (const auto& arc : model.at(kind)) {
                         const std::string name = arc.at("name");
@@ -187,7 +193,17 @@ void write(const Options& options) {
     out << "| units within 49 transients | " << within(transients, 49) << " of " << transients.size() << " |\n";
     out << "| timing groups written, left out | " << written << ", " << missed << " |\n";
     out << "| written groups checked on their dense grid, worst node | " << gridTables << ", "
-        << format("%.2f", gridWorst) << " of the bound |\n\n";
+        << format("%.2f", gridWorst) << " of the bound |\n";
+    const double perUnit = transients.empty() ? 0 : simulationSeconds / double(transients.size());
+    out << "| simulation time per unit, mean over the jobs and largest job mean | " << format("%.1f s", perUnit)
+        << ", " << format("%.1f s", unitSeconds.empty() ? 0 : *std::max_element(unitSeconds.begin(), unitSeconds.end()))
+        << " |\n";
+    out << "| of all simulation time, the convergence runs | " << format("%.0f s", convergenceSeconds) << " of "
+        << format("%.0f s", simulationSeconds) << " |\n";
+    out << "| the plan's 124 CI units at that mean | " << format("%.0f CPU minutes", 124 * perUnit / 60) << ", "
+        << format("%.0f minutes on two cores", 124 * perUnit / 120) << " |\n\n";
+    out << "Simulation time is the wall time of the jobs' ngspice batches without the model load, so it is only "
+           "meaningful for a build that started with an empty cache.\n\n";
     out << "Neither the samples nor the transients meet their targets, and signoff/pending carries both misses. "
            "On the dense grids of tests/cases/model the job's loop needs that many samples before no node is over "
            "5% or 2 ps (doc/method.md, Sampling).\n\n";

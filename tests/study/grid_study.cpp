@@ -75,6 +75,7 @@ struct Capture {
 struct Outcome {
     std::string label;
     double seconds = 0;
+    double beyond = 0;   // share of unsampled node values more than twice the process deviation off
     int samples = 0;
     double stopRisk = 0;
     double worst = 0;
@@ -153,6 +154,20 @@ Outcome run(const Unit& unit, job::SamplingRule rule, bool scored) {
 
     outcome.samples = int(set.lattice.size());
     outcome.stopRisk = set.stopRisk;
+    int beyond = 0, unsampled = 0;
+    for (const auto& quantity : job::kQuantities)
+        for (int i = 0; i < job::kGridPoints; ++i)
+            for (int j = 0; j < job::kGridPoints; ++j) {
+                if (std::find(set.lattice.begin(), set.lattice.end(), LatticePoint{2 * i, 2 * j}) != set.lattice.end())
+                    continue;
+                const auto& process = *set.fits.at(quantity).process.model;
+                const double slew = unit.grid.slews[std::size_t(i)], load = unit.grid.loads[std::size_t(j)];
+                ++unsampled;
+                if (std::fabs(process.predict(slew, load) - unit.grid.values.at(quantity)(i, j)) >
+                    2 * process.deviation(slew, load))
+                    ++beyond;
+            }
+    outcome.beyond = double(beyond) / unsampled;
     for (int i = 0; i < job::kGridPoints; ++i)
         for (int j = 0; j < job::kGridPoints; ++j) {
             const double error = trueError(set, unit, i, j);
@@ -220,8 +235,8 @@ int main() {
 
     std::printf("Loops to the job's limit of %d samples, true error of the kept fits at the 289 nodes\n",
                 job::kSampleCap - job::kRefitRoom);
-    std::printf("%-52s %-22s %7s %6s %7s %6s %18s\n", "unit", "rule", "samples", "stop", "worst", "over",
-                "worst at ps, fF");
+    std::printf("%-52s %-22s %7s %6s %7s %6s %18s %10s\n", "unit", "rule", "samples", "stop", "worst", "over",
+                "worst at ps, fF", "beyond 2sd");
     struct Line {
         int over = 0;
         double worst = 0, seconds = 0;
@@ -231,10 +246,10 @@ int main() {
     for (std::size_t k = 0; k < tasks.size(); ++k) {
         const auto& task = tasks[k];
         const auto& outcome = outcomes[k];
-        std::printf("%-52s %-22s %7d %6.2f %7.2f %6d %9.1f %8.2f\n", task.unit->name.c_str(), task.label.c_str(),
-                    outcome.samples, outcome.stopRisk, outcome.worst, outcome.over,
+        std::printf("%-52s %-22s %7d %6.2f %7.2f %6d %9.1f %8.2f %9.1f%%\n", task.unit->name.c_str(),
+                    task.label.c_str(), outcome.samples, outcome.stopRisk, outcome.worst, outcome.over,
                     task.unit->grid.slews[std::size_t(outcome.worstI)] * 1e12,
-                    task.unit->grid.loads[std::size_t(outcome.worstJ)] * 1e15);
+                    task.unit->grid.loads[std::size_t(outcome.worstJ)] * 1e15, 100 * outcome.beyond);
         auto& line = summary[task.label];
         if (outcome.worst > 1) ++line.over;
         line.worst = std::max(line.worst, outcome.worst);

@@ -192,14 +192,17 @@ TEST(Proof, FixedPointsRejectGarbledInput) {
     EXPECT_THROW(fixedProofPoints(skySeed, reversed, skyEdgeLoads), std::invalid_argument);
 }
 
-TEST(Proof, EdgeLoadOnALatticeRowIsRefused) {
+TEST(Proof, EdgeLoadNearAFirstRoundRowIsRefused) {
     // at loadMax (v = 1) and at the geometric middle (v = 0.5) the edge points
-    // would be first-round samples
-    for (double load : {300 * fF, std::sqrt(300.0) * fF})
+    // would be first-round samples, and 1e-4 rows off row 16 they would all
+    // but replay them
+    const double middle = std::sqrt(300.0) * fF;
+    const double perRow = std::pow(300.0, 1.0 / 32);   // one pitch in load on 1 to 300 fF
+    for (double load : {300 * fF, middle, middle * std::pow(perRow, 1e-4), middle * std::pow(perRow, 0.999)})
         EXPECT_THROW(fixedProofPoints(ihpSeed, ihpDomain, {load}), std::invalid_argument) << load / fF;
 
-    // one part in a million off the middle row passes and stays off the samples
-    const auto points = fixedProofPoints(ihpSeed, ihpDomain, {std::sqrt(300.0) * 1.000001 * fF});
+    // one pitch and a little more off the middle row passes and keeps off the samples
+    const auto points = fixedProofPoints(ihpSeed, ihpDomain, {middle * std::pow(perRow, 1.001)});
     EXPECT_NO_THROW(adapt::model::checkOffSamples(places(points), adapt::model::firstLattice()));
 }
 

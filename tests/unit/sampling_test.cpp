@@ -387,17 +387,21 @@ TEST(SamplingRiskCentres, WrongSizeThrows) {
 
 // Proof points off samples
 
-TEST(SamplingCheckOffSamples, ProofOnASampleThrows) {
+TEST(SamplingCheckOffSamples, ProofOnOrNearASampleThrows) {
     const auto samples = firstLattice();
     EXPECT_THROW(checkOffSamples({{0.5, 0.5}}, samples), std::logic_error);
     EXPECT_THROW(checkOffSamples({cellCentre(3, 3), {1.0, 0.0}}, samples), std::logic_error);
     EXPECT_THROW(checkOffSamples({{3 * kPitch, 7 * kPitch}}, {{3, 7}}), std::logic_error);
+    // a centre of a cell that touches a sample lies 0.71 pitch from it
+    EXPECT_THROW(checkOffSamples({cellCentre(15, 15)}, samples), std::logic_error);
+    // just inside one pitch fails, one pitch passes
+    EXPECT_THROW(checkOffSamples({{0.5 + kPitch - 1e-6, 0.5}}, samples), std::logic_error);
 }
 
-TEST(SamplingCheckOffSamples, JustOffPasses) {
+TEST(SamplingCheckOffSamples, OnePitchOffPasses) {
     const auto samples = firstLattice();
-    EXPECT_NO_THROW(checkOffSamples({{0.5 + 1e-6, 0.5}}, samples));
-    EXPECT_NO_THROW(checkOffSamples({{1.0, 1e-6}}, samples));
+    EXPECT_NO_THROW(checkOffSamples({{0.5 + kPitch, 0.5}}, samples));
+    EXPECT_NO_THROW(checkOffSamples({cellCentre(14, 14), {1.0, kPitch}}, samples));
     EXPECT_NO_THROW(checkOffSamples({}, samples));
     EXPECT_NO_THROW(checkOffSamples({{0.5, 0.5}}, {}));
 }
