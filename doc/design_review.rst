@@ -675,7 +675,8 @@ grid gate or the refit arithmetic.
        so neither was taken. The dense grids and the proof stand behind the
        written tables.
      - ``make study`` prints the share of unsampled node values beyond 2 sigma
-       for every unit. Pending ``review:risk_calibration``.
+       for every unit, 2.3 to 20.8% under the job's rule at 293a045. Pending
+       ``review:risk_calibration``.
    * - 4
      - minor
      - An edge load of 17.3205 fF on the sg13g2_xor2_1 domain lies 2.6e-6

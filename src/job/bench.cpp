@@ -1,5 +1,6 @@
 #include "job/bench.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <filesystem>
@@ -216,6 +217,66 @@ Values Bench::evaluate(const Unit& unit, const Plan& plan, const std::string& wa
     values["rise_capacitance"] = riseCharge / vdd;
     values["fall_capacitance"] = fallCharge / vdd;
     return values;
+}
+
+std::vector<std::map<std::string, double>> Bench::operatingPoints(const std::vector<logic::Assignment>& states) {
+    std::vector<std::map<std::string, double>> results(states.size());
+    std::vector<std::string> texts(states.size()), keys(states.size());
+    std::vector<std::size_t> run;
+    for (std::size_t i = 0; i < states.size(); ++i) {
+        std::ostringstream text;
+        text << "option temp=" << spice::temperatureText(corner_.temp) << "\n";
+        for (const auto& input : cell_.inputs) {
+            const auto level = states[i].find(input);
+            if (level == states[i].end()) throw std::logic_error("input state without " + input);
+            const std::string v = number(level->second ? corner_.vdd : 0.0);
+            text << "alter @v" << input << "[pwl] = [ 0 " << v << " 1 " << v << " ]\n";
+        }
+        text << "op\n";
+        for (const auto& output : cell_.outputs) text << "print v(" << output << ")\n";
+        texts[i] = text.str();
+        keys[i] = spice::Cache::pointKey(deckKey_, texts[i]);
+        if (const auto hit = cache_.get(keys[i])) {
+            results[i] = hit->get<std::map<std::string, double>>();
+            ++counters_.cached;
+        } else {
+            run.push_back(i);
+        }
+    }
+    if (run.empty()) return results;
+
+    std::vector<std::string> commands;
+    for (std::size_t k = 0; k < run.size(); ++k) {
+        std::istringstream lines(texts[run[k]]);
+        for (std::string line; std::getline(lines, line);) commands.push_back(line);
+        commands.push_back("echo adapttables_state_" + std::to_string(k));
+    }
+    ++counters_.batches;
+    const auto output = session().batch(commands);
+
+    // "v(y) = 1.800000e+00" lines, charged to the state whose commands printed them
+    std::size_t current = 0;
+    for (const auto& line : output) {
+        if (line.rfind("adapttables_state_", 0) == 0) {
+            current = std::stoul(line.substr(18)) + 1;
+            continue;
+        }
+        if (line.find("Error") != std::string::npos || line.find("simulation(s) aborted") != std::string::npos)
+            throw std::runtime_error(cell_.name + " operating point: ngspice: " + line);
+        for (const auto& name : cell_.outputs) {
+            std::string lower = "v(" + name + ") = ";
+            std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
+            if (line.rfind(lower, 0) == 0 && current < run.size())
+                results[run[current]][name] = std::stod(line.substr(lower.size()));
+        }
+    }
+    for (auto i : run) {
+        for (const auto& name : cell_.outputs)
+            if (!results[i].count(name))
+                throw std::runtime_error(cell_.name + ": ngspice printed no v(" + name + ") for an operating point");
+        cache_.put(keys[i], results[i]);
+    }
+    return results;
 }
 
 void Bench::calibrate(const Unit& unit, double slewMax, double loadMax) {

@@ -76,6 +76,10 @@ public:
     // running the rest in one batch. Throws on any point that fails.
     std::vector<Values> measure(const Unit& unit, const std::vector<Point>& points, const Accuracy& accuracy = {});
 
+    // Output voltages of the cell at DC for each input state, from one batch of
+    // operating points. Throws when an output is not printed.
+    std::vector<std::map<std::string, double>> operatingPoints(const std::vector<logic::Assignment>& states);
+
     // Ends the session and checks it ran on one thread.
     void finish();
 

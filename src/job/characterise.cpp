@@ -75,6 +75,42 @@ CellDomain cellDomain(const kit::Kit& kit, const std::string& corner, const kit:
     return out;
 }
 
+std::vector<logic::Assignment> inputStates(const kit::Cell& cell) {
+    std::vector<logic::Assignment> states;
+    for (std::size_t index = 0; index < (std::size_t{1} << cell.inputs.size()); ++index) {
+        logic::Assignment state;
+        for (std::size_t i = 0; i < cell.inputs.size(); ++i) state[cell.inputs[i]] = (index >> i) & 1u;
+        states.push_back(state);
+    }
+    return states;
+}
+
+std::string functionMismatch(const kit::Cell& cell, const logic::Assignment& state,
+                             const std::map<std::string, double>& voltages, double vdd) {
+    std::string vector;
+    for (const auto& input : cell.inputs) vector += input + "=" + (state.at(input) ? "1 " : "0 ");
+    for (const auto& output : cell.outputs) {
+        const auto found = voltages.find(output);
+        if (found == voltages.end() || !std::isfinite(found->second))
+            return cell.name + " " + vector + ": no voltage for " + output;
+        const bool high = logic::Expr::parse(cell.functions.at(output)).eval(state);
+        const double rail = high ? vdd : 0.0;
+        if (std::fabs(found->second - rail) > 0.1 * vdd)
+            return cell.name + " " + vector + ": " + output + " sits at " + spice::number(found->second) +
+                   " V where its function gives " + (high ? "1" : "0");
+    }
+    return "";
+}
+
+table::Function2 slowestOf(std::vector<table::Function2> functions) {
+    if (functions.empty()) throw std::invalid_argument("a default group needs at least one side state");
+    return [functions = std::move(functions)](double slew, double load) {
+        double value = -std::numeric_limits<double>::infinity();
+        for (const auto& function : functions) value = std::max(value, function(slew, load));
+        return value;
+    };
+}
+
 std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const model::Domain& domain,
                                          const std::vector<double>& edgeLoads) {
     std::vector<ProofPoint> points;
@@ -312,13 +348,14 @@ public:
             loads.insert(loads.end(), state->gridLoad.begin(), state->gridLoad.end());
         }
         std::vector<table::Function2> functions;
-        for (const auto& quantity : kQuantities)
-            functions.push_back([states = arc.states, quantity](double slew, double load) {
-                double value = -std::numeric_limits<double>::infinity();
-                for (const auto* state : states)
-                    value = std::max(value, state->set.fits.at(quantity).kept().model->predict(slew, load));
-                return value;
-            });
+        for (const auto& quantity : kQuantities) {
+            std::vector<table::Function2> members;
+            for (const auto* state : arc.states) {
+                const model::Surrogate* surrogate = state->set.fits.at(quantity).kept().model.get();
+                members.push_back([surrogate](double slew, double load) { return surrogate->predict(slew, load); });
+            }
+            functions.push_back(slowestOf(members));
+        }
         tabulate(arc, functions, sortedUnique(slews), sortedUnique(loads));
         arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_);
     }
@@ -617,6 +654,17 @@ json pinCapacitance(const kit::Cell& cell, const std::vector<Arc>& arcs, const m
     return capacitance;
 }
 
+// Every input state at DC against the function; a mismatch fails the cell.
+std::size_t checkFunction(Bench& bench, const kit::Cell& cell, double vdd) {
+    const auto states = inputStates(cell);
+    const auto voltages = bench.operatingPoints(states);
+    for (std::size_t i = 0; i < states.size(); ++i) {
+        const auto mismatch = functionMismatch(cell, states[i], voltages[i], vdd);
+        if (!mismatch.empty()) throw std::runtime_error("DC function check: " + mismatch);
+    }
+    return states.size();
+}
+
 void writeModel(const std::string& path, const json& model) {
     fs::create_directories(fs::path(path).parent_path());
     const auto temporary = path + ".tmp";
@@ -638,6 +686,7 @@ json characterise(const Job& job) {
     const auto domain = cellDomain(kit, corner.name, cell);
 
     Bench bench(job.root, job.build, kit, job.variant, corner, cell, "characterise");
+    const auto logicStates = checkFunction(bench, cell, corner.vdd);
     Characteriser work(job, bench, domain);
     const auto arcs = proveUnits(work, cell);
     const auto defaults = buildDefaults(work, arcs);
@@ -659,6 +708,7 @@ json characterise(const Job& job) {
     for (const auto& arc : arcs) out["arcs"].push_back(arcJson(arc, domain.domain));
     for (const auto& arc : defaults) out["defaults"].push_back(arcJson(arc, domain.domain));
     out["capacitance"] = capacitance;
+    out["dc_states_checked"] = logicStates;
     const auto& counters = bench.counters();
     out["counters"] = {{"transients", counters.transients},
                        {"cached", counters.cached},

@@ -62,6 +62,20 @@ struct CellDomain {
 };
 CellDomain cellDomain(const kit::Kit& kit, const std::string& corner, const kit::Cell& cell);
 
+// Every input state of a cell, in input order with the first input as the
+// lowest bit.
+std::vector<logic::Assignment> inputStates(const kit::Cell& cell);
+
+// Empty when every output of a DC operating point lies within 10% of the
+// supply of the rail its function gives for the state, as signoff's logic
+// check asks; else what was wrong. A missing output voltage is wrong.
+std::string functionMismatch(const kit::Cell& cell, const logic::Assignment& state,
+                             const std::map<std::string, double>& voltages, double vdd);
+
+// The slowest of several side states' functions at every point, which is
+// what a default group without when holds.
+table::Function2 slowestOf(std::vector<table::Function2> functions);
+
 // One proof point. place is its (u, v); v lies beyond 1 at loads past the
 // sampled domain.
 struct ProofPoint {

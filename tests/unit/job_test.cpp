@@ -235,6 +235,47 @@ TEST(Refit, AtMostThreeNearestFreeNodesWithinTheCap) {
     EXPECT_TRUE(refitPicks(failing, full, {}).empty());
 }
 
+TEST(FunctionCheck, EveryStateAndTenPercentOfTheSupply) {
+    adapt::kit::Cell cell;
+    cell.name = "a21oi";
+    cell.inputs = {"A1", "A2", "B1"};
+    cell.outputs = {"Y"};
+    cell.functions["Y"] = "!((A1&A2)|B1)";
+    const auto states = inputStates(cell);
+    ASSERT_EQ(states.size(), 8u);
+    EXPECT_EQ(states[3], (adapt::logic::Assignment{{"A1", true}, {"A2", true}, {"B1", false}}));
+
+    // Y is low for A1=A2=1 and high for all low; 10% of 1.2 V is 0.12 V
+    EXPECT_EQ(functionMismatch(cell, states[3], {{"Y", 0.119}}, 1.2), "");
+    EXPECT_NE(functionMismatch(cell, states[3], {{"Y", 0.121}}, 1.2), "");
+    EXPECT_EQ(functionMismatch(cell, states[0], {{"Y", 1.081}}, 1.2), "");
+    EXPECT_NE(functionMismatch(cell, states[0], {{"Y", 1.079}}, 1.2), "");
+    // a state read the other way round, or with no or a garbled voltage, fails
+    EXPECT_NE(functionMismatch(cell, states[0], {{"Y", 0.0}}, 1.2), "");
+    EXPECT_NE(functionMismatch(cell, states[0], {}, 1.2), "");
+    EXPECT_NE(functionMismatch(cell, states[0], {{"Y", std::nan("")}}, 1.2), "");
+}
+
+TEST(Defaults, SlowestStateAtEveryPointWhenStatesCross) {
+    // one state is slower at small loads, the other at large loads; they cross at 10 fF
+    const adapt::table::Function2 early = [](double slew, double load) { return 50e-12 + 0.2 * slew + 2e3 * load; };
+    const adapt::table::Function2 late = [](double slew, double load) { return 60e-12 + 0.2 * slew + 1e3 * load; };
+    const std::vector<double> slews{10e-12, 100e-12, 1e-9}, loads{1e-15, 5e-15, 10e-15, 20e-15, 80e-15};
+    for (bool earlyFirst : {true, false}) {
+        const auto slowest = earlyFirst ? slowestOf({early, late}) : slowestOf({late, early});
+        const auto table = adapt::table::tabulate(slowest, slews, loads);
+        for (std::size_t i = 0; i < slews.size(); ++i)
+            for (std::size_t j = 0; j < loads.size(); ++j) {
+                const double expected = std::max(early(slews[i], loads[j]), late(slews[i], loads[j]));
+                EXPECT_DOUBLE_EQ(table.values(Eigen::Index(i), Eigen::Index(j)), expected) << i << "," << j;
+            }
+        // at 10 ps, 1 fF reads the late state (63 ps) and 80 fF the early one (212 ps)
+        EXPECT_DOUBLE_EQ(table.values(0, 0), 63e-12);
+        EXPECT_DOUBLE_EQ(table.values(0, 4), 212e-12);
+    }
+    EXPECT_THROW(slowestOf({}), std::invalid_argument);
+}
+
 TEST(Proof, PointOnASampleIsNamed) {
     using nlohmann::json;
     auto point = [](double slew, double load) { return json{{"slew", slew}, {"load", load}}; };

@@ -107,6 +107,55 @@ TEST(Logic, A21oiSideStates) {
     EXPECT_FALSE(a1[0].positive);
 }
 
+TEST(Logic, A2111oiSideStates) {
+    const Expr function = Expr::parse("!((A1&A2)|B1|C1|D1)");
+    const std::vector<std::string> inputs{"A1", "A2", "B1", "C1", "D1"};
+
+    // B1 matters exactly where A1&A2 is false and C1 and D1 are low
+    const auto b1 = sideStates(function, "B1", inputs);
+    ASSERT_EQ(b1.size(), 3u);
+    const std::vector<std::string> whens{"!A1&!A2&!C1&!D1", "!A1&A2&!C1&!D1", "A1&!A2&!C1&!D1"};
+    for (std::size_t i = 0; i < b1.size(); ++i) {
+        EXPECT_EQ(b1[i].when(), whens[i]);
+        EXPECT_FALSE(b1[i].positive);
+    }
+
+    // C1 and D1 the same way, A1 and A2 in one state each
+    EXPECT_EQ(sideStates(function, "C1", inputs).size(), 3u);
+    EXPECT_EQ(sideStates(function, "D1", inputs).back().when(), "A1&!A2&!B1&!C1");
+    const auto a1 = sideStates(function, "A1", inputs);
+    ASSERT_EQ(a1.size(), 1u);
+    EXPECT_EQ(a1[0].when(), "A2&!B1&!C1&!D1");
+    EXPECT_FALSE(a1[0].positive);
+    EXPECT_EQ(sideStates(function, "A2", inputs).front().when(), "A1&!B1&!C1&!D1");
+}
+
+TEST(Logic, MuxSelectIsNonUnate) {
+    const std::vector<std::string> inputs{"A0", "A1", "S"};
+
+    // S is positive unate with A0 low and A1 high, negative with A0 high and A1 low
+    const auto select = sideStates(Expr::parse("(A0&!S) | (A1&S)"), "S", inputs);
+    ASSERT_EQ(select.size(), 2u);
+    EXPECT_EQ(select[0].when(), "!A0&A1");
+    EXPECT_TRUE(select[0].positive);
+    EXPECT_EQ(select[1].when(), "A0&!A1");
+    EXPECT_FALSE(select[1].positive);
+
+    // the data pins pass with their select level, whatever the other data pin holds
+    const auto a0 = sideStates(Expr::parse("(A0&!S) | (A1&S)"), "A0", inputs);
+    ASSERT_EQ(a0.size(), 2u);
+    EXPECT_EQ(a0[0].when(), "!A1&!S");
+    EXPECT_EQ(a0[1].when(), "A1&!S");
+    EXPECT_TRUE(a0[0].positive && a0[1].positive);
+
+    // the inverting mux turns every sense round
+    const auto inverted = sideStates(Expr::parse("!((A0&!S) | (A1&S))"), "S", inputs);
+    ASSERT_EQ(inverted.size(), 2u);
+    EXPECT_FALSE(inverted[0].positive);
+    EXPECT_TRUE(inverted[1].positive);
+    EXPECT_EQ(inverted[0].when(), "!A0&A1");
+}
+
 TEST(Logic, SideStateInputErrors) {
     const Expr function = Expr::parse("A&B");
     EXPECT_THROW(sideStates(function, "C", {"A", "B"}), std::runtime_error);
