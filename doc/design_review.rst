@@ -365,8 +365,8 @@ every proof round, but not the runs served from the cache.
      - closed. The process now works in cube-root coordinates and samples up
        to 66 points, the fixed left-out flag is gone, and clkinv_8 is written
        at both sky130 CI corners. Its tables are within 0.58 of the bound at
-       every node of its grid (``check-grids`` on the models built at
-       d15b71c), and signoff arcs passes it at both corners. A split of the
+       every node of its grid (``check-grids`` in the two-core CI run of
+       489933c), and signoff arcs passes it at both corners. A split of the
        load range was not needed (doc/method.md, Surrogate)
    * - 2
      - Grid capped at 24 and stop at half the share, which both leave the last
@@ -459,8 +459,8 @@ every proof round, but not the runs served from the cache.
        capped table to its proof set.
      - RefineGrid.CapJustAboveStartReturnsFalse and
        RefineGrid.CapOnePointShortReturnsFalse cover the capped return. In the
-       models built at d15b71c no table of the 40 timing groups is capped, and
-       the largest grid is 19 by 23.
+       models of the two-core CI run of 489933c no table of the 40 timing
+       groups is capped, and the largest grid is 19 by 23.
      - closed: the cap is 32 points per axis
    * - 6
      - The deck's trtol=0.15 with maximum step ramp/20
@@ -483,8 +483,8 @@ every proof round, but not the runs served from the cache.
        at the centre.
      - Every job runs the tight run at the slowest slew and smallest load of
        each unit and fails on a move over 0.2% or 0.05 ps in any of the four
-       quantities. In the models built at 44b0140 the largest move over the
-       20 CI units was 0.77 of that limit.
+       quantities. In the models of the two-core CI run of 489933c the
+       largest move over the 20 CI units was 0.77 of that limit.
        Batch.PointLoopAltersSourcesAndSetsTemperatureWithoutReset checks that
        the tight tolerances hold for that run alone. The grids were made again
        with the new deck.
@@ -534,8 +534,9 @@ that started the change.
        Proof.SidePointsLieOnTheSidesNearTheEnds.
        ProofRecheck.Sky130Xor2SlowInputIntoSmallLoad reads the written B@!A>X
        cell_rise at 1.168 ns and 0.5 fF as 93.92 ps against 94.09 ps from its
-       second simulation (models built at 44b0140), and ``check-grids`` holds
-       every sky130 xor2_1 table within 0.54 of the bound at both CI corners.
+       second simulation (two-core CI run of 489933c), and ``check-grids``
+       holds every sky130 xor2_1 table within 0.54 of the bound at both CI
+       corners.
    * - 18
      - serious
      - A failing risk point on a lattice node made the refit add the point
@@ -574,8 +575,10 @@ that started the change.
        sample cap had to rise to 72 for the grids to pass (doc/method.md,
        Sampling), so units now cost more, not less, and the budget stands on
        the measured CI time.
-     - ``make ci-time`` on two cores (reports/release1.md). The transients a
-       unit stand as ``target:runs_per_unit``.
+     - ``make ci-time`` on a clone of 489933c: 20 min 4 s on two cores for
+       the 20 CI units (reports/release1.md). The transients a unit stand as
+       ``target:runs_per_unit``, and the projection to the plan's 124 units as
+       ``review:budget_at_full_plan``.
    * - 21
      - serious
      - The committed grids carried no deck key and came from a script of their

@@ -61,6 +61,7 @@ int main(int argc, char** argv) {
     auto* report = app.add_subcommand("report", "write the release report from the models of the CI corners");
     report->add_option("--out", reportOptions.output)->capture_default_str();
     report->add_option("--timing", reportOptions.timingFile, "file with measured CI times");
+    report->add_option("--source", reportOptions.source, "the run that built the models, for the report's first line");
 
     CLI11_PARSE(app, argc, argv);
 

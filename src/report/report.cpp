@@ -172,8 +172,11 @@ void write(const Options& options) {
 
     std::ostringstream out;
     out << "# Release 1: sampled arcs of the first cells\n\n";
-    out << "Made by `make report` (adapttables report) from the models of the CI corners built at commit " << commit
-        << (dirty.empty() ? "" : " with uncommitted changes to the sources") << ".\n\n";
+    out << "Made by `adapttables report` from the models of the CI corners built by "
+        << (options.source.empty() ? "the sources of commit " + commit +
+                                         (dirty.empty() ? "" : " with uncommitted changes") + " in " + options.build
+                                   : options.source)
+        << ".\n\n";
     out << "Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes where the process's "
            "posterior deviation was largest, until twice that deviation was under half the surrogate's share "
            "everywhere or the samples reached " << job::kSampleCap - job::kRefitRoom << ". Each table was proven at "
@@ -200,7 +203,7 @@ void write(const Options& options) {
         << " |\n";
     out << "| of all simulation time, the convergence runs | " << format("%.0f s", convergenceSeconds) << " of "
         << format("%.0f s", simulationSeconds) << " |\n";
-    out << "| the plan's 124 CI units at that mean | " << format("%.0f CPU minutes", 124 * perUnit / 60) << ", "
+    out << "| unit simulation of the plan's 124 CI units at that mean | " << format("%.0f CPU minutes", 124 * perUnit / 60) << ", "
         << format("%.0f minutes on two cores", 124 * perUnit / 120) << " |\n\n";
     out << "Simulation time is the wall time of the jobs' ngspice batches without the model load, so it is only "
            "meaningful for a build that started with an empty cache.\n\n";

@@ -9,6 +9,7 @@ struct Options {
     std::string build = "build";
     std::string output = "reports/release1.md";
     std::string timingFile;
+    std::string source;   // the run that built the models; default: the build folder and commit
 };
 
 // Per arc: samples, stop risk, proof points by kind, refits, worst proof

@@ -1,6 +1,6 @@
 # Release 1: sampled arcs of the first cells
 
-Made by `make report` (adapttables report) from the models of the CI corners built at commit d15b71c with uncommitted changes to the sources.
+Made by `adapttables report` from the models of the CI corners built by the two-core run of make ci-time on a clone of 489933c, whose build started with an empty cache.
 
 Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes where the process's posterior deviation was largest, until twice that deviation was under half the surrogate's share everywhere or the samples reached 66. Each table was proven at eight Halton points, eight points on the sides of the domain, eight points of highest risk and three slews at each load beyond the samples, with eight fresh risk points for each refit. A sample is one transient with a rising and a falling input edge, so it gives both output edges. Default groups take the slowest side state, and with one side state they share its table and proof. Internal power is not written in release 1. The method is in doc/method.md.
 
@@ -15,6 +15,11 @@ Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes wher
 | units within 49 transients | 0 of 20 |
 | timing groups written, left out | 40, 0 |
 | written groups checked on their dense grid, worst node | 28, 0.64 of the bound |
+| simulation time per unit, mean over the jobs and largest job mean | 53.2 s, 84.0 s |
+| of all simulation time, the convergence runs | 390 s of 1065 s |
+| unit simulation of the plan's 124 CI units at that mean | 110 CPU minutes, 55 minutes on two cores |
+
+Simulation time is the wall time of the jobs' ngspice batches without the model load, so it is only meaningful for a build that started with an empty cache.
 
 Neither the samples nor the transients meet their targets, and signoff/pending carries both misses. On the dense grids of tests/cases/model the job's loop needs that many samples before no node is over 5% or 2 ps (doc/method.md, Sampling).
 
@@ -71,6 +76,6 @@ Measured by `make ci-time`: `.ci/run` on a fresh clone with an empty HOME, on ev
 
 | Cores | Command | Wall time | Result |
 |---|---|---|---|
-| 8 | `bash .ci/run` on a clone of eca0387 | 17 min 31 s | pass |
-| 2 | `taskset -c 0,1 bash .ci/run` on a clone of eca0387 | 18 min 42 s | pass |
+| 8 | `bash .ci/run` on a clone of 489933c | 14 min 3 s | pass |
+| 2 | `taskset -c 0,1 bash .ci/run` on a clone of 489933c | 20 min 4 s | pass |
 
