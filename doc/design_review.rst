@@ -61,9 +61,11 @@ Findings of the design review of the plan
        ProofRecheck.IhpXor2RiseTransition recompute one proof point per kit by
        hand from the four table entries and with a second ngspice deck.
        TableLookup.* cover the lookup off grid and in the last interval.
-       a2111oi_2 itself is pending as
-       ``sky130hd:liberty:sky130_fd_sc_hd__a2111oi_2/*/present``. Finding 2 of
-       our own review below shows a gap left in the proof set.
+       a2111oi_2 is written at both sky130 CI corners, every one of its 11
+       side states and 5 default groups passes its proof, and ``check-grids``
+       holds the tables of the first unit of each pin, and the default groups
+       over them, against five dense grids at tt_025C_1v80. Finding 2 of our
+       own review below shows a gap left in the proof set.
    * - 3
      - serious
      - sdfxtp_1 with CLK low and D high settled in the same latch state in both

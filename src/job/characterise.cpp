@@ -112,43 +112,52 @@ table::Function2 slowestOf(std::vector<table::Function2> functions) {
 }
 
 std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const model::Domain& domain,
-                                         const std::vector<double>& edgeLoads) {
+                                         const std::vector<double>& edgeLoads,
+                                         const std::vector<LatticePoint>& keepOff) {
     std::vector<ProofPoint> points;
+    auto clear = [&](const Place& place) {
+        for (const auto& node : keepOff)
+            if (std::hypot(node.uf() - place.u, node.vf() - place.v) < model::kPitch - 1e-12) return false;
+        return true;
+    };
 
     // Halton points, each moved to the centre of its lattice cell; a second
-    // point in a cell, or one in a cell that touches a first-round sample, is
-    // passed over
+    // point in a cell, or one in a cell that touches a sample, is passed over
     std::vector<Place> centres;
     for (const auto& point : table::halton(8 * kHaltonPoints, table::nameHash(seedName))) {
         const Place centre = model::snapToCentre(point[0], point[1]);
-        if (std::find(centres.begin(), centres.end(), centre) != centres.end()) continue;
-        bool nearSample = false;
-        for (const auto& node : model::firstLattice())
-            nearSample = nearSample || std::hypot(node.uf() - centre.u, node.vf() - centre.v) < model::kPitch;
-        if (nearSample) continue;
+        if (std::find(centres.begin(), centres.end(), centre) != centres.end() || !clear(centre)) continue;
         centres.push_back(centre);
         points.push_back(atPlace(domain, centre, "halton"));
         if (int(centres.size()) == kHaltonPoints) break;
     }
     if (int(centres.size()) < kHaltonPoints) throw std::logic_error("Halton sequence gave too few distinct cells");
 
-    for (double along : kSideAlong) {
-        points.push_back(atPlace(domain, {along, 0}, "side"));
-        points.push_back(atPlace(domain, {along, 1}, "side"));
-        points.push_back(atPlace(domain, {0, along}, "side"));
-        points.push_back(atPlace(domain, {1, along}, "side"));
-    }
+    // side points; where a sample is near, the point moves a pitch at a time
+    // towards the middle of the side
+    for (double target : kSideAlong)
+        for (int side = 0; side < 4; ++side) {
+            const double inward = target < 0.5 ? model::kPitch : -model::kPitch;
+            for (double along = target; along > 0 && along < 1; along += inward) {
+                const Place place = side == 0 ? Place{along, 0} : side == 1 ? Place{along, 1}
+                                  : side == 2 ? Place{0, along} : Place{1, along};
+                if (!clear(place)) continue;
+                points.push_back(atPlace(domain, place, "side"));
+                break;
+            }
+        }
 
     // the points of an edge load sit at the first, middle and last slew, which
     // are columns of first-round samples, so the load must keep one pitch from
-    // those samples' rows
+    // those samples' rows; an edge point near another sample is left out
     for (double load : edgeLoads) {
         const double v = domain.v(load);
         for (double row : {0.0, 0.5, 1.0})
             if (std::fabs(v - row) < model::kPitch - 1e-12)
                 throw std::invalid_argument("edge load " + spice::number(load) +
                                             " lies within one pitch of a row of first-round samples");
-        for (double u : {0.0, 0.5, 1.0}) points.push_back({domain.slewAt(u), load, {u, v}, "edge"});
+        for (double u : {0.0, 0.5, 1.0})
+            if (clear({u, v})) points.push_back({domain.slewAt(u), load, {u, v}, "edge"});
     }
     return points;
 }
@@ -357,7 +366,10 @@ public:
             functions.push_back(slowestOf(members));
         }
         tabulate(arc, functions, sortedUnique(slews), sortedUnique(loads));
-        arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_);
+        std::vector<LatticePoint> samples;
+        for (const auto* state : arc.states)
+            samples.insert(samples.end(), state->set.lattice.begin(), state->set.lattice.end());
+        arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_, samples);
     }
 
     // One proof round on every point so far plus eight fresh risk points;

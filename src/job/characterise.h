@@ -86,9 +86,13 @@ struct ProofPoint {
 
 // The proof points an arc keeps through every round: eight scrambled Halton
 // points at lattice-cell centres, seeded by the name; eight on the sides of
-// the domain, next to the ends of every side; and three slews at each edge load.
+// the domain, next to the ends of every side; and three slews at each edge
+// load. Every point keeps one pitch from the nodes in keepOff: the first
+// round for a unit, whose later samples keep off the points themselves, and
+// the side states' samples for a default group.
 std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const model::Domain& domain,
-                                         const std::vector<double>& edgeLoads);
+                                         const std::vector<double>& edgeLoads,
+                                         const std::vector<model::LatticePoint>& keepOff = model::firstLattice());
 
 // The largest error of a proof round, as ratio to the bound; ties keep the first.
 std::size_t worstPoint(const std::vector<double>& ratios);

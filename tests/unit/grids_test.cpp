@@ -76,8 +76,15 @@ std::string changedCopy(const fs::path& source, const std::function<void(std::ve
 }  // namespace
 
 TEST(GridFiles, EveryCommittedGridReadsAndNamesItsUnit) {
+    // exactly the grids the cell descriptions ask for
+    std::vector<fs::path> described;
+    for (const char* kit : {"sky130hd", "ihp-sg13g2"})
+        for (const auto& cell : adapt::kit::loadCells(root, kit))
+            for (const auto& corner : cell.gridCorners)
+                for (const auto& unit : gridUnits(cell)) described.push_back(gridPath(root, kit, corner, cell.name, unit.label()));
+    std::sort(described.begin(), described.end());
     const auto files = committedGrids();
-    ASSERT_EQ(files.size(), 14u);
+    EXPECT_EQ(files, described);
     for (const auto& file : files) {
         const auto grid = readTruthGrid(file.string());
         EXPECT_TRUE(std::regex_match(grid.deckKey, std::regex("[0-9a-f]{64}"))) << file;

@@ -192,6 +192,24 @@ TEST(Proof, FixedPointsRejectGarbledInput) {
     EXPECT_THROW(fixedProofPoints(skySeed, reversed, skyEdgeLoads), std::invalid_argument);
 }
 
+TEST(Proof, DefaultGroupPointsKeepOffItsStatesSamples) {
+    // a state's sample at node (30, 0) sits half a pitch from the side point at
+    // 29.5 / 32 along v = 0, which moves a pitch towards the middle of the side
+    auto samples = adapt::model::firstLattice();
+    samples.push_back({30, 0});
+    const auto points = fixedProofPoints("sky130hd/xor2/A~pos>X", skyDomain, {}, samples);
+    int moved = 0;
+    for (const auto& point : points) {
+        for (const auto& node : samples)
+            EXPECT_GE(std::hypot(node.uf() - point.place.u, node.vf() - point.place.v), adapt::model::kPitch - 1e-12)
+                << point.kind << " " << point.place.u << "," << point.place.v;
+        if (point.kind == "side" && point.place.v == 0 && std::fabs(point.place.u * 32 - 28.5) < 1e-9) ++moved;
+    }
+    EXPECT_EQ(moved, 1);
+    EXPECT_EQ(ofKind(points, "side").size(), 8u);
+    EXPECT_NO_THROW(adapt::model::checkOffSamples(places(points), samples));
+}
+
 TEST(Proof, EdgeLoadNearAFirstRoundRowIsRefused) {
     // at loadMax (v = 1) and at the geometric middle (v = 0.5) the edge points
     // would be first-round samples, and 1e-4 rows off row 16 they would all

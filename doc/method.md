@@ -8,6 +8,8 @@ For an input pin P and an output O, a side state is an assignment of the other i
 
 A unit is one related pin in one side state. One transient serves a unit at one (slew, load) point: the pin rises and, once the output has settled, falls again, so both output edges are measured from one run.
 
+Before any transient, the job runs every input state of the cell at DC in one batch of operating points and fails the cell when an output lies more than 10% of the supply from the rail its function gives. On a2111oi_2 that is 32 states and on the muxes 8. The select pin of a mux is non-unate: sg13g2_mux2_1's S is positive unate with A0 low and A1 high and negative unate with A0 high and A1 low, so it gets one default group of each sense, each over its own side state, while A0 and A1 get one positive default over their two side states each. A default over several side states is tabulated as the slowest of their surrogates at every point and proven on its own points against the slowest of their direct runs.
+
 ## Decks and measurement
 
 Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run folder of its own with a .spiceinit that sets one thread (`set num_threads=1`; on IHP the kit's .spiceinit comes first). The model is loaded once. Every point is a batch of `alter` commands on the input sources and the load, `option temp`, a transient and `wrdata`, closed by an echo of a marker that the reader waits for. A session whose user time exceeds its wall time fails the job.
@@ -74,7 +76,7 @@ The proof of an arc starts with 24 points in the sampled domain and the points b
 | risk | 8 | the cell centres of highest risk after the last fit, each one pitch from every sample and 0.1 from the other risk points |
 | edge | 3 per load | the first, geometric middle and last slew at each load beyond the samples (on sky130 xor2_1 45, 118.6 and 130.5 fF) and at the routed loads that lie inside the domain (on sg13g2_xor2_1 45 and 118.6 fF) |
 
-A cell centre lies half a pitch from its nodes in both axes, and samples keep one pitch from every proof point, so no sample can coincide with a proof point. The job still checks it before every round and fails on a coincidence, `adapttables prove` checks it again from model.json, and an edge load on a lattice row of the domain is refused when the points are made. Every proof point is looked up in the written table by bilinear interpolation and compared with a direct run, against 5% or 2 ps, and proof points never enter the fit. On a miss, the free nodes nearest the three worst failing points join the samples (a point beyond the domain is taken at its largest load), the arc is fitted and gridded again and proven on the same points plus eight fresh risk points. A refit that can add no sample ends the arc as a miss at once, and so does a third failed round. An arc that misses is left out of the library, and `adapttables prove` fails until signoff/pending names it with its measured error.
+A cell centre lies half a pitch from its nodes in both axes, and samples keep one pitch from every proof point, so no sample can coincide with a proof point. A default group over several side states is proven after its states were sampled, so its Halton points skip every cell that touches one of their samples, and a side point near one of them moves a pitch at a time towards the middle of its side. The job still checks before every round that no proof point lies within one pitch of a sample and fails if one does, `adapttables prove` checks again from model.json that none equals a sample, and an edge load within one pitch of a row of first-round samples is refused when the points are made. Every proof point is looked up in the written table by bilinear interpolation and compared with a direct run, against 5% or 2 ps, and proof points never enter the fit. On a miss, the free nodes nearest the three worst failing points join the samples (a point beyond the domain is taken at its largest load), the arc is fitted and gridded again and proven on the same points plus eight fresh risk points. A refit that can add no sample ends the arc as a miss at once, and so does a third failed round. An arc that misses is left out of the library, and `adapttables prove` fails until signoff/pending names it with its measured error.
 
 ## Dense grids
 
