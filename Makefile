@@ -13,7 +13,7 @@ APT_PACKAGES := cmake g++ make libeigen3-dev libgtest-dev nlohmann-json3-dev lib
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps binaries libraries jobs prove grids check-grids study unit recheck signoff check samples report ci-time rebuild-one clean
+.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending study unit recheck signoff check samples report ci-time rebuild-one clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -81,7 +81,11 @@ signoff: $(LIBRARIES)
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
-check: unit prove recheck check-grids signoff
+# rows of signoff/pending that waive an accuracy check, or cannot be read as signoff reads them
+check-pending: $(ADAPT)
+	$(ADAPT) check-pending --pending signoff/pending --configs signoff
+
+check: unit check-pending prove recheck check-grids signoff
 
 # the committed Liberty samples in liberty/, which signoff's rebuilt check compares with build/lib
 samples: $(LIBRARIES)
@@ -92,17 +96,9 @@ samples: $(LIBRARIES)
 report: $(LIBRARIES)
 	$(ADAPT) --build $(BUILD) report --out reports/release1.md --timing reports/ci_time.md
 
-# CI on a fresh clone of HEAD, on every core and on two (taskset -c 0,1); writes reports/ci_time.md
+# CI on a fresh clone of HEAD, on every core and on two; writes reports/ci_time.md
 ci-time:
-	@set -e; scratch=$$(mktemp -d /tmp/adapttables_ci.XXXXXX); \
-	{ echo "| Cores | Command | Wall time | Result |"; echo "|---|---|---|---|"; } > reports/ci_time.md.tmp; \
-	for cores in all two; do \
-	  rm -rf $$scratch/clone && git clone -q $(CURDIR) $$scratch/clone; commit=$$(git -C $$scratch/clone rev-parse --short HEAD); \
-	  if [ $$cores = all ]; then run="bash .ci/run"; label="$$(nproc)"; else run="taskset -c 0,1 bash .ci/run"; label=2; fi; \
-	  start=$$(date +%s); (cd $$scratch/clone && HOME=$$(mktemp -d) $$run > $$scratch/ci_$$cores.log 2>&1) && result=pass || result=fail; \
-	  seconds=$$(( $$(date +%s) - start )); \
-	  echo "| $$label | \`$$run\` on a clone of $$commit | $$((seconds / 60)) min $$((seconds % 60)) s | $$result |" >> reports/ci_time.md.tmp; \
-	done; mv reports/ci_time.md.tmp reports/ci_time.md; cat reports/ci_time.md
+	.ci/time
 
 # One cell at one corner again from whatever the sources now say, in a CMake
 # folder of its own because a copied tree cannot reuse the original's cache.

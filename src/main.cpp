@@ -3,6 +3,7 @@
 
 #include "job/characterise.h"
 #include "job/grids.h"
+#include "job/pending.h"
 #include "job/library.h"
 #include "job/prove.h"
 #include "kit/kit.h"
@@ -51,6 +52,11 @@ int main(int argc, char** argv) {
     checkGrids->add_option("--variant", variant)->capture_default_str();
     checkGrids->add_option("--corner", corner)->required();
 
+    std::string pendingFile = "signoff/pending", configFolder = "signoff";
+    auto* checkPending = app.add_subcommand("check-pending", "fail on pending rows that waive an accuracy check or cannot be read");
+    checkPending->add_option("--pending", pendingFile)->capture_default_str();
+    checkPending->add_option("--configs", configFolder, "folder of the signoff configurations")->capture_default_str();
+
     std::string group = "ci";
     bool makeRules = false;
     auto* jobs = app.add_subcommand("jobs", "list the jobs of a corner group");
@@ -87,6 +93,13 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (*checkGrids) return job::checkGrids(root, build, kitName, variant, corner, std::cout) == 0 ? 0 : 1;
+        if (*checkPending) {
+            const auto violations = job::pendingViolations(pendingFile, job::readConfigurations(configFolder));
+            for (const auto& violation : violations) std::cout << "MISS     " << violation << "\n";
+            std::cout << (violations.empty() ? "PENDING PASS " : "PENDING FAIL ") << pendingFile << ": "
+                      << violations.size() << " rows may not stand\n";
+            return violations.empty() ? 0 : 1;
+        }
         if (*prove) {
             proveOptions.root = root;
             proveOptions.build = build;

@@ -121,8 +121,7 @@ std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const mode
         return true;
     };
 
-    // Halton points, each moved to the centre of its lattice cell; a second
-    // point in a cell, or one in a cell that touches a sample, is passed over
+    // Halton points at cell centres, clear of the samples
     std::vector<Place> centres;
     for (const auto& point : table::halton(8 * kHaltonPoints, table::nameHash(seedName))) {
         const Place centre = model::snapToCentre(point[0], point[1]);
@@ -133,8 +132,7 @@ std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const mode
     }
     if (int(centres.size()) < kHaltonPoints) throw std::logic_error("Halton sequence gave too few distinct cells");
 
-    // side points; where a sample is near, the point moves a pitch at a time
-    // towards the middle of the side
+    // side points, moved towards the middle of the side past a sample
     for (double target : kSideAlong)
         for (int side = 0; side < 4; ++side) {
             const double inward = target < 0.5 ? model::kPitch : -model::kPitch;
@@ -372,8 +370,7 @@ public:
         arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_, samples);
     }
 
-    // One proof round on every point so far plus eight fresh risk points;
-    // returns the failing points, worst first.
+    // One proof round; returns the failing points, worst first
     std::vector<json> prove(Arc& arc, int round) {
         addRiskPoints(arc);
         std::vector<LatticePoint> samples;
@@ -418,8 +415,7 @@ public:
         return failing;
     }
 
-    // Adds the free nodes next to the worst failing points, at most three and
-    // within the cap, and fits again. Returns false when no node could be added.
+    // Refit; false when no node could be added
     bool refit(Arc& arc, const std::vector<json>& failing) {
         std::vector<Place> worstFirst;
         for (const auto& point : failing) worstFirst.push_back({point["u"], point["v"]});
@@ -474,9 +470,7 @@ private:
         return bench_.measure(unit, points);
     }
 
-    // The centre sample again at half the time step, each delay within 0.2%
-    // or 0.05 ps; and the slowest slew into the smallest load again with tight
-    // tolerances and a 0.2 ps step, every quantity within the same limit.
+    // Half step at the centre, tight run at the slowest slew and smallest load
     void convergence(Arc& arc) {
         const Unit& unit = arc.units.front();
         auto check = [&](const LatticePoint& node, const Accuracy& accuracy, const std::vector<std::string>& quantities,

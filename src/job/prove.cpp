@@ -98,6 +98,7 @@ int prove(const ProveOptions& options) {
 
     int misses = 0;
     int checked = 0;
+    int transients = 0, cached = 0;
     for (const auto& cell : cells) {
         if (!options.cells.empty() &&
             std::find(options.cells.begin(), options.cells.end(), cell.name) == options.cells.end())
@@ -218,6 +219,8 @@ int prove(const ProveOptions& options) {
             }
         }
         bench.finish();
+        transients += bench.counters().transients;
+        cached += bench.counters().cached;
 
         const auto proofFile = fs::path(modelPath(job)).parent_path() / "proof.json";
         std::ofstream out(proofFile);
@@ -228,7 +231,8 @@ int prove(const ProveOptions& options) {
         ++misses;
     }
     std::cout << (misses ? "PROVE FAIL " : "PROVE PASS ") << options.kit << "/" << options.variant << "/"
-              << options.corner << ": " << checked << " table lookups compared, " << misses << " misses\n";
+              << options.corner << ": " << checked << " table lookups compared, " << misses << " misses; "
+              << transients << " transients run, " << cached << " answered by the cache\n";
     return misses;
 }
 

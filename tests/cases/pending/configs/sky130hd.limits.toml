@@ -1,0 +1,2 @@
+# a limits file, which is no configuration of its own
+kind = "models"

@@ -19,11 +19,11 @@ The main job installs what is missing, builds, characterises the CI corners and 
 
     make
 
-The tests run the unit tests, prove every written table with `adapttables prove`, recompute one proof point per kit from the four surrounding table entries and with a second ngspice deck, check one pin capacitance per kit the same way, look every written table of the gridded units up at every node of its dense grid with `adapttables check-grids`, and run `signoff run` on each configuration in signoff/:
+The tests run the unit tests, prove every written table with `adapttables prove`, recompute one proof point per kit from the four surrounding table entries and with a second ngspice deck, check one pin capacitance per kit the same way, look every written table of the gridded units up at every node of its dense grid with `adapttables check-grids`, fail on any row of signoff/pending that waives arcs, reference or faults of a configuration with a library (`adapttables check-pending`), and run `signoff run` on each configuration in signoff/:
 
     make check
 
-`make -j N` runs N characterisation jobs at once. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing.
+`make -j N` runs N characterisation jobs at once. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. Proving sg13g2 at typ_1p20V_25C from its written library took 0.8 s and ran no transient with the characterisation's cache, and 4 min 11 s and 518 transients with an empty one (MEASURED).
 
 `make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. `make study` runs the sampling loop on the committed grids under the job's rule and its alternatives, which is how the method's settings were chosen.
 
@@ -40,5 +40,6 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | `adapttables prove --kit K --corner C` | reads the written Liberty and compares every proof point with a direct run; fails on any miss that signoff/pending does not name with its measured error |
 | `adapttables grid --kit K --corner C --cell X --unit U` | simulates the 17 by 17 dense grid of one unit into tests/cases/model |
 | `adapttables check-grids --kit K --corner C` | looks every written table with a grid up at every node; fails on a node over 5% or 2 ps or a stale grid |
+| `adapttables check-pending` | reads signoff/pending the way signoff does and fails on a row it cannot read, a row with no reason, a row that waives arcs, reference or faults of a configuration with a library, and a prove row for an arc still written |
 | `adapttables jobs` | prints one command per job, for a batch system |
 | `adapttables report` | writes reports/release1.md from the models |
