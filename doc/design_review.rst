@@ -182,9 +182,12 @@ Findings of the design review of the plan
      - The cache key held the model path but not the contents of model files,
        .spiceinit or OSDI libraries, so a kit update returned stale results.
      - A deck's key covers its text, the ngspice version, the contents of
-       every file it reads through ``.lib`` and ``.include``, and the OSDI
-       files named in .spiceinit. A point's key adds its batch text.
+       every file it reads through ``.lib`` and ``.include``, the OSDI files
+       named in .spiceinit, and the contents of the run folder's .spiceinit
+       under that fixed name rather than its path, so run folders share keys.
+       A point's key adds its batch text.
      - Cache.KeyChangesWhenAnIncludedFileChanges,
+       Cache.RunFoldersShareKeysAndTheSpiceinitCounts,
        Deck.IncludedFilesFollowLibrariesAndIncludes and
        Deck.MissingIncludeFails. The OSDI files have no unit test yet.
    * - 15
