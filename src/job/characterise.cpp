@@ -364,22 +364,13 @@ public:
             functions.push_back(slowestOf(members));
         }
         tabulate(arc, functions, sortedUnique(slews), sortedUnique(loads));
-        std::vector<LatticePoint> samples;
-        for (const auto* state : arc.states)
-            samples.insert(samples.end(), state->set.lattice.begin(), state->set.lattice.end());
-        arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_, samples);
+        arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_, samplesOf(arc));
     }
 
     // One proof round; returns the failing points, worst first
     std::vector<json> prove(Arc& arc, int round) {
         addRiskPoints(arc);
-        std::vector<LatticePoint> samples;
-        if (arc.isDefault)
-            for (const auto* state : arc.states)
-                samples.insert(samples.end(), state->set.lattice.begin(), state->set.lattice.end());
-        else
-            samples = arc.set.lattice;
-        model::checkOffSamples(places(arc.proof), samples);
+        model::checkOffSamples(places(arc.proof), samplesOf(arc));
 
         std::vector<Point> requests;
         for (const auto& point : arc.proof) requests.push_back({point.slew, point.load});
@@ -442,20 +433,27 @@ private:
             arc.tables[kQuantities[q]] = table::tabulate(functions[q], slews, loads);
     }
 
+    // a unit's own samples, or those of every side state of a default
+    static std::vector<LatticePoint> samplesOf(const Arc& arc) {
+        if (!arc.isDefault) return arc.set.lattice;
+        std::vector<LatticePoint> samples;
+        for (const auto* state : arc.states)
+            samples.insert(samples.end(), state->set.lattice.begin(), state->set.lattice.end());
+        return samples;
+    }
+
     void addRiskPoints(Arc& arc) {
         std::vector<double> risk;
-        std::vector<LatticePoint> samples;
         if (arc.isDefault) {
             for (const auto* state : arc.states) {
                 const auto stateRisk = centreRisk(state->set, domain_, kIndicator);
                 if (risk.empty()) risk = stateRisk;
                 for (std::size_t k = 0; k < risk.size(); ++k) risk[k] = std::max(risk[k], stateRisk[k]);
-                samples.insert(samples.end(), state->set.lattice.begin(), state->set.lattice.end());
             }
         } else {
             risk = centreRisk(arc.set, domain_, kIndicator);
-            samples = arc.set.lattice;
         }
+        const auto samples = samplesOf(arc);
         std::vector<Place> earlier;
         for (const auto& point : arc.proof)
             if (point.kind == "risk") earlier.push_back(point.place);
