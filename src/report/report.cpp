@@ -6,6 +6,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <regex>
 #include <nlohmann/json.hpp>
 #include <sstream>
 
@@ -65,7 +66,7 @@ void write(const Options& options) {
     std::ostringstream rows;
     std::vector<double> samples, transients;
     int written = 0, missed = 0, gridTables = 0;
-    double gridWorst = 0, simulationSeconds = 0, convergenceSeconds = 0;
+    double gridWorst = 0, simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
     std::vector<double> unitSeconds;
 
     std::vector<std::string> kits;
@@ -103,6 +104,7 @@ void write(const Options& options) {
                 const double seconds = counters.value("simulation_s", 0.0);
                 simulationSeconds += seconds;
                 convergenceSeconds += counters.value("convergence_s", 0.0);
+                loadSeconds += counters.value("model_load_s", 0.0);
                 unitSeconds.push_back(seconds / double(model.at("arcs").size()));
                 for (const char* kind : {"arcs", "defaults"}) {
                     for (const auto& arc : model.at(kind)) {
@@ -219,6 +221,29 @@ void write(const Options& options) {
            "| Worst grid node | Transients | Status |\n";
     out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     out << rows.str() << "\n";
+
+    // where the CPU time goes: the jobs' own counters and signoff's check times
+    out << "## Where the time goes\n\n";
+    out << "| Step | Seconds | Source |\n|---|---|---|\n";
+    out << "| samples and proof points of every job | " << format("%.0f", simulationSeconds - convergenceSeconds)
+        << " | model.json counters |\n";
+    out << "| convergence runs (half step and tight run) | " << format("%.0f", convergenceSeconds)
+        << " | model.json counters |\n";
+    out << "| model loads | " << format("%.0f", loadSeconds) << " | model.json counters |\n";
+    for (const auto& entry : fs::directory_iterator(options.build)) {
+        const std::string file = entry.path().filename().string();
+        if (file.rfind("signoff-", 0) != 0 || entry.path().extension() != ".out") continue;
+        std::ifstream log(entry.path());
+        static const std::regex line("^(PASS|FAIL|OPEN)\\s+(\\w+)\\s+.*, ([0-9]+) s$");
+        std::smatch match;
+        for (std::string text; std::getline(log, text);)
+            if (std::regex_match(text, match, line) && std::stoi(match[3]) > 0)
+                out << "| signoff " << file.substr(8, file.size() - 12) << " " << match[2].str() << " | " << match[3]
+                    << " | " << file << " |\n";
+    }
+    out << "\nThe jobs' seconds are the wall time of their ngspice batches, each on one thread, summed over the "
+           "jobs. signoff gives the wall time of each check it ran. Fitting, gridding and the project's own checks "
+           "are not timed here.\n\n";
 
     if (!options.timingFile.empty()) {
         std::ifstream timing(options.timingFile);
