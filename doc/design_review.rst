@@ -464,8 +464,8 @@ every proof round, but not the runs served from the cache.
        capped table to its proof set.
      - RefineGrid.CapJustAboveStartReturnsFalse and
        RefineGrid.CapOnePointShortReturnsFalse cover the capped return. In the
-       models of the two-core CI run of 489933c no table of the 40 timing
-       groups is capped, and the largest grid is 19 by 23.
+       models of the two-core run of .ci/time on a clone of c248971 no table
+       of the 128 timing groups is capped, and the largest grid is 24 by 20.
      - closed: the cap is 32 points per axis
    * - 6
      - The deck's trtol=0.15 with maximum step ramp/20
@@ -488,8 +488,9 @@ every proof round, but not the runs served from the cache.
        at the centre.
      - Every job runs the tight run at the slowest slew and smallest load of
        each unit and fails on a move over 0.2% or 0.05 ps in any of the four
-       quantities. In the models of the two-core CI run of 489933c the
-       largest move over the 20 CI units was 0.77 of that limit.
+       quantities. In the models of the two-core run of .ci/time on a clone
+       of c248971 the largest move over the 76 CI units was 0.88 of that
+       limit.
        Batch.PointLoopAltersSourcesAndSetsTemperatureWithoutReset checks that
        the tight tolerances hold for that run alone. The grids were made again
        with the new deck.
@@ -580,8 +581,10 @@ that started the change.
        sample cap had to rise to 72 for the grids to pass (doc/method.md,
        Sampling), so units now cost more, not less, and the budget stands on
        the measured CI time.
-     - ``make ci-time`` on a clone of 489933c: 20 min 4 s on two cores for
-       the 20 CI units (reports/release1.md). The transients a unit stand as
+     - ``.ci/time`` on a clone of c248971: 51 min 4 s on two cores for the
+       76 CI units, of which 1575 s of the 4409 s of simulation are the
+       convergence runs (reports/release1.md, Where the time goes). The
+       transients a unit stand as
        ``target:runs_per_unit``, and the projection to the plan's 124 units as
        ``review:budget_at_full_plan``.
    * - 21

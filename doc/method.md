@@ -21,7 +21,7 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 | maximum step | ramp / 20 | |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
 
-Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 20 CI units was 0.77 of the limit, in sky130 xor2_1 B@A rise_transition at tt_025C_1v80 (173.01 ps against 172.74 ps), read from the convergence records of the models that the two-core CI run of 489933c built (reports/release1.md).
+Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 76 CI units was 0.88 of the limit, in IHP a21oi_1 B1@!A1&!A2 rise_transition at typ_1p20V_25C (250.38 ps against 249.94 ps in the tight run), read from the convergence records of the models that the two-core run of .ci/time on a clone of c248971 built (reports/release1.md).
 
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 
