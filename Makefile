@@ -43,7 +43,8 @@ ifneq ($(filter-out all deps clean rebuild-one ci-time study,$(or $(MAKECMDGOALS
 include $(BUILD)/jobs.mk
 endif
 
-libraries: $(LIBRARIES)
+# the job models first, most units first, then the writes
+libraries: $(MODELS) $(LIBRARIES)
 
 jobs: $(ADAPT)
 	@$(ADAPT) --build $(BUILD) jobs --group ci

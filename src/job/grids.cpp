@@ -258,7 +258,9 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
         std::map<std::string, TruthGrid> grids;
         for (const auto& unit : gridUnits(cell)) {
             const auto path = gridPath(root, kitName, cornerName, cell.name, unit.label());
-            GroupCheck unreadable{cell.name, unit.label()};
+            GroupCheck unreadable;
+            unreadable.cell = cell.name;
+            unreadable.name = unit.label();
             try {
                 grids[unit.label()] = readTruthGrid(path);
             } catch (const std::exception& error) {
@@ -299,7 +301,9 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
         }
 
         for (const auto& target : targets) {
-            GroupCheck check{cell.name, target.name};
+            GroupCheck check;
+            check.cell = cell.name;
+            check.name = target.name;
             const auto* timing =
                 cellGroup ? findTiming(*cellGroup, target.output, target.pin, target.sense, target.when) : nullptr;
             if (!timing) {

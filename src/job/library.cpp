@@ -173,6 +173,13 @@ std::vector<PendingRow> readPending(const std::string& path) {
 
 namespace adapt::job {
 
+std::vector<std::string> longestFirst(std::vector<std::pair<std::size_t, std::string>> jobs) {
+    std::stable_sort(jobs.begin(), jobs.end(), [](const auto& a, const auto& b) { return a.first > b.first; });
+    std::vector<std::string> out;
+    for (const auto& job : jobs) out.push_back(job.second);
+    return out;
+}
+
 std::vector<std::string> jobList(const std::string& root, const std::string& build, const std::string& group,
                                  bool makeRules) {
     if (group != "ci" && group != "release" && group != "all")
@@ -183,6 +190,7 @@ std::vector<std::string> jobList(const std::string& root, const std::string& bui
     std::sort(kits.begin(), kits.end());
 
     std::vector<std::string> lines;
+    std::vector<std::pair<std::size_t, std::string>> sized;
     const std::string variant = "plain";
     for (const auto& kitName : kits) {
         const auto kit = kit::load(root, kitName);
@@ -201,6 +209,7 @@ std::vector<std::string> jobList(const std::string& root, const std::string& bui
                 const auto model = modelPath(job);
                 const auto log = (fs::path(model).parent_path() / "characterise.log").string();
                 models += " " + model;
+                sized.emplace_back(cellUnits(cell).size(), model);
                 lines.push_back(model + ": $(ADAPT) $(MODEL_INPUTS)");
                 lines.push_back("\t@mkdir -p $(dir $@)");
                 lines.push_back("\t$(ADAPT) --build " + build + " " + command + " > " + log +
@@ -232,6 +241,7 @@ std::vector<std::string> jobList(const std::string& root, const std::string& bui
             if (anyGrid) lines.push_back("CHECK_GRIDS += check-grids/" + kitName + "/" + variant + "/" + corner.name);
         }
     }
+    for (const auto& model : longestFirst(sized)) lines.push_back("MODELS += " + model);
     return lines;
 }
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "kit/kit.h"
@@ -27,6 +28,10 @@ std::vector<PendingRow> readPending(const std::string& path);
 }  // namespace adapt::job
 
 namespace adapt::job {
+
+// Model targets with the most units first, ties in listing order, so that make -j
+// starts the longest jobs first and no core idles behind the last one.
+std::vector<std::string> longestFirst(std::vector<std::pair<std::size_t, std::string>> jobs);
 
 // The jobs of a corner group (ci, release, all): one characterise command per
 // kit, variant, corner and cell, or make rules with the library targets.

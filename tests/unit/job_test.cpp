@@ -388,3 +388,25 @@ TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
                  std::runtime_error);
     std::filesystem::remove_all(build);
 }
+
+TEST(JobList, LongestFirstInBothOrdersAndTiesKeepTheirPlace) {
+    EXPECT_EQ(longestFirst({{4, "xor2"}, {11, "a2111oi"}}), (std::vector<std::string>{"a2111oi", "xor2"}));
+    EXPECT_EQ(longestFirst({{11, "a2111oi"}, {4, "xor2"}}), (std::vector<std::string>{"a2111oi", "xor2"}));
+    EXPECT_EQ(longestFirst({{1, "buf"}, {6, "mux"}, {1, "inv"}}), (std::vector<std::string>{"mux", "buf", "inv"}));
+    EXPECT_TRUE(longestFirst({}).empty());
+}
+
+TEST(JobList, MakeRulesListEveryModelOnceWithTheMostUnitsFirst) {
+    const auto lines = jobList(".", "build", "ci", true);
+    std::vector<std::string> models, rules;
+    for (const auto& line : lines) {
+        if (line.rfind("MODELS += ", 0) == 0) models.push_back(line.substr(10));
+        const auto colon = line.find("/model.json:");
+        if (colon != std::string::npos) rules.push_back(line.substr(0, colon + 11));
+    }
+    ASSERT_FALSE(models.empty());
+    EXPECT_EQ(std::set<std::string>(models.begin(), models.end()), std::set<std::string>(rules.begin(), rules.end()));
+    EXPECT_EQ(models.size(), rules.size());
+    EXPECT_NE(models.front().find("a2111oi_2"), std::string::npos);
+    EXPECT_NE(models.back().find("clkinv_8"), std::string::npos);
+}

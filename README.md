@@ -23,7 +23,7 @@ The tests run the unit tests, prove every written table with `adapttables prove`
 
     make check
 
-`make -j N` runs N characterisation jobs at once. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. Proving sg13g2 at typ_1p20V_25C from its written library at commit a2aa018 took 0.3 s and ran no transient with the characterisation's cache, and 3 min 31 s and 518 transients with an empty one, and `make check` spent such a run on every corner before the key stopped naming the run folder.
+`make -j N` runs N characterisation jobs at once, those with the most units first, so that the last job to finish is a short one. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. Proving sg13g2 at typ_1p20V_25C from its written library at commit a2aa018 took 0.3 s and ran no transient with the characterisation's cache, and 3 min 31 s and 518 transients with an empty one, and `make check` spent such a run on every corner before the key stopped naming the run folder.
 
 `make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. `make study` runs the sampling loop on the committed grids under the job's rule and its alternatives, which is how the method's settings were chosen.
 
