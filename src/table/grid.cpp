@@ -24,17 +24,6 @@ void request(Requests& requests, std::size_t interval, double ratio) {
     worst = std::max(worst, ratio);
 }
 
-void checkAxis(const std::vector<double>& index, const char* name) {
-    if (index.empty())
-        throw std::invalid_argument(std::string(name) + " is empty");
-    for (std::size_t k = 0; k < index.size(); ++k) {
-        if (!std::isfinite(index[k]))
-            throw std::invalid_argument(std::string(name) + " holds a value that is not finite");
-        if (k > 0 && !(index[k - 1] < index[k]))
-            throw std::invalid_argument(std::string(name) + " is not strictly increasing");
-    }
-}
-
 double evaluate(const Function2& f, double x1, double x2) {
     double value = f(x1, x2);
     if (!std::isfinite(value))
@@ -74,8 +63,8 @@ bool split(std::vector<double>& index, const Requests& requests, int maxPoints) 
 
 bool refineGrid(const std::vector<Function2>& fs, std::vector<double>& index1,
                 std::vector<double>& index2, const Bound& share, int maxPoints) {
-    checkAxis(index1, "index_1");
-    checkAxis(index2, "index_2");
+    checkIndex(index1, "index_1");
+    checkIndex(index2, "index_2");
     if (maxPoints < 1) throw std::invalid_argument("maxPoints must be at least 1");
     for (const auto& f : fs)
         if (!f) throw std::invalid_argument("refineGrid needs a function in every slot");

@@ -8,8 +8,6 @@
 
 namespace adapt::table {
 
-namespace {
-
 void checkIndex(const std::vector<double>& index, const char* name) {
     if (index.empty())
         throw std::invalid_argument(std::string(name) + " is empty");
@@ -20,6 +18,8 @@ void checkIndex(const std::vector<double>& index, const char* name) {
             throw std::invalid_argument(std::string(name) + " is not strictly increasing");
     }
 }
+
+namespace {
 
 void checkTable(const Table& table) {
     checkIndex(table.index1, "index_1");

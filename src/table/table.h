@@ -19,6 +19,9 @@ struct Table {
     double lookup(double x1, double x2) const;
 };
 
+// Throws unless index is non-empty, finite and strictly increasing; name goes into the message.
+void checkIndex(const std::vector<double>& index, const char* name);
+
 // Bilinear interpolation on one interval pair, exposed for tests.
 double bilinear(double x1, double x2, double x1lo, double x1hi, double x2lo, double x2hi,
                 double v11, double v12, double v21, double v22);
