@@ -582,11 +582,12 @@ that started the change.
        Sampling), so units now cost more, not less, and the budget stands on
        the measured CI time.
      - ``.ci/time`` on a clone of c248971: 51 min 4 s on two cores for the
-       76 CI units, of which 1575 s of the 4409 s of simulation are the
-       convergence runs (reports/release1.md, Where the time goes). The
-       transients a unit stand as
-       ``target:runs_per_unit``, and the projection to the plan's 124 units as
-       ``review:budget_at_full_plan``.
+       76 CI units. With the jobs started longest first, on a clone of
+       db72ae0: 48 min 37 s, of which 1525 s of the 4192 s of simulation are
+       the convergence runs and 450 s is signoff's faults check
+       (reports/release1.md, Where the time goes). The transients a unit
+       stand as ``target:runs_per_unit``, and the projection to the plan's
+       124 units as ``review:budget_at_full_plan``.
    * - 21
      - serious
      - The committed grids carried no deck key and came from a script of their

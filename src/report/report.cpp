@@ -53,6 +53,8 @@ std::pair<double, double> entryError(const json& entry) {
     return {percent, picoseconds};
 }
 
+}  // namespace
+
 double median(std::vector<double> values) {
     if (values.empty()) return 0;
     std::sort(values.begin(), values.end());
@@ -60,7 +62,25 @@ double median(std::vector<double> values) {
     return n % 2 ? values[n / 2] : (values[n / 2 - 1] + values[n / 2]) / 2;
 }
 
-}  // namespace
+std::vector<CheckTime> checkTimes(std::istream& log) {
+    static const std::regex line("^(PASS|FAIL|OPEN)\\s+(\\w+)\\s+.*, ([0-9]+) s$");
+    std::vector<CheckTime> out;
+    std::smatch match;
+    for (std::string text; std::getline(log, text);)
+        if (std::regex_match(text, match, line) && std::stoi(match[3]) > 0)
+            out.push_back({match[2].str(), std::stoi(match[3])});
+    return out;
+}
+
+CheckTime longest(const std::vector<CheckTime>& times) {
+    if (times.empty()) throw std::invalid_argument("longest: no check times");
+    CheckTime worst = times.front();
+    for (const auto& time : times)
+        if (time.seconds > worst.seconds) worst = time;
+    return worst;
+}
+
+double twoCoreMinutes(double cpuSeconds) { return cpuSeconds / 2 / 60; }
 
 void write(const Options& options) {
     std::ostringstream rows;
@@ -230,20 +250,33 @@ void write(const Options& options) {
     out << "| convergence runs (half step and tight run) | " << format("%.0f", convergenceSeconds)
         << " | model.json counters |\n";
     out << "| model loads | " << format("%.0f", loadSeconds) << " | model.json counters |\n";
+    std::vector<std::string> logs;
     for (const auto& entry : fs::directory_iterator(options.build)) {
         const std::string file = entry.path().filename().string();
-        if (file.rfind("signoff-", 0) != 0 || entry.path().extension() != ".out") continue;
-        std::ifstream log(entry.path());
-        static const std::regex line("^(PASS|FAIL|OPEN)\\s+(\\w+)\\s+.*, ([0-9]+) s$");
-        std::smatch match;
-        for (std::string text; std::getline(log, text);)
-            if (std::regex_match(text, match, line) && std::stoi(match[3]) > 0)
-                out << "| signoff " << file.substr(8, file.size() - 12) << " " << match[2].str() << " | " << match[3]
-                    << " | " << file << " |\n";
+        if (file.rfind("signoff-", 0) == 0 && entry.path().extension() == ".out") logs.push_back(file);
+    }
+    std::sort(logs.begin(), logs.end());
+    std::vector<CheckTime> checks;
+    for (const auto& file : logs) {
+        std::ifstream log(fs::path(options.build) / file);
+        for (auto time : checkTimes(log)) {
+            time.check = file.substr(8, file.size() - 12) + " " + time.check;
+            out << "| signoff " << time.check << " | " << time.seconds << " | " << file << " |\n";
+            checks.push_back(time);
+        }
     }
     out << "\nThe jobs' seconds are the wall time of their ngspice batches, each on one thread, summed over the "
            "jobs. signoff gives the wall time of each check it ran. Fitting, gridding and the project's own checks "
            "are not timed here.\n\n";
+    out << "Shared evenly over two cores, the jobs' simulation and model loads take at least "
+        << format("%.1f", twoCoreMinutes(simulationSeconds + loadSeconds)) << " minutes, of which the convergence runs are "
+        << format("%.1f", twoCoreMinutes(convergenceSeconds)) << " minutes";
+    if (checks.empty()) {
+        out << ". No signoff log in " << options.build << " gave a check time, so signoff's share is not given.\n\n";
+    } else {
+        const auto worst = longest(checks);
+        out << ", and the longest signoff check, " << worst.check << ", takes " << worst.seconds << " s.\n\n";
+    }
 
     if (!options.timingFile.empty()) {
         std::ifstream timing(options.timingFile);
