@@ -64,6 +64,7 @@ double median(std::vector<double> values) {
 
 std::vector<CheckTime> checkTimes(std::istream& log) {
     static const std::regex line("^(PASS|FAIL|OPEN)\\s+(\\w+)\\s+.*, ([0-9]+) s$");
+    if (!log) throw std::runtime_error("report: cannot read a signoff log");
     std::vector<CheckTime> out;
     std::smatch match;
     for (std::string text; std::getline(log, text);)

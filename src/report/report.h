@@ -19,6 +19,7 @@ double median(std::vector<double> values);
 
 // Wall time of each check that a signoff log reports on a line such as
 // "PASS  faults  2 of 2 items passed, 352 s"; other lines are signoff's detail.
+// Throws on a log that cannot be read.
 struct CheckTime {
     std::string check;
     int seconds = 0;

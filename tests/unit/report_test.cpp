@@ -40,11 +40,11 @@ TEST(Report, LongestCheckInBothOrdersAndNoneThrows) {
     EXPECT_THROW(longest({}), std::invalid_argument);
 }
 
-TEST(Report, EmptyOrMissingLogGivesNoTimes) {
+TEST(Report, EmptyLogGivesNoTimesAndAMissingOneFails) {
     std::istringstream empty("");
     EXPECT_TRUE(checkTimes(empty).empty());
     std::ifstream missing(std::string(ADAPT_SOURCE_DIR) + "/tests/cases/report/no-such.out");
-    EXPECT_TRUE(checkTimes(missing).empty());
+    EXPECT_THROW(checkTimes(missing), std::runtime_error);
 }
 
 // 4192 s of simulation and 66 s of model loads over two cores is 35.5 minutes
