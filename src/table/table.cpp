@@ -89,7 +89,7 @@ constexpr int base3Digits = 32;
 
 using Permutation = std::vector<int>;
 
-// Fisher-Yates by hand on the raw engine output, because std::shuffle and
+// Fisher-Yates on the raw engine output, because std::shuffle and
 // std::uniform_int_distribution differ between standard libraries and the
 // proof points must be the same wherever they are drawn.
 Permutation drawPermutation(int base, std::mt19937_64& engine) {

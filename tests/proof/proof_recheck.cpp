@@ -145,9 +145,9 @@ double secondSimulation(const Case& c, double slew, double load) {
     return found.at("result");
 }
 
-// The written table read by hand at (slew, load): bilinear interpolation
+// Written table at (slew, load), recomputed by bilinear interpolation
 // between its four surrounding entries, in the library's units.
-double writtenByHand(const Case& c, const std::string& libraryFile, double slew, double load) {
+double bilinearFromFourEntries(const Case& c, const std::string& libraryFile, double slew, double load) {
     const auto library = adapt::liberty::read(libraryFile);
     const auto header = adapt::liberty::readHeader(library);
     const auto* cell = library.child("cell", c.cell);
@@ -195,8 +195,8 @@ void recheck(const Case& c) {
     ASSERT_NE(point, nullptr) << "no Halton point of " << c.arc << " " << c.quantity;
     const double slew = point->at("slew"), load = point->at("load");
 
-    const double byHand = writtenByHand(c, proof.at("library"), slew, load);
-    EXPECT_NEAR(byHand, point->at("table").get<double>(), 1e-6 * std::fabs(byHand));
+    const double fromEntries = bilinearFromFourEntries(c, proof.at("library"), slew, load);
+    EXPECT_NEAR(fromEntries, point->at("table").get<double>(), 1e-6 * std::fabs(fromEntries));
 
     // the direct value against the second simulation, and the proof error from both
     const double second = secondSimulation(c, slew, load);
@@ -204,12 +204,12 @@ void recheck(const Case& c) {
     EXPECT_NEAR(direct, second, std::max(0.005 * std::fabs(second), 0.5e-12))
         << c.cell << " " << c.arc << " " << c.quantity << " at slew " << slew << " load " << load;
     const double reported = std::fabs(point->at("table").get<double>() - direct) / std::fabs(direct);
-    const double recomputed = std::fabs(byHand - second) / std::fabs(second);
+    const double recomputed = std::fabs(fromEntries - second) / std::fabs(second);
     EXPECT_NEAR(reported, recomputed, 0.006);
     std::printf("%s %s %s at %.4g ns, %.4g fF: table %.4f ps (bilinear from its entries %.4f), direct %.4f ps (second run %.4f), "
                 "error %.2f%% (recomputed %.2f%%)\n",
                 c.cell.c_str(), c.arc.c_str(), c.quantity.c_str(), slew * 1e9, load * 1e15,
-                point->at("table").get<double>() * 1e12, byHand * 1e12, direct * 1e12, second * 1e12,
+                point->at("table").get<double>() * 1e12, fromEntries * 1e12, direct * 1e12, second * 1e12,
                 100 * reported, 100 * recomputed);
 }
 
@@ -227,7 +227,7 @@ TEST(ProofRecheck, Sky130Xor2SlowInputIntoSmallLoad) {
     for (const auto& [c, slew, load] : std::vector<std::tuple<Case, double, double>>{
              {bRising, 1.168e-9, 0.5e-15}, {bRising, 1.0e-9, 0.5e-15}, {bRising, 0.9e-9, 0.8e-15},
              {aRising, 1.0e-9, 0.5e-15}}) {
-        const double table = writtenByHand(c, library, slew, load);
+        const double table = bilinearFromFourEntries(c, library, slew, load);
         const double second = secondSimulation(c, slew, load);
         const double ratio = std::fabs(table - second) / std::max(0.05 * std::fabs(second), 2e-12);
         EXPECT_LE(ratio, 1.0) << c.arc << " at " << slew * 1e9 << " ns, " << load * 1e15 << " fF";

@@ -323,7 +323,7 @@ TEST(LibertyParser, ReadsBothKitFiles) {
 
 // header
 
-TEST(LibertyHeader, Sky130UnitsByHand) {
+TEST(LibertyHeader, Sky130UnitsAgainstHandCalculation) {
     const Header header = readHeader(kit(sky130Lib));
     EXPECT_DOUBLE_EQ(header.timeUnit, 1e-9);
     EXPECT_DOUBLE_EQ(header.capUnit, 1e-12);
@@ -356,7 +356,7 @@ TEST(LibertyHeader, Sky130UnitsByHand) {
     expectRelative(header.rampForSlew(50e-12, false), 83.3333333333e-12);
 }
 
-TEST(LibertyHeader, IhpUnitsByHand) {
+TEST(LibertyHeader, IhpUnitsAgainstHandCalculation) {
     const Header header = readHeader(kit(ihpLib));
     EXPECT_DOUBLE_EQ(header.timeUnit, 1e-9);
     EXPECT_DOUBLE_EQ(header.capUnit, 1e-12);

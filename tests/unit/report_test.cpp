@@ -49,7 +49,7 @@ TEST(Report, EmptyLogGivesNoTimesAndAMissingOneFails) {
 
 // 4192 s of simulation and 66 s of model loads over two cores is 35.5 minutes
 // (4258 / 120 = 35.48), the figure of reports/release1.md.
-TEST(Report, TwoCoreMinutesByHand) {
+TEST(Report, TwoCoreMinutesAgainstHandCalculation) {
     EXPECT_NEAR(twoCoreMinutes(4192 + 66), 35.48, 0.005);
     EXPECT_NEAR(twoCoreMinutes(1525), 12.71, 0.005);
 }
