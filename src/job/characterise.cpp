@@ -9,6 +9,7 @@
 #include <limits>
 #include <set>
 
+#include "job/proof.h"
 #include "liberty/parser.h"
 #include "spice/deck.h"
 
@@ -27,7 +28,7 @@ const table::Bound kInterpolationShare{0.01, 0.4e-12};
 namespace {
 
 constexpr double kEdgeLoadMargin = 1.1;
-// side points sit half a pitch inside 1/16 and 15/16 along their side, so none is a node
+// Half a pitch inside 1/16 and 15/16, so no side point is a node.
 constexpr std::array<double, 2> kSideAlong{1.0 / 16 + 0.5 * model::kPitch, 15.0 / 16 - 0.5 * model::kPitch};
 
 std::vector<double> sortedUnique(std::vector<double> values) {
@@ -121,7 +122,7 @@ std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const mode
         return true;
     };
 
-    // Halton points at cell centres, clear of the samples
+    // Halton points at cell centres
     std::vector<Place> centres;
     for (const auto& point : table::halton(8 * kHaltonPoints, table::nameHash(seedName))) {
         const Place centre = model::snapToCentre(point[0], point[1]);
@@ -132,7 +133,7 @@ std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const mode
     }
     if (int(centres.size()) < kHaltonPoints) throw std::logic_error("Halton sequence gave too few distinct cells");
 
-    // side points, moved towards the middle of the side past a sample
+    // Side points, stepped inward
     for (double target : kSideAlong)
         for (int side = 0; side < 4; ++side) {
             const double inward = target < 0.5 ? model::kPitch : -model::kPitch;
@@ -145,9 +146,8 @@ std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const mode
             }
         }
 
-    // the points of an edge load sit at the first, middle and last slew, which
-    // are columns of first-round samples, so the load must keep one pitch from
-    // those samples' rows; an edge point near another sample is left out
+    // Refuse an edge load within a pitch of a first-round row, because its
+    // points sit on first-round columns. Drop an edge point near any other sample.
     for (double load : edgeLoads) {
         const double v = domain.v(load);
         for (double row : {0.0, 0.5, 1.0})
@@ -160,21 +160,11 @@ std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const mode
     return points;
 }
 
-std::size_t worstPoint(const std::vector<double>& ratios) {
-    if (ratios.empty()) throw std::invalid_argument("no proof ratios to pick the worst from");
-    std::size_t worst = 0;
-    for (std::size_t i = 0; i < ratios.size(); ++i) {
-        if (!std::isfinite(ratios[i])) return i;
-        if (ratios[i] > ratios[worst]) worst = i;
-    }
-    return worst;
-}
-
 std::string modelPath(const Job& job) {
     return (fs::path(job.build) / job.kit / job.variant / job.corner / job.cell / "model.json").string();
 }
 
-// Sampling
+// Fits and sampling rounds
 
 void fitAll(SampleSet& set, const model::Domain& domain, const SamplingRule& rule) {
     for (const auto& quantity : kQuantities) {
@@ -268,16 +258,16 @@ std::vector<LatticePoint> refitPicks(const std::vector<Place>& failing, const st
 
 namespace {
 
-// One unit or one default group on its way to tables.
+// Unit or default group
 struct Arc {
-    std::string name;                     // label used for seeds, logs and pending rows
-    std::vector<Unit> units;              // one for a side state; several for a default
+    std::string name;                     // seeds, logs and pending rows
+    std::vector<Unit> units;              // several for a default
     bool isDefault = false;
     SampleSet set;                        // units only
     std::vector<const Arc*> states;       // defaults only
     std::vector<double> gridSlew, gridLoad;
     std::map<std::string, table::Table> tables;
-    std::vector<ProofPoint> proof;        // every point so far; each round proves them all
+    std::vector<ProofPoint> proof;        // all proven each round
     json proofRounds = json::array();
     json convergence;
     bool passed = false;
@@ -285,7 +275,7 @@ struct Arc {
     double worstRatio = 0;
     json worst;
     int refits = 0;
-    bool gridCapped = false;              // refinement stopped at kGridCap points per axis
+    bool gridCapped = false;              // stopped at kGridCap
 };
 
 json tableJson(const table::Table& table) {
@@ -298,9 +288,26 @@ json tableJson(const table::Table& table) {
     return {{"slew", table.index1}, {"load", table.index2}, {"values", rows}};
 }
 
-json pointJson(const ProofPoint& point) {
-    return {{"slew", point.slew}, {"load", point.load}, {"u", point.place.u}, {"v", point.place.v},
-            {"kind", point.kind}};
+json entryJson(const ProofPoint& point, const PointProof& proof) {
+    json entry = {{"slew", point.slew}, {"load", point.load}, {"u", point.place.u}, {"v", point.place.v},
+                  {"kind", point.kind}};
+    for (const auto& quantity : proof.quantities) {
+        entry["table"][quantity.quantity] = quantity.table;
+        entry["direct"][quantity.quantity] = quantity.direct;
+        entry["ratio"][quantity.quantity] = quantity.ratio;
+    }
+    entry["worst_ratio"] = proof.worstRatio;
+    return entry;
+}
+
+std::vector<json> failingWorstFirst(const json& log, const TableProof& proof) {
+    std::vector<json> failing;
+    for (std::size_t i = 0; i < proof.points.size(); ++i)
+        if (missed(proof.points[i].worstRatio)) failing.push_back(log[i]);
+    std::stable_sort(failing.begin(), failing.end(), [](const json& a, const json& b) {
+        return a["worst_ratio"].get<double>() > b["worst_ratio"].get<double>();
+    });
+    return failing;
 }
 
 class Characteriser {
@@ -314,7 +321,7 @@ public:
             loads.push_back(load);
             last = std::max(last, load);
         }
-        // the last load is a proof-only point only where it lies beyond the samples
+        // Proof-only load past the samples
         edgeLoads_ = cell.extraLoads;
         if (last > domain_.loadMax) {
             loads.push_back(last * kEdgeLoadMargin);
@@ -347,7 +354,7 @@ public:
         tabulate(arc, functions, index_.slew, startLoads_);
     }
 
-    // The slowest side state at every point, on the union of the states' grids.
+    // Slowest state on merged grids
     void makeDefault(Arc& arc) {
         std::vector<double> slews, loads;
         for (const auto* state : arc.states) {
@@ -367,46 +374,27 @@ public:
         arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_, samplesOf(arc));
     }
 
-    // One proof round; returns the failing points, worst first
+    // One proof round
     std::vector<json> prove(Arc& arc, int round) {
         addRiskPoints(arc);
         model::checkOffSamples(places(arc.proof), samplesOf(arc));
 
         std::vector<Point> requests;
         for (const auto& point : arc.proof) requests.push_back({point.slew, point.load});
-        const auto direct = directValues(arc, requests);
+        const MeasureState measure = [this](const Unit& unit, const std::vector<Point>& points) {
+            return bench_.measure(unit, points);
+        };
+        const auto proof = compareTables(arc.tables, requests, slowestDirect(arc.units, requests, measure));
 
-        std::vector<json> failing;
-        std::vector<double> ratios;
         json log = json::array();
-        for (std::size_t i = 0; i < arc.proof.size(); ++i) {
-            json entry = pointJson(arc.proof[i]);
-            double ratio = 0;
-            for (const auto& quantity : kQuantities) {
-                const double tableValue = arc.tables[quantity].lookup(requests[i].slew, requests[i].load);
-                const double directValue = direct[i].at(quantity);
-                const double r = kProofBound.ratio(tableValue, directValue);
-                entry["table"][quantity] = tableValue;
-                entry["direct"][quantity] = directValue;
-                entry["ratio"][quantity] = r;
-                ratio = std::max(ratio, std::isfinite(r) ? r : std::numeric_limits<double>::infinity());
-            }
-            entry["worst_ratio"] = ratio;
-            ratios.push_back(ratio);
-            if (ratio > 1.0) failing.push_back(entry);
-            log.push_back(entry);
-        }
-        const auto worst = worstPoint(ratios);
-        arc.worstRatio = ratios[worst];
-        arc.worst = log[worst];
+        for (std::size_t i = 0; i < arc.proof.size(); ++i) log.push_back(entryJson(arc.proof[i], proof.points[i]));
+        arc.worstRatio = proof.points[proof.worst].worstRatio;
+        arc.worst = log[proof.worst];
         arc.proofRounds.push_back({{"round", round}, {"points", log}});
-        std::stable_sort(failing.begin(), failing.end(), [](const json& a, const json& b) {
-            return a["worst_ratio"].get<double>() > b["worst_ratio"].get<double>();
-        });
-        return failing;
+        return failingWorstFirst(log, proof);
     }
 
-    // Refit; false when no node could be added
+    // False when nothing was added
     bool refit(Arc& arc, const std::vector<json>& failing) {
         std::vector<Place> worstFirst;
         for (const auto& point : failing) worstFirst.push_back({point["u"], point["v"]});
@@ -424,8 +412,6 @@ private:
 
     void tabulate(Arc& arc, const std::vector<table::Function2>& functions, std::vector<double> slews,
                   std::vector<double> loads) {
-        // The share only steers the grid: a capped table still stands or falls
-        // by its proof against the whole bound.
         arc.gridCapped = !table::refineGrid(functions, slews, loads, kInterpolationShare, kGridCap);
         arc.gridSlew = slews;
         arc.gridLoad = loads;
@@ -433,7 +419,7 @@ private:
             arc.tables[kQuantities[q]] = table::tabulate(functions[q], slews, loads);
     }
 
-    // a unit's own samples, or those of every side state of a default
+    // Own or side states' samples
     static std::vector<LatticePoint> samplesOf(const Arc& arc) {
         if (!arc.isDefault) return arc.set.lattice;
         std::vector<LatticePoint> samples;
@@ -468,7 +454,7 @@ private:
         return bench_.measure(unit, points);
     }
 
-    // Half step at the centre, tight run at the slowest slew and smallest load
+    // Half step and tight runs
     void convergence(Arc& arc) {
         const Unit& unit = arc.units.front();
         auto check = [&](const LatticePoint& node, const Accuracy& accuracy, const std::vector<std::string>& quantities,
@@ -490,21 +476,6 @@ private:
         };
         check({model::kLattice / 2, model::kLattice / 2}, Accuracy{0.5}, {"cell_rise", "cell_fall"}, "half_step");
         check({model::kLattice - 1, 0}, Accuracy{1.0, 0.2e-12, true}, kQuantities, "tight");
-    }
-
-    std::vector<Values> directValues(const Arc& arc, const std::vector<Point>& points) {
-        std::vector<Values> out;
-        for (std::size_t s = 0; s < arc.units.size(); ++s) {
-            const auto values = bench_.measure(arc.units[s], points);
-            if (s == 0) {
-                out = values;
-                continue;
-            }
-            for (std::size_t i = 0; i < points.size(); ++i)
-                for (const auto& quantity : kQuantities)
-                    out[i][quantity] = std::max(out[i][quantity], values[i].at(quantity));
-        }
-        return out;
     }
 
     const Job& job_;
@@ -592,7 +563,7 @@ std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell) {
     return arcs;
 }
 
-// One default group per related pin, output and sense, over its side states.
+// Default groups
 std::vector<Arc> buildDefaults(Characteriser& work, const std::vector<Arc>& arcs) {
     std::map<std::string, std::vector<const Arc*>> groups;
     for (const auto& arc : arcs) {
@@ -612,7 +583,7 @@ std::vector<Arc> buildDefaults(Characteriser& work, const std::vector<Arc>& arcs
             statesPassed = statesPassed && member->passed;
         }
         if (members.size() == 1) {
-            // one side state: the default is that state's table and proof
+            // single state shares its proof
             const Arc& only = *members.front();
             arc.gridSlew = only.gridSlew;
             arc.gridLoad = only.gridLoad;
@@ -635,8 +606,7 @@ std::vector<Arc> buildDefaults(Characteriser& work, const std::vector<Arc>& arcs
     return defaults;
 }
 
-// Charge over swing at the centre sample of the first unit of each pin, a
-// state where the pin switches the output, so the Miller charge is included.
+// Pin capacitance at the centre
 json pinCapacitance(const kit::Cell& cell, const std::vector<Arc>& arcs, const model::Domain& domain) {
     const LatticePoint centre{model::kLattice / 2, model::kLattice / 2};
     json capacitance;
@@ -658,7 +628,7 @@ json pinCapacitance(const kit::Cell& cell, const std::vector<Arc>& arcs, const m
     return capacitance;
 }
 
-// Every input state at DC against the function; a mismatch fails the cell.
+// DC function check
 std::size_t checkFunction(Bench& bench, const kit::Cell& cell, double vdd) {
     const auto states = inputStates(cell);
     const auto voltages = bench.operatingPoints(states);

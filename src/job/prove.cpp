@@ -1,5 +1,6 @@
 #include "job/prove.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -9,6 +10,7 @@
 
 #include "job/characterise.h"
 #include "job/library.h"
+#include "job/proof.h"
 #include "liberty/header.h"
 #include "liberty/parser.h"
 #include "spice/deck.h"
@@ -44,7 +46,7 @@ std::string describeError(double table, double direct, double slew, double load)
 
 namespace {
 
-// the worst quantity of a proof entry, described
+// Worst quantity, described
 std::string entryError(const json& entry) {
     std::string worstQuantity;
     double worst = -1;
@@ -59,6 +61,191 @@ std::string entryError(const json& entry) {
            describeError(entry.at("table").at(worstQuantity), entry.at("direct").at(worstQuantity), entry.at("slew"),
                          entry.at("load"));
 }
+
+std::string quantityError(const QuantityProof& proof, const Point& point) {
+    return proof.quantity + " " + describeError(proof.table, proof.direct, point.slew, point.load);
+}
+
+liberty::Group readLibrary(const std::string& file) {
+    auto library = liberty::read(file);
+    if (library.type != "library") throw liberty::ParseError(file + ": no library group");
+    return library;
+}
+
+struct CellRun {
+    const kit::Cell& cell;
+    const json& model;
+    Bench& bench;
+    model::Domain domain;
+    std::map<std::string, bool> calibrated;
+};
+
+class Prover {
+public:
+    explicit Prover(const ProveOptions& options)
+        : options_(options),
+          kit_(kit::load(options.root, options.kit)),
+          corner_(kit_.corner(options.corner)),
+          libraryFile_(options.library.empty()
+                           ? libraryPath(options.build, options.kit, options.variant, options.corner)
+                           : options.library),
+          library_(readLibrary(libraryFile_)),
+          header_(liberty::readHeader(library_)),
+          pending_(readPending((fs::path(options.root) / options.pending).string())) {}
+
+    void proveCell(const kit::Cell& cell) {
+        const Job job{options_.root, options_.build, options_.kit, options_.variant, options_.corner, cell.name};
+        std::ifstream in(modelPath(job));
+        if (!in) throw std::runtime_error("no model for " + cell.name + " (" + modelPath(job) + ")");
+        const json model = json::parse(in);
+        const auto* cellGroup = library_.child("cell", cell.name);
+
+        const auto& span = model.at("domain");
+        const model::Domain domain{span.at("slew").at(0), span.at("slew").at(1), span.at("load").at(0),
+                                   span.at("load").at(1)};
+        Bench bench(options_.root, options_.build, kit_, options_.variant, corner_, cell, "prove");
+        CellRun run{cell, model, bench, domain, {}};
+        json record;
+        record["library"] = libraryFile_;
+
+        for (const char* kind : {"arcs", "defaults"})
+            for (const auto& arc : model.at(kind)) {
+                const std::string name = arc.at("name");
+                const auto* timing = cellGroup ? findTiming(*cellGroup, arc.at("output"), arc.at("pin"),
+                                                            arc.at("sense"), arc.at("when"))
+                                               : nullptr;
+                record["arcs"][name] = timing ? proveArc(run, name, arc, *timing) : unwrittenArc(cell, name, arc);
+            }
+        bench.finish();
+        transients_ += bench.counters().transients;
+        cached_ += bench.counters().cached;
+
+        const auto proofFile = fs::path(modelPath(job)).parent_path() / "proof.json";
+        std::ofstream out(proofFile);
+        out << record.dump(1) << "\n";
+    }
+
+    int finish() {
+        if (checked_ == 0 && misses_ == 0) {
+            std::cout << "MISS     nothing was proven\n";
+            ++misses_;
+        }
+        std::cout << (misses_ ? "PROVE FAIL " : "PROVE PASS ") << options_.kit << "/" << options_.variant << "/"
+                  << options_.corner << ": " << checked_ << " table lookups compared, " << misses_ << " misses; "
+                  << transients_ << " transients run, " << cached_ << " answered by the cache\n";
+        return misses_;
+    }
+
+private:
+    bool listed(const std::string& key, const std::string& error) const {
+        for (const auto& row : pending_)
+            if (row.key == key && row.reason.find(error) != std::string::npos) return true;
+        return false;
+    }
+
+    json unwrittenArc(const kit::Cell& cell, const std::string& name, const json& arc) {
+        const std::string key = "prove:" + options_.kit + "/" + options_.variant + "/" + options_.corner + "/" +
+                                cell.name + "/" + name;
+        const std::string error =
+            arc.at("worst").is_null() ? arc.at("reason").get<std::string>() : entryError(arc.at("worst"));
+        if (listed(key, error)) {
+            std::cout << "pending  " << cell.name << " " << name << ": not written, listed with " << error << "\n";
+            return {{"written", false}, {"listed", true}, {"error", error}};
+        }
+
+        ++misses_;
+        std::cout << "MISS     " << cell.name << " " << name
+                  << ": not in the library and not listed in signoff/pending with its error; the job's "
+                     "worst proof point: "
+                  << error << " (" << arc.at("reason").get<std::string>() << ")\n";
+        if (!arc.at("proof").empty())
+            for (const auto& entry : arc.at("proof").back().at("points"))
+                if (entry.at("worst_ratio").get<double>() > 1.0)
+                    std::cout << "         missed in the job's last proof round: " << entryError(entry) << "\n";
+        return {{"written", false}, {"listed", false}, {"error", error}};
+    }
+
+    std::map<std::string, table::Table> readTables(const liberty::Group& timing, const std::string& arcName) const {
+        std::map<std::string, table::Table> tables;
+        for (const auto& quantity : kQuantities) {
+            const auto groups = timing.children(quantity);
+            if (groups.empty()) throw liberty::ParseError(arcName + ": no " + quantity + " table");
+            tables[quantity] = liberty::readTable(*groups[0], header_, true);
+        }
+        return tables;
+    }
+
+    static std::vector<Point> lastRoundPoints(const json& arc, const std::string& arcName) {
+        const auto& rounds = arc.at("proof");
+        if (rounds.empty()) throw std::runtime_error(arcName + ": the job recorded no proof");
+        std::vector<Point> points;
+        for (const auto& point : rounds.back().at("points")) points.push_back({point.at("slew"), point.at("load")});
+        return points;
+    }
+
+    std::vector<Values> directValues(CellRun& run, const json& arc, const std::vector<Point>& points) {
+        std::vector<Unit> states;
+        for (const auto& state : arc.at("states")) states.push_back(findUnit(run.cell, state.get<std::string>()));
+        const MeasureState measure = [&run](const Unit& unit, const std::vector<Point>& at) {
+            if (!run.calibrated[unit.label()]) {
+                run.bench.calibrate(unit, run.domain.slewMax, run.domain.loadMax);
+                run.calibrated[unit.label()] = true;
+            }
+            return run.bench.measure(unit, at);
+        };
+        return slowestDirect(states, points, measure);
+    }
+
+    json proveArc(CellRun& run, const std::string& name, const json& arc, const liberty::Group& timing) {
+        const std::string arcName = run.cell.name + " " + name;
+        const auto tables = readTables(timing, arcName);
+        const auto points = lastRoundPoints(arc, arcName);
+
+        // Proof points off samples
+        const auto onSample = proofOnSample(run.model, arc);
+        if (!onSample.empty()) {
+            ++misses_;
+            std::cout << "MISS     " << arcName << ": " << onSample << "\n";
+        }
+
+        const auto proof = compareTables(tables, points, directValues(run, arc, points));
+        const auto& kinds = arc.at("proof").back().at("points");
+        json log = json::array();
+        for (std::size_t i = 0; i < points.size(); ++i)
+            for (const auto& quantity : proof.points[i].quantities) {
+                log.push_back({{"quantity", quantity.quantity},
+                               {"slew", points[i].slew},
+                               {"load", points[i].load},
+                               {"kind", kinds[i].at("kind")},
+                               {"table", quantity.table},
+                               {"direct", quantity.direct},
+                               {"ratio", quantity.ratio}});
+                ++checked_;
+                if (missed(quantity.ratio)) {
+                    ++misses_;
+                    std::cout << "MISS     " << arcName << ": " << quantityError(quantity, points[i]) << "\n";
+                }
+            }
+
+        const auto& worstEntry = proof.points[proof.worst];
+        const auto& worst = worstEntry.quantities[worstEntry.worstQuantity];
+        const auto worstText = quantityError(worst, points[proof.worst]);
+        std::cout << "proven   " << arcName << ": " << points.size() << " points, worst " << worstText << "\n";
+        return {{"written", true}, {"worst_ratio", worst.ratio}, {"worst", worstText}, {"points", log}};
+    }
+
+    const ProveOptions& options_;
+    const kit::Kit kit_;
+    const kit::Corner& corner_;
+    const std::string libraryFile_;
+    const liberty::Group library_;
+    const liberty::Header header_;
+    const std::vector<PendingRow> pending_;
+    int misses_ = 0;
+    int checked_ = 0;
+    int transients_ = 0;
+    int cached_ = 0;
+};
 
 }  // namespace
 
@@ -79,161 +266,12 @@ std::string proofOnSample(const json& model, const json& arc) {
 }
 
 int prove(const ProveOptions& options) {
-    const auto kit = kit::load(options.root, options.kit);
-    const auto& corner = kit.corner(options.corner);
+    Prover prover(options);
     const auto cells = kit::loadCells(options.root, options.kit);
-    const auto libraryFile =
-        options.library.empty() ? libraryPath(options.build, options.kit, options.variant, options.corner)
-                                : options.library;
-    const auto library = liberty::read(libraryFile);
-    if (library.type != "library") throw liberty::ParseError(libraryFile + ": no library group");
-    const auto header = liberty::readHeader(library);
-    const auto pending = readPending((fs::path(options.root) / options.pending).string());
-
-    auto listed = [&](const std::string& key, const std::string& error) {
-        for (const auto& row : pending)
-            if (row.key == key && row.reason.find(error) != std::string::npos) return true;
-        return false;
-    };
-
-    int misses = 0;
-    int checked = 0;
-    int transients = 0, cached = 0;
-    for (const auto& cell : cells) {
-        if (!options.cells.empty() &&
-            std::find(options.cells.begin(), options.cells.end(), cell.name) == options.cells.end())
-            continue;
-        Job job{options.root, options.build, options.kit, options.variant, options.corner, cell.name};
-        std::ifstream in(modelPath(job));
-        if (!in) throw std::runtime_error("no model for " + cell.name + " (" + modelPath(job) + ")");
-        const json model = json::parse(in);
-        const auto* cellGroup = library.child("cell", cell.name);
-
-        model::Domain domain{model["domain"]["slew"][0], model["domain"]["slew"][1], model["domain"]["load"][0],
-                             model["domain"]["load"][1]};
-        Bench bench(options.root, options.build, kit, options.variant, corner, cell, "prove");
-        std::map<std::string, bool> calibrated;
-        json record;
-        record["library"] = libraryFile;
-
-        for (const char* kind : {"arcs", "defaults"}) {
-            for (const auto& arc : model.at(kind)) {
-                const std::string name = arc.at("name");
-                const std::string key =
-                    "prove:" + options.kit + "/" + options.variant + "/" + options.corner + "/" + cell.name + "/" + name;
-                const auto* timing = cellGroup ? findTiming(*cellGroup, arc.at("output"), arc.at("pin"), arc.at("sense"),
-                                                                    arc.at("when"))
-                                                        : nullptr;
-                if (!timing) {
-                    const std::string error = arc.at("worst").is_null() ? arc.at("reason").get<std::string>()
-                                                                        : entryError(arc.at("worst"));
-                    if (listed(key, error)) {
-                        std::cout << "pending  " << cell.name << " " << name << ": not written, listed with " << error
-                                  << "\n";
-                        record["arcs"][name] = {{"written", false}, {"listed", true}, {"error", error}};
-                        continue;
-                    }
-                    ++misses;
-                    std::cout << "MISS     " << cell.name << " " << name
-                              << ": not in the library and not listed in signoff/pending with its error; the job's "
-                                 "worst proof point: "
-                              << error << " (" << arc.at("reason").get<std::string>() << ")\n";
-                    if (!arc.at("proof").empty())
-                        for (const auto& entry : arc.at("proof").back().at("points"))
-                            if (entry.at("worst_ratio").get<double>() > 1.0)
-                                std::cout << "         missed in the job's last proof round: " << entryError(entry)
-                                          << "\n";
-                    record["arcs"][name] = {{"written", false}, {"listed", false}, {"error", error}};
-                    continue;
-                }
-
-                std::map<std::string, table::Table> tables;
-                for (const auto& quantity : kQuantities) {
-                    const auto* group = timing->children(quantity).empty() ? nullptr : timing->children(quantity)[0];
-                    if (!group) throw liberty::ParseError(cell.name + " " + name + ": no " + quantity + " table");
-                    tables[quantity] = liberty::readTable(*group, header, true);
-                }
-
-                // the proof points of the job's last round, measured again (from the cache when unchanged)
-                const auto& rounds = arc.at("proof");
-                if (rounds.empty()) throw std::runtime_error(cell.name + " " + name + ": the job recorded no proof");
-                const auto& points = rounds.back().at("points");
-                std::vector<Point> requests;
-                for (const auto& point : points) requests.push_back({point.at("slew"), point.at("load")});
-
-                // a proof point on a sample proves nothing
-                const auto onSample = proofOnSample(model, arc);
-                if (!onSample.empty()) {
-                    ++misses;
-                    std::cout << "MISS     " << cell.name << " " << name << ": " << onSample << "\n";
-                }
-                std::vector<Values> direct;
-                for (const auto& state : arc.at("states")) {
-                    const Unit unit = findUnit(cell, state.get<std::string>());
-                    if (!calibrated[unit.label()]) {
-                        bench.calibrate(unit, domain.slewMax, domain.loadMax);
-                        calibrated[unit.label()] = true;
-                    }
-                    const auto values = bench.measure(unit, requests);
-                    if (direct.empty()) {
-                        direct = values;
-                        continue;
-                    }
-                    for (std::size_t i = 0; i < values.size(); ++i)
-                        for (const auto& quantity : kQuantities)
-                            direct[i][quantity] = std::max(direct[i][quantity], values[i].at(quantity));
-                }
-
-                double worstRatio = 0;
-                std::string worstText;
-                json log = json::array();
-                for (std::size_t i = 0; i < requests.size(); ++i) {
-                    for (const auto& quantity : kQuantities) {
-                        const double tableValue = tables[quantity].lookup(requests[i].slew, requests[i].load);
-                        const double directValue = direct[i].at(quantity);
-                        const double ratio = kProofBound.ratio(tableValue, directValue);
-                        const auto text =
-                            quantity + " " + describeError(tableValue, directValue, requests[i].slew, requests[i].load);
-                        log.push_back({{"quantity", quantity},
-                                       {"slew", requests[i].slew},
-                                       {"load", requests[i].load},
-                                       {"kind", points[i].at("kind")},
-                                       {"table", tableValue},
-                                       {"direct", directValue},
-                                       {"ratio", ratio}});
-                        ++checked;
-                        if (ratio > worstRatio || !std::isfinite(ratio)) {
-                            worstRatio = ratio;
-                            worstText = text;
-                        }
-                        if (ratio > 1.0 || !std::isfinite(ratio)) {
-                            ++misses;
-                            std::cout << "MISS     " << cell.name << " " << name << ": " << text << "\n";
-                        }
-                    }
-                }
-                std::cout << "proven   " << cell.name << " " << name << ": " << requests.size()
-                          << " points, worst " << worstText << "\n";
-                record["arcs"][name] = {{"written", true}, {"worst_ratio", worstRatio}, {"worst", worstText},
-                                        {"points", log}};
-            }
-        }
-        bench.finish();
-        transients += bench.counters().transients;
-        cached += bench.counters().cached;
-
-        const auto proofFile = fs::path(modelPath(job)).parent_path() / "proof.json";
-        std::ofstream out(proofFile);
-        out << record.dump(1) << "\n";
-    }
-    if (checked == 0 && misses == 0) {
-        std::cout << "MISS     nothing was proven\n";
-        ++misses;
-    }
-    std::cout << (misses ? "PROVE FAIL " : "PROVE PASS ") << options.kit << "/" << options.variant << "/"
-              << options.corner << ": " << checked << " table lookups compared, " << misses << " misses; "
-              << transients << " transients run, " << cached << " answered by the cache\n";
-    return misses;
+    const auto& only = options.cells;
+    for (const auto& cell : cells)
+        if (only.empty() || std::find(only.begin(), only.end(), cell.name) != only.end()) prover.proveCell(cell);
+    return prover.finish();
 }
 
 }  // namespace adapt::job

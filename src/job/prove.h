@@ -3,8 +3,9 @@
 #include <nlohmann/json.hpp>
 #include <string>
 
-#include "liberty/parser.h"
 #include <vector>
+
+#include "liberty/parser.h"
 
 namespace adapt::job {
 
@@ -14,27 +15,22 @@ struct ProveOptions {
     std::string kit;
     std::string variant = "plain";
     std::string corner;
-    std::string library;              // default: the corner's written library
+    std::string library;              // default: the corner's library
     std::vector<std::string> cells;   // default: every described cell
     std::string pending = "signoff/pending";
 };
 
-// Reads the written Liberty, looks every proof point up in its tables and
-// compares it with the direct run. Prints each miss and each expected arc that
-// is neither written nor listed in the pending list with its measured error.
-// Returns the number of such misses.
+// Returns the number of misses
 int prove(const ProveOptions& options);
 
-// The timing group of an output with this related pin, sense and when ("" for a
-// default group); none when absent.
+// when is empty for defaults
 const liberty::Group* findTiming(const liberty::Group& cell, const std::string& output, const std::string& pin,
                                  const std::string& sense, const std::string& when);
 
-// Names the first proof point of an arc of model.json that lies on one of its
-// states' samples; empty when none does.
+// Proof point on a sample
 std::string proofOnSample(const nlohmann::json& model, const nlohmann::json& arc);
 
-// "7.31% (12.4 ps) at slew 1.5 ns, load 118.6 fF" for a proof entry of model.json
+// Error in percent and picoseconds
 std::string describeError(double table, double direct, double slew, double load);
 
 }  // namespace adapt::job

@@ -3,6 +3,8 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <limits>
+#include <map>
 #include <set>
 #include <string>
 #include <utility>
@@ -10,6 +12,7 @@
 
 #include "job/characterise.h"
 #include "job/library.h"
+#include "job/proof.h"
 #include "job/prove.h"
 
 using namespace adapt::job;
@@ -44,7 +47,7 @@ using adapt::model::Place;
 constexpr double ps = 1e-12, ns = 1e-9, fF = 1e-15;
 constexpr int cells = adapt::model::kLattice - 1;
 
-// xor2_1 domains of both kits with the edge loads of their runs
+// xor2_1 domains and edge loads
 const Domain skyDomain{10 * ps, 1.5 * ns, 0.5 * fF, 76.9 * fF};
 const std::vector<double> skyEdgeLoads{45 * fF, 118.6 * fF, 130.46 * fF};
 const Domain ihpDomain{18.6 * ps, 2.5074 * ns, 1 * fF, 300 * fF};
@@ -116,7 +119,7 @@ TEST(Proof, FixedPointsAreSeededByName) {
         EXPECT_EQ(first[i].kind, again[i].kind);
     }
 
-    // another name moves the Halton points only
+    // other name, other Halton points
     EXPECT_NE(places(ofKind(first, "halton")), places(ofKind(other, "halton")));
     EXPECT_EQ(places(ofKind(first, "side")), places(ofKind(other, "side")));
     EXPECT_EQ(places(ofKind(first, "edge")), places(ofKind(other, "edge")));
@@ -167,7 +170,7 @@ TEST(Proof, NoFixedPointOnALatticeNode) {
                     << run.prefix << unit << " " << point.kind << " point at " << point.place.u << ","
                     << point.place.v;
 
-    // both IHP edge loads lie inside its domain, off the lattice rows
+    // IHP edge loads off lattice rows
     for (double load : ihpEdgeLoads) {
         EXPECT_GT(ihpDomain.v(load), 0.0);
         EXPECT_LT(ihpDomain.v(load), 1.0);
@@ -215,11 +218,11 @@ TEST(Proof, EdgeLoadNearAFirstRoundRowIsRefused) {
     // would be first-round samples, and 1e-4 rows off row 16 they would all
     // but replay them
     const double middle = std::sqrt(300.0) * fF;
-    const double perRow = std::pow(300.0, 1.0 / 32);   // one pitch in load on 1 to 300 fF
+    const double perRow = std::pow(300.0, 1.0 / 32);   // one pitch in load
     for (double load : {300 * fF, middle, middle * std::pow(perRow, 1e-4), middle * std::pow(perRow, 0.999)})
         EXPECT_THROW(fixedProofPoints(ihpSeed, ihpDomain, {load}), std::invalid_argument) << load / fF;
 
-    // one pitch and a little more off the middle row passes and keeps off the samples
+    // just past one pitch passes
     const auto points = fixedProofPoints(ihpSeed, ihpDomain, {middle * std::pow(perRow, 1.001)});
     EXPECT_NO_THROW(adapt::model::checkOffSamples(places(points), adapt::model::firstLattice()));
 }
@@ -228,7 +231,7 @@ TEST(Refit, AtMostThreeNearestFreeNodesWithinTheCap) {
     using adapt::model::LatticePoint;
     using adapt::model::Place;
     const auto first = adapt::model::firstLattice();
-    // four failing centres, worst first; the fourth gets no node
+    // fourth failing centre gets none
     const std::vector<Place> failing{{20.5 / 32, 20.5 / 32}, {5.5 / 32, 9.5 / 32}, {27.5 / 32, 3.5 / 32},
                                      {11.5 / 32, 25.5 / 32}};
     const auto picks = refitPicks(failing, first, failing);
@@ -238,13 +241,13 @@ TEST(Refit, AtMostThreeNearestFreeNodesWithinTheCap) {
     for (std::size_t k = 0; k < picks.size(); ++k)
         EXPECT_TRUE(adapt::model::isFree(picks[k], first, failing)) << k;
 
-    // a failing edge point beyond the largest load is taken at the largest load
+    // edge point beyond the domain
     const auto beyond = refitPicks({{0.5, 1.3}}, first, {});
     ASSERT_EQ(beyond.size(), 1u);
     EXPECT_EQ(beyond[0].v, 32);
     EXPECT_EQ(std::abs(beyond[0].u - 16), 1);
 
-    // one sample short of the cap leaves room for one node, at the cap for none
+    // room left under the cap
     std::vector<LatticePoint> full;
     for (int u = 0; u < adapt::model::kLattice && int(full.size()) < kSampleCap - 1; u += 2)
         for (int v = 0; v < adapt::model::kLattice && int(full.size()) < kSampleCap - 1; v += 2) full.push_back({u, v});
@@ -268,7 +271,7 @@ TEST(FunctionCheck, EveryStateAndTenPercentOfTheSupply) {
     EXPECT_NE(functionMismatch(cell, states[3], {{"Y", 0.121}}, 1.2), "");
     EXPECT_EQ(functionMismatch(cell, states[0], {{"Y", 1.081}}, 1.2), "");
     EXPECT_NE(functionMismatch(cell, states[0], {{"Y", 1.079}}, 1.2), "");
-    // a state read the other way round, or with no or a garbled voltage, fails
+    // wrong, missing or garbled voltages
     EXPECT_NE(functionMismatch(cell, states[0], {{"Y", 0.0}}, 1.2), "");
     EXPECT_NE(functionMismatch(cell, states[0], {}, 1.2), "");
     EXPECT_NE(functionMismatch(cell, states[0], {{"Y", std::nan("")}}, 1.2), "");
@@ -306,13 +309,184 @@ TEST(Proof, PointOnASampleIsNamed) {
     };
     EXPECT_EQ(proofOnSample(model, arc({"A@!B>X"}, 1.1e-9, 5e-16)), "");
     EXPECT_NE(proofOnSample(model, arc({"A@!B>X"}, 1.5e-9, 5e-16)).find("lies on a sample"), std::string::npos);
-    // a default group is checked against the samples of each of its states
+    // default group checks every state
     EXPECT_NE(proofOnSample(model, arc({"A@!B>X", "A@B>X"}, 2e-10, 3e-15)), "");
     EXPECT_EQ(proofOnSample(model, arc({"A@!B>X"}, 2e-10, 3e-15)), "");
 }
 
 TEST(Proof, ErrorTextNamesPercentAndPicoseconds) {
     EXPECT_EQ(describeError(105e-12, 100e-12, 1.5e-9, 118.6e-15), "5.00% (5.00 ps) at slew 1.5 ns, load 118.6 fF");
+}
+
+namespace {
+
+const std::vector<std::string> quantities{"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+
+adapt::kit::Cell xor2() {
+    adapt::kit::Cell cell;
+    cell.name = "xor2";
+    cell.inputs = {"A", "B"};
+    cell.outputs = {"X"};
+    cell.functions["X"] = "(A^B)";
+    return cell;
+}
+
+Values delays(double cellRise, double riseTransition, double cellFall, double fallTransition) {
+    return {{"cell_rise", cellRise}, {"rise_transition", riseTransition}, {"cell_fall", cellFall},
+            {"fall_transition", fallTransition}};
+}
+
+// one entry, exact lookup
+adapt::table::Table flat(double value) {
+    adapt::table::Table table;
+    table.index1 = {100 * ps};
+    table.index2 = {10 * fF};
+    table.values = Eigen::MatrixXd::Constant(1, 1, value);
+    return table;
+}
+
+std::map<std::string, adapt::table::Table> flatTables(const Values& values) {
+    std::map<std::string, adapt::table::Table> tables;
+    for (const auto& quantity : quantities) tables[quantity] = flat(values.at(quantity));
+    return tables;
+}
+
+}  // namespace
+
+TEST(Proof, SlowestDirectTakesEachQuantityFromTheSlowerStateInBothOrders) {
+    const auto units = cellUnits(xor2());
+    const Unit first = units[0], second = units[1];
+    const std::vector<Point> points{{100 * ps, 10 * fF}, {1 * ns, 50 * fF}};
+    std::map<std::string, std::vector<Values>> measured;
+    measured[first.label()] = {delays(120 * ps, 80 * ps, 90 * ps, 60 * ps),
+                               delays(400 * ps, 300 * ps, 350 * ps, 280 * ps)};
+    measured[second.label()] = {delays(110 * ps, 85 * ps, 95 * ps, 55 * ps),
+                                delays(410 * ps, 290 * ps, 340 * ps, 290 * ps)};
+    int calls = 0;
+    const MeasureState measure = [&](const Unit& unit, const std::vector<Point>& at) {
+        EXPECT_EQ(at.size(), points.size());
+        ++calls;
+        return measured.at(unit.label());
+    };
+
+    for (const auto& states : {std::vector<Unit>{first, second}, std::vector<Unit>{second, first}}) {
+        const auto slowest = slowestDirect(states, points, measure);
+        ASSERT_EQ(slowest.size(), 2u);
+        EXPECT_EQ(slowest[0], delays(120 * ps, 85 * ps, 95 * ps, 60 * ps));
+        EXPECT_EQ(slowest[1], delays(410 * ps, 300 * ps, 350 * ps, 290 * ps));
+    }
+    EXPECT_EQ(calls, 4);
+
+    // one state alone
+    EXPECT_EQ(slowestDirect({second}, points, measure), measured.at(second.label()));
+
+    // non-finite value in either state
+    measured[second.label()][0]["cell_fall"] = std::nan("");
+    for (const auto& states : {std::vector<Unit>{first, second}, std::vector<Unit>{second, first}}) {
+        const auto slowest = slowestDirect(states, points, measure);
+        EXPECT_TRUE(std::isnan(slowest[0].at("cell_fall")));
+        EXPECT_DOUBLE_EQ(slowest[0].at("cell_rise"), 120 * ps);
+    }
+}
+
+TEST(Proof, SlowestDirectRejectsGarbledMeasurements) {
+    const auto units = cellUnits(xor2());
+    const std::vector<Point> points{{100 * ps, 10 * fF}, {1 * ns, 50 * fF}};
+    const Values good = delays(120 * ps, 80 * ps, 90 * ps, 60 * ps);
+    auto returning = [](std::vector<Values> values) {
+        return MeasureState([values](const Unit&, const std::vector<Point>&) { return values; });
+    };
+    EXPECT_NO_THROW(slowestDirect({units[0], units[1]}, points, returning({good, good})));
+    EXPECT_THROW(slowestDirect({}, points, returning({good, good})), std::invalid_argument);
+    EXPECT_THROW(slowestDirect({units[0]}, points, returning({good})), std::runtime_error);
+    EXPECT_THROW(slowestDirect({units[0]}, points, returning({good, good, good})), std::runtime_error);
+    Values noFall = good;
+    noFall.erase("fall_transition");
+    EXPECT_THROW(slowestDirect({units[0]}, points, returning({good, noFall})), std::runtime_error);
+    EXPECT_THROW(slowestDirect({units[0], units[1]}, points, returning({noFall, good})), std::runtime_error);
+}
+
+TEST(Proof, RatioJustPastTheBoundMisses) {
+    // 5% of 100 ps is 5 ps, so 5.01 ps off is 1.002 of the bound and 4.99 ps
+    // off 0.998. 5% of 10 ps is 0.5 ps, so the 2 ps floor gives 2.01 / 2 = 1.005
+    // and 1.99 / 2 = 0.995.
+    const Values direct = delays(100 * ps, 100 * ps, 10 * ps, 10 * ps);
+    const auto tables = flatTables(delays(105.01 * ps, 95.01 * ps, 12.01 * ps, 8.01 * ps));
+    const auto proof = compareTables(tables, {{100 * ps, 10 * fF}}, {direct});
+    ASSERT_EQ(proof.points.size(), 1u);
+    const auto& point = proof.points[0];
+    ASSERT_EQ(point.quantities.size(), 4u);
+    const std::vector<double> expected{1.002, 0.998, 1.005, 0.995};
+    for (std::size_t q = 0; q < 4; ++q) {
+        EXPECT_EQ(point.quantities[q].quantity, quantities[q]);
+        EXPECT_DOUBLE_EQ(point.quantities[q].direct, direct.at(quantities[q]));
+        EXPECT_NEAR(point.quantities[q].ratio, expected[q], 1e-9) << quantities[q];
+        EXPECT_EQ(missed(point.quantities[q].ratio), expected[q] > 1) << quantities[q];
+    }
+    EXPECT_DOUBLE_EQ(point.quantities[0].table, 105.01 * ps);
+    EXPECT_NEAR(point.worstRatio, 1.005, 1e-9);
+    EXPECT_EQ(point.worstQuantity, 2u);
+    EXPECT_TRUE(missed(point.worstRatio));
+    EXPECT_TRUE(missed(std::nan("")));
+    EXPECT_TRUE(missed(std::numeric_limits<double>::infinity()));
+}
+
+TEST(Proof, WorstOfTablesInBothOrders) {
+    // the bound is 5% of the direct value, so 103 ps against a 100 ps table is
+    // 3 / 5.15 = 0.5825 of it and 104 ps is 4 / 5.2 = 0.7692
+    const auto tables = flatTables(delays(100 * ps, 100 * ps, 100 * ps, 100 * ps));
+    const std::vector<Point> points{{100 * ps, 10 * fF}, {1 * ns, 50 * fF}};
+    const Values small = delays(100 * ps, 103 * ps, 100 * ps, 100 * ps);
+    const Values large = delays(100 * ps, 100 * ps, 100 * ps, 104 * ps);
+
+    const auto laterWorse = compareTables(tables, points, {small, large});
+    EXPECT_EQ(laterWorse.worst, 1u);
+    EXPECT_NEAR(laterWorse.points[1].worstRatio, 4 / 5.2, 1e-9);
+    EXPECT_EQ(laterWorse.points[1].worstQuantity, 3u);
+    const auto earlierWorse = compareTables(tables, points, {large, small});
+    EXPECT_EQ(earlierWorse.worst, 0u);
+    EXPECT_NEAR(earlierWorse.points[1].worstRatio, 3 / 5.15, 1e-9);
+    EXPECT_EQ(earlierWorse.points[1].worstQuantity, 1u);
+
+    // worst quantity in both orders
+    const auto fallWorse = compareTables(tables, {points[0]}, {delays(103 * ps, 100 * ps, 104 * ps, 100 * ps)});
+    EXPECT_EQ(fallWorse.points[0].worstQuantity, 2u);
+    const auto riseWorse = compareTables(tables, {points[0]}, {delays(104 * ps, 100 * ps, 103 * ps, 100 * ps)});
+    EXPECT_EQ(riseWorse.points[0].worstQuantity, 0u);
+}
+
+TEST(Proof, NonFiniteDirectIsTheWorstMiss) {
+    // the first point is 7.5 ps off 100 ps, 1.5 of the bound
+    const auto tables = flatTables(delays(107.5 * ps, 100 * ps, 100 * ps, 100 * ps));
+    const std::vector<Point> points{{100 * ps, 10 * fF}, {1 * ns, 50 * fF}};
+    const Values exact = delays(100 * ps, 100 * ps, 100 * ps, 100 * ps);
+    const Values garbled = delays(100 * ps, 100 * ps, std::nan(""), 100 * ps);
+    for (bool garbledFirst : {false, true}) {
+        const auto proof = compareTables(tables, points, garbledFirst ? std::vector<Values>{garbled, exact}
+                                                                      : std::vector<Values>{exact, garbled});
+        const std::size_t at = garbledFirst ? 0 : 1;
+        EXPECT_EQ(proof.worst, at);
+        EXPECT_TRUE(std::isinf(proof.points[at].worstRatio));
+        EXPECT_EQ(proof.points[at].worstQuantity, 2u);
+        EXPECT_TRUE(missed(proof.points[at].quantities[2].ratio));
+        EXPECT_TRUE(missed(proof.points[at].worstRatio));
+    }
+}
+
+TEST(Proof, CompareTablesRejectsGarbledInput) {
+    const Values direct = delays(100 * ps, 100 * ps, 100 * ps, 100 * ps);
+    const auto tables = flatTables(direct);
+    const std::vector<Point> points{{100 * ps, 10 * fF}, {1 * ns, 50 * fF}};
+    EXPECT_NO_THROW(compareTables(tables, points, {direct, direct}));
+    EXPECT_THROW(compareTables(tables, points, {direct}), std::invalid_argument);
+    EXPECT_THROW(compareTables(tables, points, {direct, direct, direct}), std::invalid_argument);
+    EXPECT_THROW(compareTables(tables, {}, {}), std::invalid_argument);
+    Values noRise = direct;
+    noRise.erase("cell_rise");
+    EXPECT_THROW(compareTables(tables, points, {direct, noRise}), std::invalid_argument);
+    auto noTable = tables;
+    noTable.erase("fall_transition");
+    EXPECT_THROW(compareTables(noTable, points, {direct, direct}), std::invalid_argument);
 }
 
 TEST(Pending, RowsNeedAReason) {
@@ -371,8 +545,7 @@ TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
     EXPECT_NE(text.find("5e-11 0 2.166666667e-10 1.62"), std::string::npos) << text;
     EXPECT_NE(text.find("tran 8.333333333e-12 "), std::string::npos) << text;
 
-    // the tight run of the convergence test sets its tolerances for its own
-    // transient only and puts the deck's back after it
+    // tight tolerances for one transient
     const auto tight = bench.batchText(unit, {100e-12, 10e-15}, Accuracy{1.0, 0.2e-12, true});
     const auto set = tight.find(std::string("option ") + kTightTolerances);
     const auto run = tight.find("tran 2e-13 ");
