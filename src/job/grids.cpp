@@ -37,7 +37,7 @@ std::string significant(double value, int digits) {
 
 double rounded(double value, int digits) { return std::stod(significant(value, digits)); }
 
-// evenly spaced in ln over [low, high], rounded so that the file holds the very point that was run
+// Round each node to six digits so that the file holds the very point that was run.
 std::vector<double> axis(double low, double high) {
     std::vector<double> out;
     for (int i = 0; i < kGridPoints; ++i)
@@ -254,7 +254,7 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
             return false;
         };
 
-        // every unit's grid
+        // Read every unit's grid
         std::map<std::string, TruthGrid> grids;
         for (const auto& unit : gridUnits(cell)) {
             const auto path = gridPath(root, kitName, cornerName, cell.name, unit.label());
@@ -264,19 +264,21 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
             try {
                 grids[unit.label()] = readTruthGrid(path);
             } catch (const std::exception& error) {
+                unreadable.kind = GridProblem::unreadable;
                 unreadable.problem = error.what();
                 checks.push_back(unreadable);
                 continue;
             }
             const auto& grid = grids[unit.label()];
             if (grid.kit != kitName || grid.corner != cornerName || grid.cell != cell.name || grid.unit != unit.label()) {
+                unreadable.kind = GridProblem::foreign;
                 unreadable.problem = path + ": made for " + grid.kit + " " + grid.corner + " " + grid.cell + " " + grid.unit;
                 checks.push_back(unreadable);
                 grids.erase(unit.label());
             }
         }
 
-        // the units with a grid, then the default groups whose side states all have one
+        // Units and defaults with grids
         struct Target {
             std::string name, output, pin, sense, when;
             std::vector<std::string> states;
@@ -308,7 +310,10 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
                 cellGroup ? findTiming(*cellGroup, target.output, target.pin, target.sense, target.when) : nullptr;
             if (!timing) {
                 check.missedProof = missedProof(target.name);
-                if (!check.missedProof) check.problem = "has a grid but no table in " + libraryFile;
+                if (!check.missedProof) {
+                    check.kind = GridProblem::noTable;
+                    check.problem = "has a grid but no table in " + libraryFile;
+                }
                 checks.push_back(check);
                 continue;
             }
@@ -319,7 +324,7 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
                 written[quantity] = liberty::readTable(*groups.front(), header, true);
             }
 
-            // a default group's truth is its slowest side state at every node
+            // Slowest side state per node
             TruthGrid truth = grids.at(target.states.front());
             for (const auto& state : target.states)
                 for (const auto& quantity : kQuantities)
@@ -327,9 +332,11 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
 
             check.verdict = compareGrid(truth, bench.deckKey(), written);
             check.checked = true;
-            if (check.verdict.stale)
+            if (check.verdict.stale) {
+                check.kind = GridProblem::stale;
                 check.problem = "stale grid, made with deck " + truth.deckKey.substr(0, 12) + " where the deck is now " +
                                 bench.deckKey().substr(0, 12) + "; run make grids";
+            }
             checks.push_back(check);
         }
         bench.finish();
@@ -356,8 +363,8 @@ int checkGrids(const std::string& root, const std::string& build, const std::str
             out << "MISS     " << label << ": " << check.problem << "\n";
             continue;
         }
-        // an arc that missed its proof is left out, and adapttables prove fails
-        // unless signoff/pending names it with its error
+        // A left-out arc has no table to check here. prove fails it unless
+        // signoff/pending lists it with its error.
         if (check.missedProof) {
             out << "unwritten " << label << ": missed its proof, so it has no table to check\n";
             continue;

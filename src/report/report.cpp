@@ -5,14 +5,13 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
-#include <map>
-#include <regex>
+#include <iterator>
 #include <nlohmann/json.hpp>
+#include <regex>
 #include <sstream>
+#include <stdexcept>
 
 #include "job/characterise.h"
-#include "job/grids.h"
-#include "job/library.h"
 #include "kit/kit.h"
 
 namespace adapt::report {
@@ -22,55 +21,393 @@ using nlohmann::json;
 
 namespace {
 
+const std::vector<std::string> kProofKinds = {"halton", "side", "risk", "edge"};
+constexpr int kSampleTarget = 12;
+constexpr int kTransientTarget = 49;
+constexpr int kCiUnits = 124;
+
 std::string format(const char* pattern, double value) {
     char text[64];
     std::snprintf(text, sizeof text, pattern, value);
     return text;
 }
 
+// Fail on a git that cannot run, so that the first line never names an empty commit.
 std::string command(const std::string& text) {
     FILE* pipe = ::popen(text.c_str(), "r");
-    if (!pipe) return "";
+    if (!pipe) throw std::runtime_error("report: cannot run " + text);
     std::string out;
     char chunk[256];
     while (std::fgets(chunk, sizeof chunk, pipe)) out += chunk;
-    ::pclose(pipe);
+    if (::pclose(pipe) != 0) throw std::runtime_error("report: " + text + " failed");
     while (!out.empty() && (out.back() == '\n' || out.back() == ' ')) out.pop_back();
     return out;
 }
 
-// worst quantity of a proof entry: percent and picoseconds
-std::pair<double, double> entryError(const json& entry) {
-    double percent = 0, picoseconds = 0, worstRatio = -1;
+// Field readers
+const json& member(const json& object, const std::string& key) {
+    if (!object.is_object() || !object.contains(key)) throw std::runtime_error("no field " + key);
+    return object.at(key);
+}
+
+double number(const json& object, const std::string& key) {
+    const auto& value = member(object, key);
+    if (!value.is_number()) throw std::runtime_error("field " + key + " is not a number");
+    return value.get<double>();
+}
+
+double seconds(const json& counters, const std::string& key) {
+    const double value = number(counters, key);
+    if (value < 0) throw std::runtime_error("field " + key + " is negative");
+    return value;
+}
+
+int integer(const json& object, const std::string& key) {
+    const auto& value = member(object, key);
+    if (!value.is_number_integer()) throw std::runtime_error("field " + key + " is not an integer");
+    return value.get<int>();
+}
+
+bool flag(const json& object, const std::string& key) {
+    const auto& value = member(object, key);
+    if (!value.is_boolean()) throw std::runtime_error("field " + key + " is not true or false");
+    return value.get<bool>();
+}
+
+std::string text(const json& object, const std::string& key) {
+    const auto& value = member(object, key);
+    if (!value.is_string()) throw std::runtime_error("field " + key + " is not text");
+    return value.get<std::string>();
+}
+
+const json& array(const json& object, const std::string& key) {
+    const auto& value = member(object, key);
+    if (!value.is_array()) throw std::runtime_error("field " + key + " is not a list");
+    return value;
+}
+
+// Worst quantity of an entry
+void readWorst(const json& entry, ArcFigures& arc) {
+    double worstRatio = -1;
     for (const auto& quantity : job::kQuantities) {
-        const double ratio = entry.at("ratio").at(quantity);
+        const double ratio = number(member(entry, "ratio"), quantity);
         if (ratio <= worstRatio) continue;
         worstRatio = ratio;
-        const double table = entry.at("table").at(quantity), direct = entry.at("direct").at(quantity);
-        percent = 100 * std::fabs(table - direct) / std::fabs(direct);
-        picoseconds = 1e12 * std::fabs(table - direct);
+        const double table = number(member(entry, "table"), quantity);
+        const double direct = number(member(entry, "direct"), quantity);
+        arc.proofPercent = 100 * std::fabs(table - direct) / std::fabs(direct);
+        arc.proofPicoseconds = 1e12 * std::fabs(table - direct);
     }
-    return {percent, picoseconds};
+}
+
+// Last round holds all points
+void readProof(const json& arc, ArcFigures& figures) {
+    const auto& rounds = array(arc, "proof");
+    figures.proven = !rounds.empty();
+
+    // a default whose state missed
+    if (!figures.proven) {
+        if (!figures.isDefault || figures.passed || !member(arc, "worst").is_null())
+            throw std::runtime_error("no proof round");
+        return;
+    }
+    const auto& points = array(rounds.back(), "points");
+    if (points.empty()) throw std::runtime_error("empty proof round");
+    if (member(arc, "worst").is_null()) throw std::runtime_error("proof rounds but no worst point");
+    for (const auto& point : points) {
+        const auto kind = text(point, "kind");
+        if (std::find(kProofKinds.begin(), kProofKinds.end(), kind) == kProofKinds.end())
+            throw std::runtime_error("proof point of kind " + kind);
+        ++figures.proofPoints[kind];
+    }
+    readWorst(member(arc, "worst"), figures);
+}
+
+ArcFigures readArc(const json& arc) {
+    ArcFigures figures;
+    figures.name = text(arc, "name");
+    try {
+        figures.isDefault = flag(arc, "default");
+        for (const auto& state : array(arc, "states")) {
+            if (!state.is_string()) throw std::runtime_error("field states holds no text");
+            figures.states.push_back(state);
+        }
+        figures.shared = figures.isDefault && figures.states.size() == 1;
+        figures.passed = flag(arc, "passed");
+        figures.refits = integer(arc, "refits");
+        readProof(arc, figures);
+        if (figures.isDefault) return figures;
+
+        // plus calibration and convergence runs
+        figures.samples = int(array(arc, "samples").size());
+        figures.stopRisk = number(arc, "stop_risk");
+        int proofCount = 0;
+        for (const auto& [kind, count] : figures.proofPoints) proofCount += count;
+        figures.transients = figures.samples + proofCount + 3;
+    } catch (const std::exception& error) {
+        throw std::runtime_error("arc " + figures.name + ": " + error.what());
+    }
+    return figures;
+}
+
+std::string nodeText(const job::NodeError& node) {
+    return format("%.2f%%", 100 * std::fabs(node.table - node.direct) / std::fabs(node.direct)) +
+           format(", %.2f ps", 1e12 * std::fabs(node.table - node.direct)) +
+           format(" at %.4g ns", node.slew * 1e9) + format(", %.4g fF", node.load * 1e15);
+}
+
+GridColumn checkedColumn(const job::GroupCheck& check) {
+    if (check.missedProof) return {"not written"};
+    if (!check.checked || check.verdict.worst.empty())
+        throw std::runtime_error("report: grid check of " + check.cell + " " + check.name + " gave no node");
+    job::NodeError worst = check.verdict.worst.front();
+    for (const auto& node : check.verdict.worst)
+        if (node.ratio > worst.ratio) worst = node;
+    return {nodeText(worst), worst.ratio};
+}
+
+// Collect the rows
+
+struct Row {
+    std::string kit, corner, cell;
+    ArcFigures arc;
+    GridColumn grid;
+};
+
+struct BuildFigures {
+    std::vector<Row> rows;
+    double simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
+    std::vector<double> jobUnitSeconds;
+};
+
+std::vector<std::string> kitNames(const std::string& root) {
+    std::vector<std::string> kits;
+    for (const auto& entry : fs::directory_iterator(fs::path(root) / "kits"))
+        if (entry.path().extension() == ".toml") kits.push_back(entry.path().stem().string());
+    std::sort(kits.begin(), kits.end());
+    return kits;
+}
+
+// only corners with a grid
+std::map<std::string, GridColumn> cornerGrids(const Options& options, const std::string& kitName,
+                                              const std::vector<kit::Cell>& cells, const std::string& corner) {
+    for (const auto& cell : cells)
+        if (std::count(cell.gridCorners.begin(), cell.gridCorners.end(), corner))
+            return gridColumns(job::gridChecks(options.root, options.build, kitName, "plain", corner));
+    return {};
+}
+
+void collectCorner(const Options& options, const std::string& kitName, const std::vector<kit::Cell>& cells,
+                   const std::string& corner, BuildFigures& figures) {
+    auto grids = cornerGrids(options, kitName, cells, corner);
+    for (const auto& cell : cells) {
+        const job::Job job{options.root, options.build, kitName, "plain", corner, cell.name};
+        const auto model = readModel(job::modelPath(job));
+        figures.simulationSeconds += model.simulationSeconds;
+        figures.convergenceSeconds += model.convergenceSeconds;
+        figures.loadSeconds += model.loadSeconds;
+        figures.jobUnitSeconds.push_back(model.simulationSeconds / model.units);
+        for (const auto& arc : model.arcs)
+            figures.rows.push_back({kitName, corner, cell.name, arc, gridColumn(grids, cell.name, arc)});
+    }
+    requireUsed(grids, kitName + " " + corner);
+}
+
+BuildFigures collect(const Options& options) {
+    BuildFigures figures;
+    for (const auto& kitName : kitNames(options.root)) {
+        const auto kit = kit::load(options.root, kitName);
+        const auto cells = kit::loadCells(options.root, kitName);
+        for (const auto& corner : kit.corners)
+            if (corner.group == "ci") collectCorner(options, kitName, cells, corner.name, figures);
+    }
+    if (figures.rows.empty()) throw std::runtime_error("report: no model of a CI corner under " + options.root);
+    return figures;
+}
+
+// Summary table
+
+std::vector<double> unitFigures(const BuildFigures& figures, int ArcFigures::*field) {
+    std::vector<double> values;
+    for (const auto& row : figures.rows)
+        if (!row.arc.isDefault) values.push_back(row.arc.*field);
+    return values;
+}
+
+long within(const std::vector<double>& values, double limit) {
+    return std::count_if(values.begin(), values.end(), [limit](double value) { return value <= limit; });
+}
+
+std::string gridSummary(const BuildFigures& figures) {
+    int checked = 0;
+    double worst = 0;
+    std::map<std::string, int> unchecked;
+    for (const auto& row : figures.rows) {
+        if (row.grid.ratio >= 0) {
+            ++checked;
+            worst = std::max(worst, row.grid.ratio);
+        }
+        if (row.grid.problem != job::GridProblem::none) ++unchecked[row.grid.text];
+    }
+    std::string text = std::to_string(checked) + ", " + (checked ? format("%.2f of the bound", worst) : "none");
+    for (const auto& [problem, count] : unchecked) text += ", " + std::to_string(count) + " with " + problem;
+    return text;
+}
+
+void writeHeading(std::ostream& out, const Options& options) {
+    out << "# Release 1: sampled arcs of the first cells\n\n";
+    out << "Made by `adapttables report` from the models of the CI corners built by " << describeSource(options)
+        << ".\n\n";
+    out << "Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes where the process's "
+           "posterior deviation was largest, until twice that deviation was under half the surrogate's share "
+           "everywhere or the samples reached " << job::kSampleCap - job::kRefitRoom << ". Each table was proven at "
+           "eight Halton points, eight points on the sides of the domain, eight points of highest risk and three "
+           "slews at each load beyond the samples, with eight fresh risk points for each refit. A sample is one "
+           "transient with a rising and a falling input edge, so it gives both output edges. Default groups take the "
+           "slowest side state, and with one side state they share its table and proof. Internal power is not "
+           "written in release 1. The method is in doc/method.md.\n\n";
+}
+
+void writeMisses(std::ostream& out, bool samplesMiss, bool transientsMiss) {
+    if (samplesMiss && transientsMiss)
+        out << "Neither the samples nor the transients meet their targets, and signoff/pending carries both misses. ";
+    else if (samplesMiss || transientsMiss)
+        out << "The " << (samplesMiss ? "samples do" : "transients do")
+            << " not meet their target, and signoff/pending carries the miss. ";
+    if (samplesMiss)
+        out << "On the dense grids of tests/cases/model the job's loop needs that many samples before no node is "
+               "over 5% or 2 ps (doc/method.md, Sampling).";
+    if (samplesMiss || transientsMiss) out << "\n\n";
+}
+
+void writeSummary(std::ostream& out, const BuildFigures& figures) {
+    const auto samples = unitFigures(figures, &ArcFigures::samples);
+    const auto transients = unitFigures(figures, &ArcFigures::transients);
+    const auto units = std::to_string(samples.size());
+    const long written = std::count_if(figures.rows.begin(), figures.rows.end(), [](const Row& row) { return row.arc.passed; });
+    const double perUnit = figures.simulationSeconds / double(samples.size());
+
+    out << "## Samples and runs\n\n| Figure | Value |\n|---|---|\n";
+    out << "| arcs sampled (side states) | " << units << " |\n";
+    out << "| median and largest samples per arc, against the target of 12 | " << format("%.1f", median(samples))
+        << ", " << int(largest(samples)) << " |\n";
+    out << "| arcs within the target of 12 | " << within(samples, kSampleTarget) << " of " << units << " |\n";
+    out << "| median and largest transients per unit, against 49 on the kit's 7 by 7 grid | "
+        << format("%.1f", median(transients)) << ", " << int(largest(transients)) << " |\n";
+    out << "| units within 49 transients | " << within(transients, kTransientTarget) << " of " << units << " |\n";
+    out << "| timing groups written, left out | " << written << ", " << figures.rows.size() - written << " |\n";
+    out << "| written groups checked on their dense grid, worst node | " << gridSummary(figures) << " |\n";
+    out << "| simulation time per unit, mean over the jobs and largest job mean | " << format("%.1f s", perUnit)
+        << ", " << format("%.1f s", largest(figures.jobUnitSeconds)) << " |\n";
+    out << "| of all simulation time, the convergence runs | " << format("%.0f s", figures.convergenceSeconds)
+        << " of " << format("%.0f s", figures.simulationSeconds) << " |\n";
+    out << "| unit simulation of the plan's 124 CI units at that mean | "
+        << format("%.0f CPU minutes", kCiUnits * perUnit / 60) << ", "
+        << format("%.0f minutes on two cores", kCiUnits * perUnit / 120) << " |\n\n";
+    out << "Simulation time is the wall time of the jobs' ngspice batches without the model load, so it is only "
+           "meaningful for a build that started with an empty cache.\n\n";
+    writeMisses(out, within(samples, kSampleTarget) < long(samples.size()),
+                within(transients, kTransientTarget) < long(transients.size()));
+}
+
+// Arc table
+
+std::string arcLine(const Row& row) {
+    const auto& arc = row.arc;
+    auto points = [&](const std::string& kind) {
+        const auto found = arc.proofPoints.find(kind);
+        return std::to_string(found == arc.proofPoints.end() ? 0 : found->second);
+    };
+    std::string sampleText = std::to_string(arc.states.size()) + " states", proofText = "not proven";
+    if (arc.shared) sampleText = proofText = "as its state";
+    else if (arc.proven) proofText = points("halton") + "/" + points("side") + "/" + points("risk") + "/" + points("edge");
+    if (!arc.isDefault) sampleText = std::to_string(arc.samples);
+
+    std::ostringstream line;
+    line << "| " << row.kit << " | " << row.corner << " | " << row.cell << " | " << arc.name << " | " << sampleText
+         << " | " << (arc.isDefault ? "" : format("%.2f", arc.stopRisk)) << " | " << proofText << " | "
+         << (arc.isDefault ? "" : std::to_string(arc.refits)) << " | "
+         << (arc.proven ? format("%.2f", arc.proofPercent) : "not proven") << " | "
+         << (arc.proven ? format("%.2f", arc.proofPicoseconds) : "not proven") << " | " << row.grid.text << " | "
+         << (arc.isDefault ? "" : std::to_string(arc.transients)) << " | "
+         << (arc.passed ? "written" : "left out, proof missed") << " |\n";
+    return line.str();
+}
+
+void writeArcs(std::ostream& out, const BuildFigures& figures) {
+    out << "## Arcs\n\n";
+    out << "The proof error is the worst point of the last proof round, written table against a direct ngspice run, "
+           "over the four tables. The grid error is the worst node of the written tables on the unit's dense grid, "
+           "as `make check` finds it. Proof points are counted as Halton, side, risk and edge points. Transients "
+           "count the samples, the proof points, one calibration run and the two convergence runs.\n\n";
+    out << "| Kit | Corner | Cell | Arc | Samples | Stop risk | Proof points | Refits | Worst proof % | Worst proof ps "
+           "| Worst grid node | Transients | Status |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& row : figures.rows) out << arcLine(row);
+    out << "\n";
+}
+
+// Time table
+
+void writeTimes(std::ostream& out, const BuildFigures& figures, const std::string& build) {
+    const auto times = signoffTimes(build);
+    out << "## Where the time goes\n\n| Step | Seconds | Source |\n|---|---|---|\n";
+    out << "| samples and proof points of every job | "
+        << format("%.0f", figures.simulationSeconds - figures.convergenceSeconds) << " | model.json counters |\n";
+    out << "| convergence runs (half step and tight run) | " << format("%.0f", figures.convergenceSeconds)
+        << " | model.json counters |\n";
+    out << "| model loads | " << format("%.0f", figures.loadSeconds) << " | model.json counters |\n";
+    for (const auto& [log, time] : times)
+        out << "| signoff " << time.check << " | " << time.seconds << " | " << log << " |\n";
+
+    out << "\nThe jobs' seconds are the wall time of their ngspice batches, each on one thread, summed over the "
+           "jobs. signoff gives the wall time of each check it ran, read from the signoff logs of the same build. "
+           "Fitting, gridding and the project's own checks are not timed here.\n\n";
+    out << "Shared evenly over two cores, the jobs' simulation and model loads take at least "
+        << format("%.1f", twoCoreMinutes(figures.simulationSeconds + figures.loadSeconds))
+        << " minutes, of which the convergence runs are " << format("%.1f", twoCoreMinutes(figures.convergenceSeconds))
+        << " minutes";
+    if (times.empty()) {
+        out << ". No signoff log in " << build << " gave a check time, so signoff's share is not given.\n\n";
+        return;
+    }
+    std::vector<CheckTime> checks;
+    for (const auto& logged : times) checks.push_back(logged.time);
+    const auto worst = longest(checks);
+    out << ", and the longest signoff check, " << worst.check << ", takes " << worst.seconds << " s.\n\n";
 }
 
 }  // namespace
 
 double median(std::vector<double> values) {
-    if (values.empty()) return 0;
+    if (values.empty()) throw std::invalid_argument("median: no values");
     std::sort(values.begin(), values.end());
     const auto n = values.size();
     return n % 2 ? values[n / 2] : (values[n / 2 - 1] + values[n / 2]) / 2;
 }
 
+double largest(const std::vector<double>& values) {
+    if (values.empty()) throw std::invalid_argument("largest: no values");
+    return *std::max_element(values.begin(), values.end());
+}
+
+// A line that opens with a verdict word must end in its time. N/A lines carry
+// none, and indented lines are signoff's detail.
 std::vector<CheckTime> checkTimes(std::istream& log) {
-    static const std::regex line("^(PASS|FAIL|OPEN)\\s+(\\w+)\\s+.*, ([0-9]+) s$");
-    if (!log) throw std::runtime_error("report: cannot read a signoff log");
-    std::vector<CheckTime> out;
+    static const std::regex verdict("^(PASS|FAIL|OPEN)(\\s.*)?");
+    static const std::regex timed("^(PASS|FAIL|OPEN)\\s+(\\S+)\\s.*, ([0-9]+) s$");
+    if (!log) throw std::runtime_error("cannot read the signoff log");
+    std::vector<CheckTime> times;
+    std::string last;
     std::smatch match;
-    for (std::string text; std::getline(log, text);)
-        if (std::regex_match(text, match, line) && std::stoi(match[3]) > 0)
-            out.push_back({match[2].str(), std::stoi(match[3])});
-    return out;
+    for (std::string line; std::getline(log, line);) {
+        if (!line.empty()) last = line;
+        if (!std::regex_match(line, verdict)) continue;
+        if (!std::regex_match(line, match, timed)) throw std::runtime_error("no time on the check line '" + line + "'");
+        times.push_back({match[2].str(), std::stoi(match[3])});
+    }
+    if (last.rfind("SIGNOFF ", 0) != 0) throw std::runtime_error("the log does not end in signoff's verdict line");
+    return times;
 }
 
 CheckTime longest(const std::vector<CheckTime>& times) {
@@ -83,214 +420,132 @@ CheckTime longest(const std::vector<CheckTime>& times) {
 
 double twoCoreMinutes(double cpuSeconds) { return cpuSeconds / 2 / 60; }
 
-void write(const Options& options) {
-    std::ostringstream rows;
-    std::vector<double> samples, transients;
-    int written = 0, missed = 0, gridTables = 0;
-    double gridWorst = 0, simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
-    std::vector<double> unitSeconds;
-
-    std::vector<std::string> kits;
-    for (const auto& entry : fs::directory_iterator(fs::path(options.root) / "kits"))
-        if (entry.path().extension() == ".toml") kits.push_back(entry.path().stem().string());
-    std::sort(kits.begin(), kits.end());
-
-    for (const auto& kitName : kits) {
-        const auto kit = kit::load(options.root, kitName);
-        const auto cells = kit::loadCells(options.root, kitName);
-        for (const auto& corner : kit.corners) {
-            if (corner.group != "ci") continue;
-
-            // worst grid node of every written group that has a grid
-            std::map<std::string, job::NodeError> gridError;
-            bool anyGrid = false;
-            for (const auto& cell : cells)
-                anyGrid = anyGrid || std::count(cell.gridCorners.begin(), cell.gridCorners.end(), corner.name);
-            if (anyGrid)
-                for (const auto& check : job::gridChecks(options.root, options.build, kitName, "plain", corner.name)) {
-                    if (!check.checked || !check.problem.empty()) continue;
-                    job::NodeError worst;
-                    worst.ratio = -1;
-                    for (const auto& node : check.verdict.worst)
-                        if (node.ratio > worst.ratio) worst = node;
-                    gridError[check.cell + " " + check.name] = worst;
-                }
-
-            for (const auto& cell : cells) {
-                const job::Job job{options.root, options.build, kitName, "plain", corner.name, cell.name};
-                std::ifstream in(job::modelPath(job));
-                if (!in) throw std::runtime_error("report: no model " + job::modelPath(job));
-                const json model = json::parse(in);
-                const auto& counters = model.at("counters");
-                const double seconds = counters.value("simulation_s", 0.0);
-                simulationSeconds += seconds;
-                convergenceSeconds += counters.value("convergence_s", 0.0);
-                loadSeconds += counters.value("model_load_s", 0.0);
-                unitSeconds.push_back(seconds / double(model.at("arcs").size()));
-                for (const char* kind : {"arcs", "defaults"}) {
-                    for (const auto& arc : model.at(kind)) {
-                        const std::string name = arc.at("name");
-                        const bool isDefault = arc.at("default");
-                        const bool shared = isDefault && arc.at("states").size() == 1;
-
-                        // proof points of the last round, which holds every round's points, by kind
-                        std::map<std::string, int> kinds;
-                        if (!arc.at("proof").empty())
-                            for (const auto& point : arc.at("proof").back().at("points")) ++kinds[point.at("kind")];
-                        int proofCount = 0;
-                        for (const auto& [kindName, count] : kinds) proofCount += count;
-                        const std::string proofText =
-                            shared ? "as its state"
-                                   : std::to_string(kinds["halton"]) + "/" + std::to_string(kinds["side"]) + "/" +
-                                         std::to_string(kinds["risk"]) + "/" + std::to_string(kinds["edge"]);
-
-                        std::string sampleText = shared ? "as its state" : std::to_string(arc.at("states").size()) + " states";
-                        std::string stopText = "", transientText = "";
-                        if (!isDefault) {
-                            const int sampleCount = int(arc.at("samples").size());
-                            // a calibration run and the two convergence runs besides samples and proof
-                            const int unitRuns = sampleCount + proofCount + 3;
-                            samples.push_back(sampleCount);
-                            transients.push_back(unitRuns);
-                            sampleText = std::to_string(sampleCount);
-                            stopText = format("%.2f", arc.at("stop_risk").get<double>());
-                            transientText = std::to_string(unitRuns);
-                        }
-
-                        const auto [percent, picoseconds] =
-                            arc.at("worst").is_null() ? std::pair<double, double>{0, 0} : entryError(arc.at("worst"));
-                        std::string gridText = "no grid";
-                        const auto found = gridError.find(cell.name + " " + name);
-                        if (found != gridError.end()) {
-                            const auto& node = found->second;
-                            gridText = format("%.2f%%", 100 * std::fabs(node.table - node.direct) / std::fabs(node.direct)) +
-                                       format(", %.2f ps", 1e12 * std::fabs(node.table - node.direct)) +
-                                       format(" at %.4g ns", node.slew * 1e9) + format(", %.4g fF", node.load * 1e15);
-                            ++gridTables;
-                            gridWorst = std::max(gridWorst, node.ratio);
-                        }
-
-                        const bool passed = arc.at("passed");
-                        (passed ? written : missed) += 1;
-                        rows << "| " << kitName << " | " << corner.name << " | " << cell.name << " | " << name << " | "
-                             << sampleText << " | " << stopText << " | " << proofText << " | "
-                             << (isDefault ? "" : std::to_string(arc.at("refits").get<int>())) << " | "
-                             << format("%.2f", percent) << " | " << format("%.2f", picoseconds) << " | " << gridText
-                             << " | " << transientText << " | " << (passed ? "written" : "left out, proof missed")
-                             << " |\n";
-                    }
-                }
-            }
-        }
-    }
-
-    const std::string commit = command("git -C '" + options.root + "' rev-parse --short HEAD 2>/dev/null");
-    const std::string dirty = command("git -C '" + options.root + "' status --porcelain -- src decks kits cells 2>/dev/null");
-    auto largest = [](const std::vector<double>& values) {
-        return values.empty() ? 0 : int(*std::max_element(values.begin(), values.end()));
-    };
-    auto within = [](const std::vector<double>& values, double limit) {
-        return std::count_if(values.begin(), values.end(), [limit](double n) { return n <= limit; });
-    };
-
-    std::ostringstream out;
-    out << "# Release 1: sampled arcs of the first cells\n\n";
-    out << "Made by `adapttables report` from the models of the CI corners built by "
-        << (options.source.empty() ? "the sources of commit " + commit +
-                                         (dirty.empty() ? "" : " with uncommitted changes") + " in " + options.build
-                                   : options.source)
-        << ".\n\n";
-    out << "Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes where the process's "
-           "posterior deviation was largest, until twice that deviation was under half the surrogate's share "
-           "everywhere or the samples reached " << job::kSampleCap - job::kRefitRoom << ". Each table was proven at "
-           "eight Halton points, eight points on the sides of the domain, eight points of highest risk and three "
-           "slews at each load beyond the samples, with eight fresh risk points for each refit. A sample is one "
-           "transient with a rising and a falling input edge, so it gives both output edges. Default groups take the "
-           "slowest side state, and with one side state they share its table and proof. Internal power is not "
-           "written in release 1. The method is in doc/method.md.\n\n";
-    out << "## Samples and runs\n\n";
-    out << "| Figure | Value |\n|---|---|\n";
-    out << "| arcs sampled (side states) | " << samples.size() << " |\n";
-    out << "| median and largest samples per arc, against the target of 12 | " << format("%.1f", median(samples))
-        << ", " << largest(samples) << " |\n";
-    out << "| arcs within the target of 12 | " << within(samples, 12) << " of " << samples.size() << " |\n";
-    out << "| median and largest transients per unit, against 49 on the kit's 7 by 7 grid | "
-        << format("%.1f", median(transients)) << ", " << largest(transients) << " |\n";
-    out << "| units within 49 transients | " << within(transients, 49) << " of " << transients.size() << " |\n";
-    out << "| timing groups written, left out | " << written << ", " << missed << " |\n";
-    out << "| written groups checked on their dense grid, worst node | " << gridTables << ", "
-        << format("%.2f", gridWorst) << " of the bound |\n";
-    const double perUnit = transients.empty() ? 0 : simulationSeconds / double(transients.size());
-    out << "| simulation time per unit, mean over the jobs and largest job mean | " << format("%.1f s", perUnit)
-        << ", " << format("%.1f s", unitSeconds.empty() ? 0 : *std::max_element(unitSeconds.begin(), unitSeconds.end()))
-        << " |\n";
-    out << "| of all simulation time, the convergence runs | " << format("%.0f s", convergenceSeconds) << " of "
-        << format("%.0f s", simulationSeconds) << " |\n";
-    out << "| unit simulation of the plan's 124 CI units at that mean | " << format("%.0f CPU minutes", 124 * perUnit / 60) << ", "
-        << format("%.0f minutes on two cores", 124 * perUnit / 120) << " |\n\n";
-    out << "Simulation time is the wall time of the jobs' ngspice batches without the model load, so it is only "
-           "meaningful for a build that started with an empty cache.\n\n";
-    out << "Neither the samples nor the transients meet their targets, and signoff/pending carries both misses. "
-           "On the dense grids of tests/cases/model the job's loop needs that many samples before no node is over "
-           "5% or 2 ps (doc/method.md, Sampling).\n\n";
-    out << "## Arcs\n\n";
-    out << "The proof error is the worst point of the last proof round, written table against a direct ngspice run, "
-           "over the four tables. The grid error is the worst node of the written tables on the unit's dense grid, "
-           "as `make check` finds it. Proof points are counted as Halton, side, risk and edge points. Transients "
-           "count the samples, the proof points, one calibration run and the two convergence runs.\n\n";
-    out << "| Kit | Corner | Cell | Arc | Samples | Stop risk | Proof points | Refits | Worst proof % | Worst proof ps "
-           "| Worst grid node | Transients | Status |\n";
-    out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-    out << rows.str() << "\n";
-
-    // where the CPU time goes: the jobs' own counters and signoff's check times
-    out << "## Where the time goes\n\n";
-    out << "| Step | Seconds | Source |\n|---|---|---|\n";
-    out << "| samples and proof points of every job | " << format("%.0f", simulationSeconds - convergenceSeconds)
-        << " | model.json counters |\n";
-    out << "| convergence runs (half step and tight run) | " << format("%.0f", convergenceSeconds)
-        << " | model.json counters |\n";
-    out << "| model loads | " << format("%.0f", loadSeconds) << " | model.json counters |\n";
+// none without a check step
+std::vector<SignoffTime> signoffTimes(const std::string& build) {
     std::vector<std::string> logs;
-    for (const auto& entry : fs::directory_iterator(options.build)) {
+    for (const auto& entry : fs::directory_iterator(build)) {
         const std::string file = entry.path().filename().string();
         if (file.rfind("signoff-", 0) == 0 && entry.path().extension() == ".out") logs.push_back(file);
     }
     std::sort(logs.begin(), logs.end());
-    std::vector<CheckTime> checks;
+    std::vector<SignoffTime> times;
     for (const auto& file : logs) {
-        std::ifstream log(fs::path(options.build) / file);
-        for (auto time : checkTimes(log)) {
-            time.check = file.substr(8, file.size() - 12) + " " + time.check;
-            out << "| signoff " << time.check << " | " << time.seconds << " | " << file << " |\n";
-            checks.push_back(time);
+        std::ifstream log(fs::path(build) / file);
+        try {
+            for (auto time : checkTimes(log)) {
+                time.check = file.substr(8, file.size() - 12) + " " + time.check;
+                times.push_back({file, time});
+            }
+        } catch (const std::exception& error) {
+            throw std::runtime_error("report: " + (fs::path(build) / file).string() + ": " + error.what());
         }
     }
-    out << "\nThe jobs' seconds are the wall time of their ngspice batches, each on one thread, summed over the "
-           "jobs. signoff gives the wall time of each check it ran. Fitting, gridding and the project's own checks "
-           "are not timed here.\n\n";
-    out << "Shared evenly over two cores, the jobs' simulation and model loads take at least "
-        << format("%.1f", twoCoreMinutes(simulationSeconds + loadSeconds)) << " minutes, of which the convergence runs are "
-        << format("%.1f", twoCoreMinutes(convergenceSeconds)) << " minutes";
-    if (checks.empty()) {
-        out << ". No signoff log in " << options.build << " gave a check time, so signoff's share is not given.\n\n";
-    } else {
-        const auto worst = longest(checks);
-        out << ", and the longest signoff check, " << worst.check << ", takes " << worst.seconds << " s.\n\n";
-    }
+    return times;
+}
 
-    if (!options.timingFile.empty()) {
-        std::ifstream timing(options.timingFile);
-        if (!timing) throw std::runtime_error("report: cannot read " + options.timingFile);
-        out << "## CI time\n\nMeasured by `make ci-time`: `.ci/run` on a fresh clone with an empty HOME, on every "
-               "core of this machine and on two (taskset -c 0,1). CI may take 60 minutes and the plan aims for 45 "
-               "on two cores.\n\n"
-            << timing.rdbuf() << "\n";
+ModelFigures readModel(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("report: no model " + path);
+    try {
+        const json model = json::parse(in);
+        ModelFigures figures;
+        const auto& counters = member(model, "counters");
+        figures.simulationSeconds = seconds(counters, "simulation_s");
+        figures.convergenceSeconds = seconds(counters, "convergence_s");
+        figures.loadSeconds = seconds(counters, "model_load_s");
+        figures.units = int(array(model, "arcs").size());
+        if (figures.units == 0) throw std::runtime_error("no arcs");
+        for (const char* kind : {"arcs", "defaults"})
+            for (const auto& arc : array(model, kind)) figures.arcs.push_back(readArc(arc));
+        return figures;
+    } catch (const std::exception& error) {
+        throw std::runtime_error("report: " + path + ": " + error.what());
     }
+}
 
-    fs::create_directories(fs::path(options.output).parent_path());
-    std::ofstream file(options.output);
-    file << out.str();
+std::map<std::string, GridColumn> gridColumns(const std::vector<job::GroupCheck>& checks) {
+    std::map<std::string, GridColumn> columns;
+    for (const auto& check : checks) {
+        GridColumn column;
+        switch (check.kind) {
+            case job::GridProblem::none: column = checkedColumn(check); break;
+            case job::GridProblem::unreadable: column.text = "unreadable grid"; break;
+            case job::GridProblem::foreign: column.text = "grid of another unit"; break;
+            case job::GridProblem::stale: column.text = "stale grid"; break;
+            case job::GridProblem::noTable: column.text = "no table in the library"; break;
+        }
+        column.problem = check.kind;
+        if (!columns.emplace(check.cell + " " + check.name, column).second)
+            throw std::runtime_error("report: two grid checks of " + check.cell + " " + check.name);
+    }
+    return columns;
+}
+
+// A default group whose side state has no usable grid gets no check of its
+// own, so it takes that state's problem.
+GridColumn gridColumn(std::map<std::string, GridColumn>& columns, const std::string& cell, const ArcFigures& arc) {
+    const auto found = columns.find(cell + " " + arc.name);
+    if (found != columns.end()) {
+        found->second.used = true;
+        return found->second;
+    }
+    if (arc.isDefault)
+        for (const auto& state : arc.states) {
+            const auto stateColumn = columns.find(cell + " " + state);
+            if (stateColumn != columns.end() && (stateColumn->second.problem == job::GridProblem::unreadable ||
+                                                 stateColumn->second.problem == job::GridProblem::foreign))
+                return stateColumn->second;
+        }
+
+    // most arcs have no grid
+    return {"no grid"};
+}
+
+void requireUsed(const std::map<std::string, GridColumn>& columns, const std::string& corner) {
+    for (const auto& [key, column] : columns)
+        if (!column.used)
+            throw std::runtime_error("report: the grid check of " + key + " at " + corner +
+                                     " matches no timing group of its model");
+}
+
+std::string describeSource(const Options& options) {
+    if (!options.source.empty()) return options.source;
+    const std::string git = "git -C '" + options.root + "' ";
+    const std::string commit = command(git + "rev-parse --short HEAD");
+    const std::string dirty = command(git + "status --porcelain -- src decks kits cells");
+    return "the sources of commit " + commit + (dirty.empty() ? "" : " with uncommitted changes") + " in " +
+           options.build;
+}
+
+std::string ciTimeSection(const std::string& timingFile) {
+    std::ifstream timing(timingFile);
+    if (!timing) throw std::runtime_error("report: cannot read " + timingFile);
+    const std::string table{std::istreambuf_iterator<char>(timing), std::istreambuf_iterator<char>()};
+    if (table.find_first_not_of(" \n") == std::string::npos) throw std::runtime_error("report: " + timingFile + " is empty");
+    return "## CI time\n\nMeasured by one run of .ci/time, which runs `.ci/run` on a fresh clone with an empty HOME, "
+           "once on every core of this machine and once on two (taskset -c 0,1). Each row names the commit of its "
+           "clone. CI may take 60 minutes and the plan aims for 45 on two cores.\n\n" +
+           table + "\n";
+}
+
+void save(const std::string& path, const std::string& text) {
+    fs::create_directories(fs::path(path).parent_path());
+    std::ofstream file(path);
+    file << text;
+    if (!file) throw std::runtime_error("report: cannot write " + path);
+}
+
+void write(const Options& options) {
+    const auto figures = collect(options);
+    std::ostringstream out;
+    writeHeading(out, options);
+    writeSummary(out, figures);
+    writeArcs(out, figures);
+    writeTimes(out, figures, options.build);
+
+    // optional CI time section
+    if (!options.timingFile.empty()) out << ciTimeSection(options.timingFile);
+    save(options.output, out.str());
 }
 
 }  // namespace adapt::report

@@ -1,8 +1,11 @@
 #pragma once
 
 #include <istream>
+#include <map>
 #include <string>
 #include <vector>
+
+#include "job/grids.h"
 
 namespace adapt::report {
 
@@ -11,29 +14,74 @@ struct Options {
     std::string build = "build";
     std::string output = "reports/release1.md";
     std::string timingFile;
-    std::string source;   // the run that built the models; default: the build folder and commit
+    std::string source;   // run that built the models
 };
 
-// Median of values, the mean of the middle two for an even count, 0 for none.
+// Both throw on no values
 double median(std::vector<double> values);
+double largest(const std::vector<double>& values);
 
-// Wall time of each check that a signoff log reports on a line such as
-// "PASS  faults  2 of 2 items passed, 352 s"; other lines are signoff's detail.
-// Throws on a log that cannot be read.
+// Check times of a log
 struct CheckTime {
     std::string check;
     int seconds = 0;
 };
 std::vector<CheckTime> checkTimes(std::istream& log);
 
-// The check that took longest, the first of equals; throws on none.
+// Signoff logs of a build
+struct SignoffTime {
+    std::string log;
+    CheckTime time;
+};
+std::vector<SignoffTime> signoffTimes(const std::string& build);
+
+// First of equals
 CheckTime longest(const std::vector<CheckTime>& times);
 
-// CPU seconds spread evenly over two cores, in minutes.
 double twoCoreMinutes(double cpuSeconds);
 
-// Per arc: samples, stop risk, proof points by kind, refits, worst proof
-// error, worst dense-grid node and transients; medians against the targets.
+// One timing group
+struct ArcFigures {
+    std::string name;
+    std::vector<std::string> states;
+    bool isDefault = false;
+    bool shared = false;   // default of one state
+    bool passed = false;
+    bool proven = false;
+    int samples = 0;
+    int refits = 0;
+    int transients = 0;
+    double stopRisk = 0;
+    std::map<std::string, int> proofPoints;   // by kind
+    double proofPercent = 0, proofPicoseconds = 0;
+};
+
+struct ModelFigures {
+    double simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
+    int units = 0;
+    std::vector<ArcFigures> arcs;   // units, then defaults
+};
+
+// Throws naming file and field
+ModelFigures readModel(const std::string& path);
+
+// Worst grid node column
+struct GridColumn {
+    std::string text;
+    double ratio = -1;   // below zero when not checked
+    job::GridProblem problem = job::GridProblem::none;
+    bool used = false;
+};
+std::map<std::string, GridColumn> gridColumns(const std::vector<job::GroupCheck>& checks);
+GridColumn gridColumn(std::map<std::string, GridColumn>& columns, const std::string& cell, const ArcFigures& arc);
+void requireUsed(const std::map<std::string, GridColumn>& columns, const std::string& corner);
+
+// Source of the models
+std::string describeSource(const Options& options);
+
+std::string ciTimeSection(const std::string& timingFile);
+
+void save(const std::string& path, const std::string& text);
 void write(const Options& options);
 
 }  // namespace adapt::report

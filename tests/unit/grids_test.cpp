@@ -6,9 +6,13 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <iterator>
+#include <map>
 #include <regex>
 #include <string>
 #include <vector>
+
+#include "job/library.h"
 
 namespace fs = std::filesystem;
 using namespace adapt::job;
@@ -50,7 +54,7 @@ TruthGrid plane() {
     return grid;
 }
 
-// A 2 by 2 table on the grid's end points whose four corners all differ
+// 2 by 2, distinct corners
 std::map<std::string, adapt::table::Table> tables(double c11, double c12, double c21, double c22) {
     adapt::table::Table table;
     table.index1 = {10 * ps, 1000 * ps};
@@ -76,7 +80,7 @@ std::string changedCopy(const fs::path& source, const std::function<void(std::ve
 }  // namespace
 
 TEST(GridFiles, EveryCommittedGridReadsAndNamesItsUnit) {
-    // exactly the grids the cell descriptions ask for
+    // grids the cells ask for
     std::vector<fs::path> described;
     for (const char* kit : {"sky130hd", "ihp-sg13g2"})
         for (const auto& cell : adapt::kit::loadCells(root, kit))
@@ -169,7 +173,7 @@ TEST(GridCompare, JustPastTheBoundFails) {
 }
 
 TEST(GridCompare, WorstNodeInEitherOrder) {
-    // errors of 3% and 4% at two corners, swapped between the two runs
+    // 3% and 4%, then swapped
     const auto grid = plane();
     const auto first = compareGrid(grid, key, tables(1.03 * 112 * ps, 310 * ps, 1102 * ps, 1.04 * 1300 * ps));
     const auto second = compareGrid(grid, key, tables(1.04 * 112 * ps, 310 * ps, 1102 * ps, 1.03 * 1300 * ps));
@@ -191,4 +195,103 @@ TEST(GridUnits, EveryUnitOrTheFirstOfEachPin) {
     EXPECT_EQ(gridUnits(cell).size(), 4u);
     EXPECT_EQ(unitSlug("A@!B>X"), "A_at_notB_to_X");
     EXPECT_THROW(unitSlug("A B"), std::runtime_error);
+}
+
+namespace {
+
+// Scratch project of xor2_1
+struct CheckFolders {
+    fs::path root, build, grids, library;
+    const std::string corner = "ss_125C_1v62";
+    const std::string cell = "sky130_fd_sc_hd__xor2_1";
+
+    CheckFolders() {
+        const fs::path scratch = fs::path(::testing::TempDir()) / "grids_test_checks";
+        root = scratch / "root";
+        build = scratch / "build";
+        fs::remove_all(scratch);
+        fs::create_directories(root / "tests" / "cases");
+        for (const char* folder : {"kits", "cells", "decks"})
+            fs::create_directory_symlink(fs::path(ADAPT_SOURCE_DIR) / folder, root / folder);
+        grids = root / "tests" / "cases" / "model" / "sky130hd" / corner / cell;
+        fs::create_directories(grids);
+        fs::copy(fs::path(ADAPT_SOURCE_DIR) / "tests" / "cases" / "model" / "sky130hd" / corner / cell, grids);
+        library = libraryPath(build.string(), "sky130hd", "plain", corner);
+        fs::create_directories(fs::path(library).parent_path());
+        fs::copy_file(fs::path(ADAPT_SOURCE_DIR) / "liberty" / "sky130hd" / (corner + ".lib"), library);
+        writeModel(true);
+    }
+
+    void writeModel(bool passed) const {
+        nlohmann::json model;
+        for (const char* name : {"A@!B>X", "A@B>X", "B@!A>X", "B@A>X"})
+            model["arcs"].push_back({{"name", name}, {"passed", passed}});
+        for (const char* name : {"A~pos>X", "A~neg>X", "B~pos>X", "B~neg>X"})
+            model["defaults"].push_back({{"name", name}, {"passed", passed}});
+        const auto path = modelPath({root.string(), build.string(), "sky130hd", "plain", corner, cell});
+        fs::create_directories(fs::path(path).parent_path());
+        std::ofstream(path) << model.dump();
+    }
+
+    std::map<std::string, GroupCheck> checks() const {
+        std::map<std::string, GroupCheck> byName;
+        for (const auto& check : gridChecks(root.string(), build.string(), "sky130hd", "plain", corner))
+            byName[check.name] = check;
+        return byName;
+    }
+
+    void changeGrid(const std::string& file, const std::function<void(std::vector<std::string>&)>& change) const {
+        const auto changed = changedCopy(grids / file, change);
+        fs::copy_file(changed, grids / file, fs::copy_options::overwrite_existing);
+    }
+};
+
+}  // namespace
+
+TEST(GridChecks, EachProblemHasItsKind) {
+    const CheckFolders folders;
+    auto checks = folders.checks();
+    ASSERT_EQ(checks.size(), 8u);
+    for (const auto& [name, check] : checks) {
+        EXPECT_EQ(check.kind, GridProblem::none) << name << ": " << check.problem;
+        EXPECT_TRUE(check.checked) << name;
+    }
+
+    // stale, garbled and foreign grids
+    folders.changeGrid("A_at_notB_to_X.csv", [](auto& lines) { lines[0][7] = lines[0][7] == '0' ? '1' : '0'; });
+    folders.changeGrid("B_at_A_to_X.csv", [](auto& lines) { lines[10].back() = 'x'; });
+    fs::copy_file(folders.grids / "A_at_B_to_X.csv", folders.grids / "B_at_notA_to_X.csv",
+                  fs::copy_options::overwrite_existing);
+    checks = folders.checks();
+    EXPECT_EQ(checks.at("A@!B>X").kind, GridProblem::stale);
+    EXPECT_EQ(checks.at("A~pos>X").kind, GridProblem::stale);
+    EXPECT_EQ(checks.at("B@A>X").kind, GridProblem::unreadable);
+    EXPECT_EQ(checks.at("B@!A>X").kind, GridProblem::foreign);
+    EXPECT_EQ(checks.at("A@B>X").kind, GridProblem::none);
+    EXPECT_EQ(checks.count("B~neg>X"), 0u);
+    EXPECT_EQ(checks.count("B~pos>X"), 0u);
+    for (const auto& [name, check] : checks) EXPECT_EQ(check.kind == GridProblem::none, check.problem.empty()) << name;
+}
+
+TEST(GridChecks, MissingTableUnlessItsProofMissed) {
+    const CheckFolders folders;
+    std::string text;
+    {
+        std::ifstream in(folders.library);
+        text.assign(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
+    }
+    const std::string name = "cell (\"" + folders.cell + "\")";
+    ASSERT_NE(text.find(name), std::string::npos);
+    text.replace(text.find(name), name.size(), "cell (\"nocell\")");
+    std::ofstream(folders.library) << text;
+
+    for (const auto& [group, check] : folders.checks()) {
+        EXPECT_EQ(check.kind, GridProblem::noTable) << group;
+        EXPECT_FALSE(check.problem.empty()) << group;
+    }
+    folders.writeModel(false);
+    for (const auto& [group, check] : folders.checks()) {
+        EXPECT_EQ(check.kind, GridProblem::none) << group;
+        EXPECT_TRUE(check.missedProof) << group;
+    }
 }
