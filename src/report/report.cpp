@@ -314,6 +314,8 @@ void writeSummary(std::ostream& out, const BuildFigures& figures) {
 
 std::string arcLine(const Row& row) {
     const auto& arc = row.arc;
+
+    // a kind may have none
     auto points = [&](const std::string& kind) {
         const auto found = arc.proofPoints.find(kind);
         return std::to_string(found == arc.proofPoints.end() ? 0 : found->second);
@@ -330,7 +332,7 @@ std::string arcLine(const Row& row) {
          << (arc.proven ? format("%.2f", arc.proofPercent) : "not proven") << " | "
          << (arc.proven ? format("%.2f", arc.proofPicoseconds) : "not proven") << " | " << row.grid.text << " | "
          << (arc.isDefault ? "" : std::to_string(arc.transients)) << " | "
-         << (arc.passed ? "written" : "left out, proof missed") << " |\n";
+         << (arc.passed ? "written" : arc.proven ? "left out, proof missed" : "left out, a side state missed") << " |\n";
     return line.str();
 }
 
