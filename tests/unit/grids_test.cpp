@@ -201,12 +201,12 @@ namespace {
 
 // Scratch project of xor2_1
 struct CheckFolders {
-    fs::path root, build, grids, library;
+    fs::path scratch, root, build, grids, library;
     const std::string corner = "ss_125C_1v62";
     const std::string cell = "sky130_fd_sc_hd__xor2_1";
 
     CheckFolders() {
-        const fs::path scratch = fs::path(::testing::TempDir()) / "grids_test_checks";
+        scratch = fs::path(::testing::TempDir()) / "grids_test_checks";
         root = scratch / "root";
         build = scratch / "build";
         fs::remove_all(scratch);
@@ -221,6 +221,8 @@ struct CheckFolders {
         fs::copy_file(fs::path(ADAPT_SOURCE_DIR) / "liberty" / "sky130hd" / (corner + ".lib"), library);
         writeModel(true);
     }
+
+    ~CheckFolders() { fs::remove_all(scratch); }
 
     void writeModel(bool passed) const {
         nlohmann::json model;
