@@ -58,7 +58,7 @@ Bench::Bench(const std::string& root, const std::string& buildFolder, const kit:
     fs::create_directories(runFolder_);
     environment_ = kit.environment;
 
-    // run folder .spiceinit: the kit's own, then one thread
+    // Kit .spiceinit, then one thread
     std::string init;
     if (!kit.spiceinit.empty()) init = spice::readFile(kit.spiceinit);
     init += "\n" + spice::readFile((fs::path(root) / "decks" / "spiceinit").string());
@@ -67,7 +67,7 @@ Bench::Bench(const std::string& root, const std::string& buildFolder, const kit:
         out << init;
     }
 
-    // deck
+    // Transient deck
     std::map<std::string, std::string> values;
     values["title"] = cell.name + " transients at " + corner.name + " (" + kit.name + ", " + variant + ")";
     values["models"] = ".lib \"" + kit.modelLibrary + "\" " + kit.sections.at(corner.process);
@@ -99,7 +99,7 @@ Bench::Bench(const std::string& root, const std::string& buildFolder, const kit:
 
     std::vector<std::string> search = kit.search;
     search.push_back(fs::path(kit.netlist).parent_path().string());
-    // the .spiceinit names OSDI files through $PDK_ROOT and $PDK
+    // The .spiceinit finds OSDI files through $PDK_ROOT and $PDK.
     for (const auto& [key, value] : environment_) ::setenv(key.c_str(), value.c_str(), 1);
     if (!std::getenv("PDK_ROOT")) ::setenv("PDK_ROOT", "/opt/pdk", 1);
     const auto spiceinit = (fs::path(runFolder_) / ".spiceinit").string();
@@ -175,7 +175,7 @@ Values Bench::evaluate(const Unit& unit, const Plan& plan, const std::string& wa
     values["temperature"] = wave.column(3).front();
     checkTemperature(values["temperature"], spice::temperatureText(corner_.temp));
 
-    // the output must sit at its rail before each input edge and at the end
+    // Settling checks
     auto atTime = [&](double t) {
         std::size_t i = 0;
         while (i + 1 < wave.time.size() && wave.time[i + 1] <= t) ++i;
@@ -188,7 +188,7 @@ Values Bench::evaluate(const Unit& unit, const Plan& plan, const std::string& wa
     settled = near(atTime(plan.fallStart), !startHigh) && near(output.back(), startHigh);
     if (!settled) return values;
 
-    // edges: the input rises, then falls
+    // Rising then falling edge
     const bool firstOutputRising = unit.state.positive;
     auto thresholds = [&](bool inputRising, bool outputRising) {
         measure::Thresholds t;
@@ -211,7 +211,7 @@ Values Bench::evaluate(const Unit& unit, const Plan& plan, const std::string& wa
     values["cell_fall"] = falling.delay;
     values["fall_transition"] = falling.transition;
 
-    // charge drawn from the input source over each edge, as capacitance
+    // Input charge as capacitance
     const double riseCharge = -measure::integrate(wave.time, current, plan.riseStart, plan.fallStart);
     const double fallCharge = measure::integrate(wave.time, current, plan.fallStart, std::min(plan.stop, wave.time.back()));
     values["rise_capacitance"] = riseCharge / vdd;
@@ -245,6 +245,7 @@ std::vector<std::map<std::string, double>> Bench::operatingPoints(const std::vec
     }
     if (run.empty()) return results;
 
+    // Batch for the misses
     std::vector<std::string> commands;
     for (std::size_t k = 0; k < run.size(); ++k) {
         std::istringstream lines(texts[run[k]]);
@@ -254,7 +255,7 @@ std::vector<std::map<std::string, double>> Bench::operatingPoints(const std::vec
     ++counters_.batches;
     const auto output = session().batch(commands);
 
-    // "v(y) = 1.800000e+00" lines, charged to the state whose commands printed them
+    // Output voltages by state
     std::size_t current = 0;
     for (const auto& line : output) {
         if (line.rfind("adapttables_state_", 0) == 0) {
@@ -280,7 +281,7 @@ std::vector<std::map<std::string, double>> Bench::operatingPoints(const std::vec
 }
 
 void Bench::calibrate(const Unit& unit, double slewMax, double loadMax) {
-    // a generous first guess: 100 kOhm, then the window is checked and doubled if short
+    // 100 kOhm first guess
     drive_[unit.label()] = 1e5;
     const auto values = measure(unit, {{slewMax, loadMax}});
     const double settle = std::max(values[0].at("cell_rise") + values[0].at("rise_transition"),
@@ -295,7 +296,7 @@ std::vector<Values> Bench::measure(const Unit& unit, const std::vector<Point>& p
     for (std::size_t i = 0; i < points.size(); ++i) open.push_back(i);
 
     for (int attempt = 0; attempt <= kWindowRetries && !open.empty(); ++attempt) {
-        // cached unsettled answers need no new run, only a wider window
+        // A cached unsettled answer needs no rerun, only a wider window.
         std::vector<std::size_t> run, widen;
         std::vector<Plan> plans(points.size());
         std::vector<std::string> keys(points.size());
@@ -313,6 +314,7 @@ std::vector<Values> Bench::measure(const Unit& unit, const std::vector<Point>& p
             }
         }
 
+        // Batch for the misses
         if (!run.empty()) {
             std::vector<std::string> commands;
             std::ofstream control(fs::path(runFolder_) / ("batch" + std::to_string(counters_.batches) + ".cir"));
@@ -339,7 +341,7 @@ std::vector<Values> Bench::measure(const Unit& unit, const std::vector<Point>& p
             counters_.simulationSeconds += seconds;
             if (accuracy.tight || accuracy.stepScale != 1.0 || accuracy.step > 0) counters_.convergenceSeconds += seconds;
 
-            // errors are charged to the point whose commands printed them
+            // Errors by point
             std::vector<std::string> errors(run.size());
             std::size_t current = 0;
             for (const auto& line : output) {
@@ -352,6 +354,8 @@ std::vector<Values> Bench::measure(const Unit& unit, const std::vector<Point>& p
                                  line.find("simulation(s) aborted") != std::string::npos;
                 if (bad && current < run.size() && errors[current].empty()) errors[current] = line;
             }
+
+            // Evaluate and cache
             for (std::size_t k = 0; k < run.size(); ++k) {
                 const auto i = run[k];
                 if (!errors[k].empty())

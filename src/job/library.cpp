@@ -86,6 +86,7 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
             if (kit.pgPins) out.pgPins.push_back({supply.pin, supply.pgType, supply.relatedBias});
         }
 
+        // Proven arcs
         double slewMax = 0;
         std::map<std::string, std::vector<liberty::TimingGroup>> timing;
         std::map<std::string, double> loadMax;
@@ -108,6 +109,7 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
             continue;
         }
 
+        // Input and output pins
         for (const auto& input : cell.inputs) {
             liberty::Pin pin;
             pin.name = input;
@@ -140,6 +142,7 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
         library.cells.push_back(out);
     }
 
+    // Atomic write by rename
     const auto path = libraryPath(build, kitName, variant, cornerName);
     fs::create_directories(fs::path(path).parent_path());
     std::ofstream file(path + ".tmp");
@@ -223,7 +226,7 @@ std::vector<std::string> jobList(const std::string& root, const std::string& bui
             lines.push_back("LIBRARIES += " + library);
             lines.push_back("PROVE += prove/" + kitName + "/" + variant + "/" + corner.name);
 
-            // dense truth grids, made on demand by make grids and checked by make check
+            // Dense truth grids
             bool anyGrid = false;
             for (const auto& cell : cells) {
                 if (std::find(cell.gridCorners.begin(), cell.gridCorners.end(), corner.name) == cell.gridCorners.end())

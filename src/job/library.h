@@ -12,13 +12,11 @@ std::string libraryPath(const std::string& build, const std::string& kit, const 
                         const std::string& corner);
 std::string libraryName(const kit::Kit& kit, const std::string& variant, const std::string& corner);
 
-// Writes the corner's Liberty from the model.json of every described cell.
-// Only proven arcs are written; a cell with no proven arc is left out. Returns
-// the names of what was left out.
+// Writes proven arcs only and returns the arcs and cells left out.
 std::vector<std::string> writeLibrary(const std::string& root, const std::string& build, const std::string& kit,
                                       const std::string& variant, const std::string& corner);
 
-// Rows of signoff/pending: key and reason.
+// signoff/pending rows
 struct PendingRow {
     std::string key;
     std::string reason;
@@ -29,12 +27,10 @@ std::vector<PendingRow> readPending(const std::string& path);
 
 namespace adapt::job {
 
-// Model targets with the most units first, ties in listing order, so that make -j
-// starts the longest jobs first and no core idles behind the last one.
+// Most units first, stable order
 std::vector<std::string> longestFirst(std::vector<std::pair<std::size_t, std::string>> jobs);
 
-// The jobs of a corner group (ci, release, all): one characterise command per
-// kit, variant, corner and cell, or make rules with the library targets.
+// Job commands or make rules
 std::vector<std::string> jobList(const std::string& root, const std::string& build, const std::string& group,
                                  bool makeRules);
 

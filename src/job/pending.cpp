@@ -13,7 +13,7 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// * matches any run of characters, everything else itself
+// Only * is special
 bool globMatch(const std::string& pattern, const std::string& text) {
     std::size_t p = 0, t = 0, star = std::string::npos, resume = 0;
     while (t < text.size()) {
@@ -87,6 +87,7 @@ std::vector<std::string> pendingViolations(const std::string& pendingFile,
             continue;
         }
 
+        // Key shape
         const auto parts = split(key);
         if (parts.size() < 2 || std::any_of(parts.begin(), parts.end(), [](const auto& part) { return part.empty(); }) ||
             parts[1].find('*') != std::string::npos) {
@@ -100,6 +101,8 @@ std::vector<std::string> pendingViolations(const std::string& pendingFile,
             violations.push_back(where + key + " is a prove row for an arc that is not left out of the library");
             continue;
         }
+
+        // Waivers on lib configurations
         if (check != "arcs" && check != "reference" && check != "faults") continue;
         for (const auto& configuration : configurations)
             if (globMatch(name, configuration.name) && configuration.hasLib) {

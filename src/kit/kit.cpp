@@ -68,6 +68,7 @@ Kit load(const std::string& root, const std::string& name) {
     kit.netlist = expand(need(doc, "netlist", where));
     kit.lef = expand(need(doc, "lef", where));
 
+    // Model library and sections
     const auto* models = doc["models"].as_table();
     if (!models) throw KitError(where + ": missing [models]");
     kit.modelLibrary = expand(need(*models, "library", where + " [models]"));
@@ -82,6 +83,7 @@ Kit load(const std::string& root, const std::string& name) {
         for (const auto& [key, value] : *environment)
             kit.environment[std::string(key.str())] = value.value<std::string>().value_or("");
 
+    // Supply pins
     const auto* supplies = doc["supply"].as_array();
     if (!supplies || supplies->empty()) throw KitError(where + ": no [[supply]]");
     for (const auto& node : *supplies) {
@@ -96,6 +98,7 @@ Kit load(const std::string& root, const std::string& name) {
         kit.supplies.push_back(supply);
     }
 
+    // Liberty header and shipped files
     const auto* liberty = doc["liberty"].as_table();
     if (!liberty) throw KitError(where + ": missing [liberty]");
     kit.headerLiberty = expand(need(*liberty, "header", where + " [liberty]"));
@@ -104,6 +107,7 @@ Kit load(const std::string& root, const std::string& name) {
         for (const auto& [corner, path] : *shipped)
             kit.shippedLiberty[std::string(corner.str())] = expand(path.value<std::string>().value_or(""));
 
+    // Corner entries
     const auto* corners = doc["corner"].as_array();
     if (!corners || corners->empty()) throw KitError(where + ": no [[corner]]");
     for (const auto& node : *corners) {

@@ -14,14 +14,14 @@ struct KitError : std::runtime_error {
 struct Corner {
     std::string name;
     std::string process;     // tt, ss, ff
-    double vdd = 0;          // volts
-    double temp = 0;         // C
+    double vdd = 0;
+    double temp = 0;         // degrees C
     std::string group;       // ci, release
 };
 
 struct Supply {
     std::string pin;
-    bool high = false;       // tied to vdd, else to ground
+    bool high = false;       // tied to vdd, else ground
     std::string pgType;
     std::string relatedBias;
 };
@@ -33,7 +33,7 @@ struct Kit {
     std::string lef;
     std::string modelLibrary;
     std::map<std::string, std::string> sections;   // process -> .lib section
-    std::string spiceinit;               // empty when the kit needs none
+    std::string spiceinit;               // empty when not needed
     std::vector<std::string> search;     // folders for relative includes
     std::map<std::string, std::string> environment;
     std::vector<Supply> supplies;
@@ -43,12 +43,11 @@ struct Kit {
     std::vector<Corner> corners;
 
     const Corner& corner(const std::string& cornerName) const;
-    // the shipped Liberty the index vectors come from: the corner's own, else the header's
+    // corner's shipped Liberty, else header
     std::string indexLiberty(const std::string& cornerName) const;
 };
 
-// Reads kits/NAME.toml under root. An unknown kit fails with a message naming it
-// and the kits that exist.
+// Reads kits/NAME.toml under root
 Kit load(const std::string& root, const std::string& name);
 
 std::string expand(const std::string& path);   // $PDK_ROOT and $HOME
@@ -58,18 +57,17 @@ struct Cell {
     std::vector<std::string> inputs;
     std::vector<std::string> outputs;
     std::map<std::string, std::string> functions;   // output -> Liberty function
-    std::vector<double> extraLoads;                 // farads
+    std::vector<double> extraLoads;                 // in farads
     std::vector<std::string> gridCorners;           // corners with dense truth grids
-    bool gridEveryUnit = false;                     // else the first unit of each related pin
+    bool gridEveryUnit = false;                     // else first unit per pin
 };
 
 std::vector<Cell> loadCells(const std::string& root, const std::string& kitName);
 const Cell& findCell(const std::vector<Cell>& cells, const std::string& name);
 
-// Port order of a subcircuit in the kit's netlist.
 std::vector<std::string> subcircuitPorts(const std::string& netlist, const std::string& cell);
 
-// Cell area from the kit's LEF (SIZE W BY H), in um^2.
+// LEF area in um^2
 double lefArea(const std::string& lef, const std::string& cell);
 
 }  // namespace adapt::kit

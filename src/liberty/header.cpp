@@ -16,7 +16,7 @@ std::string trim(const std::string& text) {
     return text.substr(first, last - first + 1);
 }
 
-// Leading magnitude of a unit text and the rest after it
+// Scale and unit suffix
 struct UnitParts {
     double scale = 0;
     std::string suffix;
@@ -182,7 +182,7 @@ double Header::slewFromThresholdTime(double seconds, bool) const {
 Header readHeader(const Group& library) {
     Header header;
 
-    // units
+    // Library units
     const UnitText time = readUnit(library, "time_unit", "s");
     const UnitText cap = readCapUnit(library);
     const UnitText voltage = readUnit(library, "voltage_unit", "V");
@@ -202,7 +202,7 @@ Header readHeader(const Group& library) {
     header.leakageText = leakage.text;
     header.resistanceText = resistance.text;
 
-    // thresholds
+    // Threshold percentages
     header.inputRise = readPercent(library, "input_threshold_pct_rise");
     header.inputFall = readPercent(library, "input_threshold_pct_fall");
     header.outputRise = readPercent(library, "output_threshold_pct_rise");

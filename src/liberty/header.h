@@ -8,23 +8,24 @@
 
 namespace adapt::liberty {
 
-// Units and thresholds of a kit's shipped Liberty. Every conversion between SI
-// and library units goes through here.
+// Shipped Liberty units and thresholds
 struct Header {
-    double timeUnit = 0;          // seconds per library time unit
-    double capUnit = 0;           // farads
-    double voltageUnit = 0;       // volts
-    double currentUnit = 0;       // amperes
-    double leakageUnit = 0;       // watts
-    double resistanceUnit = 0;    // ohms
-    // the texts as the library writes them, for the writer
+    // One library unit in SI
+    double timeUnit = 0;
+    double capUnit = 0;
+    double voltageUnit = 0;
+    double currentUnit = 0;
+    double leakageUnit = 0;
+    double resistanceUnit = 0;
+    // Unit texts for the writer
     std::string timeText, capText, voltageText, currentText, leakageText, resistanceText;
 
-    double inputRise = 0, inputFall = 0;          // input_threshold_pct_*, as fractions
-    double outputRise = 0, outputFall = 0;        // output_threshold_pct_*
-    double slewLowerRise = 0, slewUpperRise = 0;  // slew_*_threshold_pct_rise
+    // Thresholds as swing fractions
+    double inputRise = 0, inputFall = 0;
+    double outputRise = 0, outputFall = 0;
+    double slewLowerRise = 0, slewUpperRise = 0;
     double slewLowerFall = 0, slewUpperFall = 0;
-    double slewDerate = 0;                        // slew_derate_from_library
+    double slewDerate = 0;
 
     double time(double seconds) const { return seconds / timeUnit; }
     double cap(double farads) const { return farads / capUnit; }
@@ -34,27 +35,25 @@ struct Header {
     double farads(double libraryCap) const { return libraryCap * capUnit; }
     double watts(double libraryLeakage) const { return libraryLeakage * leakageUnit; }
 
-    // Full swing time of a straight input ramp for an index slew (SI), and back.
+    // Full-swing ramp for a slew
     double rampForSlew(double slew, bool rising) const;
-    // Index slew from an output edge measured between the slew thresholds.
     double slewFromThresholdTime(double seconds, bool rising) const;
 };
 
-// Reads the header of a library group. Throws ParseError on a missing or
-// garbled attribute.
+// Throws ParseError when garbled
 Header readHeader(const Group& library);
 
-// "1ns" -> 1e-9, "1pW" -> 1e-12, "1kohm" -> 1e3; capacitive_load_unit takes (1, pf)
+// "1ns" in s gives 1e-9
 double unitValue(const std::string& text, const std::string& baseUnit);
 
-// Index vectors of one cell's delay tables, in SI.
+// Delay table index, in SI
 struct CellIndex {
     std::vector<double> slew;
     std::vector<double> load;
 };
 CellIndex readCellIndex(const Group& library, const Header& header, const std::string& cell);
 
-// A table group (cell_rise, ...) read into SI units.
+// Table group in SI units
 table::Table readTable(const Group& tableGroup, const Header& header, bool timeValues = true);
 
 }  // namespace adapt::liberty

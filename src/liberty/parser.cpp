@@ -34,7 +34,7 @@ std::string describe(const Group& group) {
     return text;
 }
 
-// One forward pass over the text, so a 10 MB kit library reads in linear time.
+// Single pass, linear time
 class Reader {
 public:
     Reader(const std::string& text, const std::string& source) : text_(text), source_(source) {}
@@ -83,8 +83,8 @@ private:
         advance();
     }
 
-    // Skips blanks, comments and continuations. Newlines are skipped only when
-    // asked, because they end a simple attribute that lacks its semicolon.
+    // Newlines are skipped only when asked, because they end a simple attribute that
+    // lacks its semicolon.
     void skip(bool newlines) {
         while (!atEnd()) {
             const char c = peek();
@@ -134,7 +134,7 @@ private:
         return word;
     }
 
-    // Unquoted text up to one of the stop characters, a newline or a comment.
+    // Unquoted text up to stops
     std::string bare(const char* stops) {
         std::string value;
         while (!atEnd()) {
@@ -252,8 +252,7 @@ private:
                 child.line = line;
                 body(child, &child);
                 if (!open) {
-                    // A stray '}' inside the library closes it early, so report
-                    // where it closed rather than where the text went on.
+                    // Report where a stray '}' closed the library, not where the text goes on.
                     skip(true);
                     if (!atEnd())
                         fail(closed_, "unbalanced braces, group " + describe(child) +

@@ -10,16 +10,16 @@ struct ParseError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// name : value ;  (simple)   or   name (v1, v2, ...) ;  (complex)
+// Simple or complex attribute
 struct Attribute {
     std::string name;
-    std::vector<std::string> values;   // unquoted
+    std::vector<std::string> values;   // quotes removed
     bool complex = false;
     int line = 0;
 };
 
 struct Group {
-    std::string type;                  // library, cell, pin, timing, cell_rise, ...
+    std::string type;                  // library, cell, pin or timing
     std::vector<std::string> names;    // the names in parentheses, unquoted
     std::vector<Attribute> attributes;
     std::vector<Group> groups;
@@ -27,18 +27,17 @@ struct Group {
 
     std::string name() const { return names.empty() ? std::string() : names.front(); }
     const Attribute* attribute(const std::string& attributeName) const;
-    // simple attribute value; throws ParseError naming the group when absent
+    // throws ParseError when absent
     std::string value(const std::string& attributeName) const;
     std::vector<const Group*> children(const std::string& groupType) const;
     const Group* child(const std::string& groupType, const std::string& groupName) const;
 };
 
-// Parses a whole Liberty file. Throws ParseError with source and line on
-// unbalanced braces, a missing semicolon or an unterminated string.
+// Errors name source and line
 Group parse(const std::string& text, const std::string& source);
 Group read(const std::string& path);
 
-// "0.1, 0.2, 0.3" -> numbers; throws ParseError on anything that is not a number
+// Comma-separated numbers, strictly parsed
 std::vector<double> numbers(const std::string& list);
 
 }  // namespace adapt::liberty

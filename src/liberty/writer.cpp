@@ -13,8 +13,7 @@ namespace {
 
 const char* const tableOrder[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
 
-// Ten significant digits in plain decimal notation, so loads of a few fF keep
-// their precision and no reader has to handle exponents.
+// Ten significant digits without exponents keep the precision of fF loads.
 std::string number(double value) {
     if (!std::isfinite(value)) throw std::invalid_argument("cannot write a non-finite number");
     if (value == 0) return "0";
@@ -76,7 +75,7 @@ public:
         for (const auto& comment : library_.comments) commentLines(comment);
         out_ << "  delay_model : table_lookup;\n";
 
-        // units
+        // Library units
         simple(1, "time_unit", quote(header_.timeText));
         simple(1, "voltage_unit", quote(header_.voltageText));
         simple(1, "current_unit", quote(header_.currentText));
@@ -84,7 +83,7 @@ public:
         simple(1, "leakage_power_unit", quote(header_.leakageText));
         out_ << "  capacitive_load_unit (" << header_.capText << ");\n";
 
-        // thresholds
+        // Threshold percentages
         simple(1, "input_threshold_pct_rise", number(header_.inputRise * 100));
         simple(1, "input_threshold_pct_fall", number(header_.inputFall * 100));
         simple(1, "output_threshold_pct_rise", number(header_.outputRise * 100));
@@ -95,7 +94,7 @@ public:
         simple(1, "slew_upper_threshold_pct_fall", number(header_.slewUpperFall * 100));
         simple(1, "slew_derate_from_library", number(header_.slewDerate));
 
-        // corner
+        // Operating corner
         simple(1, "nom_process", number(library_.process));
         simple(1, "nom_temperature", number(library_.temperature));
         simple(1, "nom_voltage", number(header_.voltage(library_.voltage)));
@@ -141,7 +140,7 @@ private:
         std::istringstream lines(comment);
         std::string line;
         while (std::getline(lines, line)) {
-            // a "*/" inside the text would end the comment early
+            // Escape */ in comment text
             for (std::size_t at = line.find("*/"); at != std::string::npos; at = line.find("*/", at))
                 line.replace(at, 2, "* /");
             out_ << "  /* " << line << " */\n";

@@ -15,7 +15,7 @@ struct TimingGroup {
     std::string type = "combinational";
     std::string when;                   // empty for a default group
     std::string sdfCond;
-    // cell_rise, cell_fall, rise_transition, fall_transition; values in seconds
+    // delay tables, values in seconds
     std::map<std::string, table::Table> tables;
 };
 
@@ -23,9 +23,9 @@ struct Pin {
     std::string name;
     std::string direction;              // input, output
     double capacitance = 0, riseCapacitance = 0, fallCapacitance = 0;   // farads, inputs
-    std::string function;               // outputs
+    std::string function;               // outputs only
     double maxCapacitance = 0;          // farads, outputs
-    double maxTransition = 0;           // seconds
+    double maxTransition = 0;           // in seconds
     std::string relatedPower, relatedGround;
     std::vector<TimingGroup> timing;
 };
@@ -33,12 +33,12 @@ struct Pin {
 struct PgPin {
     std::string name;
     std::string type;                   // primary_power, primary_ground, nwell, pwell
-    std::string relatedBias;            // sky130: VPB for VPWR, VNB for VGND
+    std::string relatedBias;            // VPB or VNB on sky130
 };
 
 struct Cell {
     std::string name;
-    double area = 0;                    // um^2
+    double area = 0;                    // in um^2
     std::vector<PgPin> pgPins;
     std::vector<Pin> pins;
 };
@@ -48,14 +48,14 @@ struct Library {
     Header header;
     std::string corner;
     double process = 1;
-    double voltage = 0;                 // volts
-    double temperature = 0;             // C
+    double voltage = 0;                 // in volts
+    double temperature = 0;             // degrees C
     std::vector<std::pair<std::string, double>> voltageMap;
     std::vector<std::string> comments;
     std::vector<Cell> cells;
 };
 
-// The Liberty text of a library, values converted from SI to the header's units.
+// SI values in header units
 std::string write(const Library& library);
 
 }  // namespace adapt::liberty

@@ -64,7 +64,7 @@ bool startsOperand(char c) {
     return isIdentifierChar(c) || c == '(' || c == '!';
 }
 
-// Recursive descent, one level per precedence: or, and, xor, inversion.
+// Precedence: or, and, xor, not
 class Parser {
 public:
     explicit Parser(const std::string& text) : text_(text) {}
@@ -184,7 +184,6 @@ private:
         fail(std::string("operator '") + c + "' has no left operand", start);
     }
 
-    // Consumes the operator under the cursor and checks that an operand follows.
     void expectOperandAfterOperator() {
         const std::size_t at = position_;
         const char op = text_[position_++];
@@ -229,7 +228,7 @@ bool evaluate(const Node& node, const Assignment& values, const std::string& tex
         break;
     }
 
-    // Both sides are evaluated so that a missing variable is reported on every path.
+    // Evaluate both sides to report a missing variable on every path.
     const bool left = evaluate(*node.left, values, text);
     const bool right = evaluate(*node.right, values, text);
     switch (node.kind) {
@@ -316,7 +315,7 @@ std::vector<SideState> sideStates(const Expr& function, const std::string& pin,
     if (!pinFound)
         throw std::runtime_error("pin '" + pin + "' is not an input of \"" + function.text() + "\"");
 
-    // First input is the most significant bit
+    // First input is the MSB
     std::vector<SideState> states;
     const std::size_t count = std::size_t{1} << others.size();
     for (std::size_t index = 0; index < count; ++index) {

@@ -26,7 +26,7 @@ void checkSamples(const std::vector<double>& time, const std::vector<double>& v)
         throw MeasureError("waveform time is not ascending");
 }
 
-// Caller keeps t inside [time.front(), time.back()]
+// Caller keeps t in range
 double valueAt(const std::vector<double>& time, const std::vector<double>& v, double t) {
     const auto upper = std::lower_bound(time.begin(), time.end(), t);
     const std::size_t i = static_cast<std::size_t>(upper - time.begin());
@@ -110,7 +110,7 @@ double crossing(const std::vector<double>& time, const std::vector<double>& v, d
         if (!crosses)
             continue;
 
-        // Take a crossing on a sample as that sample's time, so rounding cannot move it
+        // Take a crossing on a sample at that sample's time to keep rounding from moving it.
         double t = time[i + 1];
         if (v[i + 1] != level) {
             const double fraction = (level - v[i]) / (v[i + 1] - v[i]);
@@ -139,16 +139,16 @@ Edge measureEdge(const Waveform& wave, std::size_t inputColumn, std::size_t outp
     const auto& output = wave.column(outputColumn);
     const double swing = vhigh - vlow;
 
-    // Delay
+    // Delay crossings
     const double inputTime = crossing(wave.time, input, vlow + thresholds.input * swing,
                                       inputRising, after, before);
 
-    // We search the output from the window start, not from the input crossing, because a
-    // slow input ramp can let the output cross first and the delay is then negative.
+    // Search the output from the window start, because a slow ramp can let it cross
+    // first (negative delay).
     const double outputTime = crossing(wave.time, output, vlow + thresholds.output * swing,
                                        outputRising, after, before);
 
-    // Transition
+    // Transition crossings
     const double lowerTime = crossing(wave.time, output, vlow + thresholds.slewLower * swing,
                                       outputRising, after, before);
     const double upperTime = crossing(wave.time, output, vlow + thresholds.slewUpper * swing,

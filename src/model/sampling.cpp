@@ -21,8 +21,7 @@ double distance(const LatticePoint& node, const Place& place) {
 
 double distance(const LatticePoint& a, const LatticePoint& b) { return distance(a.uf(), a.vf(), b.uf(), b.vf()); }
 
-// NaN ranks with infinity above every finite risk; minus infinity marks a node
-// that may not be sampled
+// NaN ranks as infinity
 double rank(double risk) { return std::isnan(risk) ? std::numeric_limits<double>::infinity() : risk; }
 bool excluded(double risk) { return risk == -std::numeric_limits<double>::infinity(); }
 

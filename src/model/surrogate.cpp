@@ -13,8 +13,8 @@ namespace {
 
 constexpr double picosecond = 1e-12;
 
-// Worst ratios that agree to a part in a million count as a tie, so rounding
-// noise never buys a model extra terms.
+// Worst ratios within a part in a million count as a tie, to keep rounding noise from
+// buying a model extra terms.
 bool clearlyBelow(double candidate, double reference) {
     return candidate < reference - 1e-6 * std::max(1.0, std::fabs(reference));
 }
@@ -52,15 +52,14 @@ double unitUnmap(double t, double lo, double hi) {
     return std::exp(std::log(lo) + t * (std::log(hi) - std::log(lo)));
 }
 
-// The polynomial weights stay at 1 / max(5% of the value, 2 ps) whatever share
-// the caller passes.
+// Weights ignore the caller's share
 double fitWeight(double valuePs) {
     return 1.0 / std::max(0.05 * std::fabs(valuePs), 2.0);
 }
 
 // Polynomial family
 
-// Term t of {1, s, sqrt s} x {1, C, sqrt C} is slew part t / 3 times load part t % 3
+// Slew part t/3, load t%3
 constexpr int basisSize = 9;
 constexpr int maxTerms = 6;
 
@@ -111,13 +110,13 @@ private:
 
 struct SubsetFit {
     std::vector<int> terms;
-    Eigen::VectorXd coefficients;   // ps
-    std::vector<double> residual;   // ps
+    Eigen::VectorXd coefficients;   // in ps
+    std::vector<double> residual;   // in ps
     std::vector<double> ratio;
     double worst = std::numeric_limits<double>::infinity();
 };
 
-// Leave-one-out from the hat matrix of the weighted fit, r_i = e_i / (1 - h_ii)
+// Hat-matrix leave-one-out
 SubsetFit fitSubset(const std::vector<int>& terms, const Eigen::MatrixXd& basis,
                     const Eigen::VectorXd& valuesPs, const Eigen::VectorXd& weights,
                     const std::vector<Sample>& samples, const table::Bound& share) {
@@ -137,8 +136,7 @@ SubsetFit fitSubset(const std::vector<int>& terms, const Eigen::MatrixXd& basis,
     fit.coefficients = qr.solve(weights.cwiseProduct(valuesPs));
     const Eigen::VectorXd error = valuesPs - design * fit.coefficients;
 
-    // Rows of the weighted design times P R^-1 are orthonormal, their squared
-    // norms are the leverages h_ii
+    // Leverages from orthonormal rows
     const Eigen::MatrixXd upper =
         qr.matrixR().topLeftCorner(count, count).triangularView<Eigen::Upper>();
     const Eigen::MatrixXd permuted = weighted * qr.colsPermutation();
@@ -149,7 +147,7 @@ SubsetFit fitSubset(const std::vector<int>& terms, const Eigen::MatrixXd& basis,
     for (Eigen::Index i = 0; i < n; ++i) {
         const double leverage = orthonormal.row(i).squaredNorm();
 
-        // A sample that alone pins a coefficient has no leave-one-out check
+        // A sample that alone pins a coefficient gets an infinite residual.
         double residual = std::numeric_limits<double>::infinity();
         if (1.0 - leverage > 1e-9)
             residual = error(i) / (1.0 - leverage);
@@ -163,7 +161,7 @@ SubsetFit fitSubset(const std::vector<int>& terms, const Eigen::MatrixXd& basis,
     return fit;
 }
 
-// Every subset of the basis with 1 to maxCount terms, smallest first
+// Subsets, smallest first
 std::vector<std::vector<int>> termSubsets(int maxCount) {
     std::vector<std::vector<int>> subsets;
     for (int count = 1; count <= maxCount; ++count)
@@ -178,11 +176,7 @@ std::vector<std::vector<int>> termSubsets(int maxCount) {
 
 // Gaussian process family
 
-// Values are fitted in ps with unit kernel variance, so the nugget is relative
-// to the kernel. The process works in cube-root coordinates of slew and load
-// with a Matern 5/2 kernel. Cube roots spread the small slews and loads more
-// than square roots and less than logarithms, and on the dense grids in
-// tests/cases/model they left the smallest written-table error (doc/method.md).
+// Nugget relative to the kernel
 constexpr double relativeNugget = 1e-6;
 constexpr std::array<double, 7> lengthGrid{0.3, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0};
 constexpr std::size_t fullTrendSamples = 13;
@@ -192,8 +186,7 @@ int trendSize(std::size_t sampleCount) {
     return sampleCount < fullTrendSamples ? 4 : basisSize;
 }
 
-// Trend in s and C, always linear in load: [1, C], then [1, C, s, s*C], then
-// the whole tensor basis of the polynomial family once the samples carry it
+// Trend grows with sample count
 Eigen::VectorXd trendRow(int size, double s, double c) {
     Eigen::VectorXd row(size);
     if (size == basisSize) {
@@ -255,8 +248,7 @@ public:
                 {"variance_ps2", variance_}};
     }
 
-    // Universal kriging: 1 - k^T K^-1 k + w^T (H^T K^-1 H)^-1 w with
-    // w = h - H^T K^-1 k, scaled by the calibrated variance
+    // Universal kriging variance
     double deviation(double slew, double load) const override {
         const auto point = processPoint(domain_, slew, load);
         const Eigen::Index n = Eigen::Index(points_.size());
@@ -286,24 +278,23 @@ protected:
 private:
     double lengthU_, lengthV_;
     std::vector<std::array<double, 2>> points_;
-    Eigen::VectorXd beta_;   // ps
-    Eigen::VectorXd alpha_;  // ps
+    Eigen::VectorXd beta_;   // in ps
+    Eigen::VectorXd alpha_;  // in ps
     Eigen::MatrixXd inverse_, trend_, gramInverse_;
-    double variance_;        // ps^2
+    double variance_;        // in ps^2
 };
 
 struct KrigingFit {
     double lengthU = 0, lengthV = 0;
     Eigen::VectorXd beta, alpha;
     Eigen::MatrixXd inverse, gramInverse;
-    double variance = 0;   // ps^2
-    std::vector<double> residual;   // ps
+    double variance = 0;   // in ps^2
+    std::vector<double> residual;   // in ps
     std::vector<double> ratio;
     double worst = std::numeric_limits<double>::infinity();
 };
 
-// Universal kriging with generalised least squares for the trend. Leave-one-out
-// uses Q, the top-left block of [[K, H], [H^T, 0]]^-1, as r_i = (Q y)_i / Q_ii.
+// Universal kriging, GLS trend
 KrigingFit krige(const std::vector<std::array<double, 2>>& points, const Eigen::MatrixXd& trend,
                  const Eigen::VectorXd& valuesPs, const std::vector<Sample>& samples,
                  const table::Bound& share, double lengthU, double lengthV) {
@@ -334,9 +325,8 @@ KrigingFit krige(const std::vector<std::array<double, 2>>& points, const Eigen::
     const Eigen::VectorXd qy = q * valuesPs;
     fit.inverse = inverse;
     fit.gramInverse = gramLu.inverse();
-    // A sample with no leave-one-out residual leaves the variance unknown, so
-    // it is taken as infinite and every deviation with it; such a fit has an
-    // infinite worst ratio below and loses to any other length scale.
+    // Without a leave-one-out residual for every sample the variance is unknown. Take it as
+    // infinite, which makes the fit lose to any other length scale.
     fit.variance = (q.diagonal().array() > 0).all() ? calibratedVariance(q, valuesPs)
                                                     : std::numeric_limits<double>::infinity();
 
@@ -393,7 +383,7 @@ Fit gaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
 
 }  // namespace
 
-// Domain
+// Domain mapping
 
 double Domain::u(double slew) const {
     checkDomain(*this);
@@ -419,7 +409,7 @@ double Domain::loadAt(double v) const {
     return unitUnmap(v, loadMin, loadMax);
 }
 
-// Prediction
+// Surrogate prediction
 
 double Surrogate::deviation(double, double) const {
     throw std::logic_error(family() + " has no posterior deviation");
@@ -432,11 +422,8 @@ double Surrogate::predict(double slew, double load) const {
                         [this](double s, double c) { return inside(s, c); });
 }
 
-// Beyond the sampled loads the output edge outgrows the input edge, so the
-// slope in load of every slew tends to that of the fastest slew, which is close
-// to linear there and is taken over the upper half of the loads. The slope at
-// loadMax, over its last fifth, decays towards it as (loadMax / load)^2, which
-// integrates to the last term.
+// Every slew's slope in load tends to that of the fastest slew, taken over the upper half
+// of the loads. The slope at loadMax, over the last fifth, decays towards it as (loadMax / load)^2.
 double extendInLoad(const Domain& domain, double slew, double load,
                     const std::function<double(double, double)>& inside) {
     const double top = domain.loadMax;
@@ -446,12 +433,11 @@ double extendInLoad(const Domain& domain, double slew, double load,
     return inside(slew, top) + asymptote * (load - top) + (local - asymptote) * top * (1.0 - top / load);
 }
 
-// Fitting
+// Family fitting
 
 namespace {
 
-// The subset with the lowest worst leave-one-out ratio; fewer terms win a tie,
-// so every subset within a tie of the lowest is a candidate and the smallest is kept.
+// Smallest subset within a tie
 SubsetFit selectSubset(const Eigen::MatrixXd& basis, const Eigen::VectorXd& valuesPs,
                        const Eigen::VectorXd& weights, const std::vector<Sample>& samples,
                        const table::Bound& share) {
@@ -495,9 +481,8 @@ Fit fitPolynomial(const std::vector<Sample>& samples, const Domain& domain,
     for (Eigen::Index k = 0; k < best.coefficients.size(); ++k)
         coefficients.push_back(best.coefficients(k) * picosecond);
 
-    // The subset is chosen on the leave-one-out error itself, which makes that
-    // error optimistic. The error that competes with the other family is taken
-    // with the choice made again without each sample in turn.
+    // Redo the subset choice without each sample, because choosing on the leave-one-out
+    // error makes that error optimistic.
     Fit fit;
     fit.model = std::make_unique<Polynomial>(domain, best.terms, coefficients);
     fit.worstRatio = 0;

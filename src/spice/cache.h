@@ -9,14 +9,12 @@ namespace adapt::spice {
 
 std::string sha256(const std::string& data);
 
-// Key of a deck: its text, the ngspice version and the contents of every file
-// it reads. The run folder's .spiceinit is keyed by its contents under that
-// fixed name, so jobs in other run folders and build folders share results.
+// The .spiceinit is keyed by contents under a fixed name to share results across run
+// and build folders.
 std::string deckKey(const std::string& deckText, const std::string& version, const std::vector<std::string>& files,
                     const std::string& spiceinit = "");
 
-// Results by key under a folder, one small JSON file each, written by atomic
-// rename so that concurrent jobs can share the folder.
+// Atomic writes, shared between jobs
 class Cache {
 public:
     explicit Cache(std::string folder) : folder_(std::move(folder)) {}

@@ -86,7 +86,7 @@ void follow(const std::string& text, const fs::path& folder, const std::vector<s
                        [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
         if (keyword != ".include" && keyword != ".inc" && keyword != ".lib") continue;
         std::string section;
-        // ".lib NAME" alone opens a section inside a library file
+        // ".lib NAME" opens a section
         if (keyword == ".lib" && !(words >> section)) continue;
         if (target.empty()) continue;
         const std::string file = locate(unquote(target), folder, search);

@@ -67,8 +67,7 @@ Session::Session(const std::string& runFolder, const std::string& deckFile,
     toChild_ = input[1];
     fromChild_ = output[0];
 
-    // ngspice prints no prompt for the first command it reads, so a handshake
-    // goes first and every batch after it sees one prompt a command
+    // ngspice prints no prompt for the first command it reads, so a handshake goes first.
     writeAll(toChild_, "echo adapttables_ready\n");
     while (true) {
         bool ended = false;
@@ -97,7 +96,7 @@ std::string Session::readLine(bool& ended) {
             if (!line.empty() && line.back() == '\r') line.pop_back();
             return line;
         }
-        // a prompt has no newline until ngspice echoes the command it read
+        // A prompt has no newline until ngspice echoes the command it read.
         std::array<char, 4096> chunk;
         const ssize_t got = ::read(fromChild_, chunk.data(), chunk.size());
         if (got < 0 && errno == EINTR) continue;

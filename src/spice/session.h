@@ -11,7 +11,7 @@ struct SessionError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// One ngspice process in pipe mode on one deck, in its own run folder.
+// ngspice in pipe mode
 class Session {
 public:
     Session(const std::string& runFolder, const std::string& deckFile,
@@ -21,14 +21,10 @@ public:
     Session(const Session&) = delete;
     Session& operator=(const Session&) = delete;
 
-    // Sends the commands and an echo of a fresh marker, and returns ngspice's
-    // output lines up to the marker. Each command is answered by one prompt, so
-    // the marker must follow the prompt of the echo; anything else, or the end
-    // of the process, fails the batch.
+    // Each command is answered by one prompt, and the marker must follow the echo's prompt.
     std::vector<std::string> batch(const std::vector<std::string>& commands);
 
-    // Ends ngspice and checks that it ran on one thread: user time above wall
-    // time is a configuration fault. Returns {user, wall} seconds.
+    // Returns {user, wall} seconds and throws when user time exceeds wall time.
     std::pair<double, double> finish();
 
     const std::string& folder() const { return folder_; }
@@ -46,7 +42,7 @@ private:
     bool finished_ = false;
 };
 
-// "ngspice-45" from `ngspice -v`, cached per process.
+// "ngspice-45", cached per process
 std::string ngspiceVersion(const std::string& executable = "ngspice");
 
 }  // namespace adapt::spice

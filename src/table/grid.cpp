@@ -9,7 +9,7 @@ namespace adapt::table {
 
 namespace {
 
-// Worst miss ratio of every interval that asks for a split, keyed by its lower index
+// Worst ratio by lower index
 using Requests = std::map<std::size_t, double>;
 
 double middle(double lo, double hi) { return lo + (hi - lo) / 2; }
@@ -31,9 +31,7 @@ double evaluate(const Function2& f, double x1, double x2) {
     return value;
 }
 
-// The worst intervals are split first, ties go to the lower index. Returns
-// false when a request was left out because the axis is full or the interval
-// has no representable middle.
+// Worst first, ties to lower
 bool split(std::vector<double>& index, const Requests& requests, int maxPoints) {
     std::vector<std::pair<std::size_t, double>> order(requests.begin(), requests.end());
     std::stable_sort(order.begin(), order.end(),
@@ -97,9 +95,8 @@ bool refineGrid(const std::vector<Function2>& fs, std::vector<double>& index1,
             }
         }
 
-        // Cell middles: a cell whose intervals are already split for an edge miss
-        // waits for the next round, so curvature along one axis alone never
-        // splits the other
+        // Cell middles wait while an edge miss splits their intervals, so curvature
+        // along one axis never splits the other.
         for (const auto& f : fs) {
             Table table = tabulate(f, index1, index2);
             for (std::size_t i = 0; i + 1 < size1; ++i) {
@@ -110,7 +107,7 @@ bool refineGrid(const std::vector<Function2>& fs, std::vector<double>& index1,
                     double ratio = share.ratio(table.lookup(m1, m2), evaluate(f, m1, m2));
                     if (ratio <= 1) continue;
 
-                    // An axis whose middle rounds onto a grid point cannot cause this miss
+                    // An axis whose middle rounds onto a grid point cannot cause this miss.
                     bool split1 = splittable(index1[i], index1[i + 1]);
                     bool split2 = splittable(index2[j], index2[j + 1]);
                     if (split1 || !split2) request(along1, i, ratio);

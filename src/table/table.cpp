@@ -31,8 +31,7 @@ void checkTable(const Table& table) {
         throw std::invalid_argument("table holds a value that is not finite");
 }
 
-// Lower end of the interval used for x. Points outside the index use the end
-// intervals, the last grid point belongs to the last interval.
+// End intervals extend outward
 std::size_t intervalOf(const std::vector<double>& index, double x) {
     if (index.size() < 2) return 0;
     auto above = std::upper_bound(index.begin(), index.end(), x);
@@ -51,7 +50,7 @@ double Table::lookup(double x1, double x2) const {
     if (!std::isfinite(x1) || !std::isfinite(x2))
         throw std::invalid_argument("lookup point is not finite");
 
-    // A one-point axis is constant along that axis
+    // One-point axes are constant
     std::size_t i = intervalOf(index1, x1);
     std::size_t j = intervalOf(index2, x2);
     std::size_t iNext = index1.size() > 1 ? i + 1 : i;
@@ -82,8 +81,7 @@ std::uint64_t nameHash(const std::string& text) {
 
 namespace {
 
-// Digit positions per base. Both stay below 2^51 so a digit sum plus one half
-// is an exact double.
+// Both scales stay below 2^51 to keep a digit sum plus one half exact in a double.
 constexpr int base2Digits = 51;
 constexpr int base3Digits = 32;
 
@@ -102,14 +100,13 @@ Permutation drawPermutation(int base, std::mt19937_64& engine) {
     return digits;
 }
 
-// Every permuted digit is kept, including the zeros above the index's own
-// digits. The result is the centre of the finest digit cell, which keeps it
-// off 0 and 1.
+// Permute every digit position, leading zeros too, and return the finest cell's
+// centre to stay off 0 and 1.
 double scrambledRadicalInverse(std::uint64_t index, int base, const std::vector<Permutation>& perms) {
     std::uint64_t sum = 0;
     std::uint64_t scale = 1;
 
-    // Horner's rule puts the lowest digit of index in the highest place
+    // Digit reversal by Horner
     for (std::size_t position = 0; position < perms.size(); ++position) {
         sum = sum * base + perms[position][index % base];
         index /= base;
@@ -124,7 +121,7 @@ std::vector<std::array<double, 2>> halton(int count, std::uint64_t seed, int ski
     if (count < 0 || skip < 0)
         throw std::invalid_argument("halton count and skip must not be negative");
 
-    // One permutation per base and digit position, base 2 drawn first
+    // Base 2 permutations drawn first
     std::mt19937_64 engine(seed);
     std::vector<Permutation> perms2, perms3;
     for (int position = 0; position < base2Digits; ++position) perms2.push_back(drawPermutation(2, engine));
@@ -148,7 +145,7 @@ double Bound::allowed(double reference) const {
 double Bound::ratio(double value, double reference) const {
     double limit = allowed(reference);
 
-    // A value that is not finite counts as a miss rather than comparing false
+    // Non-finite is a miss
     if (!std::isfinite(value) || !std::isfinite(reference))
         return std::numeric_limits<double>::infinity();
 
