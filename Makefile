@@ -1,4 +1,4 @@
-# AdaptTables job control: build, characterise the CI corners, write, prove, sign off.
+# AdaptTables job control
 BUILD ?= build
 NPROC ?= $(shell nproc)
 CMAKE_BUILD ?= $(BUILD)/cmake
@@ -19,7 +19,7 @@ export PDK_ROOT ?= /opt/pdk
 all: deps
 	$(MAKE) libraries
 
-# Debian packages the build needs, installed where missing
+# missing Debian packages
 deps:
 	@missing=$$(for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || echo $$p; done); \
 	if [ -n "$$missing" ]; then \
@@ -35,7 +35,7 @@ $(ADAPT) $(UNIT) $(RECHECK) $(STUDY) &: $(SOURCES)
 
 binaries: $(ADAPT)
 
-# one rule per (kit, variant, corner, cell) job, and one library target per corner
+# generated job rules
 $(BUILD)/jobs.mk: $(ADAPT) $(MODEL_INPUTS)
 	$(ADAPT) --build $(BUILD) jobs --group ci --make > $@
 
@@ -43,7 +43,7 @@ ifneq ($(filter-out all deps clean rebuild-one ci-time study,$(or $(MAKECMDGOALS
 include $(BUILD)/jobs.mk
 endif
 
-# the job models first, most units first, then the writes
+# models, most units first
 libraries: $(MODELS) $(LIBRARIES)
 
 jobs: $(ADAPT)
@@ -55,7 +55,7 @@ prove/%: $(LIBRARIES)
 
 prove: $(PROVE)
 
-# the dense truth grids in tests/cases/model, simulated again through the job's bench
+# resimulate the truth grids
 .PHONY: $(GRIDS)
 grids: $(GRIDS)
 
@@ -65,7 +65,7 @@ check-grids/%: $(LIBRARIES)
 
 check-grids: $(CHECK_GRIDS)
 
-# the sampling loop on the committed grids under the job's rule and its alternatives; gates nothing
+# sampling study, gates nothing
 study: $(STUDY)
 	$(STUDY)
 
@@ -82,28 +82,27 @@ signoff: $(LIBRARIES)
 	  [ $$code -eq 0 ] || status=1; \
 	done; exit $$status
 
-# rows of signoff/pending that waive an accuracy check, or cannot be read as signoff reads them
+# gate on signoff/pending rows
 check-pending: $(ADAPT)
 	$(ADAPT) check-pending --pending signoff/pending --configs signoff
 
 check: unit check-pending prove recheck check-grids signoff
 
-# the committed Liberty samples in liberty/, which signoff's rebuilt check compares with build/lib
+# committed Liberty samples
 samples: $(LIBRARIES)
 	@for lib in $(LIBRARIES); do kit=$$(echo $$lib | cut -d/ -f3); mkdir -p liberty/$$kit; cp $$lib liberty/$$kit/; done
 	@ls liberty/*/*.lib
 
-# reports/release1.md from the models of the CI corners and the measured CI times
+# writes reports/release1.md
 report: $(LIBRARIES)
 	$(ADAPT) --build $(BUILD) report --out reports/release1.md --timing reports/ci_time.md
 
-# CI on a fresh clone of HEAD, on every core and on two; writes reports/ci_time.md
+# writes reports/ci_time.md
 ci-time:
 	.ci/time
 
-# One cell at one corner again from whatever the sources now say, in a CMake
-# folder of its own because a copied tree cannot reuse the original's cache.
-# The faults build with this.
+# Build in a CMake folder of its own, because a copied tree cannot reuse the
+# original's cache. signoff's fault entries build with this target.
 rebuild-one:
 	cmake -S . -B $(BUILD)/cmake-one -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD)/cmake-one -j $(NPROC) --target adapttables

@@ -1,7 +1,4 @@
-// One proof point per kit, recomputed outside adapttables: the table value by a
-// bilinear interpolation written out here from the four surrounding entries of
-// the written Liberty, and the direct value by a second ngspice deck measured
-// with ngspice's own .meas. Run by make check after adapttables prove.
+// Proof points recomputed outside adapttables
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -26,8 +23,8 @@ using nlohmann::json;
 
 namespace {
 
-// The characteriser's own simulator options, so that the second simulation
-// checks the measurement, thresholds and edges rather than the time step
+// Use the characteriser's own options, so the second simulation checks the
+// measurement and edges rather than the time step.
 std::string simulatorOptions() {
     std::ifstream deck(std::string(ADAPT_SOURCE_DIR) + "/decks/tran.sp");
     std::string line;
@@ -46,8 +43,7 @@ std::string buildFolder() {
     return build ? build : std::string(ADAPT_SOURCE_DIR) + "/build";
 }
 
-// Run folder, .spiceinit and the deck's head: models, netlist, temperature,
-// options and supplies
+// deck head and .spiceinit
 std::ofstream openDeck(const fs::path& folder, const std::string& file, const std::string& title,
                        const adapt::kit::Kit& kit, const adapt::kit::Corner& corner) {
     fs::create_directories(folder);
@@ -67,7 +63,7 @@ std::ofstream openDeck(const fs::path& folder, const std::string& file, const st
     return deck;
 }
 
-// Every "name = value" line that ngspice -b prints for the deck
+// ngspice's name = value lines
 std::map<std::string, double> runDeck(const fs::path& folder, const std::string& file, const adapt::kit::Kit& kit) {
     std::string command = "cd '" + folder.string() + "' && ";
     for (const auto& [key, value] : kit.environment) command += key + "=" + value + " ";
@@ -94,11 +90,11 @@ std::map<std::string, double> runDeck(const fs::path& folder, const std::string&
 struct Case {
     std::string kit, corner, cell, arc, quantity;
     std::string pin, output;
-    bool inputRising;              // the input edge that makes this output edge
+    bool inputRising;
     std::map<std::string, double> side;
 };
 
-// the second simulation: its own deck and .meas, not the characteriser's bench
+// own deck and .meas
 double secondSimulation(const Case& c, double slew, double load) {
     const auto kit = adapt::kit::load(ADAPT_SOURCE_DIR, c.kit);
     const auto& corner = kit.corner(c.corner);
@@ -108,7 +104,7 @@ double secondSimulation(const Case& c, double slew, double load) {
 
     const fs::path folder = fs::path(buildFolder()) / "recheck" / c.kit / c.cell;
     const double vdd = corner.vdd;
-    const double ramp = slew / 0.6;   // 20% to 80% thresholds, derate 1 on both kits
+    const double ramp = slew / 0.6;   // 20% to 80%, derate 1 on both kits
     const double start = 100e-12;
     auto deck = openDeck(folder, "recheck.sp", "second simulation of one proof point", kit, corner);
     for (const auto& input : cell.inputs) {
@@ -145,8 +141,7 @@ double secondSimulation(const Case& c, double slew, double load) {
     return found.at("result");
 }
 
-// Written table at (slew, load), recomputed by bilinear interpolation
-// between its four surrounding entries, in the library's units.
+// interpolated in library units
 double bilinearFromFourEntries(const Case& c, const std::string& libraryFile, double slew, double load) {
     const auto library = adapt::liberty::read(libraryFile);
     const auto header = adapt::liberty::readHeader(library);
@@ -185,7 +180,7 @@ void recheck(const Case& c) {
     ASSERT_TRUE(proofFile) << "no proof.json for " << c.cell << ": run adapttables prove first";
     const json proof = json::parse(proofFile);
 
-    // the first Halton point of the arc and quantity, as prove recorded it
+    // first Halton point
     const json* point = nullptr;
     for (const auto& entry : proof.at("arcs").at(c.arc).at("points"))
         if (entry.at("quantity") == c.quantity && entry.at("kind") == "halton") {
@@ -198,7 +193,7 @@ void recheck(const Case& c) {
     const double fromEntries = bilinearFromFourEntries(c, proof.at("library"), slew, load);
     EXPECT_NEAR(fromEntries, point->at("table").get<double>(), 1e-6 * std::fabs(fromEntries));
 
-    // the direct value against the second simulation, and the proof error from both
+    // against the second simulation
     const double second = secondSimulation(c, slew, load);
     const double direct = point->at("direct");
     EXPECT_NEAR(direct, second, std::max(0.005 * std::fabs(second), 0.5e-12))
@@ -215,9 +210,7 @@ void recheck(const Case& c) {
 
 }  // namespace
 
-// The points where the first build's written tables read 5.4 to 10% fast while
-// its proof passed: cell_rise of sky130 xor2_1 at tt_025C_1v80 with B rising
-// and A low, and with A rising and B low, against a second simulation.
+// The first build's tables read fast at these points while its proof passed.
 TEST(ProofRecheck, Sky130Xor2SlowInputIntoSmallLoad) {
     const Case bRising{"sky130hd", "tt_025C_1v80", "sky130_fd_sc_hd__xor2_1", "B@!A>X", "cell_rise", "B", "X", true,
                        {{"A", 0}}};
@@ -236,13 +229,13 @@ TEST(ProofRecheck, Sky130Xor2SlowInputIntoSmallLoad) {
     }
 }
 
-// A rises with B low, so X rises: a swapped rise and fall would read cell_fall here
+// A rises with B low, so X rises. A swapped rise and fall would read cell_fall.
 TEST(ProofRecheck, Sky130Xor2CellRise) {
     recheck({"sky130hd", "tt_025C_1v80", "sky130_fd_sc_hd__xor2_1", "A@!B>X", "cell_rise", "A", "X", true,
              {{"B", 0}}});
 }
 
-// B falls with A high, so X rises (negative unate)
+// B falls, X rises
 TEST(ProofRecheck, IhpXor2RiseTransition) {
     recheck({"ihp-sg13g2", "typ_1p20V_25C", "sg13g2_xor2_1", "B@A>X", "rise_transition", "B", "X", false,
              {{"A", 1}}});
@@ -250,9 +243,7 @@ TEST(ProofRecheck, IhpXor2RiseTransition) {
 
 namespace {
 
-// Pin capacitance as written, against charge over swing from a second deck that
-// integrates the input source's current with ngspice's own .meas, at the state,
-// slew and load the job recorded.
+// capacitance as charge over swing
 void recheckCapacitance(const std::string& kitName, const std::string& cornerName, const std::string& cellName,
                         const std::string& pin, const std::string& output, std::map<std::string, double> side,
                         bool outputFollows) {
@@ -292,7 +283,7 @@ void recheckCapacitance(const std::string& kitName, const std::string& cornerNam
     auto found = runDeck(folder, "cap.sp", kit);
     ASSERT_TRUE(found.count("qrise") && found.count("qfall") && found.count("vmid"));
 
-    // the output must have switched, so the pin was sensitised
+    // output switched, pin sensitised
     EXPECT_NEAR(found["vmid"], outputFollows ? vdd : 0.0, 0.05 * vdd);
     const double rise = -found["qrise"] / vdd, fall = found["qfall"] / vdd;
 
@@ -318,9 +309,7 @@ TEST(CapacitanceRecheck, IhpBuf8PinA) {
     recheckCapacitance("ihp-sg13g2", "typ_1p20V_25C", "sg13g2_buf_8", "A", "X", {}, true);
 }
 
-// The grid gate on copies of the project's grids and of the built library and
-// models: unchanged it passes, and a grid with another deck key or a garbled
-// line fails it.
+// copies of grids and library
 TEST(GridGate, StaleOrGarbledGridFails) {
     const fs::path scratch = fs::path(buildFolder()) / "recheck" / "gate";
     const fs::path root = scratch / "root", build = scratch / "build";
@@ -361,7 +350,7 @@ TEST(GridGate, StaleOrGarbledGridFails) {
         for (const auto& each : changed) out << each << "\n";
     };
 
-    // another deck key: the gate names the grid stale
+    // another deck key
     std::string key = lines[0];
     key[7] = key[7] == '0' ? '1' : '0';
     writeWith(0, key);

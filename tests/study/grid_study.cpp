@@ -1,8 +1,4 @@
-// The job's sampling loop run on the committed dense grids, where every node's
-// true value is known. For each risk indicator it prints how well the indicator's
-// highest-risk nodes find the largest true errors, and what a loop driven by
-// it leaves over 5% or 2 ps, with the process kept and with the plan's
-// leave-one-out choice between the families. Run by make study; it gates nothing.
+// Sampling rules on dense grids
 #include <algorithm>
 #include <chrono>
 #include <cmath>
@@ -51,10 +47,10 @@ std::vector<Unit> units() {
     return out;
 }
 
-// grid nodes are the even nodes of the candidate lattice
+// even lattice nodes
 bool onGrid(const LatticePoint& node) { return node.u % 2 == 0 && node.v % 2 == 0; }
 
-// true error of the kept fits at a grid node, worst over the quantities, to 5% or 2 ps
+// worst quantity over proof bound
 double trueError(const job::SampleSet& set, const Unit& unit, int i, int j) {
     double worst = 0;
     for (const auto& quantity : job::kQuantities) {
@@ -68,14 +64,14 @@ double trueError(const job::SampleSet& set, const Unit& unit, int i, int j) {
 struct Capture {
     double sum = 0;
     int rounds = 0;
-    int over = 0;    // rounds with a node over the bound
-    int found = 0;   // of those, rounds whose top nodes hold one
+    int over = 0;    // rounds over the bound
+    int found = 0;   // top nodes hold one
 };
 
 struct Outcome {
     std::string label;
     double seconds = 0;
-    double beyond = 0;   // share of unsampled node values more than twice the process deviation off
+    double beyond = 0;   // unsampled values beyond 2 sigma
     int samples = 0;
     double stopRisk = 0;
     double worst = 0;
@@ -84,7 +80,7 @@ struct Outcome {
     std::map<Indicator, Capture> capture;
 };
 
-// Scores each indicator's top nodes against the true errors of the set's fits.
+// top nodes against true errors
 void score(const job::SampleSet& set, const Unit& unit, std::map<Indicator, Capture>& capture) {
     job::SampleSet both;
     both.lattice = set.lattice;
@@ -122,7 +118,7 @@ void score(const job::SampleSet& set, const Unit& unit, std::map<Indicator, Capt
     }
 }
 
-// The job's loop on the grid nodes under one rule, one round at a time.
+// job's loop on grid nodes
 Outcome run(const Unit& unit, job::SamplingRule rule, bool scored) {
     rule.candidates.assign(std::size_t(model::kLattice * model::kLattice), false);
     for (int u = 0; u < model::kLattice; ++u)
@@ -186,7 +182,7 @@ Outcome run(const Unit& unit, job::SamplingRule rule, bool scored) {
 int main() {
     const auto all = units();
 
-    // every unit under every rule, on every core
+    // every unit, every rule
     struct Task {
         const Unit* unit;
         std::string label;
@@ -201,18 +197,18 @@ int main() {
             tasks.push_back({&unit, model::indicatorName(indicator), rule, false});
         }
 
-        // the job's rule again with every round scored, which fits both families each round
+        // job's rule, every round scored
         tasks.push_back({&unit, "deviation, scored", job::SamplingRule{}, true});
         job::SamplingRule plan;
         plan.keepByLeaveOneOut = true;
         tasks.push_back({&unit, "deviation, LOO family", plan, false});
 
-        // picks of a round one pitch apart, as the plan has them
+        // round picks one pitch apart
         job::SamplingRule near;
         near.roundSpacing = model::kPitch;
         tasks.push_back({&unit, "deviation, one pitch", near, false});
 
-        // the plan's stop at 26 samples, with either choice of family
+        // stop at 26 samples
         job::SamplingRule short26;
         short26.limit = 26;
         tasks.push_back({&unit, "deviation, 26", short26, false});

@@ -42,7 +42,7 @@ TEST(Kit, BothKitsLoadWithTheirCiCorners) {
 TEST(Kit, ShippedLibertyOrHeaderForIndex) {
     const auto ihp = load(root, "ihp-sg13g2");
     EXPECT_NE(ihp.indexLiberty("typ_1p20V_25C").find("typ_1p20V_25C"), std::string::npos);
-    // slow_1p08V_m40C is not shipped, so the header library gives the index
+    // no shipped slow_1p08V_m40C library
     EXPECT_EQ(ihp.indexLiberty("slow_1p08V_m40C"), ihp.headerLiberty);
 }
 

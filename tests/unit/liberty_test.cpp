@@ -46,7 +46,7 @@ const Group& kit(const std::string& path) {
     return found->second;
 }
 
-// Replaces (or with an empty replacement, drops) the line that sets an attribute.
+// empty replacement drops the line
 std::string withLine(const std::string& text, const std::string& attributeName,
                      const std::string& replacement) {
     std::istringstream lines(text);
@@ -99,7 +99,7 @@ const Group& firstTable(const Group& library, const std::string& cell) {
     return cellGroup->child("pin", "Y")->children("timing").front()->groups.front();
 }
 
-// writer input
+// Writer input
 
 adapt::table::Table makeTable(double offset) {
     adapt::table::Table table;
@@ -207,7 +207,7 @@ ToolRun yosysRead(const std::string& path) {
 
 }  // namespace
 
-// parser
+// Liberty parser
 
 TEST(LibertyParser, ReadsKitSyntax) {
     const Group library = read(casePath("syntax.lib"));
@@ -321,7 +321,7 @@ TEST(LibertyParser, ReadsBothKitFiles) {
     EXPECT_NE(kit(ihpLib).child("cell", "sg13g2_xor2_1"), nullptr);
 }
 
-// header
+// Library header
 
 TEST(LibertyHeader, Sky130UnitsAgainstHandCalculation) {
     const Header header = readHeader(kit(sky130Lib));
@@ -397,7 +397,7 @@ TEST(LibertyHeader, SnippetKeepsEveryFieldApart) {
     EXPECT_DOUBLE_EQ(header.slewUpperFall, 0.7);
     EXPECT_DOUBLE_EQ(header.slewDerate, 0.5);
 
-    // 100 ps * 0.5 / 0.8 and 100 ps * 0.5 / 0.4
+    // 100 ps * 0.5 / 0.8, 100 ps * 0.5 / 0.4
     expectRelative(header.rampForSlew(100e-12, true), 62.5e-12);
     expectRelative(header.rampForSlew(100e-12, false), 125e-12);
     expectRelative(header.slewFromThresholdTime(40e-12, true), 80e-12);
@@ -504,7 +504,7 @@ TEST(LibertyHeader, UnitValueRejectsGarbage) {
     for (const auto& [text, base] : cases) EXPECT_THROW(unitValue(text, base), ParseError) << text;
 }
 
-// cell index and tables
+// Cell index and tables
 
 TEST(LibertyCellIndex, Sky130Xor2) {
     const Group& library = kit(sky130Lib);
@@ -598,7 +598,7 @@ TEST(LibertyTable, GarbledTablesFail) {
     }
 }
 
-// writer
+// Liberty writer
 
 TEST(LibertyWriter, RoundTripInBothKits) {
     for (const auto& [path, sky130] : {std::pair{sky130Lib, true}, std::pair{ihpLib, false}}) {
@@ -775,7 +775,7 @@ TEST(LibertyWriter, RejectsWhatItCannotWrite) {
     EXPECT_THROW(write(quoteInName), std::invalid_argument);
 }
 
-// tools
+// OpenSTA and Yosys
 
 TEST(LibertyTools, OpenStaReadsWrittenLibraries) {
     ASSERT_EQ(shell("command -v sta").status, 0) << "sta is not on PATH";

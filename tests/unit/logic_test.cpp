@@ -12,7 +12,6 @@ using adapt::logic::whenHolds;
 
 namespace {
 
-// True when both functions agree on every assignment of their variables
 bool sameFunction(const std::string& a, const std::string& b) {
     const Expr left = Expr::parse(a);
     const Expr right = Expr::parse(b);
@@ -88,7 +87,7 @@ TEST(Logic, A21oiSideStates) {
     const Expr function = Expr::parse("!((A1&A2)|B1)");
     const std::vector<std::string> inputs{"A1", "A2", "B1"};
 
-    // B1 matters only while A1&A2 is false, in A1-major order
+    // B1 free while A1&A2 false
     const auto b1 = sideStates(function, "B1", inputs);
     ASSERT_EQ(b1.size(), 3u);
     const std::vector<std::string> whens{"!A1&!A2", "!A1&A2", "A1&!A2"};
@@ -111,7 +110,7 @@ TEST(Logic, A2111oiSideStates) {
     const Expr function = Expr::parse("!((A1&A2)|B1|C1|D1)");
     const std::vector<std::string> inputs{"A1", "A2", "B1", "C1", "D1"};
 
-    // B1 matters exactly where A1&A2 is false and C1 and D1 are low
+    // B1 states, C1 D1 low
     const auto b1 = sideStates(function, "B1", inputs);
     ASSERT_EQ(b1.size(), 3u);
     const std::vector<std::string> whens{"!A1&!A2&!C1&!D1", "!A1&A2&!C1&!D1", "A1&!A2&!C1&!D1"};
@@ -120,7 +119,7 @@ TEST(Logic, A2111oiSideStates) {
         EXPECT_FALSE(b1[i].positive);
     }
 
-    // C1 and D1 the same way, A1 and A2 in one state each
+    // C1, D1, A1 and A2
     EXPECT_EQ(sideStates(function, "C1", inputs).size(), 3u);
     EXPECT_EQ(sideStates(function, "D1", inputs).back().when(), "A1&!A2&!B1&!C1");
     const auto a1 = sideStates(function, "A1", inputs);
@@ -133,7 +132,7 @@ TEST(Logic, A2111oiSideStates) {
 TEST(Logic, MuxSelectIsNonUnate) {
     const std::vector<std::string> inputs{"A0", "A1", "S"};
 
-    // S is positive unate with A0 low and A1 high, negative with A0 high and A1 low
+    // select pin, both senses
     const auto select = sideStates(Expr::parse("(A0&!S) | (A1&S)"), "S", inputs);
     ASSERT_EQ(select.size(), 2u);
     EXPECT_EQ(select[0].when(), "!A0&A1");
@@ -141,14 +140,14 @@ TEST(Logic, MuxSelectIsNonUnate) {
     EXPECT_EQ(select[1].when(), "A0&!A1");
     EXPECT_FALSE(select[1].positive);
 
-    // the data pins pass with their select level, whatever the other data pin holds
+    // data pin A0
     const auto a0 = sideStates(Expr::parse("(A0&!S) | (A1&S)"), "A0", inputs);
     ASSERT_EQ(a0.size(), 2u);
     EXPECT_EQ(a0[0].when(), "!A1&!S");
     EXPECT_EQ(a0[1].when(), "A1&!S");
     EXPECT_TRUE(a0[0].positive && a0[1].positive);
 
-    // the inverting mux turns every sense round
+    // inverting mux
     const auto inverted = sideStates(Expr::parse("!((A0&!S) | (A1&S))"), "S", inputs);
     ASSERT_EQ(inverted.size(), 2u);
     EXPECT_FALSE(inverted[0].positive);
@@ -167,7 +166,7 @@ TEST(Logic, Precedence) {
     EXPECT_TRUE(sameFunction("A|B&C", "A|(B&C)"));
     EXPECT_FALSE(sameFunction("A|B&C", "(A|B)&C"));
 
-    // Inversion commutes with xor, so its binding is also checked against and and or
+    // Inversion commutes with xor, so its binding is also checked against & and |.
     EXPECT_TRUE(sameFunction("!A^B", "(!A)^B"));
     EXPECT_FALSE(sameFunction("!A^B", "A^B"));
     EXPECT_TRUE(sameFunction("!A&B", "(!A)&B"));
@@ -249,7 +248,6 @@ TEST(Logic, WhenHolds) {
 }
 
 TEST(Logic, WhenStringsRoundTrip) {
-    // Every written when selects exactly its own side state
     const Expr function = Expr::parse("!((A1&A2)|B1)");
     for (const SideState& state : sideStates(function, "B1", {"A1", "A2", "B1"})) {
         for (int index = 0; index < 4; ++index) {

@@ -21,7 +21,6 @@ namespace {
 constexpr double ns = 1e-9;
 constexpr double tolerance = 1e-18;
 
-// One sample per nanosecond from 0
 std::vector<double> nanoseconds(std::size_t count) {
     std::vector<double> time;
     for (std::size_t i = 0; i < count; ++i)
@@ -58,19 +57,19 @@ protected:
 
 }  // namespace
 
-// Crossings
+// Threshold crossings
 
 TEST(Measure, RampCrossing) {
     const std::vector<double> time = nanoseconds(4);
     const std::vector<double> v{0.0, 0.4, 1.2, 1.8};
 
-    // 0.9 V lies between 0.4 V at 1 ns and 1.2 V at 2 ns: 1 + 0.5 / 0.8 = 1.625 ns
+    // 1 + (0.9 - 0.4) / 0.8 = 1.625 ns
     EXPECT_NEAR(crossing(time, v, 0.9, true, 0, 10 * ns), 1.625 * ns, tolerance);
 
-    // 0.2 V lies between 0 V at 0 ns and 0.4 V at 1 ns: 0.2 / 0.4 = 0.5 ns
+    // 0.2 / 0.4 = 0.5 ns
     EXPECT_NEAR(crossing(time, v, 0.2, true, 0, 10 * ns), 0.5 * ns, tolerance);
 
-    // 1.5 V lies between 1.2 V at 2 ns and 1.8 V at 3 ns: 2 + 0.3 / 0.6 = 2.5 ns
+    // 2 + (1.5 - 1.2) / 0.6 = 2.5 ns
     EXPECT_NEAR(crossing(time, v, 1.5, true, 0, 10 * ns), 2.5 * ns, tolerance);
 
     EXPECT_THROW(crossing(time, v, 0.9, false, 0, 10 * ns), MeasureError);
@@ -80,7 +79,7 @@ TEST(Measure, FallingCrossing) {
     const std::vector<double> time = nanoseconds(4);
     const std::vector<double> v{1.8, 1.5, 0.3, 0.0};
 
-    // 0.9 V lies between 1.5 V at 1 ns and 0.3 V at 2 ns: 1 + 0.6 / 1.2 = 1.5 ns
+    // 1 + (1.5 - 0.9) / 1.2 = 1.5 ns
     EXPECT_NEAR(crossing(time, v, 0.9, false, 0, 10 * ns), 1.5 * ns, tolerance);
     EXPECT_THROW(crossing(time, v, 0.9, true, 0, 10 * ns), MeasureError);
 }
@@ -96,14 +95,13 @@ TEST(Measure, CrossingWindow) {
     const std::vector<double> time = nanoseconds(7);
     const std::vector<double> v{0.0, 1.8, 0.0, 1.8, 0.0, 1.8, 1.8};
 
-    // Rising 0.9 V crossings at 0.5, 2.5 and 4.5 ns
+    // crossings at 0.5, 2.5, 4.5 ns
     EXPECT_NEAR(crossing(time, v, 0.9, true, 0, 10 * ns), 0.5 * ns, tolerance);
     EXPECT_NEAR(crossing(time, v, 0.9, true, 1 * ns, 10 * ns), 2.5 * ns, tolerance);
     EXPECT_NEAR(crossing(time, v, 0.9, true, 2.6 * ns, 10 * ns), 4.5 * ns, tolerance);
     EXPECT_THROW(crossing(time, v, 0.9, true, 2.6 * ns, 4.4 * ns), MeasureError);
 
-    // Rising 1.8 V crossings fall exactly on the samples at 1, 3 and 5 ns, so the
-    // window start is exclusive and its end inclusive
+    // start exclusive, end inclusive
     EXPECT_EQ(crossing(time, v, 1.8, true, 0, 10 * ns), time[1]);
     EXPECT_EQ(crossing(time, v, 1.8, true, time[1], 10 * ns), time[3]);
     EXPECT_EQ(crossing(time, v, 1.8, true, time[1], time[3]), time[3]);
@@ -118,13 +116,13 @@ TEST(Measure, CrossingBadSamples) {
     EXPECT_THROW(crossing({0, 2 * ns, 1 * ns}, {0.0, 0.5, 1.8}, 0.9, true, 0, 10 * ns), MeasureError);
 }
 
-// Edges
+// Delay and transition
 
 TEST(Measure, FallingOutputEdge) {
-    // Input 0.9 V: 2 + (0.9 - 0.6) / 0.9 = 2.333333 ns
-    // Output 0.9 V: 3 + (1.0 - 0.9) / 0.8 = 3.125 ns, so the delay is 0.791667 ns
-    // Output 80% (1.44 V): 2 + (1.7 - 1.44) / 0.7 = 2.371429 ns
-    // Output 20% (0.36 V): 3 + (1.0 - 0.36) / 0.8 = 3.8 ns, so the transition is 1.428571 ns
+    // input 0.9 V: 2 + (0.9 - 0.6) / 0.9 = 2.333333 ns
+    // output 0.9 V: 3 + (1.0 - 0.9) / 0.8 = 3.125 ns, delay 0.791667 ns
+    // output 1.44 V: 2 + (1.7 - 1.44) / 0.7 = 2.371429 ns
+    // output 0.36 V: 3 + (1.0 - 0.36) / 0.8 = 3.8 ns, transition 1.428571 ns
     const Waveform wave = makeWave({0.0, 0.0, 0.6, 1.5, 1.8, 1.8}, {1.8, 1.8, 1.7, 1.0, 0.2, 0.0});
     const Edge edge = measureEdge(wave, 0, 1, true, false, 0.0, 1.8, Thresholds{}, 0, 5 * ns);
     EXPECT_NEAR(edge.delay, (3.125 - (2 + 0.3 / 0.9)) * ns, tolerance);
@@ -132,10 +130,10 @@ TEST(Measure, FallingOutputEdge) {
 }
 
 TEST(Measure, RisingOutputEdge) {
-    // Input 0.9 V falling: 2 + (1.2 - 0.9) / 0.9 = 2.333333 ns
-    // Output 0.9 V: 3 + (0.9 - 0.8) / 0.8 = 3.125 ns, so the delay is 0.791667 ns
-    // Output 20% (0.36 V): 2 + (0.36 - 0.2) / 0.6 = 2.266667 ns, before the input crossing
-    // Output 80% (1.44 V): 3 + (1.44 - 0.8) / 0.8 = 3.8 ns, so the transition is 1.533333 ns
+    // input 0.9 V: 2 + (1.2 - 0.9) / 0.9 = 2.333333 ns
+    // output 0.9 V: 3 + (0.9 - 0.8) / 0.8 = 3.125 ns, delay 0.791667 ns
+    // output 0.36 V: 2 + (0.36 - 0.2) / 0.6 = 2.266667 ns, before the input
+    // output 1.44 V: 3 + (1.44 - 0.8) / 0.8 = 3.8 ns, transition 1.533333 ns
     const Waveform wave = makeWave({1.8, 1.8, 1.2, 0.3, 0.0, 0.0}, {0.0, 0.0, 0.2, 0.8, 1.6, 1.8});
     const Edge edge = measureEdge(wave, 0, 1, false, true, 0.0, 1.8, Thresholds{}, 0, 5 * ns);
     EXPECT_NEAR(edge.delay, (3.125 - (2 + 0.3 / 0.9)) * ns, tolerance);
@@ -143,9 +141,9 @@ TEST(Measure, RisingOutputEdge) {
 }
 
 TEST(Measure, EdgeWithOffsetRailsAndThresholds) {
-    // Rails 0.2 to 1.2 V, input at 40% (0.6 V): 1 + (0.6 - 0.2) / 0.8 = 1.5 ns
-    // Output at 60% (0.8 V) falling: 2 + (1.2 - 0.8) / 0.5 = 2.8 ns
-    // Output 70% (0.9 V): 2 + 0.3 / 0.5 = 2.6 ns, 30% (0.5 V): 3 + (0.7 - 0.5) / 0.5 = 3.4 ns
+    // input 40% (0.6 V): 1 + (0.6 - 0.2) / 0.8 = 1.5 ns
+    // output 60% (0.8 V): 2 + (1.2 - 0.8) / 0.5 = 2.8 ns
+    // output 70% (0.9 V): 2 + 0.3 / 0.5 = 2.6 ns, 30% (0.5 V): 3 + 0.2 / 0.5 = 3.4 ns
     const Waveform wave = makeWave({0.2, 0.2, 1.0, 1.2, 1.2}, {1.2, 1.2, 1.2, 0.7, 0.2});
     Thresholds thresholds;
     thresholds.input = 0.4;
@@ -158,8 +156,8 @@ TEST(Measure, EdgeWithOffsetRailsAndThresholds) {
 }
 
 TEST(Measure, NegativeDelay) {
-    // Input 0.9 V: 2 + (0.9 - 0.6) / 0.6 = 2.5 ns
-    // Output 0.9 V falling: 1 + (1.8 - 0.9) / 1.6 = 1.5625 ns, so the delay is -0.9375 ns
+    // input 0.9 V: 2 + (0.9 - 0.6) / 0.6 = 2.5 ns
+    // output 0.9 V: 1 + (1.8 - 0.9) / 1.6 = 1.5625 ns, delay -0.9375 ns
     const Waveform wave = makeWave({0.0, 0.0, 0.6, 1.2, 1.8}, {1.8, 1.8, 0.2, 0.0, 0.0});
     const Edge edge = measureEdge(wave, 0, 1, true, false, 0.0, 1.8, Thresholds{}, 0, 4 * ns);
     EXPECT_NEAR(edge.delay, -0.9375 * ns, tolerance);
@@ -173,7 +171,7 @@ TEST(Measure, DerateDividesTransition) {
     thresholds.derate = 1.0;
     const Edge plain = measureEdge(wave, 0, 1, false, true, 0.0, 1.8, thresholds, 0, 5 * ns);
 
-    // 1.533333 ns between the slew thresholds, divided by 0.5
+    // 1.533333 ns / 0.5
     EXPECT_NEAR(halved.transition, 2 * (3.8 - (2 + 0.16 / 0.6)) * ns, tolerance);
     EXPECT_NEAR(halved.transition, 2 * plain.transition, tolerance);
     EXPECT_DOUBLE_EQ(halved.delay, plain.delay);
@@ -183,7 +181,7 @@ TEST(Measure, OutputNeverCrosses) {
     const Waveform wave = makeWave({0.0, 0.0, 0.6, 1.5, 1.8, 1.8}, {1.8, 1.8, 1.7, 1.5, 1.2, 1.0});
     EXPECT_THROW(measureEdge(wave, 0, 1, true, false, 0.0, 1.8, Thresholds{}, 0, 5 * ns), MeasureError);
 
-    // Reaches the delay threshold but never the lower slew threshold
+    // never reaches 20%
     const Waveform partial = makeWave({0.0, 0.0, 0.6, 1.5, 1.8, 1.8}, {1.8, 1.8, 1.7, 0.8, 0.4, 0.4});
     EXPECT_THROW(measureEdge(partial, 0, 1, true, false, 0.0, 1.8, Thresholds{}, 0, 5 * ns), MeasureError);
 }
@@ -196,13 +194,13 @@ TEST(Measure, InputNeverCrosses) {
 TEST(Measure, EdgeOutsideWindow) {
     const Waveform wave = makeWave({0.0, 0.0, 0.6, 1.5, 1.8, 1.8}, {1.8, 1.8, 1.7, 1.0, 0.2, 0.0});
 
-    // 20% is crossed at 3.8 ns, just after the window end
+    // 20% crossed at 3.8 ns
     EXPECT_THROW(measureEdge(wave, 0, 1, true, false, 0.0, 1.8, Thresholds{}, 0, 3.79 * ns), MeasureError);
     EXPECT_NO_THROW(measureEdge(wave, 0, 1, true, false, 0.0, 1.8, Thresholds{}, 0, 3.81 * ns));
 }
 
 TEST(Measure, SlewThresholdsOutOfOrder) {
-    // Output starts between the slew thresholds, so 80% is crossed before 20%
+    // 80% crossed before 20%
     const Waveform wave = makeWave({0.0, 0.6, 1.8, 1.8, 1.8, 1.8, 1.8}, {0.9, 1.8, 1.8, 0.0, 0.0, 1.8, 1.8});
     EXPECT_THROW(measureEdge(wave, 0, 1, true, true, 0.0, 1.8, Thresholds{}, 0, 6 * ns), MeasureError);
 }
@@ -221,13 +219,13 @@ TEST(Measure, EdgeBadSettings) {
     EXPECT_THROW(measureEdge(wave, 0, 1, true, false, 0.0, 1.8, thresholds, 0, 5 * ns), MeasureError);
 }
 
-// Integration
+// Trapezoid integration
 
 TEST(Measure, IntegrateConstant) {
     const std::vector<double> time = nanoseconds(5);
     const std::vector<double> v(5, 2.0);
 
-    // 2 V over 0.5 to 3.25 ns: 2 * 2.75 = 5.5 V ns
+    // 2 V * 2.75 ns = 5.5 V ns
     EXPECT_NEAR(integrate(time, v, 0.5 * ns, 3.25 * ns), 5.5 * ns, tolerance);
     EXPECT_NEAR(integrate(time, v, 0, 4 * ns), 8 * ns, tolerance);
     EXPECT_EQ(integrate(time, v, 2 * ns, 2 * ns), 0.0);
@@ -237,7 +235,7 @@ TEST(Measure, IntegrateRamp) {
     const std::vector<double> time = nanoseconds(4);
     const std::vector<double> ramp{0.0, 2.0, 4.0, 6.0};
 
-    // v = 2 t, so the integral over 0.5 to 2.5 ns is 2.5^2 - 0.5^2 = 6 V ns
+    // v = 2t: 2.5^2 - 0.5^2 = 6 V ns
     EXPECT_NEAR(integrate(time, ramp, 0.5 * ns, 2.5 * ns), 6.0 * ns, tolerance);
 }
 
@@ -245,14 +243,14 @@ TEST(Measure, IntegrateTrapezoids) {
     const std::vector<double> time = nanoseconds(4);
     const std::vector<double> squares{0.0, 1.0, 4.0, 9.0};
 
-    // Ends between samples, v(0.5) = 0.5 and v(2.5) = 6.5:
+    // v(0.5) = 0.5, v(2.5) = 6.5
     // (0.5 + 1) / 2 * 0.5 + (1 + 4) / 2 + (4 + 6.5) / 2 * 0.5 = 0.375 + 2.5 + 2.625 = 5.5
     EXPECT_NEAR(integrate(time, squares, 0.5 * ns, 2.5 * ns), 5.5 * ns, tolerance);
 
-    // Ends on samples: 0.5 + 2.5 + 6.5 = 9.5
+    // 0.5 + 2.5 + 6.5 = 9.5
     EXPECT_NEAR(integrate(time, squares, 0, 3 * ns), 9.5 * ns, tolerance);
 
-    // Both ends in one interval, v(1.25) = 1.75 and v(1.75) = 3.25: (1.75 + 3.25) / 2 * 0.5 = 1.25
+    // v(1.25) = 1.75, v(1.75) = 3.25: (1.75 + 3.25) / 2 * 0.5 = 1.25
     EXPECT_NEAR(integrate(time, squares, 1.25 * ns, 1.75 * ns), 1.25 * ns, tolerance);
 }
 
@@ -306,7 +304,7 @@ TEST_F(WrdataFile, WrongColumnCount) {
     EXPECT_THROW(readWrdata(path, 1), MeasureError);
     EXPECT_THROW(readWrdata(path, 3), MeasureError);
 
-    // One short row in the middle
+    // short middle row
     EXPECT_THROW(readWrdata(write(" 0.0  1.8  3.2\n 1.0  1.2\n 2.0  0.0  3.0\n"), 2), MeasureError);
 }
 

@@ -39,7 +39,7 @@ using Function = std::function<double(double, double)>;
 double normalisedSlew(double slew) { return slew / domain.slewMax; }
 double normalisedLoad(double load) { return load / domain.loadMax; }
 
-// Samples of f on an n by n lattice in (u, v)
+// evenly spaced in (u, v)
 std::vector<Sample> lattice(const Function& f, int n) {
     std::vector<Sample> samples;
     for (int i = 0; i < n; ++i)
@@ -51,16 +51,15 @@ std::vector<Sample> lattice(const Function& f, int n) {
     return samples;
 }
 
-// 20 ps + 300 ps s + 900 ps C, exactly three basis terms
 double threeTerms(double slew, double load) {
     return 20 * ps + 300 * ps * normalisedSlew(slew) + 900 * ps * normalisedLoad(load);
 }
 
-// Off-lattice points, each axis reaching into its last interval
+// off-lattice (u, v) points
 const std::vector<std::array<double, 2>> offLattice{
     {0.31, 0.17}, {0.62, 0.43}, {0.87, 0.91}, {0.13, 0.78}, {0.96, 0.58}};
 
-// Basis terms by the names the polynomial reports
+// basis terms by name
 double termValue(const std::string& name, double s, double c) {
     const std::map<std::string, std::function<double()>> terms{
         {"1", [] { return 1.0; }},
@@ -77,7 +76,7 @@ double termValue(const std::string& name, double s, double c) {
 
 }  // namespace
 
-// Domain
+// Domain mapping
 
 TEST(ModelDomain, MapsCornersAndRoundTrips) {
     EXPECT_DOUBLE_EQ(domain.u(domain.slewMin), 0.0);
@@ -114,7 +113,7 @@ TEST(ModelDomain, RejectsBadDomainAndPoints) {
 // Load extension
 
 TEST(ModelExtendInLoad, ReproducesLoadLinearFunction) {
-    // The slope in load is the same at every slew, so nothing decays
+    // same load slope at every slew
     const Function linear = [](double slew, double load) { return 40 * ps + 0.2 * slew + 9e3 * load; };
     for (double slew : {10 * ps, 150 * ps, 1500 * ps})
         for (double load : {77.5 * fF, 118.6 * fF, 400 * fF, 5000 * fF}) {
@@ -131,24 +130,22 @@ TEST(ModelExtendInLoad, KeepsFlatFunctionFlat) {
 }
 
 TEST(ModelExtendInLoad, SlopeDecaysTowardsFastestSlew) {
-    // f = 20 ps + 0.5 slew + (4000 + 2e12 slew) load has a slope of 4.02 ps/fF
-    // at 10 ps and 5.02 ps/fF at 510 ps, and f(510 ps, 77 fF) = 661.54 ps.
-    // Beyond 77 fF: 661.54 ps + 4.02 ps/fF (C - 77 fF) + 1 ps/fF 77 fF (1 - 77 fF / C)
+    // slope 4.02 ps/fF at 10 ps, 5.02 ps/fF at 510 ps, f(510 ps, 77 fF) = 661.54 ps
+    // 661.54 + 4.02 (C - 77) + 1.00 * 77 (1 - 77 / C), in ps and fF:
     //   154 fF: 661.54 + 309.54 + 38.5 = 1009.58 ps
     //   770 fF: 661.54 + 2785.86 + 69.3 = 3516.70 ps
-    // A straight continuation would give 1048.08 and 4140.94 ps.
+    // straight on: 1048.08 and 4140.40 ps
     const Function sloped = [](double slew, double load) {
         return 20 * ps + 0.5 * slew + (4000 + 2e12 * slew) * load;
     };
     EXPECT_NEAR(extendInLoad(domain, 510 * ps, 154 * fF, sloped), 1009.58 * ps, 1e-5 * ps);
     EXPECT_NEAR(extendInLoad(domain, 510 * ps, 770 * fF, sloped), 3516.70 * ps, 1e-5 * ps);
 
-    // The fastest slew itself continues in a straight line
+    // fastest slew stays straight
     for (double load : {154 * fF, 770 * fF})
         EXPECT_NEAR(extendInLoad(domain, 10 * ps, load, sloped), sloped(10 * ps, load), 1e-9 * sloped(10 * ps, load));
 
-    // The slope is continuous at loadMax and decays as (loadMax / load)^2 towards
-    // that of the fastest slew
+    // slope 5.02 ps/fF at loadMax, 4.02 + 1.00 / 100^2 at 100 loadMax
     const double step = 1e-6 * domain.loadMax;
     const double start = (extendInLoad(domain, 510 * ps, domain.loadMax + step, sloped) -
                           sloped(510 * ps, domain.loadMax)) / step;
@@ -159,12 +156,10 @@ TEST(ModelExtendInLoad, SlopeDecaysTowardsFastestSlew) {
 }
 
 TEST(ModelExtendInLoad, TakesSecantsOverLastFifthAndUpperHalf) {
-    // f = 30 ps + k C^2 with k C^2 = 592.9 ps at 77 fF, whatever the slew. The
-    // secant over the last fifth is 1.8 k 77 fF = 13.86 ps/fF and the one over
-    // the upper half is 1.5 k 77 fF = 11.55 ps/fF, so at 154 fF
-    //   622.9 + 11.55 * 77 + 2.31 * 77 * 0.5 = 1601.185 ps
-    // and at 80 fF
-    //   622.9 + 11.55 * 3 + 2.31 * 77 * 0.0375 = 664.220125 ps
+    // k C^2 = 592.9 ps at 77 fF, secants 1.8 k 77 fF = 13.86 ps/fF over the
+    // last fifth and 1.5 k 77 fF = 11.55 ps/fF over the upper half
+    //   154 fF: 622.9 + 11.55 * 77 + 2.31 * 77 * 0.5 = 1601.185 ps
+    //   80 fF: 622.9 + 11.55 * 3 + 2.31 * 77 * 0.0375 = 664.220125 ps
     const Function quadratic = [](double, double load) { return 30 * ps + 1e17 * load * load; };
     for (double slew : {10 * ps, 50 * ps}) {
         EXPECT_NEAR(extendInLoad(domain, slew, 154 * fF, quadratic), 1601.185 * ps, 1e-5 * ps);
@@ -193,7 +188,7 @@ TEST(ModelExtendInLoad, PredictGoesThroughItBeyondLoadMax) {
     }
 }
 
-// Polynomial
+// Polynomial fit
 
 TEST(ModelPolynomial, RecoversBasisSubsetFromLattice) {
     const Fit fit = fitPolynomial(lattice(threeTerms, 3), domain, share);
@@ -215,7 +210,7 @@ TEST(ModelPolynomial, RecoversBasisSubsetFromLattice) {
 }
 
 TEST(ModelPolynomial, PrefersFewerTermsOnTie) {
-    // Every superset of the true terms fits exactly as well
+    // supersets fit equally well
     const Function twoTerms = [](double, double load) { return 35 * ps + 700 * ps * normalisedLoad(load); };
     const Fit two = fitPolynomial(lattice(twoTerms, 3), domain, share);
     EXPECT_EQ(two.model->describe().at("terms").size(), 2u);
@@ -234,8 +229,8 @@ TEST(ModelPolynomial, TermCountFollowsSampleCount) {
                120 * ps * s * c + 70 * ps * std::sqrt(s * c);
     };
 
-    // Nine samples carry all six terms and the fit is exact, but without any one
-    // of them only five terms are allowed, so the leave-one-out error is large
+    // Nine samples fit six terms exactly, but each refit on eight allows only five,
+    // so the leave-one-out error is large.
     std::vector<Sample> samples = lattice(sixTerms, 3);
     const Fit nine = fitPolynomial(samples, domain, share);
     EXPECT_EQ(nine.model->describe().at("terms").size(), 6u);
@@ -250,14 +245,14 @@ TEST(ModelPolynomial, TermCountFollowsSampleCount) {
     const Fit eight = fitPolynomial(samples, domain, share);
     EXPECT_LE(eight.model->describe().at("terms").size(), 5u);
 
-    // Four samples allow one term, and three left are too few to refit
+    // Four samples allow one term, and the three left in a refit are too few.
     samples.resize(4);
     const Fit four = fitPolynomial(samples, domain, share);
     EXPECT_EQ(four.model->describe().at("terms").size(), 1u);
     for (double ratio : four.looRatio) EXPECT_TRUE(std::isinf(ratio));
     EXPECT_TRUE(std::isinf(four.worstRatio));
 
-    // Six terms at most, however many samples
+    // at most six terms
     const Function nineTerms = [](double slew, double load) {
         const double s = normalisedSlew(slew);
         const double c = normalisedLoad(load);
@@ -279,7 +274,7 @@ TEST(ModelPolynomial, LeaveOneOutReselectsTermsWithoutEachSample) {
     const Fit fit = fitPolynomial(samples, domain, share);
     const auto terms = fit.model->describe().at("terms");
 
-    // The whole fit again without sample k, term choice included
+    // full refit without sample k
     int reselected = 0;
     for (std::size_t k = 0; k < samples.size(); ++k) {
         std::vector<Sample> rest = samples;
@@ -293,7 +288,7 @@ TEST(ModelPolynomial, LeaveOneOutReselectsTermsWithoutEachSample) {
     }
     EXPECT_DOUBLE_EQ(fit.worstRatio, *std::max_element(fit.looRatio.begin(), fit.looRatio.end()));
 
-    // Some refits choose other terms, which a leave-one-out on fixed terms would miss
+    // some refits reselect terms
     std::printf("%d of %zu refits choose other terms\n", reselected, samples.size());
     EXPECT_GT(reselected, 0);
 }
@@ -315,7 +310,7 @@ TEST(ModelPolynomial, WorstRatioIsLargestInEitherOrder) {
         EXPECT_NEAR(forward.looRatio[i], backward.looRatio[samples.size() - 1 - i], 1e-9);
 }
 
-// Inputs
+// Bad inputs
 
 TEST(ModelFitInputs, RejectFewSamplesAndBadValues) {
     std::vector<Sample> samples = lattice(threeTerms, 3);
@@ -358,7 +353,7 @@ TEST(ModelFitInputs, RejectFewSamplesAndBadValues) {
 
 namespace {
 
-// Smooth, with all four corners different
+// all four corners differ
 double smooth(double slew, double load) {
     const double s = normalisedSlew(slew);
     const double c = normalisedLoad(load);
@@ -373,7 +368,7 @@ TEST(ModelGaussianProcess, InterpolatesSamplesAndFollowsSmoothFunction) {
     const Fit fit = fitGaussianProcess(samples, domain, share);
     EXPECT_EQ(fit.model->family(), "gaussian_process");
 
-    // At a sample the nugget leaves exactly nugget times its weight (in ps)
+    // sample miss: nugget * weight
     const auto description = fit.model->describe();
     const double nugget = description.at("nugget").get<double>();
     const auto weights = description.at("weights").get<std::vector<double>>();
@@ -411,8 +406,8 @@ TEST(ModelGaussianProcess, SaneLeaveOneOutOnSmoothFunction) {
 }
 
 TEST(ModelGaussianProcess, LeaveOneOutMatchesRefit) {
-    // Without one of them, six samples keep the two-term trend, ten keep four
-    // terms and fourteen keep all nine
+    // Each refit keeps its set's trend: 6 and 5 samples give 2 terms, 10 and 9
+    // give 4, 14 and 13 give 9.
     std::vector<Sample> six = lattice(smooth, 3);
     six.resize(6);
     std::vector<Sample> ten = lattice(smooth, 3);
@@ -448,14 +443,13 @@ TEST(ModelGaussianProcess, TrendGrowsAtEightAndThirteenSamples) {
 
 namespace {
 
-// Matern 5/2 at distance r in units of the length scales
+// r in length scales
 double matern52(double r) {
     const double a = std::sqrt(5.0) * r;
     return (1 + a + a * a / 3) * std::exp(-a);
 }
 
-// The process rebuilt from its own description: the trend terms by name plus
-// the kernel in cbrt(slew / slewMax), cbrt(load / loadMax)
+// process rebuilt from describe()
 double replay(const nlohmann::json& description, double slew, double load) {
     const double s = normalisedSlew(slew);
     const double c = normalisedLoad(load);
@@ -492,7 +486,6 @@ TEST(ModelGaussianProcess, MaternInCubeRootCoordinates) {
             EXPECT_NEAR(points[i][1], std::cbrt(normalisedLoad(samples[i].load)), 1e-12);
         }
 
-        // Off the lattice in both axes and in the last interval of each
         for (const auto& point : offLattice) {
             const double slew = domain.slewAt(point[0]);
             const double load = domain.loadAt(point[1]);
@@ -502,7 +495,7 @@ TEST(ModelGaussianProcess, MaternInCubeRootCoordinates) {
         }
     }
 
-    // Length scales of the free fit come from the fixed set
+    // free lengths from the set
     const auto free = fitGaussianProcess(samples, domain, share).model->describe();
     EXPECT_EQ(std::count(lengths.begin(), lengths.end(), free.at("length_u").get<double>()), 1);
     EXPECT_EQ(std::count(lengths.begin(), lengths.end(), free.at("length_v").get<double>()), 1);
@@ -512,7 +505,7 @@ TEST(ModelGaussianProcess, MaternInCubeRootCoordinates) {
 
 namespace {
 
-// A bump in (u, v) that no basis subset follows, on a plane in load
+// bump no basis subset follows
 Function bump(double height) {
     return [height](double slew, double load) {
         const double du = domain.u(slew) - 0.5;
@@ -534,7 +527,7 @@ void expectLowerKept(const std::vector<Sample>& samples, const std::string& fami
 }  // namespace
 
 TEST(ModelFitBest, KeepsPolynomialWhenLower) {
-    // Four basis terms, two of them outside the process trend below 13 samples
+    // The sqrt terms join the process trend only from 13 samples.
     const Function rooted = [](double slew, double load) {
         return 20 * ps + 300 * ps * std::sqrt(normalisedSlew(slew)) + 900 * ps * normalisedLoad(load) +
                200 * ps * std::sqrt(normalisedLoad(load));
@@ -543,8 +536,7 @@ TEST(ModelFitBest, KeepsPolynomialWhenLower) {
     EXPECT_GT(fitGaussianProcess(samples, domain, share).worstRatio, 0.5);
     expectLowerKept(samples, "polynomial");
 
-    // From 13 samples the trend holds the whole basis and the process is exact as
-    // well, a tie that the polynomial keeps
+    // both exact from 13 samples
     std::vector<Sample> thirteen = lattice(rooted, 4);
     thirteen.resize(13);
     EXPECT_LT(fitGaussianProcess(thirteen, domain, share).worstRatio, 1e-6);
@@ -556,9 +548,8 @@ TEST(ModelFitBest, KeepsGaussianProcessWhenLower) {
 }
 
 TEST(ModelFitBest, KeepsPolynomialOnTie) {
-    // Ratios within a part in a million of the bound tie. Both scale with the
-    // bump, the process lower: a bump of 8e-6 ps leaves them 0.82e-6 apart and
-    // 2e-5 ps leaves them 2.04e-6 apart.
+    // Ratios less than 1e-6 apart tie. A bump of 8e-6 ps leaves them 0.82e-6 apart,
+    // 2e-5 ps leaves 2.04e-6, the process lower in both.
     const std::vector<Sample> tied = lattice(bump(8e-6 * ps), 5);
     const Fit polynomial = fitPolynomial(tied, domain, share);
     const Fit process = fitGaussianProcess(tied, domain, share);
@@ -588,7 +579,7 @@ TEST(ModelDescribe, NamesFamilyAndParameters) {
 using adapt::model::calibratedVariance;
 
 TEST(ModelCalibratedVariance, MatchesHandCalculationOnThreePoints) {
-    // Q = I - (1/3) 1 1^T for three uncorrelated points with a constant trend
+    // three uncorrelated points, constant trend: Q = I - 1 1^T / 3
     const Eigen::MatrixXd q = Eigen::MatrixXd::Identity(3, 3) - Eigen::MatrixXd::Constant(3, 3, 1.0 / 3);
     const Eigen::Vector3d values(1, 2, 6);
 
@@ -604,7 +595,7 @@ TEST(ModelCalibratedVariance, MatchesHandCalculationWithUnequalDiagonal) {
     q << 4, -2, -2, 2;
     EXPECT_NEAR(calibratedVariance(q, Eigen::Vector2d(1, 3)), 4.5, 1e-12);
 
-    // the same two points in the other order
+    // points swapped
     Eigen::Matrix2d swapped;
     swapped << 2, -2, -2, 4;
     EXPECT_NEAR(calibratedVariance(swapped, Eigen::Vector2d(3, 1)), 4.5, 1e-12);
@@ -643,7 +634,7 @@ TEST(ModelDeviation, NearZeroAtSamplesAndLargerBetween) {
         for (double v : {0.25, 0.75})
             between = std::min(between, fit.model->deviation(domain.slewAt(u), domain.loadAt(v)));
     std::printf("deviation %.3g ps at samples, %.3g ps between\n", atSamples / ps, between / ps);
-    // only the nugget keeps it off zero at a sample, about 0.02 ps here against 4 ps between
+    // nugget floor at samples
     EXPECT_LT(atSamples, 0.1 * ps);
     EXPECT_GT(between, 1 * ps);
     EXPECT_GT(between, 100 * atSamples);
@@ -658,7 +649,7 @@ TEST(ModelDeviation, PolynomialHasNone) {
 
 namespace {
 
-// Four basis terms, two of them outside the process trend below 13 samples
+// polynomial wins below 13 samples
 double rootedLoad(double slew, double load) {
     return 20 * ps + 300 * ps * std::sqrt(normalisedSlew(slew)) + 900 * ps * normalisedLoad(load) +
            200 * ps * std::sqrt(normalisedLoad(load));
@@ -695,7 +686,7 @@ using adapt::model::indicatorName;
 
 namespace {
 
-// Each indicator against its own arithmetic at (u, v) = (0.31, 0.17)
+// risks at (0.31, 0.17)
 void expectRisks(const Families& fits) {
     const double slew = domain.slewAt(0.31), load = domain.loadAt(0.17);
     const double polynomial = fits.polynomial.model->predict(slew, load);
@@ -712,7 +703,7 @@ void expectRisks(const Families& fits) {
     EXPECT_NEAR(adapt::model::risk(fits, slew, load, share, Indicator::larger), std::max(disagreement, deviation),
                 1e-12);
 
-    // the other family's share would give another risk
+    // other family's share differs
     const double otherAllowed = share.allowed(fits.processKept ? polynomial : process);
     EXPECT_GT(std::fabs(std::fabs(polynomial - process) / otherAllowed - disagreement), 1e-6);
 }

@@ -22,7 +22,7 @@ std::size_t violations(const std::string& file, const std::string& configs = "co
 
 TEST(PendingGate, ConfigurationsAndTheirLibs) {
     const auto configurations = readConfigurations(cases + "configs");
-    ASSERT_EQ(configurations.size(), 2u);   // the limits file is no configuration
+    ASSERT_EQ(configurations.size(), 2u);   // limits file not counted
     EXPECT_EQ(configurations[0].name, "sky130hd");
     EXPECT_TRUE(configurations[0].hasLib);
     EXPECT_EQ(configurations[1].name, "sky130hd-extracted");
@@ -31,14 +31,14 @@ TEST(PendingGate, ConfigurationsAndTheirLibs) {
 }
 
 TEST(PendingGate, EachCaseWithItsVerdict) {
-    // file, configurations, rows that may not stand
+    // file, configs, violations
     const std::vector<std::tuple<std::string, std::string, std::size_t>> verdicts{
-        {"tab_arcs.pending", "configs", 1},                // split on the tab like signoff
+        {"tab_arcs.pending", "configs", 1},                // tab split like signoff
         {"star_reference.pending", "configs", 1},          // * matches sky130hd
         {"faults.pending", "configs", 1},
         {"no_reason.pending", "configs", 1},
         {"garbled_key.pending", "configs", 1},             // no CHECK
-        {"prove_written.pending", "configs", 1},           // a prove row for an arc still written
+        {"prove_written.pending", "configs", 1},           // prove row, arc still written
         {"extracted_arcs.pending", "configs", 0},          // no lib yet
         {"extracted_arcs.pending", "configs_extracted_lib", 1},
         {"allowed.pending", "configs", 0}};

@@ -33,7 +33,7 @@ constexpr int cells = kLattice - 1;
 constexpr double infinity = std::numeric_limits<double>::infinity();
 const double notANumber = std::nan("");
 
-// Every node barred, so a test opens only the nodes it names
+// every node barred
 std::vector<double> barredNodes() { return std::vector<double>(std::size_t(kLattice * kLattice), -infinity); }
 
 std::vector<double> flatCentres(double risk = 0) { return std::vector<double>(std::size_t(cells * cells), risk); }
@@ -91,7 +91,7 @@ TEST(SamplingSnapToCentre, CentreOfTheHoldingCell) {
     // 0.3 * 32 = 9.6 and 0.71 * 32 = 22.72
     EXPECT_EQ(snapToCentre(0.3, 0.71), cellCentre(9, 22));
 
-    // a node belongs to the cell above it
+    // node belongs to cell above
     EXPECT_EQ(snapToCentre(kPitch - 1e-9, 0.5), cellCentre(0, 16));
     EXPECT_EQ(snapToCentre(kPitch, 0.5 - 1e-9), cellCentre(1, 15));
 }
@@ -131,7 +131,7 @@ TEST(SamplingIsFree, OnePitchFromAProofPlace) {
     EXPECT_TRUE(isFree(node, {}, {{node.uf(), node.vf() - kPitch - 1e-6}}));
     EXPECT_TRUE(isFree(node, {}, {{node.uf() + kPitch, node.vf()}}));
 
-    // a cell centre bars its four nodes, sqrt(2) / 64 away, and none beyond
+    // centre bars its four nodes, sqrt(2) / 64 away
     const Place centre = cellCentre(8, 8);
     for (const LatticePoint corner : {LatticePoint{8, 8}, {9, 8}, {8, 9}, {9, 9}})
         EXPECT_FALSE(isFree(corner, {}, {centre})) << corner.u << "," << corner.v;
@@ -142,7 +142,6 @@ TEST(SamplingIsFree, OnePitchFromAProofPlace) {
 // Risk picks
 
 TEST(SamplingRiskPicks, HigherRiskWinsInEitherOrder) {
-    // (2, 3) comes first in node order
     const LatticePoint early{2, 3}, late{20, 25};
     ASSERT_LT(nodeIndex(early), nodeIndex(late));
     for (const auto& risks : std::vector<std::pair<double, double>>{{2.0, 1.0}, {1.0, 2.0}}) {
@@ -153,7 +152,7 @@ TEST(SamplingRiskPicks, HigherRiskWinsInEitherOrder) {
         ASSERT_EQ(picks.size(), 1u);
         EXPECT_EQ(picks.front(), risks.first > risks.second ? early : late);
 
-        // asked for both, the higher comes first
+        // higher first of two
         const auto both = riskPicks(risk, {}, {}, 2);
         ASSERT_EQ(both.size(), 2u);
         EXPECT_EQ(both.front(), picks.front());
@@ -166,7 +165,7 @@ TEST(SamplingRiskPicks, TieGoesToLowerIndex) {
     at(risk, {2, 3}) = 1.5;
     EXPECT_EQ(riskPicks(risk, {}, {}, 1), (std::vector<LatticePoint>{{2, 3}}));
 
-    // NaN against infinity is a tie as well
+    // NaN ties with infinity
     at(risk, {20, 25}) = notANumber;
     at(risk, {2, 3}) = infinity;
     EXPECT_EQ(riskPicks(risk, {}, {}, 1), (std::vector<LatticePoint>{{2, 3}}));
@@ -185,7 +184,7 @@ TEST(SamplingRiskPicks, NaNRanksHighest) {
 TEST(SamplingRiskPicks, MinusInfinityIsNeverPicked) {
     EXPECT_TRUE(riskPicks(barredNodes(), {}, {}, 3).empty());
 
-    // one open node is picked once, whatever the count
+    // one open node, picked once
     auto risk = barredNodes();
     at(risk, {5, 6}) = -1e300;
     EXPECT_EQ(riskPicks(risk, {}, {}, 3), (std::vector<LatticePoint>{{5, 6}}));
@@ -199,8 +198,7 @@ TEST(SamplingRiskPicks, CountZeroOrNegativeGivesNone) {
 }
 
 TEST(SamplingRiskPicks, KeepsOffSamplesProofAndEarlierPicks) {
-    // risks fall from (16, 16), a sample, through its neighbour and the four
-    // nodes of cell (10, 10), which holds a proof place
+    // sample and proof nodes highest
     auto risk = barredNodes();
     at(risk, {16, 16}) = 9;
     at(risk, {10, 10}) = 8;
@@ -215,7 +213,7 @@ TEST(SamplingRiskPicks, KeepsOffSamplesProofAndEarlierPicks) {
     const auto picks = riskPicks(risk, samples, proof, 5);
     EXPECT_EQ(picks, (std::vector<LatticePoint>{{16, 17}, {3, 30}}));
 
-    // without the proof place its nodes come first
+    // no proof place
     EXPECT_EQ(riskPicks(risk, samples, {}, 2), (std::vector<LatticePoint>{{10, 10}, {11, 10}}));
 }
 
@@ -259,7 +257,7 @@ TEST(SamplingHighestFreeRisk, BestFreeNodeOrMinusOne) {
 // Nearest free node
 
 TEST(SamplingNearestFree, NearestOfTheFreeNodes) {
-    // (0.3, 0.71) is (9.6, 22.72) in pitches
+    // (9.6, 22.72) in pitches
     const Place place{0.3, 0.71};
     LatticePoint found;
     ASSERT_TRUE(nearestFree(place, {}, {}, found));
@@ -273,7 +271,7 @@ TEST(SamplingNearestFree, NearestOfTheFreeNodes) {
     ASSERT_TRUE(nearestFree(place, {}, {cellCentre(9, 22)}, found));
     EXPECT_EQ(found, (LatticePoint{10, 24}));
 
-    // outside the square the nearest side node
+    // outside the square
     ASSERT_TRUE(nearestFree({1.3, 0.5}, {}, {}, found));
     EXPECT_EQ(found, (LatticePoint{32, 16}));
 }
@@ -308,7 +306,7 @@ TEST(SamplingRiskCentres, HighestFirstInEitherOrder) {
         EXPECT_EQ(chosen, expected);
     }
 
-    // ties go to the lower index and NaN ranks highest
+    // ties, then NaN
     auto risk = flatCentres();
     at(risk, 20, 20) = 3;
     at(risk, 5, 5) = 3;
@@ -321,7 +319,7 @@ TEST(SamplingRiskCentres, HighestFirstInEitherOrder) {
 }
 
 TEST(SamplingRiskCentres, SpacedFromEachOther) {
-    // three cells over and one up is sqrt(10) / 32 = 0.0988 away, two up 0.1127
+    // sqrt(3^2 + 1) / 32 = 0.0988, sqrt(3^2 + 2^2) / 32 = 0.1127
     auto risk = flatCentres();
     at(risk, 10, 10) = 3;
     at(risk, 13, 11) = 2;
@@ -330,7 +328,7 @@ TEST(SamplingRiskCentres, SpacedFromEachOther) {
     EXPECT_EQ(riskCentres(risk, {}, {}, {}, 2, 0.098),
               (std::vector<Place>{cellCentre(10, 10), cellCentre(13, 11)}));
 
-    // whatever the count, no two chosen are closer than the spacing
+    // no two within the spacing
     const auto many = riskCentres(flatCentres(1.0), {}, {}, {}, 200, 0.1);
     EXPECT_GT(many.size(), 50u);
     EXPECT_LT(many.size(), 200u);
@@ -351,7 +349,7 @@ TEST(SamplingRiskCentres, SpacedFromApartPlaces) {
 }
 
 TEST(SamplingRiskCentres, NeverATakenCentre) {
-    // a taken centre is passed over but does not hold its neighbours off
+    // taken centre holds nothing off
     auto risk = flatCentres();
     at(risk, 10, 10) = 3;
     at(risk, 10, 11) = 2;
@@ -360,8 +358,7 @@ TEST(SamplingRiskCentres, NeverATakenCentre) {
 }
 
 TEST(SamplingRiskCentres, NeverWithinAPitchOfASample) {
-    // the four cells round node (10, 10) are sqrt(2) / 64 from it, (10, 11) is
-    // sqrt(10) / 64, just past a pitch
+    // cells round node (10, 10) sqrt(2) / 64 from it, (10, 11) sqrt(10) / 64
     auto risk = flatCentres();
     for (int i : {9, 10})
         for (int j : {9, 10}) at(risk, i, j) = 5;
@@ -370,7 +367,7 @@ TEST(SamplingRiskCentres, NeverWithinAPitchOfASample) {
     ASSERT_EQ(chosen, std::vector<Place>{cellCentre(10, 11)});
     EXPECT_GE(distance(LatticePoint{10, 10}, chosen.front()), kPitch);
 
-    // no centre is a pitch clear of a sample on every node
+    // sample on every node
     std::vector<LatticePoint> everyNode;
     for (int u = 0; u < kLattice; ++u)
         for (int v = 0; v < kLattice; ++v) everyNode.push_back({u, v});
@@ -392,9 +389,9 @@ TEST(SamplingCheckOffSamples, ProofOnOrNearASampleThrows) {
     EXPECT_THROW(checkOffSamples({{0.5, 0.5}}, samples), std::logic_error);
     EXPECT_THROW(checkOffSamples({cellCentre(3, 3), {1.0, 0.0}}, samples), std::logic_error);
     EXPECT_THROW(checkOffSamples({{3 * kPitch, 7 * kPitch}}, {{3, 7}}), std::logic_error);
-    // a centre of a cell that touches a sample lies 0.71 pitch from it
+    // touching cell centre, 0.71 pitch
     EXPECT_THROW(checkOffSamples({cellCentre(15, 15)}, samples), std::logic_error);
-    // just inside one pitch fails, one pitch passes
+    // just inside one pitch
     EXPECT_THROW(checkOffSamples({{0.5 + kPitch - 1e-6, 0.5}}, samples), std::logic_error);
 }
 

@@ -55,7 +55,7 @@ TEST(Cache, KeyChangesWhenAnIncludedFileChanges) {
     const auto before = key();
     EXPECT_EQ(before, key());
 
-    // a parameter file two includes down, same path, new contents
+    // nested parameter file rewritten
     std::ofstream((folder / "models" / "params_ss.spice").string()) << ".param vth0=0.46\n";
     EXPECT_NE(before, key());
     EXPECT_NE(before, deckKey(deck, "ngspice-44", includedFiles(deck, folder.string(), {}, "")));

@@ -11,7 +11,7 @@ using namespace adapt::table;
 
 namespace {
 
-// Corners and cells all differ, and the surface is not bilinear overall
+// not bilinear overall
 Table sampleTable() {
     Table table;
     table.index1 = {1, 2, 4};
@@ -23,8 +23,7 @@ Table sampleTable() {
     return table;
 }
 
-// Bilinear at a cell middle is the mean of its corners, at an edge middle the
-// mean of the edge ends, so the refined grid is checked here without the library.
+// middles against corner means
 void expectGridHolds(const Function2& f, const std::vector<double>& index1,
                      const std::vector<double>& index2, double rel, double abs) {
     auto within = [&](double interpolated, double exact) {
@@ -91,7 +90,7 @@ TEST(TableLookup, OnGridPointsReturnsEntries) {
 TEST(TableLookup, ExtrapolatesBeyondLastIndex) {
     Table table = sampleTable();
 
-    // Along index_1 on the grid line index_2 = 20: 5 and 11 at 2 and 4 give 17 at 6
+    // index_2 = 20: 5, 11 at 2, 4 give 17 at 6
     EXPECT_DOUBLE_EQ(table.lookup(6, 20), 17);
 
     // t1 = 2, t2 = 1.5: 5*(-1)*(-0.5) + 9*(-1)*1.5 + 11*2*(-0.5) + 17*2*1.5
@@ -104,7 +103,7 @@ TEST(TableLookup, ExtrapolatesBelowFirstIndex) {
     // t1 = -0.5, t2 = -0.5: 1*1.5*1.5 + 2*1.5*(-0.5) + 3*(-0.5)*1.5 + 5*(-0.5)*(-0.5)
     EXPECT_DOUBLE_EQ(table.lookup(0.5, 5), -0.25);
 
-    // Along index_2 on the grid line index_1 = 4: 6 and 11 at 10 and 20 give 3.5 at 5
+    // index_1 = 4: 6, 11 at 10, 20 give 3.5 at 5
     EXPECT_DOUBLE_EQ(table.lookup(4, 5), 3.5);
 }
 
@@ -171,7 +170,7 @@ TEST(TableLookup, ValueOrPointNotFiniteThrows) {
 // Bilinear on one cell
 
 TEST(Bilinear, MatchesHandCalculation) {
-    // Same cell and point as the table's last-interval case
+    // t1 = 0.75, t2 = 0.25: 5*0.25*0.75 + 9*0.25*0.25 + 11*0.75*0.75 + 17*0.75*0.25
     EXPECT_DOUBLE_EQ(bilinear(3.5, 25, 2, 4, 20, 40, 5, 9, 11, 17), 10.875);
 }
 
@@ -258,7 +257,7 @@ TEST(Halton, NegativeCountOrSkipThrows) {
     EXPECT_THROW(halton(4, 1, -1), std::invalid_argument);
 }
 
-// Bounds
+// Error bounds
 
 TEST(Bound, RelativeSideDecides) {
     Bound bound{0.05, 2e-12};
@@ -279,7 +278,7 @@ TEST(Bound, AbsoluteSideDecides) {
 }
 
 TEST(Bound, RatioIsErrorOverAllowed) {
-    // Binary fractions keep the expected ratios exact
+    // binary fractions, exact ratios
     Bound bound{0.25, 0.5};
     EXPECT_EQ(bound.ratio(11, 8), 1.5);
     EXPECT_EQ(bound.ratio(1.25, 1), 0.5);
@@ -297,7 +296,7 @@ TEST(Bound, GarbledBoundOrValueFails) {
     EXPECT_GT(bound.ratio(std::numeric_limits<double>::infinity(), 1e-10), 1.0);
 }
 
-// Tabulation
+// Tabulating functions
 
 TEST(Tabulate, RowsFollowIndex1) {
     Table table = tabulate([](double x1, double x2) { return 10 * x1 + x2; }, {1, 2}, {3, 4, 5});
@@ -325,9 +324,8 @@ TEST(RefineGrid, BilinearFunctionNeedsNoPoint) {
 }
 
 TEST(RefineGrid, CurvatureAlongIndex1GetsPoints) {
-    // Interpolation misses x1^2 by h^2/4 at the middle of an interval of width
-    // h, so 0.01 needs h = 0.125: 25 points from 0 to 3. index_2, along which
-    // f is linear, keeps its two points.
+    // x1^2 missed by h^2 / 4 at middles: 0.0156 at h = 0.25, 0.0039 at h = 0.125,
+    // so 25 points from 0 to 3
     std::vector<double> index1 = {0, 1, 2, 3}, index2 = {0, 1};
     Function2 f = [](double x1, double x2) { return x1 * x1 + 3 * x2; };
     EXPECT_TRUE(refineGrid({f}, index1, index2, Bound{0, 0.01}, 32));
@@ -364,7 +362,7 @@ TEST(RefineGrid, CapJustAboveStartReturnsFalse) {
 }
 
 TEST(RefineGrid, CapOnePointShortReturnsFalse) {
-    // The x1^2 case needs exactly 25 points along index_1
+    // x1^2 needs exactly 25 points
     Function2 f = [](double x1, double x2) { return x1 * x1 + 3 * x2; };
 
     std::vector<double> enough1 = {0, 1, 2, 3}, enough2 = {0, 1};
@@ -377,7 +375,7 @@ TEST(RefineGrid, CapOnePointShortReturnsFalse) {
 }
 
 TEST(RefineGrid, FullAxisSplitsWorstIntervalFirst) {
-    // One bump per interval of index_1, only one middle fits under the cap
+    // one bump per interval
     auto bumps = [](double left, double right) {
         return [left, right](double x1, double) {
             return x1 <= 1 ? left * x1 * (1 - x1) : right * (x1 - 1) * (2 - x1);
@@ -417,8 +415,8 @@ TEST(RefineGrid, OnePointAxisStaysAsIs) {
 }
 
 TEST(RefineGrid, IntervalWithoutMiddleReturnsFalse) {
-    // A function that changes between calls misses at an edge middle that
-    // rounds onto a grid point, and that interval cannot be split
+    // The drifting function misses at every middle, and the middle of (1, next)
+    // rounds onto a grid point, so that interval cannot be split.
     double next = std::nextafter(1.0, 2.0);
     std::vector<double> index1 = {1.0, next}, index2 = {0};
     int calls = 0;
