@@ -254,6 +254,16 @@ TEST(SamplingHighestFreeRisk, BestFreeNodeOrMinusOne) {
     EXPECT_EQ(highestFreeRisk(risk, samples, {}), infinity);
 }
 
+TEST(SamplingHighestFreeRisk, HigherRiskLaterInNodeOrder) {
+    const LatticePoint early{3, 4}, late{4, 3};
+    ASSERT_LT(nodeIndex(early), nodeIndex(late));
+    auto risk = barredNodes();
+    at(risk, {16, 16}) = 9;   // a sample
+    at(risk, early) = 0.2;
+    at(risk, late) = 0.7;
+    EXPECT_DOUBLE_EQ(highestFreeRisk(risk, firstLattice(), {}), 0.7);
+}
+
 // Nearest free node
 
 TEST(SamplingNearestFree, NearestOfTheFreeNodes) {
