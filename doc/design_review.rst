@@ -58,11 +58,15 @@ Findings of the design review of the plan
        gridding. The last load of the table is a proof-only point.
      - ``adapttables prove`` in ``make check``, which reads the written
        Liberty. ProofRecheck.Sky130Xor2CellRise and
-       ProofRecheck.IhpXor2RiseTransition recompute one proof point per kit by
-       hand from the four table entries and with a second ngspice deck.
+       ProofRecheck.IhpXor2RiseTransition take the first Halton point of one
+       arc per kit from the proof record, recompute the table value by
+       bilinear interpolation from the four surrounding entries of the
+       written Liberty and the direct value with a second ngspice deck, and
+       fail when either disagrees with what ``adapttables prove`` recorded.
        TableLookup.* cover the lookup off grid and in the last interval.
-       a2111oi_2 is written at both sky130 CI corners, every one of its 11
-       side states and 5 default groups passes its proof, and ``check-grids``
+       In the two-core run of .ci/time on a clone of db72ae0, a2111oi_2 is
+       written at both sky130 CI corners, every one of its 11 side states
+       and 5 default groups passes its proof, and ``check-grids``
        holds the tables of the first unit of each pin, and the default groups
        over them, against five dense grids at tt_025C_1v80. Finding 2 of our
        own review below shows a gap left in the proof set.
@@ -126,8 +130,9 @@ Findings of the design review of the plan
        bisection of five of nine points, one job per constraint table and
        flip-flop leakage at DC are not built.
      - Both fault entries build with ``make rebuild-one``. ``make ci-time``
-       measured the whole of ``.ci/run`` on a fresh clone of eca0387 at
-       17 min 31 s on eight cores and 18 min 42 s on two (reports/release1.md).
+       measured the whole of ``.ci/run`` on a fresh clone at 19 min 55 s on
+       eight cores (a clone of 3d99584) and 48 min 37 s on two (a clone of
+       db72ae0).
        Finding 3 of our own review below gives the transients measured per
        unit. Pending
        ``sky130hd:liberty:sky130_fd_sc_hd__sdfxtp_1/*/present``,
@@ -140,7 +145,7 @@ Findings of the design review of the plan
      - The first round is the 3 by 3 lattice. Sampling stops on the
        process's risk, and the cap, now 72, counts the nodes that refits add.
        Twelve is the target we report against. The study is repeated by
-       ``make study`` on the 14 dense grids in tests/cases/model.
+       ``make study`` on the 28 committed dense grids in tests/cases/model.
      - SamplingFirstLattice.ThreeByThreeAtNodesZeroSixteenThirtyTwo and
        Refit.AtMostThreeNearestFreeNodesWithinTheCap. The samples per arc
        against 12 are in reports/release1.md and stand as
@@ -261,7 +266,7 @@ sources of commit 1026355.
 The runs were the following:
 
 * the job's sampling loop (stop at 0.5, 26 samples, floor 2) on the four dense
-  17 by 17 ngspice grids in tests/cases/model, through a small driver linked
+  17 by 17 ngspice grids committed then, through a small driver linked
   against the project's library,
 * the characterisation jobs in the table below, in a scratch build folder,
 * a lookup of the written sky130 tables at tt_025C_1v80 at the 289 points of
@@ -363,10 +368,14 @@ every proof round, but not the runs served from the cache.
      - Split a load range this wide into two overlapping sub-domains, each
        with its own samples and surrogate, and join the tables at the split.
        This has not been tried.
-     - ModelRealGrids.JobLoopOnDenseGrids prints clkinv_8 without asserting
-       it. The job's proof. After the side points of finding 2 were added,
-       clkinv_8 passed its proof at both corners, but signoff arcs then found
-       its fall_transition at ss_125C_1v62 5.4% low at 969 ps and 9.4 fF.
+     - ``check-grids`` in ``make check`` looks the written clkinv_8 tables at
+       tt_025C_1v80 up at the 289 nodes of its dense grid, as in the failing
+       case, and fails on any node over 5% or 2 ps. ``make study`` runs the
+       job's loop on the same grid and prints its worst error without
+       asserting it. The job's proof runs at both corners. After the side
+       points of finding 2 were added, clkinv_8 passed its proof at both
+       corners, but signoff arcs then found its fall_transition at
+       ss_125C_1v62 5.4% low at 969 ps and 9.4 fF.
      - closed. The process now works in cube-root coordinates and samples up
        to 66 points, the fixed left-out flag is gone, and clkinv_8 is written
        at both sky130 CI corners. Its tables are within 0.58 of the bound at
@@ -389,15 +398,20 @@ every proof round, but not the runs served from the cache.
      - Add proof-only points on the four sides of the sampled domain in every
        round, for example the first and last slew at the Halton loads and the
        first load at the Halton slews.
-     - Proof.PointsAreSeededByNameAndKeepTheEdgeLoads checks eight side points
-       a round. Signoff arcs in ``make check``: before the side points it
-       found sky130 xor2_1 B@!A>X at ss_125C_1v62 7.5% low in rise_transition
-       at 1.075 ns and 0.5 fF; with them that arc refitted to 28 samples and
-       passes.
-     - fixed: eight side points a round, two on each side of the domain,
-       placed by the arc's Halton sequence. B@A>X at tt_025C_1v80 then
-       refitted once to 32 samples, and its written cell_fall at 1.5 ns and
-       15.9 fF reads 370.0 ps against the 371.7 ps direct run (0.45%)
+     - Proof.SidePointsLieOnTheSidesNearTheEnds checks that the sky130
+       xor2_1 domain gets eight distinct side points, each on one side at
+       5/64 or 59/64 along it, so the first and the last slew are each run
+       at two loads of the sampled domain. Proof.FixedPointsCountEachKind
+       counts eight of them among the sky130 xor2_1 points. Signoff arcs in
+       ``make check``: before the side points it found sky130 xor2_1 B@!A>X
+       at ss_125C_1v62 7.5% low in rise_transition at 1.075 ns and 0.5 fF,
+       and with them that arc refitted to 28 samples and passed.
+     - fixed: eight side points a round, two on each side of the domain.
+       They were first placed by the arc's Halton sequence, and with those
+       (the sampling sources of f140eac) B@A>X at tt_025C_1v80 refitted once
+       to 32 samples and its written cell_fall at 1.5 ns and 15.9 fF read
+       370.0 ps against the 371.7 ps direct run (0.45%). They now sit half
+       a pitch inside 1/16 and 15/16 along each side (finding 17)
    * - 3
      - Stop at half the share, and gap-filling picks with ratio floor 2
      - minor (budget)
@@ -426,11 +440,12 @@ every proof round, but not the runs served from the cache.
        grids before 26.
      - ``make study`` prints samples, stop risk and true error per unit for
        the job's rule and its alternatives. ``make ci-time`` measures the
-       whole of CI on two cores (reports/release1.md).
-     - superseded. Sampling now stops on the process's own risk, and 14 of the
-       14 units in the study stopped before the limit (doc/method.md,
-       Sampling). The samples and runs a unit still miss their targets, and
-       stand as ``target:samples_per_arc`` and ``target:runs_per_unit``
+       whole of CI on two cores and writes reports/ci_time.md.
+     - superseded. Sampling now stops on the process's own risk, and in the
+       run of ``make study`` at a6c8e90 all 14 units of the 14 grids of that
+       commit stopped before the limit (doc/method.md, Sampling). The
+       samples and runs a unit still miss their targets, and stand as
+       ``target:samples_per_arc`` and ``target:runs_per_unit``
    * - 4
      - Six samples of room under the cap for refits
      - minor
@@ -540,24 +555,28 @@ that started the change.
        Proof.SidePointsLieOnTheSidesNearTheEnds.
        ProofRecheck.Sky130Xor2SlowInputIntoSmallLoad reads the written B@!A>X
        cell_rise at 1.168 ns and 0.5 fF as 93.92 ps against 94.09 ps from its
-       second simulation (two-core CI run of 489933c), and ``check-grids``
-       holds every sky130 xor2_1 table within 0.54 of the bound at both CI
-       corners.
+       second simulation in the two-core CI run of 489933c, and in the same
+       run ``check-grids`` held every sky130 xor2_1 table within 0.54 of the
+       bound at both CI corners.
    * - 18
      - serious
      - A failing risk point on a lattice node made the refit add the point
        itself, and the next round found a proof point equal to a sample, which
        failed the whole cell job.
      - Halton and risk points lie at lattice-cell centres, side points half a
-       pitch off the nodes along their side, and an edge load on a lattice
-       row is refused. Samples and refit nodes keep one pitch from every proof
-       point. A proof point on a sample fails the job before its proof round
-       and fails ``adapttables prove``.
-     - SamplingCheckOffSamples.ProofOnASampleThrows,
-       SamplingIsFree.OnePitchFromAProofPlace,
+       pitch off the nodes along their side, and an edge load within one
+       pitch of a row of first-round samples is refused. Samples and refit
+       nodes keep one pitch from every proof point. A proof point within one
+       pitch of a sample fails the job before its proof round, and one on a
+       sample fails ``adapttables prove``.
+     - SamplingCheckOffSamples.ProofOnOrNearASampleThrows fails a proof point
+       on a first-round sample and on any other lattice-node sample, as in
+       the failing case, and one just inside a pitch of a sample.
+       Proof.EdgeLoadNearAFirstRoundRowIsRefused refuses IHP edge loads on the
+       rows of first-round samples at v = 0.5 and 1 and just inside a pitch
+       of the middle row. SamplingIsFree.OnePitchFromAProofPlace,
        SamplingRiskCentres.NeverWithinAPitchOfASample,
-       Proof.NoFixedPointOnALatticeNode, Proof.EdgeLoadOnALatticeRowIsRefused,
-       Proof.PointOnASampleIsNamed and
+       Proof.NoFixedPointOnALatticeNode, Proof.PointOnASampleIsNamed and
        Refit.AtMostThreeNearestFreeNodesWithinTheCap.
    * - 19
      - serious
@@ -567,11 +586,12 @@ that started the change.
      - The variance is the mean of e_i^2 Q_ii over the samples. A fit whose
        leave-one-out residuals are undefined gets an infinite variance, so it
        can never end sampling with a silent zero.
-     - ModelCalibratedVariance.MatchesHandCalculationOnThreePoints (7 from the
-       three-point case worked by hand in the test),
+     - ModelCalibratedVariance.MatchesHandCalculationOnThreePoints (7, from a
+       hand calculation of the three-point case in the test),
        ModelCalibratedVariance.GarbledInputThrows and
-       ModelDeviation.NearZeroAtSamplesAndLargerBetween. ``make study``
-       shows the stop rule ending every unit before the sample limit.
+       ModelDeviation.NearZeroAtSamplesAndLargerBetween. In the run of
+       ``make study`` at a6c8e90 the stop rule ended every unit of the 14
+       grids before the sample limit.
    * - 20
      - serious
      - 58 measured transients a unit plus 8 more proof points, over 124 units,
@@ -583,11 +603,11 @@ that started the change.
        the measured CI time.
      - ``.ci/time`` on a clone of c248971: 51 min 4 s on two cores for the
        76 CI units. With the jobs started longest first, on a clone of
-       db72ae0: 48 min 37 s, of which 1525 s of the 4192 s of simulation are
-       the convergence runs and 450 s is signoff's faults check
-       (reports/release1.md, Where the time goes). The transients a unit
-       stand as ``target:runs_per_unit``, and the projection to the plan's
-       124 units as ``review:budget_at_full_plan``.
+       db72ae0: 48 min 37 s. In that run's models the convergence runs took
+       1525 s of the 4192 s of simulation, and its signoff log gives 450 s
+       for the sky130hd faults check. The transients a unit stand as
+       ``target:runs_per_unit``, and the projection to the plan's 124 units
+       as ``review:budget_at_full_plan``.
    * - 21
      - serious
      - The committed grids carried no deck key and came from a script of their
@@ -601,7 +621,7 @@ that started the change.
        GridCompare.JustPastTheBoundFails. GridGate.StaleOrGarbledGridFails runs
        the gate on copies of the grids and the built library, with one grid
        given another key and then a garbled line. ``check-grids`` in
-       ``make check`` on all 14 grids.
+       ``make check`` on all 28 committed grids.
    * - first build
      - serious
      - sky130 xor2_1 B@!A>X cell_rise at tt_025C_1v80 read 86.0 ps at 1.168 ns
@@ -687,7 +707,8 @@ grid gate or the refit arithmetic.
        so neither was taken. The dense grids and the proof stand behind the
        written tables.
      - ``make study`` prints the share of unsampled node values beyond 2 sigma
-       for every unit, 2.3 to 20.8% under the job's rule at 293a045. Pending
+       for every unit, 2.3 to 20.8% under the job's rule in its run at
+       293a045 on the 14 grids of that commit. Pending
        ``review:risk_calibration``.
    * - 4
      - minor

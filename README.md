@@ -1,6 +1,6 @@
 # AdaptTables
 
-AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. Dense ngspice grids of the first cells, committed under tests/cases/model, check the written tables at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
+AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. The 28 dense ngspice grids of the first cells, committed under tests/cases/model, check the written tables of their units at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
 
 Release 1 characterises the combinational cells at the corners checked in CI:
 
@@ -23,9 +23,9 @@ The tests run the unit tests, prove every written table with `adapttables prove`
 
     make check
 
-`make -j N` runs N characterisation jobs at once, those with the most units first, so that the last job to finish is a short one. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. Proving sg13g2 at typ_1p20V_25C from its written library at commit a2aa018 took 0.3 s and ran no transient with the characterisation's cache, and 3 min 31 s and 518 transients with an empty one, and `make check` spent such a run on every corner before the key stopped naming the run folder.
+`make -j N` runs N characterisation jobs at once, those with the most units first, so that the last job to finish is a short one. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. At commit a2aa018, `adapttables prove` on sg13g2 at typ_1p20V_25C took 0.3 s and ran no transient with the characterisation's cache, and 3 min 31 s and 518 transients with an empty one.
 
-`make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. `make study` runs the sampling loop on the committed grids under the job's rule and its alternatives, which is how the method's settings were chosen.
+`make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. `make study` runs the sampling loop on the committed grids under the job's rule and its alternatives. The method's settings were chosen from its run at a6c8e90, on the 14 grids committed then.
 
 ## Sign-off
 

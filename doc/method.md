@@ -21,7 +21,7 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 | maximum step | ramp / 20 | |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
 
-Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 76 CI units was 0.88 of the limit, in IHP a21oi_1 B1@!A1&!A2 rise_transition at typ_1p20V_25C (250.38 ps against 249.94 ps in the tight run), read from the convergence records of the models that the two-core run of .ci/time on a clone of c248971 built (reports/release1.md).
+Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 76 CI units was 0.88 of the limit, in IHP a21oi_1 B1@!A1&!A2 rise_transition at typ_1p20V_25C (250.38 ps against 249.94 ps in the tight run), read from the convergence records of the models that the two-core run of .ci/time on a clone of c248971 built.
 
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 
@@ -35,7 +35,7 @@ Results are cached by key under build/cache. A deck's key covers its text, the n
 
 The sampled domain is the kit's index range of the cell, in u = ln slew and v = ln load scaled to [0, 1]. Samples sit on the nodes of a 33 by 33 candidate lattice, one pitch (1/32) apart. The first round is the 3 by 3 lattice of nodes 0, 16 and 32. After each round the process is fitted to all four quantities, and every node gets a risk: twice the process's posterior standard deviation there over the surrogate's share of the bound (4% or 1.6 ps of the predicted value), worst over the quantities. The process variance is calibrated from the leave-one-out residuals as the mean of e_i^2 Q_ii, where Q is the inverse kriging matrix the fit already forms, and a fit whose variance cannot be calibrated gets an infinite one, so it never ends sampling early. Up to three free nodes of highest risk are sampled a round. A node is free when it lies at least one pitch from every sample and every proof point, and the picks of one round lie at least 0.2 apart, because neighbouring nodes carry nearly the same risk. Sampling stops when the highest free risk is below 0.5, or at 66 samples, which leaves 6 of the cap of 72 for the two refits.
 
-We chose the indicator on the 14 dense grids with `make study` (tests/study/grid_study.cpp), which runs the job's own loop with the grid nodes as candidates and scores every round. The figures below are from its run at a6c8e90.
+We chose the indicator on the 14 dense grids committed at a6c8e90 with `make study` (tests/study/grid_study.cpp), which runs the job's own loop with the grid nodes as candidates and scores every round. The figures below are from its run at a6c8e90.
 
 | Risk indicator | Mean share of the largest true error found by the 8 highest-risk nodes | Rounds with a node over the bound in which the 8 held one | Units over the bound after the loop |
 |---|---|---|---|
@@ -53,13 +53,13 @@ The difference between the families mostly measures the polynomial's own error, 
 | The process is the only family fitted and kept. | Kept by leave-one-out instead, no unit is over the bound either (worst 0.93 against 0.96), but the stop rule then judges a model other than the one written, and a loop takes 17.6 s on average against 1.0 s, because the polynomial's nested leave-one-out refits every term subset without each sample. |
 | The picks of a round lie 0.2 apart. | With picks one pitch apart no unit is over the bound either (worst 0.63), but the loops take 52.5 samples on average and 5 of the 14 reach the limit of 66. With 0.2 they take 42.9 and none reaches it. |
 
-The cap costs budget: samples per arc now have a median of 43.5 against the target of 12, and every unit costs more transients than the kit's 49 (reports/release1.md, and the target rows in signoff/pending).
+The cap costs budget. In the two-core run of .ci/time on a clone of db72ae0 the samples per arc have a median of 48 against the target of 12, and 73 of the 76 units cost more transients than the 49 of the kit's 7 by 7 grid. Both misses stand as target rows in signoff/pending.
 
 ## Surrogate
 
-The process is a Gaussian process with a Matern 5/2 kernel in (cbrt(slew / slewMax), cbrt(load / loadMax)), length scales from {0.3, 0.5, 0.7, 1, 1.4, 2, 3} per axis chosen by leave-one-out, a trend linear in load ([1, C], then [1, C, s, sC] from 8 samples and the tensor basis {1, s, sqrt s} x {1, C, sqrt C} from 13), and values in ps. Beyond the largest sampled load predictions continue through one routine, whose slope in load at the largest sampled load (over its last fifth) decays towards the slope of the fastest slew (over the upper half) as (loadMax / load) squared. On sky130 xor2 with A high and B switching at 1.5 ns, cell_fall rises by 7.1 ps/fF between 64 and 77 fF and by 5.4 ps/fF between 119 and 130 fF, where a 10 ps slew gives 5.35 ps/fF throughout, so a straight continuation of the last stretch overshoots by up to 9%. The routine is what the slew_term_dropped fault patches.
+The process is a Gaussian process with a Matern 5/2 kernel in (cbrt(slew / slewMax), cbrt(load / loadMax)), length scales from {0.3, 0.5, 0.7, 1, 1.4, 2, 3} per axis chosen by leave-one-out, a trend linear in load ([1, C], then [1, C, s, sC] from 8 samples and the tensor basis {1, s, sqrt s} x {1, C, sqrt C} from 13), and values in ps. Beyond the largest sampled load predictions continue through one routine, whose slope in load at the largest sampled load (over its last fifth) decays towards the slope of the fastest slew (over the upper half) as (loadMax / load) squared. At a slow input edge the slope in load is steepest at the top of the sampled range and falls towards the fast-input slope once the output edge is slower than the input, so a straight continuation of the last stretch overshoots. The routine is what the slew_term_dropped fault patches.
 
-**Change from the plan.** The plan's process works in (u, v) with a squared exponential kernel. With the job's whole flow on the five cell-corners that have grids, built into scratch build folders and looked up with `adapttables check-grids`, square-root coordinates (478ac10) left sky130 clkinv_8 cell_fall 1.49 times the bound off at 0.1675 ns and 43.13 fF, and cube roots (d15b71c) left every written table within 0.64 of it. Cube roots spread the small slews and loads more than square roots and less than logarithms. clkinv_8's loads span 0.5 fF to 1.38 pF, and neither a split of the load range nor coordinates that follow the output time constant were needed once the cap and the coordinates changed, so neither was built.
+**Change from the plan.** The plan's process works in (u, v) with a squared exponential kernel. With the job's whole flow on the five cell-corners that had grids then, built into scratch build folders and looked up with `adapttables check-grids`, square-root coordinates (478ac10) left sky130 clkinv_8 cell_fall 1.49 times the bound off at 0.1675 ns and 43.13 fF, and cube roots (d15b71c) left every written table within 0.64 of it. Cube roots spread the small slews and loads more than square roots and less than logarithms. clkinv_8's loads span 0.5 fF to 1.38 pF, and neither a split of the load range nor coordinates that follow the output time constant were needed once the cap and the coordinates changed, so neither was built.
 
 The polynomial family of the plan (at most six terms of the tensor basis by weighted least squares, weights 1 / max(5% of the value, 2 ps), terms chosen by nested leave-one-out) is still in src/model, for the study's family comparison and its difference indicator.
 
@@ -80,7 +80,7 @@ A cell centre lies half a pitch from its nodes in both axes, and samples keep on
 
 ## Dense grids
 
-`make grids` simulates a 17 by 17 grid, evenly spaced in ln slew and ln load over the sampled domain, for every unit of sky130 xor2_1 and clkinv_8 at tt_025C_1v80, of sg13g2_xor2_1 and sg13g2_buf_8 at typ_1p20V_25C and of sky130 xor2_1 at ss_125C_1v62, and for the first unit of each related pin of later cells (cells/KIT.toml, `grids` and `grid_units`). Each grid is run through the job's own bench, deck, windows and measurement, one run folder a unit, and written to tests/cases/model/KIT/CORNER/CELL/UNIT.csv with node coordinates to six significant digits and values to four. The first line holds the deck key and the command that made the grid.
+`make grids` simulates a 17 by 17 grid, evenly spaced in ln slew and ln load over the sampled domain, for every unit of sky130 xor2_1 and clkinv_8 at tt_025C_1v80, of sg13g2_xor2_1 and sg13g2_buf_8 at typ_1p20V_25C and of sky130 xor2_1 at ss_125C_1v62, and for the first unit of each related pin of later cells (cells/KIT.toml, `grids` and `grid_units`), 28 grids in all. Each grid is run through the job's own bench, deck, windows and measurement, one run folder a unit, and written to tests/cases/model/KIT/CORNER/CELL/UNIT.csv with node coordinates to six significant digits and values to four. The first line holds the deck key and the command that made the grid.
 
 `adapttables check-grids`, run by `make check`, looks every written table of those units up at every node, and a default group whose side states all have grids at the slowest of them, and fails on any node over 5% or 2 ps. It also fails on a grid that cannot be read, on a grid whose deck key is not the deck's (the grid is then stale and `make grids` must run again), and on a unit with a grid but no table, unless the arc missed its proof and was left out. It prints the worst node of every table. This is an accuracy gate and never a pending row. The grids steer no job, but the method's settings were chosen on them, so they are not unseen in that sense. The proofs at the other corners are.
 
@@ -92,4 +92,4 @@ These rules come from the second review of the plan and hold when the parts are 
 |---|---|---|
 | sg13g2_dfrbp_1 reset arcs | RESET_B to Q is timing_type clear (cell_fall, fall_transition) and RESET_B to Q_N is timing_type preset (cell_rise, rise_transition), because Q_N rises on reset and OpenSTA builds only a falling arc from a clear group. OpenSTA must report both arcs. | review:reset_qn_preset |
 | 3 by 3 constraint tables | All nine entries are bisected, or each predicted entry is run 5 ps either side of its value and bisected where the 10% pushout does not fall between them. Bisecting only the corners and centre cannot see opposite curvatures in the two slews (100 + 20(x^2 - y^2) ps reads 100 ps at all five points). | review:constraints_all_nine_points |
-| Leakage fit and proof | The absolute floor of the fit weight and of the proof bound is the measured numerical noise, the difference between the gmin 1e-15 and 1e-16 runs, not 0.01 nW. A sky130 xor2_1 state leaks 0.35 to 1.77 pA (0.6 to 3.2 pW) at 25 C in one DC operating point per state at gmin 1e-15 (run for doc/design_review.rst), below that floor. The 5% bound stays. | review:leakage_noise_floor |
+| Leakage fit and proof | The absolute floor of the fit weight and of the proof bound is the measured numerical noise, the difference between the gmin 1e-15 and 1e-16 runs, not 0.01 nW. A sky130 xor2_1 state leaks 0.35 to 1.77 pA (0.6 to 3.2 pW) at 25 C in one DC operating point per state at gmin 1e-15 (the DC run of the second review of the plan in doc/design_review.rst), below that floor. The 5% bound stays. | review:leakage_noise_floor |
