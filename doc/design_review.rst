@@ -555,9 +555,9 @@ that started the change.
        Proof.SidePointsLieOnTheSidesNearTheEnds.
        ProofRecheck.Sky130Xor2SlowInputIntoSmallLoad reads the written B@!A>X
        cell_rise at 1.168 ns and 0.5 fF as 93.92 ps against 94.09 ps from its
-       second simulation in the two-core CI run of 489933c, and in the same
-       run ``check-grids`` held every sky130 xor2_1 table within 0.54 of the
-       bound at both CI corners.
+       second simulation in the two-core CI run of 489933c. ``check-grids``
+       in ``make check`` fails when any sky130 xor2_1 table is over 5% or
+       2 ps at a node of its grid at either CI corner.
    * - 18
      - serious
      - A failing risk point on a lattice node made the refit add the point
@@ -634,8 +634,9 @@ that started the change.
        lies beyond the samples, so IHP's last index (300 fF, a first-round
        row) has none.
      - ProofRecheck.Sky130Xor2SlowInputIntoSmallLoad runs the four points
-       of the failing case again: the written tables now read 0.04 to 0.10 of
-       the bound from the second simulation. Proof.NoFixedPointOnALatticeNode
+       of the failing case again with a second simulation and fails when the
+       written table, recomputed from its four surrounding entries, lies over
+       5% or 2 ps from it at any of them. Proof.NoFixedPointOnALatticeNode
        on the IHP domain with its edge loads. The corner at which the first
        build's clkinv_8 missed (tt, 1.70 V, -40 C) is not one of the kit's
        corners and was not run again.
