@@ -95,7 +95,8 @@ samples: $(LIBRARIES)
 
 # writes reports/release1.md
 report: $(LIBRARIES)
-	$(ADAPT) --build $(BUILD) report --out reports/release1.md --timing reports/ci_time.md
+	$(ADAPT) --build $(BUILD) report --out reports/release1.md --timing reports/ci_time.md \
+	  $(if $(REPORT_SOURCE),--source '$(REPORT_SOURCE)')
 
 # writes reports/ci_time.md
 ci-time:

@@ -148,6 +148,7 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
     std::ofstream file(path + ".tmp");
     file << liberty::write(library);
     file.close();
+    if (!file) throw std::runtime_error("cannot write " + path + ".tmp");
     fs::rename(path + ".tmp", path);
     return leftOut;
 }
@@ -158,11 +159,9 @@ std::vector<PendingRow> readPending(const std::string& path) {
     std::vector<PendingRow> rows;
     std::string line;
     while (std::getline(in, line)) {
-        const auto hash = line.find('#');
-        if (hash == 0) continue;
         std::istringstream words(line);
         PendingRow row;
-        if (!(words >> row.key)) continue;
+        if (!(words >> row.key) || row.key[0] == '#') continue;
         std::getline(words, row.reason);
         const auto start = row.reason.find_first_not_of(" \t");
         row.reason = start == std::string::npos ? "" : row.reason.substr(start);
@@ -171,10 +170,6 @@ std::vector<PendingRow> readPending(const std::string& path) {
     }
     return rows;
 }
-
-}  // namespace adapt::job
-
-namespace adapt::job {
 
 std::vector<std::string> longestFirst(std::vector<std::pair<std::size_t, std::string>> jobs) {
     std::stable_sort(jobs.begin(), jobs.end(), [](const auto& a, const auto& b) { return a.first > b.first; });

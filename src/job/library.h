@@ -23,10 +23,6 @@ struct PendingRow {
 };
 std::vector<PendingRow> readPending(const std::string& path);
 
-}  // namespace adapt::job
-
-namespace adapt::job {
-
 // Most units first, stable order
 std::vector<std::string> longestFirst(std::vector<std::pair<std::size_t, std::string>> jobs);
 

@@ -123,6 +123,7 @@ public:
         const auto proofFile = fs::path(modelPath(job)).parent_path() / "proof.json";
         std::ofstream out(proofFile);
         out << record.dump(1) << "\n";
+        if (!out) throw std::runtime_error("cannot write " + proofFile.string());
     }
 
     int finish() {

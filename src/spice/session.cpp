@@ -164,6 +164,7 @@ std::pair<double, double> Session::finish() {
     finished_ = true;
     const double wall = now() - started_;
     const double user = usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6;
+    if (WIFSIGNALED(status)) throw SessionError("ngspice ended on signal " + std::to_string(WTERMSIG(status)));
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw SessionError("ngspice exited with status " + std::to_string(WEXITSTATUS(status)));
     if (user > wall)

@@ -13,6 +13,7 @@
 #include "job/characterise.h"
 #include "job/library.h"
 #include "job/proof.h"
+#include "job/pending.h"
 #include "job/prove.h"
 
 using namespace adapt::job;
@@ -500,6 +501,17 @@ TEST(Pending, RowsNeedAReason) {
     EXPECT_THROW(readPending(path.string()), std::runtime_error);
     EXPECT_THROW(readPending("/nonexistent/pending"), std::runtime_error);
     std::filesystem::remove(path);
+}
+
+// Both readers of the list skip the same comment lines
+TEST(Pending, CommentLinesSkippedWhereverTheyStart) {
+    const std::string cases = std::string(ADAPT_SOURCE_DIR) + "/tests/cases/pending/";
+    const auto rows = readPending(cases + "comments.pending");
+    ASSERT_EQ(rows.size(), 1u);
+    EXPECT_EQ(rows[0].key, "study:routed_load");
+    EXPECT_TRUE(adapt::job::pendingViolations(cases + "comments.pending",
+                                              adapt::job::readConfigurations(cases + "configs"))
+                    .empty());
 }
 
 TEST(Convergence, LimitIsRelativeOrAbsoluteWhicheverIsLarger) {

@@ -27,6 +27,8 @@ The tests run the unit tests, prove every written table with `adapttables prove`
 
 `make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. `make study` runs the sampling loop on the committed grids under the job's rule and its alternatives. The method's settings were chosen from its run at a6c8e90, on the 14 grids committed then.
 
+The release report is made from the build of one CI run. `.ci/time` runs `.ci/run` on a fresh clone on every core and then on two, writes reports/ci_time.md and keeps the two-core clone, and `make report REPORT_SOURCE='the two-core run of .ci/time on a clone of COMMIT'` in that clone writes reports/release1.md from its models and signoff logs.
+
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command. The configurations are signoff/sky130hd.toml, signoff/ihp-sg13g2.toml and signoff/sky130hd-extracted.toml, each including its locked limits, which are copied unchanged from the shared lock (without its pending list) and never edited. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
