@@ -64,7 +64,7 @@ Findings of the design review of the plan
        written Liberty and the direct value with a second ngspice deck, and
        fail when either disagrees with what ``adapttables prove`` recorded.
        TableLookup.* cover the lookup off grid and in the last interval.
-       In the two-core run of .ci/time on a clone of db72ae0, a2111oi_2 is
+       In the two-core run of .ci/time on a clone of f48b970, a2111oi_2 is
        written at both sky130 CI corners, every one of its 11 side states
        and 5 default groups passes its proof, and ``check-grids``
        holds the tables of the first unit of each pin, and the default groups
@@ -129,10 +129,9 @@ Findings of the design review of the plan
      - Partly built. A fault run rebuilds one cell at one corner. Seeded
        bisection of five of nine points, one job per constraint table and
        flip-flop leakage at DC are not built.
-     - Both fault entries build with ``make rebuild-one``. ``make ci-time``
-       measured the whole of ``.ci/run`` on a fresh clone at 19 min 55 s on
-       eight cores (a clone of 3d99584) and 48 min 37 s on two (a clone of
-       db72ae0).
+     - Both fault entries build with ``make rebuild-one``. One run of
+       ``.ci/time`` on fresh clones of f48b970 measured the whole of
+       ``.ci/run`` at 14 min 4 s on eight cores and 31 min 8 s on two.
        Finding 3 of our own review below gives the transients measured per
        unit. Pending
        ``sky130hd:liberty:sky130_fd_sc_hd__sdfxtp_1/*/present``,
@@ -479,7 +478,7 @@ every proof round, but not the runs served from the cache.
        capped table to its proof set.
      - RefineGrid.CapJustAboveStartReturnsFalse and
        RefineGrid.CapOnePointShortReturnsFalse cover the capped return. In the
-       models of the two-core run of .ci/time on a clone of c248971 no table
+       models of the two-core run of .ci/time on a clone of f48b970 no table
        of the 128 timing groups is capped, and the largest grid is 24 by 20.
      - closed: the cap is 32 points per axis
    * - 6
@@ -504,7 +503,7 @@ every proof round, but not the runs served from the cache.
      - Every job runs the tight run at the slowest slew and smallest load of
        each unit and fails on a move over 0.2% or 0.05 ps in any of the four
        quantities. In the models of the two-core run of .ci/time on a clone
-       of c248971 the largest move over the 76 CI units was 0.88 of that
+       of f48b970 the largest move over the 76 CI units was 0.88 of that
        limit.
        Batch.PointLoopAltersSourcesAndSetsTemperatureWithoutReset checks that
        the tight tolerances hold for that run alone. The grids were made again
@@ -605,7 +604,10 @@ that started the change.
        76 CI units. With the jobs started longest first, on a clone of
        db72ae0: 48 min 37 s. In that run's models the convergence runs took
        1525 s of the 4192 s of simulation, and its signoff log gives 450 s
-       for the sky130hd faults check. The transients a unit stand as
+       for the sky130hd faults check. On a clone of f48b970, on this
+       machine, the two-core run took 31 min 8 s, the convergence runs 916 s
+       of the 2640 s of simulation and the faults check 283 s. The
+       transients a unit stand as
        ``target:runs_per_unit``, and the projection to the plan's 124 units
        as ``review:budget_at_full_plan``.
    * - 21

@@ -21,7 +21,7 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 | maximum step | ramp / 20 | |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
 
-Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 76 CI units was 0.88 of the limit, in IHP a21oi_1 B1@!A1&!A2 rise_transition at typ_1p20V_25C (250.38 ps against 249.94 ps in the tight run), read from the convergence records of the models that the two-core run of .ci/time on a clone of c248971 built.
+Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 76 CI units was 0.88 of the limit, in IHP a21oi_1 B1@!A1&!A2 rise_transition at typ_1p20V_25C (250.38 ps against 249.94 ps in the tight run), read from the convergence records of the models that the two-core run of .ci/time on a clone of f48b970 built.
 
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 
@@ -53,7 +53,7 @@ The difference between the families mostly measures the polynomial's own error, 
 | The process is the only family fitted and kept. | Kept by leave-one-out instead, no unit is over the bound either (worst 0.93 against 0.96), but the stop rule then judges a model other than the one written, and a loop takes 17.6 s on average against 1.0 s, because the polynomial's nested leave-one-out refits every term subset without each sample. |
 | The picks of a round lie 0.2 apart. | With picks one pitch apart no unit is over the bound either (worst 0.63), but the loops take 52.5 samples on average and 5 of the 14 reach the limit of 66. With 0.2 they take 42.9 and none reaches it. |
 
-The cap costs budget. In the two-core run of .ci/time on a clone of db72ae0 the samples per arc have a median of 48 against the target of 12, and 73 of the 76 units cost more transients than the 49 of the kit's 7 by 7 grid. Both misses stand as target rows in signoff/pending.
+The cap costs budget. In the two-core run of .ci/time on a clone of f48b970 the samples per arc have a median of 48 against the target of 12, and 73 of the 76 units cost more transients than the 49 of the kit's 7 by 7 grid. Both misses stand as target rows in signoff/pending.
 
 ## Surrogate
 

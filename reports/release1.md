@@ -1,6 +1,6 @@
 # Release 1: sampled arcs of the first cells
 
-Made by `adapttables report` from the models of the CI corners built by the two-core run of .ci/time on a clone of db72ae0, whose build started with an empty cache.
+Made by `adapttables report` from the models of the CI corners built by the two-core run of .ci/time on a clone of f48b970, whose build started with an empty cache.
 
 Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes where the process's posterior deviation was largest, until twice that deviation was under half the surrogate's share everywhere or the samples reached 66. Each table was proven at eight Halton points, eight points on the sides of the domain, eight points of highest risk and three slews at each load beyond the samples, with eight fresh risk points for each refit. A sample is one transient with a rising and a falling input edge, so it gives both output edges. Default groups take the slowest side state, and with one side state they share its table and proof. Internal power is not written in release 1. The method is in doc/method.md.
 
@@ -15,9 +15,9 @@ Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes wher
 | units within 49 transients | 3 of 76 |
 | timing groups written, left out | 128, 0 |
 | written groups checked on their dense grid, worst node | 48, 0.85 of the bound |
-| simulation time per unit, mean over the jobs and largest job mean | 55.2 s, 83.9 s |
-| of all simulation time, the convergence runs | 1525 s of 4192 s |
-| unit simulation of the plan's 124 CI units at that mean | 114 CPU minutes, 57 minutes on two cores |
+| simulation time per unit, mean over the jobs and largest job mean | 34.7 s, 48.2 s |
+| of all simulation time, the convergence runs | 916 s of 2640 s |
+| unit simulation of the plan's 124 CI units at that mean | 72 CPU minutes, 36 minutes on two cores |
 
 Simulation time is the wall time of the jobs' ngspice batches without the model load, so it is only meaningful for a build that started with an empty cache.
 
@@ -162,31 +162,37 @@ The proof error is the worst point of the last proof round, written table agains
 
 | Step | Seconds | Source |
 |---|---|---|
-| samples and proof points of every job | 2667 | model.json counters |
-| convergence runs (half step and tight run) | 1525 | model.json counters |
-| model loads | 66 | model.json counters |
-| signoff ihp-sg13g2 liberty | 2 | signoff-ihp-sg13g2.out |
-| signoff ihp-sg13g2 rebuilt | 2 | signoff-ihp-sg13g2.out |
-| signoff ihp-sg13g2 reference | 5 | signoff-ihp-sg13g2.out |
-| signoff ihp-sg13g2 logic | 17 | signoff-ihp-sg13g2.out |
-| signoff ihp-sg13g2 arcs | 21 | signoff-ihp-sg13g2.out |
-| signoff sky130hd liberty | 3 | signoff-sky130hd.out |
-| signoff sky130hd rebuilt | 3 | signoff-sky130hd.out |
-| signoff sky130hd reference | 11 | signoff-sky130hd.out |
-| signoff sky130hd logic | 28 | signoff-sky130hd.out |
-| signoff sky130hd arcs | 34 | signoff-sky130hd.out |
-| signoff sky130hd faults | 450 | signoff-sky130hd.out |
+| samples and proof points of every job | 1724 | model.json counters |
+| convergence runs (half step and tight run) | 916 | model.json counters |
+| model loads | 54 | model.json counters |
+| signoff ihp-sg13g2 rebuilt | 1 | signoff-ihp-sg13g2.out |
+| signoff ihp-sg13g2 liberty | 1 | signoff-ihp-sg13g2.out |
+| signoff ihp-sg13g2 reference | 3 | signoff-ihp-sg13g2.out |
+| signoff ihp-sg13g2 logic | 8 | signoff-ihp-sg13g2.out |
+| signoff ihp-sg13g2 arcs | 12 | signoff-ihp-sg13g2.out |
+| signoff sky130hd-extracted liberty | 0 | signoff-sky130hd-extracted.out |
+| signoff sky130hd-extracted arcs | 0 | signoff-sky130hd-extracted.out |
+| signoff sky130hd-extracted logic | 0 | signoff-sky130hd-extracted.out |
+| signoff sky130hd-extracted reference | 0 | signoff-sky130hd-extracted.out |
+| signoff sky130hd rebuilt | 2 | signoff-sky130hd.out |
+| signoff sky130hd liberty | 2 | signoff-sky130hd.out |
+| signoff sky130hd reference | 8 | signoff-sky130hd.out |
+| signoff sky130hd logic | 16 | signoff-sky130hd.out |
+| signoff sky130hd arcs | 21 | signoff-sky130hd.out |
+| signoff sky130hd faults | 283 | signoff-sky130hd.out |
 
-The jobs' seconds are the wall time of their ngspice batches, each on one thread, summed over the jobs. signoff gives the wall time of each check it ran. Fitting, gridding and the project's own checks are not timed here.
+The jobs' seconds are the wall time of their ngspice batches, each on one thread, summed over the jobs. signoff gives the wall time of each check it ran, read from the signoff logs of the same build. Fitting, gridding and the project's own checks are not timed here.
 
-Shared evenly over two cores, the jobs' simulation and model loads take at least 35.5 minutes, of which the convergence runs are 12.7 minutes, and the longest signoff check, sky130hd faults, takes 450 s.
+Shared evenly over two cores, the jobs' simulation and model loads take at least 22.4 minutes, of which the convergence runs are 7.6 minutes, and the longest signoff check, sky130hd faults, takes 283 s.
 
 ## CI time
 
-Measured by `make ci-time`: `.ci/run` on a fresh clone with an empty HOME, on every core of this machine and on two (taskset -c 0,1). CI may take 60 minutes and the plan aims for 45 on two cores.
+Measured by one run of .ci/time, which runs `.ci/run` on a fresh clone with an empty HOME, once on every core of this machine and once on two (taskset -c 0,1). Each row names the commit of its clone. CI may take 60 minutes and the plan aims for 45 on two cores.
+
+One run of `.ci/time`, started 2026-12-20 16:46 UTC on a clone of f48b970, on a machine with 8 cores.
 
 | Cores | Command | Wall time | Build and characterisation | Checks and signoff | Result |
 |---|---|---|---|---|---|
-| 8 | `bash .ci/run` on a clone of 3d99584 | 19 min 55 s | 787 s | 408 s | pass |
-| 2 | `taskset -c 0,1 bash .ci/run` on a clone of db72ae0 | 48 min 37 s | 2400 s | 516 s | pass |
+| 8 | `bash .ci/run` on a clone of f48b970 | 14 min 4 s | 558 s | 286 s | pass |
+| 2 | `taskset -c 0,1 bash .ci/run` on a clone of f48b970 | 31 min 8 s | 1545 s | 323 s | pass |
 
