@@ -132,6 +132,11 @@ const Corner& Kit::corner(const std::string& cornerName) const {
     throw KitError("kit " + name + " has no corner '" + cornerName + "'");
 }
 
+const Corner& Kit::anchor() const {
+    if (corners.empty()) throw KitError("kit " + name + " has no corner");
+    return corners.front();
+}
+
 std::string Kit::indexLiberty(const std::string& cornerName) const {
     auto found = shippedLiberty.find(cornerName);
     return found != shippedLiberty.end() ? found->second : headerLiberty;

@@ -43,6 +43,8 @@ struct Kit {
     std::vector<Corner> corners;
 
     const Corner& corner(const std::string& cornerName) const;
+    // First corner in the kit file, sampled cold
+    const Corner& anchor() const;
     // corner's shipped Liberty, else header
     std::string indexLiberty(const std::string& cornerName) const;
 };
