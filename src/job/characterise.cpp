@@ -7,8 +7,10 @@
 #include <fstream>
 #include <iostream>
 #include <limits>
+#include <memory>
 #include <set>
 
+#include "job/prior.h"
 #include "job/proof.h"
 #include "liberty/parser.h"
 #include "spice/deck.h"
@@ -173,9 +175,16 @@ void fitAll(SampleSet& set, const model::Domain& domain, const SamplingRule& rul
             samples.push_back({domain.slewAt(set.lattice[i].uf()), domain.loadAt(set.lattice[i].vf()),
                                set.values[i].at(quantity)});
         model::Families fits;
+        const auto prior = set.priors.find(quantity);
         if (rule.needsPolynomial()) {
             fits = model::fitFamilies(samples, domain, kSurrogateShare);
-            if (!rule.keepByLeaveOneOut) fits.processKept = true;
+            if (prior != set.priors.end())
+                fits.process = model::fitGaussianProcess(samples, domain, kSurrogateShare, prior->second);
+            fits.processKept = !rule.keepByLeaveOneOut ||
+                               fits.process.worstRatio < fits.polynomial.worstRatio;
+        } else if (prior != set.priors.end()) {
+            fits.process = model::fitGaussianProcess(samples, domain, kSurrogateShare, prior->second);
+            fits.processKept = true;
         } else {
             fits.process = model::fitGaussianProcess(samples, domain, kSurrogateShare);
             fits.processKept = true;
@@ -264,6 +273,7 @@ struct Arc {
     std::vector<Unit> units;              // several for a default
     bool isDefault = false;
     SampleSet set;                        // units only
+    std::string prior = "none";           // source of the units' prior
     std::vector<const Arc*> states;       // defaults only
     std::vector<double> gridSlew, gridLoad;
     std::map<std::string, table::Table> tables;
@@ -516,6 +526,7 @@ json arcJson(const Arc& arc, const model::Domain& domain) {
                            {"node", {arc.set.lattice[i].u, arc.set.lattice[i].v}},
                            {"values", arc.set.values[i]}});
     out["samples"] = samples;
+    out["prior"] = arc.prior;
     out["stop_risk"] = arc.set.stopRisk;
     out["indicator"] = model::indicatorName(kIndicator);
     out["convergence"] = arc.convergence;
@@ -528,7 +539,33 @@ json arcJson(const Arc& arc, const model::Domain& domain) {
 
 // Steps of one job
 
-std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell) {
+// Anchor's same unit, else the pin's first side state
+void takePrior(Arc& arc, const std::vector<Arc>& arcs, const AnchorModel* anchor) {
+    const Unit& unit = arc.units.front();
+    if (anchor) {
+        const auto means = anchor->means.find(arc.name);
+        if (means == anchor->means.end())
+            throw std::runtime_error("anchor model " + anchor->path + " has no arc " + arc.name);
+        arc.prior = anchorSource(anchor->corner, arc.name);
+        for (const auto& quantity : kQuantities)
+            arc.set.priors[quantity] = {means->second.at(quantity), arc.prior, kPriorWarped};
+        return;
+    }
+    for (const auto& first : arcs) {
+        const Unit& other = first.units.front();
+        if (other.output != unit.output || other.state.pin != unit.state.pin) continue;
+        if (&first == &arc) return;
+        arc.prior = sideStateSource(first.name);
+        for (const auto& quantity : kQuantities) {
+            const model::Surrogate* mean = first.set.fits.at(quantity).kept().model.get();
+            arc.set.priors[quantity] = {[mean](double slew, double load) { return mean->predict(slew, load); },
+                                        arc.prior, kPriorWarped};
+        }
+        return;
+    }
+}
+
+std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell, const AnchorModel* anchor) {
     std::vector<Arc> arcs;
     for (const auto& unit : cellUnits(cell)) {
         Arc arc;
@@ -537,6 +574,7 @@ std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell) {
         arcs.push_back(std::move(arc));
     }
     for (auto& arc : arcs) {
+        takePrior(arc, arcs, anchor);
         work.sample(arc);
         work.grid(arc);
         for (int round = 0;; ++round) {
@@ -556,7 +594,8 @@ std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell) {
             ++arc.refits;
             work.grid(arc);
         }
-        std::cerr << cell.name << " " << arc.name << ": " << arc.set.lattice.size() << " samples, stop risk "
+        std::cerr << cell.name << " " << arc.name << ": " << arc.set.lattice.size() << " samples, prior "
+                  << arc.prior << ", stop risk "
                   << arc.set.stopRisk << ", worst proof " << arc.worstRatio << " of the bound, "
                   << (arc.passed ? "passed" : "missed: " + arc.reason) << "\n";
     }
@@ -659,10 +698,14 @@ json characterise(const Job& job) {
     const auto& cell = kit::findCell(cells, job.cell);
     const auto domain = cellDomain(kit, corner.name, cell);
 
+    std::unique_ptr<AnchorModel> anchor;
+    if (job.variant != "plain" || job.corner != kit.anchor().name)
+        anchor = std::make_unique<AnchorModel>(readAnchor(anchorPath(job, kit), job.kit, job.cell, kit.anchor().name));
+
     Bench bench(job.root, job.build, kit, job.variant, corner, cell, "characterise");
     const auto logicStates = checkFunction(bench, cell, corner.vdd);
     Characteriser work(job, bench, domain);
-    const auto arcs = proveUnits(work, cell);
+    const auto arcs = proveUnits(work, cell, anchor.get());
     const auto defaults = buildDefaults(work, arcs);
     const auto capacitance = pinCapacitance(cell, arcs, domain.domain);
     bench.finish();

@@ -85,6 +85,7 @@ struct SampleSet {
     std::vector<model::LatticePoint> lattice;
     std::vector<Values> values;
     std::map<std::string, model::Families> fits;
+    std::map<std::string, model::Prior> priors;   // by quantity, empty when cold
     double stopRisk = 0;   // highest free risk at stop
 };
 

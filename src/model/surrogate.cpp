@@ -213,17 +213,66 @@ double kernel(double du, double dv, double lengthU, double lengthV) {
     return (1.0 + r + r * r / 3.0) * std::exp(-r);
 }
 
+const char* const priorTermName = "p(k_s*s, k_c*C)";
+
+// Cold trend or [p, 1, s, C]
+struct Trend {
+    int size = 2;
+    MeanFunction prior;
+    std::string source;
+    Warp warp;
+    // Warp and least-squares coefficients without each sample
+    std::vector<std::pair<Warp, Eigen::Vector4d>> jackknife;
+
+    // Jackknife variance of the least-squares trend, in ps^2
+    double warpVariance(const Domain& domain, double slew, double load) const {
+        if (jackknife.size() < 2) return 0;
+        const double s = slew / domain.slewMax, c = load / domain.loadMax;
+        std::vector<double> predicted;
+        double mean = 0;
+        for (const auto& [warp, coefficients] : jackknife) {
+            const Eigen::Vector4d row(prior(warp.slew * slew, warp.load * load) / picosecond, 1, s, c);
+            predicted.push_back(row.dot(coefficients));
+            mean += predicted.back();
+        }
+        mean /= double(predicted.size());
+        double sum = 0;
+        for (double value : predicted) sum += (value - mean) * (value - mean);
+        return sum * double(predicted.size() - 1) / double(predicted.size());
+    }
+
+    Eigen::VectorXd row(const Domain& domain, double slew, double load) const {
+        const double s = slew / domain.slewMax, c = load / domain.loadMax;
+        if (!prior) return trendRow(size, s, c);
+        Eigen::VectorXd out(4);
+        out << prior(warp.slew * slew, warp.load * load) / picosecond, 1, s, c;
+        return out;
+    }
+
+    std::vector<std::string> names() const {
+        if (prior) return {priorTermName, "1", "s", "C"};
+        if (size == basisSize) return {termNames.begin(), termNames.end()};
+        std::vector<std::string> cold{"1", "C", "s", "s*C"};
+        cold.resize(std::size_t(size));
+        return cold;
+    }
+};
+
 class GaussianProcess : public Surrogate {
 public:
     GaussianProcess(const Domain& domain, double lengthU, double lengthV,
-                    std::vector<std::array<double, 2>> points, Eigen::VectorXd beta,
-                    Eigen::VectorXd alpha, Eigen::MatrixXd inverse, Eigen::MatrixXd trend,
-                    Eigen::MatrixXd gramInverse, double variance)
+                    std::vector<std::array<double, 2>> points, Trend trend, Eigen::VectorXd beta,
+                    Eigen::VectorXd alpha, Eigen::MatrixXd inverse, Eigen::MatrixXd trendMatrix,
+                    Eigen::MatrixXd gramInverse, double variance, bool meanOnly = false)
         : Surrogate(domain), lengthU_(lengthU), lengthV_(lengthV), points_(std::move(points)),
-          beta_(std::move(beta)), alpha_(std::move(alpha)), inverse_(std::move(inverse)),
-          trend_(std::move(trend)), gramInverse_(std::move(gramInverse)), variance_(variance) {}
+          trend_(std::move(trend)), beta_(std::move(beta)), alpha_(std::move(alpha)), inverse_(std::move(inverse)),
+          trendMatrix_(std::move(trendMatrix)), gramInverse_(std::move(gramInverse)), variance_(variance),
+          meanOnly_(meanOnly) {}
 
     std::string family() const override { return "gaussian_process"; }
+    double lengthU() const { return lengthU_; }
+    double lengthV() const { return lengthV_; }
+    void recalibrate(double variance) { variance_ = variance; }
 
     nlohmann::json describe() const override {
         std::vector<double> beta(beta_.data(), beta_.data() + beta_.size());
@@ -231,25 +280,26 @@ public:
         nlohmann::json points = nlohmann::json::array();
         for (const auto& point : points_)
             points.push_back({point[0], point[1]});
-        const std::vector<const char*> trendNames =
-            beta_.size() == basisSize ? std::vector<const char*>(termNames.begin(), termNames.end())
-                                      : std::vector<const char*>{"1", "C", "s", "s*C"};
-        return {{"family", family()},
-                {"value_unit", "ps"},
-                {"kernel", "matern_5_2"},
-                {"coordinates", "cbrt(slew / slew_max), cbrt(load / load_max)"},
-                {"length_u", lengthU_},
-                {"length_v", lengthV_},
-                {"nugget", relativeNugget},
-                {"trend", std::vector<const char*>(trendNames.begin(), trendNames.begin() + beta_.size())},
-                {"trend_coefficients", beta},
-                {"points_uv", points},
-                {"weights", alpha},
-                {"variance_ps2", variance_}};
+        nlohmann::json out = {{"family", family()},
+                              {"value_unit", "ps"},
+                              {"kernel", "matern_5_2"},
+                              {"coordinates", "cbrt(slew / slew_max), cbrt(load / load_max)"},
+                              {"length_u", lengthU_},
+                              {"length_v", lengthV_},
+                              {"nugget", relativeNugget},
+                              {"trend", trend_.names()},
+                              {"trend_coefficients", beta},
+                              {"points_uv", points},
+                              {"weights", alpha},
+                              {"variance_ps2", variance_}};
+        if (trend_.prior)
+            out["prior"] = {{"source", trend_.source}, {"k_s", trend_.warp.slew}, {"k_c", trend_.warp.load}};
+        return out;
     }
 
     // Universal kriging variance
     double deviation(double slew, double load) const override {
+        if (meanOnly_) throw std::logic_error("a process read back from its description has no deviation");
         const auto point = processPoint(domain_, slew, load);
         const Eigen::Index n = Eigen::Index(points_.size());
         Eigen::VectorXd k(n);
@@ -257,18 +307,16 @@ public:
             k(i) = kernel(point[0] - points_[std::size_t(i)][0], point[1] - points_[std::size_t(i)][1], lengthU_,
                           lengthV_);
         const Eigen::VectorXd inverseK = inverse_ * k;
-        const Eigen::VectorXd w =
-            trendRow(int(beta_.size()), slew / domain_.slewMax, load / domain_.loadMax) - trend_.transpose() * inverseK;
+        const Eigen::VectorXd w = trend_.row(domain_, slew, load) - trendMatrix_.transpose() * inverseK;
         const double share = 1.0 - k.dot(inverseK) + w.dot(gramInverse_ * w);
-        return std::sqrt(variance_ * std::max(share, 0.0)) * picosecond;
+        return std::sqrt(variance_ * std::max(share, 0.0) + trend_.warpVariance(domain_, slew, load)) * picosecond;
     }
 
 protected:
     double inside(double slew, double load) const override {
         const auto point = processPoint(domain_, slew, load);
         const double u = point[0], v = point[1];
-        double sum = trendRow(static_cast<int>(beta_.size()), slew / domain_.slewMax,
-                              load / domain_.loadMax).dot(beta_);
+        double sum = trend_.row(domain_, slew, load).dot(beta_);
         for (std::size_t i = 0; i < points_.size(); ++i)
             sum += alpha_(static_cast<Eigen::Index>(i)) *
                    kernel(u - points_[i][0], v - points_[i][1], lengthU_, lengthV_);
@@ -278,10 +326,12 @@ protected:
 private:
     double lengthU_, lengthV_;
     std::vector<std::array<double, 2>> points_;
+    Trend trend_;
     Eigen::VectorXd beta_;   // in ps
     Eigen::VectorXd alpha_;  // in ps
-    Eigen::MatrixXd inverse_, trend_, gramInverse_;
+    Eigen::MatrixXd inverse_, trendMatrix_, gramInverse_;
     double variance_;        // in ps^2
+    bool meanOnly_;
 };
 
 struct KrigingFit {
@@ -344,25 +394,25 @@ KrigingFit krige(const std::vector<std::array<double, 2>>& points, const Eigen::
 }
 
 Fit gaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
-                    const table::Bound& share, const std::vector<std::array<double, 2>>& lengths) {
+                    const table::Bound& share, const std::vector<std::array<double, 2>>& lengths, Trend trend) {
     checkSamples(samples, domain);
     const std::size_t n = samples.size();
-    const int trendCount = trendSize(n);
+    if (!trend.prior) trend.size = trendSize(n);
 
     std::vector<std::array<double, 2>> points;
-    Eigen::MatrixXd trend(static_cast<Eigen::Index>(n), trendCount);
+    Eigen::MatrixXd trendMatrix(static_cast<Eigen::Index>(n), trend.prior ? 4 : trend.size);
     Eigen::VectorXd valuesPs(static_cast<Eigen::Index>(n));
     for (std::size_t i = 0; i < n; ++i) {
         const Sample& sample = samples[i];
         points.push_back(processPoint(domain, sample.slew, sample.load));
-        trend.row(static_cast<Eigen::Index>(i)) =
-            trendRow(trendCount, sample.slew / domain.slewMax, sample.load / domain.loadMax);
+        trendMatrix.row(static_cast<Eigen::Index>(i)) = trend.row(domain, sample.slew, sample.load);
         valuesPs(static_cast<Eigen::Index>(i)) = sample.value / picosecond;
     }
+    if (!trendMatrix.allFinite()) throw std::runtime_error("the prior " + trend.source + " is not finite at a sample");
 
     KrigingFit best;
     for (const auto& length : lengths) {
-        KrigingFit candidate = krige(points, trend, valuesPs, samples, share, length[0], length[1]);
+        KrigingFit candidate = krige(points, trendMatrix, valuesPs, samples, share, length[0], length[1]);
         if (candidate.beta.size() == 0) continue;
         if (best.beta.size() == 0 || clearlyBelow(candidate.worst, best.worst))
             best = std::move(candidate);
@@ -371,14 +421,177 @@ Fit gaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
         throw std::runtime_error("Gaussian process fit failed at every length scale");
 
     Fit fit;
-    fit.model = std::make_unique<GaussianProcess>(domain, best.lengthU, best.lengthV, points, best.beta,
-                                                  best.alpha, best.inverse, trend, best.gramInverse,
-                                                  best.variance);
+    fit.model = std::make_unique<GaussianProcess>(domain, best.lengthU, best.lengthV, points, std::move(trend),
+                                                  best.beta, best.alpha, best.inverse, trendMatrix,
+                                                  best.gramInverse, best.variance);
     for (double residual : best.residual)
         fit.looResidual.push_back(residual * picosecond);
     fit.looRatio = best.ratio;
     fit.worstRatio = best.worst;
     return fit;
+}
+
+std::vector<std::array<double, 2>> allLengths() {
+    std::vector<std::array<double, 2>> lengths;
+    for (double lengthU : lengthGrid)
+        for (double lengthV : lengthGrid)
+            lengths.push_back({lengthU, lengthV});
+    return lengths;
+}
+
+// Prior column at every sample for every warp, so leave-one-out searches reuse it
+class WarpCandidates {
+public:
+    WarpCandidates(const std::vector<Sample>& samples, const Domain& domain, const Prior& prior) {
+        if (!prior.mean) throw std::invalid_argument("a warp search needs a prior mean");
+        std::vector<double> factors{1.0};
+        if (prior.warped) {
+            factors = warpGrid();
+            // nearest 1 first, so a tie keeps it
+            std::stable_sort(factors.begin(), factors.end(), [](double a, double b) {
+                return std::fabs(std::log(a)) < std::fabs(std::log(b)) - 1e-12;
+            });
+        }
+        for (double slew : factors)
+            for (double load : factors) warps_.push_back({slew, load, 0});
+        std::stable_sort(warps_.begin(), warps_.end(), [](const Warp& a, const Warp& b) {
+            return std::fabs(std::log(a.slew)) + std::fabs(std::log(a.load)) <
+                   std::fabs(std::log(b.slew)) + std::fabs(std::log(b.load)) - 1e-12;
+        });
+
+        const Eigen::Index n = Eigen::Index(samples.size());
+        rest_.resize(n, 3);
+        values_.resize(n);
+        weights_.resize(n);
+        for (Eigen::Index i = 0; i < n; ++i) {
+            const Sample& sample = samples[std::size_t(i)];
+            rest_.row(i) << 1, sample.slew / domain.slewMax, sample.load / domain.loadMax;
+            values_(i) = sample.value / picosecond;
+            weights_(i) = fitWeight(values_(i));
+        }
+        for (const Warp& warp : warps_) {
+            Eigen::VectorXd column(n);
+            for (Eigen::Index i = 0; i < n; ++i) {
+                const Sample& sample = samples[std::size_t(i)];
+                column(i) = prior.mean(warp.slew * sample.slew, warp.load * sample.load) / picosecond;
+            }
+            columns_.push_back(column);
+        }
+    }
+
+    // Lowest score, without sample left when it is not -1
+    Warp best(Eigen::Index left = -1) const {
+        const std::size_t k = bestIndex(left);
+        if (k == warps_.size()) return {1, 1, std::numeric_limits<double>::infinity()};
+        return {warps_[k].slew, warps_[k].load, score(columns_[k], left)};
+    }
+
+    // Best warp and its coefficients without each sample
+    std::vector<std::pair<Warp, Eigen::Vector4d>> jackknife() const {
+        std::vector<std::pair<Warp, Eigen::Vector4d>> out;
+        for (Eigen::Index left = 0; left < values_.size(); ++left) {
+            const std::size_t k = bestIndex(left);
+            if (k == warps_.size()) return {};
+            Eigen::MatrixXd weighted;
+            Eigen::VectorXd target;
+            system(columns_[k], left, weighted, target);
+            out.push_back({warps_[k], weighted.colPivHouseholderQr().solve(target)});
+        }
+        return out;
+    }
+
+private:
+    std::size_t bestIndex(Eigen::Index left) const {
+        std::size_t found = warps_.size();
+        double lowest = std::numeric_limits<double>::infinity();
+        for (std::size_t k = 0; k < warps_.size(); ++k) {
+            const double score = this->score(columns_[k], left);
+            if (std::isfinite(score) && (found == warps_.size() || clearlyBelow(score, lowest))) {
+                found = k;
+                lowest = score;
+            }
+        }
+        return found;
+    }
+
+    void system(const Eigen::VectorXd& column, Eigen::Index left, Eigen::MatrixXd& weighted,
+                Eigen::VectorXd& target) const {
+        const Eigen::Index n = values_.size() - (left >= 0 ? 1 : 0);
+        weighted.resize(n, 4);
+        target.resize(n);
+        for (Eigen::Index i = 0, k = 0; i < values_.size(); ++i) {
+            if (i == left) continue;
+            weighted(k, 0) = column(i);
+            weighted.block(k, 1, 1, 3) = rest_.row(i);
+            weighted.row(k) *= weights_(i);
+            target(k) = weights_(i) * values_(i);
+            ++k;
+        }
+    }
+
+    // Weighted least squares of [p, 1, s, C], leave-one-out; infinite when singular
+    double score(const Eigen::VectorXd& column, Eigen::Index left) const {
+        const Eigen::Index n = values_.size() - (left >= 0 ? 1 : 0);
+        Eigen::MatrixXd weighted(n, 4);
+        Eigen::VectorXd target(n);
+        for (Eigen::Index i = 0, k = 0; i < values_.size(); ++i) {
+            if (i == left) continue;
+            weighted(k, 0) = column(i);
+            weighted.block(k, 1, 1, 3) = rest_.row(i);
+            weighted.row(k) *= weights_(i);
+            target(k) = weights_(i) * values_(i);
+            ++k;
+        }
+        if (!weighted.allFinite() || n <= 4) return std::numeric_limits<double>::infinity();
+        Eigen::ColPivHouseholderQR<Eigen::MatrixXd> qr(weighted);
+        if (qr.rank() < 4) return std::numeric_limits<double>::infinity();
+        const Eigen::VectorXd error = target - weighted * qr.solve(target);
+        const Eigen::MatrixXd q = qr.householderQ() * Eigen::MatrixXd::Identity(n, 4);
+        double sum = 0;
+        for (Eigen::Index i = 0; i < n; ++i) {
+            const double leverage = q.row(i).squaredNorm();
+            if (1.0 - leverage <= 1e-9) return std::numeric_limits<double>::infinity();
+            const double residual = error(i) / (1.0 - leverage);
+            sum += residual * residual;
+        }
+        return sum;
+    }
+
+    std::vector<Warp> warps_;
+    std::vector<Eigen::VectorXd> columns_;
+    Eigen::MatrixXd rest_;   // 1, s, C
+    Eigen::VectorXd values_, weights_;
+};
+
+// The warp is searched again without each sample, so the variance carries the warp's own
+// leave-one-out error and a warp from outside the grid shows as uncertainty.
+double nestedVariance(const std::vector<Sample>& samples, const Domain& domain, const Trend& trend,
+                      const WarpCandidates& candidates, double lengthU, double lengthV) {
+    const Eigen::Index n = Eigen::Index(samples.size());
+    std::vector<std::array<double, 2>> points;
+    Eigen::VectorXd valuesPs(n);
+    for (Eigen::Index i = 0; i < n; ++i) {
+        points.push_back(processPoint(domain, samples[std::size_t(i)].slew, samples[std::size_t(i)].load));
+        valuesPs(i) = samples[std::size_t(i)].value / picosecond;
+    }
+    double sum = 0;
+    for (Eigen::Index left = 0; left < n; ++left) {
+        Trend without = trend;
+        without.warp = candidates.best(left);
+        if (!std::isfinite(without.warp.score)) return std::numeric_limits<double>::infinity();
+        Eigen::MatrixXd trendMatrix(n, 4);
+        for (Eigen::Index i = 0; i < n; ++i)
+            trendMatrix.row(i) = without.row(domain, samples[std::size_t(i)].slew, samples[std::size_t(i)].load);
+        const KrigingFit fit = krige(points, trendMatrix, valuesPs, samples, table::Bound{1, 0}, lengthU, lengthV);
+        if (fit.beta.size() == 0) return std::numeric_limits<double>::infinity();
+        const Eigen::MatrixXd& inverse = fit.inverse;
+        const Eigen::MatrixXd inverseTrend = inverse * trendMatrix;
+        const Eigen::MatrixXd q = inverse - inverseTrend * fit.gramInverse * inverseTrend.transpose();
+        if (!(q(left, left) > 0)) return std::numeric_limits<double>::infinity();
+        const double residual = (q.row(left) * valuesPs)(0) / q(left, left);
+        sum += residual * residual * q(left, left);
+    }
+    return sum / double(n);
 }
 
 }  // namespace
@@ -520,18 +733,154 @@ Fit fitPolynomial(const std::vector<Sample>& samples, const Domain& domain,
 
 Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
                        const table::Bound& share) {
-    std::vector<std::array<double, 2>> lengths;
-    for (double lengthU : lengthGrid)
-        for (double lengthV : lengthGrid)
-            lengths.push_back({lengthU, lengthV});
-    return gaussianProcess(samples, domain, share, lengths);
+    return gaussianProcess(samples, domain, share, allLengths(), Trend{});
 }
 
 Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
                        const table::Bound& share, double lengthU, double lengthV) {
     if (!std::isfinite(lengthU) || !(lengthU > 0) || !std::isfinite(lengthV) || !(lengthV > 0))
         throw std::invalid_argument("length scales must be finite and positive");
-    return gaussianProcess(samples, domain, share, {{lengthU, lengthV}});
+    return gaussianProcess(samples, domain, share, {{lengthU, lengthV}}, Trend{});
+}
+
+std::vector<double> warpGrid() {
+    constexpr int steps = 16;
+    std::vector<double> grid;
+    for (int i = 0; i <= steps; ++i) grid.push_back(0.4 * std::pow(2.5 / 0.4, double(i) / steps));
+    grid[steps / 2] = 1.0;
+    return grid;
+}
+
+Warp searchWarp(const std::vector<Sample>& samples, const Domain& domain, const Prior& prior) {
+    checkSamples(samples, domain);
+    const Warp best = WarpCandidates(samples, domain, prior).best();
+    if (!std::isfinite(best.score))
+        throw std::runtime_error("the prior " + prior.source + " is singular with [1, s, C] at every warp");
+    return best;
+}
+
+Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
+                       const table::Bound& share, const Prior& prior) {
+    checkSamples(samples, domain);
+    const WarpCandidates candidates(samples, domain, prior);
+    Trend trend;
+    trend.prior = prior.mean;
+    trend.source = prior.source;
+    trend.warp = candidates.best();
+    if (!std::isfinite(trend.warp.score))
+        throw std::runtime_error("the prior " + prior.source + " is singular with [1, s, C] at every warp");
+    trend.jackknife = candidates.jackknife();
+    Fit fit = gaussianProcess(samples, domain, share, allLengths(), trend);
+    auto& process = static_cast<GaussianProcess&>(*fit.model);
+    process.recalibrate(nestedVariance(samples, domain, trend, candidates, process.lengthU(), process.lengthV()));
+    return fit;
+}
+
+namespace {
+
+double finiteNumber(const nlohmann::json& description, const char* key) {
+    if (!description.contains(key) || !description[key].is_number())
+        throw std::runtime_error(std::string("model description has no number ") + key);
+    const double value = description[key].get<double>();
+    if (!std::isfinite(value)) throw std::runtime_error(std::string("model description has a non-finite ") + key);
+    return value;
+}
+
+std::vector<double> numbers(const nlohmann::json& description, const char* key) {
+    if (!description.contains(key) || !description[key].is_array())
+        throw std::runtime_error(std::string("model description has no list ") + key);
+    std::vector<double> out;
+    for (const auto& item : description[key]) {
+        if (!item.is_number() || !std::isfinite(item.get<double>()))
+            throw std::runtime_error(std::string("model description has a non-number in ") + key);
+        out.push_back(item.get<double>());
+    }
+    return out;
+}
+
+std::vector<std::string> names(const nlohmann::json& description, const char* key) {
+    if (!description.contains(key) || !description[key].is_array())
+        throw std::runtime_error(std::string("model description has no list ") + key);
+    std::vector<std::string> out;
+    for (const auto& item : description[key]) {
+        if (!item.is_string()) throw std::runtime_error(std::string("model description has a non-name in ") + key);
+        out.push_back(item.get<std::string>());
+    }
+    return out;
+}
+
+Eigen::VectorXd vector(const std::vector<double>& values) {
+    return Eigen::Map<const Eigen::VectorXd>(values.data(), Eigen::Index(values.size()));
+}
+
+std::unique_ptr<Surrogate> readProcess(const nlohmann::json& description, const Domain& domain,
+                                       const std::function<MeanFunction(const std::string&)>& priorOf) {
+    if (description.value("kernel", "") != "matern_5_2" ||
+        description.value("coordinates", "") != "cbrt(slew / slew_max), cbrt(load / load_max)" ||
+        description.value("value_unit", "") != "ps")
+        throw std::runtime_error("model description has another kernel, coordinates or unit");
+    const double lengthU = finiteNumber(description, "length_u");
+    const double lengthV = finiteNumber(description, "length_v");
+    if (!(lengthU > 0) || !(lengthV > 0)) throw std::runtime_error("model description has a length scale not above 0");
+
+    Trend trend;
+    const auto trendNames = names(description, "trend");
+    if (description.contains("prior")) {
+        const auto& prior = description["prior"];
+        if (!prior.is_object() || !prior.contains("source") || !prior["source"].is_string())
+            throw std::runtime_error("model description has a prior without a source");
+        trend.source = prior["source"].get<std::string>();
+        trend.warp = {finiteNumber(prior, "k_s"), finiteNumber(prior, "k_c"), 0};
+        trend.prior = priorOf(trend.source);
+        if (!trend.prior) throw std::runtime_error("no mean for the prior " + trend.source);
+    } else {
+        trend.size = int(trendNames.size());
+    }
+    if (trendNames != trend.names() || (!trend.prior && trend.size != 2 && trend.size != 4 && trend.size != basisSize))
+        throw std::runtime_error("model description has an unknown trend");
+
+    const auto beta = numbers(description, "trend_coefficients");
+    const auto alpha = numbers(description, "weights");
+    if (beta.size() != trendNames.size()) throw std::runtime_error("model description has one trend coefficient per term missing");
+    if (!description.contains("points_uv") || !description["points_uv"].is_array())
+        throw std::runtime_error("model description has no list points_uv");
+    std::vector<std::array<double, 2>> points;
+    for (const auto& point : description["points_uv"]) {
+        if (!point.is_array() || point.size() != 2 || !point[0].is_number() || !point[1].is_number())
+            throw std::runtime_error("model description has a point that is not two numbers");
+        points.push_back({point[0].get<double>(), point[1].get<double>()});
+    }
+    if (points.size() != alpha.size() || points.empty())
+        throw std::runtime_error("model description has not one weight per point");
+    return std::make_unique<GaussianProcess>(domain, lengthU, lengthV, std::move(points), std::move(trend),
+                                             vector(beta), vector(alpha), Eigen::MatrixXd(), Eigen::MatrixXd(),
+                                             Eigen::MatrixXd(), 0.0, true);
+}
+
+std::unique_ptr<Surrogate> readPolynomial(const nlohmann::json& description, const Domain& domain) {
+    std::vector<int> terms;
+    for (const auto& name : names(description, "terms")) {
+        const auto at = std::find(termNames.begin(), termNames.end(), name);
+        if (at == termNames.end()) throw std::runtime_error("model description has an unknown term " + name);
+        terms.push_back(int(at - termNames.begin()));
+    }
+    const auto coefficients = numbers(description, "coefficients_s");
+    if (coefficients.size() != terms.size() || terms.empty())
+        throw std::runtime_error("model description has not one coefficient per term");
+    return std::make_unique<Polynomial>(domain, std::move(terms), coefficients);
+}
+
+}  // namespace
+
+std::unique_ptr<Surrogate> readSurrogate(const nlohmann::json& description, const Domain& domain,
+                                         const std::function<MeanFunction(const std::string&)>& priorOf) {
+    checkDomain(domain);
+    if (!description.is_object() || !description.contains("family") || !description["family"].is_string())
+        throw std::runtime_error("model description has no family");
+    const auto family = description["family"].get<std::string>();
+    if (family == "gaussian_process") return readProcess(description, domain, priorOf);
+    if (family == "polynomial") return readPolynomial(description, domain);
+    throw std::runtime_error("model description has an unknown family " + family);
 }
 
 Families fitFamilies(const std::vector<Sample>& samples, const Domain& domain, const table::Bound& share) {

@@ -43,6 +43,27 @@ protected:
     Domain domain_;
 };
 
+// Mean of an earlier fit, in seconds at (slew, load)
+using MeanFunction = std::function<double(double, double)>;
+
+// A prior enters the process trend as [p(k_s s, k_c C), 1, s, C].
+struct Prior {
+    MeanFunction mean;
+    std::string source;   // written with the model
+    bool warped = true;   // false keeps k_s = k_c = 1
+};
+
+// Log grid from 0.4 to 2.5, 1 in the middle
+std::vector<double> warpGrid();
+
+struct Warp {
+    double slew = 1, load = 1;
+    double score = 0;   // sum of squared weighted leave-one-out residuals
+};
+
+// Least squares of the prior trend at the samples; ties keep the warp nearest 1.
+Warp searchWarp(const std::vector<Sample>& samples, const Domain& domain, const Prior& prior);
+
 // Large-load extension, both families
 double extendInLoad(const Domain& domain, double slew, double load,
                     const std::function<double(double, double)>& inside);
@@ -65,6 +86,14 @@ Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
 // Fixed length scales, for tests
 Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
                        const table::Bound& share, double lengthU, double lengthV);
+
+// Prior in the trend, warp searched
+Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
+                       const table::Bound& share, const Prior& prior);
+
+// Mean only, from describe(); priorOf gives the mean a prior source names.
+std::unique_ptr<Surrogate> readSurrogate(const nlohmann::json& description, const Domain& domain,
+                                         const std::function<MeanFunction(const std::string&)>& priorOf);
 
 // fitFamilies keeps the lower worst leave-one-out ratio and the polynomial on a tie.
 struct Families {

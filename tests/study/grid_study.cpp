@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <fstream>
 #include <future>
 #include <map>
 #include <string>
@@ -12,6 +13,8 @@
 
 #include "job/characterise.h"
 #include "job/grids.h"
+#include "job/prior.h"
+#include "kit/kit.h"
 
 namespace fs = std::filesystem;
 using namespace adapt;
@@ -25,6 +28,7 @@ const std::vector<Indicator> kIndicators{Indicator::disagreement, Indicator::dev
 
 struct Unit {
     std::string name;
+    std::string variant = "plain";
     job::TruthGrid grid;
     model::Domain domain;
 };
@@ -40,6 +44,7 @@ std::vector<Unit> units() {
         Unit unit;
         unit.grid = job::readTruthGrid(file.string());
         unit.name = unit.grid.cell + " " + unit.grid.corner + " " + unit.grid.unit;
+        if (file.string().find("/extracted/") != std::string::npos) unit.variant = "extracted";
         unit.domain = {unit.grid.slews.front(), unit.grid.slews.back(), unit.grid.loads.front(), unit.grid.loads.back()};
         out.push_back(unit);
     }
@@ -119,7 +124,8 @@ void score(const job::SampleSet& set, const Unit& unit, std::map<Indicator, Capt
 }
 
 // job's loop on grid nodes
-Outcome run(const Unit& unit, job::SamplingRule rule, bool scored) {
+Outcome run(const Unit& unit, job::SamplingRule rule, bool scored,
+            const std::map<std::string, model::Prior>& priors = {}, job::SampleSet* kept = nullptr) {
     rule.candidates.assign(std::size_t(model::kLattice * model::kLattice), false);
     for (int u = 0; u < model::kLattice; ++u)
         for (int v = 0; v < model::kLattice; ++v) rule.candidates[std::size_t(model::nodeIndex({u, v}))] = onGrid({u, v});
@@ -140,6 +146,7 @@ Outcome run(const Unit& unit, job::SamplingRule rule, bool scored) {
 
     Outcome outcome;
     job::SampleSet set;
+    set.priors = priors;
     const int limit = rule.limit;
     for (int size = 9;; size += job::kPicksPerRound) {
         rule.limit = std::min(size, limit);
@@ -164,9 +171,11 @@ Outcome run(const Unit& unit, job::SamplingRule rule, bool scored) {
                     ++beyond;
             }
     outcome.beyond = double(beyond) / unsampled;
+    if (kept) *kept = std::move(set);
+    const auto& fitted = kept ? *kept : set;
     for (int i = 0; i < job::kGridPoints; ++i)
         for (int j = 0; j < job::kGridPoints; ++j) {
-            const double error = trueError(set, unit, i, j);
+            const double error = trueError(fitted, unit, i, j);
             if (error > 1) ++outcome.over;
             if (error > outcome.worst) {
                 outcome.worst = error;
@@ -177,10 +186,174 @@ Outcome run(const Unit& unit, job::SamplingRule rule, bool scored) {
     return outcome;
 }
 
+// Runs every task on all cores
+template <typename Task>
+std::vector<Outcome> runAll(std::vector<Task>& tasks) {
+    std::vector<Outcome> outcomes(tasks.size());
+    const std::size_t workers = std::max(1u, std::thread::hardware_concurrency());
+    for (std::size_t start = 0; start < tasks.size(); start += workers) {
+        std::vector<std::future<Outcome>> running;
+        for (std::size_t k = start; k < std::min(tasks.size(), start + workers); ++k)
+            running.push_back(std::async(std::launch::async, [&task = tasks[k]] {
+                const auto start = std::chrono::steady_clock::now();
+                Outcome outcome = task.run();
+                outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+                return outcome;
+            }));
+        for (std::size_t k = 0; k < running.size(); ++k) outcomes[start + k] = running[k].get();
+    }
+    return outcomes;
+}
+
+// Prior study
+
+struct Pair {
+    std::string kind;   // corner or side state
+    const Unit* from;
+    const Unit* to;
+};
+
+std::string anchorOf(const std::string& kit) {
+    return kit::load(ADAPT_SOURCE_DIR, kit).anchor().name;
+}
+
+// Later corner from its anchor, second side state from the first
+std::vector<Pair> pairs(const std::vector<Unit>& all) {
+    std::map<std::string, std::string> anchors;
+    for (const auto& unit : all)
+        if (!anchors.count(unit.grid.kit)) anchors[unit.grid.kit] = anchorOf(unit.grid.kit);
+    std::vector<Pair> out;
+    for (const auto& later : all) {
+        if (later.grid.corner == anchors.at(later.grid.kit)) continue;
+        for (const auto& anchor : all)
+            if (anchor.grid.kit == later.grid.kit && anchor.variant == later.variant && anchor.grid.cell == later.grid.cell &&
+                anchor.grid.unit == later.grid.unit && anchor.grid.corner == anchors.at(later.grid.kit))
+                out.push_back({"corner", &anchor, &later});
+    }
+
+    // side states at the anchor, first by the job's unit order
+    const auto pinOf = [](const std::string& label) { return label.substr(0, label.find_first_of("@>")); };
+    const auto outputOf = [](const std::string& label) { return label.substr(label.find('>') + 1); };
+    for (const auto& second : all) {
+        if (second.grid.corner != anchors.at(second.grid.kit)) continue;
+        const auto cells = kit::loadCells(ADAPT_SOURCE_DIR, second.grid.kit);
+        std::string first;
+        for (const auto& unit : job::cellUnits(kit::findCell(cells, second.grid.cell)))
+            if (unit.output == outputOf(second.grid.unit) && unit.state.pin == pinOf(second.grid.unit)) {
+                first = unit.label();
+                break;
+            }
+        if (first == second.grid.unit) continue;
+        for (const auto& firstUnit : all)
+            if (firstUnit.grid.kit == second.grid.kit && firstUnit.variant == second.variant &&
+                firstUnit.grid.corner == second.grid.corner && firstUnit.grid.cell == second.grid.cell &&
+                firstUnit.grid.unit == first)
+                out.push_back({"side state", &firstUnit, &second});
+    }
+    return out;
+}
+
+int priorStudy(const std::vector<Unit>& all, const std::string& csvPath, const std::string& commit) {
+    // cold on every grid, kept as priors
+    struct ColdTask {
+        const Unit* unit;
+        job::SampleSet* set;
+        Outcome run() const { return ::run(*unit, job::SamplingRule{}, false, {}, set); }
+    };
+    std::vector<job::SampleSet> sets(all.size());
+    std::vector<ColdTask> cold;
+    for (std::size_t k = 0; k < all.size(); ++k) cold.push_back({&all[k], &sets[k]});
+    const auto coldOutcomes = runAll(cold);
+    std::map<const Unit*, std::size_t> indexOf;
+    for (std::size_t k = 0; k < all.size(); ++k) indexOf[&all[k]] = k;
+
+    struct PriorTask {
+        const Unit* unit;
+        std::map<std::string, model::Prior> priors;
+        Outcome run() const { return ::run(*unit, job::SamplingRule{}, false, priors); }
+    };
+    const auto studied = pairs(all);
+    std::vector<PriorTask> tasks;
+    for (const auto& pair : studied)
+        for (bool warped : {false, true}) {
+            PriorTask task{pair.to, {}};
+            const auto& from = sets[indexOf.at(pair.from)];
+            for (const auto& quantity : job::kQuantities) {
+                const model::Surrogate* mean = from.fits.at(quantity).kept().model.get();
+                task.priors[quantity] = {[mean](double slew, double load) { return mean->predict(slew, load); },
+                                         pair.kind + " " + pair.from->name, warped};
+            }
+            tasks.push_back(std::move(task));
+        }
+    const auto priorOutcomes = runAll(tasks);
+
+    std::printf("Cold start against the unwarped and the warped prior, the job's loop on grid nodes; worst is the\n"
+                "true error of the kept fits at the 289 nodes over 5%% or 2 ps\n");
+    std::printf("%-10s %-52s %7s %6s %7s %6s %7s %6s\n", "prior", "unit", "cold", "worst", "plain", "worst",
+                "warped", "worst");
+    std::map<std::string, std::array<int, 3>> totals;
+    std::map<std::string, std::array<double, 3>> worst;
+    std::map<std::string, std::array<int, 3>> over;
+    for (std::size_t k = 0; k < studied.size(); ++k) {
+        const auto& pair = studied[k];
+        const auto& coldOutcome = coldOutcomes[indexOf.at(pair.to)];
+        const auto& plain = priorOutcomes[2 * k];
+        const auto& warped = priorOutcomes[2 * k + 1];
+        std::printf("%-10s %-52s %7d %6.2f %7d %6.2f %7d %6.2f\n", pair.kind.c_str(), pair.to->name.c_str(),
+                    coldOutcome.samples, coldOutcome.worst, plain.samples, plain.worst, warped.samples, warped.worst);
+        const std::array<const Outcome*, 3> three{&coldOutcome, &plain, &warped};
+        for (std::size_t v = 0; v < 3; ++v) {
+            totals[pair.kind][v] += three[v]->samples;
+            worst[pair.kind][v] = std::max(worst[pair.kind][v], three[v]->worst);
+            if (three[v]->worst > 1) ++over[pair.kind][v];
+        }
+    }
+    if (!csvPath.empty()) {
+        std::ofstream csv(csvPath);
+        csv << "# made by make study at " << commit << ": grid_study priors, the job's loop on the committed dense grids\n";
+        csv << "prior,kit,variant,corner,cell,unit,cold_samples,cold_worst,plain_samples,plain_worst,warped_samples,"
+               "warped_worst\n";
+        for (std::size_t k = 0; k < studied.size(); ++k) {
+            const auto& pair = studied[k];
+            const auto& grid = pair.to->grid;
+            const auto& coldOutcome = coldOutcomes[indexOf.at(pair.to)];
+            csv << pair.kind << "," << grid.kit << "," << pair.to->variant << "," << grid.corner << "," << grid.cell
+                << "," << grid.unit << "," << coldOutcome.samples << "," << coldOutcome.worst << ","
+                << priorOutcomes[2 * k].samples << "," << priorOutcomes[2 * k].worst << ","
+                << priorOutcomes[2 * k + 1].samples << "," << priorOutcomes[2 * k + 1].worst << "\n";
+        }
+        if (!csv) {
+            std::fprintf(stderr, "grid_study: cannot write %s\n", csvPath.c_str());
+            return 2;
+        }
+    }
+
+    std::printf("\n%-10s %6s %22s %22s %22s\n", "prior", "pairs", "cold samples, worst", "plain samples, worst",
+                "warped samples, worst");
+    for (const auto& [kind, total] : totals) {
+        int count = 0;
+        for (const auto& pair : studied) count += pair.kind == kind;
+        std::printf("%-10s %6d", kind.c_str(), count);
+        for (std::size_t v = 0; v < 3; ++v)
+            std::printf(" %10d %5.2f %3d over", total[v], worst.at(kind)[v], over.at(kind)[v]);
+        std::printf("\n");
+    }
+    return 0;
+}
+
 }  // namespace
 
-int main() {
+int main(int argc, char** argv) {
     const auto all = units();
+    if (argc > 1 && std::string(argv[1]) == "priors") {
+        const std::string csv = argc > 2 ? argv[2] : "";
+        const std::string commit = argc > 3 ? argv[3] : "an unnamed commit";
+        return priorStudy(all, csv, commit);
+    }
+    if (argc > 1 && std::string(argv[1]) != "sampling") {
+        std::fprintf(stderr, "grid_study: unknown study %s (sampling or priors)\n", argv[1]);
+        return 2;
+    }
 
     // every unit, every rule
     struct Task {

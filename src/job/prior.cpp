@@ -1,0 +1,124 @@
+#include "job/prior.h"
+
+#include <array>
+#include <filesystem>
+#include <fstream>
+#include <memory>
+#include <set>
+#include <stdexcept>
+
+namespace adapt::job {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+const std::string kSideState = "side state ";
+
+std::string text(const json& object, const char* key) {
+    if (!object.is_object() || !object.contains(key) || !object[key].is_string())
+        throw std::runtime_error(std::string("no name ") + key);
+    return object[key].get<std::string>();
+}
+
+std::array<double, 2> range(const json& domain, const char* key) {
+    if (!domain.is_object() || !domain.contains(key) || !domain[key].is_array() || domain[key].size() != 2 ||
+        !domain[key][0].is_number() || !domain[key][1].is_number())
+        throw std::runtime_error(std::string("no domain range ") + key);
+    return {domain[key][0].get<double>(), domain[key][1].get<double>()};
+}
+
+// Builds each (unit, quantity) model once, side-state priors first.
+class AnchorReader {
+public:
+    AnchorReader(const json& model, const model::Domain& domain) : domain_(domain) {
+        if (!model.contains("arcs") || !model["arcs"].is_array() || model["arcs"].empty())
+            throw std::runtime_error("no arcs");
+        for (const auto& arc : model["arcs"]) {
+            const auto name = text(arc, "name");
+            if (!arc.contains("models") || !arc["models"].is_object())
+                throw std::runtime_error("arc " + name + " has no models");
+            descriptions_[name] = arc["models"];
+        }
+    }
+
+    UnitMeans means() {
+        UnitMeans out;
+        for (const auto& [unit, models] : descriptions_)
+            for (const auto& quantity : kQuantities) {
+                auto built = build(unit, quantity);
+                out[unit][quantity] = [built](double slew, double load) { return built->predict(slew, load); };
+            }
+        return out;
+    }
+
+private:
+    std::shared_ptr<const model::Surrogate> build(const std::string& unit, const std::string& quantity) {
+        const auto key = unit + "/" + quantity;
+        if (const auto found = built_.find(key); found != built_.end()) return found->second;
+        if (!building_.insert(key).second) throw std::runtime_error("arc " + unit + " takes its own prior");
+
+        const auto arc = descriptions_.find(unit);
+        if (arc == descriptions_.end()) throw std::runtime_error("no arc " + unit);
+        if (!arc->second.contains(quantity)) throw std::runtime_error("arc " + unit + " has no model of " + quantity);
+        const auto priorOf = [this, &quantity](const std::string& source) -> model::MeanFunction {
+            if (source.rfind(kSideState, 0) != 0)
+                throw std::runtime_error("an anchor model takes no prior from " + source);
+            auto other = build(source.substr(kSideState.size()), quantity);
+            return [other](double slew, double load) { return other->predict(slew, load); };
+        };
+        std::shared_ptr<const model::Surrogate> model = model::readSurrogate(arc->second[quantity], domain_, priorOf);
+        building_.erase(key);
+        built_[key] = model;
+        return model;
+    }
+
+    model::Domain domain_;
+    std::map<std::string, json> descriptions_;
+    std::map<std::string, std::shared_ptr<const model::Surrogate>> built_;
+    std::set<std::string> building_;
+};
+
+}  // namespace
+
+std::string anchorPath(const Job& job, const kit::Kit& kit) {
+    Job anchor = job;
+    anchor.variant = "plain";
+    anchor.corner = kit.anchor().name;
+    return modelPath(anchor);
+}
+
+AnchorModel readAnchor(const std::string& path, const std::string& kit, const std::string& cell,
+                       const std::string& corner) {
+    if (!fs::exists(path))
+        throw std::runtime_error("anchor model " + path + " is missing; the anchor job of " + cell + " must run first");
+    try {
+        std::ifstream file(path);
+        if (!file) throw std::runtime_error("cannot be opened");
+        const json model = json::parse(file);
+        if (text(model, "kit") != kit || text(model, "cell") != cell || text(model, "corner") != corner ||
+            text(model, "variant") != "plain")
+            throw std::runtime_error("is not of kit " + kit + ", cell " + cell + ", corner " + corner +
+                                     " on the plain netlist");
+        if (!model.contains("domain")) throw std::runtime_error("no domain");
+        const auto slew = range(model["domain"], "slew");
+        const auto load = range(model["domain"], "load");
+
+        AnchorModel out;
+        out.path = path;
+        out.corner = corner;
+        out.means = AnchorReader(model, {slew[0], slew[1], load[0], load[1]}).means();
+        return out;
+    } catch (const std::exception& error) {
+        throw std::runtime_error("anchor model " + path + " is unreadable: " + error.what());
+    }
+}
+
+std::string anchorSource(const std::string& corner, const std::string& unit) {
+    return "anchor " + corner + " " + unit;
+}
+
+std::string sideStateSource(const std::string& unit) { return kSideState + unit; }
+
+}  // namespace adapt::job

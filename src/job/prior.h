@@ -1,0 +1,34 @@
+#pragma once
+
+#include <map>
+#include <string>
+
+#include "job/characterise.h"
+#include "kit/kit.h"
+
+namespace adapt::job {
+
+// Chosen by make study
+constexpr bool kPriorWarped = true;
+
+// Unit label, then quantity
+using UnitMeans = std::map<std::string, std::map<std::string, model::MeanFunction>>;
+
+struct AnchorModel {
+    std::string path;
+    std::string corner;
+    UnitMeans means;
+};
+
+// Same cell at the anchor corner, plain netlist
+std::string anchorPath(const Job& job, const kit::Kit& kit);
+
+// Throws naming the file when it is missing, unreadable, or of another kit, cell or corner.
+AnchorModel readAnchor(const std::string& path, const std::string& kit, const std::string& cell,
+                       const std::string& corner);
+
+// Prior sources as model.json names them
+std::string anchorSource(const std::string& corner, const std::string& unit);
+std::string sideStateSource(const std::string& unit);
+
+}  // namespace adapt::job
