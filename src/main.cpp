@@ -43,6 +43,7 @@ int main(int argc, char** argv) {
     std::string unitLabel;
     auto* grid = app.add_subcommand("grid", "simulate the dense truth grid of one unit into tests/cases/model");
     grid->add_option("--kit", job.kit)->required();
+    grid->add_option("--variant", job.variant)->capture_default_str();
     grid->add_option("--corner", job.corner)->required();
     grid->add_option("--cell", job.cell)->required();
     grid->add_option("--unit", unitLabel, "unit label, such as A@!B>X")->required();
@@ -57,11 +58,13 @@ int main(int argc, char** argv) {
     checkPending->add_option("--pending", pendingFile)->capture_default_str();
     checkPending->add_option("--configs", configFolder, "folder of the signoff configurations")->capture_default_str();
 
-    std::string group = "ci";
+    std::string group = "ci", list;
     bool makeRules = false;
     auto* jobs = app.add_subcommand("jobs", "list the jobs of a corner group");
     jobs->add_option("--group", group, "ci, release or all")->capture_default_str();
-    jobs->add_flag("--make", makeRules, "print make rules instead of commands");
+    auto* makeFlag = jobs->add_flag("--make", makeRules, "print make rules instead of commands");
+    auto* listOption = jobs->add_option("--list", list, "only the anchor or the later jobs, bare commands");
+    listOption->excludes(makeFlag);
 
     report::Options reportOptions;
     auto* report = app.add_subcommand("report", "write the release report from the models of the CI corners");
@@ -87,7 +90,7 @@ int main(int argc, char** argv) {
         if (*grid) {
             job.root = root;
             job.build = build;
-            const auto path = job::gridPath(root, job.kit, job.corner, job.cell, unitLabel);
+            const auto path = job::gridPath(root, job.kit, job.variant, job.corner, job.cell, unitLabel);
             job::writeTruthGrid(path, job::simulateGrid(job, unitLabel));
             std::cout << "wrote " << path << "\n";
             return 0;
@@ -106,7 +109,9 @@ int main(int argc, char** argv) {
             return job::prove(proveOptions) == 0 ? 0 : 1;
         }
         if (*jobs) {
-            for (const auto& line : job::jobList(root, build, group, makeRules)) std::cout << line << "\n";
+            const auto lines = listOption->count() ? job::jobCommands(root, build, group, list)
+                                                   : job::jobList(root, build, group, makeRules);
+            for (const auto& line : lines) std::cout << line << "\n";
             return 0;
         }
         if (*report) {

@@ -25,8 +25,8 @@ const std::vector<std::string> kColumns = {"slew_s", "load_f", "cell_rise_s", "r
                                            "fall_transition_s"};
 
 std::string command(const TruthGrid& grid) {
-    return "adapttables grid --kit " + grid.kit + " --corner " + grid.corner + " --cell " + grid.cell + " --unit '" +
-           grid.unit + "'";
+    return "adapttables grid --kit " + grid.kit + " --variant " + grid.variant + " --corner " + grid.corner +
+           " --cell " + grid.cell + " --unit '" + grid.unit + "'";
 }
 
 std::string significant(double value, int digits) {
@@ -76,9 +76,10 @@ std::string unitSlug(const std::string& unitLabel) {
     return out;
 }
 
-std::string gridPath(const std::string& root, const std::string& kit, const std::string& corner,
-                     const std::string& cell, const std::string& unitLabel) {
-    return (fs::path(root) / "tests" / "cases" / "model" / kit / corner / cell / (unitSlug(unitLabel) + ".csv"))
+std::string gridPath(const std::string& root, const std::string& kit, const std::string& variant,
+                     const std::string& corner, const std::string& cell, const std::string& unitLabel) {
+    return (fs::path(root) / "tests" / "cases" / "model" / kit / variant / corner / cell /
+            (unitSlug(unitLabel) + ".csv"))
         .string();
 }
 
@@ -96,17 +97,19 @@ TruthGrid readTruthGrid(const std::string& path) {
     std::string line;
     TruthGrid grid;
 
+    // The grids made before variants name none and are plain.
     static const std::regex first(
-        "# deck ([0-9a-f]{64}); made by make grids: adapttables grid --kit (\\S+) --corner (\\S+) --cell (\\S+) "
-        "--unit '([^']+)'");
+        "# deck ([0-9a-f]{64}); made by make grids: adapttables grid --kit (\\S+)(?: --variant (\\S+))? "
+        "--corner (\\S+) --cell (\\S+) --unit '([^']+)'");
     std::smatch match;
     if (!std::getline(in, line) || !std::regex_match(line, match, first))
         throw std::runtime_error(path + ": the first line must give the deck key and the command that made the grid");
     grid.deckKey = match[1];
     grid.kit = match[2];
-    grid.corner = match[3];
-    grid.cell = match[4];
-    grid.unit = match[5];
+    if (match[3].matched) grid.variant = match[3];
+    grid.corner = match[4];
+    grid.cell = match[5];
+    grid.unit = match[6];
 
     std::string header;
     for (std::size_t k = 0; k < kColumns.size(); ++k) header += (k ? "," : "") + kColumns[k];
@@ -186,6 +189,7 @@ TruthGrid simulateGrid(const Job& job, const std::string& unitLabel) {
     TruthGrid grid;
     grid.deckKey = bench.deckKey();
     grid.kit = job.kit;
+    grid.variant = job.variant;
     grid.corner = job.corner;
     grid.cell = job.cell;
     grid.unit = unitLabel;
@@ -257,7 +261,7 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
         // Read every unit's grid
         std::map<std::string, TruthGrid> grids;
         for (const auto& unit : gridUnits(cell)) {
-            const auto path = gridPath(root, kitName, cornerName, cell.name, unit.label());
+            const auto path = gridPath(root, kitName, variant, cornerName, cell.name, unit.label());
             GroupCheck unreadable;
             unreadable.cell = cell.name;
             unreadable.name = unit.label();
@@ -270,9 +274,11 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
                 continue;
             }
             const auto& grid = grids[unit.label()];
-            if (grid.kit != kitName || grid.corner != cornerName || grid.cell != cell.name || grid.unit != unit.label()) {
+            if (grid.kit != kitName || grid.variant != variant || grid.corner != cornerName || grid.cell != cell.name ||
+                grid.unit != unit.label()) {
                 unreadable.kind = GridProblem::foreign;
-                unreadable.problem = path + ": made for " + grid.kit + " " + grid.corner + " " + grid.cell + " " + grid.unit;
+                unreadable.problem = path + ": made for " + grid.kit + " " + grid.variant + " " + grid.corner + " " +
+                                     grid.cell + " " + grid.unit;
                 checks.push_back(unreadable);
                 grids.erase(unit.label());
             }
@@ -380,7 +386,7 @@ int checkGrids(const std::string& root, const std::string& build, const std::str
     }
     if (tables == 0) {
         ++failures;
-        out << "MISS     " << kitName << "/" << cornerName << ": no grid was checked\n";
+        out << "MISS     " << kitName << "/" << variant << "/" << cornerName << ": no grid was checked\n";
     }
     out << (failures ? "GRIDS FAIL " : "GRIDS PASS ") << kitName << "/" << variant << "/" << cornerName << ": " << tables
         << " timing groups against their grids, " << failures << " failures\n";

@@ -17,6 +17,7 @@ constexpr int kGridPoints = 17;
 struct TruthGrid {
     std::string deckKey;
     std::string kit, corner, cell, unit;             // from the first line
+    std::string variant = "plain";                   // first lines without --variant are plain
     std::vector<double> slews, loads;                // seconds, farads
     std::map<std::string, Eigen::MatrixXd> values;   // by quantity; rows follow slews
 };
@@ -24,9 +25,9 @@ struct TruthGrid {
 // "A@!B>X" becomes "A_at_notB_to_X"
 std::string unitSlug(const std::string& unitLabel);
 
-// tests/cases/model/KIT/CORNER/CELL/UNIT.csv under root
-std::string gridPath(const std::string& root, const std::string& kit, const std::string& corner,
-                     const std::string& cell, const std::string& unitLabel);
+// tests/cases/model/KIT/VARIANT/CORNER/CELL/UNIT.csv under root
+std::string gridPath(const std::string& root, const std::string& kit, const std::string& variant,
+                     const std::string& corner, const std::string& cell, const std::string& unitLabel);
 
 // Units that get a grid
 std::vector<Unit> gridUnits(const kit::Cell& cell);

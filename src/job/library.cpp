@@ -178,42 +178,92 @@ std::vector<std::string> longestFirst(std::vector<std::pair<std::size_t, std::st
     return out;
 }
 
-std::vector<std::string> jobList(const std::string& root, const std::string& build, const std::string& group,
-                                 bool makeRules) {
+namespace {
+
+struct KitCorners {
+    std::string name;
+    kit::Kit kit;
+    std::vector<kit::Cell> cells;
+    std::vector<kit::Corner> corners;
+};
+
+// Every group takes in the anchor corner, because the later corners start from its models.
+std::vector<KitCorners> groupCorners(const std::string& root, const std::string& group) {
     if (group != "ci" && group != "release" && group != "all")
         throw std::runtime_error("unknown corner group '" + group + "' (ci, release or all)");
-    std::vector<std::string> kits;
+    std::vector<std::string> names;
     for (const auto& entry : fs::directory_iterator(fs::path(root) / "kits"))
-        if (entry.path().extension() == ".toml") kits.push_back(entry.path().stem().string());
-    std::sort(kits.begin(), kits.end());
+        if (entry.path().extension() == ".toml") names.push_back(entry.path().stem().string());
+    std::sort(names.begin(), names.end());
+
+    std::vector<KitCorners> out;
+    for (const auto& name : names) {
+        KitCorners entry{name, kit::load(root, name), kit::loadCells(root, name), {}};
+        const auto& anchor = entry.kit.anchor().name;
+        for (const auto& corner : entry.kit.corners)
+            if (group == "all" || corner.group == group || corner.name == anchor) entry.corners.push_back(corner);
+        out.push_back(std::move(entry));
+    }
+    return out;
+}
+
+std::string characteriseCommand(const Job& job) {
+    return "characterise --kit " + job.kit + " --variant " + job.variant + " --corner " + job.corner + " --cell " +
+           job.cell;
+}
+
+}  // namespace
+
+std::vector<std::string> jobCommands(const std::string& root, const std::string& build, const std::string& group,
+                                     const std::string& list) {
+    if (list != "anchor" && list != "later")
+        throw std::runtime_error("unknown job list '" + list + "' (anchor or later)");
+    const bool anchors = list == "anchor";
+    std::vector<std::string> lines;
+    for (const auto& entry : groupCorners(root, group))
+        for (const auto& corner : entry.corners) {
+            if ((corner.name == entry.kit.anchor().name) != anchors) continue;
+            for (const auto& cell : entry.cells)
+                lines.push_back("adapttables --build " + build + " " +
+                                characteriseCommand({root, build, entry.name, "plain", corner.name, cell.name}));
+        }
+    return lines;
+}
+
+std::vector<std::string> jobList(const std::string& root, const std::string& build, const std::string& group,
+                                 bool makeRules) {
+    if (!makeRules) {
+        std::vector<std::string> lines{"# anchor corners, sampled cold; run these first"};
+        for (const auto& line : jobCommands(root, build, group, "anchor")) lines.push_back(line);
+        lines.push_back("# later corners, each after its cell's anchor model");
+        for (const auto& line : jobCommands(root, build, group, "later")) lines.push_back(line);
+        return lines;
+    }
 
     std::vector<std::string> lines;
-    std::vector<std::pair<std::size_t, std::string>> sized;
+    std::vector<std::pair<std::size_t, std::string>> anchorModels, laterModels;
     const std::string variant = "plain";
-    for (const auto& kitName : kits) {
-        const auto kit = kit::load(root, kitName);
-        const auto cells = kit::loadCells(root, kitName);
-        for (const auto& corner : kit.corners) {
-            if (group != "all" && corner.group != group) continue;
+    for (const auto& entry : groupCorners(root, group)) {
+        const auto& kitName = entry.name;
+        const auto& anchor = entry.kit.anchor().name;
+        for (const auto& corner : entry.corners) {
+            const bool atAnchor = corner.name == anchor;
             std::string models;
-            for (const auto& cell : cells) {
+            for (const auto& cell : entry.cells) {
                 const Job job{root, build, kitName, variant, corner.name, cell.name};
-                const std::string command = "characterise --kit " + kitName + " --variant " + variant +
-                                            " --corner " + corner.name + " --cell " + cell.name;
-                if (!makeRules) {
-                    lines.push_back("adapttables --build " + build + " " + command);
-                    continue;
-                }
                 const auto model = modelPath(job);
                 const auto log = (fs::path(model).parent_path() / "characterise.log").string();
                 models += " " + model;
-                sized.emplace_back(cellUnits(cell).size(), model);
-                lines.push_back(model + ": $(ADAPT) $(MODEL_INPUTS)");
+                (atAnchor ? anchorModels : laterModels).emplace_back(cellUnits(cell).size(), model);
+
+                // A later corner reads its prior from the anchor model.
+                std::string rule = model + ": $(ADAPT) $(MODEL_INPUTS)";
+                if (!atAnchor) rule += " " + modelPath({root, build, kitName, variant, anchor, cell.name});
+                lines.push_back(rule);
                 lines.push_back("\t@mkdir -p $(dir $@)");
-                lines.push_back("\t$(ADAPT) --build " + build + " " + command + " > " + log +
+                lines.push_back("\t$(ADAPT) --build " + build + " " + characteriseCommand(job) + " > " + log +
                                 " 2>&1 || { tail -n 20 " + log + "; exit 1; }");
             }
-            if (!makeRules) continue;
             const auto library = libraryPath(build, kitName, variant, corner.name);
             lines.push_back(library + ":" + models + " $(ADAPT)");
             lines.push_back("\t$(ADAPT) --build " + build + " write --kit " + kitName + " --variant " + variant +
@@ -223,23 +273,27 @@ std::vector<std::string> jobList(const std::string& root, const std::string& bui
 
             // Dense truth grids
             bool anyGrid = false;
-            for (const auto& cell : cells) {
+            for (const auto& cell : entry.cells) {
                 if (std::find(cell.gridCorners.begin(), cell.gridCorners.end(), corner.name) == cell.gridCorners.end())
                     continue;
                 anyGrid = true;
                 for (const auto& unit : gridUnits(cell)) {
-                    const auto target = "grid/" + kitName + "/" + corner.name + "/" + cell.name + "/" +
+                    const auto target = "grid/" + kitName + "/" + variant + "/" + corner.name + "/" + cell.name + "/" +
                                         unitSlug(unit.label());
                     lines.push_back(target + ": $(ADAPT)");
-                    lines.push_back("\t$(ADAPT) --build " + build + " grid --kit " + kitName + " --corner " +
-                                    corner.name + " --cell " + cell.name + " --unit '" + unit.label() + "'");
+                    lines.push_back("\t$(ADAPT) --build " + build + " grid --kit " + kitName + " --variant " + variant +
+                                    " --corner " + corner.name + " --cell " + cell.name + " --unit '" + unit.label() +
+                                    "'");
                     lines.push_back("GRIDS += " + target);
                 }
             }
             if (anyGrid) lines.push_back("CHECK_GRIDS += check-grids/" + kitName + "/" + variant + "/" + corner.name);
         }
     }
-    for (const auto& model : longestFirst(sized)) lines.push_back("MODELS += " + model);
+
+    // Anchors first, each list most units first
+    for (const auto& models : {anchorModels, laterModels})
+        for (const auto& model : longestFirst(models)) lines.push_back("MODELS += " + model);
     return lines;
 }
 

@@ -26,7 +26,11 @@ std::vector<PendingRow> readPending(const std::string& path);
 // Most units first, stable order
 std::vector<std::string> longestFirst(std::vector<std::pair<std::size_t, std::string>> jobs);
 
-// Job commands or make rules
+// Characterise commands of the anchor corners ("anchor") or of the others ("later")
+std::vector<std::string> jobCommands(const std::string& root, const std::string& build, const std::string& group,
+                                     const std::string& list);
+
+// Both command lists, each under a comment line, or make rules
 std::vector<std::string> jobList(const std::string& root, const std::string& build, const std::string& group,
                                  bool makeRules);
 

@@ -85,25 +85,62 @@ TEST(GridFiles, EveryCommittedGridReadsAndNamesItsUnit) {
     for (const char* kit : {"sky130hd", "ihp-sg13g2"})
         for (const auto& cell : adapt::kit::loadCells(root, kit))
             for (const auto& corner : cell.gridCorners)
-                for (const auto& unit : gridUnits(cell)) described.push_back(gridPath(root, kit, corner, cell.name, unit.label()));
+                for (const auto& unit : gridUnits(cell))
+                    described.push_back(gridPath(root, kit, "plain", corner, cell.name, unit.label()));
     std::sort(described.begin(), described.end());
     const auto files = committedGrids();
     EXPECT_EQ(files, described);
     for (const auto& file : files) {
         const auto grid = readTruthGrid(file.string());
         EXPECT_TRUE(std::regex_match(grid.deckKey, std::regex("[0-9a-f]{64}"))) << file;
-        EXPECT_EQ(file.string(), gridPath(root, grid.kit, grid.corner, grid.cell, grid.unit)) << file;
+        EXPECT_EQ(grid.variant, "plain") << file;
+        EXPECT_EQ(file.string(), gridPath(root, grid.kit, grid.variant, grid.corner, grid.cell, grid.unit)) << file;
         EXPECT_EQ(grid.slews.size(), 17u);
         EXPECT_EQ(grid.loads.size(), 17u);
     }
 }
 
+TEST(GridFiles, VariantsHaveTheirOwnPaths) {
+    const auto plain = gridPath(root, "sky130hd", "plain", "tt_025C_1v80", "sky130_fd_sc_hd__xor2_1", "A@!B>X");
+    const auto extracted = gridPath(root, "sky130hd", "extracted", "tt_025C_1v80", "sky130_fd_sc_hd__xor2_1", "A@!B>X");
+    EXPECT_NE(plain, extracted);
+    EXPECT_EQ(plain, root + "/tests/cases/model/sky130hd/plain/tt_025C_1v80/sky130_fd_sc_hd__xor2_1/A_at_notB_to_X.csv");
+    EXPECT_EQ(extracted,
+              root + "/tests/cases/model/sky130hd/extracted/tt_025C_1v80/sky130_fd_sc_hd__xor2_1/A_at_notB_to_X.csv");
+}
+
+TEST(GridFiles, FirstLineNamesTheVariantOrNone) {
+    const auto source = committedGrids().front();
+    EXPECT_EQ(readTruthGrid(source.string()).variant, "plain");
+    const auto named = changedCopy(source, [](auto& lines) {
+        lines[0].replace(lines[0].find(" --corner "), 1, " --variant extracted ");
+    });
+    EXPECT_EQ(readTruthGrid(named).variant, "extracted");
+
+    // empty, misplaced or doubled variant
+    const std::vector<std::function<void(std::vector<std::string>&)>> changes{
+        [](auto& lines) { lines[0].replace(lines[0].find(" --corner "), 1, " --variant  "); },
+        [](auto& lines) { lines[0].replace(lines[0].find(" --cell "), 1, " --variant extracted "); },
+        [](auto& lines) { lines[0].replace(lines[0].find(" --corner "), 1, " --variant plain --variant plain "); }};
+    for (std::size_t k = 0; k < changes.size(); ++k)
+        EXPECT_THROW(readTruthGrid(changedCopy(source, changes[k])), std::runtime_error) << "change " << k;
+}
+
 TEST(GridFiles, WriteThenReadKeepsFourDigits) {
     const auto path = (fs::path(::testing::TempDir()) / "grids_test_plane.csv").string();
-    const auto grid = plane();
+    auto grid = plane();
+    grid.variant = "extracted";
     writeTruthGrid(path, grid);
+    {
+        std::ifstream in(path);
+        std::string first;
+        std::getline(in, first);
+        EXPECT_NE(first.find("adapttables grid --kit nokit --variant extracted --corner tt --cell inv"), std::string::npos)
+            << first;
+    }
     const auto back = readTruthGrid(path);
     EXPECT_EQ(back.deckKey, key);
+    EXPECT_EQ(back.variant, "extracted");
     EXPECT_EQ(back.unit, "A>Y");
     for (int i = 0; i < kGridPoints; ++i) {
         EXPECT_NEAR(back.slews[std::size_t(i)], grid.slews[std::size_t(i)], 5e-6 * grid.slews[std::size_t(i)]);
@@ -211,11 +248,12 @@ struct CheckFolders {
         build = scratch / "build";
         fs::remove_all(scratch);
         fs::create_directories(root / "tests" / "cases");
-        for (const char* folder : {"kits", "cells", "decks"})
+        for (const char* folder : {"kits", "decks"})
             fs::create_directory_symlink(fs::path(ADAPT_SOURCE_DIR) / folder, root / folder);
-        grids = root / "tests" / "cases" / "model" / "sky130hd" / corner / cell;
+        fs::create_directory_symlink(fs::path(ADAPT_SOURCE_DIR) / "tests" / "cases" / "grids" / "cells", root / "cells");
+        grids = root / "tests" / "cases" / "model" / "sky130hd" / "plain" / corner / cell;
         fs::create_directories(grids);
-        fs::copy(fs::path(ADAPT_SOURCE_DIR) / "tests" / "cases" / "model" / "sky130hd" / corner / cell, grids);
+        fs::copy(fs::path(ADAPT_SOURCE_DIR) / "tests" / "cases" / "model" / "sky130hd" / "plain" / corner / cell, grids);
         library = libraryPath(build.string(), "sky130hd", "plain", corner);
         fs::create_directories(fs::path(library).parent_path());
         fs::copy_file(fs::path(ADAPT_SOURCE_DIR) / "liberty" / "sky130hd" / (corner + ".lib"), library);
@@ -273,6 +311,20 @@ TEST(GridChecks, EachProblemHasItsKind) {
     EXPECT_EQ(checks.count("B~neg>X"), 0u);
     EXPECT_EQ(checks.count("B~pos>X"), 0u);
     for (const auto& [name, check] : checks) EXPECT_EQ(check.kind == GridProblem::none, check.problem.empty()) << name;
+}
+
+TEST(GridChecks, GridOfAnotherVariantIsForeign) {
+    const CheckFolders folders;
+    folders.changeGrid("A_at_B_to_X.csv", [](auto& lines) {
+        lines[0].replace(lines[0].find(" --corner "), 1, " --variant extracted ");
+    });
+    const auto checks = folders.checks();
+    EXPECT_EQ(checks.at("A@B>X").kind, GridProblem::foreign);
+    EXPECT_NE(checks.at("A@B>X").problem.find("made for sky130hd extracted ss_125C_1v62"), std::string::npos)
+        << checks.at("A@B>X").problem;
+    EXPECT_EQ(checks.count("A~neg>X"), 0u);
+    EXPECT_EQ(checks.at("A@!B>X").kind, GridProblem::none);
+    EXPECT_EQ(checks.at("B~pos>X").kind, GridProblem::none);
 }
 
 TEST(GridChecks, MissingTableUnlessItsProofMissed) {

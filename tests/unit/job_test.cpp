@@ -6,6 +6,7 @@
 #include <limits>
 #include <map>
 #include <set>
+#include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
@@ -594,4 +595,160 @@ TEST(JobList, MakeRulesListEveryModelOnceWithTheMostUnitsFirst) {
     EXPECT_EQ(models.size(), rules.size());
     EXPECT_NE(models.front().find("a2111oi_2"), std::string::npos);
     EXPECT_NE(models.back().find("clkinv_8"), std::string::npos);
+}
+
+namespace {
+
+// kit, corner and cell of one characterise command
+struct Listed {
+    std::string kit, corner, cell;
+};
+
+Listed listed(const std::string& command) {
+    std::istringstream words(command);
+    Listed out;
+    for (std::string word; words >> word;) {
+        if (word == "--kit") words >> out.kit;
+        if (word == "--corner") words >> out.corner;
+        if (word == "--cell") words >> out.cell;
+    }
+    return out;
+}
+
+// build/KIT/plain/CORNER/CELL/model.json
+Listed modelOf(const std::string& path) {
+    std::vector<std::string> parts;
+    for (const auto& part : std::filesystem::path(path)) parts.push_back(part.string());
+    if (parts.size() != 6 || parts[5] != "model.json") return {};
+    return {parts[1], parts[3], parts[4]};
+}
+
+// make rules of the model files, target to prerequisites
+std::map<std::string, std::vector<std::string>> modelRules(const std::vector<std::string>& lines) {
+    std::map<std::string, std::vector<std::string>> rules;
+    for (const auto& line : lines) {
+        const auto colon = line.find("/model.json: ");
+        if (colon == std::string::npos) continue;
+        std::istringstream words(line.substr(colon + 13));
+        auto& prerequisites = rules[line.substr(0, colon + 11)];
+        for (std::string word; words >> word;) prerequisites.push_back(word);
+    }
+    return rules;
+}
+
+const std::string sourceRoot = ADAPT_SOURCE_DIR;
+
+}  // namespace
+
+TEST(JobList, AnchorListHoldsEachKitsFirstCornerAndLaterTheRest) {
+    for (const std::string group : {"ci", "release", "all"}) {
+        std::set<std::string> expectedAnchors, expectedLater;
+        for (const char* kitName : {"ihp-sg13g2", "sky130hd"}) {
+            const auto kit = adapt::kit::load(sourceRoot, kitName);
+            for (const auto& cell : adapt::kit::loadCells(sourceRoot, kitName)) {
+                expectedAnchors.insert(std::string(kitName) + " " + kit.anchor().name + " " + cell.name);
+                for (const auto& corner : kit.corners)
+                    if (corner.name != kit.anchor().name && (group == "all" || corner.group == group))
+                        expectedLater.insert(std::string(kitName) + " " + corner.name + " " + cell.name);
+            }
+        }
+
+        std::set<std::string> anchors, later;
+        const auto anchorLines = jobCommands(sourceRoot, "build", group, "anchor");
+        const auto laterLines = jobCommands(sourceRoot, "build", group, "later");
+        for (const auto& line : anchorLines) {
+            EXPECT_EQ(line.rfind("adapttables --build build characterise ", 0), 0u) << line;
+            const auto job = listed(line);
+            anchors.insert(job.kit + " " + job.corner + " " + job.cell);
+        }
+        for (const auto& line : laterLines) {
+            const auto job = listed(line);
+            later.insert(job.kit + " " + job.corner + " " + job.cell);
+            EXPECT_EQ(anchors.count(job.kit + " " + adapt::kit::load(sourceRoot, job.kit).anchor().name + " " + job.cell), 1u)
+                << group << ": " << line;
+        }
+        EXPECT_EQ(anchors, expectedAnchors) << group;
+        EXPECT_EQ(later, expectedLater) << group;
+        EXPECT_EQ(anchors.size(), anchorLines.size()) << group;
+        EXPECT_EQ(later.size(), laterLines.size()) << group;
+        EXPECT_FALSE(later.empty()) << group;
+    }
+}
+
+TEST(JobList, EachListFollowsOneCommentLine) {
+    const auto anchors = jobCommands(sourceRoot, "build", "ci", "anchor");
+    const auto later = jobCommands(sourceRoot, "build", "ci", "later");
+    const auto lines = jobList(sourceRoot, "build", "ci", false);
+    ASSERT_EQ(lines.size(), anchors.size() + later.size() + 2);
+    EXPECT_EQ(lines[0][0], '#');
+    EXPECT_EQ(std::vector<std::string>(lines.begin() + 1, lines.begin() + 1 + long(anchors.size())), anchors);
+    EXPECT_EQ(lines[1 + anchors.size()][0], '#');
+    EXPECT_EQ(std::vector<std::string>(lines.begin() + 2 + long(anchors.size()), lines.end()), later);
+    for (const auto& line : anchors) EXPECT_NE(line[0], '#');
+    for (const auto& line : later) EXPECT_NE(line[0], '#');
+}
+
+TEST(JobList, UnknownListOrGroupFails) {
+    for (const std::string list : {"", "first", "Anchor", "anchor ", "all"})
+        EXPECT_THROW(jobCommands(sourceRoot, "build", "ci", list), std::runtime_error) << "'" << list << "'";
+    EXPECT_THROW(jobCommands(sourceRoot, "build", "nightly", "anchor"), std::runtime_error);
+    EXPECT_THROW(jobList(sourceRoot, "build", "nightly", false), std::runtime_error);
+    EXPECT_THROW(jobList(sourceRoot, "build", "nightly", true), std::runtime_error);
+}
+
+TEST(JobList, LaterModelWaitsForItsAnchorModel) {
+    // release holds no anchor corner, so its anchor rules come along
+    for (const std::string group : {"ci", "release", "all"}) {
+        const auto rules = modelRules(jobList(sourceRoot, "build", group, true));
+        int later = 0;
+        for (const auto& [target, prerequisites] : rules) {
+            const auto job = modelOf(target);
+            ASSERT_FALSE(job.kit.empty()) << target;
+            const auto anchor = adapt::kit::load(sourceRoot, job.kit).anchor().name;
+            std::vector<std::string> models;
+            for (const auto& prerequisite : prerequisites)
+                if (prerequisite.find("model.json") != std::string::npos) models.push_back(prerequisite);
+            if (job.corner == anchor) {
+                EXPECT_TRUE(models.empty()) << target;
+                continue;
+            }
+            ++later;
+            const auto anchorModel = modelPath({sourceRoot, "build", job.kit, "plain", anchor, job.cell});
+            EXPECT_EQ(models, std::vector<std::string>{anchorModel}) << target;
+            EXPECT_EQ(rules.count(anchorModel), 1u) << group << ": no rule for " << anchorModel;
+        }
+        EXPECT_GT(later, 0) << group;
+    }
+}
+
+TEST(JobList, ModelsListEveryAnchorFirstThenTheMostUnits) {
+    std::map<std::string, std::size_t> units;
+    std::map<std::string, std::string> anchors;
+    for (const char* kitName : {"ihp-sg13g2", "sky130hd"}) {
+        anchors[kitName] = adapt::kit::load(sourceRoot, kitName).anchor().name;
+        for (const auto& cell : adapt::kit::loadCells(sourceRoot, kitName))
+            units[std::string(kitName) + " " + cell.name] = cellUnits(cell).size();
+    }
+    for (const std::string group : {"ci", "release"}) {
+        std::vector<std::string> models;
+        for (const auto& line : jobList(sourceRoot, "build", group, true))
+            if (line.rfind("MODELS += ", 0) == 0) models.push_back(line.substr(10));
+        ASSERT_EQ(models.size(), modelRules(jobList(sourceRoot, "build", group, true)).size()) << group;
+
+        bool seenLater = false;
+        std::size_t previous = std::numeric_limits<std::size_t>::max();
+        for (const auto& model : models) {
+            const auto job = modelOf(model);
+            const bool atAnchor = job.corner == anchors.at(job.kit);
+            EXPECT_FALSE(atAnchor && seenLater) << group << ": anchor " << model << " after a later model";
+            if (!atAnchor && !seenLater) {
+                seenLater = true;
+                previous = std::numeric_limits<std::size_t>::max();
+            }
+            const std::size_t size = units.at(job.kit + " " + job.cell);
+            EXPECT_LE(size, previous) << group << ": " << model;
+            previous = size;
+        }
+        EXPECT_TRUE(seenLater) << group;
+    }
 }

@@ -1,6 +1,6 @@
 # AdaptTables
 
-AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. The 28 dense ngspice grids of the first cells, committed under tests/cases/model, check the written tables of their units at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
+AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. The 48 dense ngspice grids of the first cells at both CI corners, committed under tests/cases/model, check the written tables of their units at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
 
 Release 1 characterises the combinational cells at the corners checked in CI:
 
@@ -23,11 +23,30 @@ The tests run the unit tests, prove every written table with `adapttables prove`
 
     make check
 
-`make -j N` runs N characterisation jobs at once, those with the most units first, so that the last job to finish is a short one. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. At commit a2aa018, `adapttables prove` on sg13g2 at typ_1p20V_25C took 0.3 s and ran no transient with the characterisation's cache, and 3 min 31 s and 518 transients with an empty one.
+`make -j N` runs N characterisation jobs at once, the jobs of the anchor corners first (see Batch runs) and then the rest, each part with the most units first, so that the last job to finish is a short one. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. At commit a2aa018, `adapttables prove` on sg13g2 at typ_1p20V_25C took 0.3 s and ran no transient with the characterisation's cache, and 3 min 31 s and 518 transients with an empty one.
 
-`make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. `make study` runs the sampling loop on the committed grids under the job's rule and its alternatives. The method's settings were chosen from its run at a6c8e90, on the 14 grids committed then.
+`make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. A grid is kept in tests/cases/model/KIT/VARIANT/CORNER/CELL/UNIT.csv, with the grids of the kit netlists under plain, and `adapttables check-grids` reads only the grids of the variant it checks. `make study` runs the sampling loop on the committed grids under the job's rule and its alternatives. The method's settings were chosen from its run at a6c8e90, on the 14 grids committed then.
 
 The release report is made from the build of one CI run. `.ci/time` runs `.ci/run` on a fresh clone on every core and then on two, writes reports/ci_time.md and keeps the two-core clone, and `make report REPORT_SOURCE='the two-core run of .ci/time on a clone of COMMIT'` in that clone writes reports/release1.md from its models and signoff logs.
+
+## Batch runs
+
+The first corner in a kit file is the kit's anchor corner. Every later corner of the kit takes the anchor corner's model of the same cell (build/KIT/plain/ANCHOR/CELL/model.json) as its prior, so the anchor jobs must finish first. A later job fails and names the file when its anchor model is missing or cannot be read, and it never starts cold. In the make rules each later model depends on its anchor model, so `make -j` keeps this order, and every corner group takes in the anchor corners (`--group release` lists the anchor jobs as well).
+
+`adapttables jobs` prints the anchor jobs and then the later jobs, each list after one comment line. With `--list anchor` or `--list later` it prints one list only, one bare command a line, for the job array of a batch system. On Slurm the later array waits for the whole anchor array. Both are submitted from the project root:
+
+    adapttables jobs --list anchor > anchor.txt
+    adapttables jobs --list later > later.txt
+    first=$(sbatch --parsable --array=1-$(wc -l < anchor.txt) run_line.sh anchor.txt)
+    sbatch --dependency=afterok:$first --array=1-$(wc -l < later.txt) run_line.sh later.txt
+
+run_line.sh runs line `$SLURM_ARRAY_TASK_ID` of its file and fails when there is no such line:
+
+    #!/bin/sh
+    line=$(sed -n "${SLURM_ARRAY_TASK_ID}p" "$1")
+    [ -n "$line" ] && exec sh -c "$line"
+
+If an anchor job fails, Slurm does not start the later array.
 
 ## Sign-off
 
@@ -40,8 +59,9 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | `adapttables characterise --kit K --corner C --cell X` | samples, fits, grids and proves one cell at one corner, writing build/K/plain/C/X/model.json |
 | `adapttables write --kit K --corner C` | writes the corner's Liberty from its models, leaving out every arc whose proof missed |
 | `adapttables prove --kit K --corner C` | reads the written Liberty and compares every proof point with a direct run; fails on any miss that signoff/pending does not name with its measured error |
-| `adapttables grid --kit K --corner C --cell X --unit U` | simulates the 17 by 17 dense grid of one unit into tests/cases/model |
-| `adapttables check-grids --kit K --corner C` | looks every written table with a grid up at every node; fails on a node over 5% or 2 ps or a stale grid |
+| `adapttables grid --kit K --variant V --corner C --cell X --unit U` | simulates the 17 by 17 dense grid of one unit into tests/cases/model/K/V/C/X (V defaults to plain) |
+| `adapttables check-grids --kit K --variant V --corner C` | looks every written table with a grid of variant V up at every node; fails on a node over 5% or 2 ps or a stale grid |
 | `adapttables check-pending` | reads signoff/pending the way signoff does and fails on a row it cannot read, a row with no reason, a row that waives arcs, reference or faults of a configuration with a library, and a prove row for an arc still written |
-| `adapttables jobs` | prints one command per job, for a batch system |
+| `adapttables jobs` | prints one command per job, the anchor list and then the later list, each after a comment line |
+| `adapttables jobs --list anchor` or `--list later` | prints only that list, bare commands, for a job array; any other list fails |
 | `adapttables report` | writes reports/release1.md from the models |

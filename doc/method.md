@@ -80,9 +80,9 @@ A cell centre lies half a pitch from its nodes in both axes, and samples keep on
 
 ## Dense grids
 
-`make grids` simulates a 17 by 17 grid, evenly spaced in ln slew and ln load over the sampled domain, for every unit of sky130 xor2_1 and clkinv_8 at tt_025C_1v80, of sg13g2_xor2_1 and sg13g2_buf_8 at typ_1p20V_25C and of sky130 xor2_1 at ss_125C_1v62, and for the first unit of each related pin of later cells (cells/KIT.toml, `grids` and `grid_units`), 28 grids in all. Each grid is run through the job's own bench, deck, windows and measurement, one run folder a unit, and written to tests/cases/model/KIT/CORNER/CELL/UNIT.csv with node coordinates to six significant digits and values to four. The first line holds the deck key and the command that made the grid.
+`make grids` simulates a 17 by 17 grid, evenly spaced in ln slew and ln load over the sampled domain, at both CI corners of each kit (tt_025C_1v80 and ss_125C_1v62, typ_1p20V_25C and slow_1p08V_m40C), for every unit of sky130 xor2_1 and clkinv_8 and of sg13g2_xor2_1 and sg13g2_buf_8, and for the first unit of each related pin of the other cells (cells/KIT.toml, `grids` and `grid_units`), 48 grids in all. Each grid is run through the job's own bench, deck, windows and measurement, one run folder a unit, and written to tests/cases/model/KIT/VARIANT/CORNER/CELL/UNIT.csv with node coordinates to six significant digits and values to four. The grids of the kit netlists are under plain. The first line holds the deck key and the command that made the grid. A command without `--variant` (every grid made before variants had folders of their own) is read as plain.
 
-`adapttables check-grids`, run by `make check`, looks every written table of those units up at every node, and a default group whose side states all have grids at the slowest of them, and fails on any node over 5% or 2 ps. It also fails on a grid that cannot be read, on a grid whose deck key is not the deck's (the grid is then stale and `make grids` must run again), and on a unit with a grid but no table, unless the arc missed its proof and was left out. It prints the worst node of every table. This is an accuracy gate and never a pending row. The grids steer no job, but the method's settings were chosen on them, so they are not unseen in that sense. The proofs at the other corners are.
+`adapttables check-grids`, run by `make check`, reads the grids of the variant it checks and looks every written table of those units up at every node, and a default group whose side states all have grids at the slowest of them, and fails on any node over 5% or 2 ps. It also fails on a grid that cannot be read, on a grid whose deck key is not the deck's (the grid is then stale and `make grids` must run again), and on a unit with a grid but no table, unless the arc missed its proof and was left out. It prints the worst node of every table. This is an accuracy gate and never a pending row. The grids steer no job, but the method's settings were chosen on them, so they are not unseen in that sense. The proofs at the other corners are.
 
 ## Rules for parts not built yet
 
