@@ -336,7 +336,7 @@ TEST(GridGate, StaleOrGarbledGridFails) {
     std::string text;
     EXPECT_EQ(gate(text), 0) << text;
 
-    const fs::path grid = root / "tests" / "cases" / "model" / "sky130hd" / corner / "sky130_fd_sc_hd__xor2_1" /
+    const fs::path grid = root / "tests" / "cases" / "model" / "sky130hd" / "plain" / corner / "sky130_fd_sc_hd__xor2_1" /
                           "A_at_notB_to_X.csv";
     std::vector<std::string> lines;
     {
