@@ -13,7 +13,7 @@ APT_PACKAGES := cmake g++ make libeigen3-dev libgtest-dev nlohmann-json3-dev lib
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending study unit recheck signoff check samples report ci-time rebuild-one clean
+.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending study study-sampling unit recheck signoff check samples report ci-time rebuild-one clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -39,7 +39,7 @@ binaries: $(ADAPT)
 $(BUILD)/jobs.mk: $(ADAPT) $(MODEL_INPUTS)
 	$(ADAPT) --build $(BUILD) jobs --group ci --make > $@
 
-ifneq ($(filter-out all deps clean rebuild-one ci-time study,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter-out all deps clean rebuild-one ci-time study study-sampling,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
@@ -65,9 +65,13 @@ check-grids/%: $(LIBRARIES)
 
 check-grids: $(CHECK_GRIDS)
 
-# sampling study, gates nothing
+# prior study, gates nothing; writes reports/prior_study.csv
 study: $(STUDY)
-	$(STUDY)
+	$(STUDY) priors reports/prior_study.csv $$(git describe --always --dirty --abbrev=7)
+
+# sampling rules, gates nothing
+study-sampling: $(STUDY)
+	$(STUDY) sampling
 
 unit: $(UNIT)
 	cd $(CURDIR) && $(UNIT)

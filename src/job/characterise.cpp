@@ -539,30 +539,13 @@ json arcJson(const Arc& arc, const model::Domain& domain) {
 
 // Steps of one job
 
-// Anchor's same unit, else the pin's first side state
-void takePrior(Arc& arc, const std::vector<Arc>& arcs, const AnchorModel* anchor) {
-    const Unit& unit = arc.units.front();
-    if (anchor) {
-        const auto means = anchor->means.find(arc.name);
-        if (means == anchor->means.end())
-            throw std::runtime_error("anchor model " + anchor->path + " has no arc " + arc.name);
-        arc.prior = anchorSource(anchor->corner, arc.name);
-        for (const auto& quantity : kQuantities)
-            arc.set.priors[quantity] = {means->second.at(quantity), arc.prior, kPriorWarped};
-        return;
-    }
-    for (const auto& first : arcs) {
-        const Unit& other = first.units.front();
-        if (other.output != unit.output || other.state.pin != unit.state.pin) continue;
-        if (&first == &arc) return;
-        arc.prior = sideStateSource(first.name);
-        for (const auto& quantity : kQuantities) {
-            const model::Surrogate* mean = first.set.fits.at(quantity).kept().model.get();
-            arc.set.priors[quantity] = {[mean](double slew, double load) { return mean->predict(slew, load); },
-                                        arc.prior, kPriorWarped};
-        }
-        return;
-    }
+// Anchor's same unit
+void takePrior(Arc& arc, const AnchorModel& anchor) {
+    const auto means = anchor.means.find(arc.name);
+    if (means == anchor.means.end()) throw std::runtime_error("anchor model " + anchor.path + " has no arc " + arc.name);
+    arc.prior = anchorSource(anchor.corner, arc.name);
+    for (const auto& quantity : kQuantities)
+        arc.set.priors[quantity] = {means->second.at(quantity), arc.prior, kPriorWarped};
 }
 
 std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell, const AnchorModel* anchor) {
@@ -574,7 +557,7 @@ std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell, const An
         arcs.push_back(std::move(arc));
     }
     for (auto& arc : arcs) {
-        takePrior(arc, arcs, anchor);
+        if (anchor) takePrior(arc, *anchor);
         work.sample(arc);
         work.grid(arc);
         for (int round = 0;; ++round) {

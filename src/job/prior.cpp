@@ -4,7 +4,6 @@
 #include <filesystem>
 #include <fstream>
 #include <memory>
-#include <set>
 #include <stdexcept>
 
 namespace adapt::job {
@@ -13,8 +12,6 @@ namespace fs = std::filesystem;
 using nlohmann::json;
 
 namespace {
-
-const std::string kSideState = "side state ";
 
 std::string text(const json& object, const char* key) {
     if (!object.is_object() || !object.contains(key) || !object[key].is_string())
@@ -29,56 +26,26 @@ std::array<double, 2> range(const json& domain, const char* key) {
     return {domain[key][0].get<double>(), domain[key][1].get<double>()};
 }
 
-// Builds each (unit, quantity) model once, side-state priors first.
-class AnchorReader {
-public:
-    AnchorReader(const json& model, const model::Domain& domain) : domain_(domain) {
-        if (!model.contains("arcs") || !model["arcs"].is_array() || model["arcs"].empty())
-            throw std::runtime_error("no arcs");
-        for (const auto& arc : model["arcs"]) {
-            const auto name = text(arc, "name");
-            if (!arc.contains("models") || !arc["models"].is_object())
-                throw std::runtime_error("arc " + name + " has no models");
-            descriptions_[name] = arc["models"];
+// Anchor models are cold, so none names a prior.
+UnitMeans readMeans(const json& model, const model::Domain& domain) {
+    if (!model.contains("arcs") || !model["arcs"].is_array() || model["arcs"].empty())
+        throw std::runtime_error("no arcs");
+    const auto noPrior = [](const std::string& source) -> model::MeanFunction {
+        throw std::runtime_error("an anchor model takes no prior, and this one names " + source);
+    };
+    UnitMeans means;
+    for (const auto& arc : model["arcs"]) {
+        const auto name = text(arc, "name");
+        if (!arc.contains("models") || !arc["models"].is_object())
+            throw std::runtime_error("arc " + name + " has no models");
+        for (const auto& quantity : kQuantities) {
+            if (!arc["models"].contains(quantity)) throw std::runtime_error("arc " + name + " has no model of " + quantity);
+            std::shared_ptr<const model::Surrogate> built = model::readSurrogate(arc["models"][quantity], domain, noPrior);
+            means[name][quantity] = [built](double slew, double load) { return built->predict(slew, load); };
         }
     }
-
-    UnitMeans means() {
-        UnitMeans out;
-        for (const auto& [unit, models] : descriptions_)
-            for (const auto& quantity : kQuantities) {
-                auto built = build(unit, quantity);
-                out[unit][quantity] = [built](double slew, double load) { return built->predict(slew, load); };
-            }
-        return out;
-    }
-
-private:
-    std::shared_ptr<const model::Surrogate> build(const std::string& unit, const std::string& quantity) {
-        const auto key = unit + "/" + quantity;
-        if (const auto found = built_.find(key); found != built_.end()) return found->second;
-        if (!building_.insert(key).second) throw std::runtime_error("arc " + unit + " takes its own prior");
-
-        const auto arc = descriptions_.find(unit);
-        if (arc == descriptions_.end()) throw std::runtime_error("no arc " + unit);
-        if (!arc->second.contains(quantity)) throw std::runtime_error("arc " + unit + " has no model of " + quantity);
-        const auto priorOf = [this, &quantity](const std::string& source) -> model::MeanFunction {
-            if (source.rfind(kSideState, 0) != 0)
-                throw std::runtime_error("an anchor model takes no prior from " + source);
-            auto other = build(source.substr(kSideState.size()), quantity);
-            return [other](double slew, double load) { return other->predict(slew, load); };
-        };
-        std::shared_ptr<const model::Surrogate> model = model::readSurrogate(arc->second[quantity], domain_, priorOf);
-        building_.erase(key);
-        built_[key] = model;
-        return model;
-    }
-
-    model::Domain domain_;
-    std::map<std::string, json> descriptions_;
-    std::map<std::string, std::shared_ptr<const model::Surrogate>> built_;
-    std::set<std::string> building_;
-};
+    return means;
+}
 
 }  // namespace
 
@@ -108,7 +75,7 @@ AnchorModel readAnchor(const std::string& path, const std::string& kit, const st
         AnchorModel out;
         out.path = path;
         out.corner = corner;
-        out.means = AnchorReader(model, {slew[0], slew[1], load[0], load[1]}).means();
+        out.means = readMeans(model, {slew[0], slew[1], load[0], load[1]});
         return out;
     } catch (const std::exception& error) {
         throw std::runtime_error("anchor model " + path + " is unreadable: " + error.what());
@@ -118,7 +85,5 @@ AnchorModel readAnchor(const std::string& path, const std::string& kit, const st
 std::string anchorSource(const std::string& corner, const std::string& unit) {
     return "anchor " + corner + " " + unit;
 }
-
-std::string sideStateSource(const std::string& unit) { return kSideState + unit; }
 
 }  // namespace adapt::job

@@ -27,8 +27,7 @@ std::string anchorPath(const Job& job, const kit::Kit& kit);
 AnchorModel readAnchor(const std::string& path, const std::string& kit, const std::string& cell,
                        const std::string& corner);
 
-// Prior sources as model.json names them
+// Prior source as model.json names it
 std::string anchorSource(const std::string& corner, const std::string& unit);
-std::string sideStateSource(const std::string& unit);
 
 }  // namespace adapt::job

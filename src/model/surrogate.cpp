@@ -221,25 +221,6 @@ struct Trend {
     MeanFunction prior;
     std::string source;
     Warp warp;
-    // Warp and least-squares coefficients without each sample
-    std::vector<std::pair<Warp, Eigen::Vector4d>> jackknife;
-
-    // Jackknife variance of the least-squares trend, in ps^2
-    double warpVariance(const Domain& domain, double slew, double load) const {
-        if (jackknife.size() < 2) return 0;
-        const double s = slew / domain.slewMax, c = load / domain.loadMax;
-        std::vector<double> predicted;
-        double mean = 0;
-        for (const auto& [warp, coefficients] : jackknife) {
-            const Eigen::Vector4d row(prior(warp.slew * slew, warp.load * load) / picosecond, 1, s, c);
-            predicted.push_back(row.dot(coefficients));
-            mean += predicted.back();
-        }
-        mean /= double(predicted.size());
-        double sum = 0;
-        for (double value : predicted) sum += (value - mean) * (value - mean);
-        return sum * double(predicted.size() - 1) / double(predicted.size());
-    }
 
     Eigen::VectorXd row(const Domain& domain, double slew, double load) const {
         const double s = slew / domain.slewMax, c = load / domain.loadMax;
@@ -272,7 +253,22 @@ public:
     std::string family() const override { return "gaussian_process"; }
     double lengthU() const { return lengthU_; }
     double lengthV() const { return lengthV_; }
-    void recalibrate(double variance) { variance_ = variance; }
+
+    // Same process under the warp chosen without each sample
+    struct Alternative {
+        Warp warp;
+        Eigen::VectorXd beta, alpha;
+        int count = 0;   // samples whose leave-one-out search chose it
+    };
+    void noteDropped(const Trend& trend) {
+        dropped_ = {{"source", trend.source}, {"k_s", trend.warp.slew}, {"k_c", trend.warp.load},
+                    {"reason", "warp on the edge of the grid"}};
+    }
+
+    void recalibrate(double variance, std::vector<Alternative> alternatives) {
+        variance_ = variance;
+        alternatives_ = std::move(alternatives);
+    }
 
     nlohmann::json describe() const override {
         std::vector<double> beta(beta_.data(), beta_.data() + beta_.size());
@@ -294,6 +290,7 @@ public:
                               {"variance_ps2", variance_}};
         if (trend_.prior)
             out["prior"] = {{"source", trend_.source}, {"k_s", trend_.warp.slew}, {"k_c", trend_.warp.load}};
+        if (!dropped_.empty()) out["prior_dropped"] = dropped_;
         return out;
     }
 
@@ -309,7 +306,7 @@ public:
         const Eigen::VectorXd inverseK = inverse_ * k;
         const Eigen::VectorXd w = trend_.row(domain_, slew, load) - trendMatrix_.transpose() * inverseK;
         const double share = 1.0 - k.dot(inverseK) + w.dot(gramInverse_ * w);
-        return std::sqrt(variance_ * std::max(share, 0.0) + trend_.warpVariance(domain_, slew, load)) * picosecond;
+        return std::sqrt(variance_ * std::max(share, 0.0) + warpVariance(k, slew, load)) * picosecond;
     }
 
 protected:
@@ -324,8 +321,30 @@ protected:
     }
 
 private:
+    // Jackknife spread over the leave-one-out warps, in ps^2
+    double warpVariance(const Eigen::VectorXd& k, double slew, double load) const {
+        int total = 0;
+        double mean = 0;
+        std::vector<double> predicted;
+        for (const auto& alternative : alternatives_) {
+            Trend trend = trend_;
+            trend.warp = alternative.warp;
+            predicted.push_back(trend.row(domain_, slew, load).dot(alternative.beta) + k.dot(alternative.alpha));
+            mean += alternative.count * predicted.back();
+            total += alternative.count;
+        }
+        if (total < 2) return 0;
+        mean /= total;
+        double sum = 0;
+        for (std::size_t a = 0; a < predicted.size(); ++a)
+            sum += alternatives_[a].count * (predicted[a] - mean) * (predicted[a] - mean);
+        return sum * double(total - 1) / double(total);
+    }
+
     double lengthU_, lengthV_;
     std::vector<std::array<double, 2>> points_;
+    std::vector<Alternative> alternatives_;
+    nlohmann::json dropped_;
     Trend trend_;
     Eigen::VectorXd beta_;   // in ps
     Eigen::VectorXd alpha_;  // in ps
@@ -486,17 +505,10 @@ public:
         return {warps_[k].slew, warps_[k].load, score(columns_[k], left)};
     }
 
-    // Best warp and its coefficients without each sample
-    std::vector<std::pair<Warp, Eigen::Vector4d>> jackknife() const {
-        std::vector<std::pair<Warp, Eigen::Vector4d>> out;
-        for (Eigen::Index left = 0; left < values_.size(); ++left) {
-            const std::size_t k = bestIndex(left);
-            if (k == warps_.size()) return {};
-            Eigen::MatrixXd weighted;
-            Eigen::VectorXd target;
-            system(columns_[k], left, weighted, target);
-            out.push_back({warps_[k], weighted.colPivHouseholderQr().solve(target)});
-        }
+    // Best warp without each sample
+    std::vector<Warp> leaveOneOut() const {
+        std::vector<Warp> out;
+        for (Eigen::Index left = 0; left < values_.size(); ++left) out.push_back(best(left));
         return out;
     }
 
@@ -563,10 +575,11 @@ private:
     Eigen::VectorXd values_, weights_;
 };
 
-// The warp is searched again without each sample, so the variance carries the warp's own
-// leave-one-out error and a warp from outside the grid shows as uncertainty.
-double nestedVariance(const std::vector<Sample>& samples, const Domain& domain, const Trend& trend,
-                      const WarpCandidates& candidates, double lengthU, double lengthV) {
+// The warp is searched again without each sample. The variance is calibrated on those nested
+// residuals, and the spread of the processes under the other warps joins the deviation, so a
+// warp from outside the grid shows as uncertainty between the samples.
+void addWarpUncertainty(GaussianProcess& process, const std::vector<Sample>& samples, const Domain& domain,
+                        const Trend& trend, const WarpCandidates& candidates) {
     const Eigen::Index n = Eigen::Index(samples.size());
     std::vector<std::array<double, 2>> points;
     Eigen::VectorXd valuesPs(n);
@@ -574,24 +587,46 @@ double nestedVariance(const std::vector<Sample>& samples, const Domain& domain, 
         points.push_back(processPoint(domain, samples[std::size_t(i)].slew, samples[std::size_t(i)].load));
         valuesPs(i) = samples[std::size_t(i)].value / picosecond;
     }
+
+    std::vector<GaussianProcess::Alternative> alternatives;
+    std::vector<Eigen::MatrixXd> qs;
     double sum = 0;
+    const auto warps = candidates.leaveOneOut();
     for (Eigen::Index left = 0; left < n; ++left) {
-        Trend without = trend;
-        without.warp = candidates.best(left);
-        if (!std::isfinite(without.warp.score)) return std::numeric_limits<double>::infinity();
-        Eigen::MatrixXd trendMatrix(n, 4);
-        for (Eigen::Index i = 0; i < n; ++i)
-            trendMatrix.row(i) = without.row(domain, samples[std::size_t(i)].slew, samples[std::size_t(i)].load);
-        const KrigingFit fit = krige(points, trendMatrix, valuesPs, samples, table::Bound{1, 0}, lengthU, lengthV);
-        if (fit.beta.size() == 0) return std::numeric_limits<double>::infinity();
-        const Eigen::MatrixXd& inverse = fit.inverse;
-        const Eigen::MatrixXd inverseTrend = inverse * trendMatrix;
-        const Eigen::MatrixXd q = inverse - inverseTrend * fit.gramInverse * inverseTrend.transpose();
-        if (!(q(left, left) > 0)) return std::numeric_limits<double>::infinity();
+        const Warp& warp = warps[std::size_t(left)];
+        if (!std::isfinite(warp.score)) {
+            process.recalibrate(std::numeric_limits<double>::infinity(), {});
+            return;
+        }
+        std::size_t a = 0;
+        while (a < alternatives.size() && (alternatives[a].warp.slew != warp.slew || alternatives[a].warp.load != warp.load))
+            ++a;
+        if (a == alternatives.size()) {
+            Trend other = trend;
+            other.warp = warp;
+            Eigen::MatrixXd trendMatrix(n, 4);
+            for (Eigen::Index i = 0; i < n; ++i)
+                trendMatrix.row(i) = other.row(domain, samples[std::size_t(i)].slew, samples[std::size_t(i)].load);
+            const KrigingFit fit =
+                krige(points, trendMatrix, valuesPs, samples, table::Bound{1, 0}, process.lengthU(), process.lengthV());
+            if (fit.beta.size() == 0) {
+                process.recalibrate(std::numeric_limits<double>::infinity(), {});
+                return;
+            }
+            const Eigen::MatrixXd inverseTrend = fit.inverse * trendMatrix;
+            qs.push_back(fit.inverse - inverseTrend * fit.gramInverse * inverseTrend.transpose());
+            alternatives.push_back({warp, fit.beta, fit.alpha, 0});
+        }
+        ++alternatives[a].count;
+        const Eigen::MatrixXd& q = qs[a];
+        if (!(q(left, left) > 0)) {
+            process.recalibrate(std::numeric_limits<double>::infinity(), {});
+            return;
+        }
         const double residual = (q.row(left) * valuesPs)(0) / q(left, left);
         sum += residual * residual * q(left, left);
     }
-    return sum / double(n);
+    process.recalibrate(sum / double(n), std::move(alternatives));
 }
 
 }  // namespace
@@ -769,10 +804,18 @@ Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
     trend.warp = candidates.best();
     if (!std::isfinite(trend.warp.score))
         throw std::runtime_error("the prior " + prior.source + " is singular with [1, s, C] at every warp");
-    trend.jackknife = candidates.jackknife();
+
+    // A warp on the edge of the grid says the anchor's shape fits no warp within it, so this
+    // quantity is fitted cold until a later round finds a warp inside.
+    const auto grid = warpGrid();
+    const auto onEdge = [&](double factor) { return factor == grid.front() || factor == grid.back(); };
+    if (prior.warped && (onEdge(trend.warp.slew) || onEdge(trend.warp.load))) {
+        Fit fit = gaussianProcess(samples, domain, share, allLengths(), Trend{});
+        static_cast<GaussianProcess&>(*fit.model).noteDropped(trend);
+        return fit;
+    }
     Fit fit = gaussianProcess(samples, domain, share, allLengths(), trend);
-    auto& process = static_cast<GaussianProcess&>(*fit.model);
-    process.recalibrate(nestedVariance(samples, domain, trend, candidates, process.lengthU(), process.lengthV()));
+    addWarpUncertainty(static_cast<GaussianProcess&>(*fit.model), samples, domain, trend, candidates);
     return fit;
 }
 

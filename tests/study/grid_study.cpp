@@ -270,13 +270,15 @@ int priorStudy(const std::vector<Unit>& all, const std::string& csvPath, const s
     struct PriorTask {
         const Unit* unit;
         std::map<std::string, model::Prior> priors;
-        Outcome run() const { return ::run(*unit, job::SamplingRule{}, false, priors); }
+        job::SampleSet* set;
+        Outcome run() const { return ::run(*unit, job::SamplingRule{}, false, priors, set); }
     };
     const auto studied = pairs(all);
     std::vector<PriorTask> tasks;
+    std::vector<job::SampleSet> priorSets(2 * studied.size());
     for (const auto& pair : studied)
         for (bool warped : {false, true}) {
-            PriorTask task{pair.to, {}};
+            PriorTask task{pair.to, {}, &priorSets[tasks.size()]};
             const auto& from = sets[indexOf.at(pair.from)];
             for (const auto& quantity : job::kQuantities) {
                 const model::Surrogate* mean = from.fits.at(quantity).kept().model.get();
@@ -328,6 +330,25 @@ int priorStudy(const std::vector<Unit>& all, const std::string& csvPath, const s
         }
     }
 
+    // warps at the stop
+    const auto grid = model::warpGrid();
+    int fits = 0, edge = 0, dropped = 0;
+    std::map<std::string, int> factors;
+    for (std::size_t k = 1; k < priorSets.size(); k += 2)
+        for (const auto& [quantity, families] : priorSets[k].fits) {
+            const auto description = families.kept().model->describe();
+            ++fits;
+            if (description.contains("prior_dropped")) ++dropped;
+            const auto& prior = description.contains("prior") ? description["prior"] : description["prior_dropped"];
+            const double slew = prior["k_s"], load = prior["k_c"];
+            if (slew == grid.front() || slew == grid.back() || load == grid.front() || load == grid.back()) ++edge;
+            ++factors[std::string(studied[k / 2].kind) + " k_s " + std::to_string(slew).substr(0, 4)];
+            ++factors[std::string(studied[k / 2].kind) + " k_c " + std::to_string(load).substr(0, 4)];
+        }
+    std::printf("\nWarped fits at the stop: %d, with the warp on the edge of the grid %d, fitted cold for it %d\n", fits,
+                edge, dropped);
+    for (const auto& [factor, count] : factors) std::printf("  %s: %d\n", factor.c_str(), count);
+
     std::printf("\n%-10s %6s %22s %22s %22s\n", "prior", "pairs", "cold samples, worst", "plain samples, worst",
                 "warped samples, worst");
     for (const auto& [kind, total] : totals) {
@@ -335,7 +356,7 @@ int priorStudy(const std::vector<Unit>& all, const std::string& csvPath, const s
         for (const auto& pair : studied) count += pair.kind == kind;
         std::printf("%-10s %6d", kind.c_str(), count);
         for (std::size_t v = 0; v < 3; ++v)
-            std::printf(" %10d %5.2f %3d over", total[v], worst.at(kind)[v], over.at(kind)[v]);
+            std::printf(" %10d %5.2f %3d over", total[v], worst[kind][v], over[kind][v]);
         std::printf("\n");
     }
     return 0;

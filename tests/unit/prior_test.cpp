@@ -137,7 +137,9 @@ TEST(WarpSearch, WarpOutsideTheRangeStopsOnlyWhenTheFitHolds) {
                 const double slew = domain.slewAt(i / 32.0), load = domain.loadAt(j / 32.0);
                 worst = std::max(worst, share.ratio(fit.model->predict(slew, load), warped(slew, load, k[0], k[1])));
             }
-        if (worst > 1) EXPECT_GT(highestRisk(fit), 0.5) << k[0] << " " << k[1] << ": " << worst << " of the share";
+        if (worst > 1) {
+            EXPECT_GT(highestRisk(fit), 0.5) << k[0] << " " << k[1] << ": " << worst << " of the share";
+        }
     }
 }
 
@@ -236,13 +238,15 @@ TEST(ReadSurrogate, GarbledDescriptionsFail) {
 
 namespace {
 
-nlohmann::json arcModels(double kSlew, double kLoad, const Prior* prior) {
+// Four cold fits, one surface per quantity
+nlohmann::json arcModels(double kSlew, double kLoad) {
     nlohmann::json models;
+    double scale = 1;
     for (const auto& quantity : job::kQuantities) {
-        const auto samples = samplesOf(kSlew, kLoad, 3);
-        const auto fit = prior ? model::fitGaussianProcess(samples, domain, share, *prior)
-                               : model::fitGaussianProcess(samples, domain, share);
-        models[quantity] = fit.model->describe();
+        auto samples = samplesOf(kSlew, kLoad, 3);
+        for (auto& sample : samples) sample.value *= scale;
+        models[quantity] = model::fitGaussianProcess(samples, domain, share).model->describe();
+        scale += 0.25;
     }
     return models;
 }
@@ -253,9 +257,8 @@ nlohmann::json anchorFile() {
                             {"corner", "tt_025C_1v80"},
                             {"cell", "sky130_fd_sc_hd__xor2_1"},
                             {"domain", {{"slew", {domain.slewMin, domain.slewMax}}, {"load", {domain.loadMin, domain.loadMax}}}}};
-    model["arcs"].push_back({{"name", "A@!B>X"}, {"models", arcModels(1.0, 1.0, nullptr)}});
-    const Prior side{anchor, job::sideStateSource("A@!B>X"), true};
-    model["arcs"].push_back({{"name", "A@B>X"}, {"models", arcModels(1.3, 0.7, &side)}});
+    model["arcs"].push_back({{"name", "A@!B>X"}, {"models", arcModels(1.0, 1.0)}});
+    model["arcs"].push_back({{"name", "A@B>X"}, {"models", arcModels(1.3, 0.7)}});
     return model;
 }
 
@@ -266,28 +269,32 @@ void write(const fs::path& path, const nlohmann::json& model) {
 
 }  // namespace
 
-TEST(ReadAnchor, ReadsEveryUnitAndTheSideStateChain) {
+TEST(ReadAnchor, ReadsEveryUnitAndQuantity) {
     TempFolder folder;
     const auto path = folder.path / "model.json";
     const auto model = anchorFile();
     write(path, model);
     const auto read = job::readAnchor(path.string(), "sky130hd", "sky130_fd_sc_hd__xor2_1", "tt_025C_1v80");
     ASSERT_EQ(read.means.size(), 2u);
+    EXPECT_EQ(read.path, path.string());
+    EXPECT_EQ(read.corner, "tt_025C_1v80");
 
-    // A@B>X rests on A@!B>X read back from the same file
-    const auto first = model::readSurrogate(model["arcs"][0]["models"]["cell_fall"], domain,
-                                            [](const std::string&) -> model::MeanFunction { throw std::runtime_error("cold"); });
-    const auto& second = model["arcs"][1]["models"]["cell_fall"];
-    const auto expected = model::readSurrogate(second, domain, [&](const std::string& source) {
-        EXPECT_EQ(source, "side state A@!B>X");
-        return model::MeanFunction([&](double s, double c) { return first->predict(s, c); });
-    });
-    for (double u : {0.2, 0.8})
-        for (double v : {0.3, 0.9}) {
-            const double slew = domain.slewAt(u), load = domain.loadAt(v);
-            EXPECT_NEAR(read.means.at("A@B>X").at("cell_fall")(slew, load), expected->predict(slew, load), 1e-9 * ps);
-            EXPECT_NEAR(read.means.at("A@!B>X").at("cell_fall")(slew, load), first->predict(slew, load), 1e-9 * ps);
+    const auto cold = [](const std::string&) -> model::MeanFunction { throw std::runtime_error("cold"); };
+    for (std::size_t a = 0; a < 2; ++a)
+        for (const auto& quantity : job::kQuantities) {
+            const auto expected = model::readSurrogate(model["arcs"][a]["models"][quantity], domain, cold);
+            const auto& mean = read.means.at(model["arcs"][a]["name"].get<std::string>()).at(quantity);
+            for (double u : {0.2, 0.8})
+                for (double v : {0.3, 0.9, 1.2}) {
+                    const double slew = domain.slewAt(u), load = domain.loadAt(v);
+                    EXPECT_NEAR(mean(slew, load), expected->predict(slew, load), 1e-9 * ps);
+                }
         }
+
+    // quantities differ, so a swap would show
+    const double slew = domain.slewAt(0.5), load = domain.loadAt(0.5);
+    EXPECT_NEAR(read.means.at("A@B>X").at("rise_transition")(slew, load) / read.means.at("A@B>X").at("cell_rise")(slew, load),
+                1.25, 1e-3);
 }
 
 TEST(ReadAnchor, MissingFileFailsNamingIt) {
@@ -321,15 +328,16 @@ TEST(ReadAnchor, AnotherCellCornerOrBrokenArcFails) {
     variant["variant"] = "extracted";
     auto quantity = anchorFile();
     quantity["arcs"][0]["models"].erase("fall_transition");
-    auto loop = anchorFile();
-    loop["arcs"][0]["models"]["cell_rise"]["prior"] = {{"source", "side state A@B>X"}, {"k_s", 1.0}, {"k_c", 1.0}};
-    loop["arcs"][0]["models"]["cell_rise"]["trend"] = {"p(k_s*s, k_c*C)", "1", "s", "C"};
-    loop["arcs"][0]["models"]["cell_rise"]["trend_coefficients"] = {1.0, 0.0, 0.0, 0.0};
-    auto foreign = anchorFile();
-    foreign["arcs"][1]["models"]["cell_rise"]["prior"]["source"] = "anchor tt_025C_1v80 A@!B>X";
+    // an anchor is cold, so a prior in it is refused
+    auto withPrior = anchorFile();
+    const Prior prior = anchorPrior();
+    withPrior["arcs"][1]["models"]["cell_rise"] =
+        model::fitGaussianProcess(samplesOf(1.3, 0.7, 3), domain, share, prior).model->describe();
     auto noArcs = anchorFile();
     noArcs["arcs"] = nlohmann::json::array();
-    for (const auto& bad : {cell, corner, variant, quantity, loop, foreign, noArcs}) {
+    auto noDomain = anchorFile();
+    noDomain.erase("domain");
+    for (const auto& bad : {cell, corner, variant, quantity, withPrior, noArcs, noDomain}) {
         write(path, bad);
         EXPECT_THROW(job::readAnchor(path, "sky130hd", "sky130_fd_sc_hd__xor2_1", "tt_025C_1v80"), std::runtime_error);
     }
