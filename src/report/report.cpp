@@ -1,8 +1,10 @@
 #include "report/report.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iterator>
@@ -25,6 +27,8 @@ const std::vector<std::string> kProofKinds = {"halton", "side", "risk", "edge"};
 constexpr int kSampleTarget = 12;
 constexpr int kTransientTarget = 49;
 constexpr int kCiUnits = 124;
+const std::string kStudyHeader =
+    "prior,kit,variant,corner,cell,unit,cold_samples,cold_worst,plain_samples,plain_worst,warped_samples,warped_worst";
 
 std::string format(const char* pattern, double value) {
     char text[64];
@@ -140,6 +144,11 @@ ArcFigures readArc(const json& arc) {
 
         // plus calibration and convergence runs
         figures.samples = int(array(arc, "samples").size());
+        figures.prior = parsePrior(text(arc, "prior"));
+        if (figures.prior.kind == Prior::Kind::anchor && figures.prior.unit != figures.name)
+            throw std::runtime_error("prior is the anchor's " + figures.prior.unit);
+        if (figures.prior.kind == Prior::Kind::sideState && figures.prior.unit == figures.name)
+            throw std::runtime_error("prior is the unit itself");
         figures.stopRisk = number(arc, "stop_risk");
         int proofCount = 0;
         for (const auto& [kind, count] : figures.proofPoints) proofCount += count;
@@ -168,12 +177,6 @@ GridColumn checkedColumn(const job::GroupCheck& check) {
 
 // Collect the rows
 
-struct Row {
-    std::string kit, corner, cell;
-    ArcFigures arc;
-    GridColumn grid;
-};
-
 struct BuildFigures {
     std::vector<Row> rows;
     double simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
@@ -197,29 +200,39 @@ std::map<std::string, GridColumn> cornerGrids(const Options& options, const std:
     return {};
 }
 
-void collectCorner(const Options& options, const std::string& kitName, const std::vector<kit::Cell>& cells,
-                   const std::string& corner, BuildFigures& figures) {
-    auto grids = cornerGrids(options, kitName, cells, corner);
+void collectCorner(const Options& options, const kit::Kit& kit, const std::vector<kit::Cell>& cells,
+                   const std::string& corner, const PriorStudy& study, BuildFigures& figures) {
+    auto grids = cornerGrids(options, kit.name, cells, corner);
+    const std::string anchor = kit.anchor().name;
     for (const auto& cell : cells) {
-        const job::Job job{options.root, options.build, kitName, "plain", corner, cell.name};
-        const auto model = readModel(job::modelPath(job));
+        const job::Job job{options.root, options.build, kit.name, "plain", corner, cell.name};
+        const auto path = job::modelPath(job);
+        const auto model = readModel(path);
         figures.simulationSeconds += model.simulationSeconds;
         figures.convergenceSeconds += model.convergenceSeconds;
         figures.loadSeconds += model.loadSeconds;
         figures.jobUnitSeconds.push_back(model.simulationSeconds / model.units);
-        for (const auto& arc : model.arcs)
-            figures.rows.push_back({kitName, corner, cell.name, arc, gridColumn(grids, cell.name, arc)});
+        for (const auto& arc : model.arcs) {
+            try {
+                checkPrior(arc, corner, anchor);
+            } catch (const std::exception& error) {
+                throw std::runtime_error("report: " + path + ": " + error.what());
+            }
+            Row row{kit.name, corner, cell.name, corner != anchor, arc, gridColumn(grids, cell.name, arc), {}};
+            if (!arc.isDefault) row.cold = coldOnGrid(study, kit.name, corner, cell.name, arc.name);
+            figures.rows.push_back(row);
+        }
     }
-    requireUsed(grids, kitName + " " + corner);
+    requireUsed(grids, kit.name + " " + corner);
 }
 
-BuildFigures collect(const Options& options) {
+BuildFigures collect(const Options& options, const PriorStudy& study) {
     BuildFigures figures;
     for (const auto& kitName : kitNames(options.root)) {
         const auto kit = kit::load(options.root, kitName);
         const auto cells = kit::loadCells(options.root, kitName);
         for (const auto& corner : kit.corners)
-            if (corner.group == "ci") collectCorner(options, kitName, cells, corner.name, figures);
+            if (corner.group == "ci") collectCorner(options, kit, cells, corner.name, study, figures);
     }
     if (figures.rows.empty()) throw std::runtime_error("report: no model of a CI corner under " + options.root);
     return figures;
@@ -227,15 +240,32 @@ BuildFigures collect(const Options& options) {
 
 // Summary table
 
-std::vector<double> unitFigures(const BuildFigures& figures, int ArcFigures::*field) {
-    std::vector<double> values;
-    for (const auto& row : figures.rows)
-        if (!row.arc.isDefault) values.push_back(row.arc.*field);
-    return values;
+std::string medianAndLargest(double median, double largest) {
+    return format("%.1f", median) + ", " + std::to_string(int(largest));
 }
 
-long within(const std::vector<double>& values, double limit) {
-    return std::count_if(values.begin(), values.end(), [limit](double value) { return value <= limit; });
+int within(const std::vector<double>& values, double limit) {
+    return int(std::count_if(values.begin(), values.end(), [limit](double value) { return value <= limit; }));
+}
+
+std::string share(int count, int units) { return std::to_string(count) + " of " + std::to_string(units); }
+
+UnitCounts countUnits(const std::vector<const ArcFigures*>& arcs, const std::string& group) {
+    std::vector<double> samples, transients;
+    for (const auto* arc : arcs) {
+        samples.push_back(arc->samples);
+        transients.push_back(arc->transients);
+    }
+    if (samples.empty()) throw std::runtime_error("report: no sampled unit " + group);
+    UnitCounts counts;
+    counts.units = int(samples.size());
+    counts.medianSamples = median(samples);
+    counts.largestSamples = largest(samples);
+    counts.samplesWithin = within(samples, kSampleTarget);
+    counts.medianTransients = median(transients);
+    counts.largestTransients = largest(transients);
+    counts.transientsWithin = within(transients, kTransientTarget);
+    return counts;
 }
 
 std::string gridSummary(const BuildFigures& figures) {
@@ -260,41 +290,54 @@ void writeHeading(std::ostream& out, const Options& options) {
         << ".\n\n";
     out << "Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes where the process's "
            "posterior deviation was largest, until twice that deviation was under half the surrogate's share "
-           "everywhere or the samples reached " << job::kSampleCap - job::kRefitRoom << ". Each table was proven at "
-           "eight Halton points, eight points on the sides of the domain, eight points of highest risk and three "
-           "slews at each load beyond the samples, with eight fresh risk points for each refit. A sample is one "
-           "transient with a rising and a falling input edge, so it gives both output edges. Default groups take the "
-           "slowest side state, and with one side state they share its table and proof. Internal power is not "
-           "written in release 1. The method is in doc/method.md.\n\n";
+           "everywhere or the samples reached " << job::kSampleCap - job::kRefitRoom << ". A kit's first corner is "
+           "its anchor. There the first side state of each pin was sampled cold and the later ones started from its "
+           "model, and at a later corner every unit started from the anchor's model of the same unit. Each quantity's process takes that model as its trend, with slew and load scaled to fit "
+           "the samples. Each table was proven at eight Halton points, eight points on the sides of the domain, "
+           "eight points of highest risk and three slews at each load beyond the samples, with eight fresh risk "
+           "points for each refit. A sample is one transient with a rising and a falling input edge, so it gives "
+           "both output edges. Default groups take the slowest side state, and with one side state they share its "
+           "table and proof. Internal power is not written in release 1. The Method document describes each "
+           "step.\n\n";
 }
 
-void writeMisses(std::ostream& out, bool samplesMiss, bool transientsMiss) {
-    if (samplesMiss && transientsMiss)
-        out << "Neither the samples nor the transients meet their targets, and signoff/pending carries both misses. ";
-    else if (samplesMiss || transientsMiss)
-        out << "The " << (samplesMiss ? "samples do" : "transients do")
-            << " not meet their target, and signoff/pending carries the miss. ";
-    if (samplesMiss)
-        out << "On the dense grids of tests/cases/model the job's loop needs that many samples before no node is "
-               "over 5% or 2 ps (doc/method.md, Sampling).";
-    if (samplesMiss || transientsMiss) out << "\n\n";
-}
-
-void writeSummary(std::ostream& out, const BuildFigures& figures) {
-    const auto samples = unitFigures(figures, &ArcFigures::samples);
-    const auto transients = unitFigures(figures, &ArcFigures::transients);
-    const auto units = std::to_string(samples.size());
+void writeSummary(std::ostream& out, const BuildFigures& figures, const PriorStudy& study) {
+    const auto summary = sampleSummary(figures.rows);
+    const auto& all = summary.all;
+    const auto& later = summary.later;
+    const auto& sideStates = summary.sideStates;
+    const auto totals = cornerTotals(study);
     const long written = std::count_if(figures.rows.begin(), figures.rows.end(), [](const Row& row) { return row.arc.passed; });
-    const double perUnit = figures.simulationSeconds / double(samples.size());
+    const double perUnit = figures.simulationSeconds / double(all.units);
 
-    out << "## Samples and runs\n\n| Figure | Value |\n|---|---|\n";
-    out << "| arcs sampled (side states) | " << units << " |\n";
-    out << "| median and largest samples per arc, against the target of 12 | " << format("%.1f", median(samples))
-        << ", " << int(largest(samples)) << " |\n";
-    out << "| arcs within the target of 12 | " << within(samples, kSampleTarget) << " of " << units << " |\n";
+    out << "## Samples and runs\n\n";
+    out << "The target of 12 samples per arc applies at the later corners, which are every CI corner after its "
+           "kit's anchor. The side-state rows count the anchor's side states that start from the first side state "
+           "of their pin. The study row comes from the dense-grid study of make study at " << study.commit
+        << ", which runs the job's loop on the committed dense grid of each later-corner unit once cold and once "
+           "from the warped fit of the same unit on the anchor's grid.\n\n";
+
+    out << "| Figure | Value |\n|---|---|\n";
+    out << "| arcs sampled (side states) | " << all.units << " |\n";
+    out << "| median and largest samples per arc, against the target of 12 | "
+        << medianAndLargest(all.medianSamples, all.largestSamples) << " |\n";
+    out << "| arcs within the target of 12 | " << share(all.samplesWithin, all.units) << " |\n";
     out << "| median and largest transients per unit, against 49 on the kit's 7 by 7 grid | "
-        << format("%.1f", median(transients)) << ", " << int(largest(transients)) << " |\n";
-    out << "| units within 49 transients | " << within(transients, kTransientTarget) << " of " << units << " |\n";
+        << medianAndLargest(all.medianTransients, all.largestTransients) << " |\n";
+    out << "| units within 49 transients | " << share(all.transientsWithin, all.units) << " |\n";
+    out << "| arcs sampled at the later corners | " << later.units << " |\n";
+    out << "| later corners, median and largest samples per arc, against 12 | "
+        << medianAndLargest(later.medianSamples, later.largestSamples) << " |\n";
+    out << "| later corners, arcs within 12 | " << share(later.samplesWithin, later.units) << " |\n";
+    out << "| later corners, median and largest transients per unit, against 49 | "
+        << medianAndLargest(later.medianTransients, later.largestTransients) << " |\n";
+    out << "| later corners, units within 49 transients | " << share(later.transientsWithin, later.units) << " |\n";
+    out << "| side states at the anchors that start from the first side state | " << sideStates.units << " |\n";
+    out << "| those side states, median and largest samples per arc, against 12 | "
+        << medianAndLargest(sideStates.medianSamples, sideStates.largestSamples) << " |\n";
+    out << "| those side states, arcs within 12 | " << share(sideStates.samplesWithin, sideStates.units) << " |\n";
+    out << "| samples of the job's loop on the study's " << totals.units
+        << " later-corner grids, cold and with the warped prior | " << totals.cold << ", " << totals.warped << " |\n";
     out << "| timing groups written, left out | " << written << ", " << figures.rows.size() - written << " |\n";
     out << "| written groups checked on their dense grid, worst node | " << gridSummary(figures) << " |\n";
     out << "| simulation time per unit, mean over the jobs and largest job mean | " << format("%.1f s", perUnit)
@@ -306,45 +349,34 @@ void writeSummary(std::ostream& out, const BuildFigures& figures) {
         << format("%.0f minutes on two cores", kCiUnits * perUnit / 120) << " |\n\n";
     out << "Simulation time is the wall time of the jobs' ngspice batches without the model load, so it is only "
            "meaningful for a build that started with an empty cache.\n\n";
-    writeMisses(out, within(samples, kSampleTarget) < long(samples.size()),
-                within(transients, kTransientTarget) < long(transients.size()));
+    out << missParagraph(summary);
 }
 
 // Arc table
 
-std::string arcLine(const Row& row) {
-    const auto& arc = row.arc;
-
-    // a kind may have none
-    auto points = [&](const std::string& kind) {
-        const auto found = arc.proofPoints.find(kind);
-        return std::to_string(found == arc.proofPoints.end() ? 0 : found->second);
-    };
-    std::string sampleText = std::to_string(arc.states.size()) + " states", proofText = "not proven";
-    if (arc.shared) sampleText = proofText = "as its state";
-    else if (arc.proven) proofText = points("halton") + "/" + points("side") + "/" + points("risk") + "/" + points("edge");
-    if (!arc.isDefault) sampleText = std::to_string(arc.samples);
-
-    std::ostringstream line;
-    line << "| " << row.kit << " | " << row.corner << " | " << row.cell << " | " << arc.name << " | " << sampleText
-         << " | " << (arc.isDefault ? "" : format("%.2f", arc.stopRisk)) << " | " << proofText << " | "
-         << (arc.isDefault ? "" : std::to_string(arc.refits)) << " | "
-         << (arc.proven ? format("%.2f", arc.proofPercent) : "not proven") << " | "
-         << (arc.proven ? format("%.2f", arc.proofPicoseconds) : "not proven") << " | " << row.grid.text << " | "
-         << (arc.isDefault ? "" : std::to_string(arc.transients)) << " | "
-         << (arc.passed ? "written" : arc.proven ? "left out, proof missed" : "left out, a side state missed") << " |\n";
-    return line.str();
+std::string priorText(const ArcFigures& arc) {
+    if (arc.isDefault) return "";
+    switch (arc.prior.kind) {
+        case Prior::Kind::none: return "none";
+        case Prior::Kind::anchor: return "anchor";
+        case Prior::Kind::sideState: return arc.prior.unit;
+    }
+    return "";
 }
 
-void writeArcs(std::ostream& out, const BuildFigures& figures) {
+void writeArcs(std::ostream& out, const BuildFigures& figures, const PriorStudy& study) {
     out << "## Arcs\n\n";
-    out << "The proof error is the worst point of the last proof round, written table against a direct ngspice run, "
-           "over the four tables. The grid error is the worst node of the written tables on the unit's dense grid, "
-           "as `make check` finds it. Proof points are counted as Halton, side, risk and edge points. Transients "
-           "count the samples, the proof points, one calibration run and the two convergence runs.\n\n";
-    out << "| Kit | Corner | Cell | Arc | Samples | Stop risk | Proof points | Refits | Worst proof % | Worst proof ps "
-           "| Worst grid node | Transients | Status |\n";
-    out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+    out << "Prior is where the unit's process started: none for a cold unit, anchor for the anchor's model of the "
+           "same unit, or the side state whose model it took. Cold on its grid is the samples the job's loop took "
+           "without a prior on the unit's committed dense grid in the dense-grid study of make study at "
+        << study.commit << ", and it is empty for a unit the study did not run. The proof error is the worst point "
+           "of the last proof round, written table against a direct ngspice run, over the four tables. The grid "
+           "error is the worst node of the written tables on the unit's dense grid, as `make check` finds it. Proof "
+           "points are counted as Halton, side, risk and edge points. Transients count the samples, the proof "
+           "points, one calibration run and the two convergence runs.\n\n";
+    out << "| Kit | Corner | Cell | Arc | Samples | Prior | Cold on its grid | Stop risk | Proof points | Refits "
+           "| Worst proof % | Worst proof ps | Worst grid node | Transients | Status |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
     for (const auto& row : figures.rows) out << arcLine(row);
     out << "\n";
 }
@@ -459,10 +491,219 @@ ModelFigures readModel(const std::string& path) {
         if (figures.units == 0) throw std::runtime_error("no arcs");
         for (const char* kind : {"arcs", "defaults"})
             for (const auto& arc : array(model, kind)) figures.arcs.push_back(readArc(arc));
+
+        // side-state source in this model
+        for (const auto& arc : figures.arcs) {
+            if (arc.prior.kind != Prior::Kind::sideState) continue;
+            const bool found = std::any_of(figures.arcs.begin(), figures.arcs.end(), [&](const ArcFigures& other) {
+                return !other.isDefault && other.name == arc.prior.unit;
+            });
+            if (!found)
+                throw std::runtime_error("arc " + arc.name + ": prior " + arc.prior.unit + " is no unit of this model");
+        }
         return figures;
     } catch (const std::exception& error) {
         throw std::runtime_error("report: " + path + ": " + error.what());
     }
+}
+
+Prior parsePrior(const std::string& text) {
+    static const std::string anchorWord = "anchor ", sideStateWords = "side state ";
+    const auto oneWord = [](const std::string& word) { return !word.empty() && word.find(' ') == std::string::npos; };
+    const std::runtime_error garbled("field prior reads '" + text + "'");
+    Prior prior;
+    if (text == "none") return prior;
+    if (text.rfind(anchorWord, 0) == 0) {
+        const auto rest = text.substr(anchorWord.size());
+        const auto space = rest.find(' ');
+        if (space == std::string::npos) throw garbled;
+        prior.kind = Prior::Kind::anchor;
+        prior.corner = rest.substr(0, space);
+        prior.unit = rest.substr(space + 1);
+        if (!oneWord(prior.corner) || !oneWord(prior.unit)) throw garbled;
+        return prior;
+    }
+    if (text.rfind(sideStateWords, 0) == 0) {
+        prior.kind = Prior::Kind::sideState;
+        prior.unit = text.substr(sideStateWords.size());
+        if (!oneWord(prior.unit)) throw garbled;
+        return prior;
+    }
+    throw garbled;
+}
+
+void checkPrior(const ArcFigures& arc, const std::string& corner, const std::string& anchor) {
+    if (arc.isDefault) return;
+    const bool fromAnchor = arc.prior.kind == Prior::Kind::anchor;
+    if (corner == anchor && fromAnchor)
+        throw std::runtime_error("arc " + arc.name + " takes an anchor prior at the anchor " + anchor);
+    if (corner != anchor && (!fromAnchor || arc.prior.corner != anchor))
+        throw std::runtime_error("arc " + arc.name + " at " + corner + " does not start from the anchor " + anchor);
+}
+
+// Study rows
+
+namespace {
+
+std::vector<std::string> splitFields(const std::string& line) {
+    std::vector<std::string> fields(1);
+    for (const char letter : line) {
+        if (letter == ',') fields.emplace_back();
+        else fields.back() += letter;
+    }
+    return fields;
+}
+
+bool readCount(const std::string& field, int& value) {
+    if (field.empty() || field.size() > 6 || field.find_first_not_of("0123456789") != std::string::npos) return false;
+    value = std::stoi(field);
+    return value > 0;
+}
+
+bool readRatio(const std::string& field, double& value) {
+    if (field.empty() || !std::isdigit(static_cast<unsigned char>(field.front()))) return false;
+    char* end = nullptr;
+    value = std::strtod(field.c_str(), &end);
+    return end == field.c_str() + field.size() && std::isfinite(value);
+}
+
+bool readStudyRow(const std::string& line, StudyRow& row) {
+    const auto fields = splitFields(line);
+    if (fields.size() != 12) return false;
+    row.prior = fields[0];
+    row.kit = fields[1];
+    row.variant = fields[2];
+    row.corner = fields[3];
+    row.cell = fields[4];
+    row.unit = fields[5];
+    if (row.prior != "corner" && row.prior != "side state") return false;
+    for (std::size_t k = 1; k < 6; ++k)
+        if (fields[k].empty()) return false;
+    return readCount(fields[6], row.coldSamples) && readRatio(fields[7], row.coldWorst) &&
+           readCount(fields[8], row.plainSamples) && readRatio(fields[9], row.plainWorst) &&
+           readCount(fields[10], row.warpedSamples) && readRatio(fields[11], row.warpedWorst);
+}
+
+}  // namespace
+
+PriorStudy readPriorStudy(const std::string& path) {
+    static const std::regex madeBy("# made by make study at ([0-9a-f]{7,40}):.*");
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("report: no prior study " + path);
+    PriorStudy study;
+    study.path = path;
+    try {
+        std::string line;
+        std::smatch match;
+        if (!std::getline(in, line) || !std::regex_match(line, match, madeBy))
+            throw std::runtime_error("the first line names no commit of make study");
+        study.commit = match[1].str();
+        if (!std::getline(in, line) || line != kStudyHeader)
+            throw std::runtime_error("the second line is not the header");
+
+        std::map<std::string, int> seen;
+        for (int number = 3; std::getline(in, line); ++number) {
+            StudyRow row;
+            if (!readStudyRow(line, row))
+                throw std::runtime_error("line " + std::to_string(number) + " does not parse: '" + line + "'");
+            const auto key = row.kit + " " + row.variant + " " + row.corner + " " + row.cell + " " + row.unit;
+            if (!seen.emplace(key, number).second)
+                throw std::runtime_error("line " + std::to_string(number) + " repeats the unit of line " +
+                                         std::to_string(seen.at(key)));
+            study.rows.push_back(row);
+        }
+        if (study.rows.empty()) throw std::runtime_error("no unit");
+    } catch (const std::exception& error) {
+        throw std::runtime_error("report: " + path + ": " + error.what());
+    }
+    return study;
+}
+
+std::optional<int> coldOnGrid(const PriorStudy& study, const std::string& kit, const std::string& corner,
+                              const std::string& cell, const std::string& unit) {
+    for (const auto& row : study.rows)
+        if (row.variant == "plain" && row.kit == kit && row.corner == corner && row.cell == cell && row.unit == unit)
+            return row.coldSamples;
+    return std::nullopt;
+}
+
+StudyTotals cornerTotals(const PriorStudy& study) {
+    StudyTotals totals;
+    for (const auto& row : study.rows)
+        if (row.prior == "corner") {
+            ++totals.units;
+            totals.cold += row.coldSamples;
+            totals.warped += row.warpedSamples;
+        }
+    if (totals.units == 0) throw std::runtime_error("report: " + study.path + ": no unit of kind corner");
+    return totals;
+}
+
+std::string arcLine(const Row& row) {
+    const auto& arc = row.arc;
+
+    // a kind may have none
+    auto points = [&](const std::string& kind) {
+        const auto found = arc.proofPoints.find(kind);
+        return std::to_string(found == arc.proofPoints.end() ? 0 : found->second);
+    };
+    std::string sampleText = std::to_string(arc.states.size()) + " states", proofText = "not proven";
+    if (arc.shared) sampleText = proofText = "as its state";
+    else if (arc.proven) proofText = points("halton") + "/" + points("side") + "/" + points("risk") + "/" + points("edge");
+    if (!arc.isDefault) sampleText = std::to_string(arc.samples);
+
+    std::ostringstream line;
+    line << "| " << row.kit << " | " << row.corner << " | " << row.cell << " | " << arc.name << " | " << sampleText
+         << " | " << priorText(arc) << " | " << (row.cold ? std::to_string(*row.cold) : "") << " | "
+         << (arc.isDefault ? "" : format("%.2f", arc.stopRisk)) << " | " << proofText << " | "
+         << (arc.isDefault ? "" : std::to_string(arc.refits)) << " | "
+         << (arc.proven ? format("%.2f", arc.proofPercent) : "not proven") << " | "
+         << (arc.proven ? format("%.2f", arc.proofPicoseconds) : "not proven") << " | " << row.grid.text << " | "
+         << (arc.isDefault ? "" : std::to_string(arc.transients)) << " | "
+         << (arc.passed ? "written" : arc.proven ? "left out, proof missed" : "left out, a side state missed") << " |\n";
+    return line.str();
+}
+
+SampleSummary sampleSummary(const std::vector<Row>& rows) {
+    std::vector<const ArcFigures*> all, later, sideStates;
+    for (const auto& row : rows) {
+        if (row.arc.isDefault) continue;
+        all.push_back(&row.arc);
+        if (row.later) later.push_back(&row.arc);
+        else if (row.arc.prior.kind == Prior::Kind::sideState) sideStates.push_back(&row.arc);
+    }
+    return {countUnits(all, "in the models"), countUnits(later, "at a later corner"),
+            countUnits(sideStates, "at an anchor with a side-state prior")};
+}
+
+std::string missParagraph(const SampleSummary& summary) {
+    const auto& later = summary.later;
+    const auto& all = summary.all;
+    std::vector<std::string> misses;
+    if (later.largestSamples > kSampleTarget) {
+        if (later.medianSamples > kSampleTarget)
+            misses.push_back("At the later corners the median and largest samples per arc, " +
+                             format("%.1f", later.medianSamples) + " and " + std::to_string(int(later.largestSamples)) +
+                             ", miss the target of 12.");
+        else
+            misses.push_back("At the later corners the largest samples per arc, " +
+                             std::to_string(int(later.largestSamples)) + ", misses the target of 12, and the median, " +
+                             format("%.1f", later.medianSamples) + ", meets it.");
+    }
+    if (all.largestTransients > kTransientTarget) {
+        if (all.medianTransients > kTransientTarget)
+            misses.push_back("Over all units the median and largest transients per unit, " +
+                             format("%.1f", all.medianTransients) + " and " +
+                             std::to_string(int(all.largestTransients)) + ", miss 49.");
+        else
+            misses.push_back("Over all units the largest transients per unit, " +
+                             std::to_string(int(all.largestTransients)) + ", misses 49, and the median, " +
+                             format("%.1f", all.medianTransients) + ", meets it.");
+    }
+    if (misses.empty()) return "";
+    std::string text;
+    for (const auto& miss : misses) text += miss + " ";
+    return text + "signoff/pending carries " + (misses.size() == 2 ? "both misses" : "the miss") + ".\n\n";
 }
 
 std::map<std::string, GridColumn> gridColumns(const std::vector<job::GroupCheck>& checks) {
@@ -538,11 +779,12 @@ void save(const std::string& path, const std::string& text) {
 }
 
 void write(const Options& options) {
-    const auto figures = collect(options);
+    const auto study = readPriorStudy((fs::path(options.root) / options.study).string());
+    const auto figures = collect(options, study);
     std::ostringstream out;
     writeHeading(out, options);
-    writeSummary(out, figures);
-    writeArcs(out, figures);
+    writeSummary(out, figures, study);
+    writeArcs(out, figures, study);
     writeTimes(out, figures, options.build);
 
     // optional CI time section

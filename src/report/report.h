@@ -2,6 +2,7 @@
 
 #include <istream>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -15,6 +16,7 @@ struct Options {
     std::string output = "reports/release1.md";
     std::string timingFile;
     std::string source;   // run that built the models
+    std::string study = "reports/prior_study.csv";   // under root
 };
 
 // Both throw on no values
@@ -40,6 +42,16 @@ CheckTime longest(const std::vector<CheckTime>& times);
 
 double twoCoreMinutes(double cpuSeconds);
 
+// Where a unit's process started
+struct Prior {
+    enum class Kind { none, anchor, sideState };
+    Kind kind = Kind::none;
+    std::string corner;   // anchor's only
+    std::string unit;
+};
+// model.json text of a prior, throws on any other form
+Prior parsePrior(const std::string& text);
+
 // One timing group
 struct ArcFigures {
     std::string name;
@@ -52,6 +64,7 @@ struct ArcFigures {
     int refits = 0;
     int transients = 0;
     double stopRisk = 0;
+    Prior prior;   // units only
     std::map<std::string, int> proofPoints;   // by kind
     double proofPercent = 0, proofPicoseconds = 0;
 };
@@ -65,6 +78,36 @@ struct ModelFigures {
 // Throws naming file and field
 ModelFigures readModel(const std::string& path);
 
+// Anchor priors at later corners only, and from the kit's anchor
+void checkPrior(const ArcFigures& arc, const std::string& corner, const std::string& anchor);
+
+// Rows of reports/prior_study.csv
+struct StudyRow {
+    std::string prior, kit, variant, corner, cell, unit;
+    int coldSamples = 0, plainSamples = 0, warpedSamples = 0;
+    double coldWorst = 0, plainWorst = 0, warpedWorst = 0;
+};
+
+struct PriorStudy {
+    std::string path;
+    std::string commit;
+    std::vector<StudyRow> rows;
+};
+
+// Throws naming the file
+PriorStudy readPriorStudy(const std::string& path);
+
+// Plain variant only
+std::optional<int> coldOnGrid(const PriorStudy& study, const std::string& kit, const std::string& corner,
+                              const std::string& cell, const std::string& unit);
+
+// Over the rows of kind corner, throws when there are none
+struct StudyTotals {
+    int units = 0;
+    long cold = 0, warped = 0;
+};
+StudyTotals cornerTotals(const PriorStudy& study);
+
 // Worst grid node column
 struct GridColumn {
     std::string text;
@@ -75,6 +118,34 @@ struct GridColumn {
 std::map<std::string, GridColumn> gridColumns(const std::vector<job::GroupCheck>& checks);
 GridColumn gridColumn(std::map<std::string, GridColumn>& columns, const std::string& cell, const ArcFigures& arc);
 void requireUsed(const std::map<std::string, GridColumn>& columns, const std::string& corner);
+
+// One line of the arc table
+struct Row {
+    std::string kit, corner, cell;
+    bool later = false;   // not the kit's anchor
+    ArcFigures arc;
+    GridColumn grid;
+    std::optional<int> cold;   // study's cold samples
+};
+std::string arcLine(const Row& row);
+
+// Sampled units of one group
+struct UnitCounts {
+    int units = 0;
+    double medianSamples = 0, largestSamples = 0;
+    int samplesWithin = 0;
+    double medianTransients = 0, largestTransients = 0;
+    int transientsWithin = 0;
+};
+
+// Throws when a group has no sampled unit
+struct SampleSummary {
+    UnitCounts all, later, sideStates;
+};
+SampleSummary sampleSummary(const std::vector<Row>& rows);
+
+// Samples at the later corners, transients over all units
+std::string missParagraph(const SampleSummary& summary);
 
 // Source of the models
 std::string describeSource(const Options& options);

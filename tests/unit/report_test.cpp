@@ -75,6 +75,53 @@ ArcFigures arc(const std::string& name, bool isDefault, std::vector<std::string>
     return figures;
 }
 
+// prior_study.csv with one line replaced, or dropped when empty
+std::string changedStudy(std::size_t index, const std::string& text) {
+    std::ifstream in(cases + "prior_study.csv");
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(in, line);) lines.push_back(line);
+    lines.at(index) = text;
+    const auto path = (fs::path(::testing::TempDir()) / "report_test_prior_study.csv").string();
+    std::ofstream out(path);
+    for (const auto& line : lines)
+        if (!text.empty() || &line != &lines[index]) out << line << "\n";
+    return path;
+}
+
+Row unitRow(const std::string& corner, bool later, const std::string& name, int samples, int transients,
+            const std::string& prior = "none") {
+    Row row{"sky130hd", corner, "sky130_fd_sc_hd__nand3_1", later, arc(name, false, {name}), {"no grid"}, {}};
+    row.arc.samples = samples;
+    row.arc.transients = transients;
+    row.arc.prior = parsePrior(prior);
+    return row;
+}
+
+// cells of an arc line
+std::vector<std::string> cellsOf(const std::string& line) {
+    std::vector<std::string> out;
+    std::string cell;
+    for (const char letter : line.substr(1)) {
+        if (letter != '|') {
+            cell += letter;
+            continue;
+        }
+        out.push_back(cell.size() >= 2 ? cell.substr(1, cell.size() - 2) : "");
+        cell.clear();
+    }
+    return out;
+}
+
+UnitCounts counts(double medianSamples, double largestSamples, double medianTransients, double largestTransients) {
+    UnitCounts out;
+    out.units = 4;
+    out.medianSamples = medianSamples;
+    out.largestSamples = largestSamples;
+    out.medianTransients = medianTransients;
+    out.largestTransients = largestTransients;
+    return out;
+}
+
 }  // namespace
 
 TEST(Report, MedianOfOddAndEvenCountsInAnyOrder) {
@@ -170,8 +217,8 @@ TEST(Report, ModelFiguresAgainstHandCalculation) {
     EXPECT_DOUBLE_EQ(model.simulationSeconds, 90.5);
     EXPECT_DOUBLE_EQ(model.convergenceSeconds, 30.25);
     EXPECT_DOUBLE_EQ(model.loadSeconds, 0);
-    EXPECT_EQ(model.units, 2);
-    ASSERT_EQ(model.arcs.size(), 4u);
+    EXPECT_EQ(model.units, 3);
+    ASSERT_EQ(model.arcs.size(), 5u);
 
     const auto& first = model.arcs[0];
     EXPECT_EQ(first.samples, 3);
@@ -191,10 +238,67 @@ TEST(Report, ModelFiguresAgainstHandCalculation) {
     EXPECT_NEAR(second.proofPercent, 6.0, 1e-9);
     EXPECT_NEAR(second.proofPicoseconds, 3.0, 1e-9);
 
-    EXPECT_TRUE(model.arcs[2].shared);
-    EXPECT_TRUE(model.arcs[2].proven);
-    EXPECT_FALSE(model.arcs[3].shared);
-    EXPECT_FALSE(model.arcs[3].proven);
+    EXPECT_EQ(model.arcs[2].transients, 7);   // 2 + 2 + 3
+
+    EXPECT_TRUE(model.arcs[3].shared);
+    EXPECT_TRUE(model.arcs[3].proven);
+    EXPECT_FALSE(model.arcs[4].shared);
+    EXPECT_FALSE(model.arcs[4].proven);
+}
+
+TEST(Report, ModelReadsOneArcOfEachPrior) {
+    const auto model = readModel(cases + "model.json");
+    ASSERT_EQ(model.arcs.size(), 5u);
+    EXPECT_EQ(model.arcs[0].prior.kind, Prior::Kind::none);
+    EXPECT_EQ(model.arcs[1].prior.kind, Prior::Kind::anchor);
+    EXPECT_EQ(model.arcs[1].prior.corner, "tt_025C_1v80");
+    EXPECT_EQ(model.arcs[1].prior.unit, "B>Y");
+    EXPECT_EQ(model.arcs[2].prior.kind, Prior::Kind::sideState);
+    EXPECT_EQ(model.arcs[2].prior.unit, "B>Y");
+    EXPECT_EQ(model.arcs[3].prior.kind, Prior::Kind::none);
+}
+
+TEST(Report, ModelArcWithoutPriorFailsNamingFileAndField) {
+    const auto path = changedModel([](json& m) { m["arcs"][1].erase("prior"); });
+    const auto message = failure([&] { readModel(path); });
+    EXPECT_NE(message.find(path + ": arc B>Y: no field prior"), std::string::npos) << message;
+    const auto number = changedModel([](json& m) { m["arcs"][1]["prior"] = 0; });
+    EXPECT_NE(failure([&] { readModel(number); }).find("arc B>Y: field prior is not text"), std::string::npos);
+}
+
+TEST(Report, PriorTextOfEachKind) {
+    EXPECT_EQ(parsePrior("none").kind, Prior::Kind::none);
+    const auto anchor = parsePrior("anchor tt_025C_1v80 A@B>X");
+    EXPECT_EQ(anchor.kind, Prior::Kind::anchor);
+    EXPECT_EQ(anchor.corner, "tt_025C_1v80");
+    EXPECT_EQ(anchor.unit, "A@B>X");
+    const auto side = parsePrior("side state A@!B>X");
+    EXPECT_EQ(side.kind, Prior::Kind::sideState);
+    EXPECT_EQ(side.unit, "A@!B>X");
+    EXPECT_TRUE(side.corner.empty());
+    for (const std::string garbled : {"", "None", "cold", "anchor", "anchor tt_025C_1v80", "anchor tt_025C_1v80 ",
+                                      "anchor  A>X", "anchor tt_025C_1v80 A>X B>X", "side state", "side state ",
+                                      "side state A>X B>X", "side A>X"}) {
+        const auto message = failure([&] { parsePrior(garbled); });
+        EXPECT_NE(message.find("field prior reads '" + garbled + "'"), std::string::npos) << message;
+    }
+}
+
+TEST(Report, CheckPriorAgainstTheKitsAnchor) {
+    const std::string anchor = "tt_025C_1v80", later = "ss_125C_1v62";
+    auto unit = arc("A>Y", false, {"A>Y"});
+    EXPECT_NO_THROW(checkPrior(unit, anchor, anchor));
+    EXPECT_THROW(checkPrior(unit, later, anchor), std::runtime_error);
+    unit.prior = parsePrior("side state B>Y");
+    EXPECT_NO_THROW(checkPrior(unit, anchor, anchor));
+    EXPECT_THROW(checkPrior(unit, later, anchor), std::runtime_error);
+    unit.prior = parsePrior("anchor tt_025C_1v80 A>Y");
+    EXPECT_NO_THROW(checkPrior(unit, later, anchor));
+    const auto message = failure([&] { checkPrior(unit, anchor, anchor); });
+    EXPECT_NE(message.find("arc A>Y takes an anchor prior at the anchor tt_025C_1v80"), std::string::npos) << message;
+    unit.prior = parsePrior("anchor ss_100C_1v60 A>Y");
+    EXPECT_THROW(checkPrior(unit, later, anchor), std::runtime_error);
+    EXPECT_NO_THROW(checkPrior(arc("A~pos>Y", true, {"A>Y"}), later, anchor));
 }
 
 TEST(Report, ModelCounterMissingOrTextFails) {
@@ -223,7 +327,14 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
         {"arc A>Y: proof rounds but no worst point", [](json& m) { m["arcs"][0]["worst"] = nullptr; }},
         {"arc A>Y: no field cell_fall", [](json& m) { m["arcs"][0]["worst"]["direct"].erase("cell_fall"); }},
         {"arc B~neg>Y: no proof round", [](json& m) { m["defaults"][1]["passed"] = true; }},
-        {"no field name", [](json& m) { m["defaults"][0].erase("name"); }}};
+        {"no field name", [](json& m) { m["defaults"][0].erase("name"); }},
+        {"arc A>Y: field prior reads 'cold'", [](json& m) { m["arcs"][0]["prior"] = "cold"; }},
+        {"arc A>Y: field prior is not text", [](json& m) { m["arcs"][0]["prior"] = nullptr; }},
+        {"arc B>Y: prior is the anchor's A>Y", [](json& m) { m["arcs"][1]["prior"] = "anchor tt_025C_1v80 A>Y"; }},
+        {"arc B@C>Y: prior is the unit itself", [](json& m) { m["arcs"][2]["prior"] = "side state B@C>Y"; }},
+        {"arc B@C>Y: prior B~neg>Y is no unit of this model",
+         [](json& m) { m["arcs"][2]["prior"] = "side state B~neg>Y"; }},
+        {"arc B@C>Y: prior C>Y is no unit of this model", [](json& m) { m["arcs"][2]["prior"] = "side state C>Y"; }}};
     for (const auto& [expected, change] : changes) {
         const auto message = failure([&] { readModel(changedModel(change)); });
         EXPECT_NE(message.find(expected), std::string::npos) << message;
@@ -308,4 +419,213 @@ TEST(Report, SourceNamesTheRunOrTheCommit) {
 
 TEST(Report, UnwritableReportFails) {
     EXPECT_THROW(save(cases + "model.json/release.md", "text"), std::exception);
+}
+
+// Study rows
+
+TEST(Report, PriorStudyRowsAndItsCommit) {
+    const auto study = readPriorStudy(cases + "prior_study.csv");
+    EXPECT_EQ(study.commit, "0123abc");
+    ASSERT_EQ(study.rows.size(), 4u);
+    const auto& row = study.rows[3];
+    EXPECT_EQ(row.prior, "side state");
+    EXPECT_EQ(row.kit, "sky130hd");
+    EXPECT_EQ(row.variant, "plain");
+    EXPECT_EQ(row.corner, "tt_025C_1v80");
+    EXPECT_EQ(row.cell, "sky130_fd_sc_hd__nand3_1");
+    EXPECT_EQ(row.unit, "B@C>Y");
+    EXPECT_EQ(row.coldSamples, 39);
+    EXPECT_DOUBLE_EQ(row.coldWorst, 0.33);
+    EXPECT_EQ(row.plainSamples, 24);
+    EXPECT_DOUBLE_EQ(row.plainWorst, 0.41);
+    EXPECT_EQ(row.warpedSamples, 15);
+    EXPECT_DOUBLE_EQ(row.warpedWorst, 0.38);
+}
+
+// B>Y has an extracted row of 45 next to its plain 42
+TEST(Report, ColdOnGridTakesThePlainRowOfTheUnit) {
+    const auto study = readPriorStudy(cases + "prior_study.csv");
+    const std::string cell = "sky130_fd_sc_hd__nand3_1";
+    EXPECT_EQ(coldOnGrid(study, "sky130hd", "ss_125C_1v62", cell, "B>Y"), 42);
+    EXPECT_EQ(coldOnGrid(study, "sky130hd", "ss_125C_1v62", cell, "A>Y"), 36);
+    EXPECT_EQ(coldOnGrid(study, "sky130hd", "tt_025C_1v80", cell, "B@C>Y"), 39);
+    EXPECT_FALSE(coldOnGrid(study, "sky130hd", "tt_025C_1v80", cell, "A>Y"));
+    EXPECT_FALSE(coldOnGrid(study, "ihp-sg13g2", "ss_125C_1v62", cell, "B>Y"));
+    EXPECT_FALSE(coldOnGrid(study, "sky130hd", "ss_125C_1v62", "sky130_fd_sc_hd__nand2_1", "B>Y"));
+}
+
+// corner rows 42 + 45 + 36 cold and 18 + 21 + 12 warped, the side state left out
+TEST(Report, CornerTotalsAgainstHandCount) {
+    const auto totals = cornerTotals(readPriorStudy(cases + "prior_study.csv"));
+    EXPECT_EQ(totals.units, 3);
+    EXPECT_EQ(totals.cold, 123);
+    EXPECT_EQ(totals.warped, 51);
+
+    PriorStudy sideOnly = readPriorStudy(cases + "prior_study.csv");
+    sideOnly.rows.erase(sideOnly.rows.begin(), sideOnly.rows.begin() + 3);
+    EXPECT_THROW(cornerTotals(sideOnly), std::runtime_error);
+}
+
+TEST(Report, PriorStudyMissingHeaderlessOrGarbledFails) {
+    const std::vector<std::pair<std::string, std::string>> files{
+        {"no-such.csv", "no prior study"},
+        {"prior_study-headerless.csv", "the second line is not the header"},
+        {"prior_study-garbled.csv", "line 4 does not parse: 'corner,sky130hd,plain,ss_125C_1v62,"},
+        {"prior_study-no-commit.csv", "the first line names no commit"},
+        {"ci_time-empty.md", "the first line names no commit"}};
+    for (const auto& [file, expected] : files) {
+        const auto message = failure([&] { readPriorStudy(cases + file); });
+        EXPECT_NE(message.find(cases + file), std::string::npos) << message;
+        EXPECT_NE(message.find(expected), std::string::npos) << message;
+    }
+}
+
+TEST(Report, PriorStudyLinesJustPastEachLimit) {
+    const std::string head = "corner,sky130hd,plain,ss_125C_1v62,sky130_fd_sc_hd__nand3_1,B>Y,";
+    const std::string made = "# made by make study at ";
+    const std::string tail = ": grid_study priors";
+    const std::vector<std::pair<std::size_t, std::string>> passing{
+        {0, made + "0123abc" + tail},
+        {0, made + std::string(40, 'f') + tail},
+        {2, head + "1,0,1,0,1,0"},
+        {2, head + "999999,1.5e-3,30,0.72,18,0.55"},
+        {2, ""}};
+    for (const auto& [index, text] : passing)
+        EXPECT_NO_THROW(readPriorStudy(changedStudy(index, text))) << text;
+
+    const std::vector<std::pair<std::size_t, std::string>> failing{
+        {0, made + "0123ab" + tail},
+        {0, made + std::string(41, 'f') + tail},
+        {0, made + "0123ABC" + tail},
+        {0, made + "0123abc"},
+        {1, "prior,kit,variant,corner,cell,unit,cold_samples,cold_worst,plain_samples,plain_worst,warped_samples"},
+        {1, "prior,kit,variant,corner,cell,unit,cold_samples,cold_worst,plain_samples,plain_worst,warped_samples,"
+            "warped_worst "},
+        {2, head + "0,0.61,30,0.72,18,0.55"},
+        {2, head + "42,0.61,30,0.72,0,0.55"},
+        {2, head + "1000000,0.61,30,0.72,18,0.55"},
+        {2, head + "-42,0.61,30,0.72,18,0.55"},
+        {2, head + "42.5,0.61,30,0.72,18,0.55"},
+        {2, head + "42,-0.61,30,0.72,18,0.55"},
+        {2, head + "42,0.61x,30,0.72,18,0.55"},
+        {2, head + "42,nan,30,0.72,18,0.55"},
+        {2, head + "42,1e400,30,0.72,18,0.55"},
+        {2, head + "42,,30,0.72,18,0.55"},
+        {2, head + "42,0.61,30,0.72,18"},
+        {2, head + "42,0.61,30,0.72,18,0.55,1"},
+        {2, "corners,sky130hd,plain,ss_125C_1v62,sky130_fd_sc_hd__nand3_1,B>Y,42,0.61,30,0.72,18,0.55"},
+        {2, "corner,sky130hd,plain,ss_125C_1v62,,B>Y,42,0.61,30,0.72,18,0.55"},
+        {2, "corner,sky130hd,plain,ss_125C_1v62,sky130_fd_sc_hd__nand3_1,A>Y,42,0.61,30,0.72,18,0.55"},
+        {4, " "}};
+    for (const auto& [index, text] : failing)
+        EXPECT_THROW(readPriorStudy(changedStudy(index, text)), std::runtime_error) << text;
+}
+
+TEST(Report, PriorStudyWithoutRowsOrWithABlankLineFails) {
+    std::ofstream(fs::path(::testing::TempDir()) / "report_test_study_rows.csv")
+        << "# made by make study at 0123abc: grid_study priors\n"
+        << "prior,kit,variant,corner,cell,unit,cold_samples,cold_worst,plain_samples,plain_worst,warped_samples,"
+           "warped_worst\n";
+    const auto empty = (fs::path(::testing::TempDir()) / "report_test_study_rows.csv").string();
+    EXPECT_NE(failure([&] { readPriorStudy(empty); }).find("no unit"), std::string::npos);
+    std::ofstream(empty, std::ios::app) << "\n";
+    EXPECT_NE(failure([&] { readPriorStudy(empty); }).find("line 3 does not parse"), std::string::npos);
+}
+
+// Arc table
+
+TEST(Report, ArcLineGivesThePriorAndTheColdSamples) {
+    const auto model = readModel(cases + "model.json");
+    const auto study = readPriorStudy(cases + "prior_study.csv");
+    const std::string later = "ss_125C_1v62", anchor = "tt_025C_1v80";
+    const std::vector<std::pair<std::string, std::size_t>> placed{
+        {later, 0}, {later, 1}, {anchor, 2}, {anchor, 0}, {later, 3}};
+    std::vector<std::vector<std::string>> lines;
+    for (const auto& [corner, index] : placed) {
+        Row row{"sky130hd", corner, "sky130_fd_sc_hd__nand3_1", corner == later, model.arcs[index], {"no grid"}, {}};
+        if (!row.arc.isDefault) row.cold = coldOnGrid(study, row.kit, corner, row.cell, row.arc.name);
+        lines.push_back(cellsOf(arcLine(row)));
+    }
+    for (const auto& cells : lines) ASSERT_EQ(cells.size(), 15u);
+    const std::vector<std::vector<std::string>> expected{
+        {"A>Y", "3", "none", "36"}, {"B>Y", "1", "anchor", "42"}, {"B@C>Y", "2", "B>Y", "39"},
+        {"A>Y", "3", "none", ""}, {"A~neg>Y", "as its state", "", ""}};
+    for (std::size_t k = 0; k < expected.size(); ++k) {
+        EXPECT_EQ(lines[k][3], expected[k][0]);
+        EXPECT_EQ(lines[k][4], expected[k][1]) << expected[k][0];
+        EXPECT_EQ(lines[k][5], expected[k][2]) << expected[k][0];
+        EXPECT_EQ(lines[k][6], expected[k][3]) << expected[k][0];
+    }
+    EXPECT_EQ(lines[1][7], "0.50");
+}
+
+// Later corners: samples 30, 9, 21 (median 21) and transients 63, 42, 54
+// (median 54). Side states at the anchor: 13 and 11 (median 12). All units:
+// 9, 11, 13, 21, 30, 40, 60 (median 21). The default row's zeros count nowhere.
+TEST(Report, SampleSummaryAgainstHandCountInBothOrders) {
+    std::vector<Row> rows{unitRow("ss_125C_1v62", true, "A>Y", 30, 63, "anchor tt_025C_1v80 A>Y"),
+                          unitRow("tt_025C_1v80", false, "A>Y", 60, 93),
+                          unitRow("ss_125C_1v62", true, "B>Y", 9, 42, "anchor tt_025C_1v80 B>Y"),
+                          unitRow("tt_025C_1v80", false, "B@C>Y", 13, 46, "side state B>Y"),
+                          unitRow("ss_125C_1v62", true, "B@C>Y", 21, 54, "anchor tt_025C_1v80 B@C>Y"),
+                          unitRow("tt_025C_1v80", false, "B@!C>Y", 11, 44, "side state B>Y"),
+                          unitRow("tt_025C_1v80", false, "B>Y", 40, 73)};
+    Row defaultRow{"sky130hd", "ss_125C_1v62", "sky130_fd_sc_hd__nand3_1", true, arc("B~neg>Y", true, {"B>Y"}),
+                   {"no grid"}, {}};
+    rows.push_back(defaultRow);
+    auto reversed = rows;
+    std::reverse(reversed.begin(), reversed.end());
+    for (const auto& each : {rows, reversed}) {
+        const auto summary = sampleSummary(each);
+        EXPECT_EQ(summary.later.units, 3);
+        EXPECT_DOUBLE_EQ(summary.later.medianSamples, 21);
+        EXPECT_DOUBLE_EQ(summary.later.largestSamples, 30);
+        EXPECT_EQ(summary.later.samplesWithin, 1);
+        EXPECT_DOUBLE_EQ(summary.later.medianTransients, 54);
+        EXPECT_DOUBLE_EQ(summary.later.largestTransients, 63);
+        EXPECT_EQ(summary.later.transientsWithin, 1);
+
+        EXPECT_EQ(summary.sideStates.units, 2);
+        EXPECT_DOUBLE_EQ(summary.sideStates.medianSamples, 12);
+        EXPECT_DOUBLE_EQ(summary.sideStates.largestSamples, 13);
+        EXPECT_EQ(summary.sideStates.samplesWithin, 1);
+
+        EXPECT_EQ(summary.all.units, 7);
+        EXPECT_DOUBLE_EQ(summary.all.medianSamples, 21);
+        EXPECT_DOUBLE_EQ(summary.all.largestSamples, 60);
+        EXPECT_EQ(summary.all.samplesWithin, 2);
+        EXPECT_EQ(summary.all.transientsWithin, 3);
+    }
+}
+
+TEST(Report, SampleSummaryWithoutALaterCornerOrSideStateFails) {
+    const auto laterRow = unitRow("ss_125C_1v62", true, "A>Y", 30, 63, "anchor tt_025C_1v80 A>Y");
+    const auto sideRow = unitRow("tt_025C_1v80", false, "B@C>Y", 13, 46, "side state B>Y");
+    const auto coldRow = unitRow("tt_025C_1v80", false, "A>Y", 60, 93);
+    EXPECT_NO_THROW(sampleSummary({laterRow, sideRow}));
+    auto message = failure([&] { sampleSummary({sideRow, coldRow}); });
+    EXPECT_NE(message.find("no sampled unit at a later corner"), std::string::npos) << message;
+    message = failure([&] { sampleSummary({laterRow, coldRow}); });
+    EXPECT_NE(message.find("no sampled unit at an anchor with a side-state prior"), std::string::npos) << message;
+    EXPECT_THROW(sampleSummary({}), std::runtime_error);
+}
+
+TEST(Report, MissParagraphNamesTheFiguresPastEachTarget) {
+    const auto met = counts(40, 49, 40, 49);
+    EXPECT_EQ(missParagraph({met, counts(12, 12, 40, 60), met}), "");
+
+    auto text = missParagraph({met, counts(12, 13, 40, 60), met});
+    EXPECT_EQ(text, "At the later corners the largest samples per arc, 13, misses the target of 12, and the median, "
+                    "12.0, meets it. signoff/pending carries the miss.\n\n");
+    text = missParagraph({met, counts(12.5, 13, 40, 60), met});
+    EXPECT_NE(text.find("the median and largest samples per arc, 12.5 and 13, miss the target of 12."),
+              std::string::npos) << text;
+
+    text = missParagraph({counts(40, 60, 49, 50), counts(5, 9, 40, 60), met});
+    EXPECT_EQ(text, "Over all units the largest transients per unit, 50, misses 49, and the median, 49.0, meets it. "
+                    "signoff/pending carries the miss.\n\n");
+    text = missParagraph({counts(40, 60, 49.5, 50), counts(20, 30, 40, 60), met});
+    EXPECT_EQ(text, "At the later corners the median and largest samples per arc, 20.0 and 30, miss the target of 12. "
+                    "Over all units the median and largest transients per unit, 49.5 and 50, miss 49. "
+                    "signoff/pending carries both misses.\n\n");
 }
