@@ -147,8 +147,6 @@ ArcFigures readArc(const json& arc) {
         figures.prior = parsePrior(text(arc, "prior"));
         if (figures.prior.kind == Prior::Kind::anchor && figures.prior.unit != figures.name)
             throw std::runtime_error("prior is the anchor's " + figures.prior.unit);
-        if (figures.prior.kind == Prior::Kind::sideState && figures.prior.unit == figures.name)
-            throw std::runtime_error("prior is the unit itself");
         figures.stopRisk = number(arc, "stop_risk");
         int proofCount = 0;
         for (const auto& [kind, count] : figures.proofPoints) proofCount += count;
@@ -291,31 +289,32 @@ void writeHeading(std::ostream& out, const Options& options) {
     out << "Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes where the process's "
            "posterior deviation was largest, until twice that deviation was under half the surrogate's share "
            "everywhere or the samples reached " << job::kSampleCap - job::kRefitRoom << ". A kit's first corner is "
-           "its anchor. There the first side state of each pin was sampled cold and the later ones started from its "
-           "model, and at a later corner every unit started from the anchor's model of the same unit. Each quantity's process takes that model as its trend, with slew and load scaled to fit "
-           "the samples. Each table was proven at eight Halton points, eight points on the sides of the domain, "
-           "eight points of highest risk and three slews at each load beyond the samples, with eight fresh risk "
-           "points for each refit. A sample is one transient with a rising and a falling input edge, so it gives "
-           "both output edges. Default groups take the slowest side state, and with one side state they share its "
-           "table and proof. Internal power is not written in release 1. The Method document describes each "
-           "step.\n\n";
+           "its anchor. Every unit there was sampled cold, and at a later corner every unit started from the "
+           "anchor's model of the same unit. Each quantity's process takes that model as its trend, with slew and "
+           "load scaled to fit the samples. Each table was proven at eight Halton points, eight points on the sides "
+           "of the domain, eight points of highest risk and three slews at each load beyond the samples, with eight "
+           "fresh risk points for each refit. A sample is one transient with a rising and a falling input edge, so "
+           "it gives both output edges. Default groups take the slowest side state, and with one side state they "
+           "share its table and proof. Internal power is not written in release 1. The Method document describes "
+           "each step.\n\n";
 }
 
 void writeSummary(std::ostream& out, const BuildFigures& figures, const PriorStudy& study) {
     const auto summary = sampleSummary(figures.rows);
     const auto& all = summary.all;
     const auto& later = summary.later;
-    const auto& sideStates = summary.sideStates;
     const auto totals = cornerTotals(study);
     const long written = std::count_if(figures.rows.begin(), figures.rows.end(), [](const Row& row) { return row.arc.passed; });
     const double perUnit = figures.simulationSeconds / double(all.units);
 
     out << "## Samples and runs\n\n";
-    out << "The target of 12 samples per arc applies at the later corners, which are every CI corner after its "
-           "kit's anchor. The side-state rows count the anchor's side states that start from the first side state "
-           "of their pin. The study row comes from the dense-grid study of make study at " << study.commit
+    out << "The targets of 12 samples per arc and 49 transients per unit apply at the later corners, which are "
+           "every CI corner after its kit's anchor, because the anchor is sampled cold. The study row comes from "
+           "the dense-grid study of make study at " << study.commit
         << ", which runs the job's loop on the committed dense grid of each later-corner unit once cold and once "
-           "from the warped fit of the same unit on the anchor's grid.\n\n";
+           "from the warped fit of the same unit on the anchor's grid. That study also started the anchors' later "
+           "side states from the first side state of their pin, which the job does not do because it took more "
+           "samples than cold on the grids.\n\n";
 
     out << "| Figure | Value |\n|---|---|\n";
     out << "| arcs sampled (side states) | " << all.units << " |\n";
@@ -332,10 +331,6 @@ void writeSummary(std::ostream& out, const BuildFigures& figures, const PriorStu
     out << "| later corners, median and largest transients per unit, against 49 | "
         << medianAndLargest(later.medianTransients, later.largestTransients) << " |\n";
     out << "| later corners, units within 49 transients | " << share(later.transientsWithin, later.units) << " |\n";
-    out << "| side states at the anchors that start from the first side state | " << sideStates.units << " |\n";
-    out << "| those side states, median and largest samples per arc, against 12 | "
-        << medianAndLargest(sideStates.medianSamples, sideStates.largestSamples) << " |\n";
-    out << "| those side states, arcs within 12 | " << share(sideStates.samplesWithin, sideStates.units) << " |\n";
     out << "| samples of the job's loop on the study's " << totals.units
         << " later-corner grids, cold and with the warped prior | " << totals.cold << ", " << totals.warped << " |\n";
     out << "| timing groups written, left out | " << written << ", " << figures.rows.size() - written << " |\n";
@@ -359,16 +354,15 @@ std::string priorText(const ArcFigures& arc) {
     switch (arc.prior.kind) {
         case Prior::Kind::none: return "none";
         case Prior::Kind::anchor: return "anchor";
-        case Prior::Kind::sideState: return arc.prior.unit;
     }
     return "";
 }
 
 void writeArcs(std::ostream& out, const BuildFigures& figures, const PriorStudy& study) {
     out << "## Arcs\n\n";
-    out << "Prior is where the unit's process started: none for a cold unit, anchor for the anchor's model of the "
-           "same unit, or the side state whose model it took. Cold on its grid is the samples the job's loop took "
-           "without a prior on the unit's committed dense grid in the dense-grid study of make study at "
+    out << "Prior is where the unit's process started: none for a cold unit and anchor for the anchor's model "
+           "of the same unit. Cold on its grid is the samples the job's loop took without a prior on the unit's "
+           "committed dense grid in the dense-grid study of make study at "
         << study.commit << ", and it is empty for a unit the study did not run. The proof error is the worst point "
            "of the last proof round, written table against a direct ngspice run, over the four tables. The grid "
            "error is the worst node of the written tables on the unit's dense grid, as `make check` finds it. Proof "
@@ -491,16 +485,6 @@ ModelFigures readModel(const std::string& path) {
         if (figures.units == 0) throw std::runtime_error("no arcs");
         for (const char* kind : {"arcs", "defaults"})
             for (const auto& arc : array(model, kind)) figures.arcs.push_back(readArc(arc));
-
-        // side-state source in this model
-        for (const auto& arc : figures.arcs) {
-            if (arc.prior.kind != Prior::Kind::sideState) continue;
-            const bool found = std::any_of(figures.arcs.begin(), figures.arcs.end(), [&](const ArcFigures& other) {
-                return !other.isDefault && other.name == arc.prior.unit;
-            });
-            if (!found)
-                throw std::runtime_error("arc " + arc.name + ": prior " + arc.prior.unit + " is no unit of this model");
-        }
         return figures;
     } catch (const std::exception& error) {
         throw std::runtime_error("report: " + path + ": " + error.what());
@@ -508,7 +492,7 @@ ModelFigures readModel(const std::string& path) {
 }
 
 Prior parsePrior(const std::string& text) {
-    static const std::string anchorWord = "anchor ", sideStateWords = "side state ";
+    static const std::string anchorWord = "anchor ";
     const auto oneWord = [](const std::string& word) { return !word.empty() && word.find(' ') == std::string::npos; };
     const std::runtime_error garbled("field prior reads '" + text + "'");
     Prior prior;
@@ -521,12 +505,6 @@ Prior parsePrior(const std::string& text) {
         prior.corner = rest.substr(0, space);
         prior.unit = rest.substr(space + 1);
         if (!oneWord(prior.corner) || !oneWord(prior.unit)) throw garbled;
-        return prior;
-    }
-    if (text.rfind(sideStateWords, 0) == 0) {
-        prior.kind = Prior::Kind::sideState;
-        prior.unit = text.substr(sideStateWords.size());
-        if (!oneWord(prior.unit)) throw garbled;
         return prior;
     }
     throw garbled;
@@ -665,20 +643,17 @@ std::string arcLine(const Row& row) {
 }
 
 SampleSummary sampleSummary(const std::vector<Row>& rows) {
-    std::vector<const ArcFigures*> all, later, sideStates;
+    std::vector<const ArcFigures*> all, later;
     for (const auto& row : rows) {
         if (row.arc.isDefault) continue;
         all.push_back(&row.arc);
         if (row.later) later.push_back(&row.arc);
-        else if (row.arc.prior.kind == Prior::Kind::sideState) sideStates.push_back(&row.arc);
     }
-    return {countUnits(all, "in the models"), countUnits(later, "at a later corner"),
-            countUnits(sideStates, "at an anchor with a side-state prior")};
+    return {countUnits(all, "in the models"), countUnits(later, "at a later corner")};
 }
 
 std::string missParagraph(const SampleSummary& summary) {
     const auto& later = summary.later;
-    const auto& all = summary.all;
     std::vector<std::string> misses;
     if (later.largestSamples > kSampleTarget) {
         if (later.medianSamples > kSampleTarget)
@@ -690,15 +665,15 @@ std::string missParagraph(const SampleSummary& summary) {
                              std::to_string(int(later.largestSamples)) + ", misses the target of 12, and the median, " +
                              format("%.1f", later.medianSamples) + ", meets it.");
     }
-    if (all.largestTransients > kTransientTarget) {
-        if (all.medianTransients > kTransientTarget)
-            misses.push_back("Over all units the median and largest transients per unit, " +
-                             format("%.1f", all.medianTransients) + " and " +
-                             std::to_string(int(all.largestTransients)) + ", miss 49.");
+    if (later.largestTransients > kTransientTarget) {
+        if (later.medianTransients > kTransientTarget)
+            misses.push_back("The median and largest transients per unit at the later corners, " +
+                             format("%.1f", later.medianTransients) + " and " +
+                             std::to_string(int(later.largestTransients)) + ", miss 49.");
         else
-            misses.push_back("Over all units the largest transients per unit, " +
-                             std::to_string(int(all.largestTransients)) + ", misses 49, and the median, " +
-                             format("%.1f", all.medianTransients) + ", meets it.");
+            misses.push_back("The largest transients per unit at the later corners, " +
+                             std::to_string(int(later.largestTransients)) + ", misses 49, and the median, " +
+                             format("%.1f", later.medianTransients) + ", meets it.");
     }
     if (misses.empty()) return "";
     std::string text;

@@ -44,12 +44,12 @@ double twoCoreMinutes(double cpuSeconds);
 
 // Where a unit's process started
 struct Prior {
-    enum class Kind { none, anchor, sideState };
+    enum class Kind { none, anchor };
     Kind kind = Kind::none;
-    std::string corner;   // anchor's only
+    std::string corner;
     std::string unit;
 };
-// model.json text of a prior, throws on any other form
+// none or anchor CORNER UNIT, throws on any other text
 Prior parsePrior(const std::string& text);
 
 // One timing group
@@ -140,11 +140,11 @@ struct UnitCounts {
 
 // Throws when a group has no sampled unit
 struct SampleSummary {
-    UnitCounts all, later, sideStates;
+    UnitCounts all, later;
 };
 SampleSummary sampleSummary(const std::vector<Row>& rows);
 
-// Samples at the later corners, transients over all units
+// Samples and transients at the later corners
 std::string missParagraph(const SampleSummary& summary);
 
 // Source of the models

@@ -253,9 +253,18 @@ TEST(Report, ModelReadsOneArcOfEachPrior) {
     EXPECT_EQ(model.arcs[1].prior.kind, Prior::Kind::anchor);
     EXPECT_EQ(model.arcs[1].prior.corner, "tt_025C_1v80");
     EXPECT_EQ(model.arcs[1].prior.unit, "B>Y");
-    EXPECT_EQ(model.arcs[2].prior.kind, Prior::Kind::sideState);
-    EXPECT_EQ(model.arcs[2].prior.unit, "B>Y");
+    EXPECT_EQ(model.arcs[2].prior.kind, Prior::Kind::none);
     EXPECT_EQ(model.arcs[3].prior.kind, Prior::Kind::none);
+}
+
+// the job no longer writes a side-state prior
+TEST(Report, SideStatePriorFailsNamingFileArcAndField) {
+    for (const std::string prior : {"side state B>Y", "side state B@C>Y", "side state C>Y"}) {
+        const auto path = changedModel([&](json& m) { m["arcs"][2]["prior"] = prior; });
+        const auto message = failure([&] { readModel(path); });
+        EXPECT_NE(message.find(path + ": arc B@C>Y: field prior reads '" + prior + "'"), std::string::npos)
+            << message;
+    }
 }
 
 TEST(Report, ModelArcWithoutPriorFailsNamingFileAndField) {
@@ -272,13 +281,9 @@ TEST(Report, PriorTextOfEachKind) {
     EXPECT_EQ(anchor.kind, Prior::Kind::anchor);
     EXPECT_EQ(anchor.corner, "tt_025C_1v80");
     EXPECT_EQ(anchor.unit, "A@B>X");
-    const auto side = parsePrior("side state A@!B>X");
-    EXPECT_EQ(side.kind, Prior::Kind::sideState);
-    EXPECT_EQ(side.unit, "A@!B>X");
-    EXPECT_TRUE(side.corner.empty());
-    for (const std::string garbled : {"", "None", "cold", "anchor", "anchor tt_025C_1v80", "anchor tt_025C_1v80 ",
-                                      "anchor  A>X", "anchor tt_025C_1v80 A>X B>X", "side state", "side state ",
-                                      "side state A>X B>X", "side A>X"}) {
+    for (const std::string garbled : {"", "None", "none ", "cold", "anchor", "anchor tt_025C_1v80",
+                                      "anchor tt_025C_1v80 ", "anchor  A>X", "anchor tt_025C_1v80 A>X B>X",
+                                      "Anchor tt_025C_1v80 A>X", "side state A@!B>X", "side state", "side A>X"}) {
         const auto message = failure([&] { parsePrior(garbled); });
         EXPECT_NE(message.find("field prior reads '" + garbled + "'"), std::string::npos) << message;
     }
@@ -288,13 +293,12 @@ TEST(Report, CheckPriorAgainstTheKitsAnchor) {
     const std::string anchor = "tt_025C_1v80", later = "ss_125C_1v62";
     auto unit = arc("A>Y", false, {"A>Y"});
     EXPECT_NO_THROW(checkPrior(unit, anchor, anchor));
-    EXPECT_THROW(checkPrior(unit, later, anchor), std::runtime_error);
-    unit.prior = parsePrior("side state B>Y");
-    EXPECT_NO_THROW(checkPrior(unit, anchor, anchor));
-    EXPECT_THROW(checkPrior(unit, later, anchor), std::runtime_error);
+    auto message = failure([&] { checkPrior(unit, later, anchor); });
+    EXPECT_NE(message.find("arc A>Y at ss_125C_1v62 does not start from the anchor tt_025C_1v80"), std::string::npos)
+        << message;
     unit.prior = parsePrior("anchor tt_025C_1v80 A>Y");
     EXPECT_NO_THROW(checkPrior(unit, later, anchor));
-    const auto message = failure([&] { checkPrior(unit, anchor, anchor); });
+    message = failure([&] { checkPrior(unit, anchor, anchor); });
     EXPECT_NE(message.find("arc A>Y takes an anchor prior at the anchor tt_025C_1v80"), std::string::npos) << message;
     unit.prior = parsePrior("anchor ss_100C_1v60 A>Y");
     EXPECT_THROW(checkPrior(unit, later, anchor), std::runtime_error);
@@ -330,11 +334,7 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
         {"no field name", [](json& m) { m["defaults"][0].erase("name"); }},
         {"arc A>Y: field prior reads 'cold'", [](json& m) { m["arcs"][0]["prior"] = "cold"; }},
         {"arc A>Y: field prior is not text", [](json& m) { m["arcs"][0]["prior"] = nullptr; }},
-        {"arc B>Y: prior is the anchor's A>Y", [](json& m) { m["arcs"][1]["prior"] = "anchor tt_025C_1v80 A>Y"; }},
-        {"arc B@C>Y: prior is the unit itself", [](json& m) { m["arcs"][2]["prior"] = "side state B@C>Y"; }},
-        {"arc B@C>Y: prior B~neg>Y is no unit of this model",
-         [](json& m) { m["arcs"][2]["prior"] = "side state B~neg>Y"; }},
-        {"arc B@C>Y: prior C>Y is no unit of this model", [](json& m) { m["arcs"][2]["prior"] = "side state C>Y"; }}};
+        {"arc B>Y: prior is the anchor's A>Y", [](json& m) { m["arcs"][1]["prior"] = "anchor tt_025C_1v80 A>Y"; }}};
     for (const auto& [expected, change] : changes) {
         const auto message = failure([&] { readModel(changedModel(change)); });
         EXPECT_NE(message.find(expected), std::string::npos) << message;
@@ -548,7 +548,7 @@ TEST(Report, ArcLineGivesThePriorAndTheColdSamples) {
     }
     for (const auto& cells : lines) ASSERT_EQ(cells.size(), 15u);
     const std::vector<std::vector<std::string>> expected{
-        {"A>Y", "3", "none", "36"}, {"B>Y", "1", "anchor", "42"}, {"B@C>Y", "2", "B>Y", "39"},
+        {"A>Y", "3", "none", "36"}, {"B>Y", "1", "anchor", "42"}, {"B@C>Y", "2", "none", "39"},
         {"A>Y", "3", "none", ""}, {"A~neg>Y", "as its state", "", ""}};
     for (std::size_t k = 0; k < expected.size(); ++k) {
         EXPECT_EQ(lines[k][3], expected[k][0]);
@@ -560,15 +560,15 @@ TEST(Report, ArcLineGivesThePriorAndTheColdSamples) {
 }
 
 // Later corners: samples 30, 9, 21 (median 21) and transients 63, 42, 54
-// (median 54). Side states at the anchor: 13 and 11 (median 12). All units:
-// 9, 11, 13, 21, 30, 40, 60 (median 21). The default row's zeros count nowhere.
+// (median 54). All units: 9, 11, 13, 21, 30, 40, 60 (median 21) and
+// transients 42, 44, 46 within 49. The default row's zeros count nowhere.
 TEST(Report, SampleSummaryAgainstHandCountInBothOrders) {
     std::vector<Row> rows{unitRow("ss_125C_1v62", true, "A>Y", 30, 63, "anchor tt_025C_1v80 A>Y"),
                           unitRow("tt_025C_1v80", false, "A>Y", 60, 93),
                           unitRow("ss_125C_1v62", true, "B>Y", 9, 42, "anchor tt_025C_1v80 B>Y"),
-                          unitRow("tt_025C_1v80", false, "B@C>Y", 13, 46, "side state B>Y"),
+                          unitRow("tt_025C_1v80", false, "B@C>Y", 13, 46),
                           unitRow("ss_125C_1v62", true, "B@C>Y", 21, 54, "anchor tt_025C_1v80 B@C>Y"),
-                          unitRow("tt_025C_1v80", false, "B@!C>Y", 11, 44, "side state B>Y"),
+                          unitRow("tt_025C_1v80", false, "B@!C>Y", 11, 44),
                           unitRow("tt_025C_1v80", false, "B>Y", 40, 73)};
     Row defaultRow{"sky130hd", "ss_125C_1v62", "sky130_fd_sc_hd__nand3_1", true, arc("B~neg>Y", true, {"B>Y"}),
                    {"no grid"}, {}};
@@ -585,47 +585,46 @@ TEST(Report, SampleSummaryAgainstHandCountInBothOrders) {
         EXPECT_DOUBLE_EQ(summary.later.largestTransients, 63);
         EXPECT_EQ(summary.later.transientsWithin, 1);
 
-        EXPECT_EQ(summary.sideStates.units, 2);
-        EXPECT_DOUBLE_EQ(summary.sideStates.medianSamples, 12);
-        EXPECT_DOUBLE_EQ(summary.sideStates.largestSamples, 13);
-        EXPECT_EQ(summary.sideStates.samplesWithin, 1);
-
         EXPECT_EQ(summary.all.units, 7);
         EXPECT_DOUBLE_EQ(summary.all.medianSamples, 21);
         EXPECT_DOUBLE_EQ(summary.all.largestSamples, 60);
         EXPECT_EQ(summary.all.samplesWithin, 2);
+        EXPECT_DOUBLE_EQ(summary.all.largestTransients, 93);
         EXPECT_EQ(summary.all.transientsWithin, 3);
     }
 }
 
-TEST(Report, SampleSummaryWithoutALaterCornerOrSideStateFails) {
+TEST(Report, SampleSummaryWithoutALaterCornerFails) {
     const auto laterRow = unitRow("ss_125C_1v62", true, "A>Y", 30, 63, "anchor tt_025C_1v80 A>Y");
-    const auto sideRow = unitRow("tt_025C_1v80", false, "B@C>Y", 13, 46, "side state B>Y");
     const auto coldRow = unitRow("tt_025C_1v80", false, "A>Y", 60, 93);
-    EXPECT_NO_THROW(sampleSummary({laterRow, sideRow}));
-    auto message = failure([&] { sampleSummary({sideRow, coldRow}); });
+    const auto secondColdRow = unitRow("tt_025C_1v80", false, "B@C>Y", 13, 46);
+    EXPECT_NO_THROW(sampleSummary({laterRow, coldRow}));
+    EXPECT_NO_THROW(sampleSummary({laterRow}));
+    const auto message = failure([&] { sampleSummary({coldRow, secondColdRow}); });
     EXPECT_NE(message.find("no sampled unit at a later corner"), std::string::npos) << message;
-    message = failure([&] { sampleSummary({laterRow, coldRow}); });
-    EXPECT_NE(message.find("no sampled unit at an anchor with a side-state prior"), std::string::npos) << message;
     EXPECT_THROW(sampleSummary({}), std::runtime_error);
 }
 
-TEST(Report, MissParagraphNamesTheFiguresPastEachTarget) {
-    const auto met = counts(40, 49, 40, 49);
-    EXPECT_EQ(missParagraph({met, counts(12, 12, 40, 60), met}), "");
+// The anchor is cold on purpose, so only the later corners are judged.
+TEST(Report, MissParagraphNamesTheLaterCornerFiguresPastEachTarget) {
+    const auto anchorMisses = counts(60, 66, 90, 104);
+    EXPECT_EQ(missParagraph({anchorMisses, counts(12, 12, 49, 49)}), "");
 
-    auto text = missParagraph({met, counts(12, 13, 40, 60), met});
+    auto text = missParagraph({anchorMisses, counts(12, 13, 40, 49)});
     EXPECT_EQ(text, "At the later corners the largest samples per arc, 13, misses the target of 12, and the median, "
                     "12.0, meets it. signoff/pending carries the miss.\n\n");
-    text = missParagraph({met, counts(12.5, 13, 40, 60), met});
+    text = missParagraph({anchorMisses, counts(12.5, 13, 40, 49)});
     EXPECT_NE(text.find("the median and largest samples per arc, 12.5 and 13, miss the target of 12."),
               std::string::npos) << text;
 
-    text = missParagraph({counts(40, 60, 49, 50), counts(5, 9, 40, 60), met});
-    EXPECT_EQ(text, "Over all units the largest transients per unit, 50, misses 49, and the median, 49.0, meets it. "
+    text = missParagraph({anchorMisses, counts(5, 9, 49, 50)});
+    EXPECT_EQ(text, "The largest transients per unit at the later corners, 50, misses 49, and the median, 49.0, meets "
+                    "it. signoff/pending carries the miss.\n\n");
+    text = missParagraph({anchorMisses, counts(5, 9, 49.5, 50)});
+    EXPECT_EQ(text, "The median and largest transients per unit at the later corners, 49.5 and 50, miss 49. "
                     "signoff/pending carries the miss.\n\n");
-    text = missParagraph({counts(40, 60, 49.5, 50), counts(20, 30, 40, 60), met});
+    text = missParagraph({anchorMisses, counts(20, 30, 49.5, 50)});
     EXPECT_EQ(text, "At the later corners the median and largest samples per arc, 20.0 and 30, miss the target of 12. "
-                    "Over all units the median and largest transients per unit, 49.5 and 50, miss 49. "
+                    "The median and largest transients per unit at the later corners, 49.5 and 50, miss 49. "
                     "signoff/pending carries both misses.\n\n");
 }
