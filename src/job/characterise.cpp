@@ -53,6 +53,15 @@ std::vector<Place> places(const std::vector<ProofPoint>& points) {
 
 }  // namespace
 
+std::vector<double> edgeLoads(const kit::Cell& cell, const model::Domain& domain) {
+    std::vector<double> loads = cell.extraLoads;
+    double last = domain.loadMax;
+    for (double load : cell.extraLoads) last = std::max(last, load);
+    // Proof-only load past the samples
+    if (last > domain.loadMax) loads.push_back(last * kEdgeLoadMargin);
+    return sortedUnique(loads);
+}
+
 std::vector<Unit> cellUnits(const kit::Cell& cell) {
     std::vector<Unit> units;
     for (const auto& output : cell.outputs) {
@@ -324,21 +333,10 @@ class Characteriser {
 public:
     Characteriser(const Job& job, Bench& bench, const CellDomain& domain)
         : job_(job), bench_(bench), domain_(domain.domain), index_(domain.index) {
-        const auto& cell = bench.cell();
+        edgeLoads_ = job::edgeLoads(bench.cell(), domain_);
         std::vector<double> loads = index_.load;
-        double last = index_.load.back();
-        for (double load : cell.extraLoads) {
-            loads.push_back(load);
-            last = std::max(last, load);
-        }
-        // Proof-only load past the samples
-        edgeLoads_ = cell.extraLoads;
-        if (last > domain_.loadMax) {
-            loads.push_back(last * kEdgeLoadMargin);
-            edgeLoads_.push_back(last * kEdgeLoadMargin);
-        }
+        loads.insert(loads.end(), edgeLoads_.begin(), edgeLoads_.end());
         startLoads_ = sortedUnique(loads);
-        edgeLoads_ = sortedUnique(edgeLoads_);
     }
 
     const std::vector<double>& edgeLoads() const { return edgeLoads_; }
@@ -496,6 +494,14 @@ private:
     std::vector<double> edgeLoads_;
 };
 
+// Quantities fitted cold in the last round, their warp on the grid's edge
+json droppedPriors(const SampleSet& set) {
+    json dropped = json::array();
+    for (const auto& [quantity, fits] : set.fits)
+        if (fits.kept().model->describe().contains("prior_dropped")) dropped.push_back(quantity);
+    return dropped;
+}
+
 json arcJson(const Arc& arc, const model::Domain& domain) {
     json out;
     out["name"] = arc.name;
@@ -527,6 +533,7 @@ json arcJson(const Arc& arc, const model::Domain& domain) {
                            {"values", arc.set.values[i]}});
     out["samples"] = samples;
     out["prior"] = arc.prior;
+    out["prior_dropped"] = droppedPriors(arc.set);
     out["stop_risk"] = arc.set.stopRisk;
     out["indicator"] = model::indicatorName(kIndicator);
     out["convergence"] = arc.convergence;
@@ -577,8 +584,10 @@ std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell, const An
             ++arc.refits;
             work.grid(arc);
         }
-        std::cerr << cell.name << " " << arc.name << ": " << arc.set.lattice.size() << " samples, prior "
-                  << arc.prior << ", stop risk "
+        const auto dropped = droppedPriors(arc.set);
+        std::cerr << cell.name << " " << arc.name << ": " << arc.set.lattice.size() << " samples, prior " << arc.prior
+                  << (dropped.empty() ? "" : " (fitted cold at the grid's edge: " + dropped.dump() + ")")
+                  << ", stop risk "
                   << arc.set.stopRisk << ", worst proof " << arc.worstRatio << " of the bound, "
                   << (arc.passed ? "passed" : "missed: " + arc.reason) << "\n";
     }
@@ -682,8 +691,12 @@ json characterise(const Job& job) {
     const auto domain = cellDomain(kit, corner.name, cell);
 
     std::unique_ptr<AnchorModel> anchor;
-    if (job.variant != "plain" || job.corner != kit.anchor().name)
+    if (job.variant != "plain" || job.corner != kit.anchor().name) {
         anchor = std::make_unique<AnchorModel>(readAnchor(anchorPath(job, kit), job.kit, job.cell, kit.anchor().name));
+        for (const auto& unit : cellUnits(cell))
+            if (!anchor->means.count(unit.label()))
+                throw std::runtime_error("anchor model " + anchor->path + " has no arc " + unit.label());
+    }
 
     Bench bench(job.root, job.build, kit, job.variant, corner, cell, "characterise");
     const auto logicStates = checkFunction(bench, cell, corner.vdd);

@@ -50,6 +50,9 @@ constexpr model::Indicator kIndicator = model::Indicator::deviation;
 
 std::vector<Unit> cellUnits(const kit::Cell& cell);
 
+// Routed loads and the proof-only load past the samples
+std::vector<double> edgeLoads(const kit::Cell& cell, const model::Domain& domain);
+
 Unit findUnit(const kit::Cell& cell, const std::string& label);
 
 // Kit index and sampled domain

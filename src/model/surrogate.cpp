@@ -215,10 +215,25 @@ double kernel(double du, double dv, double lengthU, double lengthV) {
 
 const char* const priorTermName = "p(k_s*s, k_c*C)";
 
+using Memo = std::map<std::array<double, 2>, double>;
+
+// The same warped points recur every round, so the prior's values are kept.
+double priorAt(const MeanFunction& mean, Memo* memo, double slew, double load) {
+    if (!memo) return mean(slew, load);
+    const auto [at, added] = memo->try_emplace({slew, load}, 0.0);
+    if (added) at->second = mean(slew, load);
+    return at->second;
+}
+
+double priorAt(const Prior& prior, double slew, double load) {
+    return priorAt(prior.mean, prior.memo.get(), slew, load);
+}
+
 // Cold trend or [p, 1, s, C]
 struct Trend {
     int size = 2;
     MeanFunction prior;
+    std::shared_ptr<Memo> memo;
     std::string source;
     Warp warp;
 
@@ -226,7 +241,7 @@ struct Trend {
         const double s = slew / domain.slewMax, c = load / domain.loadMax;
         if (!prior) return trendRow(size, s, c);
         Eigen::VectorXd out(4);
-        out << prior(warp.slew * slew, warp.load * load) / picosecond, 1, s, c;
+        out << priorAt(prior, memo.get(), warp.slew * slew, warp.load * load) / picosecond, 1, s, c;
         return out;
     }
 
@@ -463,20 +478,33 @@ class WarpCandidates {
 public:
     WarpCandidates(const std::vector<Sample>& samples, const Domain& domain, const Prior& prior) {
         if (!prior.mean) throw std::invalid_argument("a warp search needs a prior mean");
-        std::vector<double> factors{1.0};
-        if (prior.warped) {
-            factors = warpGrid();
-            // nearest 1 first, so a tie keeps it
-            std::stable_sort(factors.begin(), factors.end(), [](double a, double b) {
-                return std::fabs(std::log(a)) < std::fabs(std::log(b)) - 1e-12;
-            });
-        }
-        for (double slew : factors)
-            for (double load : factors) warps_.push_back({slew, load, 0});
-        std::stable_sort(warps_.begin(), warps_.end(), [](const Warp& a, const Warp& b) {
-            return std::fabs(std::log(a.slew)) + std::fabs(std::log(a.load)) <
-                   std::fabs(std::log(b.slew)) + std::fabs(std::log(b.load)) - 1e-12;
+        const std::vector<double> factors = prior.warped ? warpGrid() : std::vector<double>{1.0};
+        const int last = int(factors.size()) - 1;
+        for (int slew = 0; slew <= last; ++slew)
+            for (int load = 0; load <= last; ++load) {
+                warps_.push_back({factors[std::size_t(slew)], factors[std::size_t(load)], 0});
+                steps_.push_back({slew, load});
+            }
+
+        // A tie keeps an inner warp over an edge one, then the warp nearest 1.
+        const auto edge = [last](const std::array<int, 2>& step) {
+            return step[0] == 0 || step[0] == last || step[1] == 0 || step[1] == last;
+        };
+        std::vector<std::size_t> order(warps_.size());
+        for (std::size_t k = 0; k < order.size(); ++k) order[k] = k;
+        std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
+            if (edge(steps_[a]) != edge(steps_[b])) return !edge(steps_[a]);
+            return std::fabs(std::log(warps_[a].slew)) + std::fabs(std::log(warps_[a].load)) <
+                   std::fabs(std::log(warps_[b].slew)) + std::fabs(std::log(warps_[b].load)) - 1e-12;
         });
+        std::vector<Warp> warps;
+        std::vector<std::array<int, 2>> steps;
+        for (std::size_t k : order) {
+            warps.push_back(warps_[k]);
+            steps.push_back(steps_[k]);
+        }
+        warps_ = std::move(warps);
+        steps_ = std::move(steps);
 
         const Eigen::Index n = Eigen::Index(samples.size());
         rest_.resize(n, 3);
@@ -492,7 +520,7 @@ public:
             Eigen::VectorXd column(n);
             for (Eigen::Index i = 0; i < n; ++i) {
                 const Sample& sample = samples[std::size_t(i)];
-                column(i) = prior.mean(warp.slew * sample.slew, warp.load * sample.load) / picosecond;
+                column(i) = priorAt(prior, warp.slew * sample.slew, warp.load * sample.load) / picosecond;
             }
             columns_.push_back(column);
         }
@@ -500,23 +528,34 @@ public:
 
     // Lowest score, without sample left when it is not -1
     Warp best(Eigen::Index left = -1) const {
-        const std::size_t k = bestIndex(left);
+        const std::size_t k = bestIndex(left, warps_.size());
         if (k == warps_.size()) return {1, 1, std::numeric_limits<double>::infinity()};
         return {warps_[k].slew, warps_[k].load, score(columns_[k], left)};
     }
 
-    // Best warp without each sample
+    // Best warp without each sample, searched within two steps of the best with all of them
+    // to keep a fit at 66 samples cheap. A jackknife measures small moves, so the far warps
+    // add little.
     std::vector<Warp> leaveOneOut() const {
+        const std::size_t all = bestIndex(-1, warps_.size());
         std::vector<Warp> out;
-        for (Eigen::Index left = 0; left < values_.size(); ++left) out.push_back(best(left));
+        for (Eigen::Index left = 0; left < values_.size(); ++left) {
+            const std::size_t k = all == warps_.size() ? all : bestIndex(left, all);
+            if (k == warps_.size()) out.push_back({1, 1, std::numeric_limits<double>::infinity()});
+            else out.push_back({warps_[k].slew, warps_[k].load, score(columns_[k], left)});
+        }
         return out;
     }
 
 private:
-    std::size_t bestIndex(Eigen::Index left) const {
+    // Near is a warp's index, or the size to search them all
+    std::size_t bestIndex(Eigen::Index left, std::size_t near) const {
         std::size_t found = warps_.size();
         double lowest = std::numeric_limits<double>::infinity();
         for (std::size_t k = 0; k < warps_.size(); ++k) {
+            if (near < warps_.size() && (std::abs(steps_[k][0] - steps_[near][0]) > kLeaveOneOutSteps ||
+                                         std::abs(steps_[k][1] - steps_[near][1]) > kLeaveOneOutSteps))
+                continue;
             const double score = this->score(columns_[k], left);
             if (std::isfinite(score) && (found == warps_.size() || clearlyBelow(score, lowest))) {
                 found = k;
@@ -569,7 +608,9 @@ private:
         return sum;
     }
 
+    static constexpr int kLeaveOneOutSteps = 2;
     std::vector<Warp> warps_;
+    std::vector<std::array<int, 2>> steps_;   // grid steps of each warp
     std::vector<Eigen::VectorXd> columns_;
     Eigen::MatrixXd rest_;   // 1, s, C
     Eigen::VectorXd values_, weights_;
@@ -779,9 +820,9 @@ Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
 }
 
 std::vector<double> warpGrid() {
-    constexpr int steps = 16;
+    constexpr int steps = 32;
     std::vector<double> grid;
-    for (int i = 0; i <= steps; ++i) grid.push_back(0.4 * std::pow(2.5 / 0.4, double(i) / steps));
+    for (int i = 0; i <= steps; ++i) grid.push_back(0.16 * std::pow(6.25 / 0.16, double(i) / steps));
     grid[steps / 2] = 1.0;
     return grid;
 }
@@ -800,6 +841,7 @@ Fit fitGaussianProcess(const std::vector<Sample>& samples, const Domain& domain,
     const WarpCandidates candidates(samples, domain, prior);
     Trend trend;
     trend.prior = prior.mean;
+    trend.memo = prior.memo;
     trend.source = prior.source;
     trend.warp = candidates.best();
     if (!std::isfinite(trend.warp.score))

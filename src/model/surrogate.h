@@ -1,7 +1,9 @@
 #pragma once
 
 #include <Eigen/Dense>
+#include <array>
 #include <functional>
+#include <map>
 #include <memory>
 #include <nlohmann/json.hpp>
 #include <string>
@@ -51,9 +53,12 @@ struct Prior {
     MeanFunction mean;
     std::string source;   // written with the model
     bool warped = true;   // false keeps k_s = k_c = 1
+    // Values at (slew, load) already asked for; copies share it, so one thread a prior
+    std::shared_ptr<std::map<std::array<double, 2>, double>> memo =
+        std::make_shared<std::map<std::array<double, 2>, double>>();
 };
 
-// Log grid from 0.4 to 2.5, 1 in the middle
+// Log grid from 0.16 to 6.25, 1 in the middle
 std::vector<double> warpGrid();
 
 struct Warp {

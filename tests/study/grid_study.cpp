@@ -28,6 +28,8 @@ const std::vector<Indicator> kIndicators{Indicator::disagreement, Indicator::dev
 
 struct Unit {
     std::string name;
+    std::string seed;                // the job's proof seed
+    std::vector<double> edgeLoads;   // the job's loads past the samples
     std::string variant = "plain";
     job::TruthGrid grid;
     model::Domain domain;
@@ -45,6 +47,9 @@ std::vector<Unit> units() {
         unit.grid = job::readTruthGrid(file.string());
         unit.name = unit.grid.cell + " " + unit.grid.corner + " " + unit.grid.unit;
         if (file.string().find("/extracted/") != std::string::npos) unit.variant = "extracted";
+        unit.seed = unit.grid.kit + "/" + unit.grid.cell + "/" + unit.grid.unit;
+        const auto cells = kit::loadCells(ADAPT_SOURCE_DIR, unit.grid.kit);
+        unit.edgeLoads = job::edgeLoads(kit::findCell(cells, unit.grid.cell), unit.domain);
         unit.domain = {unit.grid.slews.front(), unit.grid.slews.back(), unit.grid.loads.front(), unit.grid.loads.back()};
         out.push_back(unit);
     }
@@ -130,7 +135,7 @@ Outcome run(const Unit& unit, job::SamplingRule rule, bool scored,
     for (int u = 0; u < model::kLattice; ++u)
         for (int v = 0; v < model::kLattice; ++v) rule.candidates[std::size_t(model::nodeIndex({u, v}))] = onGrid({u, v});
     std::vector<model::Place> proof;
-    for (const auto& point : job::fixedProofPoints(unit.name, unit.domain, {})) proof.push_back(point.place);
+    for (const auto& point : job::fixedProofPoints(unit.seed, unit.domain, unit.edgeLoads)) proof.push_back(point.place);
 
     const job::MeasureNodes measure = [&](const std::vector<LatticePoint>& nodes) {
         std::vector<job::Values> out;

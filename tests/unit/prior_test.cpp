@@ -79,18 +79,18 @@ struct TempFolder {
 
 }  // namespace
 
-TEST(WarpGrid, LogSpacedFromPointFourToTwoPointFiveWithOneInTheMiddle) {
+TEST(WarpGrid, LogSpacedFromPointOneSixToSixPointTwoFiveWithOneInTheMiddle) {
     const auto grid = model::warpGrid();
-    ASSERT_EQ(grid.size(), 17u);
-    EXPECT_DOUBLE_EQ(grid.front(), 0.4);
-    EXPECT_NEAR(grid.back(), 2.5, 1e-12);
-    EXPECT_EQ(grid[8], 1.0);
+    ASSERT_EQ(grid.size(), 33u);
+    EXPECT_DOUBLE_EQ(grid.front(), 0.16);
+    EXPECT_NEAR(grid.back(), 6.25, 1e-12);
+    EXPECT_EQ(grid[16], 1.0);
     for (std::size_t k = 1; k < grid.size(); ++k) EXPECT_NEAR(grid[k] / grid[k - 1], std::pow(6.25, 1.0 / 16), 1e-9);
 }
 
 TEST(WarpSearch, ExactWarpOnTheGridFoundAndLeavesNoResidual) {
     const auto grid = model::warpGrid();
-    for (const auto& k : std::vector<std::array<int, 2>>{{11, 5}, {3, 14}, {8, 8}}) {
+    for (const auto& k : std::vector<std::array<int, 2>>{{19, 13}, {11, 22}, {16, 16}, {9, 17}}) {
         const double kSlew = grid[std::size_t(k[0])], kLoad = grid[std::size_t(k[1])];
         const auto samples = samplesOf(kSlew, kLoad, 3);
         const auto warp = model::searchWarp(samples, domain, anchorPrior());
@@ -117,7 +117,7 @@ TEST(WarpSearch, WarpBetweenGridNodesFoundWithinOneStep) {
 
 TEST(WarpSearch, WarpOutsideTheRangeShowsAsLargeVariance) {
     const auto exact = model::fitGaussianProcess(samplesOf(1.0, 1.0, 3), domain, share, anchorPrior());
-    for (const auto& k : std::vector<std::array<double, 2>>{{6.0, 0.1}, {0.1, 6.0}}) {
+    for (const auto& k : std::vector<std::array<double, 2>>{{10.0, 0.1}, {0.1, 10.0}}) {
         const auto fit = model::fitGaussianProcess(samplesOf(k[0], k[1], 3), domain, share, anchorPrior());
         const double variance = fit.model->describe()["variance_ps2"];
         const double exactVariance = exact.model->describe()["variance_ps2"];
@@ -129,7 +129,7 @@ TEST(WarpSearch, WarpOutsideTheRangeShowsAsLargeVariance) {
 
 TEST(WarpSearch, WarpOutsideTheRangeStopsOnlyWhenTheFitHolds) {
     for (const auto& k : std::vector<std::array<double, 2>>{{6.0, 0.1}, {0.1, 6.0}, {0.1, 0.1}, {8.0, 8.0}, {3.0, 3.0},
-                                                            {0.2, 1.0}}) {
+                                                            {0.2, 1.0}, {10.0, 0.1}, {0.1, 10.0}, {12.0, 12.0}}) {
         const auto fit = model::fitGaussianProcess(samplesOf(k[0], k[1], 3), domain, share, anchorPrior());
         double worst = 0;
         for (int i = 0; i <= 32; ++i)
@@ -152,6 +152,31 @@ TEST(WarpSearch, FlatAxisKeepsOne) {
     const auto warp = model::searchWarp(samples, domain, loadOnly);
     EXPECT_EQ(warp.slew, 1.0);
     EXPECT_EQ(gridStep(warp.load), gridStep(1.6));
+}
+
+TEST(WarpSearch, TieKeepsAnInnerWarpOverAnEdgeOne) {
+    // every warp with k_s k_c = 0.16 fits exactly, two of them on the edge of the grid
+    const Prior ridge{[](double slew, double load) { return (8 + 40 * std::tanh(slew * load / (300 * ps * 50 * fF))) * ps; },
+                      "ridge", true};
+    std::vector<Sample> samples;
+    for (const auto& sample : samplesOf(1.0, 1.0, 3))
+        samples.push_back({sample.slew, sample.load, 2 * ps + 1.2 * ridge.mean(0.16 * sample.slew, sample.load)});
+    const auto grid = model::warpGrid();
+    const auto warp = model::searchWarp(samples, domain, ridge);
+    EXPECT_NE(warp.slew, grid.front());
+    EXPECT_NE(warp.load, grid.front());
+    EXPECT_NEAR(std::log(warp.slew * warp.load), std::log(0.16), 1e-9) << warp.slew << " " << warp.load;
+    const auto fit = model::fitGaussianProcess(samples, domain, share, ridge);
+    EXPECT_FALSE(fit.model->describe().contains("prior_dropped"));
+}
+
+TEST(WarpSearch, EdgeWarpFitsTheQuantityCold) {
+    const auto fit = model::fitGaussianProcess(samplesOf(20.0, 1.0, 4), domain, share, anchorPrior());
+    const auto description = fit.model->describe();
+    EXPECT_FALSE(description.contains("prior"));
+    ASSERT_TRUE(description.contains("prior_dropped"));
+    EXPECT_EQ(description["prior_dropped"]["k_s"], model::warpGrid().back());
+    EXPECT_EQ(description["prior_dropped"]["source"], "anchor tt_025C_1v80 A@B>X");
 }
 
 TEST(WarpSearch, UnwarpedPriorKeepsOneAndOne) {
@@ -348,14 +373,16 @@ TEST(ReadAnchor, LaterCornerJobWithoutItsAnchorFailsBeforeSimulating) {
     const job::Job job{ADAPT_SOURCE_DIR, folder.path.string(), "sky130hd", "plain", "ss_125C_1v62",
                        "sky130_fd_sc_hd__xor2_1"};
     const auto anchorModel = (folder.path / "sky130hd/plain/tt_025C_1v80/sky130_fd_sc_hd__xor2_1/model.json").string();
-    for (bool garbled : {false, true}) {
-        if (garbled) {
+    for (const char* anchorCase : {"missing", "garbled", "without two of the cell's units"}) {
+        const std::string which = anchorCase;
+        if (which == "garbled") {
             fs::create_directories(fs::path(anchorModel).parent_path());
             fs::copy_file(cases + "/garbled_model.json", anchorModel);
         }
+        if (which == "without two of the cell's units") write(anchorModel, anchorFile());
         try {
             job::characterise(job);
-            FAIL() << "the job ran without its anchor";
+            FAIL() << "the job ran with its anchor " << which;
         } catch (const std::runtime_error& error) {
             EXPECT_NE(std::string(error.what()).find(anchorModel), std::string::npos) << error.what();
         }
