@@ -147,6 +147,12 @@ ArcFigures readArc(const json& arc) {
         figures.prior = parsePrior(text(arc, "prior"));
         if (figures.prior.kind == Prior::Kind::anchor && figures.prior.unit != figures.name)
             throw std::runtime_error("prior is the anchor's " + figures.prior.unit);
+        for (const auto& quantity : array(arc, "prior_dropped")) {
+            if (!quantity.is_string()) throw std::runtime_error("field prior_dropped holds no text");
+            if (figures.prior.kind != Prior::Kind::anchor)
+                throw std::runtime_error("field prior_dropped names " + quantity.get<std::string>() + " of a cold unit");
+            ++figures.prior.dropped;
+        }
         figures.stopRisk = number(arc, "stop_risk");
         int proofCount = 0;
         for (const auto& [kind, count] : figures.proofPoints) proofCount += count;
@@ -353,7 +359,8 @@ std::string priorText(const ArcFigures& arc) {
     if (arc.isDefault) return "";
     switch (arc.prior.kind) {
         case Prior::Kind::none: return "none";
-        case Prior::Kind::anchor: return "anchor";
+        case Prior::Kind::anchor:
+            return arc.prior.dropped ? "anchor, " + std::to_string(arc.prior.dropped) + " of 4 cold" : "anchor";
     }
     return "";
 }
@@ -361,7 +368,8 @@ std::string priorText(const ArcFigures& arc) {
 void writeArcs(std::ostream& out, const BuildFigures& figures, const PriorStudy& study) {
     out << "## Arcs\n\n";
     out << "Prior is where the unit's process started: none for a cold unit and anchor for the anchor's model "
-           "of the same unit. Cold on its grid is the samples the job's loop took without a prior on the unit's "
+           "of the same unit, with the count of quantities fitted cold in the last round because their warp lay "
+           "on the edge of the grid. Cold on its grid is the samples the job's loop took without a prior on the unit's "
            "committed dense grid in the dense-grid study of make study at "
         << study.commit << ", and it is empty for a unit the study did not run. The proof error is the worst point "
            "of the last proof round, written table against a direct ngspice run, over the four tables. The grid "

@@ -48,6 +48,7 @@ struct Prior {
     Kind kind = Kind::none;
     std::string corner;
     std::string unit;
+    int dropped = 0;   // quantities fitted cold, their warp on the grid's edge
 };
 // none or anchor CORNER UNIT, throws on any other text
 Prior parsePrior(const std::string& text);

@@ -253,6 +253,8 @@ TEST(Report, ModelReadsOneArcOfEachPrior) {
     EXPECT_EQ(model.arcs[1].prior.kind, Prior::Kind::anchor);
     EXPECT_EQ(model.arcs[1].prior.corner, "tt_025C_1v80");
     EXPECT_EQ(model.arcs[1].prior.unit, "B>Y");
+    EXPECT_EQ(model.arcs[1].prior.dropped, 2);
+    EXPECT_EQ(model.arcs[0].prior.dropped, 0);
     EXPECT_EQ(model.arcs[2].prior.kind, Prior::Kind::none);
     EXPECT_EQ(model.arcs[3].prior.kind, Prior::Kind::none);
 }
@@ -334,7 +336,11 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
         {"no field name", [](json& m) { m["defaults"][0].erase("name"); }},
         {"arc A>Y: field prior reads 'cold'", [](json& m) { m["arcs"][0]["prior"] = "cold"; }},
         {"arc A>Y: field prior is not text", [](json& m) { m["arcs"][0]["prior"] = nullptr; }},
-        {"arc B>Y: prior is the anchor's A>Y", [](json& m) { m["arcs"][1]["prior"] = "anchor tt_025C_1v80 A>Y"; }}};
+        {"arc B>Y: prior is the anchor's A>Y", [](json& m) { m["arcs"][1]["prior"] = "anchor tt_025C_1v80 A>Y"; }},
+        {"arc B>Y: no field prior_dropped", [](json& m) { m["arcs"][1].erase("prior_dropped"); }},
+        {"arc B>Y: field prior_dropped holds no text", [](json& m) { m["arcs"][1]["prior_dropped"][0] = 1; }},
+        {"arc A>Y: field prior_dropped names cell_fall of a cold unit",
+         [](json& m) { m["arcs"][0]["prior_dropped"] = {"cell_fall"}; }}};
     for (const auto& [expected, change] : changes) {
         const auto message = failure([&] { readModel(changedModel(change)); });
         EXPECT_NE(message.find(expected), std::string::npos) << message;
@@ -548,7 +554,7 @@ TEST(Report, ArcLineGivesThePriorAndTheColdSamples) {
     }
     for (const auto& cells : lines) ASSERT_EQ(cells.size(), 15u);
     const std::vector<std::vector<std::string>> expected{
-        {"A>Y", "3", "none", "36"}, {"B>Y", "1", "anchor", "42"}, {"B@C>Y", "2", "none", "39"},
+        {"A>Y", "3", "none", "36"}, {"B>Y", "1", "anchor, 2 of 4 cold", "42"}, {"B@C>Y", "2", "none", "39"},
         {"A>Y", "3", "none", ""}, {"A~neg>Y", "as its state", "", ""}};
     for (std::size_t k = 0; k < expected.size(); ++k) {
         EXPECT_EQ(lines[k][3], expected[k][0]);

@@ -65,22 +65,22 @@ The polynomial family of the plan (at most six terms of the tensor basis by weig
 
 ## Priors
 
-A kit's first corner in kits/KIT.toml is its anchor, and every unit there is sampled cold. At every later corner, and on the extracted netlists, each unit starts from the same unit's model at the anchor on the plain netlist, read from the anchor job's model.json. For each quantity the anchor's mean p enters the process's trend as [p(k_s s, k_c C), 1, s, C], with s and C the slew and load over their largest sampled values. The warp factors k_s and k_c are searched at the samples on a log grid of 17 values from 0.4 to 2.5 (steps of 1.12, with 1 in the middle). Each warp is scored by the weighted least-squares fit of the four trend terms, as the sum of its squared leave-one-out residuals with the polynomial's weights 1 / max(5% of the value, 2 ps), and a tie keeps the warp nearest 1, so a prior that does not depend on slew keeps k_s = 1. The residual is fitted by the same process as a cold unit, with its own length scales and calibrated variance, and the risk, stop rule, proof points, refits and bound are those of a cold unit. The first round is the 3 by 3 lattice, as for a cold unit.
+A kit's first corner in kits/KIT.toml is its anchor, and every unit there is sampled cold. At every later corner, and on the extracted netlists, each unit starts from the same unit's model at the anchor on the plain netlist, read from the anchor job's model.json. For each quantity the anchor's mean p enters the process's trend as [p(k_s s, k_c C), 1, s, C], with s and C the slew and load over their largest sampled values. The warp factors k_s and k_c are searched at the samples on a log grid of 33 values from 0.16 to 6.25 (steps of 1.12, with 1 in the middle). Each warp is scored by the weighted least-squares fit of the four trend terms, as the sum of its squared leave-one-out residuals with the polynomial's weights 1 / max(5% of the value, 2 ps). A tie keeps a warp inside the grid over one on its edge, and then the warp nearest 1, so a prior that does not depend on slew keeps k_s = 1. The residual is fitted by the same process as a cold unit, with its own length scales and calibrated variance, and the risk, stop rule, proof points, refits and bound are those of a cold unit. The first round is the 3 by 3 lattice, as for a cold unit.
 
-We added two things to the plan's prior, because with nine samples and six free coefficients a warp can fit the samples and still miss between them. The warp is searched again without each sample, the process variance is calibrated on the leave-one-out residuals under those warps, and the spread of the processes under those warps (a jackknife over the samples) joins the posterior variance. Where the search without one sample moves the warp, the risk rises between the samples. Second, a warp on the edge of the grid means the anchor's shape matches no warp inside it, so that quantity is fitted cold in that round and its model.json description names the dropped prior. The synthetic surface of WarpSearch.WarpOutsideTheRangeShowsAsLargeVariance, warped by k_s = 6 and k_c = 0.1, shows why. In a local run before the rule was added, its fit with the edge warp had a highest risk of 0.15 at the nine lattice samples, so the loop would have stopped, and it missed by 2.5 times the share.
+We added two things to the plan's prior, because with nine samples and six free coefficients a warp can fit the samples and still miss between them. First, the warp is searched again without each sample, within two grid steps of the warp chosen with all of them. The process variance is calibrated on the leave-one-out residuals under those warps, and the spread of the processes under those warps (a jackknife over the samples) joins the posterior variance. Where the search without one sample moves the warp, the risk rises between the samples. Second, a warp on the edge of the grid means the anchor's shape matches no warp inside it, so that quantity is fitted cold in that round. Its model.json description then names the dropped prior, the arc lists the quantities in prior_dropped, and the job's log line says so. WarpSearch.WarpOutsideTheRangeShowsAsLargeVariance and WarpSearch.WarpOutsideTheRangeStopsOnlyWhenTheFitHolds hold surfaces warped beyond the grid, on which the edge warp alone fits the nine lattice samples and misses between them.
 
-A job at a later corner depends on the anchor job of the same cell in jobs.mk, `adapttables jobs` prints the two lists apart for a batch system, and model.json is written to a temporary name and renamed. A missing or unreadable anchor model fails the job before it simulates, naming the file, because a dependency that broke silently would only show up as cost. An anchor model that names a prior is refused.
+A job at a later corner depends on the anchor job of the same cell in jobs.mk, `adapttables jobs` prints the two lists apart for a batch system, and model.json is written to a temporary name and renamed. A missing or unreadable anchor model, or one without a unit of the cell, fails the job before it simulates, naming the file, because a dependency that broke silently would only show up as cost. An anchor model that names a prior is refused.
 
-We chose the prior on the 48 dense grids with `make study` (`grid_study priors`), which runs the job's loop with the grid nodes as candidates. The anchor's mean is the cold loop's model on the anchor grid. It is scored against cold start on the 24 second-corner grids, and for the side states on the 4 pairs of xor2 side states at the anchors, where the first side state of a pin would be the prior of the second. The study at 68d7a1e gave the totals below. reports/prior_study.csv holds every unit.
+We chose the prior on the 48 dense grids with `make study` (`grid_study priors`), which runs the job's loop with the grid nodes as candidates and the job's proof points (its seeds and its loads past the samples). The anchor's mean is the cold loop's model on the anchor grid. It is scored against cold start on the 24 second-corner grids, and for the side states on the 4 pairs of xor2 side states at the anchors, where the first side state of a pin would be the prior of the second. The study at b00bec8 gave the totals below. reports/prior_study.csv holds every unit.
 
 | Prior | Pairs | Cold samples, worst, units over | Unwarped prior | Warped prior |
 |---|---|---|---|---|
-| anchor corner, same unit | 24 | 1152, 1.06, 1 | 1008, 0.99, 0 | 960, 0.92, 0 |
-| first side state, same pin | 4 | 201, 0.67, 0 | 219, 0.66, 0 | 222, 0.85, 0 |
+| anchor corner, same unit | 24 | 1098, 1.32, 1 | 969, 0.92, 0 | 879, 0.65, 0 |
+| first side state, same pin | 4 | 219, 1.02, 1 | 222, 0.62, 0 | 255, 0.63, 0 |
 
-Worst is the true error of the kept fits at the 289 nodes after the stop, over 5% or 2 ps. The warped anchor prior saves 17% of the samples against cold, so the jobs use it. Both side-state priors cost more samples than cold, so the side states at the anchor stay cold. An xor2 pin's two side states are of opposite unateness, and the first state's shape is a poor guide to the second. At a later corner every unit, side states included, takes its own anchor unit.
+Worst is the true error of the kept fits at the 289 nodes after the stop, over 5% or 2 ps. The warped anchor prior saves 20% of the samples against cold, so the jobs use it. Both side-state priors cost more samples than cold, so the side states at the anchor stay cold. An xor2 pin's two side states are of opposite unateness, and the first state's shape is a poor guide to the second. At a later corner every unit, side states included, takes its own anchor unit. Of the 96 warped quantities at the stop, 15 had their warp on the edge and were fitted cold. k_s settled between 0.28 and 0.79 in every one of them, so from the anchor to the second CI corners the cell is always less sensitive to its input slew.
 
-Three variants were run with a local change to 68d7a1e that was not committed. Without the jackknife spread the warped prior took 897 samples and left one unit at 1.01 of the bound. Without the edge rule it took 888 and left none over (worst 0.64). On a grid from 0.16 to 6.25 it took 963 with the edge rule and 957 without it. Without the edge rule k_s settled at 0.4, the edge of the grid, in 20 of the 96 quantities and between 0.4 and 0.8 in all of them, so the slew warp from the anchor to the second CI corners is always below 1. We keep the edge rule and the plan's grid. The rule costs 72 samples over the 24 pairs, and it stops a prior that fits only at its edge from ending sampling early.
+**Change from the plan.** The plan's grid runs from 0.4 to 2.5. On it the study (run on the working tree before b00bec8, which differed only in how the grid was built) took 972 samples, and 42 of the 112 warped quantities, 28 of them on IHP, ended on the edge and cold, most at k_s = 0.4. Widening only the slew warp down to 0.16 took 903, and both warps from 0.16 to 6.25 took 885. Earlier runs of the same study with proof points that were not the job's (68d7a1e, and local changes to it that were not committed) showed what the two additions are worth. Without the jackknife spread the warped prior left one unit at 1.01 of the bound. Without the edge rule it took fewer samples (888 against 960) and left none over.
 
 ## Grids and proof
 
