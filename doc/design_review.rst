@@ -144,7 +144,8 @@ Findings of the design review of the plan
      - The first round is the 3 by 3 lattice. Sampling stops on the
        process's risk, and the cap, now 72, counts the nodes that refits add.
        Twelve is the target we report against. The study is repeated by
-       ``make study`` on the 28 committed dense grids in tests/cases/model.
+       ``make study-sampling`` on the committed dense grids in
+       tests/cases/model.
      - SamplingFirstLattice.ThreeByThreeAtNodesZeroSixteenThirtyTwo and
        Refit.AtMostThreeNearestFreeNodesWithinTheCap. The samples per arc
        against 12 are in reports/release1.md and stand as
@@ -369,7 +370,7 @@ every proof round, but not the runs served from the cache.
        This has not been tried.
      - ``check-grids`` in ``make check`` looks the written clkinv_8 tables at
        tt_025C_1v80 up at the 289 nodes of its dense grid, as in the failing
-       case, and fails on any node over 5% or 2 ps. ``make study`` runs the
+       case, and fails on any node over 5% or 2 ps. ``make study-sampling`` runs the
        job's loop on the same grid and prints its worst error without
        asserting it. The job's proof runs at both corners. After the side
        points of finding 2 were added, clkinv_8 passed its proof at both
@@ -437,7 +438,7 @@ every proof round, but not the runs served from the cache.
        a ratio of 1 would have ended xor2_1 A at 21 samples with a true worst
        error of 0.81 of the bound, and would not have ended the other three
        grids before 26.
-     - ``make study`` prints samples, stop risk and true error per unit for
+     - ``make study-sampling`` prints samples, stop risk and true error per unit for
        the job's rule and its alternatives. ``make ci-time`` measures the
        whole of CI on two cores and writes reports/ci_time.md.
      - superseded. Sampling now stops on the process's own risk, and in the
@@ -709,7 +710,7 @@ grid gate or the refit arithmetic.
        90th percentile of e_i^2 Q_ii left clkinv_8 1.45 times the bound off,
        so neither was taken. The dense grids and the proof stand behind the
        written tables.
-     - ``make study`` prints the share of unsampled node values beyond 2 sigma
+     - ``make study-sampling`` prints the share of unsampled node values beyond 2 sigma
        for every unit, 2.3 to 20.8% under the job's rule in its run at
        293a045 on the 14 grids of that commit. Pending
        ``review:risk_calibration``.
@@ -724,3 +725,147 @@ grid gate or the refit arithmetic.
        job.
      - Proof.EdgeLoadNearAFirstRoundRowIsRefused and
        SamplingCheckOffSamples.ProofOnOrNearASampleThrows.
+
+
+Review of the priors change
+===========================
+
+The plan's section on priors makes every later corner start from the anchor
+corner's model of the same unit, warped in slew and load. It was reviewed once
+before the build (findings 22 to 26), and the build was then reviewed by one
+reader who had the method, the code at a578715 and the committed grids, and
+who ran probes against the project's library (findings 27 to 31). The reader
+found no fault in the nested variance or the jackknife spread (both match a
+brute-force refit without each sample), in reading an anchor model back (the
+means are bit-identical at 10004 points, beyond the largest load too), in the
+anchor dependency of the make rules, or in the study's first lattice and
+candidates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - 22
+     - serious
+     - The budget priced a run at 0.36 s and a cold unit at 35 s with its
+       convergence checks. The db72ae0 build measured 0.47 s a run and 20.1 s
+       of convergence runs a unit, so the full CI plan comes to 137 CPU
+       minutes, 68 on two cores, unless the priors bring later units to about
+       12 samples and the convergence checks cost about 5 s a unit.
+     - Not fixed here. The projection of the full plan from measured figures
+       belongs to the budget issue, which comes next.
+     - Pending ``review:priors_budget``.
+   * - 23
+     - serious
+     - With the tt grid as an unwarped trend at ss_125C_1v62 the loop still
+       took 14 to 53 samples on sky130 xor2_1, and B@A>X took 53 against 42
+       cold.
+     - The prior is warped, p(k_s s, k_c C) in the trend [p, 1, s, C], and
+       ``make study`` scores cold, unwarped and warped on every pair of
+       grids. At b00bec8 the 24 second-corner units took 1098 samples cold,
+       969 unwarped and 879 warped (worst 0.65 of the bound, none over), so
+       the warped prior is used. The side-state prior took 222 unwarped and
+       255 warped against 219 cold on the 4 xor2 pairs, so it is not used.
+       Twelve stays a target.
+     - ``make study`` at b00bec8 (reports/prior_study.csv, the table in the
+       method's Priors section). WarpSearch.ExactWarpOnTheGridFoundAndLeavesNoResidual,
+       WarpSearch.WarpBetweenGridNodesFoundWithinOneStep and
+       WarpSearch.UnwarpedPriorKeepsOneAndOne.
+   * - 24
+     - serious
+     - The plan's refit added "the lattice nodes next to the failing points",
+       but no such node is free, so the refit adds nothing and the arc ends
+       as a miss. Two CI units passed only after a refit in release 1.
+     - The free node nearest each of the three worst failing points joins
+       the samples, as built, and the point is proven again with eight fresh
+       risk points. A refit with a prior keeps the prior, because the fit
+       reads the unit's priors from its sample set.
+     - Refit.AtMostThreeNearestFreeNodesWithinTheCap, and the refits column
+       of reports/release1.md for every CI unit.
+   * - 25
+     - serious
+     - A Slurm array started sky130 xor2_1 at tt and ss at once, and the ss
+       task found no anchor model.json and failed.
+     - ``adapttables jobs`` prints the anchor jobs and the rest as two lists
+       (``--list anchor`` and ``--list later`` print one each, bare), the
+       README shows the two arrays with afterok, a later model's make rule
+       names its anchor model, and model.json is written to a temporary name
+       and renamed. A missing, unreadable or incomplete anchor model fails
+       the job before it simulates, naming the file.
+     - JobList.AnchorListHoldsEachKitsFirstCornerAndLaterTheRest,
+       JobList.EachListFollowsOneCommentLine,
+       JobList.LaterModelWaitsForItsAnchorModel,
+       JobList.ModelsListEveryAnchorFirstThenTheMostUnits,
+       ReadAnchor.MissingFileFailsNamingIt,
+       ReadAnchor.GarbledFileFailsNamingIt and
+       ReadAnchor.LaterCornerJobWithoutItsAnchorFailsBeforeSimulating. The
+       rename itself has no test of its own.
+   * - 26
+     - serious
+     - The extracted xor2_1 tables at tt_025C_1v80 share kit, corner, cell
+       and unit with the plain grid, whose key hashes the kit's netlist, so
+       make check fails on a stale key, and regenerating the grid fails the
+       plain tables instead.
+     - Grids live under tests/cases/model/KIT/VARIANT/CORNER, the plain ones
+       under plain, and check-grids reads only the grids of the variant it
+       checks. The extracted grids are not made yet, because the extracted
+       netlists are not built.
+     - GridFiles.VariantsHaveTheirOwnPaths,
+       GridChecks.GridOfAnotherVariantIsForeign, and ``check-grids`` in
+       ``make check`` at the four CI corners. Pending ``extract:magic``.
+   * - 27
+     - serious
+     - A fit with the prior at 66 samples took 0.21 s a quantity against
+       0.02 s cold, 0.15 s of it in the searches without each sample over
+       all 289 warps. Over the 24 pairs the warped loops took 156 s of CPU
+       against 31 s cold, about 5 s more a later unit for 8 fewer samples.
+     - The searches without each sample look only within two grid steps of
+       the warp chosen with all samples, and the prior's values at the warped
+       points are kept between rounds. TIMING_AFTER
+     - ``make study`` prints the loops' time. The cost of the whole plan is
+       projected by the budget issue, pending ``review:priors_budget``.
+   * - 28
+     - serious
+     - On the grid from 0.4 to 2.5, 28 of the 44 IHP quantities ended with
+       their warp on the edge and were fitted cold, most at k_s = 0.4, and
+       the arc, the log and the report still said anchor.
+     - The grid runs from 0.16 to 6.25. In the study at b00bec8, 15 of the 96
+       warped quantities ended on the edge, against 42 of 112 on the plan's
+       grid. An arc lists such quantities in prior_dropped, the job's log
+       line names them, and the report's Prior column counts them.
+     - ``make study`` at b00bec8. WarpSearch.EdgeWarpFitsTheQuantityCold,
+       Report.ModelReadsOneArcOfEachPrior and
+       Report.ArcLineGivesThePriorAndTheColdSamples.
+   * - 29
+     - minor
+     - Every warp with k_s k_c = 0.4 fitted a ridge-shaped prior exactly, and
+       the tie kept (1, 0.4) on the edge, so the prior was dropped. A slew
+       part of 0.004 ps in a prior that depends on load alone moved the warp
+       to an edge that beat the best inner warp by 0.7%.
+     - A tie keeps an inner warp over an edge one. A near tie is not
+       treated, because a margin would be one more setting with no study
+       behind it. The edge rule only makes the quantity cold, so the cost is
+       samples and not accuracy.
+     - WarpSearch.TieKeepsAnInnerWarpOverAnEdgeOne. The near-tie case is not
+       a test.
+   * - 30
+     - minor
+     - The study seeded its proof points with another name than the job and
+       left out the routed loads, so its samples differed from the job's. On
+       the job's proof points the totals were 1107, 984 and 969 against
+       1152, 1008 and 960.
+     - The study seeds its proof points as the job does and takes the job's
+       loads past the samples from the same function (``edgeLoads``).
+     - ``make study`` at b00bec8.
+   * - 31
+     - minor
+     - An anchor model without one unit failed the job only after the units
+       before it were sampled and proven, 1 min 14 s in.
+     - The job checks that the anchor model holds every unit of the cell
+       before it simulates.
+     - ReadAnchor.LaterCornerJobWithoutItsAnchorFailsBeforeSimulating.

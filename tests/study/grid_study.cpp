@@ -299,6 +299,7 @@ int priorStudy(const std::vector<Unit>& all, const std::string& csvPath, const s
     std::printf("%-10s %-52s %7s %6s %7s %6s %7s %6s\n", "prior", "unit", "cold", "worst", "plain", "worst",
                 "warped", "worst");
     std::map<std::string, std::array<int, 3>> totals;
+    std::map<std::string, std::array<double, 3>> seconds;
     std::map<std::string, std::array<double, 3>> worst;
     std::map<std::string, std::array<int, 3>> over;
     for (std::size_t k = 0; k < studied.size(); ++k) {
@@ -311,6 +312,7 @@ int priorStudy(const std::vector<Unit>& all, const std::string& csvPath, const s
         const std::array<const Outcome*, 3> three{&coldOutcome, &plain, &warped};
         for (std::size_t v = 0; v < 3; ++v) {
             totals[pair.kind][v] += three[v]->samples;
+            seconds[pair.kind][v] += three[v]->seconds;
             worst[pair.kind][v] = std::max(worst[pair.kind][v], three[v]->worst);
             if (three[v]->worst > 1) ++over[pair.kind][v];
         }
@@ -364,6 +366,9 @@ int priorStudy(const std::vector<Unit>& all, const std::string& csvPath, const s
             std::printf(" %10d %5.2f %3d over", total[v], worst[kind][v], over[kind][v]);
         std::printf("\n");
     }
+    std::printf("\nLoop wall time summed over the pairs, one task a core, in s (the cold loops ran in the first pass)\n");
+    for (const auto& [kind, time] : seconds)
+        std::printf("%-10s cold %.1f, unwarped %.1f, warped %.1f\n", kind.c_str(), time[0], time[1], time[2]);
     return 0;
 }
 

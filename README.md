@@ -25,7 +25,7 @@ The tests run the unit tests, prove every written table with `adapttables prove`
 
 `make -j N` runs N characterisation jobs at once, the jobs of the anchor corners first (see Batch runs) and then the rest, each part with the most units first, so that the last job to finish is a short one. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. At commit a2aa018, `adapttables prove` on sg13g2 at typ_1p20V_25C took 0.3 s and ran no transient with the characterisation's cache, and 3 min 31 s and 518 transients with an empty one.
 
-`make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. A grid is kept in tests/cases/model/KIT/VARIANT/CORNER/CELL/UNIT.csv, with the grids of the kit netlists under plain, and `adapttables check-grids` reads only the grids of the variant it checks. `make study` runs the job's sampling loop on the committed grids cold and with each prior, and writes reports/prior_study.csv. The prior was chosen from its run at 68d7a1e on the 48 grids. `make study-sampling` compares the sampling rules, and the rules were chosen from its run at a6c8e90 on the 14 grids committed then.
+`make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. A grid is kept in tests/cases/model/KIT/VARIANT/CORNER/CELL/UNIT.csv, with the grids of the kit netlists under plain, and `adapttables check-grids` reads only the grids of the variant it checks. `make study` runs the job's sampling loop on the committed grids cold and with each prior, and writes reports/prior_study.csv. The prior was chosen from its run at b00bec8 on the 48 grids. `make study-sampling` compares the sampling rules, and the rules were chosen from its run at a6c8e90 on the 14 grids committed then.
 
 The release report is made from the build of one CI run. `.ci/time` runs `.ci/run` on a fresh clone on every core and then on two, writes reports/ci_time.md and keeps the two-core clone, and `make report REPORT_SOURCE='the two-core run of .ci/time on a clone of COMMIT'` in that clone writes reports/release1.md from its models and signoff logs.
 

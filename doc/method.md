@@ -35,7 +35,7 @@ Results are cached by key under build/cache. A deck's key covers its text, the n
 
 The sampled domain is the kit's index range of the cell, in u = ln slew and v = ln load scaled to [0, 1]. Samples sit on the nodes of a 33 by 33 candidate lattice, one pitch (1/32) apart. The first round is the 3 by 3 lattice of nodes 0, 16 and 32. After each round the process is fitted to all four quantities, and every node gets a risk: twice the process's posterior standard deviation there over the surrogate's share of the bound (4% or 1.6 ps of the predicted value), worst over the quantities. The process variance is calibrated from the leave-one-out residuals as the mean of e_i^2 Q_ii, where Q is the inverse kriging matrix the fit already forms, and a fit whose variance cannot be calibrated gets an infinite one, so it never ends sampling early. Up to three free nodes of highest risk are sampled a round. A node is free when it lies at least one pitch from every sample and every proof point, and the picks of one round lie at least 0.2 apart, because neighbouring nodes carry nearly the same risk. Sampling stops when the highest free risk is below 0.5, or at 66 samples, which leaves 6 of the cap of 72 for the two refits.
 
-We chose the indicator on the 14 dense grids committed at a6c8e90 with `make study` (tests/study/grid_study.cpp), which runs the job's own loop with the grid nodes as candidates and scores every round. The figures below are from its run at a6c8e90.
+We chose the indicator on the 14 dense grids committed at a6c8e90 with the sampling study of tests/study/grid_study.cpp (`make study` then, `make study-sampling` now), which runs the job's own loop with the grid nodes as candidates and scores every round. The figures below are from its run at a6c8e90.
 
 | Risk indicator | Mean share of the largest true error found by the 8 highest-risk nodes | Rounds with a node over the bound in which the 8 held one | Units over the bound after the loop |
 |---|---|---|---|
