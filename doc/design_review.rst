@@ -826,7 +826,10 @@ candidates.
        against 31 s cold, about 5 s more a later unit for 8 fewer samples.
      - The searches without each sample look only within two grid steps of
        the warp chosen with all samples, and the prior's values at the warped
-       points are kept between rounds. TIMING_AFTER
+       points are kept between rounds. ``make study`` at 7c52a3a took 97 s
+       of loop time over the 24 pairs warped against 30 s cold, 2.8 s more a
+       unit for 9 fewer samples, which at 0.47 s a run is 4.3 s of
+       simulation.
      - ``make study`` prints the loops' time. The cost of the whole plan is
        projected by the budget issue, pending ``review:priors_budget``.
    * - 28
