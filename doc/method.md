@@ -78,6 +78,39 @@ We chose the prior on the 48 dense grids with `make study` (`grid_study priors`)
 | anchor corner, same unit | 24 | 1098, 1.32, 1 | 969, 0.92, 0 | 879, 0.65, 0 |
 | first side state, same pin | 4 | 219, 1.02, 1 | 222, 0.62, 0 | 255, 0.63, 0 |
 
+Every unit's samples at the stop and worst node, from reports/prior_study.csv:
+
+| Prior | Corner | Cell | Unit | Cold | Unwarped | Warped |
+|---|---|---|---|---|---|---|
+| corner | slow_1p08V_m40C | sg13g2_a21oi_1 | A1@A2&!B1>Y | 66, 0.46 | 57, 0.37 | 45, 0.60 |
+| corner | slow_1p08V_m40C | sg13g2_a21oi_1 | A2@A1&!B1>Y | 51, 0.56 | 42, 0.47 | 42, 0.51 |
+| corner | slow_1p08V_m40C | sg13g2_a21oi_1 | B1@!A1&!A2>Y | 66, 0.52 | 66, 0.72 | 66, 0.45 |
+| corner | slow_1p08V_m40C | sg13g2_buf_8 | A>X | 39, 0.52 | 30, 0.73 | 36, 0.36 |
+| corner | slow_1p08V_m40C | sg13g2_mux2_1 | A0@!A1&!S>X | 42, 0.51 | 33, 0.47 | 30, 0.36 |
+| corner | slow_1p08V_m40C | sg13g2_mux2_1 | A1@!A0&S>X | 39, 0.45 | 27, 0.46 | 24, 0.41 |
+| corner | slow_1p08V_m40C | sg13g2_mux2_1 | S@!A0&A1>X | 42, 0.12 | 24, 0.39 | 21, 0.34 |
+| corner | slow_1p08V_m40C | sg13g2_xor2_1 | A@B>X | 45, 0.61 | 42, 0.56 | 33, 0.42 |
+| corner | slow_1p08V_m40C | sg13g2_xor2_1 | A@!B>X | 33, 0.30 | 27, 0.25 | 36, 0.42 |
+| corner | slow_1p08V_m40C | sg13g2_xor2_1 | B@A>X | 66, 0.49 | 48, 0.70 | 66, 0.23 |
+| corner | slow_1p08V_m40C | sg13g2_xor2_1 | B@!A>X | 33, 0.84 | 39, 0.26 | 24, 0.30 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__a2111oi_2 | A1@A2&!B1&!C1&!D1>Y | 36, 0.42 | 39, 0.37 | 36, 0.42 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__a2111oi_2 | A2@A1&!B1&!C1&!D1>Y | 30, 0.48 | 27, 0.51 | 24, 0.35 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__a2111oi_2 | B1@!A1&!A2&!C1&!D1>Y | 54, 0.46 | 42, 0.35 | 48, 0.44 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__a2111oi_2 | C1@!A1&!A2&!B1&!D1>Y | 45, 0.34 | 39, 0.46 | 36, 0.42 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__a2111oi_2 | D1@!A1&!A2&!B1&!C1>Y | 57, 0.77 | 54, 0.40 | 21, 0.53 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__clkinv_8 | A>Y | 66, 1.32 | 66, 0.54 | 66, 0.65 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__mux2i_1 | A0@!A1&!S>Y | 57, 0.38 | 66, 0.38 | 48, 0.41 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__mux2i_1 | A1@!A0&S>Y | 45, 0.43 | 42, 0.92 | 60, 0.30 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__mux2i_1 | S@!A0&A1>Y | 39, 0.35 | 36, 0.48 | 33, 0.36 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__xor2_1 | A@B>X | 51, 0.60 | 30, 0.87 | 24, 0.53 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__xor2_1 | A@!B>X | 21, 0.45 | 21, 0.56 | 12, 0.48 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__xor2_1 | B@A>X | 48, 0.50 | 54, 0.48 | 33, 0.50 |
+| corner | ss_125C_1v62 | sky130_fd_sc_hd__xor2_1 | B@!A>X | 27, 0.39 | 18, 0.47 | 15, 0.48 |
+| side state | typ_1p20V_25C | sg13g2_xor2_1 | A@B>X | 42, 0.49 | 57, 0.41 | 63, 0.32 |
+| side state | typ_1p20V_25C | sg13g2_xor2_1 | B@A>X | 66, 1.02 | 66, 0.38 | 66, 0.46 |
+| side state | tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | A@B>X | 51, 0.51 | 42, 0.62 | 60, 0.31 |
+| side state | tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | B@A>X | 60, 0.31 | 57, 0.40 | 66, 0.63 |
+
 Worst is the true error of the kept fits at the 289 nodes after the stop, over 5% or 2 ps. The warped anchor prior saves 20% of the samples against cold, so the jobs use it. Both side-state priors cost more samples than cold, so the side states at the anchor stay cold. An xor2 pin's two side states are of opposite unateness, and the first state's shape is a poor guide to the second. At a later corner every unit, side states included, takes its own anchor unit. Of the 96 warped quantities at the stop, 15 had their warp on the edge and were fitted cold. k_s settled between 0.28 and 0.79 in every one of them, so from the anchor to the second CI corners the cell is always less sensitive to its input slew.
 
 **Change from the plan.** The plan's grid runs from 0.4 to 2.5. On it the study (run on the working tree before b00bec8, which differed only in how the grid was built) took 972 samples, and 42 of the 112 warped quantities, 28 of them on IHP, ended on the edge and cold, most at k_s = 0.4. Widening only the slew warp down to 0.16 took 903, and both warps from 0.16 to 6.25 took 885. Earlier runs of the same study with proof points that were not the job's (68d7a1e, and local changes to it that were not committed) showed what the two additions are worth. Without the jackknife spread the warped prior left one unit at 1.01 of the bound. Without the edge rule it took fewer samples (888 against 960) and left none over.
