@@ -582,17 +582,10 @@ private:
 
     // Weighted least squares of [p, 1, s, C], leave-one-out; infinite when singular
     double score(const Eigen::VectorXd& column, Eigen::Index left) const {
-        const Eigen::Index n = values_.size() - (left >= 0 ? 1 : 0);
-        Eigen::MatrixXd weighted(n, 4);
-        Eigen::VectorXd target(n);
-        for (Eigen::Index i = 0, k = 0; i < values_.size(); ++i) {
-            if (i == left) continue;
-            weighted(k, 0) = column(i);
-            weighted.block(k, 1, 1, 3) = rest_.row(i);
-            weighted.row(k) *= weights_(i);
-            target(k) = weights_(i) * values_(i);
-            ++k;
-        }
+        Eigen::MatrixXd weighted;
+        Eigen::VectorXd target;
+        system(column, left, weighted, target);
+        const Eigen::Index n = weighted.rows();
         if (!weighted.allFinite() || n <= 4) return std::numeric_limits<double>::infinity();
         Eigen::ColPivHouseholderQR<Eigen::MatrixXd> qr(weighted);
         if (qr.rank() < 4) return std::numeric_limits<double>::infinity();

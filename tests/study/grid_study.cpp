@@ -392,6 +392,7 @@ int main(int argc, char** argv) {
         std::string label;
         job::SamplingRule rule;
         bool scored;
+        Outcome run() const { return ::run(*unit, rule, scored); }
     };
     std::vector<Task> tasks;
     for (const auto& unit : all) {
@@ -419,19 +420,7 @@ int main(int argc, char** argv) {
         short26.keepByLeaveOneOut = true;
         tasks.push_back({&unit, "deviation, LOO, 26", short26, false});
     }
-    std::vector<Outcome> outcomes(tasks.size());
-    const std::size_t workers = std::max(1u, std::thread::hardware_concurrency());
-    for (std::size_t start = 0; start < tasks.size(); start += workers) {
-        std::vector<std::future<Outcome>> running;
-        for (std::size_t k = start; k < std::min(tasks.size(), start + workers); ++k)
-            running.push_back(std::async(std::launch::async, [&task = tasks[k]] {
-                const auto start = std::chrono::steady_clock::now();
-                Outcome outcome = run(*task.unit, task.rule, task.scored);
-                outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-                return outcome;
-            }));
-        for (std::size_t k = 0; k < running.size(); ++k) outcomes[start + k] = running[k].get();
-    }
+    const auto outcomes = runAll(tasks);
 
     std::printf("Loops to the job's limit of %d samples, true error of the kept fits at the 289 nodes\n",
                 job::kSampleCap - job::kRefitRoom);
