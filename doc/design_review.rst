@@ -607,7 +607,9 @@ that started the change.
        1525 s of the 4192 s of simulation, and its signoff log gives 450 s
        for the sky130hd faults check. On a clone of f48b970, on this
        machine, the two-core run took 31 min 8 s, the convergence runs 916 s
-       of the 2640 s of simulation and the faults check 283 s. The
+       of the 2640 s of simulation and the faults check 283 s. On a clone of
+       b5cb42d, with the priors, it took 38 min 1 s, the convergence runs
+       1121 s of the 3096 s of simulation and the faults check 382 s. The
        transients a unit stand as
        ``target:runs_per_unit``, and the projection to the plan's 124 units
        as ``review:budget_at_full_plan``.

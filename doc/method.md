@@ -53,7 +53,7 @@ The difference between the families mostly measures the polynomial's own error, 
 | The process is the only family fitted and kept. | Kept by leave-one-out instead, no unit is over the bound either (worst 0.93 against 0.96), but the stop rule then judges a model other than the one written, and a loop takes 17.6 s on average against 1.0 s, because the polynomial's nested leave-one-out refits every term subset without each sample. |
 | The picks of a round lie 0.2 apart. | With picks one pitch apart no unit is over the bound either (worst 0.63), but the loops take 52.5 samples on average and 5 of the 14 reach the limit of 66. With 0.2 they take 42.9 and none reaches it. |
 
-The cap costs budget. In the two-core run of .ci/time on a clone of f48b970 the samples per arc have a median of 48 against the target of 12, and 73 of the 76 units cost more transients than the 49 of the kit's 7 by 7 grid. Both misses stand as target rows in signoff/pending.
+The cap costs budget. In the two-core run of .ci/time on a clone of b5cb42d the samples per arc at the later corners, which start from the anchor's model (Priors below), have a median of 39 against the target of 12, and 35 of their 38 units cost more transients than the 49 of the kit's 7 by 7 grid. Both misses stand as target rows in signoff/pending.
 
 ## Surrogate
 
