@@ -113,7 +113,7 @@ Every unit's samples at the stop and worst node, from reports/prior_study.csv:
 
 Worst is the true error of the kept fits at the 289 nodes after the stop, over 5% or 2 ps. The warped anchor prior saves 20% of the samples against cold, so the jobs use it. Both side-state priors cost more samples than cold, so the side states at the anchor stay cold. An xor2 pin's two side states are of opposite unateness, and the first state's shape is a poor guide to the second. At a later corner every unit, side states included, takes its own anchor unit. Of the 96 warped quantities at the stop, 15 had their warp on the edge and were fitted cold. k_s settled between 0.28 and 0.79 in every one of them, so from the anchor to the second CI corners the cell is always less sensitive to its input slew.
 
-**Change from the plan.** The plan's grid runs from 0.4 to 2.5. On it the study (run on the working tree before b00bec8, which differed only in how the grid was built) took 972 samples, and 42 of the 112 warped quantities, 28 of them on IHP, ended on the edge and cold, most at k_s = 0.4. Widening only the slew warp down to 0.16 took 903, and both warps from 0.16 to 6.25 took 885. Earlier runs of the same study with proof points that were not the job's (68d7a1e, and local changes to it that were not committed) showed what the two additions are worth. Without the jackknife spread the warped prior left one unit at 1.01 of the bound. Without the edge rule it took fewer samples (888 against 960) and left none over.
+**Change from the plan.** The plan's grid runs from 0.4 to 2.5. On it the study (run on the working tree before b00bec8, which differed only in how the grid was built) took 972 samples, and 42 of the 112 warped quantities ended on the edge and cold. At a578715 the review found 28 of the 44 IHP quantities of the second corner so, most at k_s = 0.4 (finding 28 of the review of the priors change). Widening only the slew warp down to 0.16 took 903, and both warps from 0.16 to 6.25 took 885. Earlier runs of the same study with proof points that were not the job's (68d7a1e, and local changes to it that were not committed) showed what the two additions are worth. Without the jackknife spread the warped prior left one unit at 1.01 of the bound. Without the edge rule it took fewer samples (888 against 960) and left none over.
 
 ## Grids and proof
 
