@@ -1,6 +1,6 @@
 # AdaptTables
 
-AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. A kit's first corner is sampled cold, and every later corner starts each unit from the first corner's model of the same unit, warped in slew and load, which took 20% fewer samples than a cold start on the dense grids of the second CI corners. The 48 dense ngspice grids of the first cells at both CI corners, committed under tests/cases/model, check the written tables of their units at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
+AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. A kit's first corner is sampled cold, and every later corner starts each unit from the first corner's model of the same unit, warped in slew and load, which took 20% fewer samples than a cold start on the dense grids of the second CI corners (`make study` at b00bec8). The 48 dense ngspice grids of the first cells at both CI corners, committed under tests/cases/model, check the written tables of their units at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
 
 Release 1 characterises the combinational cells at the corners checked in CI:
 
