@@ -276,37 +276,6 @@ std::vector<LatticePoint> refitPicks(const std::vector<Place>& failing, const st
 
 namespace {
 
-// Unit or default group
-struct Arc {
-    std::string name;                     // seeds, logs and pending rows
-    std::vector<Unit> units;              // several for a default
-    bool isDefault = false;
-    SampleSet set;                        // units only
-    std::string prior = "none";           // source of the units' prior
-    std::vector<const Arc*> states;       // defaults only
-    std::vector<double> gridSlew, gridLoad;
-    std::map<std::string, table::Table> tables;
-    std::vector<ProofPoint> proof;        // all proven each round
-    json proofRounds = json::array();
-    json convergence;
-    bool passed = false;
-    std::string reason;
-    double worstRatio = 0;
-    json worst;
-    int refits = 0;
-    bool gridCapped = false;              // stopped at kGridCap
-};
-
-json tableJson(const table::Table& table) {
-    json rows = json::array();
-    for (int i = 0; i < table.values.rows(); ++i) {
-        json row = json::array();
-        for (int j = 0; j < table.values.cols(); ++j) row.push_back(table.values(i, j));
-        rows.push_back(row);
-    }
-    return {{"slew", table.index1}, {"load", table.index2}, {"values", rows}};
-}
-
 json entryJson(const ProofPoint& point, const PointProof& proof) {
     json entry = {{"slew", point.slew}, {"load", point.load}, {"u", point.place.u}, {"v", point.place.v},
                   {"kind", point.kind}};
@@ -327,6 +296,78 @@ std::vector<json> failingWorstFirst(const json& log, const TableProof& proof) {
         return a["worst_ratio"].get<double>() > b["worst_ratio"].get<double>();
     });
     return failing;
+}
+
+}  // namespace
+
+ProofRound proofRound(const std::map<std::string, table::Table>& tables, const std::vector<ProofPoint>& points,
+                      const std::vector<Unit>& units, const MeasureState& measure) {
+    std::vector<Point> requests;
+    for (const auto& point : points) requests.push_back({point.slew, point.load});
+    const auto direct = slowestDirect(units, requests, measure);
+
+    ProofRound round;
+    round.fault = notFiniteDirect(requests, direct);
+    if (!round.fault.empty()) {
+        round.fault = "direct " + round.fault + " is not finite";
+        return round;
+    }
+    const auto proof = compareTables(tables, requests, direct);
+    for (std::size_t i = 0; i < points.size(); ++i) round.points.push_back(entryJson(points[i], proof.points[i]));
+    round.worst = proof.worst;
+    round.worstRatio = proof.points[proof.worst].worstRatio;
+    round.failing = failingWorstFirst(round.points, proof);
+    return round;
+}
+
+void keepRound(ProofRecord& record, const ProofRound& round, int index) {
+    if (!round.fault.empty()) {
+        record.passed = false;
+        record.reason = round.fault;
+        record.worst = nullptr;
+        record.worstRatio = 0;
+        return;
+    }
+    record.worstRatio = round.worstRatio;
+    record.worst = round.points.at(round.worst);
+    record.rounds.push_back({{"round", index}, {"points", round.points}});
+}
+
+void writeProof(const ProofRecord& record, json& out) {
+    out["passed"] = record.passed;
+    out["reason"] = record.reason;
+    if (!record.worst.is_null()) out["worst_ratio"] = record.worstRatio;
+    out["worst"] = record.worst;
+    out["proof"] = record.rounds;
+}
+
+namespace {
+
+// Unit or default group
+struct Arc {
+    std::string name;                     // seeds, logs and pending rows
+    std::vector<Unit> units;              // several for a default
+    bool isDefault = false;
+    SampleSet set;                        // units only
+    std::string prior = "none";           // source of the units' prior
+    std::vector<const Arc*> states;       // defaults only
+    std::vector<double> gridSlew, gridLoad;
+    std::map<std::string, table::Table> tables;
+    std::vector<ProofPoint> proof;        // all proven each round
+    json convergence;
+    ProofRecord record;
+    int refits = 0;
+    bool gridCapped = false;              // stopped at kGridCap
+};
+
+json tableJson(const table::Table& table) {
+    json rows = json::array();
+    for (int i = 0; i < table.values.rows(); ++i) {
+        json row = json::array();
+        for (int j = 0; j < table.values.cols(); ++j) row.push_back(table.values(i, j));
+        rows.push_back(row);
+    }
+    return {{"slew", table.index1}, {"load", table.index2}, {"values", rows}};
 }
 
 class Characteriser {
@@ -382,24 +423,16 @@ public:
         arc.proof = fixedProofPoints(seed(arc), domain_, edgeLoads_, samplesOf(arc));
     }
 
-    // One proof round
+    // One proof round, empty when it passed or failed on a fault
     std::vector<json> prove(Arc& arc, int round) {
         addRiskPoints(arc);
         model::checkOffSamples(places(arc.proof), samplesOf(arc));
-
-        std::vector<Point> requests;
-        for (const auto& point : arc.proof) requests.push_back({point.slew, point.load});
         const MeasureState measure = [this](const Unit& unit, const std::vector<Point>& points) {
             return bench_.measure(unit, points);
         };
-        const auto proof = compareTables(arc.tables, requests, slowestDirect(arc.units, requests, measure));
-
-        json log = json::array();
-        for (std::size_t i = 0; i < arc.proof.size(); ++i) log.push_back(entryJson(arc.proof[i], proof.points[i]));
-        arc.worstRatio = proof.points[proof.worst].worstRatio;
-        arc.worst = log[proof.worst];
-        arc.proofRounds.push_back({{"round", round}, {"points", log}});
-        return failingWorstFirst(log, proof);
+        const auto result = proofRound(arc.tables, arc.proof, arc.units, measure);
+        keepRound(arc.record, result, round);
+        return result.failing;
     }
 
     // False when nothing was added
@@ -515,14 +548,10 @@ json arcJson(const Arc& arc, const model::Domain& domain) {
     json states = json::array();
     for (const auto& member : arc.units) states.push_back(member.label());
     out["states"] = states;
-    out["passed"] = arc.passed;
-    out["reason"] = arc.reason;
-    out["worst_ratio"] = arc.worstRatio;
-    out["worst"] = arc.worst;
+    writeProof(arc.record, out);
     out["refits"] = arc.refits;
     out["grid"] = {{"slew", arc.gridSlew.size()}, {"load", arc.gridLoad.size()}, {"capped", arc.gridCapped}};
     for (const auto& [quantity, table] : arc.tables) out["tables"][quantity] = tableJson(table);
-    out["proof"] = arc.proofRounds;
     if (arc.isDefault) return out;
 
     json samples = json::array();
@@ -569,16 +598,17 @@ std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell, const An
         work.grid(arc);
         for (int round = 0;; ++round) {
             const auto failing = work.prove(arc, round);
+            if (!arc.record.reason.empty()) break;   // a direct value not finite
             if (failing.empty()) {
-                arc.passed = true;
+                arc.record.passed = true;
                 break;
             }
             if (round == kRefits) {
-                arc.reason = "proof missed after " + std::to_string(kRefits) + " refits";
+                arc.record.reason = "proof missed after " + std::to_string(kRefits) + " refits";
                 break;
             }
             if (!work.refit(arc, failing)) {
-                arc.reason = "proof missed and the refit could add no sample";
+                arc.record.reason = "proof missed and the refit could add no sample";
                 break;
             }
             ++arc.refits;
@@ -588,8 +618,8 @@ std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell, const An
         std::cerr << cell.name << " " << arc.name << ": " << arc.set.lattice.size() << " samples, prior " << arc.prior
                   << (dropped.empty() ? "" : " (fitted cold at the grid's edge: " + dropped.dump() + ")")
                   << ", stop risk "
-                  << arc.set.stopRisk << ", worst proof " << arc.worstRatio << " of the bound, "
-                  << (arc.passed ? "passed" : "missed: " + arc.reason) << "\n";
+                  << arc.set.stopRisk << ", worst proof " << arc.record.worstRatio << " of the bound, "
+                  << (arc.record.passed ? "passed" : "missed: " + arc.record.reason) << "\n";
     }
     return arcs;
 }
@@ -611,7 +641,7 @@ std::vector<Arc> buildDefaults(Characteriser& work, const std::vector<Arc>& arcs
         for (const auto* member : members) {
             arc.units.push_back(member->units.front());
             arc.states.push_back(member);
-            statesPassed = statesPassed && member->passed;
+            statesPassed = statesPassed && member->record.passed;
         }
         if (members.size() == 1) {
             // single state shares its proof
@@ -620,17 +650,16 @@ std::vector<Arc> buildDefaults(Characteriser& work, const std::vector<Arc>& arcs
             arc.gridLoad = only.gridLoad;
             arc.gridCapped = only.gridCapped;
             arc.tables = only.tables;
-            arc.proofRounds = only.proofRounds;
-            arc.passed = only.passed;
-            arc.reason = only.passed ? "" : "its side state " + only.name + " missed";
-            arc.worstRatio = only.worstRatio;
-            arc.worst = only.worst;
+            arc.record = only.record;
+            arc.record.reason = only.record.passed ? "" : "its side state " + only.name + " missed";
         } else if (!statesPassed) {
-            arc.reason = "a side state missed";
+            arc.record.reason = "a side state missed";
         } else {
             work.makeDefault(arc);
-            arc.passed = work.prove(arc, 0).empty();
-            if (!arc.passed) arc.reason = "proof of the slowest-state table missed";
+            const bool clean = work.prove(arc, 0).empty();
+            if (!arc.record.reason.empty()) arc.record.reason = "proof of the slowest-state table: " + arc.record.reason;
+            else if (clean) arc.record.passed = true;
+            else arc.record.reason = "proof of the slowest-state table missed";
         }
         defaults.push_back(std::move(arc));
     }

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "job/bench.h"
+#include "job/proof.h"
 #include "liberty/header.h"
 #include "model/sampling.h"
 #include "model/surrogate.h"
@@ -77,6 +78,30 @@ struct ProofPoint {
     model::Place place;   // v exceeds 1 at edge loads past the samples
     std::string kind;     // halton, side, risk or edge
 };
+
+// A proof round as model.json keeps it
+struct ProofRound {
+    nlohmann::json points = nlohmann::json::array();   // one entry a point, none when fault is set
+    std::size_t worst = 0;
+    double worstRatio = 0;
+    std::vector<nlohmann::json> failing;   // worst first
+    std::string fault;                     // a direct value not finite, naming the point
+};
+ProofRound proofRound(const std::map<std::string, table::Table>& tables, const std::vector<ProofPoint>& points,
+                      const std::vector<Unit>& units, const MeasureState& measure);
+
+// Proof fields of a timing group
+struct ProofRecord {
+    bool passed = false;
+    std::string reason;
+    double worstRatio = 0;
+    nlohmann::json worst;                               // null until a round is kept
+    nlohmann::json rounds = nlohmann::json::array();
+};
+// A fault fails the group with the point as its reason and no worst entry
+void keepRound(ProofRecord& record, const ProofRound& round, int index);
+// passed, reason, worst_ratio (only with a worst entry), worst and proof
+void writeProof(const ProofRecord& record, nlohmann::json& out);
 
 // Fixed points of every round
 std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const model::Domain& domain,

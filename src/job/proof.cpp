@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <stdexcept>
 
@@ -94,6 +95,50 @@ std::size_t worstPoint(const std::vector<double>& ratios) {
         if (!std::isfinite(ratios[i])) return i;
         if (ratios[i] > ratios[worst]) worst = i;
     }
+    return worst;
+}
+
+std::string notFiniteDirect(const std::vector<Point>& points, const std::vector<Values>& direct) {
+    if (direct.size() != points.size())
+        throw std::invalid_argument(std::to_string(direct.size()) + " direct values for " +
+                                    std::to_string(points.size()) + " proof points");
+    for (std::size_t i = 0; i < points.size(); ++i)
+        for (const auto& quantity : kQuantities) {
+            const auto found = direct[i].find(quantity);
+            if (found == direct[i].end()) throw std::invalid_argument("direct values without " + quantity);
+            if (std::isfinite(found->second)) continue;
+            char text[120];
+            std::snprintf(text, sizeof text, " at slew %.4g ns, load %.4g fF", points[i].slew * 1e9,
+                          points[i].load * 1e15);
+            return quantity + text;
+        }
+    return "";
+}
+
+namespace {
+
+double entryNumber(const nlohmann::json& entry, const std::string& field, const std::string& quantity) {
+    const std::string name = field + "." + quantity;
+    if (!entry.is_object() || !entry.contains(field) || !entry.at(field).is_object() ||
+        !entry.at(field).contains(quantity))
+        throw std::runtime_error("proof entry without field " + name);
+    const auto& value = entry.at(field).at(quantity);
+    if (!value.is_number() || !std::isfinite(value.get<double>()))
+        throw std::runtime_error("proof entry field " + name + " is not a finite number");
+    return value.get<double>();
+}
+
+}  // namespace
+
+EntryWorst entryWorst(const nlohmann::json& entry) {
+    EntryWorst worst;
+    worst.ratio = -1;
+    for (const auto& quantity : kQuantities) {
+        const EntryWorst read{quantity, entryNumber(entry, "ratio", quantity), entryNumber(entry, "table", quantity),
+                              entryNumber(entry, "direct", quantity)};
+        if (read.ratio > worst.ratio) worst = read;
+    }
+    if (worst.direct == 0) throw std::runtime_error("proof entry field direct." + worst.quantity + " is zero");
     return worst;
 }
 

@@ -2,6 +2,7 @@
 
 #include <functional>
 #include <map>
+#include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
 
@@ -40,5 +41,16 @@ bool missed(double ratio);
 
 // First non-finite or largest
 std::size_t worstPoint(const std::vector<double>& ratios);
+
+// First direct value that is not finite, as "QUANTITY at slew S ns, load C fF"; empty when all are finite
+std::string notFiniteDirect(const std::vector<Point>& points, const std::vector<Values>& direct);
+
+// Worst quantity of a proof entry of model.json
+struct EntryWorst {
+    std::string quantity;
+    double ratio = 0, table = 0, direct = 0;
+};
+// Largest ratio, the first of equals in kQuantities order; throws naming a missing or garbled field
+EntryWorst entryWorst(const nlohmann::json& entry);
 
 }  // namespace adapt::job

@@ -48,18 +48,8 @@ namespace {
 
 // Worst quantity, described
 std::string entryError(const json& entry) {
-    std::string worstQuantity;
-    double worst = -1;
-    for (const auto& quantity : kQuantities) {
-        const double ratio = entry.at("ratio").at(quantity);
-        if (ratio > worst) {
-            worst = ratio;
-            worstQuantity = quantity;
-        }
-    }
-    return worstQuantity + " " +
-           describeError(entry.at("table").at(worstQuantity), entry.at("direct").at(worstQuantity), entry.at("slew"),
-                         entry.at("load"));
+    const auto worst = entryWorst(entry);
+    return worst.quantity + " " + describeError(worst.table, worst.direct, entry.at("slew"), entry.at("load"));
 }
 
 std::string quantityError(const QuantityProof& proof, const Point& point) {

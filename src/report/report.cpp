@@ -14,6 +14,7 @@
 #include <stdexcept>
 
 #include "job/characterise.h"
+#include "job/proof.h"
 #include "kit/kit.h"
 
 namespace adapt::report {
@@ -92,32 +93,27 @@ const json& array(const json& object, const std::string& key) {
 
 // Worst quantity of an entry
 void readWorst(const json& entry, ArcFigures& arc) {
-    double worstRatio = -1;
-    for (const auto& quantity : job::kQuantities) {
-        const double ratio = number(member(entry, "ratio"), quantity);
-        if (ratio <= worstRatio) continue;
-        worstRatio = ratio;
-        const double table = number(member(entry, "table"), quantity);
-        const double direct = number(member(entry, "direct"), quantity);
-        arc.proofPercent = 100 * std::fabs(table - direct) / std::fabs(direct);
-        arc.proofPicoseconds = 1e12 * std::fabs(table - direct);
-    }
+    const auto worst = job::entryWorst(entry);
+    arc.proofPercent = 100 * std::fabs(worst.table - worst.direct) / std::fabs(worst.direct);
+    arc.proofPicoseconds = 1e12 * std::fabs(worst.table - worst.direct);
 }
 
 // Last round holds all points
 void readProof(const json& arc, ArcFigures& figures) {
     const auto& rounds = array(arc, "proof");
-    figures.proven = !rounds.empty();
 
-    // a default whose state missed
-    if (!figures.proven) {
-        if (!figures.isDefault || figures.passed || !member(arc, "worst").is_null())
-            throw std::runtime_error("no proof round");
+    // a default whose state missed, or a group whose proof failed on a value that is not finite
+    if (member(arc, "worst").is_null()) {
+        if (figures.passed) throw std::runtime_error("passed without a worst point");
+        figures.reason = text(arc, "reason");
+        if (figures.reason.empty()) throw std::runtime_error("missed without a worst point or a reason");
+        if (figures.isDefault && !rounds.empty()) throw std::runtime_error("proof rounds but no worst point");
         return;
     }
+    if (rounds.empty()) throw std::runtime_error("no proof round");
+    figures.proven = true;
     const auto& points = array(rounds.back(), "points");
     if (points.empty()) throw std::runtime_error("empty proof round");
-    if (member(arc, "worst").is_null()) throw std::runtime_error("proof rounds but no worst point");
     for (const auto& point : points) {
         const auto kind = text(point, "kind");
         if (std::find(kProofKinds.begin(), kProofKinds.end(), kind) == kProofKinds.end())
@@ -647,7 +643,7 @@ std::string arcLine(const Row& row) {
          << (arc.proven ? format("%.2f", arc.proofPercent) : "not proven") << " | "
          << (arc.proven ? format("%.2f", arc.proofPicoseconds) : "not proven") << " | " << row.grid.text << " | "
          << (arc.isDefault ? "" : std::to_string(arc.transients)) << " | "
-         << (arc.passed ? "written" : arc.proven ? "left out, proof missed" : "left out, a side state missed") << " |\n";
+         << (arc.passed ? "written" : arc.proven ? "left out, proof missed" : "left out, " + arc.reason) << " |\n";
     return line.str();
 }
 

@@ -61,6 +61,7 @@ struct ArcFigures {
     bool shared = false;   // default of one state
     bool passed = false;
     bool proven = false;
+    std::string reason;   // of a group without a worst proof point
     int samples = 0;
     int refits = 0;
     int transients = 0;

@@ -66,12 +66,19 @@ std::map<std::string, adapt::table::Table> tables(double c11, double c12, double
     return out;
 }
 
+fs::path changedPath() { return fs::path(::testing::TempDir()) / "grids_test_changed.csv"; }
+
+// Removes the changed copy when the test ends
+struct ChangedCopyRemoved {
+    ~ChangedCopyRemoved() { fs::remove(changedPath()); }
+};
+
 std::string changedCopy(const fs::path& source, const std::function<void(std::vector<std::string>&)>& change) {
     std::ifstream in(source);
     std::vector<std::string> lines;
     for (std::string line; std::getline(in, line);) lines.push_back(line);
     change(lines);
-    const auto path = fs::path(::testing::TempDir()) / "grids_test_changed.csv";
+    const auto path = changedPath();
     std::ofstream out(path);
     for (const auto& line : lines) out << line << "\n";
     return path.string();
@@ -110,6 +117,7 @@ TEST(GridFiles, VariantsHaveTheirOwnPaths) {
 }
 
 TEST(GridFiles, FirstLineNamesTheVariantOrNone) {
+    const ChangedCopyRemoved removed;
     const auto source = committedGrids().front();
     EXPECT_EQ(readTruthGrid(source.string()).variant, "plain");
     const auto named = changedCopy(source, [](auto& lines) {
@@ -151,6 +159,7 @@ TEST(GridFiles, WriteThenReadKeepsFourDigits) {
 }
 
 TEST(GridFiles, MissingOrGarbledFilesFail) {
+    const ChangedCopyRemoved removed;
     EXPECT_THROW(readTruthGrid(root + "/tests/cases/model/nokit/grid.csv"), std::runtime_error);
 
     const auto source = committedGrids().front();
@@ -283,6 +292,7 @@ struct CheckFolders {
     void changeGrid(const std::string& file, const std::function<void(std::vector<std::string>&)>& change) const {
         const auto changed = changedCopy(grids / file, change);
         fs::copy_file(changed, grids / file, fs::copy_options::overwrite_existing);
+        fs::remove(changed);
     }
 };
 

@@ -491,6 +491,107 @@ TEST(Proof, CompareTablesRejectsGarbledInput) {
     EXPECT_THROW(compareTables(noTable, points, {direct, direct}), std::invalid_argument);
 }
 
+// ratios 0.2, 0.9, 0.5 and 0.1 of the bound; 109 ps against 100 ps direct
+nlohmann::json proofEntry(const std::vector<double>& ratios) {
+    nlohmann::json entry = {{"slew", 100 * ps}, {"load", 10 * fF}};
+    for (std::size_t q = 0; q < quantities.size(); ++q) {
+        entry["ratio"][quantities[q]] = ratios[q];
+        entry["table"][quantities[q]] = (100 + 10 * ratios[q]) * ps;
+        entry["direct"][quantities[q]] = 100 * ps;
+    }
+    return entry;
+}
+
+TEST(Proof, EntryWorstTakesTheLargerRatioInBothOrders) {
+    const auto fallWorse = entryWorst(proofEntry({0.2, 0.9, 0.5, 0.1}));
+    EXPECT_EQ(fallWorse.quantity, quantities[1]);
+    EXPECT_DOUBLE_EQ(fallWorse.ratio, 0.9);
+    EXPECT_DOUBLE_EQ(fallWorse.table, 109 * ps);
+    EXPECT_DOUBLE_EQ(fallWorse.direct, 100 * ps);
+    const auto riseWorse = entryWorst(proofEntry({0.9, 0.2, 0.5, 0.1}));
+    EXPECT_EQ(riseWorse.quantity, quantities[0]);
+    EXPECT_EQ(entryWorst(proofEntry({0.1, 0.2, 0.5, 0.9})).quantity, quantities[3]);
+    // equal ratios: the first in quantity order
+    EXPECT_EQ(entryWorst(proofEntry({0.2, 0.9, 0.9, 0.1})).quantity, quantities[1]);
+}
+
+TEST(Proof, EntryWorstMissingOrGarbledFieldFailsNamingIt) {
+    auto failure = [](const nlohmann::json& entry) {
+        try {
+            entryWorst(entry);
+        } catch (const std::runtime_error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no failure");
+    };
+    auto entry = proofEntry({0.2, 0.9, 0.5, 0.1});
+    entry["ratio"].erase(quantities[2]);
+    EXPECT_NE(failure(entry).find("without field ratio." + quantities[2]), std::string::npos) << failure(entry);
+    entry = proofEntry({0.2, 0.9, 0.5, 0.1});
+    entry["ratio"][quantities[0]] = nullptr;
+    EXPECT_NE(failure(entry).find("field ratio." + quantities[0] + " is not a finite number"), std::string::npos)
+        << failure(entry);
+    entry["ratio"][quantities[0]] = "0.2";
+    EXPECT_NE(failure(entry).find("field ratio." + quantities[0] + " is not a finite number"), std::string::npos);
+    entry = proofEntry({0.2, 0.9, 0.5, 0.1});
+    entry["direct"].erase(quantities[3]);   // not the worst quantity
+    EXPECT_NE(failure(entry).find("without field direct." + quantities[3]), std::string::npos) << failure(entry);
+    entry = proofEntry({0.2, 0.9, 0.5, 0.1});
+    entry.erase("table");
+    EXPECT_NE(failure(entry).find("without field table." + quantities[0]), std::string::npos) << failure(entry);
+    EXPECT_NE(failure(nlohmann::json::array()).find("without field ratio"), std::string::npos);
+}
+
+// The job's proof round on a unit whose second point reads NaN for fall_transition
+TEST(Proof, NotFiniteDirectFailsTheUnitNamingThePointWithoutANull) {
+    const auto units = cellUnits(xor2());
+    const auto tables = flatTables(delays(100 * ps, 100 * ps, 100 * ps, 100 * ps));
+    const std::vector<ProofPoint> points{{100 * ps, 10 * fF, {0.2, 0.3}, "halton"},
+                                         {1 * ns, 50 * fF, {0.7, 0.8}, "side"}};
+    Values garbled = delays(100 * ps, 100 * ps, 100 * ps, 100 * ps);
+    garbled["fall_transition"] = std::nan("");
+    const MeasureState measure = [&](const Unit&, const std::vector<Point>&) {
+        return std::vector<Values>{delays(101 * ps, 100 * ps, 100 * ps, 100 * ps), garbled};
+    };
+
+    // a first round that passed, then the garbled one
+    ProofRecord record;
+    const MeasureState clean = [&](const Unit&, const std::vector<Point>&) {
+        return std::vector<Values>{delays(101 * ps, 100 * ps, 100 * ps, 100 * ps),
+                                   delays(100 * ps, 100 * ps, 100 * ps, 100 * ps)};
+    };
+    keepRound(record, proofRound(tables, points, {units[0]}, clean), 0);
+    ASSERT_FALSE(record.worst.is_null());
+    const auto round = proofRound(tables, points, {units[0]}, measure);
+    EXPECT_TRUE(round.points.empty());
+    EXPECT_TRUE(round.failing.empty());
+    keepRound(record, round, 1);
+
+    nlohmann::json model;
+    writeProof(record, model);
+    EXPECT_FALSE(model.at("passed").get<bool>());
+    EXPECT_EQ(model.at("reason"), "direct fall_transition at slew 1 ns, load 50 fF is not finite");
+    EXPECT_TRUE(model.at("worst").is_null());
+    EXPECT_FALSE(model.contains("worst_ratio"));
+    EXPECT_EQ(model.at("proof").size(), 1u);
+    EXPECT_EQ(model.dump().find("\"ratio\":null"), std::string::npos);
+    EXPECT_EQ(model.dump().find("_ratio\":null"), std::string::npos);
+}
+
+TEST(Proof, NotFiniteDirectNamesTheFirstAndRejectsGarbledInput) {
+    const std::vector<Point> points{{100 * ps, 10 * fF}, {1 * ns, 50 * fF}};
+    const Values good = delays(100 * ps, 100 * ps, 100 * ps, 100 * ps);
+    EXPECT_EQ(notFiniteDirect(points, {good, good}), "");
+    Values infinite = good;
+    infinite["cell_rise"] = std::numeric_limits<double>::infinity();
+    EXPECT_EQ(notFiniteDirect(points, {good, infinite}), "cell_rise at slew 1 ns, load 50 fF");
+    EXPECT_EQ(notFiniteDirect(points, {infinite, infinite}), "cell_rise at slew 0.1 ns, load 10 fF");
+    EXPECT_THROW(notFiniteDirect(points, {good}), std::invalid_argument);
+    Values noFall = good;
+    noFall.erase("cell_fall");
+    EXPECT_THROW(notFiniteDirect(points, {good, noFall}), std::invalid_argument);
+}
+
 TEST(Pending, RowsNeedAReason) {
     const auto path = std::filesystem::temp_directory_path() / "adapttables_pending_test";
     std::ofstream(path) << "sky130hd:liberty:x/present  not characterised yet\n\nstudy:routed_load not built yet\n";

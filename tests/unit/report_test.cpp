@@ -330,9 +330,16 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
         {"arc A>Y: proof point of kind corner", [](json& m) { m["arcs"][0]["proof"][1]["points"][0]["kind"] = "corner"; }},
         {"arc A>Y: empty proof round", [](json& m) { m["arcs"][0]["proof"][1]["points"] = json::array(); }},
         {"arc A>Y: no proof round", [](json& m) { m["arcs"][0]["proof"] = json::array(); }},
-        {"arc A>Y: proof rounds but no worst point", [](json& m) { m["arcs"][0]["worst"] = nullptr; }},
-        {"arc A>Y: no field cell_fall", [](json& m) { m["arcs"][0]["worst"]["direct"].erase("cell_fall"); }},
-        {"arc B~neg>Y: no proof round", [](json& m) { m["defaults"][1]["passed"] = true; }},
+        {"arc A>Y: passed without a worst point", [](json& m) { m["arcs"][0]["worst"] = nullptr; }},
+        {"arc B>Y: missed without a worst point or a reason", [](json& m) {
+             m["arcs"][1]["worst"] = nullptr;
+             m["arcs"][1]["reason"] = "";
+         }},
+        {"arc A>Y: proof entry without field direct.cell_fall",
+         [](json& m) { m["arcs"][0]["worst"]["direct"].erase("cell_fall"); }},
+        {"arc A>Y: proof entry field ratio.cell_rise is not a finite number",
+         [](json& m) { m["arcs"][0]["worst"]["ratio"]["cell_rise"] = nullptr; }},
+        {"arc B~neg>Y: passed without a worst point", [](json& m) { m["defaults"][1]["passed"] = true; }},
         {"no field name", [](json& m) { m["defaults"][0].erase("name"); }},
         {"arc A>Y: field prior reads 'cold'", [](json& m) { m["arcs"][0]["prior"] = "cold"; }},
         {"arc A>Y: field prior is not text", [](json& m) { m["arcs"][0]["prior"] = nullptr; }},
