@@ -9,9 +9,15 @@ STUDY := $(BUILD)/bin/grid_study
 MODEL_INPUTS := $(wildcard kits/*.toml cells/*.toml decks/*)
 SOURCES := CMakeLists.txt $(shell find src tests/unit tests/proof tests/study -name '*.cpp' -o -name '*.h')
 SIGNOFF_CONFIGS := signoff/sky130hd.toml signoff/ihp-sg13g2.toml signoff/sky130hd-extracted.toml
-APT_PACKAGES := cmake g++ make libeigen3-dev libgtest-dev nlohmann-json3-dev libtomlplusplus-dev libcli11-dev libssl-dev rsync
+APT_PACKAGES := cmake g++ make ccache libeigen3-dev libgtest-dev nlohmann-json3-dev libtomlplusplus-dev libcli11-dev libssl-dev rsync
 
 export PDK_ROOT ?= /opt/pdk
+
+# Compiler cache in the build folder, with paths taken from the project root, so
+# that signoff's copy of the tree for a fault compiles only what the patch changed.
+export CCACHE_DIR := $(abspath $(BUILD))/ccache
+export CCACHE_BASEDIR := $(CURDIR)
+CMAKE_CONFIGURE := cmake -S . -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
 .PHONY: all deps binaries libraries jobs prove grids check-grids check-pending study study-sampling unit recheck signoff check samples report ci-time rebuild-one clean
 .DELETE_ON_ERROR:
@@ -28,7 +34,7 @@ deps:
 	fi
 
 $(ADAPT) $(UNIT) $(RECHECK) $(STUDY) &: $(SOURCES)
-	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	$(CMAKE_CONFIGURE) -B $(CMAKE_BUILD) > /dev/null
 	cmake --build $(CMAKE_BUILD) -j $(NPROC)
 	@mkdir -p $(BUILD)/bin
 	cp $(CMAKE_BUILD)/adapttables $(CMAKE_BUILD)/unit_tests $(CMAKE_BUILD)/proof_recheck $(CMAKE_BUILD)/grid_study $(BUILD)/bin/
@@ -107,9 +113,10 @@ ci-time:
 	.ci/time
 
 # Build in a CMake folder of its own, because a copied tree cannot reuse the
-# original's cache. signoff's fault entries build with this target.
+# original's CMake folder. The compiler cache still gives it every object the
+# fault's patch left alone. signoff's fault entries build with this target.
 rebuild-one:
-	cmake -S . -B $(BUILD)/cmake-one -DCMAKE_BUILD_TYPE=Release > /dev/null
+	$(CMAKE_CONFIGURE) -B $(BUILD)/cmake-one > /dev/null
 	cmake --build $(BUILD)/cmake-one -j $(NPROC) --target adapttables
 	@mkdir -p $(BUILD)/bin
 	cp $(BUILD)/cmake-one/adapttables $(ADAPT)

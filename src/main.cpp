@@ -24,6 +24,8 @@ int main(int argc, char** argv) {
     characterise->add_option("--variant", job.variant)->capture_default_str();
     characterise->add_option("--corner", job.corner)->required();
     characterise->add_option("--cell", job.cell)->required();
+    characterise->add_flag("--tight-run-on-every-unit", job.tightRunOnEvery,
+                           "make the tight convergence run on every unit, not only on the one that settles last");
 
     std::string kitName, variant = "plain", corner;
     auto* write = app.add_subcommand("write", "write the Liberty of one corner from its models");

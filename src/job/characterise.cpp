@@ -274,6 +274,21 @@ std::vector<LatticePoint> refitPicks(const std::vector<Place>& failing, const st
     return picks;
 }
 
+double settleTime(const Values& values) {
+    return std::max(values.at("cell_rise") + values.at("rise_transition"),
+                    values.at("cell_fall") + values.at("fall_transition"));
+}
+
+std::size_t settlesLast(const std::vector<double>& settles) {
+    if (settles.empty()) throw std::invalid_argument("no unit to pick the last to settle from");
+    std::size_t last = 0;
+    for (std::size_t i = 0; i < settles.size(); ++i) {
+        if (!std::isfinite(settles[i])) throw std::invalid_argument("settle time that is not finite");
+        if (settles[i] > settles[last]) last = i;
+    }
+    return last;
+}
+
 namespace {
 
 json entryJson(const ProofPoint& point, const PointProof& proof) {
@@ -390,7 +405,6 @@ public:
 
         arc.set.lattice = model::firstLattice();
         arc.set.values = measure(arc.set.lattice);
-        convergence(arc);
         sampleRounds(arc.set, domain_, places(arc.proof), measure);
     }
 
@@ -495,28 +509,53 @@ private:
         return bench_.measure(unit, points);
     }
 
-    // Half step and tight runs
-    void convergence(Arc& arc) {
-        const Unit& unit = arc.units.front();
-        auto check = [&](const LatticePoint& node, const Accuracy& accuracy, const std::vector<std::string>& quantities,
-                         const char* test) {
-            const auto at = std::find(arc.set.lattice.begin(), arc.set.lattice.end(), node) - arc.set.lattice.begin();
-            const Point point{domain_.slewAt(node.uf()), domain_.loadAt(node.vf())};
-            const auto fine = bench_.measure(unit, {point}, accuracy).front();
-            json record = {{"slew", point.slew}, {"load", point.load}};
-            for (const auto& quantity : quantities) {
-                const double coarse = arc.set.values[std::size_t(at)].at(quantity);
-                record[quantity] = {{"deck", coarse}, {"fine", fine.at(quantity)}};
-                if (!converged(coarse, fine.at(quantity)))
-                    throw std::runtime_error(arc.name + ": " + quantity + " reads " + std::to_string(coarse * 1e12) +
-                                             " ps with the deck and " + std::to_string(fine.at(quantity) * 1e12) +
-                                             " ps in the " + test + " run at slew " + spice::number(point.slew) +
-                                             " load " + spice::number(point.load));
+public:
+    // Half step on every unit, tight run on the one that settles last
+    void convergence(std::vector<Arc>& arcs) {
+        const LatticePoint centre{model::kLattice / 2, model::kLattice / 2}, corner{model::kLattice - 1, 0};
+        std::vector<double> settles;
+        for (const auto& arc : arcs) settles.push_back(settleTime(valueAt(arc, corner)));
+        const auto tightUnit = settlesLast(settles);
+
+        for (std::size_t i = 0; i < arcs.size(); ++i) {
+            auto& record = arcs[i].convergence;
+            check(arcs[i], centre, Accuracy{0.5}, {"cell_rise", "cell_fall"}, "half_step");
+            record["settle_s"] = settles[i];
+            if (job_.tightRunOnEvery || i == tightUnit) {
+                check(arcs[i], corner, Accuracy{1.0, 0.2e-12, true}, kQuantities, "tight");
+                record["runs"] = 2;
+            } else {
+                record["tight"] = "not run, run on " + arcs[tightUnit].name +
+                                  ", which settles last at the slowest slew and smallest load";
+                record["runs"] = 1;
             }
-            arc.convergence[test] = record;
-        };
-        check({model::kLattice / 2, model::kLattice / 2}, Accuracy{0.5}, {"cell_rise", "cell_fall"}, "half_step");
-        check({model::kLattice - 1, 0}, Accuracy{1.0, 0.2e-12, true}, kQuantities, "tight");
+        }
+    }
+
+private:
+    const Values& valueAt(const Arc& arc, const LatticePoint& node) const {
+        const auto at = std::find(arc.set.lattice.begin(), arc.set.lattice.end(), node);
+        if (at == arc.set.lattice.end()) throw std::logic_error(arc.name + ": first-round node not sampled");
+        return arc.set.values[std::size_t(at - arc.set.lattice.begin())];
+    }
+
+    void check(Arc& arc, const LatticePoint& node, const Accuracy& accuracy, const std::vector<std::string>& quantities,
+               const char* test) {
+        const Point point{domain_.slewAt(node.uf()), domain_.loadAt(node.vf())};
+        const double before = bench_.counters().convergenceSeconds;
+        const auto fine = bench_.measure(arc.units.front(), {point}, accuracy).front();
+        json record = {{"slew", point.slew}, {"load", point.load},
+                       {"seconds", bench_.counters().convergenceSeconds - before}};
+        for (const auto& quantity : quantities) {
+            const double coarse = valueAt(arc, node).at(quantity);
+            record[quantity] = {{"deck", coarse}, {"fine", fine.at(quantity)}};
+            if (!converged(coarse, fine.at(quantity)))
+                throw std::runtime_error(arc.name + ": " + quantity + " reads " + std::to_string(coarse * 1e12) +
+                                         " ps with the deck and " + std::to_string(fine.at(quantity) * 1e12) +
+                                         " ps in the " + test + " run at slew " + spice::number(point.slew) +
+                                         " load " + spice::number(point.load));
+        }
+        arc.convergence[test] = record;
     }
 
     const Job& job_;
@@ -621,6 +660,7 @@ std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell, const An
                   << arc.set.stopRisk << ", worst proof " << arc.record.worstRatio << " of the bound, "
                   << (arc.record.passed ? "passed" : "missed: " + arc.record.reason) << "\n";
     }
+    work.convergence(arcs);
     return arcs;
 }
 

@@ -22,6 +22,7 @@ struct Job {
     std::string variant = "plain";
     std::string corner;
     std::string cell;
+    bool tightRunOnEvery = false;   // not only on the unit that settles last
 };
 
 // Tables of a timing group
@@ -102,6 +103,11 @@ struct ProofRecord {
 void keepRound(ProofRecord& record, const ProofRound& round, int index);
 // passed, reason, worst_ratio (only with a worst entry), worst and proof
 void writeProof(const ProofRecord& record, nlohmann::json& out);
+
+// Output settled: the later edge's delay plus transition
+double settleTime(const Values& values);
+// First of equals; throws on none or a value that is not finite
+std::size_t settlesLast(const std::vector<double>& settles);
 
 // Fixed points of every round
 std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const model::Domain& domain,

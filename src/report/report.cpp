@@ -10,6 +10,7 @@
 #include <iterator>
 #include <nlohmann/json.hpp>
 #include <regex>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -28,6 +29,23 @@ const std::vector<std::string> kProofKinds = {"halton", "side", "risk", "edge"};
 constexpr int kSampleTarget = 12;
 constexpr int kTransientTarget = 49;
 constexpr int kCiUnits = 124;
+
+// CI counts of the plan's budget
+constexpr int kAnchorUnits = 35;
+constexpr int kPriorUnits = 89;
+constexpr int kConstraintRuns = (12 + 8) * 9 * 8;
+constexpr int kCiJobs = 60;
+constexpr int kCiCellCorners = 30;
+constexpr int kCiFaults = 3;
+struct PlanItem {
+    std::string item;
+    double minutes;
+    std::string basis;
+};
+const std::vector<PlanItem> kPlanMinutes{
+    {"leakage", 3, "not built, the plan's estimate"},
+    {"Magic extraction, routed-load study, SDF, Yosys", 6, "not built, the plan's estimate"},
+    {"build and apt packages", 5, "the plan's estimate, not timed apart in CI"}};
 const std::string kStudyHeader =
     "prior,kit,variant,corner,cell,unit,cold_samples,cold_worst,plain_samples,plain_worst,warped_samples,warped_worst";
 
@@ -138,7 +156,7 @@ ArcFigures readArc(const json& arc) {
         readProof(arc, figures);
         if (figures.isDefault) return figures;
 
-        // plus calibration and convergence runs
+        // plus the calibration run and the unit's convergence runs
         figures.samples = int(array(arc, "samples").size());
         figures.prior = parsePrior(text(arc, "prior"));
         if (figures.prior.kind == Prior::Kind::anchor && figures.prior.unit != figures.name)
@@ -152,7 +170,11 @@ ArcFigures readArc(const json& arc) {
         figures.stopRisk = number(arc, "stop_risk");
         int proofCount = 0;
         for (const auto& [kind, count] : figures.proofPoints) proofCount += count;
-        figures.transients = figures.samples + proofCount + 3;
+        const auto& convergence = member(arc, "convergence");
+        figures.convergenceRuns = integer(convergence, "runs");
+        if (figures.convergenceRuns < 1 || figures.convergenceRuns > 2)
+            throw std::runtime_error("field runs counts " + std::to_string(figures.convergenceRuns) + " convergence runs");
+        figures.transients = figures.samples + proofCount + 1 + figures.convergenceRuns;
     } catch (const std::exception& error) {
         throw std::runtime_error("arc " + figures.name + ": " + error.what());
     }
@@ -181,6 +203,9 @@ struct BuildFigures {
     std::vector<Row> rows;
     double simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
     std::vector<double> jobUnitSeconds;
+    int jobs = 0, runs = 0;                      // runs without the convergence runs
+    int anchorUnits = 0, laterUnits = 0;
+    double anchorSeconds = 0, laterSeconds = 0;   // without the convergence runs
 };
 
 std::vector<std::string> kitNames(const std::string& root) {
@@ -212,6 +237,11 @@ void collectCorner(const Options& options, const kit::Kit& kit, const std::vecto
         figures.convergenceSeconds += model.convergenceSeconds;
         figures.loadSeconds += model.loadSeconds;
         figures.jobUnitSeconds.push_back(model.simulationSeconds / model.units);
+        ++figures.jobs;
+        figures.runs += model.transients - model.convergenceRuns;
+        (corner == anchor ? figures.anchorUnits : figures.laterUnits) += model.units;
+        (corner == anchor ? figures.anchorSeconds : figures.laterSeconds) +=
+            model.simulationSeconds - model.convergenceSeconds;
         for (const auto& arc : model.arcs) {
             try {
                 checkPrior(arc, corner, anchor);
@@ -341,6 +371,8 @@ void writeSummary(std::ostream& out, const BuildFigures& figures, const PriorStu
         << ", " << format("%.1f s", largest(figures.jobUnitSeconds)) << " |\n";
     out << "| of all simulation time, the convergence runs | " << format("%.0f s", figures.convergenceSeconds)
         << " of " << format("%.0f s", figures.simulationSeconds) << " |\n";
+    out << "| convergence runs, mean seconds a unit | " << format("%.1f s", figures.convergenceSeconds / all.units)
+        << " |\n";
     out << "| unit simulation of the plan's 124 CI units at that mean | "
         << format("%.0f CPU minutes", kCiUnits * perUnit / 60) << ", "
         << format("%.0f minutes on two cores", kCiUnits * perUnit / 120) << " |\n\n";
@@ -372,7 +404,7 @@ void writeArcs(std::ostream& out, const BuildFigures& figures, const PriorStudy&
            "of the last proof round, written table against a direct ngspice run, over the four tables. The grid "
            "error is the worst node of the written tables on the unit's dense grid, as `make check` finds it. Proof "
            "points are counted as Halton, side, risk and edge points. Transients count the samples, the proof "
-           "points, one calibration run and the two convergence runs.\n\n";
+           "points, one calibration run and the convergence runs made on that unit.\n\n";
     out << "| Kit | Corner | Cell | Arc | Samples | Prior | Cold on its grid | Stop risk | Proof points | Refits "
            "| Worst proof % | Worst proof ps | Worst grid node | Transients | Status |\n";
     out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
@@ -408,6 +440,72 @@ void writeTimes(std::ostream& out, const BuildFigures& figures, const std::strin
     for (const auto& logged : times) checks.push_back(logged.time);
     const auto worst = longest(checks);
     out << ", and the longest signoff check, " << worst.check << ", takes " << worst.seconds << " s.\n\n";
+}
+
+// Budget section
+
+int faultCount(const std::string& root) {
+    int faults = 0;
+    for (const auto& entry : fs::directory_iterator(fs::path(root) / "signoff")) {
+        if (entry.path().extension() != ".toml") continue;
+        std::ifstream file(entry.path());
+        for (std::string line; std::getline(file, line);)
+            if (line == "[[fault]]") ++faults;
+    }
+    return faults;
+}
+
+// Throws when a measured cost is missing
+BudgetInputs budgetInputs(const BuildFigures& figures, const std::vector<SignoffTime>& times, int faults) {
+    if (figures.anchorUnits == 0 || figures.laterUnits == 0 || figures.jobs == 0 || figures.runs == 0)
+        throw std::runtime_error("no unit at an anchor or at a later corner");
+    double signoffSeconds = 0, faultSeconds = 0;
+    bool faultsTimed = false;
+    for (const auto& logged : times) {
+        const auto& check = logged.time.check;
+        const bool isFaults = check.size() > 7 && check.compare(check.size() - 7, 7, " faults") == 0;
+        (isFaults ? faultSeconds : signoffSeconds) += logged.time.seconds;
+        faultsTimed = faultsTimed || isFaults;
+    }
+    if (times.empty()) throw std::runtime_error("no signoff log gave a check time");
+    if (!faultsTimed || faults == 0) throw std::runtime_error("no faults check was timed");
+
+    std::set<std::string> cellCorners;
+    for (const auto& row : figures.rows)
+        if (row.arc.passed) cellCorners.insert(row.kit + "/" + row.corner + "/" + row.cell);
+    if (cellCorners.empty()) throw std::runtime_error("no cell written");
+
+    BudgetInputs inputs;
+    inputs.anchorUnitSeconds = figures.anchorSeconds / figures.anchorUnits;
+    inputs.laterUnitSeconds = figures.laterSeconds / figures.laterUnits;
+    inputs.convergencePerUnit = figures.convergenceSeconds / (figures.anchorUnits + figures.laterUnits);
+    inputs.secondsPerRun = (figures.simulationSeconds - figures.convergenceSeconds) / figures.runs;
+    inputs.loadPerJob = figures.loadSeconds / figures.jobs;
+    inputs.signoffPerCellCorner = signoffSeconds / double(cellCorners.size());
+    inputs.secondsPerFault = faultSeconds / faults;
+    return inputs;
+}
+
+void writeBudget(std::ostream& out, const BuildFigures& figures, const Options& options) {
+    out << "## Budget at the full plan\n\n";
+    BudgetInputs inputs;
+    try {
+        inputs = budgetInputs(figures, signoffTimes(options.build), faultCount(options.root));
+    } catch (const std::exception& error) {
+        out << "Not projected, because " << error.what() << " in " << options.build << ".\n\n";
+        return;
+    }
+    const auto budget = projectBudget(inputs);
+    out << "The CI counts of the plan (AdaptTables architecture, Budgets) at the costs measured in this build: "
+           "the mean seconds of a unit's samples, proof points and calibration run at the anchors and at the "
+           "later corners, the mean convergence seconds a unit, the seconds a run, a job's model load, signoff's "
+           "check seconds over the cell-corners it judged, and the faults check's seconds over its faults. Signoff "
+           "and fault times are wall times of the same run.\n\n";
+    out << "| Item | Basis | CPU minutes |\n|---|---|---|\n";
+    for (const auto& line : budget.lines)
+        out << "| " << line.item << " | " << line.basis << " | " << format("%.1f", line.cpuMinutes) << " |\n";
+    out << "| total | | " << format("%.1f", budget.cpuMinutes) << " |\n\n";
+    out << budgetSentence(budget) << "\n\n";
 }
 
 }  // namespace
@@ -453,6 +551,47 @@ CheckTime longest(const std::vector<CheckTime>& times) {
 
 double twoCoreMinutes(double cpuSeconds) { return cpuSeconds / 2 / 60; }
 
+std::string budgetSentence(const Budget& budget) {
+    return "That is " + format("%.1f", budget.twoCoreMinutes) + " minutes on two cores, which " +
+           (budget.twoCoreMinutes <= 60 ? "fits" : "does not fit") + " the 60 minutes CI may take and " +
+           (budget.twoCoreMinutes <= 45 ? "fits" : "does not fit") + " the 45 the plan aims for.";
+}
+
+Budget projectBudget(const BudgetInputs& inputs) {
+    for (const double cost : {inputs.anchorUnitSeconds, inputs.laterUnitSeconds, inputs.convergencePerUnit,
+                              inputs.secondsPerRun, inputs.loadPerJob, inputs.signoffPerCellCorner,
+                              inputs.secondsPerFault})
+        if (!std::isfinite(cost) || cost < 0) throw std::invalid_argument("budget: a measured cost reads " + format("%g", cost));
+
+    Budget budget;
+    auto line = [&](const std::string& item, const std::string& basis, double seconds) {
+        budget.lines.push_back({item, basis, seconds / 60});
+        budget.cpuMinutes += seconds / 60;
+    };
+    auto measured = [](double seconds) { return format("%.1f s", seconds); };
+    line("cold units, at the anchors",
+         std::to_string(kAnchorUnits) + " units at " + measured(inputs.anchorUnitSeconds) + " and " +
+             measured(inputs.convergencePerUnit) + " of convergence runs",
+         kAnchorUnits * (inputs.anchorUnitSeconds + inputs.convergencePerUnit));
+    line("units with a prior",
+         std::to_string(kPriorUnits) + " units at " + measured(inputs.laterUnitSeconds) + " and " +
+             measured(inputs.convergencePerUnit) + " of convergence runs",
+         kPriorUnits * (inputs.laterUnitSeconds + inputs.convergencePerUnit));
+    line("constraint tables", std::to_string(kConstraintRuns) + " runs, not built, at " +
+                                  format("%.2f s", inputs.secondsPerRun) + " a run",
+         kConstraintRuns * inputs.secondsPerRun);
+    line("model loads", std::to_string(kCiJobs) + " jobs at " + measured(inputs.loadPerJob), kCiJobs * inputs.loadPerJob);
+    for (const auto& planned : kPlanMinutes) line(planned.item, planned.basis, 60 * planned.minutes);
+    line("signoff on three configurations",
+         std::to_string(kCiCellCorners) + " cell-corners at " + measured(inputs.signoffPerCellCorner),
+         kCiCellCorners * inputs.signoffPerCellCorner);
+    line("faults", std::to_string(kCiFaults) + " at " + measured(inputs.secondsPerFault) + " of two-core wall time, "
+                   "counted on both cores",
+         kCiFaults * 2 * inputs.secondsPerFault);
+    budget.twoCoreMinutes = budget.cpuMinutes / 2;
+    return budget;
+}
+
 // none without a check step
 std::vector<SignoffTime> signoffTimes(const std::string& build) {
     std::vector<std::string> logs;
@@ -486,10 +625,15 @@ ModelFigures readModel(const std::string& path) {
         figures.simulationSeconds = seconds(counters, "simulation_s");
         figures.convergenceSeconds = seconds(counters, "convergence_s");
         figures.loadSeconds = seconds(counters, "model_load_s");
+        figures.transients = integer(counters, "transients");
         figures.units = int(array(model, "arcs").size());
         if (figures.units == 0) throw std::runtime_error("no arcs");
         for (const char* kind : {"arcs", "defaults"})
             for (const auto& arc : array(model, kind)) figures.arcs.push_back(readArc(arc));
+        for (const auto& arc : figures.arcs) figures.convergenceRuns += arc.convergenceRuns;
+        if (figures.transients <= figures.convergenceRuns)
+            throw std::runtime_error("field transients counts " + std::to_string(figures.transients) + " runs for " +
+                                     std::to_string(figures.convergenceRuns) + " convergence runs");
         return figures;
     } catch (const std::exception& error) {
         throw std::runtime_error("report: " + path + ": " + error.what());
@@ -766,6 +910,7 @@ void write(const Options& options) {
     writeSummary(out, figures, study);
     writeArcs(out, figures, study);
     writeTimes(out, figures, options.build);
+    writeBudget(out, figures, options);
 
     // optional CI time section
     if (!options.timingFile.empty()) out << ciTimeSection(options.timingFile);

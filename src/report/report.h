@@ -42,6 +42,30 @@ CheckTime longest(const std::vector<CheckTime>& times);
 
 double twoCoreMinutes(double cpuSeconds);
 
+// Measured costs the budget projects from, in seconds
+struct BudgetInputs {
+    double anchorUnitSeconds = 0;   // samples, proof and calibration of a unit at an anchor
+    double laterUnitSeconds = 0;    // the same at a later corner, with its prior
+    double convergencePerUnit = 0;
+    double secondsPerRun = 0;
+    double loadPerJob = 0;
+    double signoffPerCellCorner = 0;
+    double secondsPerFault = 0;
+};
+struct BudgetLine {
+    std::string item, basis;
+    double cpuMinutes = 0;
+};
+struct Budget {
+    std::vector<BudgetLine> lines;
+    double cpuMinutes = 0;
+    double twoCoreMinutes = 0;
+};
+// The plan's CI counts at the measured costs; throws on a cost that is negative or not finite
+Budget projectBudget(const BudgetInputs& inputs);
+// Against the 60 minutes allowed and the 45 aimed for
+std::string budgetSentence(const Budget& budget);
+
 // Where a unit's process started
 struct Prior {
     enum class Kind { none, anchor };
@@ -65,6 +89,7 @@ struct ArcFigures {
     int samples = 0;
     int refits = 0;
     int transients = 0;
+    int convergenceRuns = 0;   // half step and tight run made on this unit
     double stopRisk = 0;
     Prior prior;   // units only
     std::map<std::string, int> proofPoints;   // by kind
@@ -74,6 +99,8 @@ struct ArcFigures {
 struct ModelFigures {
     double simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
     int units = 0;
+    int transients = 0;        // every ngspice run of the job
+    int convergenceRuns = 0;   // of which half step and tight runs
     std::vector<ArcFigures> arcs;   // units, then defaults
 };
 

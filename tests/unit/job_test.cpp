@@ -592,6 +592,27 @@ TEST(Proof, NotFiniteDirectNamesTheFirstAndRejectsGarbledInput) {
     EXPECT_THROW(notFiniteDirect(points, {good, noFall}), std::invalid_argument);
 }
 
+// rise edge settles at 300 + 150 ps, fall edge at 200 + 260 ps
+TEST(Convergence, SettleTimeTakesTheLaterEdgeInBothOrders) {
+    EXPECT_DOUBLE_EQ(settleTime(delays(300 * ps, 150 * ps, 200 * ps, 260 * ps)), 460 * ps);
+    EXPECT_DOUBLE_EQ(settleTime(delays(200 * ps, 260 * ps, 300 * ps, 150 * ps)), 460 * ps);
+    EXPECT_DOUBLE_EQ(settleTime(delays(300 * ps, 170 * ps, 200 * ps, 260 * ps)), 470 * ps);
+    Values noFall = delays(300 * ps, 150 * ps, 200 * ps, 260 * ps);
+    noFall.erase("fall_transition");
+    EXPECT_THROW(settleTime(noFall), std::out_of_range);
+}
+
+TEST(Convergence, UnitThatSettlesLastInBothOrdersFirstOfEquals) {
+    EXPECT_EQ(settlesLast({460 * ps, 470 * ps, 300 * ps}), 1u);
+    EXPECT_EQ(settlesLast({470 * ps, 460 * ps, 300 * ps}), 0u);
+    EXPECT_EQ(settlesLast({300 * ps, 460 * ps, 470 * ps}), 2u);
+    EXPECT_EQ(settlesLast({300 * ps, 470 * ps, 470 * ps}), 1u);
+    EXPECT_EQ(settlesLast({300 * ps}), 0u);
+    EXPECT_THROW(settlesLast({}), std::invalid_argument);
+    EXPECT_THROW(settlesLast({300 * ps, std::nan("")}), std::invalid_argument);
+    EXPECT_THROW(settlesLast({std::nan(""), 300 * ps}), std::invalid_argument);
+}
+
 TEST(Pending, RowsNeedAReason) {
     const auto path = std::filesystem::temp_directory_path() / "adapttables_pending_test";
     std::ofstream(path) << "sky130hd:liberty:x/present  not characterised yet\n\nstudy:routed_load not built yet\n";

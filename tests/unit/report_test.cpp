@@ -3,6 +3,8 @@
 #include <filesystem>
 #include <fstream>
 #include <functional>
+#include <limits>
+#include <cmath>
 #include <nlohmann/json.hpp>
 #include <sstream>
 #include <stdexcept>
@@ -218,11 +220,14 @@ TEST(Report, ModelFiguresAgainstHandCalculation) {
     EXPECT_DOUBLE_EQ(model.convergenceSeconds, 30.25);
     EXPECT_DOUBLE_EQ(model.loadSeconds, 0);
     EXPECT_EQ(model.units, 3);
+    EXPECT_EQ(model.transients, 40);
+    EXPECT_EQ(model.convergenceRuns, 4);
     ASSERT_EQ(model.arcs.size(), 5u);
 
     const auto& first = model.arcs[0];
     EXPECT_EQ(first.samples, 3);
-    EXPECT_EQ(first.transients, 12);   // 3 + 6 + 3
+    EXPECT_EQ(first.transients, 12);   // 3 samples, 6 proof points, calibration and both convergence runs
+    EXPECT_EQ(first.convergenceRuns, 2);
     EXPECT_EQ(first.refits, 1);
     EXPECT_DOUBLE_EQ(first.stopRisk, 0.42);
     EXPECT_EQ(first.proofPoints.at("halton"), 2);
@@ -234,11 +239,11 @@ TEST(Report, ModelFiguresAgainstHandCalculation) {
 
     const auto& second = model.arcs[1];
     EXPECT_FALSE(second.passed);
-    EXPECT_EQ(second.transients, 6);
+    EXPECT_EQ(second.transients, 5);   // its half step only
     EXPECT_NEAR(second.proofPercent, 6.0, 1e-9);
     EXPECT_NEAR(second.proofPicoseconds, 3.0, 1e-9);
 
-    EXPECT_EQ(model.arcs[2].transients, 7);   // 2 + 2 + 3
+    EXPECT_EQ(model.arcs[2].transients, 6);   // 2 + 2 + calibration and one convergence run
 
     EXPECT_TRUE(model.arcs[3].shared);
     EXPECT_TRUE(model.arcs[3].proven);
@@ -322,6 +327,9 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
     EXPECT_NO_THROW(readModel(changedModel([](json&) {})));
     const std::vector<std::pair<std::string, std::function<void(json&)>>> changes{
         {"model_load_s is negative", [](json& m) { m["counters"]["model_load_s"] = -0.001; }},
+        {"no field transients", [](json& m) { m["counters"].erase("transients"); }},
+        {"field transients is not an integer", [](json& m) { m["counters"]["transients"] = 40.5; }},
+        {"field transients counts 4 runs for 4 convergence runs", [](json& m) { m["counters"]["transients"] = 4; }},
         {"no arcs", [](json& m) { m["arcs"] = json::array(); }},
         {"arc A>Y: no field stop_risk", [](json& m) { m["arcs"][0].erase("stop_risk"); }},
         {"arc A>Y: field stop_risk is not a number", [](json& m) { m["arcs"][0]["stop_risk"] = "0.42"; }},
@@ -345,6 +353,11 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
         {"arc A>Y: field prior is not text", [](json& m) { m["arcs"][0]["prior"] = nullptr; }},
         {"arc B>Y: prior is the anchor's A>Y", [](json& m) { m["arcs"][1]["prior"] = "anchor tt_025C_1v80 A>Y"; }},
         {"arc B>Y: no field prior_dropped", [](json& m) { m["arcs"][1].erase("prior_dropped"); }},
+        {"arc B>Y: no field convergence", [](json& m) { m["arcs"][1].erase("convergence"); }},
+        {"arc B>Y: no field runs", [](json& m) { m["arcs"][1]["convergence"].erase("runs"); }},
+        {"arc B>Y: field runs is not an integer", [](json& m) { m["arcs"][1]["convergence"]["runs"] = "2"; }},
+        {"arc B>Y: field runs counts 3 convergence runs", [](json& m) { m["arcs"][1]["convergence"]["runs"] = 3; }},
+        {"arc B>Y: field runs counts 0 convergence runs", [](json& m) { m["arcs"][1]["convergence"]["runs"] = 0; }},
         {"arc B>Y: field prior_dropped holds no text", [](json& m) { m["arcs"][1]["prior_dropped"][0] = 1; }},
         {"arc A>Y: field prior_dropped names cell_fall of a cold unit",
          [](json& m) { m["arcs"][0]["prior_dropped"] = {"cell_fall"}; }}};
@@ -640,4 +653,58 @@ TEST(Report, MissParagraphNamesTheLaterCornerFiguresPastEachTarget) {
     EXPECT_EQ(text, "At the later corners the median and largest samples per arc, 20.0 and 30, miss the target of 12. "
                     "The median and largest transients per unit at the later corners, 49.5 and 50, miss 49. "
                     "signoff/pending carries both misses.\n\n");
+}
+
+// 35 x (20 + 5) + 89 x (30 + 5) + 1440 x 0.5 + 60 x 2 + 30 x 10 + 3 x 2 x 100 seconds and
+// 14 minutes of the plan's estimates: 14.583 + 51.917 + 12 + 2 + 14 + 5 + 10 = 109.5 CPU minutes
+TEST(Report, BudgetProjectionAgainstHandCalculation) {
+    BudgetInputs inputs;
+    inputs.anchorUnitSeconds = 20;
+    inputs.laterUnitSeconds = 30;
+    inputs.convergencePerUnit = 5;
+    inputs.secondsPerRun = 0.5;
+    inputs.loadPerJob = 2;
+    inputs.signoffPerCellCorner = 10;
+    inputs.secondsPerFault = 100;
+    const auto budget = projectBudget(inputs);
+    ASSERT_EQ(budget.lines.size(), 9u);
+    const std::vector<double> minutes{875.0 / 60, 3115.0 / 60, 12, 2, 3, 6, 5, 5, 10};
+    for (std::size_t k = 0; k < minutes.size(); ++k)
+        EXPECT_NEAR(budget.lines[k].cpuMinutes, minutes[k], 1e-9) << budget.lines[k].item;
+    EXPECT_EQ(budget.lines[0].item, "cold units, at the anchors");
+    EXPECT_EQ(budget.lines[0].basis, "35 units at 20.0 s and 5.0 s of convergence runs");
+    EXPECT_NEAR(budget.cpuMinutes, 109.5, 1e-9);
+    EXPECT_NEAR(budget.twoCoreMinutes, 54.75, 1e-9);
+
+    // a later unit twice as dear moves only its own line
+    inputs.laterUnitSeconds = 65;
+    EXPECT_NEAR(projectBudget(inputs).lines[1].cpuMinutes, 89.0 * 70 / 60, 1e-9);
+    EXPECT_NEAR(projectBudget(inputs).lines[0].cpuMinutes, 875.0 / 60, 1e-9);
+}
+
+TEST(Report, BudgetCostNegativeOrNotFiniteFails) {
+    BudgetInputs inputs;
+    EXPECT_NO_THROW(projectBudget(inputs));
+    inputs.secondsPerFault = -1;
+    EXPECT_THROW(projectBudget(inputs), std::invalid_argument);
+    inputs.secondsPerFault = 0;
+    inputs.loadPerJob = std::nan("");
+    EXPECT_THROW(projectBudget(inputs), std::invalid_argument);
+    inputs.loadPerJob = 0;
+    inputs.anchorUnitSeconds = std::numeric_limits<double>::infinity();
+    EXPECT_THROW(projectBudget(inputs), std::invalid_argument);
+}
+
+TEST(Report, BudgetSentenceJustPastEachLimit) {
+    Budget budget;
+    budget.twoCoreMinutes = 45;
+    EXPECT_NE(budgetSentence(budget).find("which fits the 60 minutes CI may take and fits the 45"), std::string::npos);
+    budget.twoCoreMinutes = 45.01;
+    EXPECT_NE(budgetSentence(budget).find("which fits the 60 minutes CI may take and does not fit the 45"),
+              std::string::npos);
+    budget.twoCoreMinutes = 60;
+    EXPECT_NE(budgetSentence(budget).find("which fits the 60"), std::string::npos);
+    budget.twoCoreMinutes = 60.01;
+    EXPECT_NE(budgetSentence(budget).find("which does not fit the 60 minutes CI may take and does not fit the 45"),
+              std::string::npos);
 }

@@ -13,7 +13,7 @@ Everything else of the plan stands in [signoff/pending](signoff/pending), one ro
 
 ## Setting up a fresh machine
 
-The machine needs the process kits in `$PDK_ROOT` (default /opt/pdk), ngspice 45, OpenSTA (`sta`), Yosys and the sign-off command `signoff` on PATH. The Debian packages for the build (CMake, g++, Eigen, GoogleTest, nlohmann-json, toml++, CLI11, OpenSSL) are installed by the first command where missing.
+The machine needs the process kits in `$PDK_ROOT` (default /opt/pdk), ngspice 45, OpenSTA (`sta`), Yosys and the sign-off command `signoff` on PATH. The Debian packages for the build (CMake, g++, ccache, Eigen, GoogleTest, nlohmann-json, toml++, CLI11, OpenSSL) are installed by the first command where missing. The compiler cache lives in build/ccache, so the copy of the tree that signoff builds for a fault compiles only the files its patch changes.
 
 The main job installs what is missing, builds, characterises the CI corners and writes the Liberty files to `build/lib/KIT/plain/CORNER.lib`:
 
@@ -57,6 +57,7 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | Command | Does |
 |---|---|
 | `adapttables characterise --kit K --corner C --cell X` | samples, fits, grids and proves one cell at one corner, writing build/K/plain/C/X/model.json |
+| `adapttables characterise ... --tight-run-on-every-unit` | the same, with the tight convergence run on every unit instead of the one that settles last, to measure the margins again after a deck change |
 | `adapttables write --kit K --corner C` | writes the corner's Liberty from its models, leaving out every arc whose proof missed |
 | `adapttables prove --kit K --corner C` | reads the written Liberty and compares every proof point with a direct run; fails on any miss that signoff/pending does not name with its measured error |
 | `adapttables grid --kit K --variant V --corner C --cell X --unit U` | simulates the 17 by 17 dense grid of one unit into tests/cases/model/K/V/C/X (V defaults to plain) |

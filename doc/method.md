@@ -21,7 +21,32 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 | maximum step | ramp / 20 | |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
 
-Every unit is run twice more to check the settings, and each check fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The centre sample is run again at half the maximum step, for both delays. The sample at the slowest slew and smallest load is run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. At the deck's earlier reltol 1e-4 and trtol 0.15 this tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6). At the present settings the largest move over the 76 CI units was 0.88 of the limit, in IHP a21oi_1 B1@!A1&!A2 rise_transition at typ_1p20V_25C (250.38 ps against 249.94 ps in the tight run), read from the convergence records of the models that the two-core run of .ci/time on a clone of f48b970 built.
+Two more runs check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. Every unit's centre sample is run again at half the maximum step, for both delays. One unit of each job then has its sample at the slowest slew and smallest load run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. That unit is the one whose output settles last at that sample (the larger of delay plus transition over the two edges, read from the deck's own values), and `adapttables characterise --tight-run-on-every-unit` makes the tight run on every unit. Each unit's record in model.json gives its half-step run, its settle time, and either its tight run or the unit that made it, and `runs` counts the convergence runs made on it. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
+
+The tight run costs nearly all of the checking. In one job of IHP mux2_1 at typ_1p20V_25C the tight run took 33.0 s and a half-step run 0.3 s, and in sky130 xor2_1 at tt_025C_1v80 9.2 s and 0.2 s (jobs run at aa99318 with this change applied, three at once on an 8-core machine). With the tight run on every unit, the two-core run of .ci/time on a clone of b5cb42d spent 1121 s of its 3096 s of simulation on the two checks, 14.8 s a unit.
+
+The moves below were read from the models that run built, where both checks ran on every unit. The half-step run moved no unit by more than 0.016 of the limit. The tight run moved every unit by 0.07 to 0.88 of it, and the unit that settles last had the largest move of its cell and corner in only 2 of the 12 jobs with more than one unit, so the tight run checks the deck's settings at a cell and corner and does not bound each unit. The largest move of a unit that the rule now leaves out was 0.88 of the limit.
+
+| Kit | Corner | Cell | Unit that settles last | Its move | Largest move of the others |
+|---|---|---|---|---|---|
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_a21oi_1 | A2@A1&!B1>Y | 0.49 | 0.82 (B1@!A1&!A2>Y) |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_buf_8 | A>X | 0.10 | |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_mux2_1 | S@!A0&A1>X | 0.59 | 0.82 (A0@!A1&!S>X) |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_xor2_1 | A@B>X | 0.56 | 0.75 (B@A>X) |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_a21oi_1 | A1@A2&!B1>Y | 0.50 | 0.88 (B1@!A1&!A2>Y) |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A>X | 0.07 | |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_mux2_1 | A1@A0&S>X | 0.39 | 0.70 (S@A0&!A1>X) |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_xor2_1 | B@A>X | 0.47 | 0.54 (A@!B>X) |
+| sky130hd | ss_125C_1v62 | a2111oi_2 | C1@A1&!A2&!B1&!D1>Y | 0.21 | 0.70 (C1@!A1&!A2&!B1&!D1>Y) |
+| sky130hd | ss_125C_1v62 | clkinv_8 | A>Y | 0.71 | |
+| sky130hd | ss_125C_1v62 | mux2i_1 | A1@A0&S>Y | 0.29 | 0.62 (A0@!A1&!S>Y) |
+| sky130hd | ss_125C_1v62 | xor2_1 | A@B>X | 0.59 | 0.72 (A@!B>X) |
+| sky130hd | tt_025C_1v80 | a2111oi_2 | C1@A1&!A2&!B1&!D1>Y | 0.57 | 0.69 (C1@!A1&A2&!B1&!D1>Y) |
+| sky130hd | tt_025C_1v80 | clkinv_8 | A>Y | 0.54 | |
+| sky130hd | tt_025C_1v80 | mux2i_1 | A1@A0&S>Y | 0.81 | 0.74 (A0@A1&!S>Y) |
+| sky130hd | tt_025C_1v80 | xor2_1 | A@B>X | 0.60 | 0.77 (B@A>X) |
+
+Moves are the largest over the quantities checked, as a fraction of the limit. The deck, its settings and the first-round samples of these units are the same at the present commit, so the same units would move by the same amounts. A change to the deck or its settings needs a build with `--tight-run-on-every-unit` and this table again.
 
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 
