@@ -13,7 +13,7 @@ APT_PACKAGES := cmake g++ make libeigen3-dev libgtest-dev nlohmann-json3-dev lib
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending study study-sampling unit recheck signoff check samples report ci-time rebuild-one clean
+.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending study study-sampling unit recheck signoff check samples bench report ci-time rebuild-one clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -97,9 +97,24 @@ samples: $(LIBRARIES)
 	@for lib in $(LIBRARIES); do kit=$$(echo $$lib | cut -d/ -f3); mkdir -p liberty/$$kit; cp $$lib liberty/$$kit/; done
 	@ls liberty/*/*.lib
 
+# Side-by-side bench, one unit a kit at the kit's second CI corner. clkinv_8
+# and buf_8 have one unit each, so their anchor jobs are short, no routed
+# loads past the kit's index, and the widest load range of their kits.
+BENCHES := $(BUILD)/bench/sky130hd.json $(BUILD)/bench/ihp-sg13g2.json
+
+$(BUILD)/bench/sky130hd.json: $(ADAPT) $(MODEL_INPUTS) $(BUILD)/sky130hd/plain/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8/model.json
+	$(ADAPT) --build $(BUILD) bench --kit sky130hd --corner ss_125C_1v62 --cell sky130_fd_sc_hd__clkinv_8 \
+	  --unit 'A>Y' --out $@
+
+$(BUILD)/bench/ihp-sg13g2.json: $(ADAPT) $(MODEL_INPUTS) $(BUILD)/ihp-sg13g2/plain/typ_1p20V_25C/sg13g2_buf_8/model.json
+	$(ADAPT) --build $(BUILD) bench --kit ihp-sg13g2 --corner slow_1p08V_m40C --cell sg13g2_buf_8 \
+	  --unit 'A>X' --out $@
+
+bench: $(BENCHES)
+
 # writes reports/release1.md
-report: $(LIBRARIES)
-	$(ADAPT) --build $(BUILD) report --out reports/release1.md --timing reports/ci_time.md \
+report: $(LIBRARIES) $(BENCHES)
+	$(ADAPT) --build $(BUILD) report --out reports/release1.md --timing reports/ci_time.md --bench $(BUILD)/bench \
 	  $(if $(REPORT_SOURCE),--source '$(REPORT_SOURCE)')
 
 # writes reports/ci_time.md

@@ -6,6 +6,7 @@
 #include "job/pending.h"
 #include "job/library.h"
 #include "job/prove.h"
+#include "job/sidebyside.h"
 #include "kit/kit.h"
 #include "report/report.h"
 
@@ -53,6 +54,15 @@ int main(int argc, char** argv) {
     checkGrids->add_option("--variant", variant)->capture_default_str();
     checkGrids->add_option("--corner", corner)->required();
 
+    job::SideBySideRequest benchRequest;
+    std::string benchFile;
+    auto* bench = app.add_subcommand("bench", "run the kit's grid of one unit and the job side by side");
+    bench->add_option("--kit", benchRequest.kit)->required();
+    bench->add_option("--corner", benchRequest.corner)->required();
+    bench->add_option("--cell", benchRequest.cell)->required();
+    bench->add_option("--unit", benchRequest.unit, "unit label, such as A@!B>X")->required();
+    bench->add_option("--out", benchFile, "JSON file of the figures")->required();
+
     std::string pendingFile = "signoff/pending", configFolder = "signoff";
     auto* checkPending = app.add_subcommand("check-pending", "fail on pending rows that waive an accuracy check or cannot be read");
     checkPending->add_option("--pending", pendingFile)->capture_default_str();
@@ -71,6 +81,7 @@ int main(int argc, char** argv) {
     report->add_option("--out", reportOptions.output)->capture_default_str();
     report->add_option("--timing", reportOptions.timingFile, "file with measured CI times");
     report->add_option("--source", reportOptions.source, "the run that built the models, for the report's first line");
+    report->add_option("--bench", reportOptions.bench, "folder of the side-by-side bench files (default BUILD/bench)");
 
     CLI11_PARSE(app, argc, argv);
 
@@ -93,6 +104,14 @@ int main(int argc, char** argv) {
             const auto path = job::gridPath(root, job.kit, job.variant, job.corner, job.cell, unitLabel);
             job::writeTruthGrid(path, job::simulateGrid(job, unitLabel));
             std::cout << "wrote " << path << "\n";
+            return 0;
+        }
+        if (*bench) {
+            benchRequest.root = root;
+            benchRequest.build = build;
+            const auto figures = job::runSideBySide(benchRequest);
+            job::writeSideBySide(benchFile, figures);
+            std::cout << job::sideBySideSummary(figures) << "wrote " << benchFile << "\n";
             return 0;
         }
         if (*checkGrids) return job::checkGrids(root, build, kitName, variant, corner, std::cout) == 0 ? 0 : 1;

@@ -7,7 +7,6 @@
 #include <fstream>
 #include <iostream>
 #include <limits>
-#include <memory>
 #include <set>
 
 #include "job/prior.h"
@@ -372,8 +371,8 @@ json tableJson(const table::Table& table) {
 
 class Characteriser {
 public:
-    Characteriser(const Job& job, Bench& bench, const CellDomain& domain)
-        : job_(job), bench_(bench), domain_(domain.domain), index_(domain.index) {
+    Characteriser(const Job& job, Bench& bench, const CellDomain& domain, bool convergenceRuns = true)
+        : job_(job), bench_(bench), domain_(domain.domain), index_(domain.index), convergenceRuns_(convergenceRuns) {
         edgeLoads_ = job::edgeLoads(bench.cell(), domain_);
         std::vector<double> loads = index_.load;
         loads.insert(loads.end(), edgeLoads_.begin(), edgeLoads_.end());
@@ -390,7 +389,7 @@ public:
 
         arc.set.lattice = model::firstLattice();
         arc.set.values = measure(arc.set.lattice);
-        convergence(arc);
+        if (convergenceRuns_) convergence(arc);
         sampleRounds(arc.set, domain_, places(arc.proof), measure);
     }
 
@@ -525,6 +524,7 @@ private:
     liberty::CellIndex index_;
     std::vector<double> startLoads_;
     std::vector<double> edgeLoads_;
+    bool convergenceRuns_;
 };
 
 // Quantities fitted cold in the last round, their warp on the grid's edge
@@ -584,9 +584,10 @@ void takePrior(Arc& arc, const AnchorModel& anchor) {
         arc.set.priors[quantity] = {means->second.at(quantity), arc.prior, kPriorWarped};
 }
 
-std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell, const AnchorModel* anchor) {
+std::vector<Arc> proveUnits(Characteriser& work, const kit::Cell& cell, const std::vector<Unit>& units,
+                            const AnchorModel* anchor) {
     std::vector<Arc> arcs;
-    for (const auto& unit : cellUnits(cell)) {
+    for (const auto& unit : units) {
         Arc arc;
         arc.name = unit.label();
         arc.units = {unit};
@@ -719,18 +720,12 @@ json characterise(const Job& job) {
     const auto& cell = kit::findCell(cells, job.cell);
     const auto domain = cellDomain(kit, corner.name, cell);
 
-    std::unique_ptr<AnchorModel> anchor;
-    if (job.variant != "plain" || job.corner != kit.anchor().name) {
-        anchor = std::make_unique<AnchorModel>(readAnchor(anchorPath(job, kit), job.kit, job.cell, kit.anchor().name));
-        for (const auto& unit : cellUnits(cell))
-            if (!anchor->means.count(unit.label()))
-                throw std::runtime_error("anchor model " + anchor->path + " has no arc " + unit.label());
-    }
+    const auto anchor = jobAnchor(job, kit, cell);
 
     Bench bench(job.root, job.build, kit, job.variant, corner, cell, "characterise");
     const auto logicStates = checkFunction(bench, cell, corner.vdd);
     Characteriser work(job, bench, domain);
-    const auto arcs = proveUnits(work, cell, anchor.get());
+    const auto arcs = proveUnits(work, cell, cellUnits(cell), anchor ? &*anchor : nullptr);
     const auto defaults = buildDefaults(work, arcs);
     const auto capacitance = pinCapacitance(cell, arcs, domain.domain);
     bench.finish();
@@ -761,6 +756,23 @@ json characterise(const Job& job) {
                        {"convergence_s", counters.convergenceSeconds}};
     writeModel(modelPath(job), out);
     return out;
+}
+
+UnitRun characteriseUnit(const Job& job, Bench& bench, const CellDomain& domain, const Unit& unit,
+                         const AnchorModel* anchor, bool convergenceRuns) {
+    Characteriser work(job, bench, domain, convergenceRuns);
+    const auto arcs = proveUnits(work, bench.cell(), {unit}, anchor);
+    const Arc& arc = arcs.front();
+
+    UnitRun run;
+    run.prior = arc.prior;
+    run.samples = int(arc.set.lattice.size());
+    run.refits = arc.refits;
+    run.passed = arc.record.passed;
+    run.reason = arc.record.reason;
+    run.worstProofRatio = arc.record.worstRatio;
+    run.tables = arc.tables;
+    return run;
 }
 
 }  // namespace adapt::job

@@ -149,4 +149,20 @@ std::string modelPath(const Job& job);
 // Writes and returns model.json
 nlohmann::json characterise(const Job& job);
 
+struct AnchorModel;
+
+// One unit through the job's loop, as the side-by-side bench runs it
+struct UnitRun {
+    std::string prior;
+    int samples = 0;
+    int refits = 0;
+    bool passed = false;
+    std::string reason;
+    double worstProofRatio = 0;
+    std::map<std::string, table::Table> tables;   // the unit's gridded tables, as written to Liberty
+};
+// anchor is null for a cold unit
+UnitRun characteriseUnit(const Job& job, Bench& bench, const CellDomain& domain, const Unit& unit,
+                         const AnchorModel* anchor, bool convergenceRuns);
+
 }  // namespace adapt::job

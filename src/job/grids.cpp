@@ -233,6 +233,14 @@ GridVerdict compareGrid(const TruthGrid& grid, const std::string& deckKey,
     return verdict;
 }
 
+NodeError worstNode(const GridVerdict& verdict) {
+    if (verdict.worst.empty()) throw std::invalid_argument("grid comparison without a node");
+    NodeError worst = verdict.worst.front();
+    for (const auto& node : verdict.worst)
+        if (node.ratio > worst.ratio) worst = node;
+    return worst;
+}
+
 std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& build, const std::string& kitName,
                                    const std::string& variant, const std::string& cornerName) {
     const auto kit = kit::load(root, kitName);

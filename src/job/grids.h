@@ -59,6 +59,9 @@ struct GridVerdict {
 GridVerdict compareGrid(const TruthGrid& grid, const std::string& deckKey,
                         const std::map<std::string, table::Table>& tables);
 
+// Largest ratio over the tables, the first of equals; throws when there is none
+NodeError worstNode(const GridVerdict& verdict);
+
 // Timing group against its grid
 enum class GridProblem { none, unreadable, foreign, stale, noTable };
 

@@ -82,6 +82,15 @@ AnchorModel readAnchor(const std::string& path, const std::string& kit, const st
     }
 }
 
+std::optional<AnchorModel> jobAnchor(const Job& job, const kit::Kit& kit, const kit::Cell& cell) {
+    if (job.variant == "plain" && job.corner == kit.anchor().name) return std::nullopt;
+    auto anchor = readAnchor(anchorPath(job, kit), job.kit, job.cell, kit.anchor().name);
+    for (const auto& unit : cellUnits(cell))
+        if (!anchor.means.count(unit.label()))
+            throw std::runtime_error("anchor model " + anchor.path + " has no arc " + unit.label());
+    return anchor;
+}
+
 std::string anchorSource(const std::string& corner, const std::string& unit) {
     return "anchor " + corner + " " + unit;
 }

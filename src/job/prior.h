@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 
 #include "job/characterise.h"
@@ -26,6 +27,10 @@ std::string anchorPath(const Job& job, const kit::Kit& kit);
 // Throws naming the file when it is missing, unreadable, or of another kit, cell or corner.
 AnchorModel readAnchor(const std::string& path, const std::string& kit, const std::string& cell,
                        const std::string& corner);
+
+// Anchor model of a job's cell, none at the anchor corner on the plain netlist.
+// Throws naming the file when it is unreadable or lacks a unit of the cell.
+std::optional<AnchorModel> jobAnchor(const Job& job, const kit::Kit& kit, const kit::Cell& cell);
 
 // Prior source as model.json names it
 std::string anchorSource(const std::string& corner, const std::string& unit);

@@ -169,9 +169,7 @@ GridColumn checkedColumn(const job::GroupCheck& check) {
     if (check.missedProof) return {"not written"};
     if (!check.checked || check.verdict.worst.empty())
         throw std::runtime_error("report: grid check of " + check.cell + " " + check.name + " gave no node");
-    job::NodeError worst = check.verdict.worst.front();
-    for (const auto& node : check.verdict.worst)
-        if (node.ratio > worst.ratio) worst = node;
+    const auto worst = job::worstNode(check.verdict);
     return {nodeText(worst), worst.ratio};
 }
 
@@ -496,6 +494,121 @@ ModelFigures readModel(const std::string& path) {
     }
 }
 
+// Side-by-side bench
+
+namespace {
+
+job::NodeError readNode(const json& node) {
+    job::NodeError out;
+    out.ratio = number(node, "ratio");
+    if (out.ratio < 0) throw std::runtime_error("field ratio is negative");
+    out.quantity = text(node, "quantity");
+    if (std::find(job::kQuantities.begin(), job::kQuantities.end(), out.quantity) == job::kQuantities.end())
+        throw std::runtime_error("field quantity names " + out.quantity);
+    out.slew = number(node, "slew");
+    out.load = number(node, "load");
+    if (!(out.slew > 0) || !(out.load > 0)) throw std::runtime_error("field slew or load is not positive");
+    out.table = number(node, "table");
+    out.direct = number(node, "direct");
+    return out;
+}
+
+job::Side readSide(const json& bench, const std::string& key) {
+    try {
+        const auto& side = member(bench, key);
+        job::Side out;
+        out.transients = integer(side, "transients");
+        if (out.transients <= 0) throw std::runtime_error("field transients is not positive");
+        out.simulationSeconds = seconds(side, "simulation_s");
+        out.modelLoadSeconds = seconds(side, "model_load_s");
+        try {
+            out.worst = readNode(member(side, "worst"));
+        } catch (const std::exception& error) {
+            throw std::runtime_error(std::string("worst: ") + error.what());
+        }
+        out.nodes = integer(side, "nodes");
+        if (out.nodes <= 0) throw std::runtime_error("field nodes is not positive");
+        out.nodesOver = integer(side, "nodes_over");
+        if (out.nodesOver < 0 || out.nodesOver > out.nodes)
+            throw std::runtime_error("field nodes_over lies outside 0 to " + std::to_string(out.nodes));
+        return out;
+    } catch (const std::exception& error) {
+        throw std::runtime_error(key + ": " + error.what());
+    }
+}
+
+std::string benchNode(const job::NodeError& node) {
+    return format("%.2f of the bound, ", node.ratio) + node.quantity + format(" at %.4g ns", node.slew * 1e9) +
+           format(", %.4g fF", node.load * 1e15);
+}
+
+}  // namespace
+
+job::SideBySide readBench(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("report: no bench file " + path);
+    try {
+        const json bench = json::parse(in);
+        job::SideBySide out;
+        out.kit = text(bench, "kit");
+        out.corner = text(bench, "corner");
+        out.cell = text(bench, "cell");
+        out.unit = text(bench, "unit");
+        out.deckKey = text(bench, "deck_key");
+        if (!std::regex_match(out.deckKey, std::regex("[0-9a-f]{64}")))
+            throw std::runtime_error("field deck_key reads '" + out.deckKey + "'");
+        const auto& index = member(bench, "index");
+        const int slews = integer(index, "slew"), loads = integer(index, "load");
+        if (slews < 2 || loads < 2) throw std::runtime_error("field index is smaller than 2 by 2");
+        out.indexSlews = std::size_t(slews);
+        out.indexLoads = std::size_t(loads);
+        out.kitGrid = readSide(bench, "kit_grid");
+        out.job = readSide(bench, "job");
+        try {
+            const auto& job = member(bench, "job");
+            out.proofPassed = flag(job, "proof_passed");
+            out.prior = text(job, "prior");
+            if (parsePrior(out.prior).kind != Prior::Kind::anchor)
+                throw std::runtime_error("field prior reads '" + out.prior + "' where the anchor's model belongs");
+        } catch (const std::exception& error) {
+            throw std::runtime_error(std::string("job: ") + error.what());
+        }
+        return out;
+    } catch (const std::exception& error) {
+        throw std::runtime_error("report: " + path + ": " + error.what());
+    }
+}
+
+std::string benchLine(const job::SideBySide& bench) {
+    std::ostringstream line;
+    line << "| " << bench.kit << " | " << bench.cell << " " << bench.unit << " | " << bench.corner << " | "
+         << bench.indexSlews << " by " << bench.indexLoads << " | " << bench.kitGrid.transients << " | "
+         << format("%.1f", bench.kitGrid.simulationSeconds) << " | " << benchNode(bench.kitGrid.worst) << " | "
+         << bench.job.transients << " | " << format("%.1f", bench.job.simulationSeconds) << " | "
+         << benchNode(bench.job.worst) << (bench.proofPassed ? "" : ", not written (proof missed)") << " |\n";
+    return line.str();
+}
+
+std::string benchSection(const std::vector<job::SideBySide>& benches, const std::string& folder,
+                         const std::string& source) {
+    std::ostringstream out;
+    out << "## Side-by-side bench\n\n";
+    out << "`make bench` runs one unit a kit twice in one `adapttables bench`, each side in an empty build folder "
+           "of its own. The kit grid side simulates the kit's own index of the cell through the job's bench, as a "
+           "conventional characteriser would, and the job side runs the job's loop on that unit with the anchor "
+           "prior. Both sides are looked up bilinearly, as STA does, at every node of the unit's committed dense "
+           "grid. Transients count the calibration run, the seconds are the wall time of the ngspice batches "
+           "without the model load, and neither side runs the job's convergence check. The worst node is given "
+           "against 5% or 2 ps. The bench ran with the binary and anchor models of "
+        << source << ", and its files were read from " << folder << ".\n\n";
+    out << "| Kit | Unit | Corner | Kit grid | Kit grid transients | Kit grid seconds | Kit grid worst node "
+           "| Job transients | Job seconds | Job worst node |\n";
+    out << "|---|---|---|---|---|---|---|---|---|---|\n";
+    for (const auto& bench : benches) out << benchLine(bench);
+    out << "\n";
+    return out.str();
+}
+
 Prior parsePrior(const std::string& text) {
     static const std::string anchorWord = "anchor ";
     const auto oneWord = [](const std::string& word) { return !word.empty() && word.find(' ') == std::string::npos; };
@@ -760,10 +873,19 @@ void save(const std::string& path, const std::string& text) {
 
 void write(const Options& options) {
     const auto study = readPriorStudy((fs::path(options.root) / options.study).string());
+    const auto benchFolder = options.bench.empty() ? (fs::path(options.build) / "bench").string() : options.bench;
+    std::vector<job::SideBySide> benches;
+    for (const auto& kitName : kitNames(options.root)) {
+        const auto path = (fs::path(benchFolder) / (kitName + ".json")).string();
+        benches.push_back(readBench(path));
+        if (benches.back().kit != kitName)
+            throw std::runtime_error("report: " + path + ": field kit reads " + benches.back().kit);
+    }
     const auto figures = collect(options, study);
     std::ostringstream out;
     writeHeading(out, options);
     writeSummary(out, figures, study);
+    out << benchSection(benches, benchFolder, describeSource(options));
     writeArcs(out, figures, study);
     writeTimes(out, figures, options.build);
 

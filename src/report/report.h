@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "job/grids.h"
+#include "job/sidebyside.h"
 
 namespace adapt::report {
 
@@ -17,6 +18,7 @@ struct Options {
     std::string timingFile;
     std::string source;   // run that built the models
     std::string study = "reports/prior_study.csv";   // under root
+    std::string bench;   // side-by-side bench files, <build>/bench when empty
 };
 
 // Both throw on no values
@@ -148,6 +150,16 @@ SampleSummary sampleSummary(const std::vector<Row>& rows);
 
 // Samples and transients at the later corners
 std::string missParagraph(const SampleSummary& summary);
+
+// Side-by-side bench of one kit, throws naming file and field
+job::SideBySide readBench(const std::string& path);
+
+// Row of the bench table
+std::string benchLine(const job::SideBySide& bench);
+
+// Bench files of every kit, in kit order
+std::string benchSection(const std::vector<job::SideBySide>& benches, const std::string& folder,
+                         const std::string& source);
 
 // Source of the models
 std::string describeSource(const Options& options);

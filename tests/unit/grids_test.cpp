@@ -229,6 +229,21 @@ TEST(GridCompare, WorstNodeInEitherOrder) {
     EXPECT_DOUBLE_EQ(second.worst.front().slew, 10 * ps);
 }
 
+TEST(GridCompare, WorstNodeOverTheTablesInBothOrdersFirstOfEquals) {
+    GridVerdict verdict;
+    for (double ratio : {0.3, 0.7, 0.7, 0.5}) {
+        NodeError node;
+        node.quantity = kQuantities[verdict.worst.size()];
+        node.ratio = ratio;
+        verdict.worst.push_back(node);
+    }
+    EXPECT_EQ(worstNode(verdict).quantity, "rise_transition");
+    std::reverse(verdict.worst.begin(), verdict.worst.end());
+    EXPECT_EQ(worstNode(verdict).quantity, "cell_fall");
+    verdict.worst.clear();
+    EXPECT_THROW(worstNode(verdict), std::invalid_argument);
+}
+
 TEST(GridUnits, EveryUnitOrTheFirstOfEachPin) {
     adapt::kit::Cell cell;
     cell.name = "xor2";

@@ -641,3 +641,122 @@ TEST(Report, MissParagraphNamesTheLaterCornerFiguresPastEachTarget) {
                     "The median and largest transients per unit at the later corners, 49.5 and 50, miss 49. "
                     "signoff/pending carries both misses.\n\n");
 }
+
+// Side-by-side bench
+
+namespace {
+
+const std::string benchCase = cases + "bench/sky130hd.json";
+
+// sky130hd bench file with one change
+std::string changedBench(const std::function<void(json&)>& change) {
+    std::ifstream in(benchCase);
+    json bench = json::parse(in);
+    change(bench);
+    const auto path = (fs::path(::testing::TempDir()) / "report_test_bench.json").string();
+    std::ofstream(path) << bench.dump();
+    return path;
+}
+
+}  // namespace
+
+TEST(Report, BenchFileReadsBothSides) {
+    const auto bench = readBench(benchCase);
+    EXPECT_EQ(bench.kit, "sky130hd");
+    EXPECT_EQ(bench.corner, "ss_125C_1v62");
+    EXPECT_EQ(bench.cell, "sky130_fd_sc_hd__clkinv_8");
+    EXPECT_EQ(bench.unit, "A>Y");
+    EXPECT_EQ(bench.indexSlews, 7u);
+    EXPECT_EQ(bench.indexLoads, 7u);
+    EXPECT_EQ(bench.kitGrid.transients, 50);
+    EXPECT_DOUBLE_EQ(bench.kitGrid.simulationSeconds, 21.34);
+    EXPECT_DOUBLE_EQ(bench.kitGrid.modelLoadSeconds, 10.6);
+    EXPECT_EQ(bench.kitGrid.worst.quantity, "cell_rise");
+    EXPECT_DOUBLE_EQ(bench.kitGrid.worst.ratio, 1.4436);
+    EXPECT_EQ(bench.kitGrid.nodesOver, 34);
+    EXPECT_EQ(bench.job.transients, 91);
+    EXPECT_EQ(bench.job.worst.quantity, "rise_transition");
+    EXPECT_DOUBLE_EQ(bench.job.worst.load, 4.313e-14);
+    EXPECT_EQ(bench.job.nodesOver, 0);
+    EXPECT_EQ(bench.job.nodes, 1156);
+    EXPECT_EQ(bench.prior, "anchor tt_025C_1v80 A>Y");
+    EXPECT_TRUE(bench.proofPassed);
+}
+
+TEST(Report, BenchFileMissingFailsNamingIt) {
+    const auto path = cases + "bench/nokit.json";
+    EXPECT_NE(failure([&] { readBench(path); }).find("no bench file " + path), std::string::npos);
+}
+
+TEST(Report, BenchFieldMissingFailsNamingFileAndField) {
+    const std::vector<std::pair<std::function<void(json&)>, std::string>> cuts{
+        {[](json& bench) { bench.erase("unit"); }, "no field unit"},
+        {[](json& bench) { bench["index"].erase("load"); }, "no field load"},
+        {[](json& bench) { bench.erase("kit_grid"); }, "kit_grid: no field kit_grid"},
+        {[](json& bench) { bench["kit_grid"].erase("simulation_s"); }, "kit_grid: no field simulation_s"},
+        {[](json& bench) { bench["job"]["worst"].erase("direct"); }, "job: worst: no field direct"},
+        {[](json& bench) { bench["job"].erase("nodes_over"); }, "job: no field nodes_over"},
+        {[](json& bench) { bench["job"].erase("proof_passed"); }, "job: no field proof_passed"}};
+    for (const auto& [cut, field] : cuts) {
+        const auto path = changedBench(cut);
+        const auto message = failure([&] { readBench(path); });
+        EXPECT_NE(message.find(path + ": " + field), std::string::npos) << message;
+    }
+}
+
+TEST(Report, BenchValueGarbledOrJustPastALimitFails) {
+    const std::vector<std::pair<std::function<void(json&)>, std::string>> garbles{
+        {[](json& bench) { bench["kit_grid"]["transients"] = "fifty"; }, "kit_grid: field transients is not an integer"},
+        {[](json& bench) { bench["kit_grid"]["transients"] = 0; }, "kit_grid: field transients is not positive"},
+        {[](json& bench) { bench["job"]["model_load_s"] = -0.01; }, "job: field model_load_s is negative"},
+        {[](json& bench) { bench["job"]["worst"]["ratio"] = nullptr; }, "job: worst: field ratio is not a number"},
+        {[](json& bench) { bench["job"]["worst"]["ratio"] = -0.01; }, "job: worst: field ratio is negative"},
+        {[](json& bench) { bench["kit_grid"]["worst"]["quantity"] = "cell_rize"; }, "field quantity names cell_rize"},
+        {[](json& bench) { bench["kit_grid"]["worst"]["load"] = 0; }, "field slew or load is not positive"},
+        {[](json& bench) { bench["job"]["nodes_over"] = 1157; }, "job: field nodes_over lies outside 0 to 1156"},
+        {[](json& bench) { bench["job"]["nodes_over"] = -1; }, "job: field nodes_over lies outside 0 to 1156"},
+        {[](json& bench) { bench["index"]["slew"] = 1; }, "field index is smaller than 2 by 2"},
+        {[](json& bench) { bench["deck_key"] = std::string(63, 'a'); }, "field deck_key reads"},
+        {[](json& bench) { bench["job"]["prior"] = "none"; }, "job: field prior reads 'none'"},
+        {[](json& bench) { bench["job"]["prior"] = "anchor"; }, "job: field prior reads 'anchor'"}};
+    for (const auto& [garble, field] : garbles) {
+        const auto path = changedBench(garble);
+        const auto message = failure([&] { readBench(path); });
+        EXPECT_NE(message.find(path + ": "), std::string::npos) << message;
+        EXPECT_NE(message.find(field), std::string::npos) << message;
+    }
+
+    // at each limit
+    const auto limits = changedBench([](json& bench) {
+        bench["kit_grid"]["transients"] = 1;
+        bench["job"]["nodes_over"] = 1156;
+        bench["kit_grid"]["nodes_over"] = 0;
+        bench["index"]["slew"] = 2;
+        bench["job"]["model_load_s"] = 0;
+    });
+    EXPECT_EQ(failure([&] { readBench(limits); }), "no failure");
+}
+
+// Hand count of the two case files: 21.34 s reads 21.3, 1.4436 reads 1.44,
+// 190.6 fF is 1.906e-13 F, and the IHP job missed its proof
+TEST(Report, BenchRowsAgainstHandCount) {
+    const auto section = benchSection({readBench(benchCase), readBench(cases + "bench/ihp-sg13g2.json")},
+                                      "build/bench", "the sources of commit 1234567 in build");
+    EXPECT_EQ(section.rfind("## Side-by-side bench\n\n", 0), 0u);
+    EXPECT_NE(section.find("anchor models of the sources of commit 1234567 in build, and its files were read from "
+                           "build/bench."),
+              std::string::npos);
+
+    std::vector<std::vector<std::string>> rows;
+    std::istringstream lines(section);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind("| sky130hd", 0) == 0 || line.rfind("| ihp-sg13g2", 0) == 0) rows.push_back(cellsOf(line));
+    const std::vector<std::vector<std::string>> expected{
+        {"sky130hd", "sky130_fd_sc_hd__clkinv_8 A>Y", "ss_125C_1v62", "7 by 7", "50", "21.3",
+         "1.44 of the bound, cell_rise at 1.097 ns, 190.6 fF", "91", "37.5",
+         "0.41 of the bound, rise_transition at 0.8018 ns, 43.13 fF"},
+        {"ihp-sg13g2", "sg13g2_buf_8 A>X", "slow_1p08V_m40C", "7 by 7", "52", "13.6",
+         "2.01 of the bound, rise_transition at 0.5416 ns, 48.99 fF", "73", "15.2",
+         "1.05 of the bound, cell_fall at 0.1589 ns, 1 fF, not written (proof missed)"}};
+    EXPECT_EQ(rows, expected);
+}

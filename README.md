@@ -27,7 +27,7 @@ The tests run the unit tests, prove every written table with `adapttables prove`
 
 `make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. A grid is kept in tests/cases/model/KIT/VARIANT/CORNER/CELL/UNIT.csv, with the grids of the kit netlists under plain, and `adapttables check-grids` reads only the grids of the variant it checks. `make study` runs the job's sampling loop on the committed grids cold and with each prior, and writes reports/prior_study.csv. The prior was chosen from its run at b00bec8 on the 48 grids. `make study-sampling` compares the sampling rules, and the rules were chosen from its run at a6c8e90 on the 14 grids committed then.
 
-The release report is made from the build of one CI run. `.ci/time` runs `.ci/run` on a fresh clone on every core and then on two, writes reports/ci_time.md and keeps the two-core clone, and `make report REPORT_SOURCE='the two-core run of .ci/time on a clone of COMMIT'` in that clone writes reports/release1.md from its models and signoff logs.
+The release report is made from the build of one CI run. `.ci/time` runs `.ci/run` on a fresh clone on every core and then on two, writes reports/ci_time.md and keeps the two-core clone, and `make report REPORT_SOURCE='the two-core run of .ci/time on a clone of COMMIT'` in that clone writes reports/release1.md from its models and signoff logs. It runs `make bench` first, so the side-by-side bench uses that clone's binary and anchor models.
 
 ## Batch runs
 
@@ -64,4 +64,6 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | `adapttables check-pending` | reads signoff/pending the way signoff does and fails on a row it cannot read, a row with no reason, a row that waives arcs, reference or faults of a configuration with a library, and a prove row for an arc still written |
 | `adapttables jobs` | prints one command per job, the anchor list and then the later list, each after a comment line |
 | `adapttables jobs --list anchor` or `--list later` | prints only that list, bare commands, for a job array; any other list fails |
-| `adapttables report` | writes reports/release1.md from the models |
+| `adapttables bench --kit K --corner C --cell X --unit U --out FILE` | runs one unit on the kit's own grid of the cell and through the job's loop with its prior, each in an empty build folder under build/bench, looks both up at every node of the unit's dense grid and writes FILE; fails on a stale or missing grid, a missing anchor model or a unit the cell does not have |
+| `make bench` | runs `adapttables bench` once a kit, on sky130 clkinv_8 A>Y at ss_125C_1v62 and IHP buf_8 A>X at slow_1p08V_m40C, into build/bench/KIT.json |
+| `adapttables report` | writes reports/release1.md from the models and the bench files (`--bench DIR`, default build/bench) |

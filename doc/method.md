@@ -136,6 +136,14 @@ A cell centre lies half a pitch from its nodes in both axes, and samples keep on
 
 `adapttables check-grids`, run by `make check`, reads the grids of the variant it checks and looks every written table of those units up at every node, and a default group whose side states all have grids at the slowest of them, and fails on any node over 5% or 2 ps. It also fails on a grid that cannot be read, on a grid whose deck key is not the deck's (the grid is then stale and `make grids` must run again), and on a unit with a grid but no table, unless the arc missed its proof and was left out. It prints the worst node of every table. This is an accuracy gate and never a pending row. The grids steer no job, but the method's settings were chosen on them, so they are not unseen in that sense. The proofs at the other corners are.
 
+## Side-by-side bench
+
+The bench puts the job next to what a conventional characteriser does with the same unit, which is to simulate the kit's own index of the cell and hand that table to STA. `adapttables bench` runs both sides in one process on one unit, each in an empty build folder of its own under build/bench, so that no cache answers either side. The kit grid side calibrates the unit's window as the job does and then measures every point of the kit's index (7 by 7 on both kits) in one batch, through the job's own bench, deck and measurement. The job side runs the job's loop on that unit alone, with sampling, gridding, proof and refits, and takes its prior from the main build's anchor model as a later-corner job does. Neither side runs the convergence check of the job, because a conventional flow has none. Both sides count the transients run in ngspice, the calibration run included, and the wall time of their ngspice batches without the model load.
+
+Both sets of tables are then compared with the unit's committed dense grid by the same comparison as `adapttables check-grids`, at all 289 nodes and against 5% or 2 ps. A lookup interpolates bilinearly in the index values and extrapolates from the end intervals, as the two-dimensional table model of OpenSTA does. The job side is looked up in the unit's gridded tables, which are the tables written to Liberty. A grid whose deck key is not the bench's fails the bench, and so do a missing grid, a missing anchor model and a unit the cell does not have.
+
+`make bench` runs sky130 clkinv_8 A>Y at ss_125C_1v62 and IHP buf_8 A>X at slow_1p08V_m40C, the second CI corner of each kit. Both cells have a single unit, so their anchor jobs are short, and neither has routed loads past the kit's index, so the kit's grid spans the job's whole domain. Each is also the cell of its kit with the widest load range (0.5 fF to 1.38 pF on clkinv_8, 1 fF to 2.4 pF on buf_8), where the kit's 7 loads lie furthest apart. `make report` runs the bench first and gives both sides in its section on the bench.
+
 ## Rules for parts not built yet
 
 These rules come from the second review of the plan and hold when the parts are built. Each stands in signoff/pending until then.
