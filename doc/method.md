@@ -144,6 +144,17 @@ Both sets of tables are then compared with the unit's committed dense grid by th
 
 `make bench` runs sky130 clkinv_8 A>Y at ss_125C_1v62 and IHP buf_8 A>X at slow_1p08V_m40C, the second CI corner of each kit. Both cells have a single unit, so their anchor jobs are short, and neither has routed loads past the kit's index, so the kit's grid spans the job's whole domain. Each is also the cell of its kit with the widest load range (0.5 fF to 1.38 pF on clkinv_8, 1 fF to 2.4 pF on buf_8), where the kit's 7 loads lie furthest apart. `make report` runs the bench first and gives both sides in its section on the bench.
 
+At 1713567, `make -j 1 bench` gave the figures below, one bench at a time.
+
+| Unit | Side | Transients | Simulation s | Worst node | Table nodes over the bound |
+|---|---|---|---|---|---|
+| sky130 clkinv_8 A>Y, ss_125C_1v62 | kit grid, 7 by 7 | 50 | 26.1 | 1.44 of the bound, cell_rise at 1.097 ns, 190.6 fF | 34 of 1156 |
+| | job, 66 samples, no refit | 91 | 39.2 | 0.41 of the bound, rise_transition at 0.8018 ns, 43.13 fF | 0 of 1156 |
+| IHP buf_8 A>X, slow_1p08V_m40C | kit grid, 7 by 7 | 50 | 12.1 | 2.01 of the bound, rise_transition at 0.5416 ns, 48.99 fF | 38 of 1156 |
+| | job, 42 samples, no refit | 67 | 14.7 | 0.26 of the bound, rise_transition at 0.159 ns, 1 fF | 0 of 1156 |
+
+On both units the kit's grid misses the bound and the job does not, and the job costs 41 and 17 transients more than the kit's grid. A table node is one node of the dense grid in one of the four tables.
+
 ## Rules for parts not built yet
 
 These rules come from the second review of the plan and hold when the parts are built. Each stands in signoff/pending until then.
