@@ -129,13 +129,14 @@ ci-time:
 
 # Build in a CMake folder of its own, because a copied tree cannot reuse the
 # original's CMake folder. The compiler cache still gives it every object the
-# fault's patch left alone. signoff's fault entries build with this target.
+# fault's patch left alone. signoff's fault entries build with this target, and
+# ARC rebuilds that one unit of the cell into its earlier model.
 rebuild-one:
 	$(CMAKE_CONFIGURE) -B $(BUILD)/cmake-one > /dev/null
 	cmake --build $(BUILD)/cmake-one -j $(NPROC) --target adapttables
 	@mkdir -p $(BUILD)/bin
 	cp $(BUILD)/cmake-one/adapttables $(ADAPT)
-	$(ADAPT) --build $(BUILD) characterise --kit $(KIT) --corner $(CORNER) --cell $(CELL)
+	$(ADAPT) --build $(BUILD) characterise --kit $(KIT) --corner $(CORNER) --cell $(CELL) $(if $(ARC),--unit "$(ARC)")
 	$(ADAPT) --build $(BUILD) write --kit $(KIT) --corner $(CORNER)
 
 clean:

@@ -20,12 +20,15 @@ int main(int argc, char** argv) {
     app.add_option("--build", build, "build folder")->capture_default_str();
 
     job::Job job;
+    job::CharacteriseOptions characteriseOptions;
     auto* characterise = app.add_subcommand("characterise", "sample, fit, grid and prove one cell at one corner");
     characterise->add_option("--kit", job.kit)->required();
     characterise->add_option("--variant", job.variant)->capture_default_str();
     characterise->add_option("--corner", job.corner)->required();
     characterise->add_option("--cell", job.cell)->required();
-    characterise->add_flag("--tight-run-on-every-unit", job.tightRunOnEvery,
+    characterise->add_option("--unit", characteriseOptions.unit,
+                             "rebuild one unit into the cell's earlier model, as signoff's fault builds do");
+    characterise->add_flag("--tight-run-on-every-unit", characteriseOptions.tightRunOnEvery,
                            "make the tight convergence run on every unit, not only on the one that settles last");
 
     std::string kitName, variant = "plain", corner;
@@ -91,7 +94,7 @@ int main(int argc, char** argv) {
         if (*characterise) {
             job.root = root;
             job.build = build;
-            job::characterise(job);
+            job::characterise(job, characteriseOptions);
             return 0;
         }
         if (*write) {

@@ -386,8 +386,10 @@ json tableJson(const table::Table& table) {
 
 class Characteriser {
 public:
-    Characteriser(const Job& job, Bench& bench, const CellDomain& domain, bool convergenceRuns = true)
-        : job_(job), bench_(bench), domain_(domain.domain), index_(domain.index), convergenceRuns_(convergenceRuns) {
+    Characteriser(const Job& job, Bench& bench, const CellDomain& domain, bool convergenceRuns = true,
+                  bool tightRunOnEvery = false)
+        : job_(job), bench_(bench), domain_(domain.domain), index_(domain.index), convergenceRuns_(convergenceRuns),
+          tightRunOnEvery_(tightRunOnEvery) {
         edgeLoads_ = job::edgeLoads(bench.cell(), domain_);
         std::vector<double> loads = index_.load;
         loads.insert(loads.end(), edgeLoads_.begin(), edgeLoads_.end());
@@ -521,7 +523,7 @@ public:
             auto& record = arcs[i].convergence;
             check(arcs[i], centre, Accuracy{0.5}, {"cell_rise", "cell_fall"}, "half_step");
             record["settle_s"] = settles[i];
-            if (job_.tightRunOnEvery || i == tightUnit) {
+            if (tightRunOnEvery_ || i == tightUnit) {
                 check(arcs[i], corner, Accuracy{1.0, 0.2e-12, true}, kQuantities, "tight");
                 record["runs"] = 2;
             } else {
@@ -565,6 +567,7 @@ private:
     std::vector<double> startLoads_;
     std::vector<double> edgeLoads_;
     bool convergenceRuns_;
+    bool tightRunOnEvery_;
 };
 
 // Quantities fitted cold in the last round, their warp on the grid's edge
@@ -754,7 +757,7 @@ void writeModel(const std::string& path, const json& model) {
 
 }  // namespace
 
-json characterise(const Job& job) {
+json characterise(const Job& job, const CharacteriseOptions& options) {
     const auto kit = kit::load(job.root, job.kit);
     const auto& corner = kit.corner(job.corner);
     const auto cells = kit::loadCells(job.root, job.kit);
@@ -765,10 +768,25 @@ json characterise(const Job& job) {
 
     Bench bench(job.root, job.build, kit, job.variant, corner, cell, "characterise");
     const auto logicStates = checkFunction(bench, cell, corner.vdd);
-    Characteriser work(job, bench, domain);
-    const auto arcs = proveUnits(work, cell, cellUnits(cell), anchor ? &*anchor : nullptr);
+    // an earlier model for a unit rebuilt alone
+    json earlier;
+    if (!options.unit.empty()) {
+        std::ifstream in(modelPath(job));
+        if (!in) throw std::runtime_error("--unit rebuilds into the cell's earlier model, and there is none at " +
+                                          modelPath(job));
+        try {
+            earlier = json::parse(in);
+        } catch (const std::exception& error) {
+            throw std::runtime_error(modelPath(job) + ": " + error.what());
+        }
+    }
+    const auto units = options.unit.empty() ? cellUnits(cell) : std::vector<Unit>{findUnit(cell, options.unit)};
+
+    Characteriser work(job, bench, domain, true, options.tightRunOnEvery);
+    const auto arcs = proveUnits(work, cell, units, anchor ? &*anchor : nullptr);
     const auto defaults = buildDefaults(work, arcs);
-    const auto capacitance = pinCapacitance(cell, arcs, domain.domain);
+    // a unit rebuilt alone keeps the earlier pin capacitance
+    const auto capacitance = options.unit.empty() ? pinCapacitance(cell, arcs, domain.domain) : json();
     bench.finish();
 
     json out;
@@ -795,7 +813,47 @@ json characterise(const Job& job) {
                        {"model_load_s", counters.modelLoadSeconds},
                        {"simulation_s", counters.simulationSeconds},
                        {"convergence_s", counters.convergenceSeconds}};
+    if (!options.unit.empty()) out = mergeUnit(earlier, out, options.unit);
     writeModel(modelPath(job), out);
+    return out;
+}
+
+json mergeUnit(const json& earlier, const json& rebuilt, const std::string& unit) {
+    auto named = [](const json& list, const std::string& name) {
+        for (std::size_t i = 0; i < list.size(); ++i)
+            if (list[i].at("name") == name) return int(i);
+        return -1;
+    };
+    if (!earlier.is_object() || !earlier.contains("arcs") || !earlier.contains("defaults"))
+        throw std::runtime_error("earlier model without arcs or defaults");
+    if (earlier.at("cell") != rebuilt.at("cell") || earlier.at("corner") != rebuilt.at("corner") ||
+        earlier.at("variant") != rebuilt.at("variant"))
+        throw std::runtime_error("earlier model is of another cell, corner or variant");
+    const int at = named(earlier.at("arcs"), unit);
+    if (at < 0) throw std::runtime_error("earlier model has no unit " + unit);
+    if (rebuilt.at("arcs").size() != 1 || rebuilt.at("arcs")[0].at("name") != unit)
+        throw std::runtime_error("rebuilt model does not hold " + unit + " alone");
+
+    json out = earlier;
+    out["arcs"][std::size_t(at)] = rebuilt.at("arcs")[0];
+    for (auto& group : out["defaults"]) {
+        const auto& states = group.at("states");
+        if (std::find(states.begin(), states.end(), unit) == states.end()) continue;
+        const int own = named(rebuilt.at("defaults"), group.at("name"));
+        if (states.size() == 1 && own >= 0) {
+            group = rebuilt.at("defaults")[std::size_t(own)];
+            continue;
+        }
+        group["passed"] = false;
+        group["reason"] = "not rebuilt, because its state " + unit + " was characterised alone";
+        group["worst"] = nullptr;
+        group.erase("worst_ratio");
+        group["proof"] = json::array();
+    }
+    out["deck_key"] = rebuilt.at("deck_key");
+    out["earlier_deck_key"] = earlier.at("deck_key");
+    out["counters"] = rebuilt.at("counters");
+    out["rebuilt_unit"] = unit;
     return out;
 }
 

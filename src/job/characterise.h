@@ -22,7 +22,11 @@ struct Job {
     std::string variant = "plain";
     std::string corner;
     std::string cell;
+};
+
+struct CharacteriseOptions {
     bool tightRunOnEvery = false;   // not only on the unit that settles last
+    std::string unit;               // rebuild this unit alone into the cell's earlier model
 };
 
 // Tables of a timing group
@@ -153,7 +157,7 @@ std::vector<model::LatticePoint> refitPicks(const std::vector<model::Place>& fai
 std::string modelPath(const Job& job);
 
 // Writes and returns model.json
-nlohmann::json characterise(const Job& job);
+nlohmann::json characterise(const Job& job, const CharacteriseOptions& options = {});
 
 struct AnchorModel;
 
@@ -167,6 +171,10 @@ struct UnitRun {
     double worstProofRatio = 0;
     std::map<std::string, table::Table> tables;   // the unit's gridded tables, as written to Liberty
 };
+// The earlier model of a cell with one unit's record from a build of that unit alone. A default group
+// of that unit alone is taken from the rebuild, one of several states is left out with the reason.
+nlohmann::json mergeUnit(const nlohmann::json& earlier, const nlohmann::json& rebuilt, const std::string& unit);
+
 // anchor is null for a cold unit
 UnitRun characteriseUnit(const Job& job, Bench& bench, const CellDomain& domain, const Unit& unit,
                          const AnchorModel* anchor, bool convergenceRuns);

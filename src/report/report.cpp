@@ -618,6 +618,9 @@ ModelFigures readModel(const std::string& path) {
     if (!in) throw std::runtime_error("report: no model " + path);
     try {
         const json model = json::parse(in);
+        if (model.contains("rebuilt_unit"))
+            throw std::runtime_error("unit " + model.at("rebuilt_unit").dump() +
+                                     " was rebuilt alone into this model, which is no whole build");
         ModelFigures figures;
         const auto& counters = member(model, "counters");
         figures.simulationSeconds = seconds(counters, "simulation_s");

@@ -613,6 +613,77 @@ TEST(Convergence, UnitThatSettlesLastInBothOrdersFirstOfEquals) {
     EXPECT_THROW(settlesLast({std::nan(""), 300 * ps}), std::invalid_argument);
 }
 
+// A cell with units A>Y, B@C>Y and B@!C>Y; the default of A holds A alone, that of B both B states
+nlohmann::json mergeModel(const std::string& deck, double value) {
+    auto arc = [&](const std::string& name) {
+        return nlohmann::json{{"name", name}, {"passed", true}, {"reason", ""}, {"worst_ratio", 0.5},
+                              {"worst", {{"slew", 1e-10}}}, {"proof", {{{"round", 0}}}}, {"value", value}};
+    };
+    auto group = [&](const std::string& name, std::vector<std::string> states) {
+        auto out = arc(name);
+        out["states"] = states;
+        return out;
+    };
+    return {{"cell", "inv"}, {"corner", "tt"}, {"variant", "plain"}, {"deck_key", deck},
+            {"counters", {{"transients", int(value)}}}, {"capacitance", {{"A", value}}},
+            {"arcs", {arc("A>Y"), arc("B@C>Y"), arc("B@!C>Y")}},
+            {"defaults", {group("A~neg>Y", {"A>Y"}), group("B~neg>Y", {"B@C>Y", "B@!C>Y"})}}};
+}
+
+nlohmann::json rebuiltAlone(const std::string& unit, const std::string& defaultName) {
+    auto rebuilt = mergeModel("new", 7);
+    rebuilt["arcs"] = {rebuilt["arcs"][unit == "A>Y" ? 0 : 1]};
+    rebuilt["defaults"] = {{{"name", defaultName}, {"states", {unit}}, {"value", 7}, {"passed", true}}};
+    return rebuilt;
+}
+
+TEST(RebuildUnit, OneStateDefaultComesFromTheRebuildAndTheRestFromTheEarlierModel) {
+    const auto merged = mergeUnit(mergeModel("old", 3), rebuiltAlone("A>Y", "A~neg>Y"), "A>Y");
+    EXPECT_EQ(merged["arcs"][0]["value"], 7);
+    EXPECT_EQ(merged["arcs"][1]["value"], 3);
+    EXPECT_EQ(merged["arcs"][2]["value"], 3);
+    EXPECT_EQ(merged["defaults"][0]["value"], 7);
+    EXPECT_EQ(merged["defaults"][1]["value"], 3);
+    EXPECT_TRUE(merged["defaults"][1]["passed"].get<bool>());
+    EXPECT_EQ(merged["capacitance"]["A"], 3);
+    EXPECT_EQ(merged["counters"]["transients"], 7);
+    EXPECT_EQ(merged["deck_key"], "new");
+    EXPECT_EQ(merged["earlier_deck_key"], "old");
+    EXPECT_EQ(merged["rebuilt_unit"], "A>Y");
+}
+
+TEST(RebuildUnit, DefaultOfSeveralStatesIsLeftOutWithItsReason) {
+    const auto merged = mergeUnit(mergeModel("old", 3), rebuiltAlone("B@C>Y", "B~neg>Y"), "B@C>Y");
+    EXPECT_EQ(merged["arcs"][1]["value"], 7);
+    EXPECT_EQ(merged["arcs"][2]["value"], 3);
+    const auto& group = merged["defaults"][1];
+    EXPECT_FALSE(group["passed"].get<bool>());
+    EXPECT_EQ(group["reason"], "not rebuilt, because its state B@C>Y was characterised alone");
+    EXPECT_TRUE(group["worst"].is_null());
+    EXPECT_FALSE(group.contains("worst_ratio"));
+    EXPECT_TRUE(group["proof"].empty());
+    EXPECT_TRUE(merged["defaults"][0]["passed"].get<bool>());
+}
+
+TEST(RebuildUnit, MissingOrMismatchedModelFails) {
+    const auto earlier = mergeModel("old", 3);
+    const auto rebuilt = rebuiltAlone("A>Y", "A~neg>Y");
+    EXPECT_THROW(mergeUnit(earlier, rebuilt, "C>Y"), std::runtime_error);
+    auto otherCell = rebuilt;
+    otherCell["cell"] = "nand2";
+    EXPECT_THROW(mergeUnit(earlier, otherCell, "A>Y"), std::runtime_error);
+    auto otherCorner = rebuilt;
+    otherCorner["corner"] = "ss";
+    EXPECT_THROW(mergeUnit(earlier, otherCorner, "A>Y"), std::runtime_error);
+    auto twoUnits = rebuilt;
+    twoUnits["arcs"].push_back(earlier["arcs"][1]);
+    EXPECT_THROW(mergeUnit(earlier, twoUnits, "A>Y"), std::runtime_error);
+    auto noArcs = earlier;
+    noArcs.erase("arcs");
+    EXPECT_THROW(mergeUnit(noArcs, rebuilt, "A>Y"), std::runtime_error);
+    EXPECT_THROW(mergeUnit(nlohmann::json::array(), rebuilt, "A>Y"), std::runtime_error);
+}
+
 TEST(Pending, RowsNeedAReason) {
     const auto path = std::filesystem::temp_directory_path() / "adapttables_pending_test";
     std::ofstream(path) << "sky130hd:liberty:x/present  not characterised yet\n\nstudy:routed_load not built yet\n";

@@ -328,6 +328,7 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
     const std::vector<std::pair<std::string, std::function<void(json&)>>> changes{
         {"model_load_s is negative", [](json& m) { m["counters"]["model_load_s"] = -0.001; }},
         {"no field transients", [](json& m) { m["counters"].erase("transients"); }},
+        {"unit \"A>Y\" was rebuilt alone into this model", [](json& m) { m["rebuilt_unit"] = "A>Y"; }},
         {"field transients is not an integer", [](json& m) { m["counters"]["transients"] = 40.5; }},
         {"field transients counts 4 runs for 4 convergence runs", [](json& m) { m["counters"]["transients"] = 4; }},
         {"no arcs", [](json& m) { m["arcs"] = json::array(); }},

@@ -23,6 +23,8 @@ The tests run the unit tests, prove every written table with `adapttables prove`
 
     make check
 
+signoff's faults check plants each [[fault]] of signoff/sky130hd.toml in a copy of the tree and runs its build, which rebuilds one unit of sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 into the copied model (`make rebuild-one ... ARC=U`) and writes that corner again. The temperature fault must then fail signoff's arcs check, and the dropped slew term must make `adapttables prove` fail at 118.6 fF, one of the cell's routed loads.
+
 `make -j N` runs N characterisation jobs at once, the jobs of the anchor corners first (see Batch runs) and then the rest, each part with the most units first, so that the last job to finish is a short one. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. At commit a2aa018, `adapttables prove` on sg13g2 at typ_1p20V_25C took 0.3 s and ran no transient with the characterisation's cache, and 3 min 31 s and 518 transients with an empty one.
 
 `make grids` simulates the dense grids again through the job's own bench, and must be run when the deck or a kit file changes, because `make check` fails on a grid whose deck key is no longer the deck's. A grid is kept in tests/cases/model/KIT/VARIANT/CORNER/CELL/UNIT.csv, with the grids of the kit netlists under plain, and `adapttables check-grids` reads only the grids of the variant it checks. `make study` runs the job's sampling loop on the committed grids cold and with each prior, and writes reports/prior_study.csv. The prior was chosen from its run at b00bec8 on the 48 grids. `make study-sampling` compares the sampling rules, and the rules were chosen from its run at a6c8e90 on the 14 grids committed then.
@@ -57,6 +59,7 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | Command | Does |
 |---|---|
 | `adapttables characterise --kit K --corner C --cell X` | samples, fits, grids and proves one cell at one corner, writing build/K/plain/C/X/model.json |
+| `adapttables characterise ... --unit U` | rebuilds unit U alone into the cell's earlier model.json, with its one-state default groups, leaving out a default group of several states with its reason; signoff's fault builds use it (`make rebuild-one ... ARC=U`), and `adapttables report` refuses such a model |
 | `adapttables characterise ... --tight-run-on-every-unit` | the same, with the tight convergence run on every unit instead of the one that settles last, to measure the margins again after a deck change |
 | `adapttables write --kit K --corner C` | writes the corner's Liberty from its models, leaving out every arc whose proof missed |
 | `adapttables prove --kit K --corner C` | reads the written Liberty and compares every proof point with a direct run; fails on any miss that signoff/pending does not name with its measured error |
