@@ -1,7 +1,9 @@
 #include <CLI/CLI.hpp>
+#include <cstdio>
 #include <iostream>
 
 #include "job/characterise.h"
+#include "job/converge.h"
 #include "job/grids.h"
 #include "job/pending.h"
 #include "job/library.h"
@@ -68,6 +70,16 @@ int main(int argc, char** argv) {
     bench->add_option("--unit", benchRequest.unit, "unit label, such as A@!B>X")->required();
     bench->add_option("--out", benchFile, "JSON file of the figures")->required();
 
+    job::Job probeJob;
+    std::vector<std::string> probeUnits;
+    std::string probeTolerances;
+    auto* converge = app.add_subcommand("converge", "move of each unit's slowest-slew, smallest-load sample in the tight run");
+    converge->add_option("--kit", probeJob.kit)->required();
+    converge->add_option("--corner", probeJob.corner)->required();
+    converge->add_option("--cell", probeJob.cell)->required();
+    converge->add_option("--unit", probeUnits, "units, every unit of the cell when none is given");
+    converge->add_option("--tolerances", probeTolerances, "tolerances of the compared run, the deck's when empty");
+
     std::string pendingFile = "signoff/pending", configFolder = "signoff";
     auto* checkPending = app.add_subcommand("check-pending", "fail on pending rows that waive an accuracy check or cannot be read");
     checkPending->add_option("--pending", pendingFile)->capture_default_str();
@@ -117,6 +129,19 @@ int main(int argc, char** argv) {
             const auto figures = job::runSideBySide(benchRequest);
             job::writeSideBySide(benchFile, figures);
             std::cout << job::sideBySideSummary(figures) << "wrote " << benchFile << "\n";
+            return 0;
+        }
+        if (*converge) {
+            probeJob.root = root;
+            probeJob.build = build;
+            for (const auto& probe : job::probeTight(probeJob, probeUnits, probeTolerances)) {
+                char line[240];
+                std::snprintf(line, sizeof line, "%.3f of the limit, %s %.3f ps against %.3f ps, %.1f s and %.1f s",
+                              probe.worstRatio, probe.worstQuantity.c_str(), 1e12 * probe.deck.at(probe.worstQuantity),
+                              1e12 * probe.tight.at(probe.worstQuantity), probe.deckSeconds, probe.tightSeconds);
+                std::cout << probeJob.kit << " " << probeJob.corner << " " << probeJob.cell << " " << probe.unit
+                          << ": " << line << "\n";
+            }
             return 0;
         }
         if (*checkGrids) return job::checkGrids(root, build, kitName, variant, corner, std::cout) == 0 ? 0 : 1;

@@ -142,6 +142,7 @@ Bench::Plan Bench::plan(const Unit& unit, const Point& point, const Accuracy& ac
     std::ostringstream text;
     text << "option temp=" << spice::temperatureText(corner_.temp) << "\n";
     if (accuracy.tight) text << "option " << kTightTolerances << "\n";
+    if (!accuracy.tolerances.empty()) text << "option " << accuracy.tolerances << "\n";
     for (const auto& input : cell_.inputs) {
         if (input == unit.state.pin) {
             text << "alter @v" << input << "[pwl] = [ 0 0 " << number(plan.riseStart) << " 0 "
@@ -160,7 +161,7 @@ Bench::Plan Bench::plan(const Unit& unit, const Point& point, const Accuracy& ac
     text << "tran " << number(step) << " " << number(plan.stop) << " 0 " << number(step) << "\n";
     text << "wrdata wave.txt v(" << unit.state.pin << ") v(" << unit.output << ") i(v" << unit.state.pin
          << ") v(tsense)\n";
-    if (accuracy.tight) text << "option " << kDeckTolerances << "\n";
+    if (accuracy.tight || !accuracy.tolerances.empty()) text << "option " << kDeckTolerances << "\n";
     plan.text = text.str();
     return plan;
 }
@@ -339,7 +340,8 @@ std::vector<Values> Bench::measure(const Unit& unit, const std::vector<Point>& p
             const auto output = running.batch(commands);
             const double seconds = clock() - start;
             counters_.simulationSeconds += seconds;
-            if (accuracy.tight || accuracy.stepScale != 1.0 || accuracy.step > 0) counters_.convergenceSeconds += seconds;
+            if (accuracy.tight || accuracy.stepScale != 1.0 || accuracy.step > 0 || !accuracy.tolerances.empty())
+                counters_.convergenceSeconds += seconds;
 
             // Errors by point
             std::vector<std::string> errors(run.size());

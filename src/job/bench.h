@@ -34,6 +34,7 @@ struct Accuracy {
     double stepScale = 1.0;   // scales the default step
     double step = 0;          // fixed step (s) when positive
     bool tight = false;       // kTightTolerances for this run
+    std::string tolerances;   // other tolerances for this run, when not empty
 };
 
 // Deck and tight tolerances
