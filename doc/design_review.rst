@@ -688,12 +688,17 @@ grid gate or the refit arithmetic.
        average, 16 s of it in the tight run, so the plan's 124 CI units would
        take about 98 CPU minutes of unit simulation and about 74 minutes on
        two cores with the plan's other rows.
-     - Every job records its simulation and convergence seconds in model.json,
-       and reports/release1.md gives the time a unit and the projection to
-       124 units from a build that started with an empty cache, next to the
-       measured CI time.
-     - ``make ci-time`` and ``make report`` (reports/release1.md). Pending
-       ``review:budget_at_full_plan``.
+     - Every job records its simulation and convergence seconds in model.json.
+       The tight run is made once a job and the fault builds rebuild one unit
+       with a compiler cache. reports/release1.md projects every line of the
+       plan's budget from the costs of the build it reads (Budget at the full
+       plan).
+     - ``make ci-time`` and ``make report``. The two-core run of .ci/time on a
+       clone of ba650b4 took 35 min 11 s for the 76 units, with 4.3 s of
+       convergence runs a unit and 123 s for signoff's faults check, and the
+       projection came to 121.3 CPU minutes, 60.6 on two cores, over the 60
+       allowed. The same deck ran 0.44 s a run there against 0.34 s at
+       b5cb42d. Pending ``review:budget_at_full_plan``.
    * - 3
      - serious
      - The calibrated deviation is over-confident. In the study loop clkinv_8
@@ -759,9 +764,15 @@ candidates.
        of convergence runs a unit, so the full CI plan comes to 137 CPU
        minutes, 68 on two cores, unless the priors bring later units to about
        12 samples and the convergence checks cost about 5 s a unit.
-     - Not fixed here. The projection of the full plan from measured figures
-       belongs to the budget issue, which comes next.
-     - Pending ``review:priors_budget``.
+     - The tight run is made once a job, on the unit that settles last at the
+       slowest slew and smallest load, and the half-step run stays on every
+       unit (doc/method.md, Decks and measurement). The release report
+       projects the plan's CI counts from the measured costs.
+     - The two-core run of .ci/time on a clone of ba650b4 measured 4.3 s of
+       convergence runs a unit, but the later units took a median of 39
+       samples, and the projection came to 121.3 CPU minutes, 60.6 on two
+       cores (release report, Budget at the full plan). Pending
+       ``review:budget_at_full_plan``, which now carries this row too.
    * - 23
      - serious
      - With the tt grid as an unwarped trend at ss_125C_1v62 the loop still
@@ -833,7 +844,7 @@ candidates.
        unit for 9 fewer samples, which at 0.47 s a run is 4.3 s of
        simulation.
      - ``make study`` prints the loops' time. The cost of the whole plan is
-       projected by the budget issue, pending ``review:priors_budget``.
+       projected in the release report, pending ``review:budget_at_full_plan``.
    * - 28
      - serious
      - On the grid from 0.4 to 2.5, 28 of the 44 IHP quantities ended with

@@ -23,7 +23,7 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 
 Two more runs check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. Every unit's centre sample is run again at half the maximum step, for both delays. One unit of each job then has its sample at the slowest slew and smallest load run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. That unit is the one whose output settles last at that sample (the larger of delay plus transition over the two edges, read from the deck's own values), and `adapttables characterise --tight-run-on-every-unit` makes the tight run on every unit. Each unit's record in model.json gives its half-step run, its settle time, and either its tight run or the unit that made it, and `runs` counts the convergence runs made on it. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
 
-The tight run costs nearly all of the checking. In one job of IHP mux2_1 at typ_1p20V_25C the tight run took 33.0 s and a half-step run 0.3 s, and in sky130 xor2_1 at tt_025C_1v80 9.2 s and 0.2 s (jobs run at aa99318 with this change applied, three at once on an 8-core machine). With the tight run on every unit, the two-core run of .ci/time on a clone of b5cb42d spent 1121 s of its 3096 s of simulation on the two checks, 14.8 s a unit.
+The tight run costs nearly all of the checking. In one job of IHP mux2_1 at typ_1p20V_25C the tight run took 33.0 s and a half-step run 0.3 s, and in sky130 xor2_1 at tt_025C_1v80 9.2 s and 0.2 s (jobs run at aa99318 with this change applied, three at once on an 8-core machine). With the tight run on every unit, the two-core run of .ci/time on a clone of b5cb42d spent 1121 s of its 3096 s of simulation on the two checks, 14.8 s a unit. With the tight run once a job, the two-core run on a clone of ba650b4 spent 327 s of 2930 s, 4.3 s a unit.
 
 The moves below were read from the models that run built, where both checks ran on every unit. The half-step run moved no unit by more than 0.016 of the limit. The tight run moved every unit by 0.07 to 0.88 of it, and the unit that settles last had the largest move of its cell and corner in only 2 of the 12 jobs with more than one unit, so the tight run checks the deck's settings at a cell and corner and does not bound each unit. The largest move of a unit that the rule now leaves out was 0.88 of the limit.
 
