@@ -19,7 +19,7 @@ export CCACHE_DIR := $(abspath $(BUILD))/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 CMAKE_CONFIGURE := cmake -S . -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending study study-sampling unit recheck signoff check samples bench report ci-time rebuild-one clean
+.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending study study-sampling unit recheck signoff check samples bench report ci-time rebuild-one corner corner-library clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -45,7 +45,9 @@ binaries: $(ADAPT)
 $(BUILD)/jobs.mk: $(ADAPT) $(MODEL_INPUTS)
 	$(ADAPT) --build $(BUILD) jobs --group ci --make > $@
 
-ifneq ($(filter-out all deps clean rebuild-one ci-time study study-sampling,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(CORNER_RULES),)
+include $(CORNER_RULES)
+else ifneq ($(filter-out all deps clean rebuild-one ci-time study study-sampling corner,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
@@ -122,6 +124,20 @@ bench: $(BENCHES)
 report: $(LIBRARIES) $(BENCHES)
 	$(ADAPT) --build $(BUILD) report --out reports/release1.md --timing reports/ci_time.md --bench $(BUILD)/bench \
 	  $(if $(REPORT_SOURCE),--source '$(REPORT_SOURCE)')
+
+# One corner of kits/KIT.toml on request, with its kit's anchor models first:
+# make corner KIT=sky130hd CORNER=ss_n40C_1v62. A cell whose job fails is left
+# out, and prove then fails naming it, after the rest is written and proven.
+corner: $(ADAPT)
+	@test -n "$(KIT)" && test -n "$(CORNER)" || { echo "make corner needs KIT and CORNER"; exit 1; }
+	$(ADAPT) --build $(BUILD) jobs --group $(KIT)/$(CORNER) --make > $(BUILD)/corner-$(KIT)-$(CORNER).mk
+	$(MAKE) --no-print-directory CORNER_RULES=$(BUILD)/corner-$(KIT)-$(CORNER).mk corner-library
+	@$(ADAPT) --build $(BUILD) prove --kit $(KIT) --corner $(CORNER); status=$$?; \
+	  echo "== corner $(KIT) $(CORNER)"; \
+	  $(ADAPT) --build $(BUILD) write --kit $(KIT) --corner $(CORNER); \
+	  exit $$status
+
+corner-library: $(LIBRARIES)
 
 # writes reports/ci_time.md
 ci-time:

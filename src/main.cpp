@@ -88,7 +88,7 @@ int main(int argc, char** argv) {
     std::string group = "ci", list;
     bool makeRules = false;
     auto* jobs = app.add_subcommand("jobs", "list the jobs of a corner group");
-    jobs->add_option("--group", group, "ci, release or all")->capture_default_str();
+    jobs->add_option("--group", group, "ci, release, all, or KIT/CORNER for one corner and its anchor")->capture_default_str();
     auto* makeFlag = jobs->add_flag("--make", makeRules, "print make rules instead of commands");
     auto* listOption = jobs->add_option("--list", list, "only the anchor or the later jobs, bare commands");
     listOption->excludes(makeFlag);
@@ -106,12 +106,21 @@ int main(int argc, char** argv) {
         if (*characterise) {
             job.root = root;
             job.build = build;
-            job::characterise(job, characteriseOptions);
+            try {
+                job::characterise(job, characteriseOptions);
+            } catch (const std::exception& error) {
+                // the corner is written without this cell, which its library names as left out
+                if (characteriseOptions.unit.empty()) job::recordFailure(job, error.what());
+                throw;
+            }
             return 0;
         }
         if (*write) {
             const auto leftOut = job::writeLibrary(root, build, kitName, variant, corner);
             std::cout << "wrote " << job::libraryPath(build, kitName, variant, corner) << "\n";
+            const double temperature = kit::load(root, kitName).corner(corner).temp;
+            if (temperature < -40 || temperature > 125)
+                std::cout << "model extrapolation: " << corner << " lies outside -40 to 125 C\n";
             for (const auto& item : leftOut) std::cout << "left out: " << item << "\n";
             return 0;
         }

@@ -174,6 +174,50 @@ std::string modelPath(const Job& job) {
     return (fs::path(job.build) / job.kit / job.variant / job.corner / job.cell / "model.json").string();
 }
 
+std::string failurePath(const Job& job) {
+    return (fs::path(modelPath(job)).parent_path() / "failed.json").string();
+}
+
+void recordFailure(const Job& job, const std::string& reason) {
+    fs::create_directories(fs::path(modelPath(job)).parent_path());
+    fs::remove(modelPath(job));
+    std::ofstream file(failurePath(job));
+    file << json{{"kit", job.kit}, {"variant", job.variant}, {"corner", job.corner}, {"cell", job.cell},
+                 {"reason", reason}}
+                .dump(1)
+         << "\n";
+    if (!file) throw std::runtime_error("cannot write " + failurePath(job));
+}
+
+CellModel readCellModel(const Job& job) {
+    CellModel out;
+    const auto path = modelPath(job);
+    std::ifstream in(path);
+    if (in) {
+        try {
+            out.model = json::parse(in);
+            if (!out.model.is_object() || !out.model.contains("arcs") || !out.model.contains("defaults"))
+                throw std::runtime_error("no arcs or defaults");
+            out.present = true;
+        } catch (const std::exception& error) {
+            out.reason = "model " + path + " cannot be read: " + error.what();
+        }
+        return out;
+    }
+    std::ifstream failed(failurePath(job));
+    if (!failed) {
+        out.reason = "no model at " + path;
+        return out;
+    }
+    try {
+        const auto record = json::parse(failed);
+        out.reason = "its job failed: " + record.at("reason").get<std::string>();
+    } catch (const std::exception& error) {
+        out.reason = "no model at " + path + ", and its failure record cannot be read: " + error.what();
+    }
+    return out;
+}
+
 // Fits and sampling rounds
 
 void fitAll(SampleSet& set, const model::Domain& domain, const SamplingRule& rule) {
@@ -758,6 +802,7 @@ void writeModel(const std::string& path, const json& model) {
 }  // namespace
 
 json characterise(const Job& job, const CharacteriseOptions& options) {
+    fs::remove(failurePath(job));
     const auto kit = kit::load(job.root, job.kit);
     const auto& corner = kit.corner(job.corner);
     const auto cells = kit::loadCells(job.root, job.kit);

@@ -155,6 +155,18 @@ std::vector<model::LatticePoint> refitPicks(const std::vector<model::Place>& fai
                                             const std::vector<model::Place>& proof);
 
 std::string modelPath(const Job& job);
+// Next to the model: the reason a job failed, written in place of its model
+std::string failurePath(const Job& job);
+void recordFailure(const Job& job, const std::string& reason);
+
+// A cell's model, or the reason the cell is left out of its corner
+struct CellModel {
+    bool present = false;
+    nlohmann::json model;
+    std::string reason;
+};
+// Missing, garbled or failed models give a reason; never throws for them
+CellModel readCellModel(const Job& job);
 
 // Writes and returns model.json
 nlohmann::json characterise(const Job& job, const CharacteriseOptions& options = {});

@@ -256,9 +256,10 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
             continue;
         Bench bench(root, build, kit, variant, corner, cell, "check-grids");
         const auto* cellGroup = library.child("cell", cell.name);
-        std::ifstream modelFile(modelPath({root, build, kitName, variant, cornerName, cell.name}));
-        if (!modelFile) throw std::runtime_error("no model for " + cell.name);
-        const auto model = nlohmann::json::parse(modelFile);
+        // a gridded cell left out has no table to check, which fails the gate
+        const auto read = readCellModel({root, build, kitName, variant, cornerName, cell.name});
+        if (!read.present) throw std::runtime_error(cell.name + " has no table to check: " + read.reason);
+        const auto& model = read.model;
         auto missedProof = [&](const std::string& name) {
             for (const char* kind : {"arcs", "defaults"})
                 for (const auto& arc : model.at(kind))

@@ -71,10 +71,12 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
 
     std::vector<std::string> leftOut;
     for (const auto& cell : cells) {
-        Job job{root, build, kitName, variant, cornerName, cell.name};
-        std::ifstream in(modelPath(job));
-        if (!in) throw std::runtime_error("no model for " + cell.name + " (" + modelPath(job) + ")");
-        const json model = json::parse(in);
+        const auto read = readCellModel({root, build, kitName, variant, cornerName, cell.name});
+        if (!read.present) {
+            leftOut.push_back(cell.name + ": " + read.reason);
+            continue;
+        }
+        const json& model = read.model;
 
         liberty::Cell out;
         out.name = cell.name;
@@ -105,7 +107,7 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
             }
         }
         if (timing.empty()) {
-            leftOut.push_back(cell.name);
+            leftOut.push_back(cell.name + ": no timing group passed its proof");
             continue;
         }
 
@@ -188,20 +190,31 @@ struct KitCorners {
 };
 
 // Every group takes in the anchor corner, because the later corners start from its models.
+// A group is ci, release or all, or KIT/CORNER for one corner of one kit.
 std::vector<KitCorners> groupCorners(const std::string& root, const std::string& group) {
-    if (group != "ci" && group != "release" && group != "all")
-        throw std::runtime_error("unknown corner group '" + group + "' (ci, release or all)");
+    const auto slash = group.find('/');
+    const std::string onlyKit = slash == std::string::npos ? "" : group.substr(0, slash);
+    const std::string onlyCorner = slash == std::string::npos ? "" : group.substr(slash + 1);
+    const bool oneCorner = slash != std::string::npos && !onlyKit.empty() && !onlyCorner.empty();
+    if (!oneCorner && group != "ci" && group != "release" && group != "all")
+        throw std::runtime_error("unknown corner group '" + group + "' (ci, release, all or KIT/CORNER)");
     std::vector<std::string> names;
     for (const auto& entry : fs::directory_iterator(fs::path(root) / "kits"))
         if (entry.path().extension() == ".toml") names.push_back(entry.path().stem().string());
     std::sort(names.begin(), names.end());
+    if (!onlyKit.empty() && std::find(names.begin(), names.end(), onlyKit) == names.end())
+        throw std::runtime_error("no kit '" + onlyKit + "' in kits/");
 
     std::vector<KitCorners> out;
     for (const auto& name : names) {
+        if (!onlyKit.empty() && name != onlyKit) continue;
         KitCorners entry{name, kit::load(root, name), kit::loadCells(root, name), {}};
         const auto& anchor = entry.kit.anchor().name;
-        for (const auto& corner : entry.kit.corners)
-            if (group == "all" || corner.group == group || corner.name == anchor) entry.corners.push_back(corner);
+        if (!onlyCorner.empty()) entry.kit.corner(onlyCorner);   // throws on a corner the kit has not
+        for (const auto& corner : entry.kit.corners) {
+            const bool chosen = onlyKit.empty() ? group == "all" || corner.group == group : corner.name == onlyCorner;
+            if (chosen || corner.name == anchor) entry.corners.push_back(corner);
+        }
         out.push_back(std::move(entry));
     }
     return out;
@@ -261,8 +274,9 @@ std::vector<std::string> jobList(const std::string& root, const std::string& bui
                 if (!atAnchor) rule += " " + modelPath({root, build, kitName, variant, anchor, cell.name});
                 lines.push_back(rule);
                 lines.push_back("\t@mkdir -p $(dir $@)");
+                // A job that recorded its failure leaves the cell out, and the rest of the corner goes on.
                 lines.push_back("\t$(ADAPT) --build " + build + " " + characteriseCommand(job) + " > " + log +
-                                " 2>&1 || { tail -n 20 " + log + "; exit 1; }");
+                                " 2>&1 || { tail -n 20 " + log + "; test -f " + failurePath(job) + "; }");
             }
             const auto library = libraryPath(build, kitName, variant, corner.name);
             lines.push_back(library + ":" + models + " $(ADAPT)");

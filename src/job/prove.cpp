@@ -85,9 +85,12 @@ public:
 
     void proveCell(const kit::Cell& cell) {
         const Job job{options_.root, options_.build, options_.kit, options_.variant, options_.corner, cell.name};
-        std::ifstream in(modelPath(job));
-        if (!in) throw std::runtime_error("no model for " + cell.name + " (" + modelPath(job) + ")");
-        const json model = json::parse(in);
+        const auto read = readCellModel(job);
+        if (!read.present) {
+            unwrittenCell(cell, read.reason);
+            return;
+        }
+        const json& model = read.model;
         const auto* cellGroup = library_.child("cell", cell.name);
 
         const auto& span = model.at("domain");
@@ -132,6 +135,19 @@ private:
         for (const auto& row : pending_)
             if (row.key == key && row.reason.find(error) != std::string::npos) return true;
         return false;
+    }
+
+    // a cell whose job failed or whose model cannot be read
+    void unwrittenCell(const kit::Cell& cell, const std::string& reason) {
+        const std::string key =
+            "prove:" + options_.kit + "/" + options_.variant + "/" + options_.corner + "/" + cell.name;
+        if (listed(key, reason)) {
+            std::cout << "pending  " << cell.name << ": left out, listed with " << reason << "\n";
+            return;
+        }
+        ++misses_;
+        std::cout << "MISS     " << cell.name << ": left out of the library and not listed in signoff/pending with "
+                  << "its reason: " << reason << "\n";
     }
 
     json unwrittenArc(const kit::Cell& cell, const std::string& name, const json& arc) {
