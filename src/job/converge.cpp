@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <tuple>
 
 #include "kit/kit.h"
 
@@ -11,6 +12,17 @@ namespace adapt::job {
 double convergenceRatio(double deck, double fine) {
     if (!std::isfinite(deck) || !std::isfinite(fine)) throw std::invalid_argument("convergence value not finite");
     return std::fabs(fine - deck) / std::max(0.002 * std::fabs(deck), 0.05e-12);
+}
+
+std::pair<std::string, double> largestMove(const Values& deck, const Values& fine) {
+    std::pair<std::string, double> largest{"", -1};
+    for (const auto& quantity : kQuantities) {
+        const auto coarse = deck.find(quantity), tight = fine.find(quantity);
+        if (coarse == deck.end() || tight == fine.end()) throw std::invalid_argument("no " + quantity + " to compare");
+        const double ratio = convergenceRatio(coarse->second, tight->second);
+        if (ratio > largest.second) largest = {quantity, ratio};
+    }
+    return largest;
 }
 
 std::vector<TightProbe> probeTight(const Job& job, const std::vector<std::string>& units,
@@ -40,14 +52,7 @@ std::vector<TightProbe> probeTight(const Job& job, const std::vector<std::string
         before = bench.counters().simulationSeconds;
         probe.tight = bench.measure(unit, {point}, Accuracy{1.0, 0.2e-12, true}).front();
         probe.tightSeconds = bench.counters().simulationSeconds - before;
-        probe.worstRatio = -1;
-        for (const auto& quantity : kQuantities) {
-            const double ratio = convergenceRatio(probe.deck.at(quantity), probe.tight.at(quantity));
-            if (ratio > probe.worstRatio) {
-                probe.worstRatio = ratio;
-                probe.worstQuantity = quantity;
-            }
-        }
+        std::tie(probe.worstQuantity, probe.worstRatio) = largestMove(probe.deck, probe.tight);
         probes.push_back(probe);
     }
     bench.finish();

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "job/bench.h"
@@ -23,5 +24,7 @@ std::vector<TightProbe> probeTight(const Job& job, const std::vector<std::string
 
 // Move as a fraction of the limit
 double convergenceRatio(double deck, double fine);
+// Largest move over the four quantities, the first of equals; throws on a missing quantity
+std::pair<std::string, double> largestMove(const Values& deck, const Values& fine);
 
 }  // namespace adapt::job

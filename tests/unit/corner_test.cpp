@@ -1,12 +1,15 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
+#include <limits>
 #include <filesystem>
 #include <fstream>
 #include <string>
 #include <vector>
 
 #include "job/characterise.h"
+#include "job/converge.h"
 #include "job/library.h"
 #include "liberty/parser.h"
 
@@ -122,4 +125,35 @@ TEST(CornerJobs, UnknownKitOrCornerFails) {
     EXPECT_THROW(jobList(sourceRoot, "build", "sky130hd/tt_n41C_1v80", true), std::exception);
     EXPECT_THROW(jobList(sourceRoot, "build", "sky130hd/", true), std::runtime_error);
     EXPECT_THROW(jobList(sourceRoot, "build", "/tt_025C_1v80", true), std::runtime_error);
+}
+
+// 0.2% of 100 ps is 0.2 ps; 0.05 ps is the floor below 25 ps
+TEST(Converge, MoveJustPastTheLimitInBothRegimes) {
+    const double ps = 1e-12;
+    EXPECT_NEAR(convergenceRatio(100 * ps, 100.201 * ps), 1.005, 1e-9);
+    EXPECT_NEAR(convergenceRatio(100 * ps, 99.801 * ps), 0.995, 1e-9);
+    EXPECT_NEAR(convergenceRatio(-3.446 * ps, -3.582 * ps), 2.72, 1e-9);
+    EXPECT_NEAR(convergenceRatio(10 * ps, 10.0499 * ps), 0.998, 1e-9);
+    EXPECT_THROW(convergenceRatio(std::nan(""), 100 * ps), std::invalid_argument);
+    EXPECT_THROW(convergenceRatio(100 * ps, std::numeric_limits<double>::infinity()), std::invalid_argument);
+}
+
+TEST(Converge, LargestMoveInBothOrdersAndMissingQuantityFails) {
+    const double ps = 1e-12;
+    const Values deck{{"cell_rise", 100 * ps}, {"rise_transition", 200 * ps}, {"cell_fall", 100 * ps},
+                      {"fall_transition", 200 * ps}};
+    Values fine = deck;
+    fine["rise_transition"] = 200.3 * ps;   // 0.75 of the limit
+    fine["fall_transition"] = 200.2 * ps;   // 0.5
+    EXPECT_EQ(largestMove(deck, fine).first, "rise_transition");
+    EXPECT_NEAR(largestMove(deck, fine).second, 0.75, 1e-9);
+    fine["rise_transition"] = 200.2 * ps;
+    fine["fall_transition"] = 200.3 * ps;
+    EXPECT_EQ(largestMove(deck, fine).first, "fall_transition");
+    fine["fall_transition"] = 200.2 * ps;
+    EXPECT_EQ(largestMove(deck, fine).first, "rise_transition");   // first of equals
+    Values missing = fine;
+    missing.erase("cell_fall");
+    EXPECT_THROW(largestMove(deck, missing), std::invalid_argument);
+    EXPECT_THROW(largestMove(missing, deck), std::invalid_argument);
 }

@@ -31,6 +31,23 @@ signoff's faults check plants each [[fault]] of signoff/sky130hd.toml in a copy 
 
 The release report is made from the build of one CI run. `.ci/time` runs `.ci/run` on a fresh clone on every core and then on two, writes reports/ci_time.md and keeps the two-core clone, and `make report REPORT_SOURCE='the two-core run of .ci/time on a clone of COMMIT'` in that clone writes reports/release1.md from its models and signoff logs. It runs `make bench` first, so the side-by-side bench uses that clone's binary and anchor models.
 
+## A corner on request
+
+A corner is an entry in kits/KIT.toml with a name, the kit's process section, the supply and the temperature, and a group: `ci` for the CI corners, `release` for the plan's release corners and `extra` for any other. For example, this entry on the typical section of IHP SG13G2 is committed:
+
+    [[corner]]
+    name = "typ_1p20V_m40C"
+    process = "tt"
+    vdd = 1.20
+    temp = -40
+    group = "extra"
+
+One command builds it from a clean build folder. It characterises every cell at the kit's anchor corner and then at the new corner, writes both libraries, proves the new one, and ends by writing it again, so that the last lines say what was written and each cell and timing group left out with its reason:
+
+    make -j 8 corner KIT=ihp-sg13g2 CORNER=typ_1p20V_m40C
+
+A cell whose job fails, for example on a convergence run that moves a value by more than 0.2% or 0.05 ps, records the reason in failed.json next to where its model would be. The rest of the corner is still written, and `adapttables write` names the cell as left out with that reason. `adapttables prove` then fails on the cell unless signoff/pending has a row `prove:KIT/plain/CORNER/CELL` whose reason holds that text, as for a missed arc, so a left-out cell at a CI corner fails CI until the list names it. A corner below -40 C or above 125 C is written with a Liberty comment, and `adapttables write` prints that it is model extrapolation.
+
 ## Batch runs
 
 The first corner in a kit file is the kit's anchor corner. Every later corner of the kit takes the anchor corner's model of the same cell (build/KIT/plain/ANCHOR/CELL/model.json) as its prior, so the anchor jobs must finish first. A later job fails and names the file when its anchor model is missing or cannot be read, and it never starts cold. In the make rules each later model depends on its anchor model, so `make -j` keeps this order, and every corner group takes in the anchor corners (`--group release` lists the anchor jobs as well).
@@ -65,8 +82,10 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | `adapttables prove --kit K --corner C` | reads the written Liberty and compares every proof point with a direct run; fails on any miss that signoff/pending does not name with its measured error |
 | `adapttables grid --kit K --variant V --corner C --cell X --unit U` | simulates the 17 by 17 dense grid of one unit into tests/cases/model/K/V/C/X (V defaults to plain) |
 | `adapttables check-grids --kit K --variant V --corner C` | looks every written table with a grid of variant V up at every node; fails on a node over 5% or 2 ps or a stale grid |
+| `adapttables converge --kit K --corner C --cell X [--unit U] [--tolerances T]` | runs each unit's sample at the slowest slew and smallest load with the deck's tolerances, or with T (such as "reltol=1e-6 trtol=0.03"), and in the tight run, and prints the largest move as a fraction of the 0.2% or 0.05 ps limit |
 | `adapttables check-pending` | reads signoff/pending the way signoff does and fails on a row it cannot read, a row with no reason, a row that waives arcs, reference or faults of a configuration with a library, and a prove row for an arc still written |
 | `adapttables jobs` | prints one command per job, the anchor list and then the later list, each after a comment line |
+| `adapttables jobs --group KIT/CORNER --make` | prints the make rules of one corner and its kit's anchor corner, which `make corner` runs |
 | `adapttables jobs --list anchor` or `--list later` | prints only that list, bare commands, for a job array; any other list fails |
 | `adapttables bench --kit K --corner C --cell X --unit U --out FILE` | runs one unit on the kit's own grid of the cell and through the job's loop with its prior, each in an empty build folder under build/bench, looks both up at every node of the unit's dense grid and writes FILE; fails on a stale or missing grid, a missing anchor model or a unit the cell does not have |
 | `make bench` | runs `adapttables bench` once a kit, on sky130 clkinv_8 A>Y at ss_125C_1v62 and IHP buf_8 A>X at slow_1p08V_m40C, into build/bench/KIT.json |

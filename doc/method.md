@@ -48,6 +48,21 @@ The moves below were read from the models that run built, where both checks ran 
 
 Moves are the largest over the quantities checked, as a fraction of the limit. The deck, its settings and the first-round samples of these units are the same at the present commit, so the same units would move by the same amounts. A change to the deck or its settings needs a build with `--tight-run-on-every-unit` and this table again.
 
+At the corners outside CI the deck does not yet meet the limit everywhere. `adapttables converge` runs every unit's sample at the slowest slew and smallest load with the deck's settings, or with other tolerances given to it, and in the tight run. Its run at eb73906 over every unit of the four cells of each kit gave these largest moves, as fractions of the limit:
+
+| Kit | Corner | Deck, reltol 1e-5 | Unit | reltol 1e-6 |
+|---|---|---|---|---|
+| sky130hd | tt_n40C_1v80 | 0.81 | mux2i_1 A0@A1&!S>Y | 0.19 |
+| sky130hd | ss_n40C_1v62 | 1.15 | clkinv_8 A>Y | 0.30 |
+| sky130hd | ff_n40C_1v98 | 1.06 | a2111oi_2 A2@A1&!B1&!C1&!D1>Y | 0.23 |
+| sky130hd | ss_100C_1v60 | 2.73 | mux2i_1 A0@A1&!S>Y | 0.71 |
+| ihp-sg13g2 | typ_1p20V_m40C | 0.87 | a21oi_1 B1@!A1&!A2>Y | 0.21 |
+| ihp-sg13g2 | fast_1p32V_m40C | 0.84 | mux2_1 A1@A0&S>X | 0.15 |
+| ihp-sg13g2 | slow_1p08V_125C | 0.93 | a21oi_1 B1@!A1&!A2>Y | 0.20 |
+| ihp-sg13g2 | typ_1p10V_85C | 0.89 | mux2_1 S@!A0&A1>X | 0.18 |
+
+The reltol 1e-6 column names no unit, because its largest move can lie on another one. At ss_100C_1v60 the worst value is a cell_fall of -3.45 ps against -3.58 ps in the tight run, where the 0.05 ps floor of the limit applies. On tt at -40 C the same probe read mux2i_1 A0@A1&!S>Y at 1.02 of the limit at 1.60 V and a2111oi_2 D1@!A1&!A2&!B1&!C1>Y at 1.15 at 1.62 V. In cold jobs of xor2_1 at each kit's anchor, run four at once on one core each, reltol 1e-6 cost 0.414 s a run against 0.345 s on sky130 and 0.634 s against 0.500 s on IHP. A setting for these corners is not chosen yet, so review:tight_run_release_corners stays open.
+
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 
 The time window after each edge is sized from a calibration transient at the largest slew and load of the unit: window = 2 x ramp + 2.5 x (delay + transition per farad) x (load + 5 fF) + 200 ps. If the output is not within 2% of its rail before the next edge and at the end, the window is doubled, at most three times, and the point fails after that.
