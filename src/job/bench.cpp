@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -31,6 +32,13 @@ double clock() {
 }  // namespace
 
 const char* const kDeckTolerances = "reltol=1e-5 trtol=0.03";
+
+std::string deckTolerances(double reltol) {
+    if (reltol == 1e-5) return kDeckTolerances;
+    char text[64];
+    std::snprintf(text, sizeof text, "reltol=%g trtol=0.03", reltol);
+    return text;
+}
 const char* const kTightTolerances = "reltol=1e-6 trtol=0.05";
 
 void checkTemperature(double reported, const std::string& requestedText) {
@@ -90,7 +98,8 @@ Bench::Bench(const std::string& root, const std::string& buildFolder, const kit:
     values["loads"] = loads;
     values["ports"] = ports;
     values["cell"] = cell.name;
-    values["tolerances"] = kDeckTolerances;
+    tolerances_ = deckTolerances(corner.reltol);
+    values["tolerances"] = tolerances_;
     deckText_ = spice::render(spice::readFile((fs::path(root) / "decks" / "tran.sp").string()), values);
     {
         std::ofstream out(fs::path(runFolder_) / "deck.sp");
@@ -161,7 +170,7 @@ Bench::Plan Bench::plan(const Unit& unit, const Point& point, const Accuracy& ac
     text << "tran " << number(step) << " " << number(plan.stop) << " 0 " << number(step) << "\n";
     text << "wrdata wave.txt v(" << unit.state.pin << ") v(" << unit.output << ") i(v" << unit.state.pin
          << ") v(tsense)\n";
-    if (accuracy.tight || !accuracy.tolerances.empty()) text << "option " << kDeckTolerances << "\n";
+    if (accuracy.tight || !accuracy.tolerances.empty()) text << "option " << tolerances_ << "\n";
     plan.text = text.str();
     return plan;
 }

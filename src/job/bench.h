@@ -39,6 +39,8 @@ struct Accuracy {
 
 // Deck and tight tolerances
 extern const char* const kDeckTolerances;
+// kDeckTolerances itself at reltol 1e-5, so that those decks keep their keys
+std::string deckTolerances(double reltol);
 extern const char* const kTightTolerances;
 
 struct Counters {
@@ -104,6 +106,7 @@ private:
     std::string runFolder_;
     std::string deckText_;
     std::string deckKey_;
+    std::string tolerances_;   // the corner's deck tolerances
     std::map<std::string, std::string> environment_;
     spice::Cache cache_;
     std::unique_ptr<spice::Session> session_;

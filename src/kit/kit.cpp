@@ -118,6 +118,12 @@ Kit load(const std::string& root, const std::string& name) {
         corner.vdd = needNumber(table, "vdd", where + " [[corner]] " + corner.name);
         corner.temp = needNumber(table, "temp", where + " [[corner]] " + corner.name);
         corner.group = need(table, "group", where + " [[corner]] " + corner.name);
+        if (table.contains("reltol")) {
+            corner.reltol = needNumber(table, "reltol", where + " [[corner]] " + corner.name);
+            if (!(corner.reltol > 0 && corner.reltol <= 1e-5))
+                throw KitError(where + ": corner " + corner.name + " sets reltol " + std::to_string(corner.reltol) +
+                               ", which must be above 0 and at most the deck's 1e-5");
+        }
         if (!kit.sections.count(corner.process))
             throw KitError(where + ": corner " + corner.name + " names process '" + corner.process +
                            "', which [models] has no section for");

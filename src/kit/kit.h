@@ -16,7 +16,8 @@ struct Corner {
     std::string process;     // tt, ss, ff
     double vdd = 0;
     double temp = 0;         // degrees C
-    std::string group;       // ci, release
+    std::string group;       // ci, release, extra
+    double reltol = 1e-5;    // the deck's, tighter where the tight run needs it
 };
 
 struct Supply {

@@ -684,6 +684,13 @@ TEST(RebuildUnit, MissingOrMismatchedModelFails) {
     EXPECT_THROW(mergeUnit(nlohmann::json::array(), rebuilt, "A>Y"), std::runtime_error);
 }
 
+// the CI corners keep the deck text, and so their cache keys and grids
+TEST(Convergence, DeckTolerancesOfACornerKeepTheDeckTextAtItsReltol) {
+    EXPECT_EQ(deckTolerances(1e-5), std::string(kDeckTolerances));
+    EXPECT_EQ(deckTolerances(1e-6), "reltol=1e-06 trtol=0.03");
+    EXPECT_EQ(deckTolerances(3e-6), "reltol=3e-06 trtol=0.03");
+}
+
 TEST(Pending, RowsNeedAReason) {
     const auto path = std::filesystem::temp_directory_path() / "adapttables_pending_test";
     std::ofstream(path) << "sky130hd:liberty:x/present  not characterised yet\n\nstudy:routed_load not built yet\n";

@@ -2,6 +2,8 @@
 
 #include <filesystem>
 #include <fstream>
+#include <iterator>
+#include <string>
 
 #include "kit/kit.h"
 
@@ -88,4 +90,25 @@ TEST(Cells, FixedLeftOutFlagAndBadGridUnitsAreRefused) {
     const auto plain = loadCells(folder.string(), "nokit");
     EXPECT_TRUE(plain.front().gridCorners.empty());
     EXPECT_FALSE(plain.front().gridEveryUnit);
+}
+
+// the sky130 kit file with one corner entry added at its end
+TEST(Kit, CornerReltolIsTheDecksUnlessSetAndMustLieAtOrBelowIt) {
+    const auto folder = std::filesystem::path(::testing::TempDir()) / "kit_reltol";
+    std::filesystem::create_directories(folder / "kits");
+    std::ifstream in(root + "/kits/sky130hd.toml");
+    const std::string kitText{std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>()};
+    auto withCorner = [&](const std::string& extra) {
+        std::ofstream(folder / "kits" / "sky130hd.toml")
+            << kitText << "\n[[corner]]\nname = \"tt_n40C_1v60\"\nprocess = \"tt\"\nvdd = 1.60\ntemp = -40\n"
+            << "group = \"extra\"\n" << extra;
+        return folder.string();
+    };
+
+    EXPECT_EQ(load(withCorner(""), "sky130hd").corner("tt_n40C_1v60").reltol, 1e-5);
+    EXPECT_EQ(load(withCorner("reltol = 1e-6\n"), "sky130hd").corner("tt_n40C_1v60").reltol, 1e-6);
+    EXPECT_EQ(load(withCorner("reltol = 1e-5\n"), "sky130hd").corner("tt_n40C_1v60").reltol, 1e-5);
+    for (const std::string bad : {"reltol = 1.1e-5\n", "reltol = 0.0\n", "reltol = -1e-6\n", "reltol = \"1e-6\"\n"})
+        EXPECT_THROW(load(withCorner(bad), "sky130hd"), KitError) << bad;
+    std::filesystem::remove_all(folder);
 }

@@ -61,7 +61,7 @@ At the corners outside CI the deck does not yet meet the limit everywhere. `adap
 | ihp-sg13g2 | slow_1p08V_125C | 0.93 | a21oi_1 B1@!A1&!A2>Y | 0.20 |
 | ihp-sg13g2 | typ_1p10V_85C | 0.89 | mux2_1 S@!A0&A1>X | 0.18 |
 
-The reltol 1e-6 column names no unit, because its largest move can lie on another one. At ss_100C_1v60 the worst value is a cell_fall of -3.45 ps against -3.58 ps in the tight run, where the 0.05 ps floor of the limit applies. On tt at -40 C the same probe read mux2i_1 A0@A1&!S>Y at 1.02 of the limit at 1.60 V and a2111oi_2 D1@!A1&!A2&!B1&!C1>Y at 1.15 at 1.62 V. In cold jobs of xor2_1 at each kit's anchor, run four at once on one core each, reltol 1e-6 cost 0.414 s a run against 0.345 s on sky130 and 0.634 s against 0.500 s on IHP. A setting for these corners is not chosen yet, so review:tight_run_release_corners stays open.
+The reltol 1e-6 column names no unit, because its largest move can lie on another one. At ss_100C_1v60 the worst value is a cell_fall of -3.45 ps against -3.58 ps in the tight run, where the 0.05 ps floor of the limit applies. On tt at -40 C the same probe read mux2i_1 A0@A1&!S>Y at 1.02 of the limit at 1.60 V and a2111oi_2 D1@!A1&!A2&!B1&!C1>Y at 1.15 at 1.62 V. In cold jobs of xor2_1 at each kit's anchor, run four at once on one core each, reltol 1e-6 cost 0.414 s a run against 0.345 s on sky130 and 0.634 s against 0.500 s on IHP. A corner entry may therefore set `reltol`, which is 1e-5 unless set and may only be lower. The deck of a corner at 1e-5 keeps the text, and so the cache keys and grids, it had before the setting existed. The three sky130 corners above the limit are set to 1e-6 and every other corner stays at 1e-5, because there every unit moved by less than the limit. A new corner starts at 1e-5, and `adapttables converge` on its cells tells whether it needs 1e-6. A cell whose tight run misses is left out of the corner's library with that reason.
 
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 
