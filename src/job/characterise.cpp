@@ -2,12 +2,14 @@
 
 #include <algorithm>
 #include <array>
+#include <cctype>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <limits>
 #include <set>
+#include <sstream>
 
 #include "job/prior.h"
 #include "job/proof.h"
@@ -315,6 +317,29 @@ std::vector<LatticePoint> refitPicks(const std::vector<Place>& failing, const st
             picks.push_back(pick);
     }
     return picks;
+}
+
+std::set<std::string> readTightRunKeys(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot read " + path);
+    std::set<std::string> keys;
+    int number = 0;
+    for (std::string line; std::getline(in, line);) {
+        ++number;
+        if (line.empty() || line[0] == '#') continue;
+        std::istringstream words(line);
+        std::string key, kit, corner, cell, extra;
+        const bool read = bool(words >> key >> kit >> corner >> cell) && !(words >> extra);
+        const bool hex = std::all_of(key.begin(), key.end(), [](char c) { return std::isxdigit((unsigned char)c); });
+        if (!read || key.size() != 64 || !hex)
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": not a deck key, kit, corner and cell");
+        keys.insert(key);
+    }
+    return keys;
+}
+
+bool tightRunMeasured(const std::string& root, const std::string& deckKey) {
+    return readTightRunKeys((fs::path(root) / kTightRunKeys).string()).count(deckKey) > 0;
 }
 
 double settleTime(const Values& values) {
@@ -802,7 +827,8 @@ void writeModel(const std::string& path, const json& model) {
 }  // namespace
 
 json characterise(const Job& job, const CharacteriseOptions& options) {
-    fs::remove(failurePath(job));
+    // a job that is killed leaves this record and no earlier model
+    if (options.unit.empty()) recordFailure(job, "its job did not finish");
     const auto kit = kit::load(job.root, job.kit);
     const auto& corner = kit.corner(job.corner);
     const auto cells = kit::loadCells(job.root, job.kit);
@@ -827,7 +853,8 @@ json characterise(const Job& job, const CharacteriseOptions& options) {
     }
     const auto units = options.unit.empty() ? cellUnits(cell) : std::vector<Unit>{findUnit(cell, options.unit)};
 
-    Characteriser work(job, bench, domain, true, options.tightRunOnEvery);
+    const bool tightOnEvery = options.tightRunOnEvery || !tightRunMeasured(job.root, bench.deckKey());
+    Characteriser work(job, bench, domain, true, tightOnEvery);
     const auto arcs = proveUnits(work, cell, units, anchor ? &*anchor : nullptr);
     const auto defaults = buildDefaults(work, arcs);
     // a unit rebuilt alone keeps the earlier pin capacitance
@@ -860,6 +887,7 @@ json characterise(const Job& job, const CharacteriseOptions& options) {
                        {"convergence_s", counters.convergenceSeconds}};
     if (!options.unit.empty()) out = mergeUnit(earlier, out, options.unit);
     writeModel(modelPath(job), out);
+    fs::remove(failurePath(job));
     return out;
 }
 

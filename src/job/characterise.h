@@ -3,6 +3,7 @@
 #include <functional>
 #include <map>
 #include <nlohmann/json.hpp>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -107,6 +108,12 @@ struct ProofRecord {
 void keepRound(ProofRecord& record, const ProofRound& round, int index);
 // passed, reason, worst_ratio (only with a worst entry), worst and proof
 void writeProof(const ProofRecord& record, nlohmann::json& out);
+
+// Deck keys whose every unit had the tight run, as listed in decks/tight_runs.txt. A job whose key
+// is listed makes the tight run on the unit that settles last, any other job on every unit.
+constexpr const char* kTightRunKeys = "decks/tight_runs.txt";
+std::set<std::string> readTightRunKeys(const std::string& path);
+bool tightRunMeasured(const std::string& root, const std::string& deckKey);
 
 // Output settled: the later edge's delay plus transition
 double settleTime(const Values& values);

@@ -256,11 +256,11 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
             continue;
         Bench bench(root, build, kit, variant, corner, cell, "check-grids");
         const auto* cellGroup = library.child("cell", cell.name);
-        // a gridded cell left out has no table to check, which fails the gate
+        // a cell left out has no table, like an arc whose proof missed, and prove judges it
         const auto read = readCellModel({root, build, kitName, variant, cornerName, cell.name});
-        if (!read.present) throw std::runtime_error(cell.name + " has no table to check: " + read.reason);
         const auto& model = read.model;
         auto missedProof = [&](const std::string& name) {
+            if (!read.present) return true;
             for (const char* kind : {"arcs", "defaults"})
                 for (const auto& arc : model.at(kind))
                     if (arc.at("name") == name) return !arc.at("passed").get<bool>();

@@ -127,6 +127,8 @@ Kit load(const std::string& root, const std::string& name) {
         if (!kit.sections.count(corner.process))
             throw KitError(where + ": corner " + corner.name + " names process '" + corner.process +
                            "', which [models] has no section for");
+        for (const auto& earlier : kit.corners)
+            if (earlier.name == corner.name) throw KitError(where + ": corner " + corner.name + " is given twice");
         kit.corners.push_back(corner);
     }
     return kit;

@@ -175,6 +175,13 @@ ArcFigures readArc(const json& arc) {
         if (figures.convergenceRuns < 1 || figures.convergenceRuns > 2)
             throw std::runtime_error("field runs counts " + std::to_string(figures.convergenceRuns) + " convergence runs");
         figures.transients = figures.samples + proofCount + 1 + figures.convergenceRuns;
+        figures.halfStepSeconds = number(member(convergence, "half_step"), "seconds");
+        const auto& tight = member(convergence, "tight");
+        if (tight.is_object()) figures.tightSeconds = number(tight, "seconds");
+        else if (!tight.is_string()) throw std::runtime_error("field tight is neither a run nor a note");
+        if ((figures.convergenceRuns == 2) != tight.is_object())
+            throw std::runtime_error("field runs counts " + std::to_string(figures.convergenceRuns) +
+                                     " convergence runs against its tight record");
     } catch (const std::exception& error) {
         throw std::runtime_error("arc " + figures.name + ": " + error.what());
     }
@@ -202,6 +209,7 @@ struct BuildFigures {
     double simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
     std::vector<double> jobUnitSeconds;
     int jobs = 0, runs = 0;                      // runs without the convergence runs
+    double halfStepSeconds = 0, tightSeconds = 0;
     int anchorUnits = 0, laterUnits = 0;
     double anchorSeconds = 0, laterSeconds = 0;   // without the convergence runs
 };
@@ -236,6 +244,8 @@ void collectCorner(const Options& options, const kit::Kit& kit, const std::vecto
         figures.loadSeconds += model.loadSeconds;
         figures.jobUnitSeconds.push_back(model.simulationSeconds / model.units);
         ++figures.jobs;
+        figures.halfStepSeconds += model.halfStepSeconds;
+        figures.tightSeconds += model.tightSeconds;
         figures.runs += model.transients - model.convergenceRuns;
         (corner == anchor ? figures.anchorUnits : figures.laterUnits) += model.units;
         (corner == anchor ? figures.anchorSeconds : figures.laterSeconds) +=
@@ -476,7 +486,8 @@ BudgetInputs budgetInputs(const BuildFigures& figures, const std::vector<Signoff
     BudgetInputs inputs;
     inputs.anchorUnitSeconds = figures.anchorSeconds / figures.anchorUnits;
     inputs.laterUnitSeconds = figures.laterSeconds / figures.laterUnits;
-    inputs.convergencePerUnit = figures.convergenceSeconds / (figures.anchorUnits + figures.laterUnits);
+    inputs.halfStepPerUnit = figures.halfStepSeconds / (figures.anchorUnits + figures.laterUnits);
+    inputs.tightPerJob = figures.tightSeconds / figures.jobs;
     inputs.secondsPerRun = (figures.simulationSeconds - figures.convergenceSeconds) / figures.runs;
     inputs.loadPerJob = figures.loadSeconds / figures.jobs;
     inputs.signoffPerCellCorner = signoffSeconds / double(cellCorners.size());
@@ -496,7 +507,8 @@ void writeBudget(std::ostream& out, const BuildFigures& figures, const Options& 
     const auto budget = projectBudget(inputs);
     out << "The CI counts of the plan (AdaptTables architecture, Budgets) at the costs measured in this build: "
            "the mean seconds of a unit's samples, proof points and calibration run at the anchors and at the "
-           "later corners, the mean convergence seconds a unit, the seconds a run, a job's model load, signoff's "
+           "later corners, the mean seconds of a unit's half-step run and of a job's tight run, which is made once "
+           "a job where its deck key is listed, the seconds a run, a job's model load, signoff's "
            "check seconds over the cell-corners it judged, and the faults check's seconds over its faults. Signoff "
            "and fault times are wall times of the same run.\n\n";
     out << "| Item | Basis | CPU minutes |\n|---|---|---|\n";
@@ -556,7 +568,7 @@ std::string budgetSentence(const Budget& budget) {
 }
 
 Budget projectBudget(const BudgetInputs& inputs) {
-    for (const double cost : {inputs.anchorUnitSeconds, inputs.laterUnitSeconds, inputs.convergencePerUnit,
+    for (const double cost : {inputs.anchorUnitSeconds, inputs.laterUnitSeconds, inputs.halfStepPerUnit, inputs.tightPerJob,
                               inputs.secondsPerRun, inputs.loadPerJob, inputs.signoffPerCellCorner,
                               inputs.secondsPerFault})
         if (!std::isfinite(cost) || cost < 0) throw std::invalid_argument("budget: a measured cost reads " + format("%g", cost));
@@ -569,12 +581,14 @@ Budget projectBudget(const BudgetInputs& inputs) {
     auto measured = [](double seconds) { return format("%.1f s", seconds); };
     line("cold units, at the anchors",
          std::to_string(kAnchorUnits) + " units at " + measured(inputs.anchorUnitSeconds) + " and " +
-             measured(inputs.convergencePerUnit) + " of convergence runs",
-         kAnchorUnits * (inputs.anchorUnitSeconds + inputs.convergencePerUnit));
+             measured(inputs.halfStepPerUnit) + " of half-step runs",
+         kAnchorUnits * (inputs.anchorUnitSeconds + inputs.halfStepPerUnit));
     line("units with a prior",
          std::to_string(kPriorUnits) + " units at " + measured(inputs.laterUnitSeconds) + " and " +
-             measured(inputs.convergencePerUnit) + " of convergence runs",
-         kPriorUnits * (inputs.laterUnitSeconds + inputs.convergencePerUnit));
+             measured(inputs.halfStepPerUnit) + " of half-step runs",
+         kPriorUnits * (inputs.laterUnitSeconds + inputs.halfStepPerUnit));
+    line("tight convergence runs", std::to_string(kCiJobs) + " jobs at " + measured(inputs.tightPerJob),
+         kCiJobs * inputs.tightPerJob);
     line("constraint tables", std::to_string(kConstraintRuns) + " runs, not built, at " +
                                   format("%.2f s", inputs.secondsPerRun) + " a run",
          kConstraintRuns * inputs.secondsPerRun);
@@ -631,7 +645,11 @@ ModelFigures readModel(const std::string& path) {
         if (figures.units == 0) throw std::runtime_error("no arcs");
         for (const char* kind : {"arcs", "defaults"})
             for (const auto& arc : array(model, kind)) figures.arcs.push_back(readArc(arc));
-        for (const auto& arc : figures.arcs) figures.convergenceRuns += arc.convergenceRuns;
+        for (const auto& arc : figures.arcs) {
+            figures.convergenceRuns += arc.convergenceRuns;
+            figures.halfStepSeconds += arc.halfStepSeconds;
+            figures.tightSeconds += arc.tightSeconds;
+        }
         if (figures.transients <= figures.convergenceRuns)
             throw std::runtime_error("field transients counts " + std::to_string(figures.transients) + " runs for " +
                                      std::to_string(figures.convergenceRuns) + " convergence runs");

@@ -48,7 +48,8 @@ double twoCoreMinutes(double cpuSeconds);
 struct BudgetInputs {
     double anchorUnitSeconds = 0;   // samples, proof and calibration of a unit at an anchor
     double laterUnitSeconds = 0;    // the same at a later corner, with its prior
-    double convergencePerUnit = 0;
+    double halfStepPerUnit = 0;
+    double tightPerJob = 0;         // the tight run is made once a job where its deck key is listed
     double secondsPerRun = 0;
     double loadPerJob = 0;
     double signoffPerCellCorner = 0;
@@ -92,6 +93,7 @@ struct ArcFigures {
     int refits = 0;
     int transients = 0;
     int convergenceRuns = 0;   // half step and tight run made on this unit
+    double halfStepSeconds = 0, tightSeconds = 0;   // zero for a run not made on it
     double stopRisk = 0;
     Prior prior;   // units only
     std::map<std::string, int> proofPoints;   // by kind
@@ -103,6 +105,7 @@ struct ModelFigures {
     int units = 0;
     int transients = 0;        // every ngspice run of the job
     int convergenceRuns = 0;   // of which half step and tight runs
+    double halfStepSeconds = 0, tightSeconds = 0;
     std::vector<ArcFigures> arcs;   // units, then defaults
 };
 

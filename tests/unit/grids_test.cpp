@@ -374,3 +374,25 @@ TEST(GridChecks, MissingTableUnlessItsProofMissed) {
         EXPECT_TRUE(check.missedProof) << group;
     }
 }
+
+// a cell whose job failed is read like an arc whose proof missed, and prove judges it
+TEST(GridChecks, CellLeftOutIsNotWrittenWhetherItsModelIsMissingOrGarbled) {
+    const CheckFolders folders;
+    std::string text;
+    {
+        std::ifstream in(folders.library);
+        text.assign(std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>());
+    }
+    const std::string name = "cell (\"" + folders.cell + "\")";
+    text.replace(text.find(name), name.size(), "cell (\"nocell\")");
+    std::ofstream(folders.library) << text;
+
+    const Job job{folders.root.string(), folders.build.string(), "sky130hd", "plain", folders.corner, folders.cell};
+    recordFailure(job, "tight run missed");
+    for (const auto& [group, check] : folders.checks()) {
+        EXPECT_EQ(check.kind, GridProblem::none) << group;
+        EXPECT_TRUE(check.missedProof) << group;
+    }
+    std::ofstream(modelPath(job)) << "{\"arcs\": [";
+    for (const auto& [group, check] : folders.checks()) EXPECT_TRUE(check.missedProof) << group;
+}

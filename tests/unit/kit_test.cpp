@@ -100,15 +100,18 @@ TEST(Kit, CornerReltolIsTheDecksUnlessSetAndMustLieAtOrBelowIt) {
     const std::string kitText{std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>()};
     auto withCorner = [&](const std::string& extra) {
         std::ofstream(folder / "kits" / "sky130hd.toml")
-            << kitText << "\n[[corner]]\nname = \"tt_n40C_1v60\"\nprocess = \"tt\"\nvdd = 1.60\ntemp = -40\n"
+            << kitText << "\n[[corner]]\nname = \"tt_n40C_1v55\"\nprocess = \"tt\"\nvdd = 1.60\ntemp = -40\n"
             << "group = \"extra\"\n" << extra;
         return folder.string();
     };
 
-    EXPECT_EQ(load(withCorner(""), "sky130hd").corner("tt_n40C_1v60").reltol, 1e-5);
-    EXPECT_EQ(load(withCorner("reltol = 1e-6\n"), "sky130hd").corner("tt_n40C_1v60").reltol, 1e-6);
-    EXPECT_EQ(load(withCorner("reltol = 1e-5\n"), "sky130hd").corner("tt_n40C_1v60").reltol, 1e-5);
+    EXPECT_EQ(load(withCorner(""), "sky130hd").corner("tt_n40C_1v55").reltol, 1e-5);
+    EXPECT_EQ(load(withCorner("reltol = 1e-6\n"), "sky130hd").corner("tt_n40C_1v55").reltol, 1e-6);
+    EXPECT_EQ(load(withCorner("reltol = 1e-5\n"), "sky130hd").corner("tt_n40C_1v55").reltol, 1e-5);
     for (const std::string bad : {"reltol = 1.1e-5\n", "reltol = 0.0\n", "reltol = -1e-6\n", "reltol = \"1e-6\"\n"})
         EXPECT_THROW(load(withCorner(bad), "sky130hd"), KitError) << bad;
+    std::ofstream(folder / "kits" / "sky130hd.toml")
+        << kitText << "\n[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25\ngroup = \"extra\"\n";
+    EXPECT_THROW(load(folder.string(), "sky130hd"), KitError);
     std::filesystem::remove_all(folder);
 }

@@ -387,6 +387,8 @@ TEST(ReadAnchor, LaterCornerJobWithoutItsAnchorFailsBeforeSimulating) {
             EXPECT_NE(std::string(error.what()).find(anchorModel), std::string::npos) << error.what();
         }
         EXPECT_FALSE(fs::exists(folder.path / "runs")) << "the job simulated before reading its anchor";
-        EXPECT_FALSE(fs::exists(folder.path / "sky130hd/plain/ss_125C_1v62"));
+        // no model, only the record that the job did not finish
+        EXPECT_FALSE(fs::exists(job::modelPath(job)));
+        EXPECT_TRUE(fs::exists(job::failurePath(job)));
     }
 }

@@ -222,6 +222,8 @@ TEST(Report, ModelFiguresAgainstHandCalculation) {
     EXPECT_EQ(model.units, 3);
     EXPECT_EQ(model.transients, 40);
     EXPECT_EQ(model.convergenceRuns, 4);
+    EXPECT_DOUBLE_EQ(model.halfStepSeconds, 1.0);   // 0.25 + 0.5 + 0.25
+    EXPECT_DOUBLE_EQ(model.tightSeconds, 10.5);     // on A>Y alone
     ASSERT_EQ(model.arcs.size(), 5u);
 
     const auto& first = model.arcs[0];
@@ -359,6 +361,13 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
         {"arc B>Y: field runs is not an integer", [](json& m) { m["arcs"][1]["convergence"]["runs"] = "2"; }},
         {"arc B>Y: field runs counts 3 convergence runs", [](json& m) { m["arcs"][1]["convergence"]["runs"] = 3; }},
         {"arc B>Y: field runs counts 0 convergence runs", [](json& m) { m["arcs"][1]["convergence"]["runs"] = 0; }},
+        {"arc B>Y: field runs counts 1 convergence runs against its tight record",
+         [](json& m) { m["arcs"][1]["convergence"]["tight"] = {{"seconds", 9.0}}; }},
+        {"arc A>Y: field runs counts 2 convergence runs against its tight record",
+         [](json& m) { m["arcs"][0]["convergence"]["tight"] = "not run"; }},
+        {"arc B>Y: field tight is neither a run nor a note", [](json& m) { m["arcs"][1]["convergence"]["tight"] = 9.0; }},
+        {"arc B>Y: no field seconds", [](json& m) { m["arcs"][1]["convergence"]["half_step"].erase("seconds"); }},
+        {"arc B>Y: no field half_step", [](json& m) { m["arcs"][1]["convergence"].erase("half_step"); }},
         {"arc B>Y: field prior_dropped holds no text", [](json& m) { m["arcs"][1]["prior_dropped"][0] = 1; }},
         {"arc A>Y: field prior_dropped names cell_fall of a cold unit",
          [](json& m) { m["arcs"][0]["prior_dropped"] = {"cell_fall"}; }}};
@@ -656,31 +665,33 @@ TEST(Report, MissParagraphNamesTheLaterCornerFiguresPastEachTarget) {
                     "signoff/pending carries both misses.\n\n");
 }
 
-// 35 x (20 + 5) + 89 x (30 + 5) + 1440 x 0.5 + 60 x 2 + 30 x 10 + 3 x 2 x 100 seconds and
-// 14 minutes of the plan's estimates: 14.583 + 51.917 + 12 + 2 + 14 + 5 + 10 = 109.5 CPU minutes
+// 35 x (20 + 0.5) + 89 x (30 + 0.5) + 60 x 19 + 1440 x 0.5 + 60 x 2 + 30 x 10 + 3 x 2 x 100 seconds
+// and 14 minutes of the plan's estimates: 11.958 + 45.242 + 19 + 12 + 2 + 14 + 5 + 10 = 119.2 CPU minutes
 TEST(Report, BudgetProjectionAgainstHandCalculation) {
     BudgetInputs inputs;
     inputs.anchorUnitSeconds = 20;
     inputs.laterUnitSeconds = 30;
-    inputs.convergencePerUnit = 5;
+    inputs.halfStepPerUnit = 0.5;
+    inputs.tightPerJob = 19;
     inputs.secondsPerRun = 0.5;
     inputs.loadPerJob = 2;
     inputs.signoffPerCellCorner = 10;
     inputs.secondsPerFault = 100;
     const auto budget = projectBudget(inputs);
-    ASSERT_EQ(budget.lines.size(), 9u);
-    const std::vector<double> minutes{875.0 / 60, 3115.0 / 60, 12, 2, 3, 6, 5, 5, 10};
+    ASSERT_EQ(budget.lines.size(), 10u);
+    const std::vector<double> minutes{717.5 / 60, 2714.5 / 60, 19, 12, 2, 3, 6, 5, 5, 10};
     for (std::size_t k = 0; k < minutes.size(); ++k)
         EXPECT_NEAR(budget.lines[k].cpuMinutes, minutes[k], 1e-9) << budget.lines[k].item;
     EXPECT_EQ(budget.lines[0].item, "cold units, at the anchors");
-    EXPECT_EQ(budget.lines[0].basis, "35 units at 20.0 s and 5.0 s of convergence runs");
-    EXPECT_NEAR(budget.cpuMinutes, 109.5, 1e-9);
-    EXPECT_NEAR(budget.twoCoreMinutes, 54.75, 1e-9);
+    EXPECT_EQ(budget.lines[0].basis, "35 units at 20.0 s and 0.5 s of half-step runs");
+    EXPECT_EQ(budget.lines[2].basis, "60 jobs at 19.0 s");
+    EXPECT_NEAR(budget.cpuMinutes, 717.5 / 60 + 2714.5 / 60 + 62, 1e-9);
+    EXPECT_NEAR(budget.twoCoreMinutes, budget.cpuMinutes / 2, 1e-12);
 
     // a later unit twice as dear moves only its own line
     inputs.laterUnitSeconds = 65;
-    EXPECT_NEAR(projectBudget(inputs).lines[1].cpuMinutes, 89.0 * 70 / 60, 1e-9);
-    EXPECT_NEAR(projectBudget(inputs).lines[0].cpuMinutes, 875.0 / 60, 1e-9);
+    EXPECT_NEAR(projectBudget(inputs).lines[1].cpuMinutes, 89.0 * 65.5 / 60, 1e-9);
+    EXPECT_NEAR(projectBudget(inputs).lines[0].cpuMinutes, 717.5 / 60, 1e-9);
 }
 
 TEST(Report, BudgetCostNegativeOrNotFiniteFails) {
