@@ -676,11 +676,12 @@ grid gate or the refit arithmetic.
        fall_transition 126.118 against 125.829 ps (1.14), so the whole job
        fails. 26 of the 27 release units the reader ran pass, the closest at
        0.81 of the limit.
-     - Not fixed. The release corners are not built yet, and the limit is the
-       plan's convergence limit, which stays. When they are built the deck
-       must meet it there, for example with a tighter trtol at the cold ss
-       corners.
-     - Pending ``review:tight_run_release_corners``.
+     - A corner may set a lower reltol than the deck's 1e-5, and the three
+       sky130 release corners past the limit use 1e-6. The limit stays.
+     - ``adapttables converge`` on every unit of every release corner at the
+       kit's settings: largest moves 0.30 at ss_n40C_1v62, 0.23 at
+       ff_n40C_1v98 and 0.71 at ss_100C_1v60 on sky130, and at most 0.93 on
+       IHP at 1e-5 (the method, Decks and measurement).
    * - 2
      - serious
      - The budget was not recounted for the cap of 72 and the tight run. From
@@ -885,3 +886,100 @@ candidates.
      - The job checks that the anchor model holds every unit of the cell
        before it simulates.
      - ReadAnchor.LaterCornerJobWithoutItsAnchorFailsBeforeSimulating.
+
+Review of the convergence, fault-build and corner changes
+==========================================================
+
+Four changes were reviewed once by a reader who had the method, the README,
+the code at b6d1dc1 and the committed reports. The tight run became once a
+job, a corner may set its own reltol, a failed job leaves its cell out of the
+corner, and the faults rebuild one unit. The reader built that commit, ran a
+GoogleTest probe with the job's bench for about 2 minutes of simulation, and
+ran ``write``, ``check-grids``, ``characterise`` and ``make -n`` on scratch
+build folders.
+
+The reader found no fault in how a corner's reltol reaches every run of a
+job, including the reset after a tight run and the dense-grid command. A deck
+at 1e-5 keeps its keys, and those computed at b6d1dc1 equal the keys of the
+committed grids. The tight run stays a valid reference at 1e-6, because its
+values at reltol 1e-6, 1e-7 and 1e-8 agree within 0.001 of the limit. The
+reader also found ``make corner`` failing on an unlisted left-out cell,
+``mergeUnit``, and the projection counting each item once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - 32
+     - serious
+     - The unit that settles last is not the one that moves most. On sky130
+       a2111oi_2 at tt, -40 C, 1.62 V and reltol 1e-5, the job's pick
+       C1@A1&!A2&!B1&!D1>Y moved 0.450 of the limit and passed, while
+       D1@!A1&!A2&!B1&!C1>Y moved 1.149 (fall_transition 155.2315 ps against
+       154.8748 ps) and no check saw it. Nothing tied the every-unit table of
+       the CI corners to a deck key.
+     - decks/tight_runs.txt lists the deck keys of the sixteen CI jobs whose
+       every unit is in the method's table. A job whose key is listed makes
+       the tight run once, on the unit that settles last. Any other job makes
+       it on every unit, so a new corner, a changed deck or a changed model
+       file is measured in full.
+     - TightRunKeys.ListedKeyFoundAndGarbledOrMissingFileFails. The keys
+       equal those of the models of the b5cb42d and 254d8b3 CI runs.
+   * - 33
+     - serious
+     - The projection priced the convergence runs per unit, but the tight
+       run is made once a job. At ba650b4 the tight runs took about 19 s a
+       job, so the 60 CI jobs cost about 19.7 CPU minutes where the report
+       counted 8.9, and the total was about 66 minutes on two cores, not 60.6.
+     - The projection takes the half-step runs per unit and the tight run per
+       job, both read from each unit's convergence record.
+     - Report.BudgetProjectionAgainstHandCalculation. The report of the
+       ba650b4 two-core run now gives 131.9 CPU minutes, 66.0 on two cores.
+       Pending ``review:budget_at_full_plan``.
+   * - 34
+     - minor
+     - A job ended by a signal had already removed failed.json and left the
+       earlier model.json, which ``write`` then used without remark.
+     - A job records "its job did not finish" and removes the earlier model
+       before it starts, and removes the record only after its model is in
+       place.
+     - ReadAnchor.LaterCornerJobWithoutItsAnchorFailsBeforeSimulating checks
+       that a job stopped before sampling leaves the record and no model.
+   * - 35
+     - minor
+     - A recorded failure leaves the model.json target missing, so ``make
+       check``, ``report``, ``samples`` and ``signoff`` each run the failed
+       job again (about 250 s for mux2i_1).
+     - Not fixed. A stamp target for either outcome changes every model rule
+       and the bench's dependencies, and a failure at a CI corner fails CI
+       anyway.
+     - Pending ``review:failed_job_reruns``.
+   * - 36
+     - minor
+     - The README said a left-out cell at a CI corner passes once
+       signoff/pending names it, but ``check-grids`` failed on any gridded
+       cell left out.
+     - ``check-grids`` reads a left-out cell as not written, as it reads an
+       arc whose proof missed, and ``adapttables prove`` fails on the cell
+       unless the list names it with its reason.
+     - GridChecks.CellLeftOutIsNotWrittenWhetherItsModelIsMissingOrGarbled.
+   * - 37
+     - minor
+     - The pending row ``review:tight_run_release_corners`` still said no
+       setting was chosen.
+     - The row is gone. Every unit of every release corner moves by less than
+       the limit at the kit's settings (the method, Decks and measurement).
+     - ``adapttables converge`` on every cell of the release corners.
+   * - 38
+     - minor
+     - ``write`` and ``prove`` accept a model that holds a unit rebuilt alone,
+       so ``make rebuild-one`` in the main build folder leaves a merged model
+       that ``make libraries`` and ``make samples`` use.
+     - Not fixed. signoff runs its faults in a copy of the tree, so CI is not
+       affected.
+     - Pending ``review:merged_model_written``.

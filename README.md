@@ -48,7 +48,7 @@ One command builds it from a clean build folder. It characterises every cell at 
 
 At b5256ce, `make -j 2 corner KIT=ihp-sg13g2 CORNER=typ_1p20V_m40C NPROC=2` from an empty build folder took 17 min 32 s with the build of the binaries, on a machine busy with other jobs, and wrote and proved all four cells (PROVE PASS, 2880 table lookups, 0 misses).
 
-A cell whose job fails, for example on a convergence run that moves a value by more than 0.2% or 0.05 ps, records the reason in failed.json next to where its model would be. The rest of the corner is still written, and `adapttables write` names the cell as left out with that reason. `adapttables prove` then fails on the cell unless signoff/pending has a row `prove:KIT/plain/CORNER/CELL` whose reason holds that text, as for a missed arc, so a left-out cell at a CI corner fails CI until the list names it. A corner may set `reltol` below the deck's 1e-5 where the tight convergence run needs it. Three sky130 release corners use 1e-6, and `adapttables converge` on a new corner's cells shows whether it needs that too. A corner below -40 C or above 125 C is written with a Liberty comment, and `adapttables write` prints that it is model extrapolation.
+A cell whose job fails, for example on a convergence run that moves a value by more than 0.2% or 0.05 ps, records the reason in failed.json next to where its model would be. The rest of the corner is still written, and `adapttables write` names the cell as left out with that reason. `adapttables prove` then fails on the cell unless signoff/pending has a row `prove:KIT/plain/CORNER/CELL` whose reason holds that text, as for a missed arc, so a left-out cell at a CI corner fails CI until the list names it. A corner may set `reltol` below the deck's 1e-5 where the tight convergence run needs it. Three sky130 release corners and two extra ones use 1e-6, and `adapttables converge` on a new corner's cells shows whether it needs that too. A corner below -40 C or above 125 C is written with a Liberty comment, and `adapttables write` prints that it is model extrapolation.
 
 ## Batch runs
 

@@ -21,7 +21,7 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 | maximum step | ramp / 20 | |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
 
-Two more runs check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. Every unit's centre sample is run again at half the maximum step, for both delays. One unit of each job then has its sample at the slowest slew and smallest load run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. That unit is the one whose output settles last at that sample (the larger of delay plus transition over the two edges, read from the deck's own values), and `adapttables characterise --tight-run-on-every-unit` makes the tight run on every unit. Each unit's record in model.json gives its half-step run, its settle time, and either its tight run or the unit that made it, and `runs` counts the convergence runs made on it. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
+Two more runs check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. Every unit's centre sample is run again at half the maximum step, for both delays. One unit of each job then has its sample at the slowest slew and smallest load run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. That unit is the one whose output settles last at that sample (the larger of delay plus transition over the two edges, read from the deck's own values). This holds only for a job whose deck key is listed in decks/tight_runs.txt, which holds the keys of the sixteen CI jobs whose every unit is in the table below. Any other job makes the tight run on every unit, and so does `adapttables characterise --tight-run-on-every-unit`. A new corner, a changed deck or a changed model file is therefore measured on every unit until its keys are listed with a new table. Each unit's record in model.json gives its half-step run, its settle time, and either its tight run or the unit that made it, and `runs` counts the convergence runs made on it. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
 
 The tight run costs nearly all of the checking. In one job of IHP mux2_1 at typ_1p20V_25C the tight run took 33.0 s and a half-step run 0.3 s, and in sky130 xor2_1 at tt_025C_1v80 9.2 s and 0.2 s (jobs run at aa99318 with this change applied, three at once on an 8-core machine). With the tight run on every unit, the two-core run of .ci/time on a clone of b5cb42d spent 1121 s of its 3096 s of simulation on the two checks, 14.8 s a unit. With the tight run once a job, the two-core run on a clone of ba650b4 spent 327 s of 2930 s, 4.3 s a unit.
 
@@ -61,7 +61,16 @@ At the corners outside CI the deck does not yet meet the limit everywhere. `adap
 | ihp-sg13g2 | slow_1p08V_125C | 0.93 | a21oi_1 B1@!A1&!A2>Y | 0.20 |
 | ihp-sg13g2 | typ_1p10V_85C | 0.89 | mux2_1 S@!A0&A1>X | 0.18 |
 
-The reltol 1e-6 column names no unit, because its largest move can lie on another one. At ss_100C_1v60 the worst value is a cell_fall of -3.45 ps against -3.58 ps in the tight run, where the 0.05 ps floor of the limit applies. On tt at -40 C the same probe read mux2i_1 A0@A1&!S>Y at 1.02 of the limit at 1.60 V and a2111oi_2 D1@!A1&!A2&!B1&!C1>Y at 1.15 at 1.62 V. In cold jobs of xor2_1 at each kit's anchor, run four at once on one core each, reltol 1e-6 cost 0.414 s a run against 0.345 s on sky130 and 0.634 s against 0.500 s on IHP. A corner entry may therefore set `reltol`, which is 1e-5 unless set and may only be lower. The deck of a corner at 1e-5 keeps the text, and so the cache keys and grids, it had before the setting existed. The three sky130 corners above the limit are set to 1e-6 and every other corner stays at 1e-5, because there every unit moved by less than the limit. A new corner starts at 1e-5, and `adapttables converge` on its cells tells whether it needs 1e-6. A cell whose tight run misses is left out of the corner's library with that reason.
+The reltol 1e-6 column names no unit, because its largest move can lie on another one. At ss_100C_1v60 the worst value is a cell_fall of -3.45 ps against -3.58 ps in the tight run, where the 0.05 ps floor of the limit applies. On tt at -40 C the same probe read mux2i_1 A0@A1&!S>Y at 1.02 of the limit at 1.60 V and a2111oi_2 D1@!A1&!A2&!B1&!C1>Y at 1.15 at 1.62 V. In cold jobs of xor2_1 at each kit's anchor, run four at once on one core each, reltol 1e-6 cost 0.414 s a run against 0.345 s on sky130 and 0.634 s against 0.500 s on IHP. At 125 C, on the sections that no CI or release corner covers at that temperature, the same probe at b2af72b with the deck's settings gave these largest moves:
+
+| Kit | Corner | Deck, reltol 1e-5 | Unit | Kit's setting |
+|---|---|---|---|---|
+| sky130hd | tt_125C_1v80 | 0.86 | a2111oi_2 C1@!A1&!A2&!B1&!D1>Y | 1e-5 |
+| sky130hd | ff_125C_1v98 | 1.25 | a2111oi_2 A2@A1&!B1&!C1&!D1>Y | 1e-6, largest move 0.28 |
+| ihp-sg13g2 | typ_1p20V_125C | 0.94 | mux2_1 A0@!A1&!S>X | 1e-5 |
+| ihp-sg13g2 | fast_1p32V_125C | 0.69 | mux2_1 S@A0&!A1>X | 1e-5 |
+
+A corner entry may therefore set `reltol`, which is 1e-5 unless set and may only be lower. The deck of a corner at 1e-5 keeps the text, and so the cache keys and grids, it had before the setting existed. Every corner where a unit moved past the limit at 1e-5 is set to 1e-6, which on sky130 is three release corners and the extra corners tt_n40C_1v60 and ff_125C_1v98. Every other corner stays at 1e-5, because there every unit moved by less than the limit. A new corner starts at 1e-5, and `adapttables converge` on its cells tells whether it needs 1e-6. A cell whose tight run misses is left out of the corner's library with that reason. Measured again with the kit's reltol in the deck itself (adapttables converge built from b6d1dc1 and then b2af72b, whose probe is the same), the three corners gave the same largest moves as the probe with the tolerances given to it: 0.30 at ss_n40C_1v62 (clkinv_8 A>Y), 0.23 at ff_n40C_1v98 and 0.71 at ss_100C_1v60. The extra corner tt_n40C_1v60, at reltol 1e-6, moved mux2i_1 A0@A1&!S>Y by 0.25 (rise_transition 227.029 ps against 226.916 ps) and a2111oi_2 D1@!A1&!A2&!B1&!C1>Y by 0.27 (fall_transition 156.187 ps against 156.101 ps). At 1e-5 these two units had moved by 1.02 and 1.17 there.
 
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 

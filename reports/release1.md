@@ -205,12 +205,13 @@ Shared evenly over two cores, the jobs' simulation and model loads take at least
 
 ## Budget at the full plan
 
-The CI counts of the plan (AdaptTables architecture, Budgets) at the costs measured in this build: the mean seconds of a unit's samples, proof points and calibration run at the anchors and at the later corners, the mean convergence seconds a unit, the seconds a run, a job's model load, signoff's check seconds over the cell-corners it judged, and the faults check's seconds over its faults. Signoff and fault times are wall times of the same run.
+The CI counts of the plan (AdaptTables architecture, Budgets) at the costs measured in this build: the mean seconds of a unit's samples, proof points and calibration run at the anchors and at the later corners, the mean seconds of a unit's half-step run and of a job's tight run, which is made once a job where its deck key is listed, the seconds a run, a job's model load, signoff's check seconds over the cell-corners it judged, and the faults check's seconds over its faults. Signoff and fault times are wall times of the same run.
 
 | Item | Basis | CPU minutes |
 |---|---|---|
-| cold units, at the anchors | 35 units at 31.0 s and 4.3 s of convergence runs | 20.6 |
-| units with a prior | 89 units at 37.5 s and 4.3 s of convergence runs | 62.0 |
+| cold units, at the anchors | 35 units at 31.0 s and 0.3 s of half-step runs | 18.3 |
+| units with a prior | 89 units at 37.5 s and 0.3 s of half-step runs | 56.2 |
+| tight convergence runs | 60 jobs at 18.8 s | 18.8 |
 | constraint tables | 1440 runs, not built, at 0.44 s a run | 10.6 |
 | model loads | 60 jobs at 4.3 s | 4.3 |
 | leakage | not built, the plan's estimate | 3.0 |
@@ -218,9 +219,9 @@ The CI counts of the plan (AdaptTables architecture, Budgets) at the costs measu
 | build and apt packages | the plan's estimate, not timed apart in CI | 5.0 |
 | signoff on three configurations | 30 cell-corners at 7.3 s | 3.7 |
 | faults | 3 at 61.5 s of two-core wall time, counted on both cores | 6.2 |
-| total | | 121.3 |
+| total | | 131.9 |
 
-That is 60.6 minutes on two cores, which does not fit the 60 minutes CI may take and does not fit the 45 the plan aims for.
+That is 66.0 minutes on two cores, which does not fit the 60 minutes CI may take and does not fit the 45 the plan aims for.
 
 ## CI time
 
