@@ -842,14 +842,9 @@ json characterise(const Job& job, const CharacteriseOptions& options) {
     // an earlier model for a unit rebuilt alone
     json earlier;
     if (!options.unit.empty()) {
-        std::ifstream in(modelPath(job));
-        if (!in) throw std::runtime_error("--unit rebuilds into the cell's earlier model, and there is none at " +
-                                          modelPath(job));
-        try {
-            earlier = json::parse(in);
-        } catch (const std::exception& error) {
-            throw std::runtime_error(modelPath(job) + ": " + error.what());
-        }
+        auto read = readCellModel(job);
+        if (!read.present) throw std::runtime_error("--unit rebuilds into the cell's earlier model, but " + read.reason);
+        earlier = std::move(read.model);
     }
     const auto units = options.unit.empty() ? cellUnits(cell) : std::vector<Unit>{findUnit(cell, options.unit)};
 
