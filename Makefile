@@ -19,7 +19,7 @@ export CCACHE_DIR := $(abspath $(BUILD))/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 CMAKE_CONFIGURE := cmake -S . -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending study study-sampling unit recheck signoff check samples bench report ci-time rebuild-one corner corner-library clean
+.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending check-sta check-sta-cases study study-sampling unit recheck signoff check samples bench report ci-time rebuild-one corner corner-library clean
 .DELETE_ON_ERROR:
 
 all: deps
@@ -47,7 +47,7 @@ $(BUILD)/jobs.mk: $(ADAPT) $(MODEL_INPUTS)
 
 ifneq ($(CORNER_RULES),)
 include $(CORNER_RULES)
-else ifneq ($(filter-out all deps clean rebuild-one ci-time study study-sampling corner,$(or $(MAKECMDGOALS),all)),)
+else ifneq ($(filter-out all deps clean rebuild-one ci-time study study-sampling corner check-sta-cases,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
@@ -98,7 +98,23 @@ signoff: $(LIBRARIES)
 check-pending: $(ADAPT)
 	$(ADAPT) check-pending --pending signoff/pending --configs signoff
 
-check: unit check-pending prove recheck check-grids signoff
+# every listed arc of each library, as OpenSTA links it
+STA_ARCS := sta -no_init -no_splash -exit sta/arcs.tcl
+
+check-sta: $(LIBRARIES)
+	@test -n "$(LIBRARIES)" || { echo "check-sta has no library to read"; exit 1; }
+	@mkdir -p $(BUILD)/sta
+	@status=0; for lib in $(LIBRARIES); do \
+	  lib_dir=$$(dirname $$lib); kit=$$(basename $$(dirname $$lib_dir)); \
+	  out=$(BUILD)/sta/$$kit-$$(basename $$lib_dir)-$$(basename $$lib .lib).out; \
+	  ARCS_LIBERTY=$$lib ARCS_LIST=sta/$$kit.arcs $(STA_ARCS) > $$out 2>&1 || status=1; \
+	  grep -v '^edge ' $$out; \
+	done; exit $$status
+
+check-sta-cases:
+	sta/cases.sh
+
+check: unit check-pending check-sta-cases prove recheck check-grids check-sta signoff
 
 # committed Liberty samples
 samples: $(LIBRARIES)

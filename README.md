@@ -19,7 +19,7 @@ The main job installs what is missing, builds, characterises the CI corners and 
 
     make
 
-The tests run the unit tests, prove every written table with `adapttables prove`, recompute one proof point per kit from the four surrounding table entries and with a second ngspice deck, check one pin capacitance per kit the same way, look every written table of the gridded units up at every node of its dense grid with `adapttables check-grids`, fail on any row of signoff/pending that waives arcs, reference or faults of a configuration with a library (`adapttables check-pending`), and run `signoff run` on each configuration in signoff/:
+The tests run the unit tests, prove every written table with `adapttables prove`, recompute one proof point per kit from the four surrounding table entries and with a second ngspice deck, check one pin capacitance per kit the same way, look every written table of the gridded units up at every node of its dense grid with `adapttables check-grids`, fail on any row of signoff/pending that waives arcs, reference or faults of a configuration with a library (`adapttables check-pending`), read every written library into OpenSTA and fail on a timing arc of its kit's list that OpenSTA does not report (`make check-sta`, see Timing arcs in OpenSTA), and run `signoff run` on each configuration in signoff/:
 
     make check
 
@@ -69,6 +69,20 @@ run_line.sh runs line `$SLURM_ARRAY_TASK_ID` of its file and fails when there is
 
 If an anchor job fails, Slurm does not start the later array.
 
+## Timing arcs in OpenSTA
+
+`make check-sta` reads each written library into OpenSTA with sta/arcs.tcl, links a netlist of one instance per listed cell and compares the timing edges OpenSTA builds with the kit's list of expected arcs, sta/sky130hd.arcs or sta/ihp-sg13g2.arcs. A list line names the cell, the from pin, the to pin and the Liberty timing type (`combinational`, `three_state_enable` or `three_state_disable`), for example:
+
+    sky130_fd_sc_hd__ebufn_4 TE_B Z three_state_disable
+
+The script prints a line for every edge OpenSTA reports on the listed cells, with OpenSTA's name for its role (`tristate enable` and `tristate disable` for the three-state arcs), a line for each listed arc it did not find, and a last line of `ARCS PASS` or `ARCS FAIL` with the counts. It fails on a library that OpenSTA does not read, a listed cell that the library does not hold, and a list that is empty or has a line it cannot read. Every input-to-output pair of a cell's function in cells/KIT.toml has a line, so a cell added there needs its lines in the list too. Arcs that OpenSTA reports beyond the list are printed and do not fail the check.
+
+The script takes its two files from the environment, because OpenSTA passes no arguments to its command file:
+
+    ARCS_LIBERTY=build/lib/sky130hd/plain/tt_025C_1v80.lib ARCS_LIST=sta/sky130hd.arcs sta -no_init -no_splash -exit sta/arcs.tcl
+
+`make check-sta-cases` runs it on the made-up libraries and lists in tests/cases/sta. The complete library must pass, the copy without its three_state_disable group must fail naming that arc, and a garbled, empty or missing list, a missing or unreadable library and an absent cell must each fail.
+
 ## Sign-off
 
 The project's sign-off is the machine's `signoff` command. The configurations are signoff/sky130hd.toml, signoff/ihp-sg13g2.toml and signoff/sky130hd-extracted.toml, each including its locked limits, which are copied unchanged from the shared lock (without its pending list) and never edited. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
@@ -91,4 +105,6 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | `adapttables jobs --list anchor` or `--list later` | prints only that list, bare commands, for a job array; any other list fails |
 | `adapttables bench --kit K --corner C --cell X --unit U --out FILE` | runs one unit on the kit's own grid of the cell and through the job's loop with its prior, each in an empty build folder under build/bench, looks both up at every node of the unit's dense grid and writes FILE; fails on a stale or missing grid, a missing anchor model or a unit the cell does not have |
 | `make bench` | runs `adapttables bench` once a kit, on sky130 clkinv_8 A>Y at ss_125C_1v62 and IHP buf_8 A>X at slow_1p08V_m40C, into build/bench/KIT.json |
+| `make check-sta` | reads every library of the CI corners into OpenSTA with sta/arcs.tcl and its kit's list sta/KIT.arcs, and fails on a listed arc that OpenSTA does not report; the output of each library is in build/sta |
+| `make check-sta-cases` | runs sta/arcs.tcl on the made-up libraries and lists in tests/cases/sta, each of which must pass or fail as sta/cases.sh expects |
 | `adapttables report` | writes reports/release1.md from the models and the bench files (`--bench DIR`, default build/bench) |
