@@ -18,10 +18,8 @@ using spice::number;
 
 namespace {
 
-// settling checks and window sizing
-constexpr double kSettleFraction = 0.02;
+// window sizing
 constexpr double kParasiticLoad = 5e-15;
-constexpr double kLeadTime = 50e-12;
 constexpr int kWindowRetries = 3;
 
 double clock() {
@@ -86,6 +84,7 @@ Bench::Bench(const std::string& root, const std::string& buildFolder, const kit:
         supplies += "v" + supply.pin + " " + supply.pin + " 0 " + number(supply.high ? corner.vdd : 0.0) + "\n";
     for (const auto& input : cell.inputs) inputs += "v" + input + " " + input + " 0 pwl(0 0 1 0)\n";
     for (const auto& output : cell.outputs) loads += "cload_" + output + " " + output + " 0 1f\n";
+    for (const auto& [output, expression] : cell.threeState) loads += bench::fixtureLines(output);
     for (const auto& port : ports_) {
         bool known = std::find(cell.inputs.begin(), cell.inputs.end(), port) != cell.inputs.end() ||
                      std::find(cell.outputs.begin(), cell.outputs.end(), port) != cell.outputs.end();
@@ -134,102 +133,49 @@ void Bench::finish() {
 }
 
 Bench::Plan Bench::plan(const Unit& unit, const Point& point, const Accuracy& accuracy, double windowScale) const {
-    Plan plan;
-    plan.rampRise = header_.rampForSlew(point.slew, true);
-    plan.rampFall = header_.rampForSlew(point.slew, false);
-    const auto drive = drive_.find(unit.label());
-    if (drive == drive_.end()) throw std::logic_error("unit " + unit.label() + " measured before calibration");
-    const double ramp = std::max(plan.rampRise, plan.rampFall);
-    const double window = windowScale * (2 * ramp + 2.5 * drive->second * (point.load + kParasiticLoad) + 200e-12);
-    plan.riseStart = kLeadTime;
-    plan.fallStart = plan.riseStart + plan.rampRise + window;
-    plan.stop = plan.fallStart + plan.rampFall + window;
-    const double step =
-        accuracy.step > 0 ? accuracy.step : accuracy.stepScale * std::min(plan.rampRise, plan.rampFall) / 20;
+    const auto& stimulus = bench::stimulusFor(unit.kind);
+    bench::Timing timing;
+    timing.rampRise = header_.rampForSlew(point.slew, true);
+    timing.rampFall = header_.rampForSlew(point.slew, false);
+    const double ramp = std::max(timing.rampRise, timing.rampFall);
+    double settling = 0;
+    if (stimulus.windowFactor() > 0) {
+        const auto drive = drive_.find(unit.label());
+        if (drive == drive_.end()) throw std::logic_error("unit " + unit.label() + " measured before calibration");
+        settling = stimulus.windowFactor() * drive->second * (point.load + kParasiticLoad);
+    }
+    timing.window = windowScale * (2 * ramp + settling + 200e-12);
+    const double step = accuracy.step > 0 ? accuracy.step
+                                          : accuracy.stepScale * std::min(timing.rampRise, timing.rampFall) / 20;
 
-    const double vdd = corner_.vdd;
+    Plan plan;
+    plan.schedule = stimulus.schedule({header_, cell_, corner_.vdd}, unit, point, timing);
     std::ostringstream text;
     text << "option temp=" << spice::temperatureText(corner_.temp) << "\n";
     if (accuracy.tight) text << "option " << kTightTolerances << "\n";
     if (!accuracy.tolerances.empty()) text << "option " << accuracy.tolerances << "\n";
-    for (const auto& input : cell_.inputs) {
-        if (input == unit.state.pin) {
-            text << "alter @v" << input << "[pwl] = [ 0 0 " << number(plan.riseStart) << " 0 "
-                 << number(plan.riseStart + plan.rampRise) << " " << number(vdd) << " " << number(plan.fallStart)
-                 << " " << number(vdd) << " " << number(plan.fallStart + plan.rampFall) << " 0 ]\n";
-            continue;
-        }
-        bool level = false;
-        for (const auto& [name, value] : unit.state.others)
-            if (name == input) level = value;
-        const std::string v = number(level ? vdd : 0.0);
-        text << "alter @v" << input << "[pwl] = [ 0 " << v << " 1 " << v << " ]\n";
-    }
-    for (const auto& output : cell_.outputs)
-        text << "alter cload_" << output << " = " << number(output == unit.output ? point.load : 1e-15) << "\n";
-    text << "tran " << number(step) << " " << number(plan.stop) << " 0 " << number(step) << "\n";
-    text << "wrdata wave.txt v(" << unit.state.pin << ") v(" << unit.output << ") i(v" << unit.state.pin
-         << ") v(tsense)\n";
+    text << plan.schedule.sources;
+    text << "tran " << number(step) << " " << number(plan.schedule.stop) << " 0 " << number(step) << "\n";
+    text << "wrdata wave.txt";
+    for (const auto& probe : plan.schedule.probes) text << " " << probe;
+    text << "\n";
     if (accuracy.tight || !accuracy.tolerances.empty()) text << "option " << tolerances_ << "\n";
     plan.text = text.str();
     return plan;
 }
 
 Values Bench::evaluate(const Unit& unit, const Plan& plan, const std::string& waveFile, bool& settled) const {
-    const auto wave = measure::readWrdata(waveFile, 4);
-    const auto& output = wave.column(1);
-    const auto& current = wave.column(2);
-    const double vdd = corner_.vdd;
-
-    Values values;
-    values["temperature"] = wave.column(3).front();
-    checkTemperature(values["temperature"], spice::temperatureText(corner_.temp));
-
-    // Settling checks
-    auto atTime = [&](double t) {
-        std::size_t i = 0;
-        while (i + 1 < wave.time.size() && wave.time[i + 1] <= t) ++i;
-        return output[i];
-    };
-    const bool startHigh = !unit.state.positive;
-    auto near = [&](double v, bool high) { return std::fabs(v - (high ? vdd : 0.0)) <= kSettleFraction * vdd; };
-    if (!near(atTime(plan.riseStart), startHigh))
-        throw measure::MeasureError(unit.label() + ": output not at its starting rail before the first edge");
-    settled = near(atTime(plan.fallStart), !startHigh) && near(output.back(), startHigh);
-    if (!settled) return values;
-
-    // Rising then falling edge
-    const bool firstOutputRising = unit.state.positive;
-    auto thresholds = [&](bool inputRising, bool outputRising) {
-        measure::Thresholds t;
-        t.input = inputRising ? header_.inputRise : header_.inputFall;
-        t.output = outputRising ? header_.outputRise : header_.outputFall;
-        t.slewLower = outputRising ? header_.slewLowerRise : header_.slewLowerFall;
-        t.slewUpper = outputRising ? header_.slewUpperRise : header_.slewUpperFall;
-        t.derate = header_.slewDerate;
-        return t;
-    };
-    const auto first = measure::measureEdge(wave, 0, 1, true, firstOutputRising, 0.0, vdd,
-                                            thresholds(true, firstOutputRising), plan.riseStart * 0.5,
-                                            plan.fallStart);
-    const auto second = measure::measureEdge(wave, 0, 1, false, !firstOutputRising, 0.0, vdd,
-                                             thresholds(false, !firstOutputRising), plan.fallStart, plan.stop);
-    const auto& rising = firstOutputRising ? first : second;
-    const auto& falling = firstOutputRising ? second : first;
-    values["cell_rise"] = rising.delay;
-    values["rise_transition"] = rising.transition;
-    values["cell_fall"] = falling.delay;
-    values["fall_transition"] = falling.transition;
-
-    // Input charge as capacitance
-    const double riseCharge = -measure::integrate(wave.time, current, plan.riseStart, plan.fallStart);
-    const double fallCharge = measure::integrate(wave.time, current, plan.fallStart, std::min(plan.stop, wave.time.back()));
-    values["rise_capacitance"] = riseCharge / vdd;
-    values["fall_capacitance"] = fallCharge / vdd;
+    const auto& probes = plan.schedule.probes;
+    const auto wave = measure::readWrdata(waveFile, probes.size());
+    const double temperature = wave.column(probes.size() - 1).front();
+    checkTemperature(temperature, spice::temperatureText(corner_.temp));
+    auto values = bench::stimulusFor(unit.kind).evaluate({header_, cell_, corner_.vdd}, unit, plan.schedule, wave,
+                                                        settled);
+    values["temperature"] = temperature;
     return values;
 }
 
-std::vector<std::map<std::string, double>> Bench::operatingPoints(const std::vector<logic::Assignment>& states) {
+std::vector<std::map<std::string, double>> Bench::operatingPoints(const std::vector<DcState>& states) {
     std::vector<std::map<std::string, double>> results(states.size());
     std::vector<std::string> texts(states.size()), keys(states.size());
     std::vector<std::size_t> run;
@@ -237,11 +183,14 @@ std::vector<std::map<std::string, double>> Bench::operatingPoints(const std::vec
         std::ostringstream text;
         text << "option temp=" << spice::temperatureText(corner_.temp) << "\n";
         for (const auto& input : cell_.inputs) {
-            const auto level = states[i].find(input);
-            if (level == states[i].end()) throw std::logic_error("input state without " + input);
+            const auto level = states[i].inputs.find(input);
+            if (level == states[i].inputs.end()) throw std::logic_error("input state without " + input);
             const std::string v = number(level->second ? corner_.vdd : 0.0);
             text << "alter @v" << input << "[pwl] = [ 0 " << v << " 1 " << v << " ]\n";
         }
+        for (const auto& [output, expression] : cell_.threeState)
+            text << (states[i].pull < 0 ? bench::fixtureSetting(output, 0, 0)
+                                        : bench::fixtureSetting(output, bench::kFloatConductance, states[i].pull));
         text << "op\n";
         for (const auto& output : cell_.outputs) text << "print v(" << output << ")\n";
         texts[i] = text.str();

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "bench/stimulus.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
 #include "logic/expr.h"
@@ -14,19 +15,16 @@
 
 namespace adapt::job {
 
-// Related pin state and output
-struct Unit {
-    std::string output;
-    logic::SideState state;
-    std::string label() const { return state.label() + ">" + output; }
-};
+using bench::Kind;
+using bench::Point;
+using bench::Unit;
+using bench::Values;
 
-// Delays and transitions are in seconds, capacitances in farads, temperature in C.
-using Values = std::map<std::string, double>;
-
-struct Point {
-    double slew = 0;
-    double load = 0;
+// One operating point: the inputs, and the rail in volts that a floating output is pulled to
+// through 1 MOhm (negative for every fixture open)
+struct DcState {
+    logic::Assignment inputs;
+    double pull = -1;
 };
 
 // Step and tolerance overrides
@@ -74,7 +72,7 @@ public:
     std::vector<Values> measure(const Unit& unit, const std::vector<Point>& points, const Accuracy& accuracy = {});
 
     // DC output voltages per state
-    std::vector<std::map<std::string, double>> operatingPoints(const std::vector<logic::Assignment>& states);
+    std::vector<std::map<std::string, double>> operatingPoints(const std::vector<DcState>& states);
 
     // Checks ngspice ran single-threaded
     void finish();
@@ -90,8 +88,7 @@ public:
 private:
     struct Plan {
         std::string text;        // with canonical wave.txt
-        double rampRise = 0, rampFall = 0;
-        double riseStart = 0, fallStart = 0, stop = 0;
+        bench::Schedule schedule;
     };
     Plan plan(const Unit& unit, const Point& point, const Accuracy& accuracy, double windowScale) const;
     Values evaluate(const Unit& unit, const Plan& plan, const std::string& waveFile, bool& settled) const;

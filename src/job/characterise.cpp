@@ -68,7 +68,27 @@ std::vector<Unit> cellUnits(const kit::Cell& cell) {
     for (const auto& output : cell.outputs) {
         const auto function = logic::Expr::parse(cell.functions.at(output));
         for (const auto& pin : cell.inputs)
-            for (const auto& state : logic::sideStates(function, pin, cell.inputs)) units.push_back({output, state});
+            for (const auto& state : logic::sideStates(function, pin, cell.inputs)) {
+                // no data arc where the output floats
+                logic::Assignment values(state.others.begin(), state.others.end());
+                bool driven = true;
+                for (bool level : {false, true}) {
+                    values[pin] = level;
+                    driven = driven && !bench::floats(cell, output, values);
+                }
+                if (driven) units.push_back({output, state, Kind::combinational});
+            }
+
+        // Enable, then disable, from the three_state pin
+        const auto found = cell.threeState.find(output);
+        if (found == cell.threeState.end()) continue;
+        logic::SideState state;
+        state.pin = logic::Expr::parse(found->second).variables().front();
+        const bool on = bench::enablingLevel(cell, output, state.pin);
+        state.positive = on;
+        units.push_back({output, state, Kind::enable});
+        state.positive = !on;
+        units.push_back({output, state, Kind::disable});
     }
     return units;
 }
@@ -99,13 +119,20 @@ std::vector<logic::Assignment> inputStates(const kit::Cell& cell) {
 }
 
 std::string functionMismatch(const kit::Cell& cell, const logic::Assignment& state,
-                             const std::map<std::string, double>& voltages, double vdd) {
+                             const std::map<std::string, double>& voltages, double vdd, double pull) {
     std::string vector;
     for (const auto& input : cell.inputs) vector += input + "=" + (state.at(input) ? "1 " : "0 ");
     for (const auto& output : cell.outputs) {
         const auto found = voltages.find(output);
         if (found == voltages.end() || !std::isfinite(found->second))
             return cell.name + " " + vector + ": no voltage for " + output;
+        if (bench::floats(cell, output, state)) {
+            if (pull < 0) return cell.name + " " + vector + ": " + output + " floats, and no pull told it from driven";
+            if (std::fabs(found->second - pull) > 0.1 * vdd)
+                return cell.name + " " + vector + ": " + output + " sits at " + spice::number(found->second) +
+                       " V under a 1 MOhm pull to " + spice::number(pull) + " V, so it is driven where it must float";
+            continue;
+        }
         const bool high = logic::Expr::parse(cell.functions.at(output)).eval(state);
         const double rail = high ? vdd : 0.0;
         if (std::fabs(found->second - rail) > 0.1 * vdd)
@@ -654,9 +681,10 @@ json arcJson(const Arc& arc, const model::Domain& domain) {
     const Unit& unit = arc.units.front();
     out["pin"] = unit.state.pin;
     out["output"] = unit.output;
-    out["sense"] = unit.state.positive ? "positive_unate" : "negative_unate";
-    out["when"] = arc.isDefault ? "" : unit.state.when();
-    out["sdf_cond"] = arc.isDefault ? "" : unit.state.sdfCond();
+    out["sense"] = unit.sense();
+    out["timing_type"] = unit.timingType();
+    out["when"] = arc.isDefault ? "" : unit.when();
+    out["sdf_cond"] = arc.isDefault ? "" : unit.sdfCond();
     json states = json::array();
     for (const auto& member : arc.units) states.push_back(member.label());
     out["states"] = states;
@@ -743,14 +771,14 @@ std::vector<Arc> buildDefaults(Characteriser& work, const std::vector<Arc>& arcs
     std::map<std::string, std::vector<const Arc*>> groups;
     for (const auto& arc : arcs) {
         const auto& unit = arc.units.front();
-        groups[unit.output + "/" + unit.state.pin + "/" + (unit.state.positive ? "pos" : "neg")].push_back(&arc);
+        groups[unit.output + "/" + unit.state.pin + "/" + unit.timingType() + "/" + unit.sense()].push_back(&arc);
     }
     std::vector<Arc> defaults;
     for (const auto& [key, members] : groups) {
         Arc arc;
         arc.isDefault = true;
         const auto& first = members.front()->units.front();
-        arc.name = first.state.pin + "~" + (first.state.positive ? "pos" : "neg") + ">" + first.output;
+        arc.name = first.defaultName();
         bool statesPassed = true;
         for (const auto* member : members) {
             arc.units.push_back(member->units.front());
@@ -781,7 +809,7 @@ std::vector<Arc> buildDefaults(Characteriser& work, const std::vector<Arc>& arcs
 }
 
 // Pin capacitance at the centre
-json pinCapacitance(const kit::Cell& cell, const std::vector<Arc>& arcs, const model::Domain& domain) {
+json pinCapacitance(Bench& bench, const kit::Cell& cell, const std::vector<Arc>& arcs, const model::Domain& domain) {
     const LatticePoint centre{model::kLattice / 2, model::kLattice / 2};
     json capacitance;
     for (const auto& pin : cell.inputs) {
@@ -799,15 +827,42 @@ json pinCapacitance(const kit::Cell& cell, const std::vector<Arc>& arcs, const m
         }
         if (!capacitance.contains(pin)) throw std::runtime_error(cell.name + ": no sensitised state for pin " + pin);
     }
+
+    // Three-state outputs with the driver off, the larger over the data states
+    for (const auto& [output, expression] : cell.threeState) {
+        const auto enable = logic::Expr::parse(expression).variables().front();
+        const bool on = bench::enablingLevel(cell, output, enable);
+        const double slew = domain.slewAt(centre.uf());
+        json record = {{"rise", 0.0}, {"fall", 0.0}, {"slew", slew}, {"driver", "off"}, {"states", json::array()}};
+        for (const auto& data : inputStates(cell)) {
+            if (data.at(enable) == on) continue;
+            Unit unit{output, {}, Kind::driverOff};
+            unit.state.pin = output;
+            for (const auto& input : cell.inputs) unit.state.others.emplace_back(input, data.at(input));
+            const auto values = bench.measure(unit, {{slew, 0}}).front();
+            const double rise = values.at("rise_capacitance"), fall = values.at("fall_capacitance");
+            record["states"].push_back({{"state", unit.state.when()}, {"rise", rise}, {"fall", fall}});
+            if (rise > record["rise"].get<double>()) record["rise"] = rise;
+            if (fall > record["fall"].get<double>()) record["fall"] = fall;
+        }
+        capacitance[output] = record;
+    }
     return capacitance;
 }
 
-// DC function check
+// DC function check, with a weak pull to each rail where an output floats
 std::size_t checkFunction(Bench& bench, const kit::Cell& cell, double vdd) {
+    std::vector<DcState> runs;
     const auto states = inputStates(cell);
-    const auto voltages = bench.operatingPoints(states);
-    for (std::size_t i = 0; i < states.size(); ++i) {
-        const auto mismatch = functionMismatch(cell, states[i], voltages[i], vdd);
+    for (const auto& state : states) {
+        bool floating = false;
+        for (const auto& output : cell.outputs) floating = floating || bench::floats(cell, output, state);
+        if (!floating) runs.push_back({state, -1});
+        else for (double pull : {0.0, vdd}) runs.push_back({state, pull});
+    }
+    const auto voltages = bench.operatingPoints(runs);
+    for (std::size_t i = 0; i < runs.size(); ++i) {
+        const auto mismatch = functionMismatch(cell, runs[i].inputs, voltages[i], vdd, runs[i].pull);
         if (!mismatch.empty()) throw std::runtime_error("DC function check: " + mismatch);
     }
     return states.size();
@@ -853,7 +908,7 @@ json characterise(const Job& job, const CharacteriseOptions& options) {
     const auto arcs = proveUnits(work, cell, units, anchor ? &*anchor : nullptr);
     const auto defaults = buildDefaults(work, arcs);
     // a unit rebuilt alone keeps the earlier pin capacitance
-    const auto capacitance = options.unit.empty() ? pinCapacitance(cell, arcs, domain.domain) : json();
+    const auto capacitance = options.unit.empty() ? pinCapacitance(bench, cell, arcs, domain.domain) : json();
     bench.finish();
 
     json out;

@@ -72,9 +72,10 @@ CellDomain cellDomain(const kit::Kit& kit, const std::string& corner, const kit:
 // First input as lowest bit
 std::vector<logic::Assignment> inputStates(const kit::Cell& cell);
 
-// Outputs within 10% of rail
+// Outputs within 10% of their rail, or of the pull's where three_state holds. pull is the rail
+// a floating output was pulled to, negative when none was.
 std::string functionMismatch(const kit::Cell& cell, const logic::Assignment& state,
-                             const std::map<std::string, double>& voltages, double vdd);
+                             const std::map<std::string, double>& voltages, double vdd, double pull = -1);
 
 // Slowest state at every point
 table::Function2 slowestOf(std::vector<table::Function2> functions);

@@ -295,19 +295,21 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
 
         // Units and defaults with grids
         struct Target {
-            std::string name, output, pin, sense, when;
+            std::string name, output, pin, type, sense, when;
             std::vector<std::string> states;
         };
         std::vector<Target> targets;
         std::map<std::string, Target> defaults;
         for (const auto& unit : cellUnits(cell)) {
-            const std::string sense = unit.state.positive ? "positive_unate" : "negative_unate";
+            const std::string sense = unit.sense(), type = unit.timingType();
             if (grids.count(unit.label()))
-                targets.push_back({unit.label(), unit.output, unit.state.pin, sense, unit.state.when(), {unit.label()}});
-            auto& group = defaults[unit.output + "/" + unit.state.pin + "/" + sense];
-            group.name = unit.state.pin + "~" + (unit.state.positive ? "pos" : "neg") + ">" + unit.output;
+                targets.push_back(
+                    {unit.label(), unit.output, unit.state.pin, type, sense, unit.when(), {unit.label()}});
+            auto& group = defaults[unit.output + "/" + unit.state.pin + "/" + type + "/" + sense];
+            group.name = unit.defaultName();
             group.output = unit.output;
             group.pin = unit.state.pin;
+            group.type = type;
             group.sense = sense;
             group.states.push_back(unit.label());
         }
@@ -322,7 +324,7 @@ std::vector<GroupCheck> gridChecks(const std::string& root, const std::string& b
             check.cell = cell.name;
             check.name = target.name;
             const auto* timing =
-                cellGroup ? findTiming(*cellGroup, target.output, target.pin, target.sense, target.when) : nullptr;
+                cellGroup ? findTiming(*cellGroup, target.output, target.pin, target.type, target.sense, target.when) : nullptr;
             if (!timing) {
                 check.missedProof = missedProof(target.name);
                 if (!check.missedProof) {

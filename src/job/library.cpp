@@ -42,6 +42,7 @@ liberty::TimingGroup timingGroup(const json& arc) {
     liberty::TimingGroup group;
     group.relatedPin = arc.at("pin");
     group.sense = arc.at("sense");
+    group.type = arc.at("timing_type");
     group.when = arc.at("when");
     group.sdfCond = arc.at("sdf_cond");
     for (const auto& quantity : kQuantities) group.tables[quantity] = tableFrom(arc.at("tables").at(quantity));
@@ -99,6 +100,8 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
                     leftOut.push_back(label);
                     continue;
                 }
+                // a unit without side inputs is its own default group, written once
+                if (std::string(kind) == "arcs" && arc.at("when").get<std::string>().empty()) continue;
                 auto group = timingGroup(arc);
                 slewMax = std::max(slewMax, group.tables.at("cell_rise").index1.back());
                 auto& limit = loadMax[arc.at("output")];
@@ -132,6 +135,14 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
             pin.name = output;
             pin.direction = "output";
             pin.function = cell.functions.at(output);
+            const auto threeState = cell.threeState.find(output);
+            if (threeState != cell.threeState.end()) {
+                pin.threeState = threeState->second;
+                const auto& charge = model.at("capacitance").at(output);
+                pin.riseCapacitance = charge.at("rise");
+                pin.fallCapacitance = charge.at("fall");
+                pin.capacitance = std::max(pin.riseCapacitance, pin.fallCapacitance);
+            }
             pin.maxCapacitance = loadMax[output];
             pin.maxTransition = slewMax;
             if (kit.pgPins) {

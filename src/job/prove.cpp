@@ -21,13 +21,17 @@ namespace fs = std::filesystem;
 using nlohmann::json;
 
 const liberty::Group* findTiming(const liberty::Group& cell, const std::string& output, const std::string& pin,
-                                 const std::string& sense, const std::string& when) {
+                                 const std::string& type, const std::string& sense, const std::string& when) {
     const auto* pinGroup = cell.child("pin", output);
     if (!pinGroup) return nullptr;
     for (const auto* timing : pinGroup->children("timing")) {
         const auto* related = timing->attribute("related_pin");
         const auto* timingSense = timing->attribute("timing_sense");
         const auto* condition = timing->attribute("when");
+        const auto* timingType = timing->attribute("timing_type");
+        const std::string typeText =
+            timingType && !timingType->values.empty() ? timingType->values[0] : "combinational";
+        if (typeText != type) continue;
         if (!related || related->values.empty() || related->values[0] != pin) continue;
         if (!timingSense || timingSense->values.empty() || timingSense->values[0] != sense) continue;
         const std::string whenText = condition && !condition->values.empty() ? condition->values[0] : "";
@@ -105,7 +109,7 @@ public:
             for (const auto& arc : model.at(kind)) {
                 const std::string name = arc.at("name");
                 const auto* timing = cellGroup ? findTiming(*cellGroup, arc.at("output"), arc.at("pin"),
-                                                            arc.at("sense"), arc.at("when"))
+                                                            arc.at("timing_type"), arc.at("sense"), arc.at("when"))
                                                : nullptr;
                 record["arcs"][name] = timing ? proveArc(run, name, arc, *timing) : unwrittenArc(cell, name, arc);
             }

@@ -23,9 +23,9 @@ struct ProveOptions {
 // Returns the number of misses
 int prove(const ProveOptions& options);
 
-// when is empty for defaults
+// when is empty for defaults; a group without timing_type is combinational
 const liberty::Group* findTiming(const liberty::Group& cell, const std::string& output, const std::string& pin,
-                                 const std::string& sense, const std::string& when);
+                                 const std::string& type, const std::string& sense, const std::string& when);
 
 // Proof point on a sample
 std::string proofOnSample(const nlohmann::json& model, const nlohmann::json& arc);

@@ -61,6 +61,22 @@ std::vector<Cell> loadCells(const std::string& root, const std::string& kitName)
                     throw KitError(where + ": function of " + output + " reads '" + variable + "', not an input");
             cell.functions[output] = *text;
         }
+        if (const auto* states = table["three_state"].as_table()) {
+            for (const auto& [key, value] : *states) {
+                const std::string output(key.str());
+                if (std::find(cell.outputs.begin(), cell.outputs.end(), output) == cell.outputs.end())
+                    throw KitError(where + ": three_state names '" + output + "', not an output");
+                auto text = value.value<std::string>();
+                if (!text) throw KitError(where + ": three_state of " + output + " is not a string");
+                const auto variables = logic::Expr::parse(*text).variables();
+                if (variables.size() != 1 ||
+                    std::find(cell.inputs.begin(), cell.inputs.end(), variables[0]) == cell.inputs.end())
+                    throw KitError(where + ": three_state of " + output + " must read one input, not \"" + *text + "\"");
+                cell.threeState[output] = *text;
+            }
+        } else if (table.contains("three_state")) {
+            throw KitError(where + ": three_state is not a table of outputs");
+        }
         if (table.contains("left_out"))
             throw KitError(where + ": left_out is gone; a cell is left out only by its own measured miss");
         if (table.contains("grids")) cell.gridCorners = strings(view["grids"], where + " grids");

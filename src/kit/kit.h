@@ -60,6 +60,7 @@ struct Cell {
     std::vector<std::string> inputs;
     std::vector<std::string> outputs;
     std::map<std::string, std::string> functions;   // output -> Liberty function
+    std::map<std::string, std::string> threeState;  // output -> Liberty three_state, true where it floats
     std::vector<double> extraLoads;                 // in farads
     std::vector<std::string> gridCorners;           // corners with dense truth grids
     bool gridEveryUnit = false;                     // else first unit per pin

@@ -210,6 +210,7 @@ private:
         out_ << "    pin (" << quote(pin.name) << ") {\n";
         simple(3, "direction", quote(pin.direction));
         if (!pin.function.empty()) simple(3, "function", quote(pin.function));
+        if (!pin.threeState.empty()) simple(3, "three_state", quote(pin.threeState));
         if (pin.capacitance > 0) capacitances(pin);
         if (pin.maxCapacitance > 0) simple(3, "max_capacitance", number(header_.cap(pin.maxCapacitance)));
         if (pin.maxTransition > 0) simple(3, "max_transition", number(header_.time(pin.maxTransition)));

@@ -24,6 +24,7 @@ struct Pin {
     std::string direction;              // input, output
     double capacitance = 0, riseCapacitance = 0, fallCapacitance = 0;   // farads, inputs
     std::string function;               // outputs only
+    std::string threeState;             // three-state outputs, with their capacitance driver off
     double maxCapacitance = 0;          // farads, outputs
     double maxTransition = 0;           // in seconds
     std::string relatedPower, relatedGround;

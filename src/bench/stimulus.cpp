@@ -1,0 +1,460 @@
+#include "bench/stimulus.h"
+
+#include <algorithm>
+#include <cmath>
+#include <optional>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/deck.h"
+
+namespace adapt::bench {
+
+using spice::number;
+
+namespace {
+
+constexpr double kLeadTime = 50e-12;
+constexpr double kSettleFraction = 0.02;
+// Data inputs change while the output is held, so their ramp is short and fixed
+constexpr double kDataRamp = 20e-12;
+constexpr double kGap = 50e-12;
+// The fixture turns on or off over this time
+constexpr double kSwitch = 1e-12;
+
+using Corners = std::vector<std::pair<double, double>>;
+
+std::string pwl(const std::string& source, const Corners& corners) {
+    std::string text = "alter @v" + source + "[pwl] = [";
+    for (const auto& [time, value] : corners) text += " " + number(time) + " " + number(value);
+    return text + " ]\n";
+}
+
+std::string level(const std::string& source, double value) { return pwl(source, {{0, value}, {1, value}}); }
+
+// A level that steps to another over ramp at time
+Corners step(double from, double to, double time, double ramp) {
+    return {{0, from}, {time, from}, {time + ramp, to}};
+}
+
+bool isThreeState(const kit::Cell& cell, const std::string& output) { return cell.threeState.count(output) > 0; }
+
+// Loads, then every fixture open
+std::string loads(const Context& context, const Unit& unit, double load) {
+    std::string text;
+    for (const auto& output : context.cell.outputs)
+        text += "alter cload_" + output + " = " + number(output == unit.output ? load : 1e-15) + "\n";
+    return text;
+}
+
+std::string openFixtures(const Context& context, const std::string& except = "") {
+    std::string text;
+    for (const auto& output : context.cell.outputs)
+        if (isThreeState(context.cell, output) && output != except) text += fixtureSetting(output, 0, 0);
+    return text;
+}
+
+double valueAt(const measure::Waveform& wave, std::size_t column, double t) {
+    std::size_t i = 0;
+    while (i + 1 < wave.time.size() && wave.time[i + 1] <= t) ++i;
+    return wave.column(column)[i];
+}
+
+bool near(double v, double target, double vdd) { return std::fabs(v - target) <= kSettleFraction * vdd; }
+
+measure::Thresholds thresholds(const liberty::Header& header, bool inputRising, bool outputRising) {
+    measure::Thresholds t;
+    t.input = inputRising ? header.inputRise : header.inputFall;
+    t.output = outputRising ? header.outputRise : header.outputFall;
+    t.slewLower = outputRising ? header.slewLowerRise : header.slewLowerFall;
+    t.slewUpper = outputRising ? header.slewUpperRise : header.slewUpperFall;
+    t.derate = header.slewDerate;
+    return t;
+}
+
+// Charge drawn from the pin's source over an edge, as capacitance
+double charge(const measure::Waveform& wave, std::size_t column, double from, double to, bool rising, double vdd) {
+    const double q = measure::integrate(wave.time, wave.column(column), from, std::min(to, wave.time.back()));
+    return (rising ? -q : q) / vdd;
+}
+
+double sideLevel(const Unit& unit, const std::string& input) {
+    for (const auto& [name, value] : unit.state.others)
+        if (name == input) return value;
+    return false;
+}
+
+std::vector<std::string> pinProbes(const Unit& unit) {
+    return {"v(" + unit.state.pin + ")", "v(" + unit.output + ")", "i(v" + unit.state.pin + ")", "v(tsense)"};
+}
+
+// The pin rises and, once the output has settled, falls again.
+class Combinational : public Stimulus {
+public:
+    Schedule schedule(const Context& context, const Unit& unit, const Point& point,
+                      const Timing& timing) const override {
+        Schedule out;
+        const double riseStart = kLeadTime;
+        const double fallStart = riseStart + timing.rampRise + timing.window;
+        out.stop = fallStart + timing.rampFall + timing.window;
+        out.marks = {{"rise", riseStart}, {"fall", fallStart}};
+
+        const double vdd = context.vdd;
+        std::ostringstream text;
+        for (const auto& input : context.cell.inputs) {
+            if (input == unit.state.pin) {
+                text << "alter @v" << input << "[pwl] = [ 0 0 " << number(riseStart) << " 0 "
+                     << number(riseStart + timing.rampRise) << " " << number(vdd) << " " << number(fallStart) << " "
+                     << number(vdd) << " " << number(fallStart + timing.rampFall) << " 0 ]\n";
+                continue;
+            }
+            const std::string v = number(sideLevel(unit, input) ? vdd : 0.0);
+            text << "alter @v" << input << "[pwl] = [ 0 " << v << " 1 " << v << " ]\n";
+        }
+        out.sources = text.str() + loads(context, unit, point.load) + openFixtures(context);
+        out.probes = pinProbes(unit);
+        return out;
+    }
+
+    Values evaluate(const Context& context, const Unit& unit, const Schedule& schedule, const measure::Waveform& wave,
+                    bool& settled) const override {
+        const double vdd = context.vdd;
+        const double riseStart = schedule.marks.at("rise"), fallStart = schedule.marks.at("fall");
+        Values values;
+        const bool startHigh = !unit.state.positive;
+        if (!near(valueAt(wave, 1, riseStart), startHigh ? vdd : 0.0, vdd))
+            throw measure::MeasureError(unit.label() + ": output not at its starting rail before the first edge");
+        settled = near(valueAt(wave, 1, fallStart), startHigh ? 0.0 : vdd, vdd) &&
+                  near(wave.column(1).back(), startHigh ? vdd : 0.0, vdd);
+        if (!settled) return values;
+
+        // Rising then falling edge
+        const bool firstOutputRising = unit.state.positive;
+        const auto first = measure::measureEdge(wave, 0, 1, true, firstOutputRising, 0.0, vdd,
+                                                thresholds(context.header, true, firstOutputRising), riseStart * 0.5,
+                                                fallStart);
+        const auto second = measure::measureEdge(wave, 0, 1, false, !firstOutputRising, 0.0, vdd,
+                                                 thresholds(context.header, false, !firstOutputRising), fallStart,
+                                                 schedule.stop);
+        const auto& rising = firstOutputRising ? first : second;
+        const auto& falling = firstOutputRising ? second : first;
+        values["cell_rise"] = rising.delay;
+        values["rise_transition"] = rising.transition;
+        values["cell_fall"] = falling.delay;
+        values["fall_transition"] = falling.transition;
+        values["rise_capacitance"] = charge(wave, 2, riseStart, fallStart, true, vdd);
+        values["fall_capacitance"] = charge(wave, 2, fallStart, schedule.stop, false, vdd);
+        return values;
+    }
+
+    double windowFactor() const override { return 2.5; }
+};
+
+// Ramp of the enable pin toward a level
+double rampTo(const Timing& timing, bool high) { return high ? timing.rampRise : timing.rampFall; }
+
+// The pin enables the output twice, first with data that drives it high and then low. Before
+// each enabling edge the fixture holds the output at the other rail and lets go as the edge
+// starts. Between them the pin disables the output again, which floats high until the fixture
+// takes it, and the data changes under the fixture.
+class Enable : public Stimulus {
+public:
+    Schedule schedule(const Context& context, const Unit& unit, const Point& point,
+                      const Timing& timing) const override {
+        const auto& pin = unit.state.pin;
+        const bool on = enablingLevel(context.cell, unit.output, pin);
+        const double toOn = rampTo(timing, on), toOff = rampTo(timing, !on);
+        const double vdd = context.vdd;
+
+        Schedule out;
+        const double first = kLeadTime;
+        const double off = first + toOn + timing.window;
+        const double hold = off + toOff + kGap;
+        const double data = hold + kSwitch + kGap;
+        const double second = data + kDataRamp + timing.window;
+        out.stop = second + toOn + timing.window;
+        out.marks = {{"first", first}, {"off", off}, {"hold", hold}, {"second", second}};
+
+        const double pinOff = on ? 0.0 : vdd, pinOn = on ? vdd : 0.0;
+        std::string text = pwl(pin, {{0, pinOff}, {first, pinOff}, {first + toOn, pinOn}, {off, pinOn},
+                                     {off + toOff, pinOff}, {second, pinOff}, {second + toOn, pinOn}});
+        const auto [high, low] = dataStates(context.cell, unit.output, pin);
+        for (const auto& input : context.cell.inputs) {
+            if (input == pin) continue;
+            const double from = high.at(input) ? vdd : 0.0, to = low.at(input) ? vdd : 0.0;
+            text += from == to ? level(input, from) : pwl(input, step(from, to, data, kDataRamp));
+        }
+        text += loads(context, unit, point.load) + openFixtures(context, unit.output);
+        text += pwl("fix_" + unit.output, step(0, vdd, off, kSwitch));
+        text += pwl("fixg_" + unit.output, {{0, kHoldConductance}, {first - kSwitch, kHoldConductance}, {first, 0},
+                                            {hold, 0}, {hold + kSwitch, kHoldConductance},
+                                            {second - kSwitch, kHoldConductance}, {second, 0}});
+        out.sources = text;
+        out.probes = pinProbes(unit);
+        return out;
+    }
+
+    Values evaluate(const Context& context, const Unit& unit, const Schedule& schedule, const measure::Waveform& wave,
+                    bool& settled) const override {
+        const double vdd = context.vdd;
+        const bool on = enablingLevel(context.cell, unit.output, unit.state.pin);
+        const double first = schedule.marks.at("first"), off = schedule.marks.at("off");
+        const double hold = schedule.marks.at("hold"), second = schedule.marks.at("second");
+        Values values;
+        if (!near(valueAt(wave, 1, first), 0.0, vdd) || !near(valueAt(wave, 1, second), vdd, vdd))
+            throw measure::MeasureError(unit.label() + ": output not held at the other rail before an enabling edge");
+        settled = near(valueAt(wave, 1, off), vdd, vdd) && near(wave.column(1).back(), 0.0, vdd);
+        if (!settled) return values;
+
+        const auto rising = measure::measureEdge(wave, 0, 1, on, true, 0.0, vdd, thresholds(context.header, on, true),
+                                                 first * 0.5, off);
+        const auto falling = measure::measureEdge(wave, 0, 1, on, false, 0.0, vdd,
+                                                  thresholds(context.header, on, false), second, schedule.stop);
+        values["cell_rise"] = rising.delay;
+        values["rise_transition"] = rising.transition;
+        values["cell_fall"] = falling.delay;
+        values["fall_transition"] = falling.transition;
+
+        // Enabling edge with the output switching, disabling edge with it let go
+        const double enabling = charge(wave, 2, first, off, on, vdd);
+        const double disabling = charge(wave, 2, off, hold, !on, vdd);
+        values["rise_capacitance"] = on ? enabling : disabling;
+        values["fall_capacitance"] = on ? disabling : enabling;
+        return values;
+    }
+
+    double windowFactor() const override { return 2.5; }
+};
+
+}  // namespace
+
+Released measureRelease(const liberty::Header& header, double vdd, const measure::Waveform& wave, bool pinRising,
+                        bool outputRising, double start, double before) {
+    const double driven = valueAt(wave, 1, start);
+    const double rail = outputRising ? vdd : 0.0;
+    const auto limits = thresholds(header, pinRising, outputRising);
+    const double input = measure::crossing(wave.time, wave.column(0), limits.input * vdd, pinRising, start * 0.5, before);
+    const double moved =
+        measure::crossing(wave.time, wave.column(1), driven + (outputRising ? 1 : -1) * kDisableMove * vdd,
+                          outputRising, start, before);
+
+    // Slew thresholds as shares of the way from the driven level to the pull's rail
+    auto at = [&](double share) {
+        return measure::crossing(wave.time, wave.column(1), driven + share * (rail - driven), outputRising, start,
+                                 before);
+    };
+    const double near = outputRising ? limits.slewLower : 1 - limits.slewUpper;
+    const double far = outputRising ? limits.slewUpper : 1 - limits.slewLower;
+    const double transition = at(far) - at(near);
+    if (!(transition > 0)) throw measure::MeasureError("released output crosses its slew levels out of order");
+    return {moved - input, transition / limits.derate};
+}
+
+namespace {
+
+// The pin disables the output twice through the fixture's 10 kOhm pull to the other rail, first
+// with the output driven high (1 to Z, Liberty's fall) and then driven low (0 to Z, rise). Between
+// them the data changes while the output is off, the pin enables it low and the pull turns to
+// the supply.
+class Disable : public Stimulus {
+public:
+    Schedule schedule(const Context& context, const Unit& unit, const Point& point,
+                      const Timing& timing) const override {
+        const auto& pin = unit.state.pin;
+        const bool on = enablingLevel(context.cell, unit.output, pin);
+        const double toOn = rampTo(timing, on), toOff = rampTo(timing, !on);
+        const double vdd = context.vdd;
+
+        Schedule out;
+        const double first = kLeadTime;
+        const double data = first + toOff + timing.window;
+        const double enable = data + kDataRamp + kGap;
+        const double pull = enable + toOn + kGap;
+        const double second = pull + kSwitch + timing.window;
+        out.stop = second + toOff + timing.window;
+        out.marks = {{"first", first}, {"data", data}, {"enable", enable}, {"pull", pull}, {"second", second}};
+
+        const double pinOff = on ? 0.0 : vdd, pinOn = on ? vdd : 0.0;
+        std::string text = pwl(pin, {{0, pinOn}, {first, pinOn}, {first + toOff, pinOff}, {enable, pinOff},
+                                     {enable + toOn, pinOn}, {second, pinOn}, {second + toOff, pinOff}});
+        const auto [high, low] = dataStates(context.cell, unit.output, pin);
+        for (const auto& input : context.cell.inputs) {
+            if (input == pin) continue;
+            const double from = high.at(input) ? vdd : 0.0, to = low.at(input) ? vdd : 0.0;
+            text += from == to ? level(input, from) : pwl(input, step(from, to, data, kDataRamp));
+        }
+        text += loads(context, unit, point.load) + openFixtures(context, unit.output);
+        text += pwl("fix_" + unit.output, step(0, vdd, pull, kSwitch));
+        text += level("fixg_" + unit.output, kPullConductance);
+        out.sources = text;
+        out.probes = pinProbes(unit);
+        return out;
+    }
+
+    Values evaluate(const Context& context, const Unit& unit, const Schedule& schedule, const measure::Waveform& wave,
+                    bool& settled) const override {
+        const double vdd = context.vdd;
+        const bool on = enablingLevel(context.cell, unit.output, unit.state.pin);
+        const double first = schedule.marks.at("first"), data = schedule.marks.at("data");
+        const double enable = schedule.marks.at("enable"), pull = schedule.marks.at("pull");
+        const double second = schedule.marks.at("second");
+        Values values;
+        if (!(valueAt(wave, 1, first) > 0.5 * vdd) || !(valueAt(wave, 1, second) < 0.5 * vdd))
+            throw measure::MeasureError(unit.label() + ": output not driven to its rail before a disabling edge");
+        settled = near(valueAt(wave, 1, data), 0.0, vdd) && near(wave.column(1).back(), vdd, vdd);
+        if (!settled) return values;
+
+        const auto falling = measureRelease(context.header, vdd, wave, !on, false, first, data);
+        const auto rising = measureRelease(context.header, vdd, wave, !on, true, second, schedule.stop);
+        values["cell_rise"] = rising.delay;
+        values["rise_transition"] = rising.transition;
+        values["cell_fall"] = falling.delay;
+        values["fall_transition"] = falling.transition;
+
+        const double disabling = charge(wave, 2, first, data, !on, vdd);
+        const double enabling = charge(wave, 2, enable, pull, on, vdd);
+        values["rise_capacitance"] = on ? enabling : disabling;
+        values["fall_capacitance"] = on ? disabling : enabling;
+        return values;
+    }
+
+    double windowFactor() const override { return 4.0; }
+};
+
+// The fixture ramps the output up and down with its driver off and the load removed.
+class DriverOff : public Stimulus {
+public:
+    Schedule schedule(const Context& context, const Unit& unit, const Point&, const Timing& timing) const override {
+        const double vdd = context.vdd;
+        Schedule out;
+        const double rise = kLeadTime;
+        const double fall = rise + timing.rampRise + timing.window;
+        out.stop = fall + timing.rampFall + timing.window;
+        out.marks = {{"rise", rise}, {"fall", fall}};
+
+        std::string text;
+        for (const auto& input : context.cell.inputs) text += level(input, sideLevel(unit, input) ? vdd : 0.0);
+        text += loads(context, unit, 0) + openFixtures(context, unit.output);
+        text += pwl("fix_" + unit.output, {{0, 0}, {rise, 0}, {rise + timing.rampRise, vdd}, {fall, vdd},
+                                           {fall + timing.rampFall, 0}});
+        text += level("fixg_" + unit.output, kHoldConductance);
+        out.sources = text;
+        out.probes = {"v(fix_" + unit.output + ")", "v(" + unit.output + ")", "i(vfix_" + unit.output + ")",
+                      "v(tsense)"};
+        return out;
+    }
+
+    Values evaluate(const Context& context, const Unit& unit, const Schedule& schedule, const measure::Waveform& wave,
+                    bool& settled) const override {
+        const double vdd = context.vdd;
+        const double rise = schedule.marks.at("rise"), fall = schedule.marks.at("fall");
+        settled = true;
+        if (!near(valueAt(wave, 1, fall), vdd, vdd) || !near(wave.column(1).back(), 0.0, vdd))
+            throw measure::MeasureError(unit.label() + ": the fixture did not carry the output to the rails");
+        return {{"rise_capacitance", charge(wave, 2, rise, fall, true, vdd)},
+                {"fall_capacitance", charge(wave, 2, fall, schedule.stop, false, vdd)}};
+    }
+
+    double windowFactor() const override { return 0; }
+};
+
+}  // namespace
+
+std::string Unit::label() const {
+    switch (kind) {
+        case Kind::enable: return state.pin + "@enable>" + output;
+        case Kind::disable: return state.pin + "@disable>" + output;
+        case Kind::driverOff: return output + "@off" + (state.others.empty() ? "" : "&" + state.when());
+        case Kind::combinational: break;
+    }
+    return state.label() + ">" + output;
+}
+
+std::string Unit::timingType() const {
+    switch (kind) {
+        case Kind::combinational: return "combinational";
+        case Kind::enable: return "three_state_enable";
+        case Kind::disable: return "three_state_disable";
+        case Kind::driverOff: break;
+    }
+    throw std::logic_error(label() + " is no timing arc");
+}
+
+std::string Unit::sense() const { return state.positive ? "positive_unate" : "negative_unate"; }
+
+std::string Unit::defaultName() const {
+    switch (kind) {
+        case Kind::enable: return state.pin + "~enable>" + output;
+        case Kind::disable: return state.pin + "~disable>" + output;
+        case Kind::combinational: return state.pin + "~" + (state.positive ? "pos" : "neg") + ">" + output;
+        case Kind::driverOff: break;
+    }
+    throw std::logic_error(label() + " is no timing arc");
+}
+
+std::string Unit::when() const { return kind == Kind::combinational ? state.when() : ""; }
+
+std::string Unit::sdfCond() const { return kind == Kind::combinational ? state.sdfCond() : ""; }
+
+const Stimulus& stimulusFor(Kind kind) {
+    static const Combinational combinational;
+    static const Enable enable;
+    static const Disable disable;
+    static const DriverOff driverOff;
+    switch (kind) {
+        case Kind::combinational: return combinational;
+        case Kind::enable: return enable;
+        case Kind::disable: return disable;
+        case Kind::driverOff: return driverOff;
+    }
+    throw std::logic_error("unknown stimulus");
+}
+
+std::string fixtureLines(const std::string& output) {
+    return "vfix_" + output + " fix_" + output + " 0 pwl(0 0 1 0)\n" + "vfixg_" + output + " fixg_" + output +
+           " 0 pwl(0 0 1 0)\n" + "bfix_" + output + " " + output + " fix_" + output + " i=v(fixg_" + output +
+           ")*(v(" + output + ")-v(fix_" + output + "))\n";
+}
+
+std::string fixtureSetting(const std::string& output, double conductance, double value) {
+    return level("fix_" + output, value) + level("fixg_" + output, conductance);
+}
+
+bool enablingLevel(const kit::Cell& cell, const std::string& output, const std::string& pin) {
+    const auto found = cell.threeState.find(output);
+    if (found == cell.threeState.end()) throw std::logic_error(cell.name + " " + output + " is not a three-state output");
+    const auto expr = logic::Expr::parse(found->second);
+    if (expr.variables() != std::vector<std::string>{pin})
+        throw std::logic_error(cell.name + " " + output + ": three_state \"" + found->second + "\" does not read " +
+                               pin + " alone");
+    return !expr.eval({{pin, true}});
+}
+
+bool floats(const kit::Cell& cell, const std::string& output, const logic::Assignment& state) {
+    const auto found = cell.threeState.find(output);
+    return found != cell.threeState.end() && logic::Expr::parse(found->second).eval(state);
+}
+
+std::pair<logic::Assignment, logic::Assignment> dataStates(const kit::Cell& cell, const std::string& output,
+                                                           const std::string& pin) {
+    const auto function = logic::Expr::parse(cell.functions.at(output));
+    const bool on = enablingLevel(cell, output, pin);
+    std::vector<std::string> data;
+    for (const auto& input : cell.inputs)
+        if (input != pin) data.push_back(input);
+
+    // First input is the lowest bit
+    std::optional<logic::Assignment> high, low;
+    for (std::size_t index = 0; index < (std::size_t{1} << data.size()); ++index) {
+        logic::Assignment state{{pin, on}};
+        for (std::size_t i = 0; i < data.size(); ++i) state[data[i]] = (index >> i) & 1u;
+        auto& slot = function.eval(state) ? high : low;
+        if (slot) continue;
+        state.erase(pin);
+        slot = state;
+    }
+    if (!high || !low) throw std::runtime_error(cell.name + ": no data state drives " + output + " both ways");
+    return {*high, *low};
+}
+
+}  // namespace adapt::bench

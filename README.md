@@ -1,13 +1,13 @@
 # AdaptTables
 
-AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. A kit's first corner is sampled cold, and every later corner starts each unit from the first corner's model of the same unit, warped in slew and load, which took 20% fewer samples than a cold start on the dense grids of the second CI corners (`make study` at b00bec8). The 48 dense ngspice grids of the first cells at both CI corners, committed under tests/cases/model, check the written tables of their units at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
+AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. A kit's first corner is sampled cold, and every later corner starts each unit from the first corner's model of the same unit, warped in slew and load, which took 20% fewer samples than a cold start on the dense grids of the second CI corners (`make study` at b00bec8). The 52 dense ngspice grids of the first cells, committed under tests/cases/model, check the written tables of their units at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
 
-Release 1 characterises the combinational cells at the corners checked in CI:
+Release 1 characterises the combinational cells and one three-state enable buffer a kit at the corners checked in CI:
 
 | Kit | Cells | Corners |
 |---|---|---|
-| sky130hd (kit netlists) | sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__a2111oi_2, sky130_fd_sc_hd__mux2i_1 | tt_025C_1v80, ss_125C_1v62 |
-| ihp-sg13g2 | sg13g2_xor2_1, sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1 | typ_1p20V_25C, slow_1p08V_m40C |
+| sky130hd (kit netlists) | sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__a2111oi_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__ebufn_4 | tt_025C_1v80, ss_125C_1v62 |
+| ihp-sg13g2 | sg13g2_xor2_1, sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_ebufn_2 | typ_1p20V_25C, slow_1p08V_m40C |
 
 Everything else of the plan stands in [signoff/pending](signoff/pending), one row each with its reason.
 

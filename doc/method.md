@@ -10,6 +10,10 @@ A unit is one related pin in one side state. One transient serves a unit at one 
 
 Before any transient, the job runs every input state of the cell at DC in one batch of operating points and fails the cell when an output lies more than 10% of the supply from the rail its function gives. On a2111oi_2 that is 32 states and on the muxes 8. The select pin of a mux is non-unate: sg13g2_mux2_1's S is positive unate with A0 low and A1 high and negative unate with A0 high and A1 low, so it gets one default group of each sense, each over its own side state, while A0 and A1 get one positive default over their two side states each. A default over several side states is tabulated as the slowest of their surrogates at every point and proven on its own points against the slowest of their direct runs.
 
+The enable buffers (sky130_fd_sc_hd__ebufn_4 and sg13g2_ebufn_2) add three_state "TE_B" to the function Z = A, and Z floats where three_state is true. A side state in which Z floats gives no data arc, so A has one unit, `A@!TE_B>Z`, written with when "!TE_B" and as the default. TE_B has no side state of the function and gets two units of its own, `TE_B@enable>Z` (three_state_enable, negative unate, because TE_B falls to enable) and `TE_B@disable>Z` (three_state_disable, positive unate). Each is sampled, fitted, gridded and proven on all four tables like a data arc. A unit without side inputs (clkinv_8, buf_8 and the two TE_B units) is written once, as its default group.
+
+The DC check runs a state in which an output floats twice, with that output pulled to ground and then to the supply through 1 MOhm, and expects it within 10% of the supply of each pull. A driven output stays at its rail under either pull and fails the cell. The pull is weak enough that the kits' drivers hold their rail against it, and strong enough that an off driver's leakage moves a floating output by millivolts.
+
 ## Decks and measurement
 
 Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run folder of its own with a .spiceinit that sets one thread (`set num_threads=1`; on IHP the kit's .spiceinit comes first). The model is loaded once. Every point is a batch of `alter` commands on the input sources and the load, `option temp`, a transient and `wrdata`, closed by an echo of a marker that the reader waits for. A session whose user time exceeds its wall time fails the job.
@@ -77,6 +81,25 @@ The input is a straight ramp whose full swing is slew x slew_derate_from_library
 The time window after each edge is sized from a calibration transient at the largest slew and load of the unit: window = 2 x ramp + 2.5 x (delay + transition per farad) x (load + 5 fF) + 200 ps. If the output is not within 2% of its rail before the next edge and at the end, the window is doubled, at most three times, and the point fails after that.
 
 Pin capacitance is the charge drawn from the input source over each edge divided by the supply, in the first side state of the pin at the centre sample, so the output switches and the Miller charge is included. rise_capacitance and fall_capacitance come from the two edges and capacitance is the larger.
+
+### Three-state outputs
+
+A three-state output has a fixture in the deck, a behavioural current source `bfix_Z` that draws v(fixg_Z) x (v(Z) - v(fix_Z)). Its conductance v(fixg_Z) is zero except where a transient sets it, so the fixture is open in every data arc. The deck of a cell without a three-state output has no fixture, and its text and cache keys are those it had before.
+
+| Transient | Related pin | Fixture | Measures |
+|---|---|---|---|
+| data arc | A, TE_B low | open | as any combinational unit |
+| enable | TE_B falls, A high and then low | 1 ohm to the other rail until each enabling edge starts | cell_rise and rise_transition from A high, cell_fall and fall_transition from A low |
+| disable | TE_B rises, A high and then low | 10 kOhm to the other rail throughout | cell_fall and fall_transition (1 to Z) from A high, cell_rise and rise_transition (0 to Z) from A low |
+| driver off | none, TE_B high, A low and then high | 1 ohm source ramping Z up and down | rise_capacitance and fall_capacitance of Z |
+
+In the enable transient the fixture holds Z at the rail opposite to where it will go and lets go as the TE_B ramp starts, so an enabled output starts at the other rail as signoff expects. Between the two enabling edges TE_B rises again, Z floats high, the fixture takes it at the supply and A changes under it. Delay and transition are then measured as for a data arc. The TE_B capacitance comes from this transient: fall_capacitance from the enabling edge, where Z switches, and rise_capacitance from the disabling edge between the two.
+
+The disable delay runs from TE_B at its input threshold to Z having moved 10% of the supply from the level it was driven to, toward the rail of a 10 kOhm pull, with the load capacitance on Z. The resistor stands for the bus keeper or the other drivers that take a released net. It is strong enough that Z moves 10% of the supply within a few RC of the largest load, and weak enough that the driver's own turn-off still shows at the smallest load. The 10% is measured from the driven level, not from the rail, because the sky130 ebufn_4 holds Z only at 1.42 V against the pull at tt_025C_1v80 (a DC operating point of the cell with TE_B low and A high). The disable transition is the time between the slew thresholds taken as shares of the way from the driven level to the pull's rail (20% and 80% on both kits), divided by the derate. It describes the net under the 10 kOhm pull more than the cell, which is why it grows with load as 1.39 x 10 kOhm x C. Neither kit's tables carry this meaning (sky130 writes 0 and IHP repeats the disable delay), and signoff does not simulate three_state_disable tables, so the disable delay is compared once with a deck of its own (see the proof recheck). At slow TE_B ramps the driver turns off before TE_B reaches its threshold, and the 1 to Z delay of ebufn_4 at tt_025C_1v80 is then negative, -611 ps at 1.5 ns and the smallest load.
+
+The window after a disable edge is 4 x (delay + transition) per farad rather than 2.5, because Z must come within 2% of the pull's rail, about 3.9 RC, before the next edge.
+
+Z's capacitance is measured with the driver off, as a three-state output pin's must be. TE_B is high, the load capacitor is removed and the fixture ramps Z at the centre slew from ground to the supply and back, once with A low and once with A high. The charge drawn from the fixture over each edge divided by the supply gives rise_capacitance and fall_capacitance, the larger over the two states of A is written, and capacitance is the larger of the two.
 
 Results are cached by key under build/cache. A deck's key covers its text, the ngspice version, the contents of every file it reads (followed through `.include` and `.lib`, plus the OSDI files named in .spiceinit) and the contents of the run folder's .spiceinit under that fixed name, so run folders and build folders share keys. A point's key adds its batch text.
 
@@ -181,7 +204,7 @@ A cell centre lies half a pitch from its nodes in both axes, and samples keep on
 
 ## Dense grids
 
-`make grids` simulates a 17 by 17 grid, evenly spaced in ln slew and ln load over the sampled domain, at both CI corners of each kit (tt_025C_1v80 and ss_125C_1v62, typ_1p20V_25C and slow_1p08V_m40C), for every unit of sky130 xor2_1 and clkinv_8 and of sg13g2_xor2_1 and sg13g2_buf_8, and for the first unit of each related pin of the other cells (cells/KIT.toml, `grids` and `grid_units`), 48 grids in all. Each grid is run through the job's own bench, deck, windows and measurement, one run folder a unit, and written to tests/cases/model/KIT/VARIANT/CORNER/CELL/UNIT.csv with node coordinates to six significant digits and values to four. The grids of the kit netlists are under plain. The first line holds the deck key and the command that made the grid. A command without `--variant` (every grid made before variants had folders of their own) is read as plain.
+`make grids` simulates a 17 by 17 grid, evenly spaced in ln slew and ln load over the sampled domain, at both CI corners of each kit (tt_025C_1v80 and ss_125C_1v62, typ_1p20V_25C and slow_1p08V_m40C), for every unit of sky130 xor2_1 and clkinv_8 and of sg13g2_xor2_1 and sg13g2_buf_8, and for the first unit of each related pin of the other cells (cells/KIT.toml, `grids` and `grid_units`). The enable buffers have grids at their kit's first CI corner only, for A to Z and for TE_B to Z enable. That is 52 grids in all. Each grid is run through the job's own bench, deck, windows and measurement, one run folder a unit, and written to tests/cases/model/KIT/VARIANT/CORNER/CELL/UNIT.csv with node coordinates to six significant digits and values to four. The grids of the kit netlists are under plain. The first line holds the deck key and the command that made the grid. A command without `--variant` (every grid made before variants had folders of their own) is read as plain.
 
 `adapttables check-grids`, run by `make check`, reads the grids of the variant it checks and looks every written table of those units up at every node, and a default group whose side states all have grids at the slowest of them, and fails on any node over 5% or 2 ps. It also fails on a grid that cannot be read, on a grid whose deck key is not the deck's (the grid is then stale and `make grids` must run again), and on a unit with a grid but no table, unless the arc missed its proof and was left out. It prints the worst node of every table. This is an accuracy gate and never a pending row. The grids steer no job, but the method's settings were chosen on them, so they are not unseen in that sense. The proofs at the other corners are.
 
