@@ -97,7 +97,7 @@ Bench::Bench(const std::string& root, const std::string& buildFolder, const kit:
     values["loads"] = loads;
     values["ports"] = ports;
     values["cell"] = cell.name;
-    tolerances_ = deckTolerances(corner.reltol);
+    tolerances_ = deckTolerances(std::min(corner.reltol, cell.reltol));
     values["tolerances"] = tolerances_;
     deckText_ = spice::render(spice::readFile((fs::path(root) / "decks" / "tran.sp").string()), values);
     {

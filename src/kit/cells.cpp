@@ -77,6 +77,12 @@ std::vector<Cell> loadCells(const std::string& root, const std::string& kitName)
         } else if (table.contains("three_state")) {
             throw KitError(where + ": three_state is not a table of outputs");
         }
+        if (table.contains("reltol")) {
+            const auto reltol = table["reltol"].value<double>();
+            if (!reltol || !(*reltol > 0 && *reltol <= 1e-5))
+                throw KitError(where + ": reltol must be a number above 0 and at most 1e-5");
+            cell.reltol = *reltol;
+        }
         if (table.contains("left_out"))
             throw KitError(where + ": left_out is gone; a cell is left out only by its own measured miss");
         if (table.contains("grids")) cell.gridCorners = strings(view["grids"], where + " grids");

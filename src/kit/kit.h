@@ -64,6 +64,7 @@ struct Cell {
     std::vector<double> extraLoads;                 // in farads
     std::vector<std::string> gridCorners;           // corners with dense truth grids
     bool gridEveryUnit = false;                     // else first unit per pin
+    double reltol = 1e-5;                           // the deck's, lower where the tight run needs it
 };
 
 std::vector<Cell> loadCells(const std::string& root, const std::string& kitName);

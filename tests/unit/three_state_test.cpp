@@ -182,6 +182,8 @@ TEST(ThreeState, CellsFileReadsThreeStateAndRefusesBadEntries) {
     const auto cells = kit::loadCells(ADAPT_SOURCE_DIR, "sky130hd");
     const auto& buffer = kit::findCell(cells, "sky130_fd_sc_hd__ebufn_4");
     EXPECT_EQ(buffer.threeState.at("Z"), "TE_B");
+    EXPECT_EQ(buffer.reltol, 1e-5);
+    EXPECT_EQ(kit::findCell(kit::loadCells(ADAPT_SOURCE_DIR, "ihp-sg13g2"), "sg13g2_ebufn_2").reltol, 1e-6);
 
     const auto root = std::filesystem::temp_directory_path() / "adapttables_three_state_test";
     std::filesystem::create_directories(root / "cells");
@@ -189,7 +191,7 @@ TEST(ThreeState, CellsFileReadsThreeStateAndRefusesBadEntries) {
                              "function = { Z = \"A\" }\n";
     for (const std::string bad : {"three_state = { Y = \"TE_B\" }", "three_state = { Z = \"A&TE_B\" }",
                                   "three_state = { Z = \"EN\" }", "three_state = { Z = 1 }",
-                                  "three_state = \"TE_B\""}) {
+                                  "three_state = \"TE_B\"", "reltol = 2e-5", "reltol = 0", "reltol = \"1e-6\""}) {
         std::ofstream(root / "cells" / "nokit.toml") << head << bad << "\n";
         EXPECT_THROW(kit::loadCells(root.string(), "nokit"), kit::KitError) << bad;
     }
