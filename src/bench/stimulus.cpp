@@ -19,8 +19,9 @@ constexpr double kSettleFraction = 0.02;
 // Data inputs change while the output is held, so their ramp is short and fixed
 constexpr double kDataRamp = 20e-12;
 constexpr double kGap = 50e-12;
-// The fixture turns on or off over this time
-constexpr double kSwitch = 1e-12;
+// The fixture turns on or off over this time. At 1 ohm switched in 1 ps, reltol 1e-6 runs of
+// sg13g2_ebufn_2 stopped on a time step too small.
+constexpr double kSwitch = 10e-12;
 
 using Corners = std::vector<std::pair<double, double>>;
 

@@ -37,9 +37,9 @@ struct Point {
     double load = 0;
 };
 
-// Conductance of the output fixture when it holds or drives the pin (1 ohm), pulls it for a
+// Conductance of the output fixture when it holds or drives the pin (100 ohm), pulls it for a
 // disable edge (10 kOhm), and pulls it at DC to tell a floating output from a driven one (1 MOhm)
-constexpr double kHoldConductance = 1.0;
+constexpr double kHoldConductance = 1e-2;
 constexpr double kPullConductance = 1e-4;
 constexpr double kFloatConductance = 1e-6;
 // A disable delay ends when the output has moved this share of the supply

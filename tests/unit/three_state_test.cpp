@@ -169,7 +169,8 @@ TEST(ThreeState, EnableScheduleHoldsTheOtherRailUntilEachEnablingEdge) {
         << schedule.sources;
     // the hold lets go as each enabling edge starts, and takes Z again after the disabling edge
     std::ostringstream hold;
-    hold << "alter @vfixg_Z[pwl] = [ 0 1 " << spice::number(first - 1e-12) << " 1 " << spice::number(first) << " 0";
+    hold << "alter @vfixg_Z[pwl] = [ 0 0.01 " << spice::number(first - 10e-12) << " 0.01 " << spice::number(first)
+         << " 0";
     EXPECT_NE(schedule.sources.find(hold.str()), std::string::npos) << schedule.sources;
     EXPECT_NE(schedule.sources.find(spice::number(second) + " 0 ]"), std::string::npos) << schedule.sources;
     // A steps low under the hold, and the load sits on Z
