@@ -322,13 +322,17 @@ public:
     double windowFactor() const override { return 4.0; }
 };
 
-// The fixture ramps the output up and down with its driver off and the load removed.
+// The fixture ramps the output up and down twice with its driver off and the load removed. The
+// first pair only conditions the cell: its first rise also charges internal nodes from their DC
+// state, 5% more than any later edge on sky130 ebufn_4.
 class DriverOff : public Stimulus {
 public:
     Schedule schedule(const Context& context, const Unit& unit, const Point&, const Timing& timing) const override {
         const double vdd = context.vdd;
         Schedule out;
-        const double rise = kLeadTime;
+        const double first = kLeadTime;
+        const double back = first + timing.rampRise + timing.window;
+        const double rise = back + timing.rampFall + timing.window;
         const double fall = rise + timing.rampRise + timing.window;
         out.stop = fall + timing.rampFall + timing.window;
         out.marks = {{"rise", rise}, {"fall", fall}};
@@ -336,8 +340,9 @@ public:
         std::string text;
         for (const auto& input : context.cell.inputs) text += level(input, sideLevel(unit, input) ? vdd : 0.0);
         text += loads(context, unit, 0) + openFixtures(context, unit.output);
-        text += pwl("fix_" + unit.output, {{0, 0}, {rise, 0}, {rise + timing.rampRise, vdd}, {fall, vdd},
-                                           {fall + timing.rampFall, 0}});
+        text += pwl("fix_" + unit.output, {{0, 0}, {first, 0}, {first + timing.rampRise, vdd}, {back, vdd},
+                                           {back + timing.rampFall, 0}, {rise, 0}, {rise + timing.rampRise, vdd},
+                                           {fall, vdd}, {fall + timing.rampFall, 0}});
         text += level("fixg_" + unit.output, kHoldConductance);
         out.sources = text;
         out.probes = {"v(fix_" + unit.output + ")", "v(" + unit.output + ")", "i(vfix_" + unit.output + ")",
@@ -350,7 +355,8 @@ public:
         const double vdd = context.vdd;
         const double rise = schedule.marks.at("rise"), fall = schedule.marks.at("fall");
         settled = true;
-        if (!near(valueAt(wave, 1, fall), vdd, vdd) || !near(wave.column(1).back(), 0.0, vdd))
+        if (!near(valueAt(wave, 1, rise), 0.0, vdd) || !near(valueAt(wave, 1, fall), vdd, vdd) ||
+            !near(wave.column(1).back(), 0.0, vdd))
             throw measure::MeasureError(unit.label() + ": the fixture did not carry the output to the rails");
         return {{"rise_capacitance", charge(wave, 2, rise, fall, true, vdd)},
                 {"fall_capacitance", charge(wave, 2, fall, schedule.stop, false, vdd)}};

@@ -142,6 +142,24 @@ std::string functionMismatch(const kit::Cell& cell, const logic::Assignment& sta
     return "";
 }
 
+json driverOffCapacitance(const std::vector<std::pair<std::string, Values>>& states, double slew) {
+    if (states.empty()) throw std::invalid_argument("no data state for a driver-off capacitance");
+    json record = {{"rise", 0.0}, {"fall", 0.0}, {"slew", slew}, {"driver", "off"}, {"states", json::array()}};
+    for (const auto& [state, values] : states) {
+        json entry = {{"state", state}};
+        for (const char* edge : {"rise", "fall"}) {
+            const auto found = values.find(std::string(edge) + "_capacitance");
+            if (found == values.end() || !std::isfinite(found->second) || !(found->second > 0))
+                throw std::runtime_error("driver-off " + std::string(edge) + " capacitance in state " + state +
+                                         " is missing or not a positive number");
+            entry[edge] = found->second;
+            if (found->second > record[edge].get<double>()) record[edge] = found->second;
+        }
+        record["states"].push_back(entry);
+    }
+    return record;
+}
+
 table::Function2 slowestOf(std::vector<table::Function2> functions) {
     if (functions.empty()) throw std::invalid_argument("a default group needs at least one side state");
     return [functions = std::move(functions)](double slew, double load) {
@@ -833,19 +851,15 @@ json pinCapacitance(Bench& bench, const kit::Cell& cell, const std::vector<Arc>&
         const auto enable = logic::Expr::parse(expression).variables().front();
         const bool on = bench::enablingLevel(cell, output, enable);
         const double slew = domain.slewAt(centre.uf());
-        json record = {{"rise", 0.0}, {"fall", 0.0}, {"slew", slew}, {"driver", "off"}, {"states", json::array()}};
+        std::vector<std::pair<std::string, Values>> states;
         for (const auto& data : inputStates(cell)) {
             if (data.at(enable) == on) continue;
             Unit unit{output, {}, Kind::driverOff};
             unit.state.pin = output;
             for (const auto& input : cell.inputs) unit.state.others.emplace_back(input, data.at(input));
-            const auto values = bench.measure(unit, {{slew, 0}}).front();
-            const double rise = values.at("rise_capacitance"), fall = values.at("fall_capacitance");
-            record["states"].push_back({{"state", unit.state.when()}, {"rise", rise}, {"fall", fall}});
-            if (rise > record["rise"].get<double>()) record["rise"] = rise;
-            if (fall > record["fall"].get<double>()) record["fall"] = fall;
+            states.emplace_back(unit.state.when(), bench.measure(unit, {{slew, 0}}).front());
         }
-        capacitance[output] = record;
+        capacitance[output] = driverOffCapacitance(states, slew);
     }
     return capacitance;
 }

@@ -77,6 +77,11 @@ std::vector<logic::Assignment> inputStates(const kit::Cell& cell);
 std::string functionMismatch(const kit::Cell& cell, const logic::Assignment& state,
                              const std::map<std::string, double>& voltages, double vdd, double pull = -1);
 
+// Capacitance record of a three-state output with its driver off: the larger rise and fall over
+// the data states, which are named by their when text. Throws on no state or a value that is not
+// a positive number.
+nlohmann::json driverOffCapacitance(const std::vector<std::pair<std::string, Values>>& states, double slew);
+
 // Slowest state at every point
 table::Function2 slowestOf(std::vector<table::Function2> functions);
 

@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <functional>
 #include <algorithm>
 #include <fstream>
 #include <sstream>
@@ -197,4 +198,112 @@ TEST(ThreeState, CellsFileReadsThreeStateAndRefusesBadEntries) {
         EXPECT_THROW(kit::loadCells(root.string(), "nokit"), kit::KitError) << bad;
     }
     std::filesystem::remove_all(root);
+}
+
+namespace {
+
+// Pin ramps between the listed times, each over ramp, and an output given as a function of time
+measure::Waveform stimulated(const std::vector<std::pair<double, bool>>& pinSteps, bool pinStartsHigh, double ramp,
+                             double vdd, double stop, const std::function<double(double)>& output) {
+    measure::Waveform wave;
+    wave.columns.resize(4);
+    for (double t = 0; t <= stop; t += 1e-12) {
+        bool high = pinStartsHigh;
+        double pin = high ? vdd : 0.0;
+        for (const auto& [start, to] : pinSteps) {
+            if (t < start) break;
+            const double along = std::min((t - start) / ramp, 1.0);
+            const double from = high ? vdd : 0.0, target = to ? vdd : 0.0;
+            pin = from + along * (target - from);
+            if (along >= 1.0) high = to;
+        }
+        wave.time.push_back(t);
+        wave.columns[0].push_back(pin);
+        wave.columns[1].push_back(output(t));
+        wave.columns[2].push_back(0);
+        wave.columns[3].push_back(25);
+    }
+    return wave;
+}
+
+double approach(double t, double start, double from, double to, double tau) {
+    return t < start ? from : to + (from - to) * std::exp(-(t - start) / tau);
+}
+
+}  // namespace
+
+// 2% of 1.8 V is 0.036 V: Z must sit within it of ground before the data changes and of the
+// supply at the end, or the window is doubled.
+TEST(ThreeState, DisableSettlesWithinTwoPercentOfEachRail) {
+    const auto cell = enableBuffer();
+    const auto limits = header();
+    const bench::Context context{limits, cell, 1.8};
+    const auto unit = job::cellUnits(cell)[2];
+    const auto& stimulus = bench::stimulusFor(bench::Kind::disable);
+    const auto schedule = stimulus.schedule(context, unit, {60e-12, 10e-15}, {100e-12, 100e-12, 3e-9});
+    const double first = schedule.marks.at("first"), enable = schedule.marks.at("enable");
+    const double second = schedule.marks.at("second"), tau = 200e-12;
+    auto run = [&](double lowFloor, double highFloor) {
+        const auto wave = stimulated({{first, true}, {enable, false}, {second, true}}, false, 100e-12, 1.8,
+                                     schedule.stop, [&](double t) {
+                                         if (t < enable) return approach(t, first + 60e-12, 1.7, lowFloor, tau);
+                                         return approach(t, second + 60e-12, 0.3, 1.8 - highFloor, tau);
+                                     });
+        bool settled = false;
+        const auto values = stimulus.evaluate(context, unit, schedule, wave, settled);
+        return std::make_pair(settled, values);
+    };
+    const auto [settled, values] = run(0.035, 0.035);
+    EXPECT_TRUE(settled);
+    EXPECT_NEAR(values.at("cell_fall"), 10e-12 + tau * std::log((1.7 - 0.035) / (1.52 - 0.035)), 0.1e-12);
+    EXPECT_FALSE(run(0.037, 0.035).first);
+    EXPECT_FALSE(run(0.035, 0.037).first);
+    // Z driven low before the first disabling edge is no disable edge at all
+    const auto wrong = stimulated({{first, true}}, false, 100e-12, 1.8, schedule.stop, [](double) { return 0.0; });
+    bool settled2 = false;
+    EXPECT_THROW(stimulus.evaluate(context, unit, schedule, wrong, settled2), measure::MeasureError);
+}
+
+// Z must reach 1.764 V before the disabling edge between the two enabling edges.
+TEST(ThreeState, EnableSettlesWithinTwoPercentBeforeTheDisablingEdge) {
+    const auto cell = enableBuffer();
+    const auto limits = header();
+    const bench::Context context{limits, cell, 1.8};
+    const auto unit = job::cellUnits(cell)[1];
+    const auto& stimulus = bench::stimulusFor(bench::Kind::enable);
+    const auto schedule = stimulus.schedule(context, unit, {60e-12, 10e-15}, {100e-12, 100e-12, 2e-9});
+    const double first = schedule.marks.at("first"), off = schedule.marks.at("off");
+    const double hold = schedule.marks.at("hold"), second = schedule.marks.at("second");
+    auto settledWith = [&](double high) {
+        const auto wave = stimulated({{first, false}, {off, true}, {second, false}}, true, 100e-12, 1.8,
+                                     schedule.stop, [&](double t) {
+                                         if (t < hold) return approach(t, first + 60e-12, 0.0, high, 100e-12);
+                                         return approach(t, second + 60e-12, 1.8, 0.0, 100e-12);
+                                     });
+        bool settled = false;
+        stimulus.evaluate(context, unit, schedule, wave, settled);
+        return settled;
+    };
+    EXPECT_TRUE(settledWith(1.765));
+    EXPECT_FALSE(settledWith(1.763));
+}
+
+TEST(ThreeState, DriverOffCapacitanceTakesTheLargerOverStatesInBothOrders) {
+    const std::pair<std::string, job::Values> low{"!A&TE_B", {{"rise_capacitance", 5.1e-15}, {"fall_capacitance", 6.2e-15}}};
+    const std::pair<std::string, job::Values> high{"A&TE_B", {{"rise_capacitance", 6.0e-15}, {"fall_capacitance", 5.9e-15}}};
+    for (const auto& states : {std::vector{low, high}, std::vector{high, low}}) {
+        const auto record = job::driverOffCapacitance(states, 1e-10);
+        EXPECT_EQ(record.at("rise").get<double>(), 6.0e-15);
+        EXPECT_EQ(record.at("fall").get<double>(), 6.2e-15);
+        EXPECT_EQ(record.at("states").size(), 2u);
+    }
+    EXPECT_THROW(job::driverOffCapacitance({}, 1e-10), std::invalid_argument);
+    auto missing = low;
+    missing.second.erase("fall_capacitance");
+    EXPECT_THROW(job::driverOffCapacitance({missing}, 1e-10), std::runtime_error);
+    auto garbled = low;
+    garbled.second["rise_capacitance"] = std::nan("");
+    EXPECT_THROW(job::driverOffCapacitance({high, garbled}, 1e-10), std::runtime_error);
+    garbled.second["rise_capacitance"] = -1e-15;
+    EXPECT_THROW(job::driverOffCapacitance({garbled}, 1e-10), std::runtime_error);
 }

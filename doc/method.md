@@ -99,7 +99,7 @@ The disable delay runs from TE_B at its input threshold to Z having moved 10% of
 
 The window after a disable edge is 4 x (delay + transition) per farad rather than 2.5, because Z must come within 2% of the pull's rail, about 3.9 RC, before the next edge.
 
-Z's capacitance is measured with the driver off, as a three-state output pin's must be. TE_B is high, the load capacitor is removed and the fixture ramps Z at the centre slew from ground to the supply and back, once with A low and once with A high. The charge drawn from the fixture over each edge divided by the supply gives rise_capacitance and fall_capacitance, the larger over the two states of A is written, and capacitance is the larger of the two.
+Z's capacitance is measured with the driver off, as a three-state output pin's must be. TE_B is high, the load capacitor is removed and the fixture ramps Z at the centre slew from ground to the supply and back twice, once with A low and once with A high. The first pair of edges is not measured, because the first rise also charges internal nodes from their DC state, which on sky130 ebufn_4 drew 6.35 fF against 6.03 fF on every later edge (a deck of the design review's, with A high at tt_025C_1v80). The charge drawn from the fixture over each edge of the second pair divided by the supply gives rise_capacitance and fall_capacitance, the larger over the two states of A is written, and capacitance is the larger of the two.
 
 Results are cached by key under build/cache. A deck's key covers its text, the ngspice version, the contents of every file it reads (followed through `.include` and `.lib`, plus the OSDI files named in .spiceinit) and the contents of the run folder's .spiceinit under that fixed name, so run folders and build folders share keys. A point's key adds its batch text.
 
