@@ -172,6 +172,6 @@ TEST(TightRunKeys, ListedKeyFoundAndGarbledOrMissingFileFails) {
     }
     EXPECT_THROW(readTightRunKeys((folder.path / "none.txt").string()), std::runtime_error);
 
-    // the committed list holds the sixteen CI jobs
-    EXPECT_EQ(readTightRunKeys(sourceRoot + "/" + kTightRunKeys).size(), 16u);
+    // the committed list holds the twenty CI jobs
+    EXPECT_EQ(readTightRunKeys(sourceRoot + "/" + kTightRunKeys).size(), 20u);
 }

@@ -25,11 +25,11 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 | maximum step | ramp / 20 | |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
 
-Two more runs check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. Every unit's centre sample is run again at half the maximum step, for both delays. One unit of each job then has its sample at the slowest slew and smallest load run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. That unit is the one whose output settles last at that sample (the larger of delay plus transition over the two edges, read from the deck's own values). This holds only for a job whose deck key is listed in decks/tight_runs.txt, which holds the keys of the sixteen CI jobs whose every unit is in the table below. Any other job makes the tight run on every unit, and so does `adapttables characterise --tight-run-on-every-unit`. A new corner, a changed deck or a changed model file is therefore measured on every unit until its keys are listed with a new table. Each unit's record in model.json gives its half-step run, its settle time, and either its tight run or the unit that made it, and `runs` counts the convergence runs made on it. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
+Two more runs check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. Every unit's centre sample is run again at half the maximum step, for both delays. One unit of each job then has its sample at the slowest slew and smallest load run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. That unit is the one whose output settles last at that sample (the larger of delay plus transition over the two edges, read from the deck's own values). This holds only for a job whose deck key is listed in decks/tight_runs.txt, which holds the keys of the twenty CI jobs whose every unit is in the table below. Any other job makes the tight run on every unit, and so does `adapttables characterise --tight-run-on-every-unit`. A new corner, a changed deck or a changed model file is therefore measured on every unit until its keys are listed with a new table. Each unit's record in model.json gives its half-step run, its settle time, and either its tight run or the unit that made it, and `runs` counts the convergence runs made on it. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
 
 The tight run costs nearly all of the checking. In one job of IHP mux2_1 at typ_1p20V_25C the tight run took 33.0 s and a half-step run 0.3 s, and in sky130 xor2_1 at tt_025C_1v80 9.2 s and 0.2 s (jobs run at aa99318 with this change applied, three at once on an 8-core machine). With the tight run on every unit, the two-core run of .ci/time on a clone of b5cb42d spent 1121 s of its 3096 s of simulation on the two checks, 14.8 s a unit. With the tight run once a job, the two-core run on a clone of ba650b4 spent 327 s of 2930 s, 4.3 s a unit.
 
-The moves below were read from the models that run built, where both checks ran on every unit. The half-step run moved no unit by more than 0.016 of the limit. The tight run moved every unit by 0.07 to 0.88 of it, and the unit that settles last had the largest move of its cell and corner in only 2 of the 12 jobs with more than one unit, so the tight run checks the deck's settings at a cell and corner and does not bound each unit. The largest move of a unit that the rule now leaves out was 0.88 of the limit.
+The moves below were read from the models that run built, where both checks ran on every unit, and for the enable buffers from a build of ccb3055 in a clone at -j 6, where the tight run was made on every unit because their keys were not listed yet. The half-step run moved no unit by more than 0.016 of the limit. The tight run moved every unit by 0.03 to 0.88 of it, and the unit that settles last had the largest move of its cell and corner in only 2 of the 16 jobs with more than one unit, so the tight run checks the deck's settings at a cell and corner and does not bound each unit. The largest move of a unit that the rule now leaves out was 0.88 of the limit.
 
 | Kit | Corner | Cell | Unit that settles last | Its move | Largest move of the others |
 |---|---|---|---|---|---|
@@ -49,6 +49,10 @@ The moves below were read from the models that run built, where both checks ran 
 | sky130hd | tt_025C_1v80 | clkinv_8 | A>Y | 0.54 | |
 | sky130hd | tt_025C_1v80 | mux2i_1 | A1@A0&S>Y | 0.81 | 0.74 (A0@A1&!S>Y) |
 | sky130hd | tt_025C_1v80 | xor2_1 | A@B>X | 0.60 | 0.77 (B@A>X) |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_ebufn_2 | A@!TE_B>Z | 0.05 | 0.09 (TE_B@disable>Z) |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_ebufn_2 | A@!TE_B>Z | 0.03 | 0.26 (TE_B@enable>Z) |
+| sky130hd | ss_125C_1v62 | ebufn_4 | A@!TE_B>Z | 0.28 | 0.38 (TE_B@disable>Z) |
+| sky130hd | tt_025C_1v80 | ebufn_4 | A@!TE_B>Z | 0.21 | 0.48 (TE_B@disable>Z) |
 
 Moves are the largest over the quantities checked, as a fraction of the limit. The deck, its settings and the first-round samples of these units are the same at the present commit, so the same units would move by the same amounts. A change to the deck or its settings needs a build with `--tight-run-on-every-unit` and this table again.
 
