@@ -12,80 +12,20 @@
 #include <tuple>
 #include <vector>
 
-#include "job/bench.h"
 #include "job/grids.h"
 #include "kit/kit.h"
 #include "liberty/header.h"
 #include "liberty/parser.h"
+#include "deck.h"
 
 namespace fs = std::filesystem;
 using nlohmann::json;
 
 namespace {
 
-// Use the characteriser's own options, so the second simulation checks the
-// measurement and edges rather than the time step.
-std::string simulatorOptions() {
-    std::ifstream deck(std::string(ADAPT_SOURCE_DIR) + "/decks/tran.sp");
-    std::string line;
-    while (std::getline(deck, line)) {
-        if (line.rfind(".option", 0) != 0) continue;
-        line.erase(line.find(" noinit"), 7);
-        const auto slot = line.find("{{tolerances}}");
-        if (slot == std::string::npos) throw std::runtime_error("decks/tran.sp: .option has no {{tolerances}}");
-        return line.replace(slot, 14, adapt::job::kDeckTolerances);
-    }
-    throw std::runtime_error("decks/tran.sp has no .option line");
-}
-
-std::string buildFolder() {
-    const char* build = std::getenv("ADAPT_BUILD");
-    return build ? build : std::string(ADAPT_SOURCE_DIR) + "/build";
-}
-
-// deck head and .spiceinit
-std::ofstream openDeck(const fs::path& folder, const std::string& file, const std::string& title,
-                       const adapt::kit::Kit& kit, const adapt::kit::Corner& corner) {
-    fs::create_directories(folder);
-    {
-        std::ofstream out(folder / ".spiceinit");
-        if (!kit.spiceinit.empty()) out << std::ifstream(kit.spiceinit).rdbuf() << "\n";
-        out << "set num_threads=1\n";
-    }
-    std::ofstream deck(folder / file);
-    deck << "* " << title << "\n";
-    deck << ".lib \"" << kit.modelLibrary << "\" " << kit.sections.at(corner.process) << "\n";
-    deck << ".include \"" << kit.netlist << "\"\n";
-    deck << ".temp " << corner.temp << "\n";
-    deck << simulatorOptions() << "\n";
-    for (const auto& supply : kit.supplies)
-        deck << "v" << supply.pin << " " << supply.pin << " 0 " << (supply.high ? corner.vdd : 0.0) << "\n";
-    return deck;
-}
-
-// ngspice's name = value lines
-std::map<std::string, double> runDeck(const fs::path& folder, const std::string& file, const adapt::kit::Kit& kit) {
-    std::string command = "cd '" + folder.string() + "' && ";
-    for (const auto& [key, value] : kit.environment) command += key + "=" + value + " ";
-    command += "ngspice -b " + file + " 2>&1";
-    FILE* pipe = ::popen(command.c_str(), "r");
-    if (!pipe) throw std::runtime_error("cannot run ngspice");
-    std::string text;
-    char chunk[512];
-    while (std::fgets(chunk, sizeof chunk, pipe)) text += chunk;
-    ::pclose(pipe);
-    std::map<std::string, double> found;
-    std::istringstream lines(text);
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream words(line);
-        std::string name, equals;
-        double value = 0;
-        if (words >> name >> equals >> value && equals == "=") found[name] = value;
-    }
-    if (found.empty()) throw std::runtime_error("ngspice printed no measurement for " + file + ":\n" + text);
-    return found;
-}
+using proof_deck::buildFolder;
+using proof_deck::openDeck;
+using proof_deck::runDeck;
 
 struct Case {
     std::string kit, corner, cell, arc, quantity;

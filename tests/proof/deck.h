@@ -1,0 +1,92 @@
+// Decks and ngspice runs for the second simulations
+#pragma once
+
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <sys/wait.h>
+
+#include "job/bench.h"
+#include "kit/kit.h"
+
+namespace proof_deck {
+
+// Use the characteriser's own options, so the second simulation checks the
+// measurement and edges rather than the time step.
+inline std::string simulatorOptions() {
+    std::ifstream deck(std::string(ADAPT_SOURCE_DIR) + "/decks/tran.sp");
+    std::string line;
+    while (std::getline(deck, line)) {
+        if (line.rfind(".option", 0) != 0) continue;
+        line.erase(line.find(" noinit"), 7);
+        const auto slot = line.find("{{tolerances}}");
+        if (slot == std::string::npos) throw std::runtime_error("decks/tran.sp: .option has no {{tolerances}}");
+        return line.replace(slot, 14, adapt::job::kDeckTolerances);
+    }
+    throw std::runtime_error("decks/tran.sp has no .option line");
+}
+
+inline std::string buildFolder() {
+    const char* build = std::getenv("ADAPT_BUILD");
+    return build ? build : std::string(ADAPT_SOURCE_DIR) + "/build";
+}
+
+// deck head and .spiceinit
+inline std::ofstream openDeck(const std::filesystem::path& folder, const std::string& file, const std::string& title,
+                              const adapt::kit::Kit& kit, const adapt::kit::Corner& corner) {
+    std::filesystem::create_directories(folder);
+    {
+        std::ofstream out(folder / ".spiceinit");
+        if (!kit.spiceinit.empty()) out << std::ifstream(kit.spiceinit).rdbuf() << "\n";
+        out << "set num_threads=1\n";
+    }
+    std::ofstream deck(folder / file);
+    deck << "* " << title << "\n";
+    deck << ".lib \"" << kit.modelLibrary << "\" " << kit.sections.at(corner.process) << "\n";
+    deck << ".include \"" << kit.netlist << "\"\n";
+    deck << ".temp " << corner.temp << "\n";
+    deck << simulatorOptions() << "\n";
+    for (const auto& supply : kit.supplies)
+        deck << "v" << supply.pin << " " << supply.pin << " 0 " << (supply.high ? corner.vdd : 0.0) << "\n";
+    return deck;
+}
+
+// everything ngspice printed, and its exit status
+inline std::string ngspiceOutput(const std::filesystem::path& folder, const std::string& file,
+                                 const adapt::kit::Kit& kit, int* status = nullptr) {
+    std::string command = "cd '" + folder.string() + "' && ";
+    for (const auto& [key, value] : kit.environment) command += key + "=" + value + " ";
+    command += "ngspice -b " + file + " 2>&1";
+    FILE* pipe = ::popen(command.c_str(), "r");
+    if (!pipe) throw std::runtime_error("cannot run ngspice");
+    std::string text;
+    char chunk[512];
+    while (std::fgets(chunk, sizeof chunk, pipe)) text += chunk;
+    const int code = ::pclose(pipe);
+    if (status) *status = code == -1 ? -1 : WIFEXITED(code) ? WEXITSTATUS(code) : 128 + WTERMSIG(code);
+    return text;
+}
+
+// ngspice's name = value lines
+inline std::map<std::string, double> runDeck(const std::filesystem::path& folder, const std::string& file,
+                                             const adapt::kit::Kit& kit) {
+    const std::string text = ngspiceOutput(folder, file, kit);
+    std::map<std::string, double> found;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string name, equals;
+        double value = 0;
+        if (words >> name >> equals >> value && equals == "=") found[name] = value;
+    }
+    if (found.empty()) throw std::runtime_error("ngspice printed no measurement for " + file + ":\n" + text);
+    return found;
+}
+
+}  // namespace proof_deck
