@@ -444,10 +444,10 @@ TEST(ThreeStateCompare, GarbledLibraryFails) {
 
 namespace {
 
-// Our own transient of the written method (1 ohm fixture, ramp at the centre of
-// the slew range, each edge integrated over its ramp and window) read +2.1% and
-// -2.7% against the AC figure on sky130, +2.9% and -4.1% on IHP, for rise and
-// fall. The limit is set from those runs.
+// We ran the charge measurement ourselves as a transient (1 ohm source, ramp at
+// the centre of the slew range, each edge integrated over its ramp and window).
+// Against the AC figure it read +2.1% and -2.7% on sky130, +2.9% and -4.1% on
+// IHP, for rise and fall, and the limit is set from those runs.
 constexpr double kCapacitanceLimit = 0.05;
 
 // A swapped rise and fall cannot show here, because the off driver is taken as
