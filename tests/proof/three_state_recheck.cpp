@@ -444,10 +444,11 @@ TEST(ThreeStateCompare, GarbledLibraryFails) {
 
 namespace {
 
-// We ran the charge measurement ourselves as a transient (1 ohm source, ramp at
-// the centre of the slew range, each edge integrated over its ramp and window).
-// Against the AC figure it read +2.1% and -2.7% on sky130, +2.9% and -4.1% on
-// IHP, for rise and fall, and the limit is set from those runs.
+// We ran the charge measurement ourselves as a transient (1 ohm source, slews of
+// 0.755 ns on sky130 and 1.263 ns on IHP, each edge integrated over its ramp and
+// a window of two ramps and 200 ps). Against the AC figure it read +2.1% and
+// -2.7% on sky130, +2.9% and -4.1% on IHP, for rise and fall. The limit was set
+// from those runs before the written figures were read.
 constexpr double kCapacitanceLimit = 0.05;
 
 // A swapped rise and fall cannot show here, because the off driver is taken as
@@ -470,8 +471,8 @@ void recheckOffCapacitance(const Buffer& buffer) {
     EXPECT_EQ(capacitanceMismatch(written, second, kCapacitanceLimit), "") << buffer.cell;
 }
 
-// Entries where the two edges lie apart by more than the bound, so that a
-// swapped edge fails
+// First and last entries. There 0 to Z and 1 to Z lie at least 10 ps apart on
+// both kits, well past the bound, so a swapped edge fails.
 const std::vector<std::pair<int, int>> kDisablePlaces{{0, 0}, {-1, -1}};
 
 void recheckDisable(const Buffer& buffer) {
