@@ -84,8 +84,24 @@ study-sampling: $(STUDY)
 unit: $(UNIT)
 	cd $(CURDIR) && $(UNIT)
 
+# A case listed in signoff/pending as recheck:SUITE.NAME runs apart and does not fail the
+# target while it fails with a comparison. Passing, or not running, fails it, so its row goes.
+LISTED_RECHECKS := $(shell sed -n 's/^recheck:\([^ ]*\).*/\1/p' signoff/pending)
+empty :=
+space := $(empty) $(empty)
+
 recheck: $(RECHECK) prove
-	$(RECHECK)
+	$(RECHECK) --gtest_filter=-$(subst $(space),:,$(strip $(LISTED_RECHECKS)))
+	@for listed in $(LISTED_RECHECKS); do \
+	  out=$(BUILD)/recheck-$$listed.out; \
+	  if $(RECHECK) --gtest_filter=$$listed > $$out 2>&1; then \
+	    echo "listed miss $$listed passes or ran no test; take its row out of signoff/pending"; exit 1; \
+	  elif grep -q "^\[  FAILED  \] $$listed " $$out && grep -q "past" $$out; then \
+	    echo "listed miss $$listed, as signoff/pending says:"; grep "past" $$out; \
+	  else \
+	    echo "listed miss $$listed did not run to its comparison:"; tail -n 20 $$out; exit 1; \
+	  fi; \
+	done
 
 signoff: $(LIBRARIES)
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \

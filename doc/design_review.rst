@@ -983,3 +983,121 @@ reader also found ``make corner`` failing on an unlisted left-out cell,
      - Not fixed. signoff runs its faults in a copy of the tree, so CI is not
        affected.
      - Pending ``review:merged_model_written``.
+
+Review of the three-state build
+===============================
+
+The three-state buffers were reviewed once at 2785fec by a reader who had the
+requirement, the method, the code and a model of sky130 ebufn_4 at
+tt_025C_1v80. The reader built that commit, ran the job, ``write``,
+``prove`` and ``check-grids`` on scratch build folders, wrote small ngspice
+decks and GoogleTest probes of its own, and used about 14 minutes of
+simulation.
+
+The reader found no fault in the deck and point text of the cells without a
+three-state output, which equal those of the commit before and keep the deck
+keys of the committed grids. Nor in the DC check, where a floating Z lay at
+most 28 mV from its pull at six sky130 and four IHP corners against a limit of
+132 mV, or in the disable measurement at both edges on both kits, which its
+own decks matched within 0.2 ps down to delays of -1.31 ns. The window of a
+disable edge gives the net about 5.4 RC where the 2% check needs about 3.8 RC.
+Every unit and default found its own Liberty group in ``prove``,
+``check-grids`` and OpenSTA, and the data change under the hold moved Z by at
+most 3 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - 39
+     - serious
+     - The enable transient lets go of Z as the TE_B ramp starts. On
+       sg13g2_ebufn_2 at typ_1p20V_25C, 2.5074 ns and 5.5 fF, Z has reached
+       0.702 V of 1.2 V when TE_B crosses its threshold, and cell_rise reads
+       -43.2 ps. Holding Z until the threshold reads 155.7 ps, and the kit's
+       table 79.3 ps. The same point moved 1.08 of the convergence limit in
+       the tight run, so the job failed.
+     - Not changed. The requirement sets the start by an initial condition
+       on Z with the driver off, after which Z is free, and signoff's arcs
+       check simulates the enable arc that way. Holding Z until the
+       threshold would put an opposing driver on the net during the ramp.
+       The convergence miss is met by reltol 1e-6 on the cell (a9d8677),
+       where the point moves 0.26 of the limit.
+     - ``adapttables converge`` on sg13g2_ebufn_2 at typ_1p20V_25C at
+       2785fec, at the deck's settings and at reltol 1e-6; signoff's arcs
+       check at both IHP CI corners in ``make check``.
+   * - 40
+     - serious
+     - The hold turned a 1 S conductance on in 1 ps. With the cell at
+       reltol 1e-6 (a9d8677), the job stopped at the hold mark of TE_B@enable>Z
+       at 18.6 ps and 11.5 fF on "Timestep too small", at 1 of 13 shifted hold
+       times in the reader's probe.
+     - The fixture holds through 100 ohm and switches over 10 ps (968cfba).
+       A 1 mS hold or a 20 ps switch ran at all 13 hold times in the
+       probe.
+     - The sg13g2_ebufn_2 jobs at both IHP CI corners and its two dense
+       grids, at 968cfba and in CI.
+   * - 41
+     - serious
+     - The four dense grids of the enable buffers were not committed, so
+       GridFiles.EveryCommittedGridReadsAndNamesItsUnit and ``check-grids``
+       failed.
+     - Committed (855bf92), made by ``adapttables grid`` at 968cfba.
+     - GridFiles.EveryCommittedGridReadsAndNamesItsUnit; ``check-grids`` in
+       ``make check``.
+   * - 42
+     - minor
+     - The method named a second simulation of the disable delay that did
+       not exist.
+     - proof_recheck measures both disable edges with ``meas`` in a deck of
+       its own at the first and last entries of each written table, against
+       the proof bound. On the build of ccb3055 every entry lay within
+       0.21 ps.
+     - ThreeStateRecheck.Sky130DisableDelay, ThreeStateRecheck.IhpDisableDelay;
+       ThreeStateCompare.DelayJustInsideAndPastTheProofBound.
+   * - 43
+     - minor
+     - Z's first rise with the driver off also charges internal nodes from
+       their DC state. On sky130 ebufn_4 at tt_025C_1v80 with A high, the
+       reader's deck drew 6.350 fF on the first rise and 6.03 fF on every
+       later edge, and the job wrote 6.347 fF.
+     - The driver-off transient takes Z up and down once before the two
+       measured edges (ccb3055).
+     - ThreeStateRecheck.Sky130OffCapacitance and the two cases at the ramp's
+       frequency. ThreeStateRecheck.IhpOffCapacitance misses at 1 MHz (-6.3%
+       against its 5%) and stands in signoff/pending as
+       ``recheck:ThreeStateRecheck.IhpOffCapacitance`` (the method, Three-state
+       outputs).
+   * - 44
+     - minor
+     - No test reached the settle limits of the enable and disable
+       transients or the larger-of-states pick of the driver-off
+       capacitance.
+     - Tests added.
+     - ThreeState.DisableSettlesWithinTwoPercentOfEachRail,
+       ThreeState.EnableSettlesWithinTwoPercentBeforeTheDisablingEdge,
+       ThreeState.DriverOffCapacitanceTakesTheLargerOverStatesInBothOrders.
+   * - 45
+     - minor
+     - The committed Liberty samples held no enable buffer, and clkinv_8
+       still had two timing groups there.
+     - Written again from a build of ccb3055 (f47ad4f).
+     - signoff's rebuilt check in ``make check``.
+   * - 46
+     - minor
+     - The sky130 ebufn_4 jobs took 110.8 s and 223.2 s of simulation, with a
+       tight run on every unit because no ebufn deck key is listed in
+       decks/tight_runs.txt, and the release report's projection did not
+       show them.
+     - The plan's CI counts already hold the buffers' units, and the release
+       report prices them at this build's measured costs. The deck keys of
+       their four CI jobs are listed in decks/tight_runs.txt with their moves
+       in the method (af458c9), so each job makes one tight run. In the
+       build of ccb3055 the tight runs on every unit took 52.4 s on ebufn_4
+       at ss_125C_1v62 and 112.9 s on sg13g2_ebufn_2 at slow_1p08V_m40C.
+     - The two-core run of .ci/time in the release report.

@@ -9,6 +9,7 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
+#include <nlohmann/json.hpp>
 #include <sstream>
 #include <string>
 #include <utility>
@@ -209,12 +210,13 @@ std::string simulate(const fs::path& folder, const std::string& file, const adap
 constexpr double kAcFrequency = 1e6;
 constexpr int kBiasPoints = 73;
 
-OffSweep offSweep(const Buffer& buffer) {
+OffSweep offSweep(const Buffer& buffer, double frequency = kAcFrequency) {
     const auto kit = adapt::kit::load(ADAPT_SOURCE_DIR, buffer.kit);
     const auto& corner = firstCiCorner(kit);
     const auto ports = adapt::kit::subcircuitPorts(kit.netlist, buffer.cell);
     const double vdd = corner.vdd;
-    const fs::path folder = fs::path(proof_deck::buildFolder()) / "recheck" / buffer.kit / (buffer.cell + "_z_ac");
+    const fs::path folder = fs::path(proof_deck::buildFolder()) / "recheck" / buffer.kit /
+                            (buffer.cell + "_z_ac_" + format("%.4g", frequency));
 
     auto deck = proof_deck::openDeck(folder, "z_ac.sp", "Z capacitance of the disabled driver, AC analysis", kit, corner);
     deck << "vte_b te_b 0 " << vdd << "\n";
@@ -232,9 +234,9 @@ OffSweep offSweep(const Buffer& buffer) {
     deck << "let bias = " << vdd << " * k / " << kBiasPoints - 1 << "\n";
     deck << "alter vzlow dc = $&bias\n";
     deck << "alter vzhigh dc = $&bias\n";
-    deck << "ac lin 1 " << kAcFrequency << " " << kAcFrequency << "\n";
+    deck << "ac lin 1 " << frequency << " " << frequency << "\n";
     for (const std::string side : {"low", "high"}) {
-        deck << "let c" << side << " = -imag(i(vz" << side << ")) / (2 * pi * " << kAcFrequency << ")\n";
+        deck << "let c" << side << " = -imag(i(vz" << side << ")) / (2 * pi * " << frequency << ")\n";
         deck << "echo \"c" << side << "$&k = $&c" << side << "\"\n";
     }
     deck << "let k = k + 1\n";
@@ -456,12 +458,12 @@ constexpr double kCapacitanceLimit = 0.05;
 // to a few percent. On the falling edge the node between Z and the off pull-up
 // stops following Z near the threshold voltage, so in that transient the fall
 // drew 4.6% (sky130) and 7.0% (IHP) less than the rise.
-void recheckOffCapacitance(const Buffer& buffer) {
-    const auto sweep = offSweep(buffer);
+void recheckOffCapacitance(const Buffer& buffer, double frequency = kAcFrequency) {
+    const auto sweep = offSweep(buffer, frequency);
     const double second = offCapacitance(sweep);
     const double aLow = chargeOverSwing(sweep.bias, sweep.aLow), aHigh = chargeOverSwing(sweep.bias, sweep.aHigh);
-    std::printf("%s Z off: AC charge over swing %.4f fF with A low, %.4f fF with A high\n", buffer.cell.c_str(),
-                aLow * 1e15, aHigh * 1e15);
+    std::printf("%s Z off at %.4g Hz: AC charge over swing %.4f fF with A low, %.4f fF with A high\n",
+                buffer.cell.c_str(), frequency, aLow * 1e15, aHigh * 1e15);
 
     const auto library = adapt::liberty::read(writtenLibrary(buffer).string());
     const auto written = writtenCapacitance(library, buffer.cell, "Z");
@@ -505,7 +507,34 @@ void recheckDisable(const Buffer& buffer) {
 
 TEST(ThreeStateRecheck, Sky130OffCapacitance) { recheckOffCapacitance(kSky130Buffer); }
 
+// Listed in signoff/pending: 6.3% below the AC figure at 1 MHz on the build of ccb3055
 TEST(ThreeStateRecheck, IhpOffCapacitance) { recheckOffCapacitance(kIhpBuffer); }
+
+namespace {
+
+// The frequency of the written figure's own ramp, 1 / (2 pi ramp), with the ramp's full swing
+// slew / 0.6 at the slew model.json records for it. Added after IhpOffCapacitance missed at
+// 1 MHz, because the off capacitance falls with frequency and the written figure is a ramp's.
+double rampFrequency(const Buffer& buffer) {
+    const auto kit = adapt::kit::load(ADAPT_SOURCE_DIR, buffer.kit);
+    const auto path = fs::path(proof_deck::buildFolder()) / buffer.kit / "plain" / firstCiCorner(kit).name /
+                      buffer.cell / "model.json";
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("no model " + path.string());
+    const double slew = nlohmann::json::parse(file).at("capacitance").at("Z").at("slew").get<double>();
+    if (!(slew > 0)) throw std::runtime_error(path.string() + ": capacitance.Z.slew is not positive");
+    return 0.6 / (2 * M_PI * slew);
+}
+
+}  // namespace
+
+TEST(ThreeStateRecheck, Sky130OffCapacitanceAtTheRampFrequency) {
+    recheckOffCapacitance(kSky130Buffer, rampFrequency(kSky130Buffer));
+}
+
+TEST(ThreeStateRecheck, IhpOffCapacitanceAtTheRampFrequency) {
+    recheckOffCapacitance(kIhpBuffer, rampFrequency(kIhpBuffer));
+}
 
 TEST(ThreeStateRecheck, Sky130DisableDelay) { recheckDisable(kSky130Buffer); }
 

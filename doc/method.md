@@ -99,11 +99,15 @@ A three-state output has a fixture in the deck, a behavioural current source `bf
 
 In the enable transient the fixture holds Z at the rail opposite to where it will go and lets go over the 10 ps before the TE_B ramp starts, so an enabled output starts at the other rail as signoff expects. Between the two enabling edges TE_B rises again, Z floats high, the fixture takes it at the supply and A changes under it. Delay and transition are then measured as for a data arc. The TE_B capacitance comes from this transient: fall_capacitance from the enabling edge, where Z switches, and rise_capacitance from the disabling edge between the two.
 
-The disable delay runs from TE_B at its input threshold to Z having moved 10% of the supply from the level it was driven to, toward the rail of a 10 kOhm pull, with the load capacitance on Z. The resistor stands for the bus keeper or the other drivers that take a released net. It is strong enough that Z moves 10% of the supply within a few RC of the largest load, and weak enough that the driver's own turn-off still shows at the smallest load. The 10% is measured from the driven level, not from the rail, because the sky130 ebufn_4 holds Z only at 1.42 V against the pull at tt_025C_1v80 (a DC operating point of the cell with TE_B low and A high). The disable transition is the time between the slew thresholds taken as shares of the way from the driven level to the pull's rail (20% and 80% on both kits), divided by the derate. It describes the net under the 10 kOhm pull more than the cell, which is why it grows with load as 1.39 x 10 kOhm x C. Neither kit's tables carry this meaning (sky130 writes 0 and IHP repeats the disable delay), and signoff does not simulate three_state_disable tables, so the disable delay is compared once with a deck of its own (see the proof recheck). At slow TE_B ramps the driver turns off before TE_B reaches its threshold, and the 1 to Z delay of ebufn_4 at tt_025C_1v80 is then negative, -611 ps at 1.5 ns and the smallest load.
+The disable delay runs from TE_B at its input threshold to Z having moved 10% of the supply from the level it was driven to, toward the rail of a 10 kOhm pull, with the load capacitance on Z. The resistor stands for the bus keeper or the other drivers that take a released net. It is strong enough that Z moves 10% of the supply within a few RC of the largest load, and weak enough that the driver's own turn-off still shows at the smallest load. The 10% is measured from the driven level, not from the rail, because the sky130 ebufn_4 holds Z only at 1.42 V against the pull at tt_025C_1v80 (a DC operating point of the cell with TE_B low and A high). The disable transition is the time between the slew thresholds taken as shares of the way from the driven level to the pull's rail (20% and 80% on both kits), divided by the derate. It describes the net under the 10 kOhm pull more than the cell, which is why it grows with load as 1.39 x 10 kOhm x C. Neither kit's tables carry this meaning (sky130 writes 0 and IHP repeats the disable delay), and signoff does not simulate three_state_disable tables, so the disable delay is compared once with a deck of its own, as described below. At slow TE_B ramps the driver turns off before TE_B reaches its threshold, and the 1 to Z delay of ebufn_4 at tt_025C_1v80 is then negative, -611 ps at 1.5 ns and the smallest load.
 
 The window after a disable edge is 4 x (delay + transition) per farad rather than 2.5, because Z must come within 2% of the pull's rail, about 3.9 RC, before the next edge.
 
-Z's capacitance is measured with the driver off, as a three-state output pin's must be. TE_B is high, the load capacitor is removed and the fixture ramps Z at the centre slew from ground to the supply and back twice, once with A low and once with A high. The first pair of edges is not measured, because the first rise also charges internal nodes from their DC state, which on sky130 ebufn_4 drew 6.35 fF against 6.03 fF on every later edge (a deck of the design review's, with A high at tt_025C_1v80). The charge drawn from the fixture over each edge of the second pair divided by the supply gives rise_capacitance and fall_capacitance, the larger over the two states of A is written, and capacitance is the larger of the two.
+Z's capacitance is measured with the driver off, as a three-state output pin's must be. TE_B is high, the load capacitor is removed and the fixture ramps Z at the centre slew from ground to the supply and back twice, once with A low and once with A high. The first pair of edges is not measured, because the first rise also charges internal nodes from their DC state, which on sky130 ebufn_4 drew 6.35 fF against 6.03 fF on every later edge (the design review, review of the three-state build, finding 43). The charge drawn from the fixture over each edge of the second pair divided by the supply gives rise_capacitance and fall_capacitance, the larger over the two states of A is written, and capacitance is the larger of the two.
+
+The three-state figures that signoff does not simulate are compared once with a second simulation of another kind in proof_recheck, each on decks written apart from the job's. Z's capacitance with the driver off comes from an AC analysis with TE_B high, A low and then high, and Z held by a DC source at 73 bias points from 0 to the supply. Im(Y) / (2 pi f) averaged over the swing is the charge over the swing, and the larger over A must lie within 5% of the written rise_capacitance and fall_capacitance. The disable delays are measured with `meas` at the first and last entries of the written cell_rise and cell_fall tables, both edges in one deck, and each must lie within the proof bound. At those entries the two edges lie at least 10 ps apart, so a swapped edge fails.
+
+On the build of ccb3055 every disable delay lay within 0.21 ps of the written entry on both kits. The AC check was first made at 1 MHz only, with its 5% set from a transient of our own before the written figures were read. There sky130 ebufn_4 read 5.92 fF against 6.22 fF (-4.8%) and sg13g2_ebufn_2 5.21 fF against 5.56 fF (-6.3%), which misses and stands in signoff/pending. The off capacitance has no plateau in frequency. It falls by 1.5% to 4.6% a decade from 1 MHz to 1 GHz, because nodes behind weakly conducting transistors follow Z less as the frequency rises, and the written figure comes from a ramp of 0.20 ns (sky130) or 0.36 ns (IHP). A second case therefore takes the AC analysis at that ramp's frequency, 1 / (2 pi ramp), where sky130 reads -0.2% and IHP +2.8%. `make recheck` runs a case listed in signoff/pending as `recheck:SUITE.NAME` apart, prints its comparison and fails if it passes or does not run, so the row must go once it passes.
 
 Results are cached by key under build/cache. A deck's key covers its text, the ngspice version, the contents of every file it reads (followed through `.include` and `.lib`, plus the OSDI files named in .spiceinit) and the contents of the run folder's .spiceinit under that fixed name, so run folders and build folders share keys. A point's key adds its batch text.
 
