@@ -151,6 +151,18 @@ public:
     double windowFactor() const override { return 2.5; }
 };
 
+// Data inputs step from the state that drives the output high to the one that drives it low
+std::string dataChange(const Context& context, const Unit& unit, double at) {
+    const auto [high, low] = dataStates(context.cell, unit.output, unit.state.pin);
+    std::string text;
+    for (const auto& input : context.cell.inputs) {
+        if (input == unit.state.pin) continue;
+        const double from = high.at(input) ? context.vdd : 0.0, to = low.at(input) ? context.vdd : 0.0;
+        text += from == to ? level(input, from) : pwl(input, step(from, to, at, kDataRamp));
+    }
+    return text;
+}
+
 // Ramp of the enable pin toward a level
 double rampTo(const Timing& timing, bool high) { return high ? timing.rampRise : timing.rampFall; }
 
@@ -179,12 +191,7 @@ public:
         const double pinOff = on ? 0.0 : vdd, pinOn = on ? vdd : 0.0;
         std::string text = pwl(pin, {{0, pinOff}, {first, pinOff}, {first + toOn, pinOn}, {off, pinOn},
                                      {off + toOff, pinOff}, {second, pinOff}, {second + toOn, pinOn}});
-        const auto [high, low] = dataStates(context.cell, unit.output, pin);
-        for (const auto& input : context.cell.inputs) {
-            if (input == pin) continue;
-            const double from = high.at(input) ? vdd : 0.0, to = low.at(input) ? vdd : 0.0;
-            text += from == to ? level(input, from) : pwl(input, step(from, to, data, kDataRamp));
-        }
+        text += dataChange(context, unit, data);
         text += loads(context, unit, point.load) + openFixtures(context, unit.output);
         text += pwl("fix_" + unit.output, step(0, vdd, off, kSwitch));
         text += pwl("fixg_" + unit.output, {{0, kHoldConductance}, {first - kSwitch, kHoldConductance}, {first, 0},
@@ -278,12 +285,7 @@ public:
         const double pinOff = on ? 0.0 : vdd, pinOn = on ? vdd : 0.0;
         std::string text = pwl(pin, {{0, pinOn}, {first, pinOn}, {first + toOff, pinOff}, {enable, pinOff},
                                      {enable + toOn, pinOn}, {second, pinOn}, {second + toOff, pinOff}});
-        const auto [high, low] = dataStates(context.cell, unit.output, pin);
-        for (const auto& input : context.cell.inputs) {
-            if (input == pin) continue;
-            const double from = high.at(input) ? vdd : 0.0, to = low.at(input) ? vdd : 0.0;
-            text += from == to ? level(input, from) : pwl(input, step(from, to, data, kDataRamp));
-        }
+        text += dataChange(context, unit, data);
         text += loads(context, unit, point.load) + openFixtures(context, unit.output);
         text += pwl("fix_" + unit.output, step(0, vdd, pull, kSwitch));
         text += level("fixg_" + unit.output, kPullConductance);
