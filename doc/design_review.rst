@@ -695,11 +695,11 @@ grid gate or the refit arithmetic.
        plan's budget from the costs of the build it reads (Budget at the full
        plan).
      - ``make ci-time`` and ``make report``. The two-core run of .ci/time on a
-       clone of ba650b4 took 35 min 11 s for the 76 units, with 4.3 s of
-       convergence runs a unit and 123 s for signoff's faults check, and the
-       projection came to 121.3 CPU minutes, 60.6 on two cores, over the 60
-       allowed. The same deck ran 0.44 s a run there against 0.34 s at
-       b5cb42d. Pending ``review:budget_at_full_plan``.
+       clone of c26b3d2 took 42 min 42 s for the 88 units with the enable
+       buffers, with 4.7 s of convergence runs a unit and 146 s for signoff's
+       faults check, and the projection came to 140.9 CPU minutes, 70.5 on
+       two cores, over the 60 allowed (release report, Budget at the full
+       plan). Pending ``review:budget_at_full_plan``.
    * - 3
      - serious
      - The calibrated deviation is over-confident. In the study loop clkinv_8

@@ -1,6 +1,6 @@
 # Release 1: sampled arcs of the first cells
 
-Made by `adapttables report` from the models of the CI corners built by the two-core run of .ci/time on a clone of ba650b4, whose build started with an empty cache.
+Made by `adapttables report` from the models of the CI corners built by the two-core run of .ci/time on a clone of c26b3d2, whose build started with an empty cache.
 
 Every arc was sampled from the 3 by 3 lattice and then at the lattice nodes where the process's posterior deviation was largest, until twice that deviation was under half the surrogate's share everywhere or the samples reached 66. A kit's first corner is its anchor. Every unit there was sampled cold, and at a later corner every unit started from the anchor's model of the same unit. Each quantity's process takes that model as its trend, with slew and load scaled to fit the samples. Each table was proven at eight Halton points, eight points on the sides of the domain, eight points of highest risk and three slews at each load beyond the samples, with eight fresh risk points for each refit. A sample is one transient with a rising and a falling input edge, so it gives both output edges. Default groups take the slowest side state, and with one side state they share its table and proof. Internal power is not written in release 1. The Method document describes each step.
 
@@ -10,36 +10,36 @@ The targets of 12 samples per arc and 49 transients per unit apply at the later 
 
 | Figure | Value |
 |---|---|
-| arcs sampled (side states) | 76 |
-| median and largest samples per arc, against the target of 12 | 43.5, 67 |
-| arcs within the target of 12 | 2 of 76 |
+| arcs sampled (side states) | 88 |
+| median and largest samples per arc, against the target of 12 | 42.0, 67 |
+| arcs within the target of 12 | 2 of 88 |
 | median and largest transients per unit, against 49 on the kit's 7 by 7 grid | 71.0, 101 |
-| units within 49 transients | 4 of 76 |
-| arcs sampled at the later corners | 38 |
-| later corners, median and largest samples per arc, against 12 | 39.0, 66 |
-| later corners, arcs within 12 | 2 of 38 |
-| later corners, median and largest transients per unit, against 49 | 65.5, 95 |
-| later corners, units within 49 transients | 3 of 38 |
+| units within 49 transients | 5 of 88 |
+| arcs sampled at the later corners | 44 |
+| later corners, median and largest samples per arc, against 12 | 37.5, 66 |
+| later corners, arcs within 12 | 2 of 44 |
+| later corners, median and largest transients per unit, against 49 | 65.0, 95 |
+| later corners, units within 49 transients | 4 of 44 |
 | samples of the job's loop on the study's 24 later-corner grids, cold and with the warped prior | 1098, 879 |
-| timing groups written, left out | 128, 0 |
-| written groups checked on their dense grid, worst node | 80, 0.85 of the bound |
-| simulation time per unit, mean over the jobs and largest job mean | 38.6 s, 57.0 s |
-| of all simulation time, the convergence runs | 327 s of 2930 s |
-| convergence runs, mean seconds a unit | 4.3 s |
-| unit simulation of the plan's 124 CI units at that mean | 80 CPU minutes, 40 minutes on two cores |
+| timing groups written, left out | 152, 0 |
+| written groups checked on their dense grid, worst node | 88, 0.85 of the bound |
+| simulation time per unit, mean over the jobs and largest job mean | 42.3 s, 91.0 s |
+| of all simulation time, the convergence runs | 415 s of 3722 s |
+| convergence runs, mean seconds a unit | 4.7 s |
+| unit simulation of the plan's 124 CI units at that mean | 87 CPU minutes, 44 minutes on two cores |
 
 Simulation time is the wall time of the jobs' ngspice batches without the model load, so it is only meaningful for a build that started with an empty cache.
 
-At the later corners the median and largest samples per arc, 39.0 and 66, miss the target of 12. The median and largest transients per unit at the later corners, 65.5 and 95, miss 49. signoff/pending carries both misses.
+At the later corners the median and largest samples per arc, 37.5 and 66, miss the target of 12. The median and largest transients per unit at the later corners, 65.0 and 95, miss 49. signoff/pending carries both misses.
 
 ## Side-by-side bench
 
-`make bench` runs one unit a kit twice in one `adapttables bench`, each side in an empty build folder of its own. The kit grid side simulates the kit's own index of the cell through the job's bench, as a conventional characteriser would, and the job side runs the job's loop on that unit with the anchor prior. Both sides are looked up bilinearly, as STA does, at every node of the unit's committed dense grid. Transients count the calibration run, the seconds are the wall time of the ngspice batches without the model load, and neither side runs the job's convergence check. The worst node is given against 5% or 2 ps. The bench ran with the binary and anchor models of the two-core run of .ci/time on a clone of ba650b4, whose build started with an empty cache, and its files were read from build/bench.
+`make bench` runs one unit a kit twice in one `adapttables bench`, each side in an empty build folder of its own. The kit grid side simulates the kit's own index of the cell through the job's bench, as a conventional characteriser would, and the job side runs the job's loop on that unit with the anchor prior. Both sides are looked up bilinearly, as STA does, at every node of the unit's committed dense grid. Transients count the calibration run, the seconds are the wall time of the ngspice batches without the model load, and neither side runs the job's convergence check. The worst node is given against 5% or 2 ps. The bench ran with the binary and anchor models of the two-core run of .ci/time on a clone of c26b3d2, whose build started with an empty cache, and its files were read from build/bench.
 
 | Kit | Unit | Corner | Kit grid | Kit grid transients | Kit grid seconds | Kit grid worst node | Job transients | Job seconds | Job worst node |
 |---|---|---|---|---|---|---|---|---|---|
-| ihp-sg13g2 | sg13g2_buf_8 A>X | slow_1p08V_m40C | 7 by 7 | 50 | 13.4 | 2.01 of the bound, rise_transition at 0.5416 ns, 48.99 fF | 67 | 13.1 | 0.26 of the bound, rise_transition at 0.159 ns, 1 fF |
-| sky130hd | sky130_fd_sc_hd__clkinv_8 A>Y | ss_125C_1v62 | 7 by 7 | 50 | 21.4 | 1.44 of the bound, cell_rise at 1.097 ns, 190.6 fF | 91 | 32.2 | 0.41 of the bound, rise_transition at 0.8018 ns, 43.13 fF |
+| ihp-sg13g2 | sg13g2_buf_8 A>X | slow_1p08V_m40C | 7 by 7 | 50 | 13.5 | 2.01 of the bound, rise_transition at 0.5416 ns, 48.99 fF | 67 | 16.9 | 0.26 of the bound, rise_transition at 0.159 ns, 1 fF |
+| sky130hd | sky130_fd_sc_hd__clkinv_8 A>Y | ss_125C_1v62 | 7 by 7 | 50 | 19.2 | 1.44 of the bound, cell_rise at 1.097 ns, 190.6 fF | 91 | 31.1 | 0.41 of the bound, rise_transition at 0.8018 ns, 43.13 fF |
 
 ## Arcs
 
@@ -75,6 +75,12 @@ Prior is where the unit's process started: none for a cold unit and anchor for t
 | ihp-sg13g2 | typ_1p20V_25C | sg13g2_mux2_1 | A1~pos>X | 2 states |  |  |  | 8/8/8/0 |  | 0.80 | 0.30 | no grid |  | written |
 | ihp-sg13g2 | typ_1p20V_25C | sg13g2_mux2_1 | S~neg>X | as its state |  |  |  | as its state |  | 0.96 | 1.21 | no grid |  | written |
 | ihp-sg13g2 | typ_1p20V_25C | sg13g2_mux2_1 | S~pos>X | as its state |  |  |  | as its state |  | 1.13 | 0.32 | 1.93%, 0.45 ps at 0.159 ns, 1 fF |  | written |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_ebufn_2 | A@!TE_B>Z | 30 | none |  | 0.43 | 8/8/8/0 | 0 | 3.05 | 3.67 | 3.55%, 4.30 ps at 2.507 ns, 13.27 fF | 57 | written |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_ebufn_2 | TE_B@enable>Z | 66 | none |  | 0.76 | 8/8/8/0 | 0 | 1.73 | 0.76 | 2.53%, 6.72 ps at 0.3986 ns, 57.66 fF | 92 | written |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_ebufn_2 | TE_B@disable>Z | 54 | none |  | 0.46 | 8/8/8/0 | 0 | 3.50 | 0.82 | no grid | 80 | written |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_ebufn_2 | A~pos>Z | as its state |  |  |  | as its state |  | 3.05 | 3.67 | 3.55%, 4.30 ps at 2.507 ns, 13.27 fF |  | written |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_ebufn_2 | TE_B~disable>Z | as its state |  |  |  | as its state |  | 3.50 | 0.82 | no grid |  | written |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_ebufn_2 | TE_B~enable>Z | as its state |  |  |  | as its state |  | 1.73 | 0.76 | 2.53%, 6.72 ps at 0.3986 ns, 57.66 fF |  | written |
 | ihp-sg13g2 | slow_1p08V_m40C | sg13g2_xor2_1 | A@!B>X | 24 | anchor, 1 of 4 cold | 33 | 0.38 | 8/8/8/6 | 0 | 1.86 | 23.34 | 1.83%, 21.90 ps at 2.507 ns, 103 fF | 56 | written |
 | ihp-sg13g2 | slow_1p08V_m40C | sg13g2_xor2_1 | A@B>X | 48 | anchor | 45 | 0.36 | 8/8/8/6 | 0 | 1.49 | 4.99 | 1.75%, 6.60 ps at 2.507 ns, 8.49 fF | 81 | written |
 | ihp-sg13g2 | slow_1p08V_m40C | sg13g2_xor2_1 | B@!A>X | 27 | anchor | 33 | 0.43 | 8/8/8/6 | 0 | 1.37 | 3.42 | 1.65%, 3.33 ps at 1.846 ns, 35.33 fF | 59 | written |
@@ -103,6 +109,12 @@ Prior is where the unit's process started: none for a cold unit and anchor for t
 | ihp-sg13g2 | slow_1p08V_m40C | sg13g2_mux2_1 | A1~pos>X | 2 states |  |  |  | 8/8/8/0 |  | 1.02 | 0.98 | no grid |  | written |
 | ihp-sg13g2 | slow_1p08V_m40C | sg13g2_mux2_1 | S~neg>X | as its state |  |  |  | as its state |  | 4.96 | 24.65 | no grid |  | written |
 | ihp-sg13g2 | slow_1p08V_m40C | sg13g2_mux2_1 | S~pos>X | as its state |  |  |  | as its state |  | 2.42 | 15.60 | 2.69%, 25.52 ps at 0.9998 ns, 103 fF |  | written |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_ebufn_2 | A@!TE_B>Z | 24 | anchor |  | 0.48 | 8/8/8/0 | 0 | 1.25 | 2.90 | no grid | 51 | written |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_ebufn_2 | TE_B@enable>Z | 54 | anchor |  | 0.45 | 8/8/8/0 | 0 | 1.63 | 2.36 | no grid | 80 | written |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_ebufn_2 | TE_B@disable>Z | 51 | anchor, 1 of 4 cold |  | 0.38 | 8/8/8/0 | 0 | 1.67 | 2.56 | no grid | 77 | written |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_ebufn_2 | A~pos>Z | as its state |  |  |  | as its state |  | 1.25 | 2.90 | no grid |  | written |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_ebufn_2 | TE_B~disable>Z | as its state |  |  |  | as its state |  | 1.67 | 2.56 | no grid |  | written |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_ebufn_2 | TE_B~enable>Z | as its state |  |  |  | as its state |  | 1.63 | 2.36 | no grid |  | written |
 | sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | A@!B>X | 30 | none |  | 0.31 | 8/8/8/9 | 0 | 0.91 | 5.09 | 1.70%, 0.44 ps at 0.1675 ns, 2.412 fF | 65 | written |
 | sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | A@B>X | 48 | none | 51 | 0.43 | 8/8/8/9 | 0 | 1.90 | 11.67 | 2.04%, 9.37 ps at 0.8018 ns, 56.15 fF | 84 | written |
 | sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__xor2_1 | B@!A>X | 36 | none |  | 0.39 | 8/8/8/9 | 0 | 2.16 | 1.17 | 2.72%, 1.26 ps at 0.06547 ns, 0.5 fF | 71 | written |
@@ -139,6 +151,12 @@ Prior is where the unit's process started: none for a cold unit and anchor for t
 | sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | A1~neg>Y | 2 states |  |  |  | 8/8/8/0 |  | 3.04 | 6.41 | no grid |  | written |
 | sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | S~neg>Y | as its state |  |  |  | as its state |  | 1.50 | 5.45 | 2.62%, 10.20 ps at 0.3134 ns, 50.49 fF |  | written |
 | sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__mux2i_1 | S~pos>Y | as its state |  |  |  | as its state |  | 2.31 | 2.09 | no grid |  | written |
+| sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_4 | A@!TE_B>Z | 27 | none |  | 0.45 | 8/8/8/0 | 0 | 1.06 | 1.31 | 1.63%, 1.30 ps at 1.5 ns, 14.29 fF | 54 | written |
+| sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_4 | TE_B@enable>Z | 48 | none |  | 0.40 | 8/8/8/0 | 0 | 0.85 | 1.12 | 1.09%, 7.30 ps at 1.097 ns, 112.9 fF | 74 | written |
+| sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_4 | TE_B@disable>Z | 39 | none |  | 0.45 | 8/8/8/0 | 0 | 1.34 | 5.72 | no grid | 65 | written |
+| sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_4 | A~pos>Z | as its state |  |  |  | as its state |  | 1.06 | 1.31 | 1.63%, 1.30 ps at 1.5 ns, 14.29 fF |  | written |
+| sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_4 | TE_B~disable>Z | as its state |  |  |  | as its state |  | 1.34 | 5.72 | no grid |  | written |
+| sky130hd | tt_025C_1v80 | sky130_fd_sc_hd__ebufn_4 | TE_B~enable>Z | as its state |  |  |  | as its state |  | 0.85 | 1.12 | 1.09%, 7.30 ps at 1.097 ns, 112.9 fF |  | written |
 | sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__xor2_1 | A@!B>X | 15 | anchor | 21 | 0.43 | 8/8/8/9 | 0 | 1.09 | 0.57 | 2.06%, 0.78 ps at 0.2291 ns, 2.412 fF | 50 | written |
 | sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__xor2_1 | A@B>X | 30 | anchor | 51 | 0.49 | 8/8/8/9 | 0 | 1.35 | 2.15 | 1.61%, 2.68 ps at 0.5862 ns, 2.412 fF | 66 | written |
 | sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__xor2_1 | B@!A>X | 39 | anchor | 27 | 0.35 | 8/8/8/9 | 0 | 1.17 | 0.84 | 1.76%, 0.52 ps at 0.1675 ns, 1.285 fF | 74 | written |
@@ -175,33 +193,39 @@ Prior is where the unit's process started: none for a cold unit and anchor for t
 | sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__mux2i_1 | A1~neg>Y | 2 states |  |  |  | 8/8/8/0 |  | 0.82 | 0.70 | no grid |  | written |
 | sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__mux2i_1 | S~neg>Y | as its state |  |  |  | as its state |  | 1.49 | 3.95 | 1.51%, 3.76 ps at 0.8018 ns, 4.308 fF |  | written |
 | sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__mux2i_1 | S~pos>Y | as its state |  |  |  | as its state |  | 0.68 | 0.29 | no grid |  | written |
+| sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__ebufn_4 | A@!TE_B>Z | 18 | anchor |  | 0.33 | 8/8/8/0 | 0 | 1.19 | 1.14 | no grid | 45 | written |
+| sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__ebufn_4 | TE_B@enable>Z | 24 | anchor |  | 0.44 | 8/8/8/0 | 0 | 2.04 | 4.79 | no grid | 50 | written |
+| sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__ebufn_4 | TE_B@disable>Z | 30 | anchor |  | 0.37 | 8/8/8/0 | 0 | 1.76 | 0.67 | no grid | 56 | written |
+| sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__ebufn_4 | A~pos>Z | as its state |  |  |  | as its state |  | 1.19 | 1.14 | no grid |  | written |
+| sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__ebufn_4 | TE_B~disable>Z | as its state |  |  |  | as its state |  | 1.76 | 0.67 | no grid |  | written |
+| sky130hd | ss_125C_1v62 | sky130_fd_sc_hd__ebufn_4 | TE_B~enable>Z | as its state |  |  |  | as its state |  | 2.04 | 4.79 | no grid |  | written |
 
 ## Where the time goes
 
 | Step | Seconds | Source |
 |---|---|---|
-| samples and proof points of every job | 2603 | model.json counters |
-| convergence runs (half step and tight run) | 327 | model.json counters |
-| model loads | 68 | model.json counters |
-| signoff ihp-sg13g2 liberty | 2 | signoff-ihp-sg13g2.out |
+| samples and proof points of every job | 3308 | model.json counters |
+| convergence runs (half step and tight run) | 415 | model.json counters |
+| model loads | 92 | model.json counters |
 | signoff ihp-sg13g2 rebuilt | 2 | signoff-ihp-sg13g2.out |
-| signoff ihp-sg13g2 reference | 7 | signoff-ihp-sg13g2.out |
-| signoff ihp-sg13g2 logic | 13 | signoff-ihp-sg13g2.out |
+| signoff ihp-sg13g2 liberty | 2 | signoff-ihp-sg13g2.out |
+| signoff ihp-sg13g2 reference | 6 | signoff-ihp-sg13g2.out |
+| signoff ihp-sg13g2 logic | 15 | signoff-ihp-sg13g2.out |
 | signoff ihp-sg13g2 arcs | 23 | signoff-ihp-sg13g2.out |
-| signoff sky130hd-extracted arcs | 0 | signoff-sky130hd-extracted.out |
-| signoff sky130hd-extracted logic | 0 | signoff-sky130hd-extracted.out |
-| signoff sky130hd-extracted reference | 0 | signoff-sky130hd-extracted.out |
 | signoff sky130hd-extracted liberty | 0 | signoff-sky130hd-extracted.out |
-| signoff sky130hd liberty | 2 | signoff-sky130hd.out |
+| signoff sky130hd-extracted arcs | 0 | signoff-sky130hd-extracted.out |
+| signoff sky130hd-extracted reference | 0 | signoff-sky130hd-extracted.out |
+| signoff sky130hd-extracted logic | 0 | signoff-sky130hd-extracted.out |
+| signoff sky130hd liberty | 3 | signoff-sky130hd.out |
 | signoff sky130hd rebuilt | 3 | signoff-sky130hd.out |
-| signoff sky130hd reference | 8 | signoff-sky130hd.out |
-| signoff sky130hd logic | 24 | signoff-sky130hd.out |
-| signoff sky130hd arcs | 33 | signoff-sky130hd.out |
-| signoff sky130hd faults | 123 | signoff-sky130hd.out |
+| signoff sky130hd reference | 13 | signoff-sky130hd.out |
+| signoff sky130hd logic | 28 | signoff-sky130hd.out |
+| signoff sky130hd arcs | 36 | signoff-sky130hd.out |
+| signoff sky130hd faults | 146 | signoff-sky130hd.out |
 
 The jobs' seconds are the wall time of their ngspice batches, each on one thread, summed over the jobs. signoff gives the wall time of each check it ran, read from the signoff logs of the same build. Fitting, gridding and the project's own checks are not timed here.
 
-Shared evenly over two cores, the jobs' simulation and model loads take at least 25.0 minutes, of which the convergence runs are 2.7 minutes, and the longest signoff check, sky130hd faults, takes 123 s.
+Shared evenly over two cores, the jobs' simulation and model loads take at least 31.8 minutes, of which the convergence runs are 3.5 minutes, and the longest signoff check, sky130hd faults, takes 146 s.
 
 ## Budget at the full plan
 
@@ -209,28 +233,28 @@ The CI counts of the plan (AdaptTables architecture, Budgets) at the costs measu
 
 | Item | Basis | CPU minutes |
 |---|---|---|
-| cold units, at the anchors | 35 units at 31.0 s and 0.3 s of half-step runs | 18.3 |
-| units with a prior | 89 units at 37.5 s and 0.3 s of half-step runs | 56.2 |
-| tight convergence runs | 60 jobs at 18.8 s | 18.8 |
-| constraint tables | 1440 runs, not built, at 0.44 s a run | 10.6 |
-| model loads | 60 jobs at 4.3 s | 4.3 |
+| cold units, at the anchors | 35 units at 35.2 s and 0.3 s of half-step runs | 20.7 |
+| units with a prior | 89 units at 40.0 s and 0.3 s of half-step runs | 59.9 |
+| tight convergence runs | 60 jobs at 19.2 s | 19.2 |
+| constraint tables | 1440 runs, not built, at 0.50 s a run | 11.9 |
+| model loads | 60 jobs at 4.6 s | 4.6 |
 | leakage | not built, the plan's estimate | 3.0 |
 | Magic extraction, routed-load study, SDF, Yosys | not built, the plan's estimate | 6.0 |
 | build and apt packages | the plan's estimate, not timed apart in CI | 5.0 |
-| signoff on three configurations | 30 cell-corners at 7.3 s | 3.7 |
-| faults | 3 at 61.5 s of two-core wall time, counted on both cores | 6.2 |
-| total | | 131.9 |
+| signoff on three configurations | 30 cell-corners at 6.5 s | 3.3 |
+| faults | 3 at 73.0 s of two-core wall time, counted on both cores | 7.3 |
+| total | | 140.9 |
 
-That is 66.0 minutes on two cores, which does not fit the 60 minutes CI may take and does not fit the 45 the plan aims for.
+That is 70.5 minutes on two cores, which does not fit the 60 minutes CI may take and does not fit the 45 the plan aims for.
 
 ## CI time
 
 Measured by one run of .ci/time, which runs `.ci/run` on a fresh clone with an empty HOME, once on every core of this machine and once on two (taskset -c 0,1). Each row names the commit of its clone. CI may take 60 minutes and the plan aims for 45 on two cores.
 
-One run of `.ci/time`, started 2026-12-21 01:18 UTC on a clone of ba650b4, on a machine with 8 cores.
+One run of `.ci/time`, started 2026-12-21 06:48 UTC on a clone of c26b3d2, on a machine with 8 cores.
 
 | Cores | Command | Wall time | Build and characterisation | Checks and signoff | Result |
 |---|---|---|---|---|---|
-| 8 | `bash .ci/run` on a clone of ba650b4 | 20 min 17 s | 1087 s | 130 s | pass |
-| 2 | `taskset -c 0,1 bash .ci/run` on a clone of ba650b4 | 35 min 11 s | 1921 s | 190 s | pass |
+| 8 | `bash .ci/run` on a clone of c26b3d2 | 20 min 56 s | 1138 s | 118 s | pass |
+| 2 | `taskset -c 0,1 bash .ci/run` on a clone of c26b3d2 | 42 min 42 s | 2344 s | 218 s | pass |
 
