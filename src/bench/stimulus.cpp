@@ -3,7 +3,6 @@
 #include <algorithm>
 #include <cmath>
 #include <optional>
-#include <sstream>
 #include <stdexcept>
 
 #include "spice/deck.h"
@@ -79,7 +78,7 @@ double charge(const measure::Waveform& wave, std::size_t column, double from, do
     return (rising ? -q : q) / vdd;
 }
 
-double sideLevel(const Unit& unit, const std::string& input) {
+bool sideLevel(const Unit& unit, const std::string& input) {
     for (const auto& [name, value] : unit.state.others)
         if (name == input) return value;
     return false;
@@ -101,18 +100,13 @@ public:
         out.marks = {{"rise", riseStart}, {"fall", fallStart}};
 
         const double vdd = context.vdd;
-        std::ostringstream text;
-        for (const auto& input : context.cell.inputs) {
-            if (input == unit.state.pin) {
-                text << "alter @v" << input << "[pwl] = [ 0 0 " << number(riseStart) << " 0 "
-                     << number(riseStart + timing.rampRise) << " " << number(vdd) << " " << number(fallStart) << " "
-                     << number(vdd) << " " << number(fallStart + timing.rampFall) << " 0 ]\n";
-                continue;
-            }
-            const std::string v = number(sideLevel(unit, input) ? vdd : 0.0);
-            text << "alter @v" << input << "[pwl] = [ 0 " << v << " 1 " << v << " ]\n";
-        }
-        out.sources = text.str() + loads(context, unit, point.load) + openFixtures(context);
+        std::string text;
+        for (const auto& input : context.cell.inputs)
+            text += input == unit.state.pin
+                        ? pwl(input, {{0, 0}, {riseStart, 0}, {riseStart + timing.rampRise, vdd}, {fallStart, vdd},
+                                      {fallStart + timing.rampFall, 0}})
+                        : level(input, sideLevel(unit, input) ? vdd : 0.0);
+        out.sources = text + loads(context, unit, point.load) + openFixtures(context);
         out.probes = pinProbes(unit);
         return out;
     }
@@ -167,8 +161,8 @@ std::string dataChange(const Context& context, const Unit& unit, double at) {
 double rampTo(const Timing& timing, bool high) { return high ? timing.rampRise : timing.rampFall; }
 
 // The pin enables the output twice, first with data that drives it high and then low. Before
-// each enabling edge the fixture holds the output at the other rail and lets go as the edge
-// starts. Between them the pin disables the output again, which floats high until the fixture
+// each enabling edge the fixture holds the output at the other rail and lets go just before the
+// edge starts. Between them the pin disables the output again, which floats high until the fixture
 // takes it, and the data changes under the fixture.
 class Enable : public Stimulus {
 public:
@@ -233,32 +227,6 @@ public:
 
     double windowFactor() const override { return 2.5; }
 };
-
-}  // namespace
-
-Released measureRelease(const liberty::Header& header, double vdd, const measure::Waveform& wave, bool pinRising,
-                        bool outputRising, double start, double before) {
-    const double driven = valueAt(wave, 1, start);
-    const double rail = outputRising ? vdd : 0.0;
-    const auto limits = thresholds(header, pinRising, outputRising);
-    const double input = measure::crossing(wave.time, wave.column(0), limits.input * vdd, pinRising, start * 0.5, before);
-    const double moved =
-        measure::crossing(wave.time, wave.column(1), driven + (outputRising ? 1 : -1) * kDisableMove * vdd,
-                          outputRising, start, before);
-
-    // Slew thresholds as shares of the way from the driven level to the pull's rail
-    auto at = [&](double share) {
-        return measure::crossing(wave.time, wave.column(1), driven + share * (rail - driven), outputRising, start,
-                                 before);
-    };
-    const double near = outputRising ? limits.slewLower : 1 - limits.slewUpper;
-    const double far = outputRising ? limits.slewUpper : 1 - limits.slewLower;
-    const double transition = at(far) - at(near);
-    if (!(transition > 0)) throw measure::MeasureError("released output crosses its slew levels out of order");
-    return {moved - input, transition / limits.derate};
-}
-
-namespace {
 
 // The pin disables the output twice through the fixture's 10 kOhm pull to the other rail, first
 // with the output driven high (1 to Z, Liberty's fall) and then driven low (0 to Z, rise). Between
@@ -368,6 +336,28 @@ public:
 };
 
 }  // namespace
+
+Released measureRelease(const liberty::Header& header, double vdd, const measure::Waveform& wave, bool pinRising,
+                        bool outputRising, double start, double before) {
+    const double driven = valueAt(wave, 1, start);
+    const double rail = outputRising ? vdd : 0.0;
+    const auto limits = thresholds(header, pinRising, outputRising);
+    const double input = measure::crossing(wave.time, wave.column(0), limits.input * vdd, pinRising, start * 0.5, before);
+    const double moved =
+        measure::crossing(wave.time, wave.column(1), driven + (outputRising ? 1 : -1) * kDisableMove * vdd,
+                          outputRising, start, before);
+
+    // Slew thresholds as shares of the way from the driven level to the pull's rail
+    auto at = [&](double share) {
+        return measure::crossing(wave.time, wave.column(1), driven + share * (rail - driven), outputRising, start,
+                                 before);
+    };
+    const double firstShare = outputRising ? limits.slewLower : 1 - limits.slewUpper;
+    const double lastShare = outputRising ? limits.slewUpper : 1 - limits.slewLower;
+    const double transition = at(lastShare) - at(firstShare);
+    if (!(transition > 0)) throw measure::MeasureError("released output crosses its slew levels out of order");
+    return {moved - input, transition / limits.derate};
+}
 
 std::string Unit::label() const {
     switch (kind) {
