@@ -99,7 +99,7 @@ A three-state output has a fixture in the deck, a behavioural current source `bf
 
 In the enable transient the fixture holds Z at the rail opposite to where it will go and lets go over the 10 ps before the TE_B ramp starts, so an enabled output starts at the other rail as signoff expects. Between the two enabling edges TE_B rises again, Z floats high, the fixture takes it at the supply and A changes under it. Delay and transition are then measured as for a data arc. The TE_B capacitance comes from this transient: fall_capacitance from the enabling edge, where Z switches, and rise_capacitance from the disabling edge between the two.
 
-The disable delay runs from TE_B at its input threshold to Z having moved 10% of the supply from the level it was driven to, toward the rail of a 10 kOhm pull, with the load capacitance on Z. The resistor stands for the bus keeper or the other drivers that take a released net. A move of 10% lies well clear of numerical noise on a node that was held, yet takes only 0.11 to 0.14 RC of the pull (0.14 from the 1.42 V below), so at small loads the delay shows the driver's turn-off. At ebufn_4's largest load of 225 fF that is 250 to 310 ps of the fixture's own time constant, against the written 296 ps (0 to Z) and 336 ps (1 to Z) at the smallest slew. The 10% is measured from the driven level, not from the rail, because the sky130 ebufn_4 holds Z only at 1.42 V against the pull at tt_025C_1v80 (a DC operating point of the cell with TE_B low and A high). The disable transition is the time between the slew thresholds taken as shares of the way from the driven level to the pull's rail (20% and 80% on both kits), divided by the derate. It describes the net under the 10 kOhm pull more than the cell, which is why it grows with load as 1.39 x 10 kOhm x C. Neither kit's tables carry this meaning (sky130 writes 0 and IHP repeats the disable delay), and signoff does not simulate three_state_disable tables, so the disable delay is compared once with a deck of its own, as described below. At slow TE_B ramps the driver turns off before TE_B reaches its threshold, and the 1 to Z delay of ebufn_4 at tt_025C_1v80 is then negative, -611 ps at 1.5 ns and the smallest load in the build of ccb3055.
+The disable delay runs from TE_B at its input threshold to Z having moved 10% of the supply from the level it was driven to, toward the rail of a 10 kOhm pull, with the load capacitance on Z. The resistor stands for the bus keeper or the other drivers that take a released net. A move of 10% lies well clear of numerical noise on a node that was held, yet takes only 0.11 to 0.14 RC of the pull (0.14 from the 1.42 V below), so at small loads the delay shows the driver's turn-off. At ebufn_4's largest load of 225 fF that is 250 to 310 ps of the fixture's own time constant, against the written 296 ps (0 to Z) and 336 ps (1 to Z) at the smallest slew in the build of ccb3055. The 10% is measured from the driven level, not from the rail, because the sky130 ebufn_4 holds Z only at 1.42 V against the pull at tt_025C_1v80 (an ngspice operating point of the kit netlist with TE_B low, A high and the pull, run at 2785fec). The disable transition is the time between the slew thresholds taken as shares of the way from the driven level to the pull's rail (20% and 80% on both kits), divided by the derate. It describes the net under the 10 kOhm pull more than the cell, which is why it grows with load as 1.39 x 10 kOhm x C. Neither kit's tables carry this meaning (sky130 writes 0 and IHP repeats the disable delay), and signoff does not simulate three_state_disable tables, so the disable delay is compared once with a deck of its own, as described below. At slow TE_B ramps the driver turns off before TE_B reaches its threshold, and the 1 to Z delay of ebufn_4 at tt_025C_1v80 is then negative, -611 ps at 1.5 ns and the smallest load in the build of ccb3055.
 
 The window after a disable edge is 4 x (delay + transition) per farad rather than 2.5, because Z must come within 2% of the pull's rail, about 3.9 RC, before the next edge.
 
