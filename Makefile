@@ -19,8 +19,11 @@ export CCACHE_DIR := $(abspath $(BUILD))/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 CMAKE_CONFIGURE := cmake -S . -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache
 
-.PHONY: all deps binaries libraries jobs prove grids check-grids check-pending check-sta check-sta-cases study study-sampling unit recheck signoff check samples bench report ci-time rebuild-one corner corner-library clean
+.PHONY: FORCE all deps binaries libraries jobs prove grids check-grids check-pending check-sta check-sta-cases check-make-cases study study-sampling unit recheck signoff check samples bench report ci-time rebuild-one prove-one corner corner-library clean
 .DELETE_ON_ERROR:
+
+# prerequisite of a job whose model and failure record are both missing
+FORCE:
 
 all: deps
 	$(MAKE) libraries
@@ -47,7 +50,7 @@ $(BUILD)/jobs.mk: $(ADAPT) $(MODEL_INPUTS)
 
 ifneq ($(CORNER_RULES),)
 include $(CORNER_RULES)
-else ifneq ($(filter-out all deps clean rebuild-one ci-time study study-sampling corner check-sta-cases,$(or $(MAKECMDGOALS),all)),)
+else ifneq ($(filter-out all deps clean rebuild-one prove-one ci-time study study-sampling corner check-sta-cases,$(or $(MAKECMDGOALS),all)),)
 include $(BUILD)/jobs.mk
 endif
 
@@ -130,7 +133,11 @@ check-sta: $(LIBRARIES)
 check-sta-cases:
 	sta/cases.sh
 
-check: unit check-pending check-sta-cases prove recheck check-grids check-sta signoff
+# a recorded job failure, made up in a copy of the tree, is not run again
+check-make-cases: $(ADAPT)
+	tests/make/failed_job.sh $(ADAPT)
+
+check: unit check-pending check-sta-cases check-make-cases prove recheck check-grids check-sta signoff
 
 # committed Liberty samples
 samples: $(LIBRARIES)
@@ -142,11 +149,11 @@ samples: $(LIBRARIES)
 # loads past the kit's index, and the widest load range of their kits.
 BENCHES := $(BUILD)/bench/sky130hd.json $(BUILD)/bench/ihp-sg13g2.json
 
-$(BUILD)/bench/sky130hd.json: $(ADAPT) $(MODEL_INPUTS) $(BUILD)/sky130hd/plain/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8/model.json
+$(BUILD)/bench/sky130hd.json: $(ADAPT) $(MODEL_INPUTS) $(BUILD)/sky130hd/plain/tt_025C_1v80/sky130_fd_sc_hd__clkinv_8/job.done
 	$(ADAPT) --build $(BUILD) bench --kit sky130hd --corner ss_125C_1v62 --cell sky130_fd_sc_hd__clkinv_8 \
 	  --unit 'A>Y' --out $@
 
-$(BUILD)/bench/ihp-sg13g2.json: $(ADAPT) $(MODEL_INPUTS) $(BUILD)/ihp-sg13g2/plain/typ_1p20V_25C/sg13g2_buf_8/model.json
+$(BUILD)/bench/ihp-sg13g2.json: $(ADAPT) $(MODEL_INPUTS) $(BUILD)/ihp-sg13g2/plain/typ_1p20V_25C/sg13g2_buf_8/job.done
 	$(ADAPT) --build $(BUILD) bench --kit ihp-sg13g2 --corner slow_1p08V_m40C --cell sg13g2_buf_8 \
 	  --unit 'A>X' --out $@
 
@@ -185,7 +192,11 @@ rebuild-one:
 	@mkdir -p $(BUILD)/bin
 	cp $(BUILD)/cmake-one/adapttables $(ADAPT)
 	$(ADAPT) --build $(BUILD) characterise --kit $(KIT) --corner $(CORNER) --cell $(CELL) $(if $(ARC),--unit "$(ARC)")
-	$(ADAPT) --build $(BUILD) write --kit $(KIT) --corner $(CORNER)
+	$(ADAPT) --build $(BUILD) write --kit $(KIT) --corner $(CORNER) $(if $(ARC),--rebuilt-unit "$(ARC)")
+
+# The proof of what rebuild-one wrote, which signoff's fault entries run
+prove-one:
+	$(ADAPT) --build $(BUILD) prove --kit $(KIT) --corner $(CORNER) --cell $(CELL) $(if $(ARC),--rebuilt-unit "$(ARC)")
 
 clean:
 	rm -rf $(BUILD)

@@ -38,6 +38,8 @@ int main(int argc, char** argv) {
     write->add_option("--kit", kitName)->required();
     write->add_option("--variant", variant)->capture_default_str();
     write->add_option("--corner", corner)->required();
+    std::string rebuiltUnit;
+    write->add_option("--rebuilt-unit", rebuiltUnit, "accept a model with this unit rebuilt alone (make rebuild-one)");
 
     job::ProveOptions proveOptions;
     auto* prove = app.add_subcommand("prove", "prove a written Liberty against direct ngspice runs");
@@ -47,6 +49,8 @@ int main(int argc, char** argv) {
     prove->add_option("--lib", proveOptions.library, "Liberty file (default: the corner's written one)");
     prove->add_option("--cell", proveOptions.cells, "only these cells");
     prove->add_option("--pending", proveOptions.pending)->capture_default_str();
+    prove->add_option("--rebuilt-unit", proveOptions.rebuiltUnit,
+                      "accept a model with this unit rebuilt alone (make rebuild-one)");
 
     std::string unitLabel;
     auto* grid = app.add_subcommand("grid", "simulate the dense truth grid of one unit into tests/cases/model");
@@ -106,17 +110,22 @@ int main(int argc, char** argv) {
         if (*characterise) {
             job.root = root;
             job.build = build;
+            const bool whole = characteriseOptions.unit.empty();
             try {
                 job::characterise(job, characteriseOptions);
             } catch (const std::exception& error) {
                 // the corner is written without this cell, which its library names as left out
-                if (characteriseOptions.unit.empty()) job::recordFailure(job, error.what());
+                if (whole) {
+                    job::recordFailure(job, error.what());
+                    job::recordDone(job);
+                }
                 throw;
             }
+            if (whole) job::recordDone(job);
             return 0;
         }
         if (*write) {
-            const auto leftOut = job::writeLibrary(root, build, kitName, variant, corner);
+            const auto leftOut = job::writeLibrary(root, build, kitName, variant, corner, rebuiltUnit);
             std::cout << "wrote " << job::libraryPath(build, kitName, variant, corner) << "\n";
             const double temperature = kit::load(root, kitName).corner(corner).temp;
             if (temperature < -40 || temperature > 125)

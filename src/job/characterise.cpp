@@ -225,8 +225,19 @@ std::string failurePath(const Job& job) {
     return (fs::path(modelPath(job)).parent_path() / "failed.json").string();
 }
 
+std::string donePath(const Job& job) {
+    return (fs::path(modelPath(job)).parent_path() / "job.done").string();
+}
+
+void recordDone(const Job& job) {
+    std::ofstream file(donePath(job));
+    file << (fs::exists(modelPath(job)) ? "model" : "failed") << "\n";
+    if (!file) throw std::runtime_error("cannot write " + donePath(job));
+}
+
 void recordFailure(const Job& job, const std::string& reason) {
     fs::create_directories(fs::path(modelPath(job)).parent_path());
+    fs::remove(donePath(job));
     fs::remove(modelPath(job));
     std::ofstream file(failurePath(job));
     file << json{{"kit", job.kit}, {"variant", job.variant}, {"corner", job.corner}, {"cell", job.cell},
@@ -263,6 +274,17 @@ CellModel readCellModel(const Job& job) {
         out.reason = "no model at " + path + ", and its failure record cannot be read: " + error.what();
     }
     return out;
+}
+
+void refuseMergedModel(const json& model, const std::string& path, const std::string& acceptedUnit) {
+    if (!model.contains("rebuilt_unit")) return;
+    const auto& unit = model.at("rebuilt_unit");
+    if (!unit.is_string()) throw std::runtime_error(path + ": rebuilt_unit is not a unit name");
+    if (unit.get<std::string>() == acceptedUnit) return;
+    throw std::runtime_error(path + " holds unit " + unit.get<std::string>() +
+                             " rebuilt alone into an earlier model (make rebuild-one), so it is no whole model; "
+                             "characterise the cell again, or pass --rebuilt-unit '" +
+                             unit.get<std::string>() + "' as the rebuild rules do");
 }
 
 // Fits and sampling rounds
@@ -665,11 +687,13 @@ private:
         for (const auto& quantity : quantities) {
             const double coarse = valueAt(arc, node).at(quantity);
             record[quantity] = {{"deck", coarse}, {"fine", fine.at(quantity)}};
-            if (!converged(coarse, fine.at(quantity)))
-                throw std::runtime_error(arc.name + ": " + quantity + " reads " + std::to_string(coarse * 1e12) +
-                                         " ps with the deck and " + std::to_string(fine.at(quantity) * 1e12) +
-                                         " ps in the " + test + " run at slew " + spice::number(point.slew) +
-                                         " load " + spice::number(point.load));
+            if (converged(coarse, fine.at(quantity))) continue;
+            const auto message = arc.name + ": " + quantity + " reads " + std::to_string(coarse * 1e12) +
+                                 " ps with the deck and " + std::to_string(fine.at(quantity) * 1e12) + " ps in the " +
+                                 test + " run at slew " + spice::number(point.slew) + " load " +
+                                 spice::number(point.load);
+            if (accuracy.tight) throw TightRunMiss(message);
+            throw std::runtime_error(message);
         }
         arc.convergence[test] = record;
     }
@@ -895,18 +919,66 @@ void writeModel(const std::string& path, const json& model) {
 
 }  // namespace
 
+double retryReltol(double reltol) {
+    if (!(reltol > kLowestReltol * (1 + 1e-9))) return 0;
+    const double tenth = reltol / 10;
+    return tenth < kLowestReltol * (1 + 1e-9) ? kLowestReltol : tenth;
+}
+
+json runWithReltolRetry(double reltol, const std::function<json(double)>& run, std::ostream& log) {
+    try {
+        return run(reltol);
+    } catch (const TightRunMiss& first) {
+        const double retry = retryReltol(reltol);
+        const auto firstText = "tight run at reltol " + spice::number(reltol) + ": " + first.what();
+        if (retry == 0) throw std::runtime_error(firstText + ", and " + spice::number(reltol) + " is the lowest reltol");
+        log << firstText << "; running the job again at reltol " << spice::number(retry) << "\n";
+        try {
+            auto model = run(retry);
+            model["reltol_retry"] = {{"from", reltol}, {"miss", first.what()}};
+            return model;
+        } catch (const TightRunMiss& second) {
+            throw std::runtime_error(firstText + "; tight run at reltol " + spice::number(retry) + ": " +
+                                     second.what());
+        }
+    }
+}
+
+namespace {
+
+json characteriseAt(const Job& job, const CharacteriseOptions& options, const kit::Kit& kit,
+                    const kit::Corner& corner, const kit::Cell& cell, double reltol);
+
+}  // namespace
+
 json characterise(const Job& job, const CharacteriseOptions& options) {
     // a job that is killed leaves this record and no earlier model
     if (options.unit.empty()) recordFailure(job, "its job did not finish");
     const auto kit = kit::load(job.root, job.kit);
-    const auto& corner = kit.corner(job.corner);
     const auto cells = kit::loadCells(job.root, job.kit);
     const auto& cell = kit::findCell(cells, job.cell);
+    const auto& corner = kit.corner(job.corner);
+    auto out = runWithReltolRetry(
+        std::min(corner.reltol, cell.reltol),
+        [&](double reltol) { return characteriseAt(job, options, kit, corner, cell, reltol); }, std::cerr);
+    writeModel(modelPath(job), out);
+    fs::remove(failurePath(job));
+    return out;
+}
+
+namespace {
+
+json characteriseAt(const Job& job, const CharacteriseOptions& options, const kit::Kit& kit,
+                    const kit::Corner& kitCorner, const kit::Cell& cell, double reltol) {
+    // the bench takes the lower of the corner's and the cell's reltol
+    auto corner = kitCorner;
+    corner.reltol = reltol;
     const auto domain = cellDomain(kit, corner.name, cell);
 
     const auto anchor = jobAnchor(job, kit, cell);
 
     Bench bench(job.root, job.build, kit, job.variant, corner, cell, "characterise");
+    std::cerr << cell.name << " at " << corner.name << ": deck reltol " << spice::number(reltol) << "\n";
     const auto logicStates = checkFunction(bench, cell, corner.vdd);
     // an earlier model for a unit rebuilt alone
     json earlier;
@@ -949,11 +1021,12 @@ json characterise(const Job& job, const CharacteriseOptions& options) {
                        {"model_load_s", counters.modelLoadSeconds},
                        {"simulation_s", counters.simulationSeconds},
                        {"convergence_s", counters.convergenceSeconds}};
+    out["reltol"] = reltol;
     if (!options.unit.empty()) out = mergeUnit(earlier, out, options.unit);
-    writeModel(modelPath(job), out);
-    fs::remove(failurePath(job));
     return out;
 }
+
+}  // namespace
 
 json mergeUnit(const json& earlier, const json& rebuilt, const std::string& unit) {
     auto named = [](const json& list, const std::string& name) {
@@ -990,6 +1063,7 @@ json mergeUnit(const json& earlier, const json& rebuilt, const std::string& unit
     out["deck_key"] = rebuilt.at("deck_key");
     out["earlier_deck_key"] = earlier.at("deck_key");
     out["counters"] = rebuilt.at("counters");
+    if (rebuilt.contains("reltol")) out["rebuilt_reltol"] = rebuilt.at("reltol");
     out["rebuilt_unit"] = unit;
     return out;
 }

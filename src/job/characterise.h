@@ -171,6 +171,9 @@ std::string modelPath(const Job& job);
 // Next to the model: the reason a job failed, written in place of its model
 std::string failurePath(const Job& job);
 void recordFailure(const Job& job, const std::string& reason);
+// Written last by a job, after its model or its failure record; the target of the job's make rule
+std::string donePath(const Job& job);
+void recordDone(const Job& job);
 
 // A cell's model, or the reason the cell is left out of its corner
 struct CellModel {
@@ -181,8 +184,26 @@ struct CellModel {
 // Missing, garbled or failed models give a reason; never throws for them
 CellModel readCellModel(const Job& job);
 
+// A model that holds one unit rebuilt alone (make rebuild-one) is no whole model. Throws naming the
+// unit unless it is the accepted one, which only the rebuild rules pass.
+void refuseMergedModel(const nlohmann::json& model, const std::string& path, const std::string& acceptedUnit);
+
 // Writes and returns model.json
 nlohmann::json characterise(const Job& job, const CharacteriseOptions& options = {});
+
+// A tight convergence run that moved a value past the limit
+struct TightRunMiss : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// The lowest reltol a job runs again at
+constexpr double kLowestReltol = 1e-6;
+// reltol of the second run after a tight-run miss at reltol, or 0 when there is none
+double retryReltol(double reltol);
+// run(reltol), and once more at retryReltol after a TightRunMiss. The second run's model records
+// the first miss; a miss at the lowest reltol, or a second miss, fails naming both.
+nlohmann::json runWithReltolRetry(double reltol, const std::function<nlohmann::json(double)>& run,
+                                  std::ostream& log);
 
 struct AnchorModel;
 

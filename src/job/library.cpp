@@ -52,7 +52,8 @@ liberty::TimingGroup timingGroup(const json& arc) {
 }  // namespace
 
 std::vector<std::string> writeLibrary(const std::string& root, const std::string& build, const std::string& kitName,
-                                      const std::string& variant, const std::string& cornerName) {
+                                      const std::string& variant, const std::string& cornerName,
+                                      const std::string& rebuiltUnit) {
     const auto kit = kit::load(root, kitName);
     const auto& corner = kit.corner(cornerName);
     const auto cells = kit::loadCells(root, kitName);
@@ -78,6 +79,7 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
             continue;
         }
         const json& model = read.model;
+        refuseMergedModel(model, modelPath({root, build, kitName, variant, cornerName, cell.name}), rebuiltUnit);
 
         liberty::Cell out;
         out.name = cell.name;
@@ -275,14 +277,17 @@ std::vector<std::string> jobList(const std::string& root, const std::string& bui
             std::string models;
             for (const auto& cell : entry.cells) {
                 const Job job{root, build, kitName, variant, corner.name, cell.name};
-                const auto model = modelPath(job);
-                const auto log = (fs::path(model).parent_path() / "characterise.log").string();
-                models += " " + model;
-                (atAnchor ? anchorModels : laterModels).emplace_back(cellUnits(cell).size(), model);
+                const auto done = donePath(job);
+                const auto log = (fs::path(done).parent_path() / "characterise.log").string();
+                models += " " + done;
+                (atAnchor ? anchorModels : laterModels).emplace_back(cellUnits(cell).size(), done);
 
+                // The job writes job.done last, after its model or its failure record, so a
+                // recorded failure is run again only when an input changes or the record goes.
                 // A later corner reads its prior from the anchor model.
-                std::string rule = model + ": $(ADAPT) $(MODEL_INPUTS)";
-                if (!atAnchor) rule += " " + modelPath({root, build, kitName, variant, anchor, cell.name});
+                std::string rule = done + ": $(ADAPT) $(MODEL_INPUTS)";
+                if (!atAnchor) rule += " " + donePath({root, build, kitName, variant, anchor, cell.name});
+                rule += " $(if $(wildcard " + modelPath(job) + " " + failurePath(job) + "),,FORCE)";
                 lines.push_back(rule);
                 lines.push_back("\t@mkdir -p $(dir $@)");
                 // A job that recorded its failure leaves the cell out, and the rest of the corner goes on.

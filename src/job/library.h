@@ -12,9 +12,11 @@ std::string libraryPath(const std::string& build, const std::string& kit, const 
                         const std::string& corner);
 std::string libraryName(const kit::Kit& kit, const std::string& variant, const std::string& corner);
 
-// Writes proven arcs only and returns the arcs and cells left out.
+// Writes proven arcs only and returns the arcs and cells left out. A model with a unit rebuilt
+// alone is refused unless it is rebuiltUnit.
 std::vector<std::string> writeLibrary(const std::string& root, const std::string& build, const std::string& kit,
-                                      const std::string& variant, const std::string& corner);
+                                      const std::string& variant, const std::string& corner,
+                                      const std::string& rebuiltUnit = "");
 
 // signoff/pending rows
 struct PendingRow {

@@ -95,6 +95,7 @@ public:
             return;
         }
         const json& model = read.model;
+        refuseMergedModel(model, modelPath(job), options_.rebuiltUnit);
         const auto* cellGroup = library_.child("cell", cell.name);
 
         const auto& span = model.at("domain");

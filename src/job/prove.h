@@ -18,6 +18,7 @@ struct ProveOptions {
     std::string library;              // default: the corner's library
     std::vector<std::string> cells;   // default: every described cell
     std::string pending = "signoff/pending";
+    std::string rebuiltUnit;          // a merged model of this unit is accepted
 };
 
 // Returns the number of misses

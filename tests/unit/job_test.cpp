@@ -787,8 +787,8 @@ TEST(JobList, MakeRulesListEveryModelOnceWithTheMostUnitsFirst) {
     std::vector<std::string> models, rules;
     for (const auto& line : lines) {
         if (line.rfind("MODELS += ", 0) == 0) models.push_back(line.substr(10));
-        const auto colon = line.find("/model.json:");
-        if (colon != std::string::npos) rules.push_back(line.substr(0, colon + 11));
+        const auto colon = line.find("/job.done:");
+        if (colon != std::string::npos) rules.push_back(line.substr(0, colon + 9));
     }
     ASSERT_FALSE(models.empty());
     EXPECT_EQ(std::set<std::string>(models.begin(), models.end()), std::set<std::string>(rules.begin(), rules.end()));
@@ -815,22 +815,22 @@ Listed listed(const std::string& command) {
     return out;
 }
 
-// build/KIT/plain/CORNER/CELL/model.json
+// build/KIT/plain/CORNER/CELL/job.done
 Listed modelOf(const std::string& path) {
     std::vector<std::string> parts;
     for (const auto& part : std::filesystem::path(path)) parts.push_back(part.string());
-    if (parts.size() != 6 || parts[5] != "model.json") return {};
+    if (parts.size() != 6 || parts[5] != "job.done") return {};
     return {parts[1], parts[3], parts[4]};
 }
 
-// make rules of the model files, target to prerequisites
+// make rules of the jobs, target to prerequisites
 std::map<std::string, std::vector<std::string>> modelRules(const std::vector<std::string>& lines) {
     std::map<std::string, std::vector<std::string>> rules;
     for (const auto& line : lines) {
-        const auto colon = line.find("/model.json: ");
+        const auto colon = line.find("/job.done: ");
         if (colon == std::string::npos) continue;
-        std::istringstream words(line.substr(colon + 13));
-        auto& prerequisites = rules[line.substr(0, colon + 11)];
+        std::istringstream words(line.substr(colon + 11));
+        auto& prerequisites = rules[line.substr(0, colon + 9)];
         for (std::string word; words >> word;) prerequisites.push_back(word);
     }
     return rules;
@@ -907,13 +907,13 @@ TEST(JobList, LaterModelWaitsForItsAnchorModel) {
             const auto anchor = adapt::kit::load(sourceRoot, job.kit).anchor().name;
             std::vector<std::string> models;
             for (const auto& prerequisite : prerequisites)
-                if (prerequisite.find("model.json") != std::string::npos) models.push_back(prerequisite);
+                if (prerequisite.find("job.done") != std::string::npos) models.push_back(prerequisite);
             if (job.corner == anchor) {
                 EXPECT_TRUE(models.empty()) << target;
                 continue;
             }
             ++later;
-            const auto anchorModel = modelPath({sourceRoot, "build", job.kit, "plain", anchor, job.cell});
+            const auto anchorModel = donePath({sourceRoot, "build", job.kit, "plain", anchor, job.cell});
             EXPECT_EQ(models, std::vector<std::string>{anchorModel}) << target;
             EXPECT_EQ(rules.count(anchorModel), 1u) << group << ": no rule for " << anchorModel;
         }
