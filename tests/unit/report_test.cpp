@@ -9,6 +9,8 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <system_error>
+#include <unistd.h>
 #include <vector>
 
 #include "report/report.h"
@@ -33,17 +35,36 @@ std::string failure(const std::function<void()>& call) {
     return "no failure";
 }
 
+// A test's own folder under TempDir, so that two runs at once keep apart
+struct Scratch {
+    fs::path path;
+    Scratch() {
+        static int count = 0;
+        path = fs::path(::testing::TempDir()) /
+               ("report_" + std::to_string(::getpid()) + "_" + std::to_string(++count));
+        fs::remove_all(path);
+        fs::create_directories(path);
+    }
+    ~Scratch() {
+        std::error_code ignored;
+        fs::remove_all(path, ignored);
+    }
+    Scratch(const Scratch&) = delete;
+    Scratch& operator=(const Scratch&) = delete;
+    std::string file(const std::string& name) const { return (path / name).string(); }
+};
+
 std::vector<CheckTime> timesOf(const std::string& text) {
     std::istringstream log(text);
     return checkTimes(log);
 }
 
 // model.json with one change
-std::string changedModel(const std::function<void(json&)>& change) {
+std::string changedModel(const Scratch& scratch, const std::function<void(json&)>& change) {
     std::ifstream in(cases + "model.json");
     json model = json::parse(in);
     change(model);
-    const auto path = (fs::path(::testing::TempDir()) / "report_test_model.json").string();
+    const auto path = scratch.file("model.json");
     std::ofstream(path) << model.dump();
     return path;
 }
@@ -78,12 +99,12 @@ ArcFigures arc(const std::string& name, bool isDefault, std::vector<std::string>
 }
 
 // prior_study.csv with one line replaced, or dropped when empty
-std::string changedStudy(std::size_t index, const std::string& text) {
+std::string changedStudy(const Scratch& scratch, std::size_t index, const std::string& text) {
     std::ifstream in(cases + "prior_study.csv");
     std::vector<std::string> lines;
     for (std::string line; std::getline(in, line);) lines.push_back(line);
     lines.at(index) = text;
-    const auto path = (fs::path(::testing::TempDir()) / "report_test_prior_study.csv").string();
+    const auto path = scratch.file("prior_study.csv");
     std::ofstream out(path);
     for (const auto& line : lines)
         if (!text.empty() || &line != &lines[index]) out << line << "\n";
@@ -180,8 +201,8 @@ TEST(Report, EmptyCutShortOrMissingLogFails) {
 }
 
 TEST(Report, SignoffTimesOfABuildFolderNameTheirLog) {
-    const auto folder = fs::path(::testing::TempDir()) / "report_test_build";
-    fs::remove_all(folder);
+    const Scratch scratch;
+    const auto folder = scratch.path / "build";
     fs::create_directories(folder);
     EXPECT_TRUE(signoffTimes(folder.string()).empty());
 
@@ -195,7 +216,6 @@ TEST(Report, SignoffTimesOfABuildFolderNameTheirLog) {
     const auto message = failure([&] { signoffTimes(folder.string()); });
     EXPECT_NE(message.find("signoff-sky130hd.out"), std::string::npos) << message;
     EXPECT_THROW(signoffTimes((folder / "no-such").string()), std::exception);
-    fs::remove_all(folder);
 }
 
 TEST(Report, LongestCheckInBothOrdersAndNoneThrows) {
@@ -268,8 +288,9 @@ TEST(Report, ModelReadsOneArcOfEachPrior) {
 
 // the job no longer writes a side-state prior
 TEST(Report, SideStatePriorFailsNamingFileArcAndField) {
+    const Scratch scratch;
     for (const std::string prior : {"side state B>Y", "side state B@C>Y", "side state C>Y"}) {
-        const auto path = changedModel([&](json& m) { m["arcs"][2]["prior"] = prior; });
+        const auto path = changedModel(scratch, [&](json& m) { m["arcs"][2]["prior"] = prior; });
         const auto message = failure([&] { readModel(path); });
         EXPECT_NE(message.find(path + ": arc B@C>Y: field prior reads '" + prior + "'"), std::string::npos)
             << message;
@@ -277,10 +298,11 @@ TEST(Report, SideStatePriorFailsNamingFileArcAndField) {
 }
 
 TEST(Report, ModelArcWithoutPriorFailsNamingFileAndField) {
-    const auto path = changedModel([](json& m) { m["arcs"][1].erase("prior"); });
+    const Scratch scratch;
+    const auto path = changedModel(scratch, [](json& m) { m["arcs"][1].erase("prior"); });
     const auto message = failure([&] { readModel(path); });
     EXPECT_NE(message.find(path + ": arc B>Y: no field prior"), std::string::npos) << message;
-    const auto number = changedModel([](json& m) { m["arcs"][1]["prior"] = 0; });
+    const auto number = changedModel(scratch, [](json& m) { m["arcs"][1]["prior"] = 0; });
     EXPECT_NE(failure([&] { readModel(number); }).find("arc B>Y: field prior is not text"), std::string::npos);
 }
 
@@ -326,7 +348,8 @@ TEST(Report, ModelCounterMissingOrTextFails) {
 }
 
 TEST(Report, ModelArcMissingOrGarbledFails) {
-    EXPECT_NO_THROW(readModel(changedModel([](json&) {})));
+    const Scratch scratch;
+    EXPECT_NO_THROW(readModel(changedModel(scratch, [](json&) {})));
     const std::vector<std::pair<std::string, std::function<void(json&)>>> changes{
         {"model_load_s is negative", [](json& m) { m["counters"]["model_load_s"] = -0.001; }},
         {"no field transients", [](json& m) { m["counters"].erase("transients"); }},
@@ -372,7 +395,7 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
         {"arc A>Y: field prior_dropped names cell_fall of a cold unit",
          [](json& m) { m["arcs"][0]["prior_dropped"] = {"cell_fall"}; }}};
     for (const auto& [expected, change] : changes) {
-        const auto message = failure([&] { readModel(changedModel(change)); });
+        const auto message = failure([&] { readModel(changedModel(scratch, change)); });
         EXPECT_NE(message.find(expected), std::string::npos) << message;
     }
 }
@@ -448,7 +471,8 @@ TEST(Report, SourceNamesTheRunOrTheCommit) {
     options.source.clear();
     options.root = ADAPT_SOURCE_DIR;
     EXPECT_EQ(describeSource(options).rfind("the sources of commit ", 0), 0u);
-    options.root = (fs::path(::testing::TempDir()) / "report_test_no_git").string();
+    const Scratch scratch;
+    options.root = scratch.file("no_git");
     fs::create_directories(options.root);
     EXPECT_THROW(describeSource(options), std::runtime_error);
 }
@@ -517,6 +541,7 @@ TEST(Report, PriorStudyMissingHeaderlessOrGarbledFails) {
 }
 
 TEST(Report, PriorStudyLinesJustPastEachLimit) {
+    const Scratch scratch;
     const std::string head = "corner,sky130hd,plain,ss_125C_1v62,sky130_fd_sc_hd__nand3_1,B>Y,";
     const std::string made = "# made by make study at ";
     const std::string tail = ": grid_study priors";
@@ -527,7 +552,7 @@ TEST(Report, PriorStudyLinesJustPastEachLimit) {
         {2, head + "999999,1.5e-3,30,0.72,18,0.55"},
         {2, ""}};
     for (const auto& [index, text] : passing)
-        EXPECT_NO_THROW(readPriorStudy(changedStudy(index, text))) << text;
+        EXPECT_NO_THROW(readPriorStudy(changedStudy(scratch, index, text))) << text;
 
     const std::vector<std::pair<std::size_t, std::string>> failing{
         {0, made + "0123ab" + tail},
@@ -554,15 +579,16 @@ TEST(Report, PriorStudyLinesJustPastEachLimit) {
         {2, "corner,sky130hd,plain,ss_125C_1v62,sky130_fd_sc_hd__nand3_1,A>Y,42,0.61,30,0.72,18,0.55"},
         {4, " "}};
     for (const auto& [index, text] : failing)
-        EXPECT_THROW(readPriorStudy(changedStudy(index, text)), std::runtime_error) << text;
+        EXPECT_THROW(readPriorStudy(changedStudy(scratch, index, text)), std::runtime_error) << text;
 }
 
 TEST(Report, PriorStudyWithoutRowsOrWithABlankLineFails) {
-    std::ofstream(fs::path(::testing::TempDir()) / "report_test_study_rows.csv")
+    const Scratch scratch;
+    const auto empty = scratch.file("study_rows.csv");
+    std::ofstream(empty)
         << "# made by make study at 0123abc: grid_study priors\n"
         << "prior,kit,variant,corner,cell,unit,cold_samples,cold_worst,plain_samples,plain_worst,warped_samples,"
            "warped_worst\n";
-    const auto empty = (fs::path(::testing::TempDir()) / "report_test_study_rows.csv").string();
     EXPECT_NE(failure([&] { readPriorStudy(empty); }).find("no unit"), std::string::npos);
     std::ofstream(empty, std::ios::app) << "\n";
     EXPECT_NE(failure([&] { readPriorStudy(empty); }).find("line 3 does not parse"), std::string::npos);
@@ -728,11 +754,11 @@ namespace {
 const std::string benchCase = cases + "bench/sky130hd.json";
 
 // sky130hd bench file with one change
-std::string changedBench(const std::function<void(json&)>& change) {
+std::string changedBench(const Scratch& scratch, const std::function<void(json&)>& change) {
     std::ifstream in(benchCase);
     json bench = json::parse(in);
     change(bench);
-    const auto path = (fs::path(::testing::TempDir()) / "report_test_bench.json").string();
+    const auto path = scratch.file("bench.json");
     std::ofstream(path) << bench.dump();
     return path;
 }
@@ -768,6 +794,7 @@ TEST(Report, BenchFileMissingFailsNamingIt) {
 }
 
 TEST(Report, BenchFieldMissingFailsNamingFileAndField) {
+    const Scratch scratch;
     const std::vector<std::pair<std::function<void(json&)>, std::string>> cuts{
         {[](json& bench) { bench.erase("unit"); }, "no field unit"},
         {[](json& bench) { bench["index"].erase("load"); }, "no field load"},
@@ -777,13 +804,14 @@ TEST(Report, BenchFieldMissingFailsNamingFileAndField) {
         {[](json& bench) { bench["job"].erase("nodes_over"); }, "job: no field nodes_over"},
         {[](json& bench) { bench["job"].erase("proof_passed"); }, "job: no field proof_passed"}};
     for (const auto& [cut, field] : cuts) {
-        const auto path = changedBench(cut);
+        const auto path = changedBench(scratch, cut);
         const auto message = failure([&] { readBench(path); });
         EXPECT_NE(message.find(path + ": " + field), std::string::npos) << message;
     }
 }
 
 TEST(Report, BenchValueGarbledOrJustPastALimitFails) {
+    const Scratch scratch;
     const std::vector<std::pair<std::function<void(json&)>, std::string>> garbles{
         {[](json& bench) { bench["kit_grid"]["transients"] = "fifty"; }, "kit_grid: field transients is not an integer"},
         {[](json& bench) { bench["kit_grid"]["transients"] = 0; }, "kit_grid: field transients is not positive"},
@@ -799,14 +827,14 @@ TEST(Report, BenchValueGarbledOrJustPastALimitFails) {
         {[](json& bench) { bench["job"]["prior"] = "none"; }, "job: field prior reads 'none'"},
         {[](json& bench) { bench["job"]["prior"] = "anchor"; }, "job: field prior reads 'anchor'"}};
     for (const auto& [garble, field] : garbles) {
-        const auto path = changedBench(garble);
+        const auto path = changedBench(scratch, garble);
         const auto message = failure([&] { readBench(path); });
         EXPECT_NE(message.find(path + ": "), std::string::npos) << message;
         EXPECT_NE(message.find(field), std::string::npos) << message;
     }
 
     // at each limit
-    const auto limits = changedBench([](json& bench) {
+    const auto limits = changedBench(scratch, [](json& bench) {
         bench["kit_grid"]["transients"] = 1;
         bench["job"]["nodes_over"] = 1156;
         bench["kit_grid"]["nodes_over"] = 0;
