@@ -204,8 +204,14 @@ GridColumn checkedColumn(const job::GroupCheck& check) {
 
 // Collect the rows
 
+struct LeftOut {
+    std::size_t before;   // index of the arc row it goes ahead of
+    FailureRecord record;
+};
+
 struct BuildFigures {
     std::vector<Row> rows;
+    std::vector<LeftOut> leftOut;   // jobs with a failure record in place of their model
     double simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
     std::vector<double> jobUnitSeconds;
     int jobs = 0, runs = 0;                      // runs without the convergence runs
@@ -231,13 +237,31 @@ std::map<std::string, GridColumn> cornerGrids(const Options& options, const std:
     return {};
 }
 
+// A job without a model must have left a failure record of its own
+FailureRecord jobFailure(const job::Job& job) {
+    const auto path = job::failurePath(job);
+    if (!fs::exists(path))
+        throw std::runtime_error("report: no model " + job::modelPath(job) + " and no failure record next to it");
+    auto record = readFailure(path);
+    if (record.kit != job.kit || record.variant != job.variant || record.corner != job.corner || record.cell != job.cell)
+        throw std::runtime_error("report: " + path + ": the record is of " + record.kit + " " + record.variant + " " +
+                                 record.corner + " " + record.cell);
+    return record;
+}
+
 void collectCorner(const Options& options, const kit::Kit& kit, const std::vector<kit::Cell>& cells,
                    const std::string& corner, const PriorStudy& study, BuildFigures& figures) {
     auto grids = cornerGrids(options, kit.name, cells, corner);
     const std::string anchor = kit.anchor().name;
+    std::set<std::string> failed;
     for (const auto& cell : cells) {
         const job::Job job{options.root, options.build, kit.name, "plain", corner, cell.name};
         const auto path = job::modelPath(job);
+        if (!fs::exists(path)) {
+            figures.leftOut.push_back({figures.rows.size(), jobFailure(job)});
+            failed.insert(cell.name);
+            continue;
+        }
         const auto model = readModel(path);
         figures.simulationSeconds += model.simulationSeconds;
         figures.convergenceSeconds += model.convergenceSeconds;
@@ -261,6 +285,10 @@ void collectCorner(const Options& options, const kit::Kit& kit, const std::vecto
             figures.rows.push_back(row);
         }
     }
+
+    // check-grids and prove judge the grids of a failed job, which has no group to match them
+    for (auto& [key, column] : grids)
+        if (failed.count(key.substr(0, key.find(' ')))) column.used = true;
     requireUsed(grids, kit.name + " " + corner);
 }
 
@@ -357,6 +385,9 @@ void writeSummary(std::ostream& out, const BuildFigures& figures, const PriorStu
            "samples than cold on the grids.\n\n";
 
     out << "| Figure | Value |\n|---|---|\n";
+    if (!figures.leftOut.empty())
+        out << "| CI jobs with a model, left out because the job failed | " << figures.jobs << ", "
+            << figures.leftOut.size() << " |\n";
     out << "| arcs sampled (side states) | " << all.units << " |\n";
     out << "| median and largest samples per arc, against the target of 12 | "
         << medianAndLargest(all.medianSamples, all.largestSamples) << " |\n";
@@ -384,6 +415,9 @@ void writeSummary(std::ostream& out, const BuildFigures& figures, const PriorStu
     out << "| unit simulation of the plan's 124 CI units at that mean | "
         << format("%.0f CPU minutes", kCiUnits * perUnit / 60) << ", "
         << format("%.0f minutes on two cores", kCiUnits * perUnit / 120) << " |\n\n";
+    if (!figures.leftOut.empty())
+        out << "Every figure counts only the jobs with a model. The arc table gives each job left out one row, "
+               "with the reason from its failed.json.\n\n";
     out << "Simulation time is the wall time of the jobs' ngspice batches without the model load, so it is only "
            "meaningful for a build that started with an empty cache.\n\n";
     out << missParagraph(summary);
@@ -416,7 +450,11 @@ void writeArcs(std::ostream& out, const BuildFigures& figures, const PriorStudy&
     out << "| Kit | Corner | Cell | Arc | Samples | Prior | Cold on its grid | Stop risk | Proof points | Refits "
            "| Worst proof % | Worst proof ps | Worst grid node | Transients | Status |\n";
     out << "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-    for (const auto& row : figures.rows) out << arcLine(row);
+    auto leftOut = figures.leftOut.begin();
+    for (std::size_t k = 0; k <= figures.rows.size(); ++k) {
+        for (; leftOut != figures.leftOut.end() && leftOut->before == k; ++leftOut) out << leftOutLine(leftOut->record);
+        if (k < figures.rows.size()) out << arcLine(figures.rows[k]);
+    }
     out << "\n";
 }
 
@@ -436,6 +474,8 @@ void writeTimes(std::ostream& out, const BuildFigures& figures, const std::strin
     out << "\nThe jobs' seconds are the wall time of their ngspice batches, each on one thread, summed over the "
            "jobs. signoff gives the wall time of each check it ran, read from the signoff logs of the same build. "
            "Fitting, gridding and the project's own checks are not timed here.\n\n";
+    if (!figures.leftOut.empty())
+        out << "A job left out wrote no counters, so its time up to the failure is not counted.\n\n";
     out << "Shared evenly over two cores, the jobs' simulation and model loads take at least "
         << format("%.1f", twoCoreMinutes(figures.simulationSeconds + figures.loadSeconds))
         << " minutes, of which the convergence runs are " << format("%.1f", twoCoreMinutes(figures.convergenceSeconds))
@@ -510,7 +550,9 @@ void writeBudget(std::ostream& out, const BuildFigures& figures, const Options& 
            "later corners, the mean seconds of a unit's half-step run and of a job's tight run, which is made once "
            "a job where its deck key is listed, the seconds a run, a job's model load, signoff's "
            "check seconds over the cell-corners it judged, and the faults check's seconds over its faults. Signoff "
-           "and fault times are wall times of the same run.\n\n";
+           "and fault times are wall times of the same run.";
+    if (!figures.leftOut.empty()) out << " The means are taken over the " << figures.jobs << " jobs with a model.";
+    out << "\n\n";
     out << "| Item | Basis | CPU minutes |\n|---|---|---|\n";
     for (const auto& line : budget.lines)
         out << "| " << line.item << " | " << line.basis << " | " << format("%.1f", line.cpuMinutes) << " |\n";
@@ -657,6 +699,33 @@ ModelFigures readModel(const std::string& path) {
     } catch (const std::exception& error) {
         throw std::runtime_error("report: " + path + ": " + error.what());
     }
+}
+
+FailureRecord readFailure(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("report: no failure record " + path);
+    try {
+        const json record = json::parse(in);
+        FailureRecord out{text(record, "kit"), text(record, "variant"), text(record, "corner"), text(record, "cell"),
+                          text(record, "reason")};
+        if (out.reason.empty()) throw std::runtime_error("field reason is empty");
+        return out;
+    } catch (const std::exception& error) {
+        throw std::runtime_error("report: " + path + ": " + error.what());
+    }
+}
+
+// The reason is an error message, which may hold a bar or a line break.
+std::string leftOutLine(const FailureRecord& record) {
+    std::string reason;
+    for (const char letter : record.reason) {
+        if (letter == '|') reason += "\\|";
+        else if (letter == '\n' || letter == '\r') reason += ' ';
+        else reason += letter;
+    }
+    std::string line = "| " + record.kit + " | " + record.corner + " | " + record.cell + " | ";
+    for (int column = 0; column < 11; ++column) line += " | ";
+    return line + "left out, job failed: " + reason + " |\n";
 }
 
 // Side-by-side bench

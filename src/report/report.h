@@ -181,6 +181,16 @@ SampleSummary sampleSummary(const std::vector<Row>& rows);
 // Samples and transients at the later corners
 std::string missParagraph(const SampleSummary& summary);
 
+// failed.json of a job that wrote no model
+struct FailureRecord {
+    std::string kit, variant, corner, cell, reason;
+};
+// Throws naming the file
+FailureRecord readFailure(const std::string& path);
+
+// Arc table row of a cell left out of its corner
+std::string leftOutLine(const FailureRecord& record);
+
 // Side-by-side bench of one kit, throws naming file and field
 job::SideBySide readBench(const std::string& path);
 

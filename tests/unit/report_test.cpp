@@ -867,3 +867,210 @@ TEST(Report, BenchRowsAgainstHandCount) {
          "1.05 of the bound, cell_fall at 0.1589 ns, 1 fF, not written (proof missed)"}};
     EXPECT_EQ(rows, expected);
 }
+
+// Left-out cells
+
+namespace {
+
+const std::string anchorCorner = "tt_025C_1v80", laterCorner = "ss_125C_1v62";
+const std::string nand3 = "sky130_fd_sc_hd__nand3_1", inverter = "sky130_fd_sc_hd__inv_1";
+const std::string failedReason = "ngspice stopped: timestep too small | at 1.2 ns\nsee characterise.log";
+
+const std::string smallKit = R"toml(name = "sky130hd"
+library_prefix = "adapttables_sky130hd"
+netlist = "cells.spice"
+lef = "cells.lef"
+
+[models]
+library = "models.lib"
+sections = { tt = "tt", ss = "ss" }
+
+[[supply]]
+pin = "VPWR"
+rail = "vdd"
+pg_type = "primary_power"
+
+[liberty]
+header = "header.lib"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.80
+temp = 25
+group = "ci"
+
+[[corner]]
+name = "ss_125C_1v62"
+process = "ss"
+vdd = 1.62
+temp = 125
+group = "ci"
+)toml";
+
+const std::string smallCells = R"toml([[cell]]
+name = "sky130_fd_sc_hd__nand3_1"
+inputs = ["A", "B", "C"]
+outputs = ["Y"]
+function = { Y = "!(A&B&C)" }
+
+[[cell]]
+name = "sky130_fd_sc_hd__inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+function = { Y = "!A" }
+)toml";
+
+void put(const fs::path& path, const std::string& text) {
+    fs::create_directories(path.parent_path());
+    std::ofstream(path) << text;
+}
+
+fs::path jobFolder(const Options& options, const std::string& corner, const std::string& cell) {
+    return fs::path(options.build) / "sky130hd" / "plain" / corner / cell;
+}
+
+// model.json of the cases, with the priors a job writes at the corner
+void putModel(const Options& options, const std::string& corner, const std::string& cell) {
+    std::ifstream in(cases + "model.json");
+    json model = json::parse(in);
+    for (auto& arc : model["arcs"]) {
+        if (corner == anchorCorner) {
+            arc["prior"] = "none";
+            arc["prior_dropped"] = json::array();
+        } else {
+            arc["prior"] = "anchor " + anchorCorner + " " + arc["name"].get<std::string>();
+        }
+    }
+    put(jobFolder(options, corner, cell) / "model.json", model.dump());
+}
+
+json failureRecord(const std::string& corner, const std::string& cell) {
+    return {{"kit", "sky130hd"}, {"variant", "plain"}, {"corner", corner}, {"cell", cell}, {"reason", failedReason}};
+}
+
+fs::path failedPath(const Options& options) { return jobFolder(options, laterCorner, inverter) / "failed.json"; }
+
+// Two CI corners of sky130hd without grids. nand3_1 has a model at both, and
+// inv_1 a model at the anchor and a failure record at the later corner.
+Options smallBuild(const Scratch& scratch) {
+    Options options;
+    options.root = scratch.file("root");
+    options.build = scratch.file("build");
+    options.output = scratch.file("release1.md");
+    options.source = "the small build";
+    put(fs::path(options.root) / "kits" / "sky130hd.toml", smallKit);
+    put(fs::path(options.root) / "cells" / "sky130hd.toml", smallCells);
+    put(fs::path(options.root) / "signoff" / "sky130hd.toml", "[[fault]]\n");
+    fs::create_directories(fs::path(options.root) / "reports");
+    fs::copy_file(cases + "prior_study.csv", fs::path(options.root) / options.study);
+    fs::create_directories(fs::path(options.build) / "bench");
+    fs::copy_file(benchCase, fs::path(options.build) / "bench" / "sky130hd.json");
+    put(fs::path(options.build) / "signoff-sky130hd.out",
+        "PASS  arcs    1 of 1 items passed, 30 s\nPASS  faults  1 of 1 items passed, 100 s\nSIGNOFF PASS sky130hd\n");
+    for (const auto& corner : {anchorCorner, laterCorner}) putModel(options, corner, nand3);
+    putModel(options, anchorCorner, inverter);
+    put(failedPath(options), failureRecord(laterCorner, inverter).dump(1));
+    return options;
+}
+
+std::string reportText(const Options& options) {
+    adapt::report::write(options);
+    std::ifstream in(options.output);
+    return {std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>()};
+}
+
+std::vector<std::string> linesFrom(const std::string& text, const std::string& start) {
+    std::vector<std::string> out;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind(start, 0) == 0) out.push_back(line);
+    return out;
+}
+
+}  // namespace
+
+TEST(Report, LeftOutLineHasEveryColumnOfTheArcTable) {
+    const FailureRecord record{"sky130hd", "plain", laterCorner, inverter, "its job did not finish"};
+    const auto cells = cellsOf(leftOutLine(record));
+    ASSERT_EQ(cells.size(), 15u);
+    EXPECT_EQ(cells[2], inverter);
+    for (std::size_t k = 3; k < 14; ++k) EXPECT_EQ(cells[k], "") << k;
+    EXPECT_EQ(cells[14], "left out, job failed: its job did not finish");
+}
+
+// 3 models of 3 units and 2 defaults each, of which 3 groups are written
+TEST(Report, FailedCellIsPrintedWithItsReasonAndTheReportWritten) {
+    const Scratch scratch;
+    const auto options = smallBuild(scratch);
+    const auto text = reportText(options);
+
+    const auto failedRows = linesFrom(text, "| sky130hd | " + laterCorner + " | " + inverter + " |");
+    ASSERT_EQ(failedRows.size(), 1u) << text;
+    EXPECT_EQ(failedRows[0], "| sky130hd | " + laterCorner + " | " + inverter +
+                                 " |  |  |  |  |  |  |  |  |  |  |  | left out, job failed: ngspice stopped: timestep "
+                                 "too small \\| at 1.2 ns see characterise.log |");
+    EXPECT_EQ(linesFrom(text, "| sky130hd | " + anchorCorner + " | " + inverter + " |").size(), 5u);
+    EXPECT_EQ(linesFrom(text, "| sky130hd | " + laterCorner + " | " + nand3 + " |").size(), 5u);
+
+    for (const std::string expected :
+         {"| CI jobs with a model, left out because the job failed | 3, 1 |\n", "| arcs sampled (side states) | 9 |\n",
+          "| arcs sampled at the later corners | 3 |\n", "| timing groups written, left out | 9, 6 |\n",
+          "Every figure counts only the jobs with a model.", "A job left out wrote no counters",
+          "The means are taken over the 3 jobs with a model.", "| faults | 3 at 100.0 s"})
+        EXPECT_NE(text.find(expected), std::string::npos) << expected;
+}
+
+TEST(Report, BuildWithoutFailureNamesNoLeftOutJob) {
+    const Scratch scratch;
+    const auto options = smallBuild(scratch);
+    fs::remove(failedPath(options));
+    putModel(options, laterCorner, inverter);
+    const auto text = reportText(options);
+    EXPECT_NE(text.find("| arcs sampled (side states) | 12 |\n"), std::string::npos) << text;
+    EXPECT_EQ(linesFrom(text, "| sky130hd | " + laterCorner + " | " + inverter + " |").size(), 5u);
+    for (const std::string absent : {"left out because the job failed", "job failed:", "failed.json",
+                                     "A job left out", "jobs with a model"})
+        EXPECT_EQ(text.find(absent), std::string::npos) << absent;
+}
+
+TEST(Report, CellWithoutModelOrFailureRecordFailsNamingItsPath) {
+    const Scratch scratch;
+    const auto options = smallBuild(scratch);
+    fs::remove(failedPath(options));
+    const auto message = failure([&] { adapt::report::write(options); });
+    EXPECT_NE(message.find("no model " + (jobFolder(options, laterCorner, inverter) / "model.json").string()),
+              std::string::npos)
+        << message;
+    EXPECT_FALSE(fs::exists(options.output));
+}
+
+TEST(Report, GarbledFailureRecordFailsNamingIt) {
+    const Scratch scratch;
+    const auto options = smallBuild(scratch);
+    const auto record = failureRecord(laterCorner, inverter);
+    auto changed = [&](const std::function<void(json&)>& change) {
+        json out = record;
+        change(out);
+        return out.dump();
+    };
+    const std::vector<std::pair<std::string, std::string>> garbles{
+        {R"({"kit": "sky130hd", "reason": )", "parse error"},
+        {"", "parse error"},
+        {"[]", "no field kit"},
+        {changed([](json& r) { r.erase("reason"); }), "no field reason"},
+        {changed([](json& r) { r["reason"] = 7; }), "field reason is not text"},
+        {changed([](json& r) { r["reason"] = ""; }), "field reason is empty"},
+        {changed([](json& r) { r.erase("corner"); }), "no field corner"},
+        {changed([](json& r) { r["cell"] = nand3; }), "the record is of sky130hd plain ss_125C_1v62 " + nand3},
+        {changed([](json& r) { r["variant"] = "extracted"; }), "the record is of sky130hd extracted"},
+        {changed([](json& r) { r["kit"] = "ihp-sg13g2"; }), "the record is of ihp-sg13g2 plain"},
+        {changed([](json& r) { r["corner"] = anchorCorner; }), "the record is of sky130hd plain tt_025C_1v80"}};
+    for (const auto& [text, expected] : garbles) {
+        put(failedPath(options), text);
+        const auto message = failure([&] { adapt::report::write(options); });
+        EXPECT_NE(message.find(failedPath(options).string() + ": "), std::string::npos) << message;
+        EXPECT_NE(message.find(expected), std::string::npos) << message;
+        EXPECT_FALSE(fs::exists(options.output)) << text;
+    }
+}
