@@ -9,6 +9,8 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <system_error>
+#include <unistd.h>
 #include <vector>
 
 #include "report/report.h"
@@ -33,17 +35,36 @@ std::string failure(const std::function<void()>& call) {
     return "no failure";
 }
 
+// A test's own folder under TempDir, so that two runs at once keep apart
+struct Scratch {
+    fs::path path;
+    Scratch() {
+        static int count = 0;
+        path = fs::path(::testing::TempDir()) /
+               ("report_" + std::to_string(::getpid()) + "_" + std::to_string(++count));
+        fs::remove_all(path);
+        fs::create_directories(path);
+    }
+    ~Scratch() {
+        std::error_code ignored;
+        fs::remove_all(path, ignored);
+    }
+    Scratch(const Scratch&) = delete;
+    Scratch& operator=(const Scratch&) = delete;
+    std::string file(const std::string& name) const { return (path / name).string(); }
+};
+
 std::vector<CheckTime> timesOf(const std::string& text) {
     std::istringstream log(text);
     return checkTimes(log);
 }
 
 // model.json with one change
-std::string changedModel(const std::function<void(json&)>& change) {
+std::string changedModel(const Scratch& scratch, const std::function<void(json&)>& change) {
     std::ifstream in(cases + "model.json");
     json model = json::parse(in);
     change(model);
-    const auto path = (fs::path(::testing::TempDir()) / "report_test_model.json").string();
+    const auto path = scratch.file("model.json");
     std::ofstream(path) << model.dump();
     return path;
 }
@@ -78,12 +99,12 @@ ArcFigures arc(const std::string& name, bool isDefault, std::vector<std::string>
 }
 
 // prior_study.csv with one line replaced, or dropped when empty
-std::string changedStudy(std::size_t index, const std::string& text) {
+std::string changedStudy(const Scratch& scratch, std::size_t index, const std::string& text) {
     std::ifstream in(cases + "prior_study.csv");
     std::vector<std::string> lines;
     for (std::string line; std::getline(in, line);) lines.push_back(line);
     lines.at(index) = text;
-    const auto path = (fs::path(::testing::TempDir()) / "report_test_prior_study.csv").string();
+    const auto path = scratch.file("prior_study.csv");
     std::ofstream out(path);
     for (const auto& line : lines)
         if (!text.empty() || &line != &lines[index]) out << line << "\n";
@@ -180,8 +201,8 @@ TEST(Report, EmptyCutShortOrMissingLogFails) {
 }
 
 TEST(Report, SignoffTimesOfABuildFolderNameTheirLog) {
-    const auto folder = fs::path(::testing::TempDir()) / "report_test_build";
-    fs::remove_all(folder);
+    const Scratch scratch;
+    const auto folder = scratch.path / "build";
     fs::create_directories(folder);
     EXPECT_TRUE(signoffTimes(folder.string()).empty());
 
@@ -195,7 +216,6 @@ TEST(Report, SignoffTimesOfABuildFolderNameTheirLog) {
     const auto message = failure([&] { signoffTimes(folder.string()); });
     EXPECT_NE(message.find("signoff-sky130hd.out"), std::string::npos) << message;
     EXPECT_THROW(signoffTimes((folder / "no-such").string()), std::exception);
-    fs::remove_all(folder);
 }
 
 TEST(Report, LongestCheckInBothOrdersAndNoneThrows) {
@@ -268,8 +288,9 @@ TEST(Report, ModelReadsOneArcOfEachPrior) {
 
 // the job no longer writes a side-state prior
 TEST(Report, SideStatePriorFailsNamingFileArcAndField) {
+    const Scratch scratch;
     for (const std::string prior : {"side state B>Y", "side state B@C>Y", "side state C>Y"}) {
-        const auto path = changedModel([&](json& m) { m["arcs"][2]["prior"] = prior; });
+        const auto path = changedModel(scratch, [&](json& m) { m["arcs"][2]["prior"] = prior; });
         const auto message = failure([&] { readModel(path); });
         EXPECT_NE(message.find(path + ": arc B@C>Y: field prior reads '" + prior + "'"), std::string::npos)
             << message;
@@ -277,10 +298,11 @@ TEST(Report, SideStatePriorFailsNamingFileArcAndField) {
 }
 
 TEST(Report, ModelArcWithoutPriorFailsNamingFileAndField) {
-    const auto path = changedModel([](json& m) { m["arcs"][1].erase("prior"); });
+    const Scratch scratch;
+    const auto path = changedModel(scratch, [](json& m) { m["arcs"][1].erase("prior"); });
     const auto message = failure([&] { readModel(path); });
     EXPECT_NE(message.find(path + ": arc B>Y: no field prior"), std::string::npos) << message;
-    const auto number = changedModel([](json& m) { m["arcs"][1]["prior"] = 0; });
+    const auto number = changedModel(scratch, [](json& m) { m["arcs"][1]["prior"] = 0; });
     EXPECT_NE(failure([&] { readModel(number); }).find("arc B>Y: field prior is not text"), std::string::npos);
 }
 
@@ -326,7 +348,8 @@ TEST(Report, ModelCounterMissingOrTextFails) {
 }
 
 TEST(Report, ModelArcMissingOrGarbledFails) {
-    EXPECT_NO_THROW(readModel(changedModel([](json&) {})));
+    const Scratch scratch;
+    EXPECT_NO_THROW(readModel(changedModel(scratch, [](json&) {})));
     const std::vector<std::pair<std::string, std::function<void(json&)>>> changes{
         {"model_load_s is negative", [](json& m) { m["counters"]["model_load_s"] = -0.001; }},
         {"no field transients", [](json& m) { m["counters"].erase("transients"); }},
@@ -372,7 +395,7 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
         {"arc A>Y: field prior_dropped names cell_fall of a cold unit",
          [](json& m) { m["arcs"][0]["prior_dropped"] = {"cell_fall"}; }}};
     for (const auto& [expected, change] : changes) {
-        const auto message = failure([&] { readModel(changedModel(change)); });
+        const auto message = failure([&] { readModel(changedModel(scratch, change)); });
         EXPECT_NE(message.find(expected), std::string::npos) << message;
     }
 }
@@ -448,7 +471,8 @@ TEST(Report, SourceNamesTheRunOrTheCommit) {
     options.source.clear();
     options.root = ADAPT_SOURCE_DIR;
     EXPECT_EQ(describeSource(options).rfind("the sources of commit ", 0), 0u);
-    options.root = (fs::path(::testing::TempDir()) / "report_test_no_git").string();
+    const Scratch scratch;
+    options.root = scratch.file("no_git");
     fs::create_directories(options.root);
     EXPECT_THROW(describeSource(options), std::runtime_error);
 }
@@ -517,6 +541,7 @@ TEST(Report, PriorStudyMissingHeaderlessOrGarbledFails) {
 }
 
 TEST(Report, PriorStudyLinesJustPastEachLimit) {
+    const Scratch scratch;
     const std::string head = "corner,sky130hd,plain,ss_125C_1v62,sky130_fd_sc_hd__nand3_1,B>Y,";
     const std::string made = "# made by make study at ";
     const std::string tail = ": grid_study priors";
@@ -527,7 +552,7 @@ TEST(Report, PriorStudyLinesJustPastEachLimit) {
         {2, head + "999999,1.5e-3,30,0.72,18,0.55"},
         {2, ""}};
     for (const auto& [index, text] : passing)
-        EXPECT_NO_THROW(readPriorStudy(changedStudy(index, text))) << text;
+        EXPECT_NO_THROW(readPriorStudy(changedStudy(scratch, index, text))) << text;
 
     const std::vector<std::pair<std::size_t, std::string>> failing{
         {0, made + "0123ab" + tail},
@@ -554,15 +579,16 @@ TEST(Report, PriorStudyLinesJustPastEachLimit) {
         {2, "corner,sky130hd,plain,ss_125C_1v62,sky130_fd_sc_hd__nand3_1,A>Y,42,0.61,30,0.72,18,0.55"},
         {4, " "}};
     for (const auto& [index, text] : failing)
-        EXPECT_THROW(readPriorStudy(changedStudy(index, text)), std::runtime_error) << text;
+        EXPECT_THROW(readPriorStudy(changedStudy(scratch, index, text)), std::runtime_error) << text;
 }
 
 TEST(Report, PriorStudyWithoutRowsOrWithABlankLineFails) {
-    std::ofstream(fs::path(::testing::TempDir()) / "report_test_study_rows.csv")
+    const Scratch scratch;
+    const auto empty = scratch.file("study_rows.csv");
+    std::ofstream(empty)
         << "# made by make study at 0123abc: grid_study priors\n"
         << "prior,kit,variant,corner,cell,unit,cold_samples,cold_worst,plain_samples,plain_worst,warped_samples,"
            "warped_worst\n";
-    const auto empty = (fs::path(::testing::TempDir()) / "report_test_study_rows.csv").string();
     EXPECT_NE(failure([&] { readPriorStudy(empty); }).find("no unit"), std::string::npos);
     std::ofstream(empty, std::ios::app) << "\n";
     EXPECT_NE(failure([&] { readPriorStudy(empty); }).find("line 3 does not parse"), std::string::npos);
@@ -728,11 +754,11 @@ namespace {
 const std::string benchCase = cases + "bench/sky130hd.json";
 
 // sky130hd bench file with one change
-std::string changedBench(const std::function<void(json&)>& change) {
+std::string changedBench(const Scratch& scratch, const std::function<void(json&)>& change) {
     std::ifstream in(benchCase);
     json bench = json::parse(in);
     change(bench);
-    const auto path = (fs::path(::testing::TempDir()) / "report_test_bench.json").string();
+    const auto path = scratch.file("bench.json");
     std::ofstream(path) << bench.dump();
     return path;
 }
@@ -768,6 +794,7 @@ TEST(Report, BenchFileMissingFailsNamingIt) {
 }
 
 TEST(Report, BenchFieldMissingFailsNamingFileAndField) {
+    const Scratch scratch;
     const std::vector<std::pair<std::function<void(json&)>, std::string>> cuts{
         {[](json& bench) { bench.erase("unit"); }, "no field unit"},
         {[](json& bench) { bench["index"].erase("load"); }, "no field load"},
@@ -777,13 +804,14 @@ TEST(Report, BenchFieldMissingFailsNamingFileAndField) {
         {[](json& bench) { bench["job"].erase("nodes_over"); }, "job: no field nodes_over"},
         {[](json& bench) { bench["job"].erase("proof_passed"); }, "job: no field proof_passed"}};
     for (const auto& [cut, field] : cuts) {
-        const auto path = changedBench(cut);
+        const auto path = changedBench(scratch, cut);
         const auto message = failure([&] { readBench(path); });
         EXPECT_NE(message.find(path + ": " + field), std::string::npos) << message;
     }
 }
 
 TEST(Report, BenchValueGarbledOrJustPastALimitFails) {
+    const Scratch scratch;
     const std::vector<std::pair<std::function<void(json&)>, std::string>> garbles{
         {[](json& bench) { bench["kit_grid"]["transients"] = "fifty"; }, "kit_grid: field transients is not an integer"},
         {[](json& bench) { bench["kit_grid"]["transients"] = 0; }, "kit_grid: field transients is not positive"},
@@ -799,14 +827,14 @@ TEST(Report, BenchValueGarbledOrJustPastALimitFails) {
         {[](json& bench) { bench["job"]["prior"] = "none"; }, "job: field prior reads 'none'"},
         {[](json& bench) { bench["job"]["prior"] = "anchor"; }, "job: field prior reads 'anchor'"}};
     for (const auto& [garble, field] : garbles) {
-        const auto path = changedBench(garble);
+        const auto path = changedBench(scratch, garble);
         const auto message = failure([&] { readBench(path); });
         EXPECT_NE(message.find(path + ": "), std::string::npos) << message;
         EXPECT_NE(message.find(field), std::string::npos) << message;
     }
 
     // at each limit
-    const auto limits = changedBench([](json& bench) {
+    const auto limits = changedBench(scratch, [](json& bench) {
         bench["kit_grid"]["transients"] = 1;
         bench["job"]["nodes_over"] = 1156;
         bench["kit_grid"]["nodes_over"] = 0;
@@ -838,4 +866,211 @@ TEST(Report, BenchRowsAgainstHandCount) {
          "2.01 of the bound, rise_transition at 0.5416 ns, 48.99 fF", "73", "15.2",
          "1.05 of the bound, cell_fall at 0.1589 ns, 1 fF, not written (proof missed)"}};
     EXPECT_EQ(rows, expected);
+}
+
+// Left-out cells
+
+namespace {
+
+const std::string anchorCorner = "tt_025C_1v80", laterCorner = "ss_125C_1v62";
+const std::string nand3 = "sky130_fd_sc_hd__nand3_1", inverter = "sky130_fd_sc_hd__inv_1";
+const std::string failedReason = "ngspice stopped: timestep too small | at 1.2 ns\nsee characterise.log";
+
+const std::string smallKit = R"toml(name = "sky130hd"
+library_prefix = "adapttables_sky130hd"
+netlist = "cells.spice"
+lef = "cells.lef"
+
+[models]
+library = "models.lib"
+sections = { tt = "tt", ss = "ss" }
+
+[[supply]]
+pin = "VPWR"
+rail = "vdd"
+pg_type = "primary_power"
+
+[liberty]
+header = "header.lib"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.80
+temp = 25
+group = "ci"
+
+[[corner]]
+name = "ss_125C_1v62"
+process = "ss"
+vdd = 1.62
+temp = 125
+group = "ci"
+)toml";
+
+const std::string smallCells = R"toml([[cell]]
+name = "sky130_fd_sc_hd__nand3_1"
+inputs = ["A", "B", "C"]
+outputs = ["Y"]
+function = { Y = "!(A&B&C)" }
+
+[[cell]]
+name = "sky130_fd_sc_hd__inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+function = { Y = "!A" }
+)toml";
+
+void put(const fs::path& path, const std::string& text) {
+    fs::create_directories(path.parent_path());
+    std::ofstream(path) << text;
+}
+
+fs::path jobFolder(const Options& options, const std::string& corner, const std::string& cell) {
+    return fs::path(options.build) / "sky130hd" / "plain" / corner / cell;
+}
+
+// model.json of the cases, with the priors a job writes at the corner
+void putModel(const Options& options, const std::string& corner, const std::string& cell) {
+    std::ifstream in(cases + "model.json");
+    json model = json::parse(in);
+    for (auto& arc : model["arcs"]) {
+        if (corner == anchorCorner) {
+            arc["prior"] = "none";
+            arc["prior_dropped"] = json::array();
+        } else {
+            arc["prior"] = "anchor " + anchorCorner + " " + arc["name"].get<std::string>();
+        }
+    }
+    put(jobFolder(options, corner, cell) / "model.json", model.dump());
+}
+
+json failureRecord(const std::string& corner, const std::string& cell) {
+    return {{"kit", "sky130hd"}, {"variant", "plain"}, {"corner", corner}, {"cell", cell}, {"reason", failedReason}};
+}
+
+fs::path failedPath(const Options& options) { return jobFolder(options, laterCorner, inverter) / "failed.json"; }
+
+// Two CI corners of sky130hd without grids. nand3_1 has a model at both, and
+// inv_1 a model at the anchor and a failure record at the later corner.
+Options smallBuild(const Scratch& scratch) {
+    Options options;
+    options.root = scratch.file("root");
+    options.build = scratch.file("build");
+    options.output = scratch.file("release1.md");
+    options.source = "the small build";
+    put(fs::path(options.root) / "kits" / "sky130hd.toml", smallKit);
+    put(fs::path(options.root) / "cells" / "sky130hd.toml", smallCells);
+    put(fs::path(options.root) / "signoff" / "sky130hd.toml", "[[fault]]\n");
+    fs::create_directories(fs::path(options.root) / "reports");
+    fs::copy_file(cases + "prior_study.csv", fs::path(options.root) / options.study);
+    fs::create_directories(fs::path(options.build) / "bench");
+    fs::copy_file(benchCase, fs::path(options.build) / "bench" / "sky130hd.json");
+    put(fs::path(options.build) / "signoff-sky130hd.out",
+        "PASS  arcs    1 of 1 items passed, 30 s\nPASS  faults  1 of 1 items passed, 100 s\nSIGNOFF PASS sky130hd\n");
+    for (const auto& corner : {anchorCorner, laterCorner}) putModel(options, corner, nand3);
+    putModel(options, anchorCorner, inverter);
+    put(failedPath(options), failureRecord(laterCorner, inverter).dump(1));
+    return options;
+}
+
+std::string reportText(const Options& options) {
+    adapt::report::write(options);
+    std::ifstream in(options.output);
+    return {std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>()};
+}
+
+std::vector<std::string> linesFrom(const std::string& text, const std::string& start) {
+    std::vector<std::string> out;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind(start, 0) == 0) out.push_back(line);
+    return out;
+}
+
+}  // namespace
+
+TEST(Report, LeftOutLineHasEveryColumnOfTheArcTable) {
+    const FailureRecord record{"sky130hd", "plain", laterCorner, inverter, "its job did not finish"};
+    const auto cells = cellsOf(leftOutLine(record));
+    ASSERT_EQ(cells.size(), 15u);
+    EXPECT_EQ(cells[2], inverter);
+    for (std::size_t k = 3; k < 14; ++k) EXPECT_EQ(cells[k], "") << k;
+    EXPECT_EQ(cells[14], "left out, job failed: its job did not finish");
+}
+
+// 3 models of 3 units and 2 defaults each, of which 3 groups are written
+TEST(Report, FailedCellIsPrintedWithItsReasonAndTheReportWritten) {
+    const Scratch scratch;
+    const auto options = smallBuild(scratch);
+    const auto text = reportText(options);
+
+    const auto failedRows = linesFrom(text, "| sky130hd | " + laterCorner + " | " + inverter + " |");
+    ASSERT_EQ(failedRows.size(), 1u) << text;
+    EXPECT_EQ(failedRows[0], "| sky130hd | " + laterCorner + " | " + inverter +
+                                 " |  |  |  |  |  |  |  |  |  |  |  | left out, job failed: ngspice stopped: timestep "
+                                 "too small \\| at 1.2 ns see characterise.log |");
+    EXPECT_EQ(linesFrom(text, "| sky130hd | " + anchorCorner + " | " + inverter + " |").size(), 5u);
+    EXPECT_EQ(linesFrom(text, "| sky130hd | " + laterCorner + " | " + nand3 + " |").size(), 5u);
+
+    for (const std::string expected :
+         {"| CI jobs with a model, left out because the job failed | 3, 1 |\n", "| arcs sampled (side states) | 9 |\n",
+          "| arcs sampled at the later corners | 3 |\n", "| timing groups written, left out | 9, 6 |\n",
+          "Every figure counts only the jobs with a model.", "A job left out wrote no counters",
+          "The means are taken over the 3 jobs with a model.", "| faults | 3 at 100.0 s"})
+        EXPECT_NE(text.find(expected), std::string::npos) << expected;
+}
+
+TEST(Report, BuildWithoutFailureNamesNoLeftOutJob) {
+    const Scratch scratch;
+    const auto options = smallBuild(scratch);
+    fs::remove(failedPath(options));
+    putModel(options, laterCorner, inverter);
+    const auto text = reportText(options);
+    EXPECT_NE(text.find("| arcs sampled (side states) | 12 |\n"), std::string::npos) << text;
+    EXPECT_EQ(linesFrom(text, "| sky130hd | " + laterCorner + " | " + inverter + " |").size(), 5u);
+    for (const std::string absent : {"left out because the job failed", "job failed:", "failed.json",
+                                     "A job left out", "jobs with a model"})
+        EXPECT_EQ(text.find(absent), std::string::npos) << absent;
+}
+
+TEST(Report, CellWithoutModelOrFailureRecordFailsNamingItsPath) {
+    const Scratch scratch;
+    const auto options = smallBuild(scratch);
+    fs::remove(failedPath(options));
+    const auto message = failure([&] { adapt::report::write(options); });
+    EXPECT_NE(message.find("no model " + (jobFolder(options, laterCorner, inverter) / "model.json").string()),
+              std::string::npos)
+        << message;
+    EXPECT_FALSE(fs::exists(options.output));
+}
+
+TEST(Report, GarbledFailureRecordFailsNamingIt) {
+    const Scratch scratch;
+    const auto options = smallBuild(scratch);
+    const auto record = failureRecord(laterCorner, inverter);
+    auto changed = [&](const std::function<void(json&)>& change) {
+        json out = record;
+        change(out);
+        return out.dump();
+    };
+    const std::vector<std::pair<std::string, std::string>> garbles{
+        {R"({"kit": "sky130hd", "reason": )", "parse error"},
+        {"", "parse error"},
+        {"[]", "no field kit"},
+        {changed([](json& r) { r.erase("reason"); }), "no field reason"},
+        {changed([](json& r) { r["reason"] = 7; }), "field reason is not text"},
+        {changed([](json& r) { r["reason"] = ""; }), "field reason is empty"},
+        {changed([](json& r) { r.erase("corner"); }), "no field corner"},
+        {changed([](json& r) { r["cell"] = nand3; }), "the record is of sky130hd plain ss_125C_1v62 " + nand3},
+        {changed([](json& r) { r["variant"] = "extracted"; }), "the record is of sky130hd extracted"},
+        {changed([](json& r) { r["kit"] = "ihp-sg13g2"; }), "the record is of ihp-sg13g2 plain"},
+        {changed([](json& r) { r["corner"] = anchorCorner; }), "the record is of sky130hd plain tt_025C_1v80"}};
+    for (const auto& [text, expected] : garbles) {
+        put(failedPath(options), text);
+        const auto message = failure([&] { adapt::report::write(options); });
+        EXPECT_NE(message.find(failedPath(options).string() + ": "), std::string::npos) << message;
+        EXPECT_NE(message.find(expected), std::string::npos) << message;
+        EXPECT_FALSE(fs::exists(options.output)) << text;
+    }
 }
