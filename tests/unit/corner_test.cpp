@@ -12,23 +12,15 @@
 #include "job/converge.h"
 #include "job/library.h"
 #include "liberty/parser.h"
+#include "scratch.h"
 
 using namespace adapt::job;
 namespace fs = std::filesystem;
+using adapt::test::ScratchFolder;
 
 namespace {
 
 const std::string sourceRoot = ADAPT_SOURCE_DIR;
-
-// A build folder of its own, removed when the test ends
-struct ScratchBuild {
-    fs::path path;
-    explicit ScratchBuild(const std::string& name) : path(fs::path(::testing::TempDir()) / name) {
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~ScratchBuild() { fs::remove_all(path); }
-};
 
 Job ihpJob(const fs::path& build, const std::string& cell) {
     return {sourceRoot, build.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C", cell};
@@ -46,8 +38,8 @@ bool contains(const std::vector<std::string>& lines, const std::string& text) {
 }  // namespace
 
 TEST(CellModel, MissingFailedOrGarbledModelGivesItsReason) {
-    const ScratchBuild build("corner_test_cell_model");
-    const auto job = ihpJob(build.path, "sg13g2_xor2_1");
+    const ScratchFolder build;
+    const auto job = ihpJob(build.path(), "sg13g2_xor2_1");
 
     auto read = readCellModel(job);
     EXPECT_FALSE(read.present);
@@ -75,8 +67,8 @@ TEST(CellModel, MissingFailedOrGarbledModelGivesItsReason) {
 }
 
 TEST(CellModel, FailureRecordRemovesTheEarlierModel) {
-    const ScratchBuild build("corner_test_failure");
-    const auto job = ihpJob(build.path, "sg13g2_a21oi_1");
+    const ScratchFolder build;
+    const auto job = ihpJob(build.path(), "sg13g2_a21oi_1");
     writeText(modelPath(job), "{\"arcs\": [], \"defaults\": []}");
     recordFailure(job, "tight run missed");
     EXPECT_FALSE(fs::exists(modelPath(job)));
@@ -86,22 +78,22 @@ TEST(CellModel, FailureRecordRemovesTheEarlierModel) {
 // buf_8's model is the one committed under tests/cases/write; xor2_1 failed, a21oi_1's model is
 // garbled and mux2_1 has none
 TEST(WriteLibrary, CellsWithoutAModelAreLeftOutWithTheirReasonAndTheRestIsWritten) {
-    const ScratchBuild build("corner_test_write");
-    const auto buf = ihpJob(build.path, "sg13g2_buf_8");
+    const ScratchFolder build;
+    const auto buf = ihpJob(build.path(), "sg13g2_buf_8");
     fs::create_directories(fs::path(modelPath(buf)).parent_path());
     fs::copy_file(sourceRoot + "/tests/cases/write/ihp-sg13g2/plain/typ_1p20V_25C/sg13g2_buf_8/model.json",
                   modelPath(buf));
-    recordFailure(ihpJob(build.path, "sg13g2_xor2_1"), "B@A>X: fall_transition missed the tight run");
-    writeText(modelPath(ihpJob(build.path, "sg13g2_a21oi_1")), "{\"arcs\": [{\"name\": ");
+    recordFailure(ihpJob(build.path(), "sg13g2_xor2_1"), "B@A>X: fall_transition missed the tight run");
+    writeText(modelPath(ihpJob(build.path(), "sg13g2_a21oi_1")), "{\"arcs\": [{\"name\": ");
 
-    const auto leftOut = writeLibrary(sourceRoot, build.path.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C");
+    const auto leftOut = writeLibrary(sourceRoot, build.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C");
     EXPECT_TRUE(contains(leftOut, "sg13g2_xor2_1: its job failed: B@A>X: fall_transition missed the tight run"));
-    EXPECT_TRUE(contains(leftOut, "sg13g2_a21oi_1: model " + modelPath(ihpJob(build.path, "sg13g2_a21oi_1")) +
+    EXPECT_TRUE(contains(leftOut, "sg13g2_a21oi_1: model " + modelPath(ihpJob(build.path(), "sg13g2_a21oi_1")) +
                                       " cannot be read"));
-    EXPECT_TRUE(contains(leftOut, "sg13g2_mux2_1: no model at " + modelPath(ihpJob(build.path, "sg13g2_mux2_1"))));
+    EXPECT_TRUE(contains(leftOut, "sg13g2_mux2_1: no model at " + modelPath(ihpJob(build.path(), "sg13g2_mux2_1"))));
     EXPECT_FALSE(contains(leftOut, "sg13g2_buf_8"));
 
-    const auto library = adapt::liberty::read(libraryPath(build.path.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C"));
+    const auto library = adapt::liberty::read(libraryPath(build.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C"));
     EXPECT_NE(library.child("cell", "sg13g2_buf_8"), nullptr);
     for (const char* cell : {"sg13g2_xor2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1"})
         EXPECT_EQ(library.child("cell", cell), nullptr) << cell;
@@ -159,9 +151,9 @@ TEST(Converge, LargestMoveInBothOrdersAndMissingQuantityFails) {
 }
 
 TEST(TightRunKeys, ListedKeyFoundAndGarbledOrMissingFileFails) {
-    const ScratchBuild folder("corner_test_keys");
+    const ScratchFolder folder;
     const std::string key(64, 'a');
-    const auto path = (folder.path / "tight_runs.txt").string();
+    const auto path = (folder / "tight_runs.txt").string();
     writeText(path, "# keys\n\n" + key + " sky130hd tt_025C_1v80 sky130_fd_sc_hd__xor2_1\n");
     EXPECT_EQ(readTightRunKeys(path).count(key), 1u);
     EXPECT_EQ(readTightRunKeys(path).count(std::string(64, 'b')), 0u);
@@ -170,7 +162,7 @@ TEST(TightRunKeys, ListedKeyFoundAndGarbledOrMissingFileFails) {
         writeText(path, bad);
         EXPECT_THROW(readTightRunKeys(path), std::runtime_error) << bad;
     }
-    EXPECT_THROW(readTightRunKeys((folder.path / "none.txt").string()), std::runtime_error);
+    EXPECT_THROW(readTightRunKeys((folder / "none.txt").string()), std::runtime_error);
 
     // the committed list holds the twenty CI jobs
     EXPECT_EQ(readTightRunKeys(sourceRoot + "/" + kTightRunKeys).size(), 20u);

@@ -13,9 +13,11 @@
 #include <vector>
 
 #include "job/library.h"
+#include "scratch.h"
 
 namespace fs = std::filesystem;
 using namespace adapt::job;
+using adapt::test::ScratchFolder;
 
 namespace {
 
@@ -66,19 +68,13 @@ std::map<std::string, adapt::table::Table> tables(double c11, double c12, double
     return out;
 }
 
-fs::path changedPath() { return fs::path(::testing::TempDir()) / "grids_test_changed.csv"; }
-
-// Removes the changed copy when the test ends
-struct ChangedCopyRemoved {
-    ~ChangedCopyRemoved() { fs::remove(changedPath()); }
-};
-
-std::string changedCopy(const fs::path& source, const std::function<void(std::vector<std::string>&)>& change) {
+std::string changedCopy(const fs::path& source, const std::function<void(std::vector<std::string>&)>& change,
+                        const fs::path& folder) {
     std::ifstream in(source);
     std::vector<std::string> lines;
     for (std::string line; std::getline(in, line);) lines.push_back(line);
     change(lines);
-    const auto path = changedPath();
+    const auto path = folder / "changed.csv";
     std::ofstream out(path);
     for (const auto& line : lines) out << line << "\n";
     return path.string();
@@ -117,12 +113,12 @@ TEST(GridFiles, VariantsHaveTheirOwnPaths) {
 }
 
 TEST(GridFiles, FirstLineNamesTheVariantOrNone) {
-    const ChangedCopyRemoved removed;
+    const ScratchFolder scratch;
     const auto source = committedGrids().front();
     EXPECT_EQ(readTruthGrid(source.string()).variant, "plain");
-    const auto named = changedCopy(source, [](auto& lines) {
-        lines[0].replace(lines[0].find(" --corner "), 1, " --variant extracted ");
-    });
+    const auto named = changedCopy(
+        source, [](auto& lines) { lines[0].replace(lines[0].find(" --corner "), 1, " --variant extracted "); },
+        scratch.path());
     EXPECT_EQ(readTruthGrid(named).variant, "extracted");
 
     // empty, misplaced or doubled variant
@@ -131,11 +127,13 @@ TEST(GridFiles, FirstLineNamesTheVariantOrNone) {
         [](auto& lines) { lines[0].replace(lines[0].find(" --cell "), 1, " --variant extracted "); },
         [](auto& lines) { lines[0].replace(lines[0].find(" --corner "), 1, " --variant plain --variant plain "); }};
     for (std::size_t k = 0; k < changes.size(); ++k)
-        EXPECT_THROW(readTruthGrid(changedCopy(source, changes[k])), std::runtime_error) << "change " << k;
+        EXPECT_THROW(readTruthGrid(changedCopy(source, changes[k], scratch.path())), std::runtime_error)
+            << "change " << k;
 }
 
 TEST(GridFiles, WriteThenReadKeepsFourDigits) {
-    const auto path = (fs::path(::testing::TempDir()) / "grids_test_plane.csv").string();
+    const ScratchFolder scratch;
+    const auto path = (scratch / "plane.csv").string();
     auto grid = plane();
     grid.variant = "extracted";
     writeTruthGrid(path, grid);
@@ -155,11 +153,10 @@ TEST(GridFiles, WriteThenReadKeepsFourDigits) {
         EXPECT_NEAR(back.values.at("cell_fall")(i, 3), grid.values.at("cell_fall")(i, 3),
                     5e-4 * grid.values.at("cell_fall")(i, 3));
     }
-    fs::remove(path);
 }
 
 TEST(GridFiles, MissingOrGarbledFilesFail) {
-    const ChangedCopyRemoved removed;
+    const ScratchFolder scratch;
     EXPECT_THROW(readTruthGrid(root + "/tests/cases/model/nokit/grid.csv"), std::runtime_error);
 
     const auto source = committedGrids().front();
@@ -178,10 +175,10 @@ TEST(GridFiles, MissingOrGarbledFilesFail) {
         [](auto& lines) { std::swap(lines[3], lines[4]); },                                  // rows out of order
         [](auto& lines) { lines.push_back(lines.back()); }};                                 // row extra
     for (std::size_t k = 0; k < changes.size(); ++k) {
-        const auto path = changedCopy(source, changes[k]);
+        const auto path = changedCopy(source, changes[k], scratch.path());
         EXPECT_THROW(readTruthGrid(path), std::runtime_error) << "change " << k;
     }
-    EXPECT_NO_THROW(readTruthGrid(changedCopy(source, [](auto&) {})));
+    EXPECT_NO_THROW(readTruthGrid(changedCopy(source, [](auto&) {}, scratch.path())));
 }
 
 TEST(GridCompare, WrongKeyIsStale) {
@@ -262,15 +259,14 @@ namespace {
 
 // Scratch project of xor2_1
 struct CheckFolders {
-    fs::path scratch, root, build, grids, library;
+    const ScratchFolder scratch;
+    fs::path root, build, grids, library;
     const std::string corner = "ss_125C_1v62";
     const std::string cell = "sky130_fd_sc_hd__xor2_1";
 
     CheckFolders() {
-        scratch = fs::path(::testing::TempDir()) / "grids_test_checks";
         root = scratch / "root";
         build = scratch / "build";
-        fs::remove_all(scratch);
         fs::create_directories(root / "tests" / "cases");
         for (const char* folder : {"kits", "decks"})
             fs::create_directory_symlink(fs::path(ADAPT_SOURCE_DIR) / folder, root / folder);
@@ -283,8 +279,6 @@ struct CheckFolders {
         fs::copy_file(fs::path(ADAPT_SOURCE_DIR) / "liberty" / "sky130hd" / (corner + ".lib"), library);
         writeModel(true);
     }
-
-    ~CheckFolders() { fs::remove_all(scratch); }
 
     void writeModel(bool passed) const {
         nlohmann::json model;
@@ -305,7 +299,7 @@ struct CheckFolders {
     }
 
     void changeGrid(const std::string& file, const std::function<void(std::vector<std::string>&)>& change) const {
-        const auto changed = changedCopy(grids / file, change);
+        const auto changed = changedCopy(grids / file, change, scratch.path());
         fs::copy_file(changed, grids / file, fs::copy_options::overwrite_existing);
         fs::remove(changed);
     }

@@ -16,6 +16,7 @@
 #include "job/proof.h"
 #include "job/pending.h"
 #include "job/prove.h"
+#include "scratch.h"
 
 using namespace adapt::job;
 
@@ -692,7 +693,8 @@ TEST(Convergence, DeckTolerancesOfACornerKeepTheDeckTextAtItsReltol) {
 }
 
 TEST(Pending, RowsNeedAReason) {
-    const auto path = std::filesystem::temp_directory_path() / "adapttables_pending_test";
+    const adapt::test::ScratchFolder scratch;
+    const auto path = scratch / "pending";
     std::ofstream(path) << "sky130hd:liberty:x/present  not characterised yet\n\nstudy:routed_load not built yet\n";
     const auto rows = readPending(path.string());
     ASSERT_EQ(rows.size(), 2u);
@@ -701,7 +703,6 @@ TEST(Pending, RowsNeedAReason) {
     std::ofstream(path) << "sky130hd:liberty:x/present\n";
     EXPECT_THROW(readPending(path.string()), std::runtime_error);
     EXPECT_THROW(readPending("/nonexistent/pending"), std::runtime_error);
-    std::filesystem::remove(path);
 }
 
 // Both readers of the list skip the same comment lines
@@ -743,7 +744,8 @@ TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
     const auto kit = adapt::kit::load(ADAPT_SOURCE_DIR, "sky130hd");
     const auto cells = adapt::kit::loadCells(ADAPT_SOURCE_DIR, "sky130hd");
     const auto& cell = adapt::kit::findCell(cells, "sky130_fd_sc_hd__xor2_1");
-    const auto build = std::filesystem::temp_directory_path() / "adapttables_batch_test";
+    const adapt::test::ScratchFolder scratch;
+    const auto build = scratch / "build";
     Bench bench(ADAPT_SOURCE_DIR, build.string(), kit, "plain", kit.corner("ss_125C_1v62"), cell, "test");
     const auto unit = cellUnits(cell)[1];   // A with B high
     bench.setDrive(unit, 2e4);
@@ -772,7 +774,6 @@ TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
     std::filesystem::remove_all(build);
     EXPECT_THROW(Bench(ADAPT_SOURCE_DIR, build.string(), kit, "extracted", kit.corner("tt_025C_1v80"), cell, "test"),
                  std::runtime_error);
-    std::filesystem::remove_all(build);
 }
 
 TEST(JobList, LongestFirstInBothOrdersAndTiesKeepTheirPlace) {

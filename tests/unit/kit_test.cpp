@@ -6,8 +6,10 @@
 #include <string>
 
 #include "kit/kit.h"
+#include "scratch.h"
 
 using namespace adapt::kit;
+using adapt::test::ScratchFolder;
 
 namespace {
 const std::string root = ADAPT_SOURCE_DIR;
@@ -79,7 +81,7 @@ TEST(Cells, GridCornersAndUnits) {
 }
 
 TEST(Cells, FixedLeftOutFlagAndBadGridUnitsAreRefused) {
-    const auto folder = std::filesystem::path(::testing::TempDir()) / "cells_refused";
+    const ScratchFolder folder;
     std::filesystem::create_directories(folder / "cells");
     const std::string head = "[[cell]]\nname = \"inv\"\ninputs = [\"A\"]\noutputs = [\"Y\"]\nfunction = { Y = \"!A\" }\n";
     for (const std::string extra : {"left_out = \"misses\"\n", "grid_units = \"some\"\n", "grids = \"tt\"\n"}) {
@@ -94,7 +96,7 @@ TEST(Cells, FixedLeftOutFlagAndBadGridUnitsAreRefused) {
 
 // the sky130 kit file with one corner entry added at its end
 TEST(Kit, CornerReltolIsTheDecksUnlessSetAndMustLieAtOrBelowIt) {
-    const auto folder = std::filesystem::path(::testing::TempDir()) / "kit_reltol";
+    const ScratchFolder folder;
     std::filesystem::create_directories(folder / "kits");
     std::ifstream in(root + "/kits/sky130hd.toml");
     const std::string kitText{std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>()};
@@ -113,5 +115,4 @@ TEST(Kit, CornerReltolIsTheDecksUnlessSetAndMustLieAtOrBelowIt) {
     std::ofstream(folder / "kits" / "sky130hd.toml")
         << kitText << "\n[[corner]]\nname = \"tt_025C_1v80\"\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25\ngroup = \"extra\"\n";
     EXPECT_THROW(load(folder.string(), "sky130hd"), KitError);
-    std::filesystem::remove_all(folder);
 }

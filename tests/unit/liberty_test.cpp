@@ -1,7 +1,5 @@
 #include <gtest/gtest.h>
 
-#include <unistd.h>
-
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -18,8 +16,10 @@
 #include "liberty/header.h"
 #include "liberty/parser.h"
 #include "liberty/writer.h"
+#include "scratch.h"
 
 using namespace adapt::liberty;
+using adapt::test::ScratchFolder;
 
 namespace {
 
@@ -190,9 +190,8 @@ ToolRun shell(const std::string& command) {
     return result;
 }
 
-std::string tempLibrary(const std::string& tag, const std::string& text) {
-    const auto path = std::filesystem::temp_directory_path() /
-                      ("adapt_liberty_" + std::to_string(getpid()) + "_" + tag + ".lib");
+std::string scratchLibrary(const ScratchFolder& folder, const std::string& tag, const std::string& text) {
+    const auto path = folder / (tag + ".lib");
     std::ofstream(path) << text;
     return path.string();
 }
@@ -779,46 +778,46 @@ TEST(LibertyWriter, RejectsWhatItCannotWrite) {
 
 TEST(LibertyTools, OpenStaReadsWrittenLibraries) {
     ASSERT_EQ(shell("command -v sta").status, 0) << "sta is not on PATH";
+    const ScratchFolder scratch;
     for (const auto& [path, sky130] : {std::pair{sky130Lib, true}, std::pair{ihpLib, false}}) {
-        const std::string file = tempLibrary(sky130 ? "sta_sky130" : "sta_ihp",
-                                             write(makeLibrary(readHeader(kit(path)), sky130)));
+        const std::string file = scratchLibrary(scratch, sky130 ? "sta_sky130" : "sta_ihp",
+                                                write(makeLibrary(readHeader(kit(path)), sky130)));
         const ToolRun result = staRead(file);
         EXPECT_EQ(result.status, 0) << result.output;
         EXPECT_FALSE(contains(result.output, "Warning")) << result.output;
         EXPECT_FALSE(contains(result.output, "Error")) << result.output;
-        std::filesystem::remove(file);
     }
 }
 
 TEST(LibertyTools, OpenStaFlagsGarbledLibrary) {
     ASSERT_EQ(shell("command -v sta").status, 0) << "sta is not on PATH";
+    const ScratchFolder scratch;
     std::string text = write(makeLibrary(readHeader(kit(sky130Lib)), true));
     text.replace(text.find("\"1ns\""), 5, "\"1nz\"");
-    const std::string file = tempLibrary("sta_garbled", text);
+    const std::string file = scratchLibrary(scratch, "sta_garbled", text);
     const ToolRun result = staRead(file);
     EXPECT_TRUE(contains(result.output, "Warning") || contains(result.output, "Error")) << result.output;
-    std::filesystem::remove(file);
 }
 
 TEST(LibertyTools, YosysReadsWrittenLibraries) {
     ASSERT_EQ(shell("command -v yosys").status, 0) << "yosys is not on PATH";
+    const ScratchFolder scratch;
     for (const auto& [path, sky130] : {std::pair{sky130Lib, true}, std::pair{ihpLib, false}}) {
-        const std::string file = tempLibrary(sky130 ? "yosys_sky130" : "yosys_ihp",
-                                             write(makeLibrary(readHeader(kit(path)), sky130)));
+        const std::string file = scratchLibrary(scratch, sky130 ? "yosys_sky130" : "yosys_ihp",
+                                                write(makeLibrary(readHeader(kit(path)), sky130)));
         const ToolRun result = yosysRead(file);
         EXPECT_EQ(result.status, 0) << result.output;
         EXPECT_FALSE(contains(result.output, "Warning")) << result.output;
         EXPECT_FALSE(contains(result.output, "ERROR")) << result.output;
-        std::filesystem::remove(file);
     }
 }
 
 TEST(LibertyTools, YosysFlagsGarbledLibrary) {
     ASSERT_EQ(shell("command -v yosys").status, 0) << "yosys is not on PATH";
+    const ScratchFolder scratch;
     std::string text = write(makeLibrary(readHeader(kit(sky130Lib)), true));
     text.replace(text.find("{"), 1, "{{");
-    const std::string file = tempLibrary("yosys_garbled", text);
+    const std::string file = scratchLibrary(scratch, "yosys_garbled", text);
     const ToolRun result = yosysRead(file);
     EXPECT_NE(result.status, 0) << result.output;
-    std::filesystem::remove(file);
 }

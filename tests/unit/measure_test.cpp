@@ -2,10 +2,10 @@
 
 #include <gtest/gtest.h>
 
-#include <unistd.h>
-
 #include <filesystem>
 #include <fstream>
+
+#include "scratch.h"
 
 using adapt::measure::crossing;
 using adapt::measure::Edge;
@@ -37,22 +37,13 @@ Waveform makeWave(const std::vector<double>& input, const std::vector<double>& o
 
 class WrdataFile : public ::testing::Test {
 protected:
-    void SetUp() override {
-        const auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-        folder_ = std::filesystem::temp_directory_path() /
-                  ("adapt_measure_" + std::string(info->name()) + "_" + std::to_string(::getpid()));
-        std::filesystem::create_directories(folder_);
-    }
-
-    void TearDown() override { std::filesystem::remove_all(folder_); }
-
     std::string write(const std::string& text) {
         const auto path = folder_ / "run.data";
         std::ofstream(path) << text;
         return path.string();
     }
 
-    std::filesystem::path folder_;
+    const adapt::test::ScratchFolder folder_;
 };
 
 }  // namespace

@@ -9,12 +9,14 @@
 #include <vector>
 
 #include "model/surrogate.h"
+#include "scratch.h"
 
 namespace fs = std::filesystem;
 using namespace adapt;
 using model::Domain;
 using model::Prior;
 using model::Sample;
+using test::ScratchFolder;
 
 namespace {
 
@@ -67,15 +69,6 @@ double highestRisk(const model::Fit& fit) {
         }
     return highest;
 }
-
-struct TempFolder {
-    fs::path path;
-    TempFolder() : path(fs::temp_directory_path() / ("adapttables_prior_" + std::to_string(::getpid()))) {
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~TempFolder() { fs::remove_all(path); }
-};
 
 }  // namespace
 
@@ -295,8 +288,8 @@ void write(const fs::path& path, const nlohmann::json& model) {
 }  // namespace
 
 TEST(ReadAnchor, ReadsEveryUnitAndQuantity) {
-    TempFolder folder;
-    const auto path = folder.path / "model.json";
+    const ScratchFolder folder;
+    const auto path = folder / "model.json";
     const auto model = anchorFile();
     write(path, model);
     const auto read = job::readAnchor(path.string(), "sky130hd", "sky130_fd_sc_hd__xor2_1", "tt_025C_1v80");
@@ -343,8 +336,8 @@ TEST(ReadAnchor, GarbledFileFailsNamingIt) {
 }
 
 TEST(ReadAnchor, AnotherCellCornerOrBrokenArcFails) {
-    TempFolder folder;
-    const auto path = (folder.path / "model.json").string();
+    const ScratchFolder folder;
+    const auto path = (folder / "model.json").string();
     auto cell = anchorFile();
     cell["cell"] = "sky130_fd_sc_hd__xor2_2";
     auto corner = anchorFile();
@@ -369,10 +362,10 @@ TEST(ReadAnchor, AnotherCellCornerOrBrokenArcFails) {
 }
 
 TEST(ReadAnchor, LaterCornerJobWithoutItsAnchorFailsBeforeSimulating) {
-    TempFolder folder;
-    const job::Job job{ADAPT_SOURCE_DIR, folder.path.string(), "sky130hd", "plain", "ss_125C_1v62",
+    const ScratchFolder folder;
+    const job::Job job{ADAPT_SOURCE_DIR, folder.string(), "sky130hd", "plain", "ss_125C_1v62",
                        "sky130_fd_sc_hd__xor2_1"};
-    const auto anchorModel = (folder.path / "sky130hd/plain/tt_025C_1v80/sky130_fd_sc_hd__xor2_1/model.json").string();
+    const auto anchorModel = (folder / "sky130hd/plain/tt_025C_1v80/sky130_fd_sc_hd__xor2_1/model.json").string();
     for (const char* anchorCase : {"missing", "garbled", "without two of the cell's units"}) {
         const std::string which = anchorCase;
         if (which == "garbled") {
@@ -386,7 +379,7 @@ TEST(ReadAnchor, LaterCornerJobWithoutItsAnchorFailsBeforeSimulating) {
         } catch (const std::runtime_error& error) {
             EXPECT_NE(std::string(error.what()).find(anchorModel), std::string::npos) << error.what();
         }
-        EXPECT_FALSE(fs::exists(folder.path / "runs")) << "the job simulated before reading its anchor";
+        EXPECT_FALSE(fs::exists(folder / "runs")) << "the job simulated before reading its anchor";
         // no model, only the record that the job did not finish
         EXPECT_FALSE(fs::exists(job::modelPath(job)));
         EXPECT_TRUE(fs::exists(job::failurePath(job)));

@@ -6,10 +6,12 @@
 #include <fstream>
 #include <functional>
 #include <string>
-#include <unistd.h>
+
+#include "scratch.h"
 
 namespace fs = std::filesystem;
 using namespace adapt::job;
+using adapt::test::ScratchFolder;
 
 namespace {
 
@@ -44,15 +46,6 @@ std::string failure(const std::function<void()>& call) {
     }
     return "no failure";
 }
-
-struct TempFolder {
-    fs::path path;
-    TempFolder() : path(fs::temp_directory_path() / ("adapttables_sidebyside_" + std::to_string(::getpid()))) {
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~TempFolder() { fs::remove_all(path); }
-};
 
 SideBySideRequest clkinv(const std::string& build) {
     return {root, build, "sky130hd", "ss_125C_1v62", "sky130_fd_sc_hd__clkinv_8", "A>Y"};
@@ -93,33 +86,33 @@ TEST(KitGridTables, ValueCountOrQuantityMissingFails) {
 // Each of these fails before a transient runs
 
 TEST(SideBySide, UnitTheCellDoesNotHaveFailsNamingIt) {
-    TempFolder build;
-    auto request = clkinv(build.path.string());
+    const ScratchFolder build;
+    auto request = clkinv(build.string());
     request.unit = "B>Y";
     EXPECT_NE(failure([&] { runSideBySide(request); }).find("has no unit B>Y"), std::string::npos);
 }
 
 TEST(SideBySide, MissingGridFailsNamingIt) {
-    TempFolder build;
-    auto request = clkinv(build.path.string());
+    const ScratchFolder build;
+    auto request = clkinv(build.string());
     request.corner = "ss_100C_1v60";
     const auto grid = gridPath(root, "sky130hd", "plain", "ss_100C_1v60", "sky130_fd_sc_hd__clkinv_8", "A>Y");
     EXPECT_NE(failure([&] { runSideBySide(request); }).find("cannot read grid " + grid), std::string::npos);
 }
 
 TEST(SideBySide, MissingAnchorModelFailsNamingIt) {
-    TempFolder build;
-    const auto anchor = (build.path / "sky130hd" / "plain" / "tt_025C_1v80" / "sky130_fd_sc_hd__clkinv_8" / "model.json");
-    const auto message = failure([&] { runSideBySide(clkinv(build.path.string())); });
+    const ScratchFolder build;
+    const auto anchor = (build / "sky130hd" / "plain" / "tt_025C_1v80" / "sky130_fd_sc_hd__clkinv_8" / "model.json");
+    const auto message = failure([&] { runSideBySide(clkinv(build.string())); });
     EXPECT_NE(message.find("anchor model " + anchor.string() + " is missing"), std::string::npos) << message;
 }
 
 TEST(SideBySide, StaleGridFailsNamingIt) {
     // the project's kits, cells and decks with one grid made by another deck
-    TempFolder copy;
-    for (const char* folder : {"kits", "cells", "decks"}) fs::create_directory_symlink(fs::path(root) / folder, copy.path / folder);
+    const ScratchFolder copy;
+    for (const char* folder : {"kits", "cells", "decks"}) fs::create_directory_symlink(fs::path(root) / folder, copy / folder);
     const auto source = gridPath(root, "sky130hd", "plain", "ss_125C_1v62", "sky130_fd_sc_hd__clkinv_8", "A>Y");
-    const auto stale = gridPath(copy.path.string(), "sky130hd", "plain", "ss_125C_1v62", "sky130_fd_sc_hd__clkinv_8", "A>Y");
+    const auto stale = gridPath(copy.string(), "sky130hd", "plain", "ss_125C_1v62", "sky130_fd_sc_hd__clkinv_8", "A>Y");
     fs::create_directories(fs::path(stale).parent_path());
     {
         std::ifstream in(source);
@@ -128,8 +121,8 @@ TEST(SideBySide, StaleGridFailsNamingIt) {
         std::getline(in, line);
         out << "# deck " << std::string(64, '0') << line.substr(line.find(';')) << "\n" << in.rdbuf();
     }
-    auto request = clkinv((copy.path / "build").string());
-    request.root = copy.path.string();
+    auto request = clkinv((copy / "build").string());
+    request.root = copy.string();
     const auto message = failure([&] { runSideBySide(request); });
     EXPECT_NE(message.find(stale + ": stale grid, made with deck 000000000000"), std::string::npos) << message;
 }

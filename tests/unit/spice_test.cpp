@@ -4,23 +4,18 @@
 #include <fstream>
 
 #include "job/bench.h"
+#include "scratch.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
 #include "spice/session.h"
 
 using namespace adapt::spice;
 namespace fs = std::filesystem;
+using adapt::test::ScratchFolder;
 
 namespace {
 
 const std::string cases = std::string(ADAPT_SOURCE_DIR) + "/tests/cases/spice";
-
-fs::path scratch(const std::string& name) {
-    const auto path = fs::temp_directory_path() / ("adapttables_" + name + "_" + std::to_string(::getpid()));
-    fs::remove_all(path);
-    fs::create_directories(path);
-    return path;
-}
 
 }  // namespace
 
@@ -48,8 +43,8 @@ TEST(Deck, MissingIncludeFails) {
 }
 
 TEST(Cache, KeyChangesWhenAnIncludedFileChanges) {
-    const auto folder = scratch("cachekey");
-    fs::copy(cases, folder, fs::copy_options::recursive);
+    const ScratchFolder folder;
+    fs::copy(cases, folder.path(), fs::copy_options::recursive);
     const auto deck = readFile((folder / "top.sp").string());
     auto key = [&] { return deckKey(deck, "ngspice-45", includedFiles(deck, folder.string(), {}, "")); };
     const auto before = key();
@@ -59,29 +54,26 @@ TEST(Cache, KeyChangesWhenAnIncludedFileChanges) {
     std::ofstream((folder / "models" / "params_ss.spice").string()) << ".param vth0=0.46\n";
     EXPECT_NE(before, key());
     EXPECT_NE(before, deckKey(deck, "ngspice-44", includedFiles(deck, folder.string(), {}, "")));
-    fs::remove_all(folder);
 }
 
 TEST(Cache, RunFoldersShareKeysAndTheSpiceinitCounts) {
     const std::string deck = "* two run folders\n.include \"" + cases + "/top.sp\"\n.end\n";
-    const auto first = scratch("cachekey_first");
-    const auto second = scratch("cachekey_second");
-    for (const auto& folder : {first, second}) std::ofstream((folder / ".spiceinit").string()) << "set num_threads=1\n";
+    const ScratchFolder first;
+    const ScratchFolder second;
+    for (const auto& folder : {first.path(), second.path()}) std::ofstream((folder / ".spiceinit").string()) << "set num_threads=1\n";
     auto key = [&](const fs::path& folder) {
         const auto init = (folder / ".spiceinit").string();
         return Cache::pointKey(deckKey(deck, "ngspice-45", includedFiles(deck, folder.string(), {}, init), init),
                                "tran 1p 1n");
     };
-    EXPECT_EQ(key(first), key(second));
+    EXPECT_EQ(key(first.path()), key(second.path()));
 
     std::ofstream((second / ".spiceinit").string()) << "set num_threads=1\nset ngbehavior=hs\n";
-    EXPECT_NE(key(first), key(second));
-    fs::remove_all(first);
-    fs::remove_all(second);
+    EXPECT_NE(key(first.path()), key(second.path()));
 }
 
 TEST(Cache, PutAndGetByKey) {
-    const auto folder = scratch("cache");
+    const ScratchFolder folder;
     Cache cache(folder.string());
     const auto key = Cache::pointKey("deck", "tran 1p 1n");
     EXPECT_FALSE(cache.get(key));
@@ -89,7 +81,6 @@ TEST(Cache, PutAndGetByKey) {
     ASSERT_TRUE(cache.get(key));
     EXPECT_EQ((*cache.get(key))["cell_rise"], 1.5e-11);
     EXPECT_NE(key, Cache::pointKey("deck", "tran 1p 2n"));
-    fs::remove_all(folder);
 }
 
 TEST(Cache, Sha256KnownValue) {
@@ -97,21 +88,19 @@ TEST(Cache, Sha256KnownValue) {
 }
 
 TEST(Session, MarkerThatNeverArrivesFailsTheBatch) {
-    const auto folder = scratch("exits");
+    const ScratchFolder folder;
     Session session(folder.string(), "none.sp", {}, cases + "/fake_ngspice_exits.sh");
     EXPECT_THROW(session.batch({"tran 1p 1n", "wrdata wave.txt v(a)"}), SessionError);
-    fs::remove_all(folder);
 }
 
 TEST(Session, OtherTextInPlaceOfTheMarkerFailsTheBatch) {
-    const auto folder = scratch("garbles");
+    const ScratchFolder folder;
     Session session(folder.string(), "none.sp", {}, cases + "/fake_ngspice_garbles.sh");
     EXPECT_THROW(session.batch({"tran 1p 1n"}), SessionError);
-    fs::remove_all(folder);
 }
 
 TEST(Session, RealNgspiceRunsABatchOnOneThread) {
-    const auto folder = scratch("real");
+    const ScratchFolder folder;
     std::ofstream(folder / "rc.sp") << "* rc\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n.end\n";
     std::ofstream(folder / ".spiceinit") << "set num_threads=1\n";
     Session session(folder.string(), "rc.sp", {});
@@ -121,7 +110,6 @@ TEST(Session, RealNgspiceRunsABatchOnOneThread) {
     EXPECT_TRUE(found);
     const auto [user, wall] = session.finish();
     EXPECT_LE(user, wall);
-    fs::remove_all(folder);
 }
 
 TEST(Temperature, KelvinReadingAgainstCelsiusFails) {

@@ -13,6 +13,7 @@
 #include "job/bench.h"
 #include "job/characterise.h"
 #include "kit/kit.h"
+#include "scratch.h"
 #include "spice/deck.h"
 
 using namespace adapt;
@@ -187,7 +188,7 @@ TEST(ThreeState, CellsFileReadsThreeStateAndRefusesBadEntries) {
     EXPECT_EQ(buffer.reltol, 1e-5);
     EXPECT_EQ(kit::findCell(kit::loadCells(ADAPT_SOURCE_DIR, "ihp-sg13g2"), "sg13g2_ebufn_2").reltol, 1e-6);
 
-    const auto root = std::filesystem::temp_directory_path() / "adapttables_three_state_test";
+    const test::ScratchFolder root;
     std::filesystem::create_directories(root / "cells");
     const std::string head = "[[cell]]\nname = \"ebufn\"\ninputs = [\"A\", \"TE_B\"]\noutputs = [\"Z\"]\n"
                              "function = { Z = \"A\" }\n";
@@ -197,7 +198,6 @@ TEST(ThreeState, CellsFileReadsThreeStateAndRefusesBadEntries) {
         std::ofstream(root / "cells" / "nokit.toml") << head << bad << "\n";
         EXPECT_THROW(kit::loadCells(root.string(), "nokit"), kit::KitError) << bad;
     }
-    std::filesystem::remove_all(root);
 }
 
 namespace {
