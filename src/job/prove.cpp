@@ -103,7 +103,7 @@ public:
         Bench bench(options_.root, options_.build, kit_, options_.variant, corner_, cell, "prove");
         CellRun run{cell, model, bench, domain, {}};
         json record;
-        record["library"] = libraryFile_;
+        record["library"] = proofLibraryPath(libraryFile_, options_.build);
 
         for (const char* kind : {"arcs", "defaults"})
             for (const auto& arc : model.at(kind)) {
@@ -274,6 +274,13 @@ std::string proofOnSample(const json& model, const json& arc) {
                     return "proof point at slew " + spice::number(slew) + " load " + spice::number(load) +
                            " lies on a sample";
     return "";
+}
+
+std::string proofLibraryPath(const std::string& library, const std::string& build) {
+    const auto absolute = fs::absolute(library).lexically_normal();
+    const auto relative = absolute.lexically_relative(fs::absolute(build).lexically_normal());
+    if (relative.empty() || *relative.begin() == "." || *relative.begin() == "..") return absolute.string();
+    return relative.string();
 }
 
 int prove(const ProveOptions& options) {

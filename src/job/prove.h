@@ -23,6 +23,11 @@ struct ProveOptions {
 // Returns the number of misses
 int prove(const ProveOptions& options);
 
+// proof.json's name of the library: relative to the build folder when the
+// library lies in it, so that a copied build or a run from another folder still
+// finds it, and absolute otherwise
+std::string proofLibraryPath(const std::string& library, const std::string& build);
+
 // when is empty for defaults; a group without timing_type is combinational
 const liberty::Group* findTiming(const liberty::Group& cell, const std::string& output, const std::string& pin,
                                  const std::string& type, const std::string& sense, const std::string& when);

@@ -31,9 +31,13 @@ inline std::string simulatorOptions() {
     throw std::runtime_error("decks/tran.sp has no .option line");
 }
 
+// ADAPT_BUILD, or the project's build folder. A relative ADAPT_BUILD is taken
+// from the project root, like the Makefile's BUILD, so that the answer is the
+// same from any working folder.
 inline std::string buildFolder() {
     const char* build = std::getenv("ADAPT_BUILD");
-    return build ? build : std::string(ADAPT_SOURCE_DIR) + "/build";
+    if (build && !*build) throw std::runtime_error("ADAPT_BUILD is set but empty");
+    return (std::filesystem::path(ADAPT_SOURCE_DIR) / (build ? build : "build")).lexically_normal().string();
 }
 
 // deck head and .spiceinit

@@ -114,6 +114,13 @@ double bilinearFromFourEntries(const Case& c, const std::string& libraryFile, do
            header.timeUnit;
 }
 
+// proof.json names its library from the build folder
+fs::path proofLibrary(const json& proof) {
+    const auto& name = proof.at("library");
+    if (!name.is_string() || name.get<std::string>().empty()) throw std::runtime_error("proof.json names no library");
+    return fs::path(buildFolder()) / name.get<std::string>();
+}
+
 void recheck(const Case& c) {
     const fs::path model = fs::path(buildFolder()) / c.kit / "plain" / c.corner / c.cell;
     std::ifstream proofFile(model / "proof.json");
@@ -130,7 +137,9 @@ void recheck(const Case& c) {
     ASSERT_NE(point, nullptr) << "no Halton point of " << c.arc << " " << c.quantity;
     const double slew = point->at("slew"), load = point->at("load");
 
-    const double fromEntries = bilinearFromFourEntries(c, proof.at("library"), slew, load);
+    const auto library = proofLibrary(proof);
+    ASSERT_TRUE(fs::is_regular_file(library)) << "proof.json names " << library << ", which is missing";
+    const double fromEntries = bilinearFromFourEntries(c, library.string(), slew, load);
     EXPECT_NEAR(fromEntries, point->at("table").get<double>(), 1e-6 * std::fabs(fromEntries));
 
     // against the second simulation
@@ -179,6 +188,46 @@ TEST(ProofRecheck, Sky130Xor2CellRise) {
 TEST(ProofRecheck, IhpXor2RiseTransition) {
     recheck({"ihp-sg13g2", "typ_1p20V_25C", "sg13g2_xor2_1", "B@A>X", "rise_transition", "B", "X", false,
              {{"A", 1}}});
+}
+
+namespace {
+
+// ADAPT_BUILD and the working folder, put back when the test ends
+struct Surroundings {
+    const fs::path folder = fs::current_path();
+    const bool hadBuild = std::getenv("ADAPT_BUILD") != nullptr;
+    const std::string build = hadBuild ? std::getenv("ADAPT_BUILD") : "";
+    ~Surroundings() {
+        fs::current_path(folder);
+        if (hadBuild)
+            ::setenv("ADAPT_BUILD", build.c_str(), 1);
+        else
+            ::unsetenv("ADAPT_BUILD");
+    }
+};
+
+}  // namespace
+
+TEST(RecheckPaths, BuildFolderAndProofLibraryFromAnyWorkingFolder) {
+    const Surroundings kept;
+    const fs::path root = ADAPT_SOURCE_DIR;
+    ::unsetenv("ADAPT_BUILD");
+    EXPECT_EQ(fs::path(buildFolder()), root / "build");
+    fs::current_path(fs::temp_directory_path());
+    EXPECT_EQ(fs::path(buildFolder()), root / "build");
+
+    // relative from the project root, like the Makefile's BUILD
+    ::setenv("ADAPT_BUILD", "other/build", 1);
+    EXPECT_EQ(fs::path(buildFolder()), root / "other" / "build");
+    ::setenv("ADAPT_BUILD", "/nonexistent/build", 1);
+    EXPECT_EQ(buildFolder(), "/nonexistent/build");
+    EXPECT_EQ(proofLibrary(json{{"library", "lib/sky130hd/plain/tt_025C_1v80.lib"}}),
+              fs::path("/nonexistent/build/lib/sky130hd/plain/tt_025C_1v80.lib"));
+    EXPECT_EQ(proofLibrary(json{{"library", "/nonexistent/other.lib"}}), fs::path("/nonexistent/other.lib"));
+    for (const auto& bad : {json::object(), json{{"library", ""}}, json{{"library", 3}}})
+        EXPECT_THROW(proofLibrary(bad), std::exception) << bad.dump();
+    ::setenv("ADAPT_BUILD", "", 1);
+    EXPECT_THROW(buildFolder(), std::runtime_error);
 }
 
 namespace {

@@ -740,6 +740,24 @@ TEST(Paths, VariantIsPartOfEveryJobPathAndName) {
     EXPECT_NE(libraryName(kit, "plain", "tt_025C_1v80"), libraryName(kit, "extracted", "tt_025C_1v80"));
 }
 
+// a library in the build folder is named from it, so the recheck joins the name to its own build folder
+TEST(Prove, LibraryPathIsFromTheBuildFolderOrAbsolute) {
+    namespace fs = std::filesystem;
+    const auto library = libraryPath("build", "sky130hd", "plain", "tt_025C_1v80");
+    EXPECT_EQ(proofLibraryPath(library, "build"), "lib/sky130hd/plain/tt_025C_1v80.lib");
+    EXPECT_EQ(proofLibraryPath(library, "./build/"), "lib/sky130hd/plain/tt_025C_1v80.lib");
+    EXPECT_EQ(proofLibraryPath("/work/build/lib/x.lib", "/work/build"), "lib/x.lib");
+    EXPECT_EQ(proofLibraryPath("/work/build/../lib/x.lib", "/work/build"), "/work/lib/x.lib");
+    EXPECT_EQ(proofLibraryPath("/work/build2/x.lib", "/work/build"), "/work/build2/x.lib");
+    EXPECT_EQ(proofLibraryPath("elsewhere/x.lib", "build"), (fs::current_path() / "elsewhere" / "x.lib").string());
+    EXPECT_EQ(proofLibraryPath("build", "build"), (fs::current_path() / "build").string());
+
+    // read back against the build folder
+    const auto build = fs::absolute("build");
+    EXPECT_EQ((build / proofLibraryPath(library, "build")).lexically_normal(), fs::absolute(library));
+    EXPECT_EQ(build / proofLibraryPath("/work/lib/x.lib", "build"), fs::path("/work/lib/x.lib"));
+}
+
 TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
     const auto kit = adapt::kit::load(ADAPT_SOURCE_DIR, "sky130hd");
     const auto cells = adapt::kit::loadCells(ADAPT_SOURCE_DIR, "sky130hd");
