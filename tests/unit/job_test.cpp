@@ -16,6 +16,7 @@
 #include "job/proof.h"
 #include "job/pending.h"
 #include "job/prove.h"
+#include "scratch.h"
 
 using namespace adapt::job;
 
@@ -692,7 +693,8 @@ TEST(Convergence, DeckTolerancesOfACornerKeepTheDeckTextAtItsReltol) {
 }
 
 TEST(Pending, RowsNeedAReason) {
-    const auto path = std::filesystem::temp_directory_path() / "adapttables_pending_test";
+    const adapt::test::ScratchFolder scratch;
+    const auto path = scratch / "pending";
     std::ofstream(path) << "sky130hd:liberty:x/present  not characterised yet\n\nstudy:routed_load not built yet\n";
     const auto rows = readPending(path.string());
     ASSERT_EQ(rows.size(), 2u);
@@ -701,7 +703,6 @@ TEST(Pending, RowsNeedAReason) {
     std::ofstream(path) << "sky130hd:liberty:x/present\n";
     EXPECT_THROW(readPending(path.string()), std::runtime_error);
     EXPECT_THROW(readPending("/nonexistent/pending"), std::runtime_error);
-    std::filesystem::remove(path);
 }
 
 // Both readers of the list skip the same comment lines
@@ -739,11 +740,30 @@ TEST(Paths, VariantIsPartOfEveryJobPathAndName) {
     EXPECT_NE(libraryName(kit, "plain", "tt_025C_1v80"), libraryName(kit, "extracted", "tt_025C_1v80"));
 }
 
+// a library in the build folder is named from it, so the recheck joins the name to its own build folder
+TEST(Prove, LibraryPathIsFromTheBuildFolderOrAbsolute) {
+    namespace fs = std::filesystem;
+    const auto library = libraryPath("build", "sky130hd", "plain", "tt_025C_1v80");
+    EXPECT_EQ(proofLibraryPath(library, "build"), "lib/sky130hd/plain/tt_025C_1v80.lib");
+    EXPECT_EQ(proofLibraryPath(library, "./build/"), "lib/sky130hd/plain/tt_025C_1v80.lib");
+    EXPECT_EQ(proofLibraryPath("/work/build/lib/x.lib", "/work/build"), "lib/x.lib");
+    EXPECT_EQ(proofLibraryPath("/work/build/../lib/x.lib", "/work/build"), "/work/lib/x.lib");
+    EXPECT_EQ(proofLibraryPath("/work/build2/x.lib", "/work/build"), "/work/build2/x.lib");
+    EXPECT_EQ(proofLibraryPath("elsewhere/x.lib", "build"), (fs::current_path() / "elsewhere" / "x.lib").string());
+    EXPECT_EQ(proofLibraryPath("build", "build"), (fs::current_path() / "build").string());
+
+    // read back against the build folder
+    const auto build = fs::absolute("build");
+    EXPECT_EQ((build / proofLibraryPath(library, "build")).lexically_normal(), fs::absolute(library));
+    EXPECT_EQ(build / proofLibraryPath("/work/lib/x.lib", "build"), fs::path("/work/lib/x.lib"));
+}
+
 TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
     const auto kit = adapt::kit::load(ADAPT_SOURCE_DIR, "sky130hd");
     const auto cells = adapt::kit::loadCells(ADAPT_SOURCE_DIR, "sky130hd");
     const auto& cell = adapt::kit::findCell(cells, "sky130_fd_sc_hd__xor2_1");
-    const auto build = std::filesystem::temp_directory_path() / "adapttables_batch_test";
+    const adapt::test::ScratchFolder scratch;
+    const auto build = scratch / "build";
     Bench bench(ADAPT_SOURCE_DIR, build.string(), kit, "plain", kit.corner("ss_125C_1v62"), cell, "test");
     const auto unit = cellUnits(cell)[1];   // A with B high
     bench.setDrive(unit, 2e4);
@@ -772,7 +792,6 @@ TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
     std::filesystem::remove_all(build);
     EXPECT_THROW(Bench(ADAPT_SOURCE_DIR, build.string(), kit, "extracted", kit.corner("tt_025C_1v80"), cell, "test"),
                  std::runtime_error);
-    std::filesystem::remove_all(build);
 }
 
 TEST(JobList, LongestFirstInBothOrdersAndTiesKeepTheirPlace) {
