@@ -84,8 +84,9 @@ study: $(STUDY)
 study-sampling: $(STUDY)
 	$(STUDY) sampling
 
+# two runs at once in one temp folder, which both must pass and leave empty
 unit: $(UNIT)
-	cd $(CURDIR) && $(UNIT)
+	UNIT=$(abspath $(UNIT)) tests/unit/parallel_scratch.sh
 
 # A case listed in signoff/pending as recheck:SUITE.NAME runs apart and does not fail the
 # target while it fails with a comparison. Passing, or not running, fails it, so its row goes.
@@ -93,6 +94,7 @@ LISTED_RECHECKS := $(shell sed -n 's/^recheck:\([^ ]*\).*/\1/p' signoff/pending)
 empty :=
 space := $(empty) $(empty)
 
+recheck: export ADAPT_BUILD = $(abspath $(BUILD))
 recheck: $(RECHECK) prove
 	$(RECHECK) --gtest_filter=-$(subst $(space),:,$(strip $(LISTED_RECHECKS)))
 	@for listed in $(LISTED_RECHECKS); do \

@@ -5,13 +5,13 @@
 #include <nlohmann/json.hpp>
 #include <sstream>
 #include <string>
-#include <unistd.h>
 #include <vector>
 
 #include "job/bench.h"
 #include "job/characterise.h"
 #include "job/library.h"
 #include "liberty/parser.h"
+#include "scratch.h"
 
 using namespace adapt::job;
 namespace fs = std::filesystem;
@@ -20,16 +20,6 @@ using nlohmann::json;
 namespace {
 
 const std::string sourceRoot = ADAPT_SOURCE_DIR;
-
-struct Scratch {
-    fs::path path;
-    explicit Scratch(const std::string& name)
-        : path(fs::path(::testing::TempDir()) / ("repair_" + name + "_" + std::to_string(::getpid()))) {
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~Scratch() { fs::remove_all(path); }
-};
 
 std::string failure(const std::function<void()>& call) {
     try {
@@ -116,8 +106,8 @@ TEST(ReltolRetry, OtherFailuresAreNotRunAgain) {
 
 // buf_8's committed model, merged with a rebuilt unit of its own
 TEST(MergedModel, WriteAndProveRefuseItNamingTheUnitUnlessTheRebuildRulesAcceptIt) {
-    const Scratch build("merged");
-    const Job job{sourceRoot, build.path.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C", "sg13g2_buf_8"};
+    const adapt::test::ScratchFolder build;
+    const Job job{sourceRoot, build.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C", "sg13g2_buf_8"};
     std::ifstream in(sourceRoot + "/tests/cases/write/ihp-sg13g2/plain/typ_1p20V_25C/sg13g2_buf_8/model.json");
     ASSERT_TRUE(in);
     json model = json::parse(in);
@@ -126,16 +116,16 @@ TEST(MergedModel, WriteAndProveRefuseItNamingTheUnitUnlessTheRebuildRulesAcceptI
     std::ofstream(modelPath(job)) << model.dump();
 
     const auto message =
-        failure([&] { writeLibrary(sourceRoot, build.path.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C"); });
+        failure([&] { writeLibrary(sourceRoot, build.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C"); });
     EXPECT_NE(message.find("holds unit A>X rebuilt alone"), std::string::npos) << message;
-    const auto library = libraryPath(build.path.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C");
+    const auto library = libraryPath(build.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C");
     EXPECT_FALSE(fs::exists(library));
 
     const auto other = failure(
-        [&] { writeLibrary(sourceRoot, build.path.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C", "B>X"); });
+        [&] { writeLibrary(sourceRoot, build.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C", "B>X"); });
     EXPECT_NE(other.find("holds unit A>X rebuilt alone"), std::string::npos) << other;
 
-    writeLibrary(sourceRoot, build.path.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C", "A>X");
+    writeLibrary(sourceRoot, build.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C", "A>X");
     EXPECT_NE(adapt::liberty::read(library).child("cell", "sg13g2_buf_8"), nullptr);
 }
 
@@ -147,8 +137,8 @@ TEST(MergedModel, WholeModelPassesAndGarbledUnitFails) {
 }
 
 TEST(JobDone, WrittenAfterEitherOutcomeAndRemovedWhenAJobStarts) {
-    const Scratch build("done");
-    const Job job{sourceRoot, build.path.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C", "sg13g2_buf_8"};
+    const adapt::test::ScratchFolder build;
+    const Job job{sourceRoot, build.string(), "ihp-sg13g2", "plain", "typ_1p20V_25C", "sg13g2_buf_8"};
     recordFailure(job, "DC function check: X sits at 0 V where its function gives 1");
     recordDone(job);
     std::ifstream failed(donePath(job));

@@ -14,6 +14,7 @@
 #include <vector>
 
 #include "report/report.h"
+#include "scratch.h"
 
 namespace fs = std::filesystem;
 using namespace adapt::report;
@@ -35,23 +36,9 @@ std::string failure(const std::function<void()>& call) {
     return "no failure";
 }
 
-// A test's own folder under TempDir, so that two runs at once keep apart
-struct Scratch {
-    fs::path path;
-    Scratch() {
-        static int count = 0;
-        path = fs::path(::testing::TempDir()) /
-               ("report_" + std::to_string(::getpid()) + "_" + std::to_string(++count));
-        fs::remove_all(path);
-        fs::create_directories(path);
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-    Scratch(const Scratch&) = delete;
-    Scratch& operator=(const Scratch&) = delete;
-    std::string file(const std::string& name) const { return (path / name).string(); }
+// A test's own folder, with a path for each file
+struct Scratch : adapt::test::ScratchFolder {
+    std::string file(const std::string& name) const { return (path() / name).string(); }
 };
 
 std::vector<CheckTime> timesOf(const std::string& text) {
@@ -202,7 +189,7 @@ TEST(Report, EmptyCutShortOrMissingLogFails) {
 
 TEST(Report, SignoffTimesOfABuildFolderNameTheirLog) {
     const Scratch scratch;
-    const auto folder = scratch.path / "build";
+    const auto folder = scratch.path() / "build";
     fs::create_directories(folder);
     EXPECT_TRUE(signoffTimes(folder.string()).empty());
 
