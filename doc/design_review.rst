@@ -955,10 +955,16 @@ reader also found ``make corner`` failing on an unlisted left-out cell,
      - A recorded failure leaves the model.json target missing, so ``make
        check``, ``report``, ``samples`` and ``signoff`` each run the failed
        job again (about 250 s for mux2i_1).
-     - Not fixed. A stamp target for either outcome changes every model rule
-       and the bench's dependencies, and a failure at a CI corner fails CI
-       anyway.
-     - Pending ``review:failed_job_reruns``.
+     - Each job writes job.done last, after its model or its failure record,
+       and that file is the target of its make rule, of the library rules and
+       of the bench. A rule whose model and record are both gone depends on
+       FORCE, so a removed record runs the job again.
+     - ``make check-make-cases`` (tests/make/failed_job.sh): in a copy of the
+       tree that describes sg13g2_buf_8 as an inverter, a second ``make
+       corner`` starts no ngspice process and prints the cell as left out
+       with its reason, and a changed kit file or a removed record runs the
+       job again. JobDone.RuleTargetsJobDoneAndForcesARunWithoutModelOrRecord,
+       JobDone.WrittenAfterEitherOutcomeAndRemovedWhenAJobStarts.
    * - 36
      - minor
      - The README said a left-out cell at a CI corner passes once
@@ -980,9 +986,13 @@ reader also found ``make corner`` failing on an unlisted left-out cell,
      - ``write`` and ``prove`` accept a model that holds a unit rebuilt alone,
        so ``make rebuild-one`` in the main build folder leaves a merged model
        that ``make libraries`` and ``make samples`` use.
-     - Not fixed. signoff runs its faults in a copy of the tree, so CI is not
-       affected.
-     - Pending ``review:merged_model_written``.
+     - ``write`` and ``prove`` refuse a model with rebuilt_unit, naming the
+       unit, unless ``--rebuilt-unit`` names it. Only the rules rebuild-one
+       and prove-one pass it, and the slew fault's command is ``make
+       prove-one``.
+     - MergedModel.WriteAndProveRefuseItNamingTheUnitUnlessTheRebuildRulesAcceptIt,
+       MergedModel.WholeModelPassesAndGarbledUnitFails; signoff's faults
+       check in ``make check`` still catches both faults.
 
 Review of the three-state build
 ===============================

@@ -23,7 +23,9 @@ The tests run the unit tests, prove every written table with `adapttables prove`
 
     make check
 
-signoff's faults check plants each [[fault]] of signoff/sky130hd.toml in a copy of the tree and runs its build, which rebuilds one unit of sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 into the copied model (`make rebuild-one ... ARC=U`) and writes that corner again. The temperature fault must then fail signoff's arcs check, and the dropped slew term must make `adapttables prove` fail at 118.6 fF, one of the cell's routed loads.
+signoff's faults check plants each [[fault]] of signoff/sky130hd.toml in a copy of the tree and runs its build, which rebuilds one unit of sky130_fd_sc_hd__xor2_1 at tt_025C_1v80 into the copied model (`make rebuild-one ... ARC=U`) and writes that corner again. The temperature fault must then fail signoff's arcs check, and the dropped slew term must make `adapttables prove` fail at 118.6 fF, one of the cell's routed loads (`make prove-one ... ARC=U`). A model with a unit rebuilt alone is no whole model, so write and prove refuse it unless they are told its unit, which only these two rules do.
+
+`make unit` runs two unit_tests processes at once in one fresh temp folder, and both must pass and leave it empty. `make check-make-cases` runs tests/make/failed_job.sh, which describes sg13g2_buf_8 as an inverter in a copy of the tree and checks that the failed job is not run again by a second `make corner`, and is by a changed kit file or a removed failure record. proof_recheck reads its build folder from ADAPT_BUILD, relative to the project root, and `make recheck` sets it.
 
 `make -j N` runs N characterisation jobs at once, the jobs of the anchor corners first (see Batch runs) and then the rest, each part with the most units first, so that the last job to finish is a short one. Each job owns one ngspice process on one thread and a run folder under build/runs. Results are cached by deck hash under build/cache, so a second run of an unchanged deck simulates nothing. The key holds the contents of every file a deck reads, the run folder's .spiceinit included, but no path of a run folder, so `adapttables prove` is answered from what the characterisation cached, and another build folder or machine can share the cache folder. At commit a2aa018, `adapttables prove` on sg13g2 at typ_1p20V_25C took 0.3 s and ran no transient with the characterisation's cache, and 3 min 31 s and 518 transients with an empty one.
 
@@ -48,7 +50,14 @@ One command builds it from a clean build folder. It characterises every cell at 
 
 At b5256ce, `make -j 2 corner KIT=ihp-sg13g2 CORNER=typ_1p20V_m40C NPROC=2` from an empty build folder took 17 min 32 s with the build of the binaries, on a machine busy with other jobs, and wrote and proved all four cells (PROVE PASS, 2880 table lookups, 0 misses).
 
-A cell whose job fails, for example on a convergence run that moves a value by more than 0.2% or 0.05 ps, records the reason in failed.json next to where its model would be. The rest of the corner is still written, and `adapttables write` names the cell as left out with that reason. `adapttables prove` then fails on the cell unless signoff/pending has a row `prove:KIT/plain/CORNER/CELL` whose reason holds that text, as for a missed arc, so a left-out cell at a CI corner fails CI until the list names it. A corner may set `reltol` below the deck's 1e-5 where the tight convergence run needs it. Three sky130 release corners and two extra ones use 1e-6, and `adapttables converge` on a new corner's cells shows whether it needs that too. A corner below -40 C or above 125 C is written with a Liberty comment, and `adapttables write` prints that it is model extrapolation.
+A job whose tight convergence run moves a value by more than 0.2% or 0.05 ps runs once more at a tenth of its reltol, down to 1e-6, and its model.json and characterise.log record the reltol it used and the first run's miss. The limit is the same in both runs. A cell whose job still fails, on that second tight run or on anything else, records the reason in failed.json next to where its model would be. The rest of the corner is still written, and `adapttables write` names the cell as left out with that reason. `adapttables prove` then fails on the cell unless signoff/pending has a row `prove:KIT/plain/CORNER/CELL` whose reason holds that text, as for a missed arc, so a left-out cell at a CI corner fails CI until the list names it.
+
+Each job writes job.done in its folder last, after its model or its failure record, and that file is the target of its make rule. A recorded failure is therefore not run again by the next `make` of any goal. It runs again when an input of its rule changes (the binary, a deck, a kit or cell file, or its anchor job) or when its record is removed, so a failed job is retried with
+
+    rm build/KIT/plain/CORNER/CELL/failed.json
+    make -j 8 corner KIT=KIT CORNER=CORNER
+
+A corner may also set `reltol` below the deck's 1e-5 itself. Three sky130 release corners and two extra ones use 1e-6, which spares them the first run, and `adapttables converge` on a new corner's cells shows whether it needs that. A corner below -40 C or above 125 C is written with a Liberty comment, and `adapttables write` prints that it is model extrapolation.
 
 ## Batch runs
 
@@ -92,7 +101,8 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | Command | Does |
 |---|---|
 | `adapttables characterise --kit K --corner C --cell X` | samples, fits, grids and proves one cell at one corner, writing build/K/plain/C/X/model.json |
-| `adapttables characterise ... --unit U` | rebuilds unit U alone into the cell's earlier model.json, with its one-state default groups, leaving out a default group of several states with its reason; signoff's fault builds use it (`make rebuild-one ... ARC=U`), and `adapttables report` refuses such a model |
+| `adapttables characterise ... --unit U` | rebuilds unit U alone into the cell's earlier model.json, with its one-state default groups, leaving out a default group of several states with its reason; signoff's fault builds use it (`make rebuild-one ... ARC=U`, then `make prove-one ... ARC=U`) |
+| `adapttables write ... --rebuilt-unit U`, `adapttables prove ... --rebuilt-unit U` | accept a model holding unit U rebuilt alone, which write, prove and `adapttables report` refuse otherwise, naming the unit; only the rules rebuild-one and prove-one pass it |
 | `adapttables characterise ... --tight-run-on-every-unit` | the same, with the tight convergence run on every unit instead of the one that settles last, to measure the margins again after a deck change |
 | `adapttables write --kit K --corner C` | writes the corner's Liberty from its models, leaving out every arc whose proof missed |
 | `adapttables prove --kit K --corner C` | reads the written Liberty and compares every proof point with a direct run; fails on any miss that signoff/pending does not name with its measured error |
@@ -107,4 +117,4 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | `make bench` | runs `adapttables bench` once a kit, on sky130 clkinv_8 A>Y at ss_125C_1v62 and IHP buf_8 A>X at slow_1p08V_m40C, into build/bench/KIT.json |
 | `make check-sta` | reads every library of the CI corners into OpenSTA with sta/arcs.tcl and its kit's list sta/KIT.arcs, and fails on a listed arc that OpenSTA does not report; the output of each library is in build/sta |
 | `make check-sta-cases` | runs sta/arcs.tcl on the made-up libraries and lists in tests/cases/sta, each of which must pass or fail as sta/cases.sh expects |
-| `adapttables report` | writes reports/release1.md from the models and the bench files (`--bench DIR`, default build/bench) |
+| `adapttables report` | writes reports/release1.md from the models and the bench files (`--bench DIR`, default build/bench); a CI cell whose job failed gets one row with the reason from its failed.json, and a cell with neither file fails the report |
