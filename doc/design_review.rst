@@ -1111,3 +1111,72 @@ most 3 mV.
        build of ccb3055 the tight runs on every unit took 52.4 s on ebufn_4
        at ss_125C_1v62 and 112.9 s on sg13g2_ebufn_2 at slow_1p08V_m40C.
      - The two-core run of .ci/time in the release report.
+
+Repairs of the items found after the three-state build
+======================================================
+
+A fresh clone of 1cdd2ea passed CI, but the notes of the builds up to the
+three-state buffers had left items found and not fixed, and a corner asked for
+as a user would (a tt corner of sky130 at -40 C and 1.60 V that no kit file
+named) left out two of its five cells. Rows 35 and 38 above were fixed with
+these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - 47
+     - serious
+     - ``make corner`` on that corner failed, because the tight runs of
+       mux2i_1 A0@A1&!S>Y (rise_transition by 1.004 of the limit) and
+       a2111oi_2 D1@!A1&!A2&!B1&!C1>Y (fall_transition by 1.04) moved past
+       the limit at the deck's reltol 1e-5. The user had to find the reltol
+       with ``adapttables converge`` and edit the kit file.
+     - A job whose tight run misses runs once more at a tenth of its reltol,
+       down to 1e-6, and records the reltol it used and the first run's
+       miss in model.json and characterise.log. The limit is unchanged, and
+       a second miss fails the job naming both runs.
+     - ReltolRetry.* on made-up moves just inside and just past the limit.
+       The committed corner tt_n40C_1v60 with its reltol line removed, built
+       in a copy of 9874e76 from the tt_025C_1v80 models of the 1cdd2ea CI
+       build: clkinv_8, mux2i_1 and a2111oi_2 missed at 1e-5 and passed at
+       1e-6 (largest tight-run moves 0.19, 0.25 and 0.27 of the limit),
+       xor2_1 and ebufn_4 passed at 1e-5 (0.71 and 0.36), and ``adapttables
+       prove`` passed (4320 lookups, 0 misses).
+   * - 48
+     - minor
+     - ``adapttables report`` needed a model for every CI cell, so a CI build
+       with a left-out cell that signoff/pending lists got no report.
+     - The report prints such a cell's row with the reason from its
+       failed.json, and its figures count the jobs with a model. A cell with
+       neither file, or a garbled record, still fails the report.
+     - Report.FailedCellIsPrintedWithItsReasonAndTheReportWritten,
+       Report.CellWithoutModelOrFailureRecordFailsNamingItsPath,
+       Report.GarbledFailureRecordFailsNamingIt.
+   * - 49
+     - minor
+     - Unit tests wrote fixed names under the temp folder
+       (adapttables_pending_test, adapttables_batch_test, cells_refused, the
+       report tests' files and others), so two runs on one machine collided
+       and files were left behind.
+     - Every test makes its own folder with mkdtemp (tests/unit/scratch.h)
+       and removes it when it ends.
+     - ``make unit`` runs tests/unit/parallel_scratch.sh, two suites at once
+       in one fresh TEST_TMPDIR, which must both pass and leave it empty.
+       ScratchFolder.*.
+   * - 50
+     - minor
+     - ProofRecheck.Sky130Xor2CellRise and ProofRecheck.IhpXor2RiseTransition
+       opened the library path in proof.json, which was relative to the
+       project root, so they passed only from there.
+     - proof.json names its library from the build folder, and the recheck
+       joins that name to the build folder it was given (ADAPT_BUILD, which
+       ``make recheck`` sets).
+     - Prove.LibraryPathIsFromTheBuildFolderOrAbsolute, RecheckPaths.*; the
+       recheck cases run from /tmp on a copy of the 1cdd2ea CI build passed.
+

@@ -78,7 +78,7 @@ The reltol 1e-6 column names no unit, because its largest move can lie on anothe
 | ihp-sg13g2 | typ_1p20V_125C | 0.94 | mux2_1 A0@!A1&!S>X | 1e-5 |
 | ihp-sg13g2 | fast_1p32V_125C | 0.69 | mux2_1 S@A0&!A1>X | 1e-5 |
 
-A corner entry may therefore set `reltol`, which is 1e-5 unless set and may only be lower. The deck of a corner at 1e-5 keeps the text, and so the cache keys and grids, it had before the setting existed. Every corner where a unit moved past the limit at 1e-5 is set to 1e-6, which on sky130 is three release corners and the extra corners tt_n40C_1v60 and ff_125C_1v98. Every other corner stays at 1e-5, because there every unit moved by less than the limit. A new corner starts at 1e-5, and `adapttables converge` on its cells tells whether it needs 1e-6. A cell may set `reltol` in cells/KIT.toml as well, and its deck takes the lower of the cell's and the corner's. sg13g2_ebufn_2 sets 1e-6 at every corner, because `adapttables converge` at 2785fec moved its TE_B@enable>Z unit by 1.08 of the limit at typ_1p20V_25C at 1e-5 (cell_rise -43.201 ps against -43.108 ps in the tight run, at a TE_B ramp of 4.2 ns where Z crosses before TE_B does) and by 0.26 at 1e-6. Its other two units moved by 0.13 and 0.21 at 1e-5. A cell whose tight run misses is left out of the corner's library with that reason. Measured again with the kit's reltol in the deck itself (adapttables converge built from b6d1dc1 and then b2af72b, whose probe is the same), the three corners gave the same largest moves as the probe with the tolerances given to it: 0.30 at ss_n40C_1v62 (clkinv_8 A>Y), 0.23 at ff_n40C_1v98 and 0.71 at ss_100C_1v60. The extra corner tt_n40C_1v60, at reltol 1e-6, moved mux2i_1 A0@A1&!S>Y by 0.25 (rise_transition 227.029 ps against 226.916 ps) and a2111oi_2 D1@!A1&!A2&!B1&!C1>Y by 0.27 (fall_transition 156.187 ps against 156.101 ps). At 1e-5 these two units had moved by 1.02 and 1.17 there.
+A corner entry may therefore set `reltol`, which is 1e-5 unless set and may only be lower. The deck of a corner at 1e-5 keeps the text, and so the cache keys and grids, it had before the setting existed. Every corner where a unit moved past the limit at 1e-5 is set to 1e-6, which on sky130 is three release corners and the extra corners tt_n40C_1v60 and ff_125C_1v98. Every other corner stays at 1e-5, because there every unit moved by less than the limit. A new corner starts at 1e-5, and `adapttables converge` on its cells tells whether it needs 1e-6. A cell may set `reltol` in cells/KIT.toml as well, and its deck takes the lower of the cell's and the corner's. sg13g2_ebufn_2 sets 1e-6 at every corner, because `adapttables converge` at 2785fec moved its TE_B@enable>Z unit by 1.08 of the limit at typ_1p20V_25C at 1e-5 (cell_rise -43.201 ps against -43.108 ps in the tight run, at a TE_B ramp of 4.2 ns where Z crosses before TE_B does) and by 0.26 at 1e-6. Its other two units moved by 0.13 and 0.21 at 1e-5. A job whose tight run misses runs once more at a tenth of its reltol, down to 1e-6, with the same limit, and model.json records the reltol it used and the first miss. So a corner that nobody has probed yet needs no kit entry to build, only the cost of the second run on the cells that need it. On tt_n40C_1v60 with its reltol line removed (the design review, row 47) clkinv_8, mux2i_1 and a2111oi_2 took the second run and xor2_1 and ebufn_4 did not. A cell whose second tight run misses too, or whose job fails on anything else, is left out of the corner's library with that reason. Measured again with the kit's reltol in the deck itself (adapttables converge built from b6d1dc1 and then b2af72b, whose probe is the same), the three corners gave the same largest moves as the probe with the tolerances given to it: 0.30 at ss_n40C_1v62 (clkinv_8 A>Y), 0.23 at ff_n40C_1v98 and 0.71 at ss_100C_1v60. The extra corner tt_n40C_1v60, at reltol 1e-6, moved mux2i_1 A0@A1&!S>Y by 0.25 (rise_transition 227.029 ps against 226.916 ps) and a2111oi_2 D1@!A1&!A2&!B1&!C1>Y by 0.27 (fall_transition 156.187 ps against 156.101 ps). At 1e-5 these two units had moved by 1.02 and 1.17 there.
 
 The input is a straight ramp whose full swing is slew x slew_derate_from_library / (upper - lower slew threshold), which is slew / 0.6 on both kits. Delay runs from the input to the output threshold of the kit's header (50% on both kits) and transition between the slew thresholds, divided by the derate. A measure that finds no crossing fails the point.
 
