@@ -30,8 +30,6 @@ int main(int argc, char** argv) {
     characterise->add_option("--cell", job.cell)->required();
     characterise->add_option("--unit", characteriseOptions.unit,
                              "rebuild one unit into the cell's earlier model, as signoff's fault builds do");
-    characterise->add_flag("--tight-run-on-every-unit", characteriseOptions.tightRunOnEvery,
-                           "make the tight convergence run on every unit, not only on the one that settles last");
 
     std::string kitName, variant = "plain", corner;
     auto* write = app.add_subcommand("write", "write the Liberty of one corner from its models");

@@ -8,6 +8,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "bench/step.h"
 #include "measure/waveform.h"
 #include "spice/deck.h"
 
@@ -37,7 +38,7 @@ std::string deckTolerances(double reltol) {
     std::snprintf(text, sizeof text, "reltol=%g trtol=0.03", reltol);
     return text;
 }
-const char* const kTightTolerances = "reltol=1e-6 trtol=0.05";
+const char* const kTightTolerances = "reltol=1e-7 trtol=0.05";
 
 void checkTemperature(double reported, const std::string& requestedText) {
     const double requested = std::stod(requestedText);
@@ -138,18 +139,21 @@ Bench::Plan Bench::plan(const Unit& unit, const Point& point, const Accuracy& ac
     timing.rampRise = header_.rampForSlew(point.slew, true);
     timing.rampFall = header_.rampForSlew(point.slew, false);
     const double ramp = std::max(timing.rampRise, timing.rampFall);
+    // Moving edges: the input ramps and the output edge the calibration expects
+    std::vector<double> edges{timing.rampRise, timing.rampFall};
     double settling = 0;
     if (stimulus.windowFactor() > 0) {
         const auto drive = drive_.find(unit.label());
         if (drive == drive_.end()) throw std::logic_error("unit " + unit.label() + " measured before calibration");
-        settling = stimulus.windowFactor() * drive->second * (point.load + kParasiticLoad);
+        edges.push_back(drive->second * (point.load + kParasiticLoad));
+        settling = stimulus.windowFactor() * edges.back();
     }
     timing.window = windowScale * (2 * ramp + settling + 200e-12);
-    const double step = accuracy.step > 0 ? accuracy.step
-                                          : accuracy.stepScale * std::min(timing.rampRise, timing.rampFall) / 20;
 
     Plan plan;
     plan.schedule = stimulus.schedule({header_, cell_, corner_.vdd}, unit, point, timing);
+    const double step = accuracy.step > 0 ? accuracy.step
+                                          : accuracy.stepScale * bench::largestStep(edges, plan.schedule.stop);
     std::ostringstream text;
     text << "option temp=" << spice::temperatureText(corner_.temp) << "\n";
     if (accuracy.tight) text << "option " << kTightTolerances << "\n";

@@ -386,44 +386,6 @@ std::vector<LatticePoint> refitPicks(const std::vector<Place>& failing, const st
     return picks;
 }
 
-std::set<std::string> readTightRunKeys(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw std::runtime_error("cannot read " + path);
-    std::set<std::string> keys;
-    int number = 0;
-    for (std::string line; std::getline(in, line);) {
-        ++number;
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream words(line);
-        std::string key, kit, corner, cell, extra;
-        const bool read = bool(words >> key >> kit >> corner >> cell) && !(words >> extra);
-        const bool hex = std::all_of(key.begin(), key.end(), [](char c) { return std::isxdigit((unsigned char)c); });
-        if (!read || key.size() != 64 || !hex)
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": not a deck key, kit, corner and cell");
-        keys.insert(key);
-    }
-    return keys;
-}
-
-bool tightRunMeasured(const std::string& root, const std::string& deckKey) {
-    return readTightRunKeys((fs::path(root) / kTightRunKeys).string()).count(deckKey) > 0;
-}
-
-double settleTime(const Values& values) {
-    return std::max(values.at("cell_rise") + values.at("rise_transition"),
-                    values.at("cell_fall") + values.at("fall_transition"));
-}
-
-std::size_t settlesLast(const std::vector<double>& settles) {
-    if (settles.empty()) throw std::invalid_argument("no unit to pick the last to settle from");
-    std::size_t last = 0;
-    for (std::size_t i = 0; i < settles.size(); ++i) {
-        if (!std::isfinite(settles[i])) throw std::invalid_argument("settle time that is not finite");
-        if (settles[i] > settles[last]) last = i;
-    }
-    return last;
-}
-
 namespace {
 
 json entryJson(const ProofPoint& point, const PointProof& proof) {
@@ -522,10 +484,8 @@ json tableJson(const table::Table& table) {
 
 class Characteriser {
 public:
-    Characteriser(const Job& job, Bench& bench, const CellDomain& domain, bool convergenceRuns = true,
-                  bool tightRunOnEvery = false)
-        : job_(job), bench_(bench), domain_(domain.domain), index_(domain.index), convergenceRuns_(convergenceRuns),
-          tightRunOnEvery_(tightRunOnEvery) {
+    Characteriser(const Job& job, Bench& bench, const CellDomain& domain, bool convergenceRuns = true)
+        : job_(job), bench_(bench), domain_(domain.domain), index_(domain.index), convergenceRuns_(convergenceRuns) {
         edgeLoads_ = job::edgeLoads(bench.cell(), domain_);
         std::vector<double> loads = index_.load;
         loads.insert(loads.end(), edgeLoads_.begin(), edgeLoads_.end());
@@ -647,26 +607,14 @@ private:
     }
 
 public:
-    // Half step on every unit, tight run on the one that settles last
+    // Half step and tight run on every unit
     void convergence(std::vector<Arc>& arcs) {
         if (!convergenceRuns_) return;
         const LatticePoint centre{model::kLattice / 2, model::kLattice / 2}, corner{model::kLattice - 1, 0};
-        std::vector<double> settles;
-        for (const auto& arc : arcs) settles.push_back(settleTime(valueAt(arc, corner)));
-        const auto tightUnit = settlesLast(settles);
-
-        for (std::size_t i = 0; i < arcs.size(); ++i) {
-            auto& record = arcs[i].convergence;
-            check(arcs[i], centre, Accuracy{0.5}, {"cell_rise", "cell_fall"}, "half_step");
-            record["settle_s"] = settles[i];
-            if (tightRunOnEvery_ || i == tightUnit) {
-                check(arcs[i], corner, Accuracy{1.0, 0.2e-12, true}, kQuantities, "tight");
-                record["runs"] = 2;
-            } else {
-                record["tight"] = "not run, run on " + arcs[tightUnit].name +
-                                  ", which settles last at the slowest slew and smallest load";
-                record["runs"] = 1;
-            }
+        for (auto& arc : arcs) {
+            check(arc, centre, Accuracy{0.5}, {"cell_rise", "cell_fall"}, "half_step");
+            check(arc, corner, Accuracy{1.0, 0, true}, kQuantities, "tight");
+            arc.convergence["runs"] = 2;
         }
     }
 
@@ -705,7 +653,6 @@ private:
     std::vector<double> startLoads_;
     std::vector<double> edgeLoads_;
     bool convergenceRuns_;
-    bool tightRunOnEvery_;
 };
 
 // Quantities fitted cold in the last round, their warp on the grid's edge
@@ -989,8 +936,7 @@ json characteriseAt(const Job& job, const CharacteriseOptions& options, const ki
     }
     const auto units = options.unit.empty() ? cellUnits(cell) : std::vector<Unit>{findUnit(cell, options.unit)};
 
-    const bool tightOnEvery = options.tightRunOnEvery || !tightRunMeasured(job.root, bench.deckKey());
-    Characteriser work(job, bench, domain, true, tightOnEvery);
+    Characteriser work(job, bench, domain, true);
     const auto arcs = proveUnits(work, cell, units, anchor ? &*anchor : nullptr);
     const auto defaults = buildDefaults(work, arcs);
     // a unit rebuilt alone keeps the earlier pin capacitance

@@ -26,7 +26,6 @@ struct Job {
 };
 
 struct CharacteriseOptions {
-    bool tightRunOnEvery = false;   // not only on the unit that settles last
     std::string unit;               // rebuild this unit alone into the cell's earlier model
 };
 
@@ -114,17 +113,6 @@ struct ProofRecord {
 void keepRound(ProofRecord& record, const ProofRound& round, int index);
 // passed, reason, worst_ratio (only with a worst entry), worst and proof
 void writeProof(const ProofRecord& record, nlohmann::json& out);
-
-// Deck keys whose every unit had the tight run, as listed in decks/tight_runs.txt. A job whose key
-// is listed makes the tight run on the unit that settles last, any other job on every unit.
-constexpr const char* kTightRunKeys = "decks/tight_runs.txt";
-std::set<std::string> readTightRunKeys(const std::string& path);
-bool tightRunMeasured(const std::string& root, const std::string& deckKey);
-
-// Output settled: the later edge's delay plus transition
-double settleTime(const Values& values);
-// First of equals; throws on none or a value that is not finite
-std::size_t settlesLast(const std::vector<double>& settles);
 
 // Fixed points of every round
 std::vector<ProofPoint> fixedProofPoints(const std::string& seedName, const model::Domain& domain,

@@ -50,7 +50,7 @@ std::vector<TightProbe> probeTight(const Job& job, const std::vector<std::string
         probe.deck = bench.measure(unit, {point}, deck).front();
         probe.deckSeconds = bench.counters().simulationSeconds - before;
         before = bench.counters().simulationSeconds;
-        probe.tight = bench.measure(unit, {point}, Accuracy{1.0, 0.2e-12, true}).front();
+        probe.tight = bench.measure(unit, {point}, Accuracy{1.0, 0, true}).front();
         probe.tightSeconds = bench.counters().simulationSeconds - before;
         std::tie(probe.worstQuantity, probe.worstRatio) = largestMove(probe.deck, probe.tight);
         probes.push_back(probe);

@@ -547,8 +547,8 @@ void writeBudget(std::ostream& out, const BuildFigures& figures, const Options& 
     const auto budget = projectBudget(inputs);
     out << "The CI counts of the plan (AdaptTables architecture, Budgets) at the costs measured in this build: "
            "the mean seconds of a unit's samples, proof points and calibration run at the anchors and at the "
-           "later corners, the mean seconds of a unit's half-step run and of a job's tight run, which is made once "
-           "a job where its deck key is listed, the seconds a run, a job's model load, signoff's "
+           "later corners, the mean seconds of a unit's half-step run and of a job's tight runs, one on each of its "
+           "units, the seconds a run, a job's model load, signoff's "
            "check seconds over the cell-corners it judged, and the faults check's seconds over its faults. Signoff "
            "and fault times are wall times of the same run.";
     if (!figures.leftOut.empty()) out << " The means are taken over the " << figures.jobs << " jobs with a model.";

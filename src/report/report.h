@@ -49,7 +49,7 @@ struct BudgetInputs {
     double anchorUnitSeconds = 0;   // samples, proof and calibration of a unit at an anchor
     double laterUnitSeconds = 0;    // the same at a later corner, with its prior
     double halfStepPerUnit = 0;
-    double tightPerJob = 0;         // the tight run is made once a job where its deck key is listed
+    double tightPerJob = 0;         // the tight runs of a job, one on each of its units
     double secondsPerRun = 0;
     double loadPerJob = 0;
     double signoffPerCellCorner = 0;

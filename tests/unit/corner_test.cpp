@@ -150,20 +150,3 @@ TEST(Converge, LargestMoveInBothOrdersAndMissingQuantityFails) {
     EXPECT_THROW(largestMove(missing, deck), std::invalid_argument);
 }
 
-TEST(TightRunKeys, ListedKeyFoundAndGarbledOrMissingFileFails) {
-    const ScratchFolder folder;
-    const std::string key(64, 'a');
-    const auto path = (folder / "tight_runs.txt").string();
-    writeText(path, "# keys\n\n" + key + " sky130hd tt_025C_1v80 sky130_fd_sc_hd__xor2_1\n");
-    EXPECT_EQ(readTightRunKeys(path).count(key), 1u);
-    EXPECT_EQ(readTightRunKeys(path).count(std::string(64, 'b')), 0u);
-    for (const std::string bad : {std::string(63, 'a') + " k c x\n", std::string(63, 'a') + "g k c x\n",
-                                  key + " k c\n", key + " k c x y\n"}) {
-        writeText(path, bad);
-        EXPECT_THROW(readTightRunKeys(path), std::runtime_error) << bad;
-    }
-    EXPECT_THROW(readTightRunKeys((folder / "none.txt").string()), std::runtime_error);
-
-    // the committed list holds the twenty CI jobs
-    EXPECT_EQ(readTightRunKeys(sourceRoot + "/" + kTightRunKeys).size(), 20u);
-}

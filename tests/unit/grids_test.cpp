@@ -116,16 +116,23 @@ TEST(GridFiles, FirstLineNamesTheVariantOrNone) {
     const ScratchFolder scratch;
     const auto source = committedGrids().front();
     EXPECT_EQ(readTruthGrid(source.string()).variant, "plain");
+    const std::string plain = " --variant plain";
+    const auto none = changedCopy(
+        source, [&](auto& lines) { lines[0].erase(lines[0].find(plain), plain.size()); }, scratch.path());
+    EXPECT_EQ(readTruthGrid(none).variant, "plain");
     const auto named = changedCopy(
-        source, [](auto& lines) { lines[0].replace(lines[0].find(" --corner "), 1, " --variant extracted "); },
+        source, [&](auto& lines) { lines[0].replace(lines[0].find(plain), plain.size(), " --variant extracted"); },
         scratch.path());
     EXPECT_EQ(readTruthGrid(named).variant, "extracted");
 
     // empty, misplaced or doubled variant
     const std::vector<std::function<void(std::vector<std::string>&)>> changes{
-        [](auto& lines) { lines[0].replace(lines[0].find(" --corner "), 1, " --variant  "); },
-        [](auto& lines) { lines[0].replace(lines[0].find(" --cell "), 1, " --variant extracted "); },
-        [](auto& lines) { lines[0].replace(lines[0].find(" --corner "), 1, " --variant plain --variant plain "); }};
+        [&](auto& lines) { lines[0].replace(lines[0].find(plain), plain.size(), " --variant "); },
+        [&](auto& lines) {
+            lines[0].erase(lines[0].find(plain), plain.size());
+            lines[0].replace(lines[0].find(" --cell "), 1, " --variant extracted ");
+        },
+        [&](auto& lines) { lines[0].replace(lines[0].find(plain), plain.size(), plain + plain); }};
     for (std::size_t k = 0; k < changes.size(); ++k)
         EXPECT_THROW(readTruthGrid(changedCopy(source, changes[k], scratch.path())), std::runtime_error)
             << "change " << k;
@@ -335,7 +342,8 @@ TEST(GridChecks, EachProblemHasItsKind) {
 TEST(GridChecks, GridOfAnotherVariantIsForeign) {
     const CheckFolders folders;
     folders.changeGrid("A_at_B_to_X.csv", [](auto& lines) {
-        lines[0].replace(lines[0].find(" --corner "), 1, " --variant extracted ");
+        const std::string plain = "--variant plain";
+        lines[0].replace(lines[0].find(plain), plain.size(), "--variant extracted");
     });
     const auto checks = folders.checks();
     EXPECT_EQ(checks.at("A@B>X").kind, GridProblem::foreign);

@@ -593,26 +593,6 @@ TEST(Proof, NotFiniteDirectNamesTheFirstAndRejectsGarbledInput) {
     EXPECT_THROW(notFiniteDirect(points, {good, noFall}), std::invalid_argument);
 }
 
-// rise edge settles at 300 + 150 ps, fall edge at 200 + 260 ps
-TEST(Convergence, SettleTimeTakesTheLaterEdgeInBothOrders) {
-    EXPECT_DOUBLE_EQ(settleTime(delays(300 * ps, 150 * ps, 200 * ps, 260 * ps)), 460 * ps);
-    EXPECT_DOUBLE_EQ(settleTime(delays(200 * ps, 260 * ps, 300 * ps, 150 * ps)), 460 * ps);
-    EXPECT_DOUBLE_EQ(settleTime(delays(300 * ps, 170 * ps, 200 * ps, 260 * ps)), 470 * ps);
-    Values noFall = delays(300 * ps, 150 * ps, 200 * ps, 260 * ps);
-    noFall.erase("fall_transition");
-    EXPECT_THROW(settleTime(noFall), std::out_of_range);
-}
-
-TEST(Convergence, UnitThatSettlesLastInBothOrdersFirstOfEquals) {
-    EXPECT_EQ(settlesLast({460 * ps, 470 * ps, 300 * ps}), 1u);
-    EXPECT_EQ(settlesLast({470 * ps, 460 * ps, 300 * ps}), 0u);
-    EXPECT_EQ(settlesLast({300 * ps, 460 * ps, 470 * ps}), 2u);
-    EXPECT_EQ(settlesLast({300 * ps, 470 * ps, 470 * ps}), 1u);
-    EXPECT_EQ(settlesLast({300 * ps}), 0u);
-    EXPECT_THROW(settlesLast({}), std::invalid_argument);
-    EXPECT_THROW(settlesLast({300 * ps, std::nan("")}), std::invalid_argument);
-    EXPECT_THROW(settlesLast({std::nan(""), 300 * ps}), std::invalid_argument);
-}
 
 // A cell with units A>Y, B@C>Y and B@!C>Y; the default of A holds A alone, that of B both B states
 nlohmann::json mergeModel(const std::string& deck, double value) {
@@ -774,14 +754,16 @@ TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
     EXPECT_NE(text.find("alter cload_X = 1e-14"), std::string::npos) << text;
     EXPECT_EQ(text.find("reset"), std::string::npos) << text;
     EXPECT_EQ(text.find("alterparam"), std::string::npos) << text;
-    // a 100 ps slew between 20% and 80% is a 166.7 ps ramp, from 50 ps, stepped at a twentieth of it
+    // A 100 ps slew between 20% and 80% is a 166.7 ps ramp, from 50 ps. The output edge is expected
+    // to take 2e4 s/F over 10 + 5 fF, 300 ps, so the step is 15 ps, below a fiftieth of the 2.95 ns
+    // window (50 + 2 x (166.7 + 2 x 166.7 + 2.5 x 300 + 200) ps).
     EXPECT_NE(text.find("5e-11 0 2.166666667e-10 1.62"), std::string::npos) << text;
-    EXPECT_NE(text.find("tran 8.333333333e-12 "), std::string::npos) << text;
+    EXPECT_NE(text.find("tran 1.5e-11 2.95e-09 0 1.5e-11"), std::string::npos) << text;
 
-    // tight tolerances for one transient
-    const auto tight = bench.batchText(unit, {100e-12, 10e-15}, Accuracy{1.0, 0.2e-12, true});
+    // tight tolerances for one transient, on the same step
+    const auto tight = bench.batchText(unit, {100e-12, 10e-15}, Accuracy{1.0, 0, true});
     const auto set = tight.find(std::string("option ") + kTightTolerances);
-    const auto run = tight.find("tran 2e-13 ");
+    const auto run = tight.find("tran 1.5e-11 ");
     const auto back = tight.find(std::string("option ") + kDeckTolerances);
     ASSERT_NE(set, std::string::npos) << tight;
     ASSERT_NE(run, std::string::npos) << tight;

@@ -103,7 +103,6 @@ The project's sign-off is the machine's `signoff` command. The configurations ar
 | `adapttables characterise --kit K --corner C --cell X` | samples, fits, grids and proves one cell at one corner, writing build/K/plain/C/X/model.json |
 | `adapttables characterise ... --unit U` | rebuilds unit U alone into the cell's earlier model.json, with its one-state default groups, leaving out a default group of several states with its reason; signoff's fault builds use it (`make rebuild-one ... ARC=U`, then `make prove-one ... ARC=U`) |
 | `adapttables write ... --rebuilt-unit U`, `adapttables prove ... --rebuilt-unit U` | accept a model holding unit U rebuilt alone, which write, prove and `adapttables report` refuse otherwise, naming the unit; only the rules rebuild-one and prove-one pass it |
-| `adapttables characterise ... --tight-run-on-every-unit` | the same, with the tight convergence run on every unit instead of the one that settles last, to measure the margins again after a deck change |
 | `adapttables write --kit K --corner C` | writes the corner's Liberty from its models, leaving out every arc whose proof missed |
 | `adapttables prove --kit K --corner C` | reads the written Liberty and compares every proof point with a direct run; fails on any miss that signoff/pending does not name with its measured error |
 | `adapttables grid --kit K --variant V --corner C --cell X --unit U` | simulates the 17 by 17 dense grid of one unit into tests/cases/model/K/V/C/X (V defaults to plain) |

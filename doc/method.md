@@ -22,41 +22,43 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 |---|---|---|
 | method | gear | stable on stiff CMOS edges |
 | reltol, trtol | 1e-5, 0.03 | a slow input ramp into a small load lets truncation-error control step far past a fast output edge |
-| maximum step | ramp / 20 | |
+| maximum step | the slowest moving edge over 20, at most the window over 50 | see below |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
 
-Two more runs check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. Every unit's centre sample is run again at half the maximum step, for both delays. One unit of each job then has its sample at the slowest slew and smallest load run again with reltol 1e-6, trtol 0.05 and a 0.2 ps step, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. That unit is the one whose output settles last at that sample (the larger of delay plus transition over the two edges, read from the deck's own values). This holds only for a job whose deck key is listed in decks/tight_runs.txt, which holds the keys of the twenty CI jobs whose every unit is in the table below. Any other job makes the tight run on every unit, and so does `adapttables characterise --tight-run-on-every-unit`. A new corner, a changed deck or a changed model file is therefore measured on every unit until its keys are listed with a new table. Each unit's record in model.json gives its half-step run, its settle time, and either its tight run or the unit that made it, and `runs` counts the convergence runs made on it. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
+The maximum step follows the edges that move in a transient: the input ramps, and the output edge that the unit's calibration expects at the point's load (its seconds per farad times the load and 5 fF). The step is a twentieth of the slowest of them, and never more than a fiftieth of the window, which is ngspice's own bound when a transient gives none (`bench::largestStep`). The faster edges are left to the truncation-error control, which the input ramp's corners restart, because ngspice takes each PWL corner as a breakpoint and steps on from it at a tenth of the gap to the next. The rule it replaced was a twentieth of the input ramp over the whole window. A 16.7 ps ramp into 77 fF on sky130 xor2_1 at tt_025C_1v80, whose output takes 1.2 ns to cross and 1.6 ns to slew, then ran 36,371 time points at a 0.83 ps step, long after the input had settled. The new rule steps it at up to 140 ps, and a step of 50 ps and one of 300 ps moved no delay or transition by more than 0.4 ps against a run at reltol 1e-7 with a 0.1 ps step (0.11 of the limit, on the 1.62 ns rise_transition). At a slow ramp into a small load the ramp is the slowest edge, so the step is what it was, and there the truncation-error control sets the error whatever the maximum step: 2.5 ns into 0.5 fF moved the same 0.58 of the limit at steps of 125 ps to 1 ns (ngspice runs of the job's deck at 1cdd2ea, made for this change).
 
-The tight run costs nearly all of the checking. In one job of IHP mux2_1 at typ_1p20V_25C the tight run took 33.0 s and a half-step run 0.3 s, and in sky130 xor2_1 at tt_025C_1v80 9.2 s and 0.2 s (jobs run at aa99318 with this change applied, three at once on an 8-core machine). With the tight run on every unit, the two-core run of .ci/time on a clone of b5cb42d spent 1121 s of its 3096 s of simulation on the two checks, 14.8 s a unit. With the tight run once a job, the two-core run on a clone of ba650b4 spent 327 s of 2930 s, 4.3 s a unit.
+Two more runs on every unit check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The unit's centre sample is run again at half the maximum step, for both delays. Its sample at the slowest slew and smallest load is run again at reltol 1e-7 and trtol 0.05 with the same step rule, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. Each unit's record in model.json gives both runs, and `runs` counts them. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
 
-The moves below were read from the models that run built, where both checks ran on every unit, and for the enable buffers from a build of ccb3055 in a clone at -j 6, where the tight run was made on every unit because their keys were not listed yet. The half-step run moved no unit by more than 0.016 of the limit. The tight run moved every unit by 0.03 to 0.88 of it, and the unit that settles last had the largest move of its cell and corner in only 2 of the 16 jobs with more than one unit, so the tight run checks the deck's settings at a cell and corner and does not bound each unit. The largest move of a unit that the rule now leaves out was 0.88 of the limit.
+The tight run used to be reltol 1e-6 and trtol 0.05 with a 0.2 ps step over its whole window, 77,552 to 131,333 time points, and it cost 19.2 s a job in the two-core run of .ci/time on a clone of c26b3d2, although it was made on one unit a job. tests/study/tight_reference.py runs the tight-run batches of a CI build again against a reference at reltol 1e-7 and trtol 0.05 with a 0.05 ps step. On the twenty of the 1cdd2ea CI build, reltol 1e-7 with the step rule ran 1,226 to 3,002 time points and lay within 0.080 of the limit of the reference, against 0.020 for the old tight run, while reltol 1e-6 with the step rule lay up to 0.28 away. The tight run is therefore reltol 1e-7 with the step rule, and it is cheap enough to run on every unit of every job, so each unit is bounded and not only the one that settles last as before.
 
-| Kit | Corner | Cell | Unit that settles last | Its move | Largest move of the others |
-|---|---|---|---|---|---|
-| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_a21oi_1 | A2@A1&!B1>Y | 0.49 | 0.82 (B1@!A1&!A2>Y) |
-| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_buf_8 | A>X | 0.10 | |
-| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_mux2_1 | S@!A0&A1>X | 0.59 | 0.82 (A0@!A1&!S>X) |
-| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_xor2_1 | A@B>X | 0.56 | 0.75 (B@A>X) |
-| ihp-sg13g2 | typ_1p20V_25C | sg13g2_a21oi_1 | A1@A2&!B1>Y | 0.50 | 0.88 (B1@!A1&!A2>Y) |
-| ihp-sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | A>X | 0.07 | |
-| ihp-sg13g2 | typ_1p20V_25C | sg13g2_mux2_1 | A1@A0&S>X | 0.39 | 0.70 (S@A0&!A1>X) |
-| ihp-sg13g2 | typ_1p20V_25C | sg13g2_xor2_1 | B@A>X | 0.47 | 0.54 (A@!B>X) |
-| sky130hd | ss_125C_1v62 | a2111oi_2 | C1@A1&!A2&!B1&!D1>Y | 0.21 | 0.70 (C1@!A1&!A2&!B1&!D1>Y) |
-| sky130hd | ss_125C_1v62 | clkinv_8 | A>Y | 0.71 | |
-| sky130hd | ss_125C_1v62 | mux2i_1 | A1@A0&S>Y | 0.29 | 0.62 (A0@!A1&!S>Y) |
-| sky130hd | ss_125C_1v62 | xor2_1 | A@B>X | 0.59 | 0.72 (A@!B>X) |
-| sky130hd | tt_025C_1v80 | a2111oi_2 | C1@A1&!A2&!B1&!D1>Y | 0.57 | 0.69 (C1@!A1&A2&!B1&!D1>Y) |
-| sky130hd | tt_025C_1v80 | clkinv_8 | A>Y | 0.54 | |
-| sky130hd | tt_025C_1v80 | mux2i_1 | A1@A0&S>Y | 0.81 | 0.74 (A0@A1&!S>Y) |
-| sky130hd | tt_025C_1v80 | xor2_1 | A@B>X | 0.60 | 0.77 (B@A>X) |
-| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_ebufn_2 | A@!TE_B>Z | 0.05 | 0.09 (TE_B@disable>Z) |
-| ihp-sg13g2 | typ_1p20V_25C | sg13g2_ebufn_2 | A@!TE_B>Z | 0.03 | 0.26 (TE_B@enable>Z) |
-| sky130hd | ss_125C_1v62 | ebufn_4 | A@!TE_B>Z | 0.28 | 0.38 (TE_B@disable>Z) |
-| sky130hd | tt_025C_1v80 | ebufn_4 | A@!TE_B>Z | 0.21 | 0.48 (TE_B@disable>Z) |
+The twenty CI jobs were characterised with the tight run on every unit before the change (`--tight-run-on-every-unit` with the binary of 9874e76, on the cache of the 1cdd2ea CI build) and after it (the step rule and the new tight run, with an empty cache), and gave these largest moves over every unit and quantity, as fractions of the limit. The half-step run moved no unit by more than 0.016 of the limit before or after.
 
-Moves are the largest over the quantities checked, as a fraction of the limit. The deck, its settings and the first-round samples of these units are the same at the present commit, so the same units would move by the same amounts. A change to the deck or its settings needs a build with `--tight-run-on-every-unit` and this table again.
+| Kit | Corner | Cell | Before: largest move (unit) | After: largest move (unit) |
+|---|---|---|---|---|
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_a21oi_1 | 0.82 (B1@!A1&!A2>Y) | 0.76 (B1@!A1&!A2>Y) |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_buf_8 | 0.10 (A>X) | 0.10 (A>X) |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_ebufn_2 | 0.09 (TE_B@disable>Z) | 0.07 (TE_B@disable>Z) |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_mux2_1 | 0.82 (A0@!A1&!S>X) | 0.77 (A0@!A1&!S>X) |
+| ihp-sg13g2 | slow_1p08V_m40C | sg13g2_xor2_1 | 0.75 (B@A>X) | 0.71 (B@A>X) |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_a21oi_1 | 0.88 (B1@!A1&!A2>Y) | 0.82 (B1@!A1&!A2>Y) |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_buf_8 | 0.07 (A>X) | 0.07 (A>X) |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_ebufn_2 | 0.26 (TE_B@enable>Z) | 0.18 (TE_B@enable>Z) |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_mux2_1 | 0.70 (S@A0&!A1>X) | 0.67 (S@A0&!A1>X) |
+| ihp-sg13g2 | typ_1p20V_25C | sg13g2_xor2_1 | 0.54 (A@!B>X) | 0.50 (A@!B>X) |
+| sky130hd | ss_125C_1v62 | a2111oi_2 | 0.70 (C1@!A1&!A2&!B1&!D1>Y) | 0.63 (C1@!A1&!A2&!B1&!D1>Y) |
+| sky130hd | ss_125C_1v62 | clkinv_8 | 0.71 (A>Y) | 0.67 (A>Y) |
+| sky130hd | ss_125C_1v62 | ebufn_4 | 0.38 (TE_B@disable>Z) | 0.35 (TE_B@enable>Z) |
+| sky130hd | ss_125C_1v62 | mux2i_1 | 0.62 (A0@!A1&!S>Y) | 0.59 (A0@!A1&!S>Y) |
+| sky130hd | ss_125C_1v62 | xor2_1 | 0.72 (A@!B>X) | 0.67 (A@!B>X) |
+| sky130hd | tt_025C_1v80 | a2111oi_2 | 0.69 (C1@!A1&A2&!B1&!D1>Y) | 0.64 (C1@!A1&A2&!B1&!D1>Y) |
+| sky130hd | tt_025C_1v80 | clkinv_8 | 0.54 (A>Y) | 0.51 (A>Y) |
+| sky130hd | tt_025C_1v80 | ebufn_4 | 0.48 (TE_B@disable>Z) | 0.42 (TE_B@disable>Z) |
+| sky130hd | tt_025C_1v80 | mux2i_1 | 0.81 (A1@A0&S>Y) | 0.75 (A1@A0&S>Y) |
+| sky130hd | tt_025C_1v80 | xor2_1 | 0.77 (B@A>X) | 0.72 (B@A>X) |
 
-At the corners outside CI the deck does not yet meet the limit everywhere. `adapttables converge` runs every unit's sample at the slowest slew and smallest load with the deck's settings, or with other tolerances given to it, and in the tight run. Its run at eb73906 over every unit of the four cells of each kit gave these largest moves, as fractions of the limit:
+The moves after the change are against the new tight run, so they measure the deck against a reference within 0.08 of the limit of reltol 1e-7 at a 0.05 ps step. Every one of the 88 units stays below the limit, by 0.18 at the closest.
+
+At the corners outside CI the deck does not yet meet the limit everywhere. The probes below predate the step rule and compared with the old tight run, reltol 1e-6 at a 0.2 ps step. `adapttables converge` runs every unit's sample at the slowest slew and smallest load with the deck's settings, or with other tolerances given to it, and in the tight run. Its run at eb73906 over every unit of the four cells of each kit gave these largest moves, as fractions of the limit:
 
 | Kit | Corner | Deck, reltol 1e-5 | Unit | reltol 1e-6 |
 |---|---|---|---|---|
