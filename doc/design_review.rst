@@ -612,7 +612,8 @@ that started the change.
        1121 s of the 3096 s of simulation and the faults check 382 s. The
        transients a unit stand as
        ``target:runs_per_unit``, and the projection to the plan's 124 units
-       as ``review:budget_at_full_plan``.
+       as ``review:budget_at_full_plan`` until the projection fitted at
+       fcf3c28 (row 2).
    * - 21
      - serious
      - The committed grids carried no deck key and came from a script of their
@@ -699,7 +700,10 @@ grid gate or the refit arithmetic.
        buffers, with 4.7 s of convergence runs a unit and 146 s for signoff's
        faults check, and the projection came to 140.9 CPU minutes, 70.5 on
        two cores, over the 60 allowed (release report, Budget at the full
-       plan). Pending ``review:budget_at_full_plan``.
+       plan). With the step rule (review of the step rule), the two-core run
+       on a clone of fcf3c28 took 24 min 0 s and the projection came to
+       68.4 CPU minutes, 34.2 on two cores, inside the 45 aimed for, so
+       ``review:budget_at_full_plan`` left signoff/pending.
    * - 3
      - serious
      - The calibrated deviation is over-confident. In the study loop clkinv_8
@@ -772,8 +776,9 @@ candidates.
      - The two-core run of .ci/time on a clone of ba650b4 measured 4.3 s of
        convergence runs a unit, but the later units took a median of 39
        samples, and the projection came to 121.3 CPU minutes, 60.6 on two
-       cores (release report, Budget at the full plan). Pending
-       ``review:budget_at_full_plan``, which now carries this row too.
+       cores (release report, Budget at the full plan). It stood under
+       ``review:budget_at_full_plan`` until the projection fitted at fcf3c28
+       (row 2).
    * - 23
      - serious
      - With the tt grid as an unwarped trend at ss_125C_1v62 the loop still
@@ -845,7 +850,7 @@ candidates.
        unit for 9 fewer samples, which at 0.47 s a run is 4.3 s of
        simulation.
      - ``make study`` prints the loops' time. The cost of the whole plan is
-       projected in the release report, pending ``review:budget_at_full_plan``.
+       projected in the release report, which fits it since fcf3c28 (row 2).
    * - 28
      - serious
      - On the grid from 0.4 to 2.5, 28 of the 44 IHP quantities ended with
@@ -939,8 +944,8 @@ reader also found ``make corner`` failing on an unlisted left-out cell,
      - The projection takes the half-step runs per unit and the tight run per
        job, both read from each unit's convergence record.
      - Report.BudgetProjectionAgainstHandCalculation. The report of the
-       ba650b4 two-core run now gives 131.9 CPU minutes, 66.0 on two cores.
-       Pending ``review:budget_at_full_plan``.
+       ba650b4 two-core run now gives 131.9 CPU minutes, 66.0 on two cores,
+       and that of fcf3c28 68.4 and 34.2 (row 2).
    * - 34
      - minor
      - A job ended by a signal had already removed failed.json and left the
@@ -1180,3 +1185,81 @@ these.
      - Prove.LibraryPathIsFromTheBuildFolderOrAbsolute, RecheckPaths.*; the
        recheck cases run from /tmp on a copy of the 1cdd2ea CI build passed.
 
+
+Review of the step rule
+=======================
+
+The step rule and the tight run of e05eb1e were reviewed once by a reader who
+had the method, the README, the code and the plan's budgets. The reader took
+single transients out of the job's own batches of the build before the change
+(1cdd2ea) and after it, ran them against a reference at reltol 1e-7 with a
+0.5 ps step (0.1 ps at the slowest slew), and used about 12 minutes of ngspice
+time. At fast slews into large loads, where the new step is longest against
+the output edge (140 to 285 ps on clkinv_8, buf_8, ebufn_4, a2111oi_2 and
+xor2_1, up to the 130 fF proof-only load), every delay and transition lay
+within 0.12 of the convergence limit of the reference, and the new tight run
+lay within 0.015 to 0.054 of it on every unit run, the enable and disable units
+included. The stop/50 bound never bound in the 6,762 transients of the build
+after the change (largest step 0.49 of it), and that build made no window
+doubling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - 51
+     - minor
+     - No check ran where the step is longest against the output edge. On
+       sky130 a2111oi_2 at tt_025C_1v80, 16.7 ps into 56.8 fF, the step is
+       144 ps against a 133 ps fall transition, and on xor2_1 A@B>X at the
+       130 fF proof-only load 285 ps against 557 ps. The half-step run is at
+       the centre and the tight run at the slowest slew and smallest load.
+       Both read 0.09 and 0.12 of the limit from the reference, so the values
+       were right, and halving the step moved them by at most 0.03, so a
+       half-step run there would not have caught an error.
+     - A second tight run on every unit at the fastest slew and largest load
+       (``tight_fast`` in model.json), for all four quantities.
+     - Report.SecondTightRunCountsInTheUnitAndItsSeconds; the twenty CI jobs
+       run again with it on the cache of the build after the change
+       (the method, Decks and measurement).
+   * - 52
+     - minor
+     - The tight run errs the same way as the deck, so a move against it
+       reads low. IHP a21oi_1 B1@!A1&!A2>Y at typ_1p20V_25C, 4.18 ns into
+       1 fF, read 0.82 of the limit against the tight run and 0.878 against
+       the reference, and the deck moved 0.77, 0.88 and 0.63 of the limit at
+       steps of 52 ps, 209 ps and 1 ns, not a fixed amount.
+     - The method states the margin against the reference (0.88 at the
+       closest) and the spread with the step. The limit is unchanged.
+     - The method, Decks and measurement.
+   * - 53
+     - minor
+     - tests/study/tight_reference.py kept only batches with the old tight
+       run, so it could not run on a build after the change, and its twenty
+       batches held no enable or disable unit.
+     - It takes batches with either tight run, reads the step from each, and
+       names the count of enable and disable tight runs it leaves out,
+       because .meas cross= does not read their fixture waveforms. The
+       reader's own runs cover four such units (0.015 to 0.027 of the limit).
+     - The reader's runs above.
+   * - 54
+     - minor
+     - The method said the new rule steps the 16.7 ps, 77 fF xor2_1 point at
+       up to 140 ps. The build after the change stepped it at 145 ps (A@!B>X)
+       and 172 ps (A@B>X).
+     - Worded as 145 to 172 ps.
+     - The method, Decks and measurement.
+   * - 55
+     - minor
+     - The tests of largestStep had no case of an output edge just past the
+       ramp, and no bench-level test held the driver-off unit's step to its
+       ramps or the half-step run to half of the rule.
+     - Tests added.
+     - LargestStep.OutputEdgeJustPastTheRampSetsTheStep,
+       Batch.DriverOffStepFollowsItsRampsAlone,
+       Batch.PointLoopAltersSourcesAndSetsTemperatureWithoutReset (half step).

@@ -607,14 +607,18 @@ private:
     }
 
 public:
-    // Half step and tight run on every unit
+    // Half step at the centre and tight runs at two corners, on every unit. The slowest slew into
+    // the smallest load leaves the step to the tolerances, and the fastest slew into the largest
+    // load is where the step is longest against the output edge.
     void convergence(std::vector<Arc>& arcs) {
         if (!convergenceRuns_) return;
-        const LatticePoint centre{model::kLattice / 2, model::kLattice / 2}, corner{model::kLattice - 1, 0};
+        const LatticePoint centre{model::kLattice / 2, model::kLattice / 2}, slow{model::kLattice - 1, 0},
+            fast{0, model::kLattice - 1};
         for (auto& arc : arcs) {
             check(arc, centre, Accuracy{0.5}, {"cell_rise", "cell_fall"}, "half_step");
-            check(arc, corner, Accuracy{1.0, 0, true}, kQuantities, "tight");
-            arc.convergence["runs"] = 2;
+            check(arc, slow, Accuracy{1.0, 0, true}, kQuantities, "tight");
+            check(arc, fast, Accuracy{1.0, 0, true}, kQuantities, "tight_fast");
+            arc.convergence["runs"] = 3;
         }
     }
 

@@ -172,16 +172,25 @@ ArcFigures readArc(const json& arc) {
         for (const auto& [kind, count] : figures.proofPoints) proofCount += count;
         const auto& convergence = member(arc, "convergence");
         figures.convergenceRuns = integer(convergence, "runs");
-        if (figures.convergenceRuns < 1 || figures.convergenceRuns > 2)
+        if (figures.convergenceRuns < 1 || figures.convergenceRuns > 3)
             throw std::runtime_error("field runs counts " + std::to_string(figures.convergenceRuns) + " convergence runs");
         figures.transients = figures.samples + proofCount + 1 + figures.convergenceRuns;
         figures.halfStepSeconds = number(member(convergence, "half_step"), "seconds");
-        const auto& tight = member(convergence, "tight");
-        if (tight.is_object()) figures.tightSeconds = number(tight, "seconds");
-        else if (!tight.is_string()) throw std::runtime_error("field tight is neither a run nor a note");
-        if ((figures.convergenceRuns == 2) != tight.is_object())
+        // A tight run at the fastest slew and largest load came with the step rule
+        int tightRuns = 0;
+        for (const char* key : {"tight", "tight_fast"}) {
+            if (std::string(key) == "tight_fast" && !convergence.contains(key)) continue;
+            const auto& tight = member(convergence, key);
+            if (tight.is_object()) {
+                figures.tightSeconds += number(tight, "seconds");
+                ++tightRuns;
+            } else if (!tight.is_string()) {
+                throw std::runtime_error(std::string("field ") + key + " is neither a run nor a note");
+            }
+        }
+        if (figures.convergenceRuns != 1 + tightRuns)
             throw std::runtime_error("field runs counts " + std::to_string(figures.convergenceRuns) +
-                                     " convergence runs against its tight record");
+                                     " convergence runs against its " + std::to_string(tightRuns) + " tight records");
     } catch (const std::exception& error) {
         throw std::runtime_error("arc " + figures.name + ": " + error.what());
     }
@@ -214,6 +223,7 @@ struct BuildFigures {
     std::vector<LeftOut> leftOut;   // jobs with a failure record in place of their model
     double simulationSeconds = 0, convergenceSeconds = 0, loadSeconds = 0;
     std::vector<double> jobUnitSeconds;
+    std::vector<double> jobRunSeconds;          // without the convergence runs
     int jobs = 0, runs = 0;                      // runs without the convergence runs
     double halfStepSeconds = 0, tightSeconds = 0;
     int anchorUnits = 0, laterUnits = 0;
@@ -267,6 +277,8 @@ void collectCorner(const Options& options, const kit::Kit& kit, const std::vecto
         figures.convergenceSeconds += model.convergenceSeconds;
         figures.loadSeconds += model.loadSeconds;
         figures.jobUnitSeconds.push_back(model.simulationSeconds / model.units);
+        figures.jobRunSeconds.push_back((model.simulationSeconds - model.convergenceSeconds) /
+                                        (model.transients - model.convergenceRuns));
         ++figures.jobs;
         figures.halfStepSeconds += model.halfStepSeconds;
         figures.tightSeconds += model.tightSeconds;
@@ -408,6 +420,11 @@ void writeSummary(std::ostream& out, const BuildFigures& figures, const PriorStu
     out << "| written groups checked on their dense grid, worst node | " << gridSummary(figures) << " |\n";
     out << "| simulation time per unit, mean over the jobs and largest job mean | " << format("%.1f s", perUnit)
         << ", " << format("%.1f s", largest(figures.jobUnitSeconds)) << " |\n";
+    out << "| seconds a run, mean over the build and largest job mean, without the convergence runs | "
+        << format("%.2f s", (figures.simulationSeconds - figures.convergenceSeconds) / figures.runs) << ", "
+        << format("%.2f s", largest(figures.jobRunSeconds)) << " |\n";
+    out << "| tight convergence runs, mean seconds a job | " << format("%.1f s", figures.tightSeconds / figures.jobs)
+        << " |\n";
     out << "| of all simulation time, the convergence runs | " << format("%.0f s", figures.convergenceSeconds)
         << " of " << format("%.0f s", figures.simulationSeconds) << " |\n";
     out << "| convergence runs, mean seconds a unit | " << format("%.1f s", figures.convergenceSeconds / all.units)

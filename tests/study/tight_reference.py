@@ -3,10 +3,12 @@
 
 usage: tight_reference.py BUILD_FOLDER [WORKERS]
 
-Each batch of BUILD/runs/characterise that holds the old tight run (reltol 1e-6, trtol 0.05,
-0.2 ps step) is run again with other tolerances and steps, and its two delays and two
-transitions are read with .meas. The reference is reltol 1e-7, trtol 0.05 and a 0.05 ps step.
-Errors are printed as fractions of the convergence limit, 0.2% or 0.05 ps.
+Each batch of BUILD/runs/characterise that holds a tight run, the old one (reltol 1e-6, trtol
+0.05, 0.2 ps step) or the one of the step rule (reltol 1e-7, trtol 0.05), is run again with other
+tolerances and steps, and its two delays and two transitions are read with .meas. The reference
+is reltol 1e-7, trtol 0.05 and a 0.05 ps step. Errors are printed as fractions of the convergence
+limit, 0.2% or 0.05 ps. The enable and disable units of the three-state buffers are left out and
+counted, because .meas cross= does not read their fixture waveforms.
 """
 import concurrent.futures
 import glob
@@ -37,8 +39,8 @@ def run(batch, name, tolerances, step_of, scratch):
     corners = re.search(rf"alter @v{pin}\[pwl\] = \[ ([^\]]+)\]", text).group(1).split()
     step = step_of(float(corners[4]) - float(corners[2]))
 
-    text = re.sub(r"^option reltol=1e-6 trtol=0.05$", "option " + tolerances, text, flags=re.M)
-    text = re.sub(r"^tran 2e-13 (\S+) 0 2e-13$", lambda m: f"tran {step:.6g} {m.group(1)} 0 {step:.6g}", text,
+    text = re.sub(r"^option reltol=1e-[67] trtol=0.05$", "option " + tolerances, text, flags=re.M)
+    text = re.sub(r"^tran (\S+) (\S+) 0 \1$", lambda m: f"tran {step:.6g} {m.group(2)} 0 {step:.6g}", text,
                   flags=re.M)
     measures = []
     for cross in (1, 2):
@@ -75,12 +77,20 @@ def limit(value):
 def main():
     build = sys.argv[1]
     workers = int(sys.argv[2]) if len(sys.argv) > 2 else 4
-    batches = []
+    batches, fixtures = [], 0
     for batch in sorted(glob.glob(os.path.join(build, "runs", "characterise", "*", "plain", "*", "*", "batch*.cir"))):
-        if re.search(r"^tran 2e-13 ", open(batch).read(), re.M):
-            batches.append(batch)
+        text = open(batch).read()
+        if not re.search(r"^option reltol=1e-[67] trtol=0.05$", text, re.M):
+            continue
+        if re.search(r"^alter @vfixg_", text, re.M) and not re.search(r"^alter @vfixg_\w+\[pwl\] = \[ 0 0 1 0 \]$",
+                                                                          text, re.M):
+            fixtures += 1
+            continue
+        batches.append(batch)
     if not batches:
-        sys.exit(f"no batch with the old tight run under {build}/runs/characterise")
+        sys.exit(f"no batch with a tight run under {build}/runs/characterise")
+    if fixtures:
+        print(f"left out: {fixtures} tight runs of enable or disable units, whose fixture waveforms .meas cannot read")
     scratch = os.path.join(build, "study", "tight_reference")
     results = {}
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:

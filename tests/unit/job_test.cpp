@@ -770,10 +770,31 @@ TEST(Batch, PointLoopAltersSourcesAndSetsTemperatureWithoutReset) {
     ASSERT_NE(back, std::string::npos) << tight;
     EXPECT_LT(set, run);
     EXPECT_LT(run, back);
+
+    // the half-step run takes half of the rule's step
+    const auto half = bench.batchText(unit, {100e-12, 10e-15}, Accuracy{0.5});
+    EXPECT_NE(half.find("tran 7.5e-12 2.95e-09 0 7.5e-12"), std::string::npos) << half;
     EXPECT_EQ(text.find("reltol"), std::string::npos) << text;
     std::filesystem::remove_all(build);
     EXPECT_THROW(Bench(ADAPT_SOURCE_DIR, build.string(), kit, "extracted", kit.corner("tt_025C_1v80"), cell, "test"),
                  std::runtime_error);
+}
+
+// The driver-off unit moves only the fixture's ramps, so no drive estimate enters its step: a
+// 100 ps slew is a 166.7 ps ramp, stepped at a twentieth of it even with an absurd drive set.
+TEST(Batch, DriverOffStepFollowsItsRampsAlone) {
+    const auto kit = adapt::kit::load(ADAPT_SOURCE_DIR, "sky130hd");
+    const auto cells = adapt::kit::loadCells(ADAPT_SOURCE_DIR, "sky130hd");
+    const auto& cell = adapt::kit::findCell(cells, "sky130_fd_sc_hd__ebufn_4");
+    const adapt::test::ScratchFolder scratch;
+    Bench bench(ADAPT_SOURCE_DIR, (scratch / "build").string(), kit, "plain", kit.corner("tt_025C_1v80"), cell, "test");
+    Unit unit{"Z", {}, Kind::driverOff};
+    unit.state.pin = "Z";
+    unit.state.others = {{"A", false}, {"TE_B", true}};
+    const auto text = bench.batchText(unit, {100e-12, 0});
+    EXPECT_NE(text.find("tran 8.333333333e-12 "), std::string::npos) << text;
+    bench.setDrive(unit, 1e9);
+    EXPECT_EQ(bench.batchText(unit, {100e-12, 0}), text);
 }
 
 TEST(JobList, LongestFirstInBothOrdersAndTiesKeepTheirPlace) {

@@ -221,6 +221,21 @@ TEST(Report, TwoCoreMinutesAgainstHandCalculation) {
 
 // A>Y's worst quantity is cell_fall, the third, at 102 ps against 100 ps, and
 // B>Y's is cell_rise, the first, at 53 ps against 50 ps.
+// A>Y with its tight run at the fastest slew too: one run and 1.5 s more
+TEST(Report, SecondTightRunCountsInTheUnitAndItsSeconds) {
+    const Scratch scratch;
+    const auto path = changedModel(scratch, [](json& m) {
+        m["arcs"][0]["convergence"]["tight_fast"] = {{"seconds", 1.5}};
+        m["arcs"][0]["convergence"]["runs"] = 3;
+        m["counters"]["transients"] = m["counters"]["transients"].get<int>() + 1;
+    });
+    const auto model = readModel(path);
+    EXPECT_EQ(model.arcs[0].convergenceRuns, 3);
+    EXPECT_EQ(model.arcs[0].transients, 13);
+    EXPECT_DOUBLE_EQ(model.tightSeconds, 12.0);
+    EXPECT_EQ(model.convergenceRuns, 5);
+}
+
 TEST(Report, ModelFiguresAgainstHandCalculation) {
     const auto model = readModel(cases + "model.json");
     EXPECT_DOUBLE_EQ(model.simulationSeconds, 90.5);
@@ -369,11 +384,15 @@ TEST(Report, ModelArcMissingOrGarbledFails) {
         {"arc B>Y: no field convergence", [](json& m) { m["arcs"][1].erase("convergence"); }},
         {"arc B>Y: no field runs", [](json& m) { m["arcs"][1]["convergence"].erase("runs"); }},
         {"arc B>Y: field runs is not an integer", [](json& m) { m["arcs"][1]["convergence"]["runs"] = "2"; }},
-        {"arc B>Y: field runs counts 3 convergence runs", [](json& m) { m["arcs"][1]["convergence"]["runs"] = 3; }},
+        {"arc B>Y: field runs counts 4 convergence runs", [](json& m) { m["arcs"][1]["convergence"]["runs"] = 4; }},
+        {"arc B>Y: field runs counts 3 convergence runs against its 0 tight records",
+         [](json& m) { m["arcs"][1]["convergence"]["runs"] = 3; }},
+        {"arc A>Y: field tight_fast is neither a run nor a note",
+         [](json& m) { m["arcs"][0]["convergence"]["tight_fast"] = 9.0; }},
         {"arc B>Y: field runs counts 0 convergence runs", [](json& m) { m["arcs"][1]["convergence"]["runs"] = 0; }},
-        {"arc B>Y: field runs counts 1 convergence runs against its tight record",
+        {"arc B>Y: field runs counts 1 convergence runs against its 1 tight records",
          [](json& m) { m["arcs"][1]["convergence"]["tight"] = {{"seconds", 9.0}}; }},
-        {"arc A>Y: field runs counts 2 convergence runs against its tight record",
+        {"arc A>Y: field runs counts 2 convergence runs against its 0 tight records",
          [](json& m) { m["arcs"][0]["convergence"]["tight"] = "not run"; }},
         {"arc B>Y: field tight is neither a run nor a note", [](json& m) { m["arcs"][1]["convergence"]["tight"] = 9.0; }},
         {"arc B>Y: no field seconds", [](json& m) { m["arcs"][1]["convergence"]["half_step"].erase("seconds"); }},
@@ -976,6 +995,18 @@ std::vector<std::string> linesFrom(const std::string& text, const std::string& s
 }
 
 }  // namespace
+
+// Each of the three models of the small build spent 90.5 s of simulation, 30.25 s of it on 4
+// convergence runs, over 40 transients: (90.5 - 30.25) / 36 = 1.674 s a run, and 10.5 s of tight runs.
+TEST(Report, SecondsARunAndTightSecondsAgainstHandCalculation) {
+    const Scratch scratch;
+    const auto text = reportText(smallBuild(scratch));
+    EXPECT_EQ(linesFrom(text, "| seconds a run, mean").size(), 1u);
+    EXPECT_NE(text.find("| seconds a run, mean over the build and largest job mean, without the convergence runs | "
+                        "1.67 s, 1.67 s |"),
+              std::string::npos);
+    EXPECT_NE(text.find("| tight convergence runs, mean seconds a job | 10.5 s |"), std::string::npos);
+}
 
 TEST(Report, LeftOutLineHasEveryColumnOfTheArcTable) {
     const FailureRecord record{"sky130hd", "plain", laterCorner, inverter, "its job did not finish"};

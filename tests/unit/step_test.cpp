@@ -24,6 +24,12 @@ TEST(LargestStep, FourCycleClockedWindowFollowsItsSlowestEdge) {
     EXPECT_NEAR(largestStep({16.7e-12, 16.7e-12, 2.5e-9, 2.5e-9, 300e-12}, 8e-9), 125e-12, 1e-18);
 }
 
+// An output edge just slower than the ramp takes over from it
+TEST(LargestStep, OutputEdgeJustPastTheRampSetsTheStep) {
+    EXPECT_NEAR(largestStep({2.5e-9, 2.5e-9, 2.4975e-9}, 1e-6), 125e-12, 1e-18);
+    EXPECT_NEAR(largestStep({2.5e-9, 2.5e-9, 2.5025e-9}, 1e-6), 125.125e-12, 1e-18);
+}
+
 // The slowest edge picked in either order
 TEST(LargestStep, SlowestEdgeInBothOrders) {
     EXPECT_DOUBLE_EQ(largestStep({1e-9, 2e-9}, 1e-6), largestStep({2e-9, 1e-9}, 1e-6));

@@ -25,9 +25,9 @@ Each job runs one ngspice 45 process in pipe mode on decks/tran.sp, in a run fol
 | maximum step | the slowest moving edge over 20, at most the window over 50 | see below |
 | temperature | .temp and `option temp`, from one function | a B-source reads `temper` at every point, and a reading more than 0.01 C off fails the point |
 
-The maximum step follows the edges that move in a transient: the input ramps, and the output edge that the unit's calibration expects at the point's load (its seconds per farad times the load and 5 fF). The step is a twentieth of the slowest of them, and never more than a fiftieth of the window, which is ngspice's own bound when a transient gives none (`bench::largestStep`). The faster edges are left to the truncation-error control, which the input ramp's corners restart, because ngspice takes each PWL corner as a breakpoint and steps on from it at a tenth of the gap to the next. The rule it replaced was a twentieth of the input ramp over the whole window. A 16.7 ps ramp into 77 fF on sky130 xor2_1 at tt_025C_1v80, whose output takes 1.2 ns to cross and 1.6 ns to slew, then ran 36,371 time points at a 0.83 ps step, long after the input had settled. The new rule steps it at up to 140 ps, and a step of 50 ps and one of 300 ps moved no delay or transition by more than 0.4 ps against a run at reltol 1e-7 with a 0.1 ps step (0.11 of the limit, on the 1.62 ns rise_transition). At a slow ramp into a small load the ramp is the slowest edge, so the step is what it was, and there the truncation-error control sets the error whatever the maximum step: 2.5 ns into 0.5 fF moved the same 0.58 of the limit at steps of 125 ps to 1 ns (ngspice runs of the job's deck at 1cdd2ea, made for this change).
+The maximum step follows the edges that move in a transient: the input ramps, and the output edge that the unit's calibration expects at the point's load (its seconds per farad times the load and 5 fF). The step is a twentieth of the slowest of them, and never more than a fiftieth of the window, which is ngspice's own bound when a transient gives none (`bench::largestStep`). The faster edges are left to the truncation-error control, which the input ramp's corners restart, because ngspice takes each PWL corner as a breakpoint and steps on from it at a tenth of the gap to the next. The rule it replaced was a twentieth of the input ramp over the whole window. A 16.7 ps ramp into 77 fF on sky130 xor2_1 at tt_025C_1v80, whose output takes 1.2 ns to cross and 1.6 ns to slew, then ran 36,371 time points at a 0.83 ps step, long after the input had settled. The new rule steps it at 145 to 172 ps in its two units, and a step of 50 ps and one of 300 ps moved no delay or transition by more than 0.4 ps against a run at reltol 1e-7 with a 0.1 ps step (0.11 of the limit, on the 1.62 ns rise_transition). At a slow ramp into a small load the ramp is the slowest edge, so the step is what it was, and there the truncation-error control sets most of the error whatever the maximum step: 2.5 ns into 0.5 fF on xor2_1 moved the same 0.58 of the limit at steps of 125 ps to 1 ns (ngspice runs of the job's deck at 1cdd2ea, made for this change), and IHP a21oi_1 B1@!A1&!A2>Y at 4.18 ns into 1 fF moved 0.77, 0.88 and 0.63 at 52 ps, 209 ps and 1 ns (the review of this change, row 51).
 
-Two more runs on every unit check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The unit's centre sample is run again at half the maximum step, for both delays. Its sample at the slowest slew and smallest load is run again at reltol 1e-7 and trtol 0.05 with the same step rule, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. Each unit's record in model.json gives both runs, and `runs` counts them. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
+Three more runs on every unit check the settings, and each fails the job when a value moves by 0.2% or 0.05 ps, whichever is larger. The unit's centre sample is run again at half the maximum step, for both delays. Its sample at the slowest slew and smallest load is run again at reltol 1e-7 and trtol 0.05 with the same step rule, for all four quantities, because there the step is set by the tolerances and halving the maximum step moves nothing. Its sample at the fastest slew and largest load is run the same way (`tight_fast`), because there the step is longest against the output edge (the design review, row 51). Each unit's record in model.json gives the three runs, and `runs` counts them. At the deck's earlier reltol 1e-4 and trtol 0.15 the tight run read sky130 xor2_1 transitions 1.7% high (doc/design_review.rst, changes, finding 6).
 
 The tight run used to be reltol 1e-6 and trtol 0.05 with a 0.2 ps step over its whole window, 77,552 to 131,333 time points, and it cost 19.2 s a job in the two-core run of .ci/time on a clone of c26b3d2, although it was made on one unit a job. tests/study/tight_reference.py runs the tight-run batches of a CI build again against a reference at reltol 1e-7 and trtol 0.05 with a 0.05 ps step. On the twenty of the 1cdd2ea CI build, reltol 1e-7 with the step rule ran 1,226 to 3,002 time points and lay within 0.080 of the limit of the reference, against 0.020 for the old tight run, while reltol 1e-6 with the step rule lay up to 0.28 away. The tight run is therefore reltol 1e-7 with the step rule, and it is cheap enough to run on every unit of every job, so each unit is bounded and not only the one that settles last as before.
 
@@ -56,7 +56,7 @@ The twenty CI jobs were characterised with the tight run on every unit before th
 | sky130hd | tt_025C_1v80 | mux2i_1 | 0.81 (A1@A0&S>Y) | 0.75 (A1@A0&S>Y) |
 | sky130hd | tt_025C_1v80 | xor2_1 | 0.77 (B@A>X) | 0.72 (B@A>X) |
 
-The moves after the change are against the new tight run, so they measure the deck against a reference within 0.08 of the limit of reltol 1e-7 at a 0.05 ps step. Every one of the 88 units stays below the limit, by 0.18 at the closest.
+The moves after the change are against the new tight run, which lies within 0.08 of the limit of reltol 1e-7 at a 0.05 ps step and errs the same way as the deck wherever the review of this change ran both, so a move against it reads a little low. Every one of the 88 units stays below the limit. The closest, IHP a21oi_1 B1@!A1&!A2>Y at typ_1p20V_25C, reads 0.82 against the tight run and 0.88 against the fine reference.
 
 At the corners outside CI the deck does not yet meet the limit everywhere. The probes below predate the step rule and compared with the old tight run, reltol 1e-6 at a 0.2 ps step. `adapttables converge` runs every unit's sample at the slowest slew and smallest load with the deck's settings, or with other tolerances given to it, and in the tight run. Its run at eb73906 over every unit of the four cells of each kit gave these largest moves, as fractions of the limit:
 
