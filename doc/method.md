@@ -56,7 +56,7 @@ The twenty CI jobs were characterised with the tight run on every unit before th
 | sky130hd | tt_025C_1v80 | mux2i_1 | 0.81 (A1@A0&S>Y) | 0.75 (A1@A0&S>Y) |
 | sky130hd | tt_025C_1v80 | xor2_1 | 0.77 (B@A>X) | 0.72 (B@A>X) |
 
-The moves after the change are against the new tight run, which lies within 0.08 of the limit of reltol 1e-7 at a 0.05 ps step and errs the same way as the deck wherever the review of this change ran both, so a move against it reads a little low. Every one of the 88 units stays below the limit. The closest, IHP a21oi_1 B1@!A1&!A2>Y at typ_1p20V_25C, reads 0.82 against the tight run and 0.88 against the fine reference.
+The moves after the change are against the new tight run, which lies within 0.08 of the limit of reltol 1e-7 at a 0.05 ps step and errs the same way as the deck wherever the review of this change ran both, so a move against it reads a little low. Every one of the 88 units stays below the limit. The closest, IHP a21oi_1 B1@!A1&!A2>Y at typ_1p20V_25C, reads 0.82 against the tight run and 0.88 against the fine reference. The tight run at the fastest slew and largest load came after this table. The twenty CI jobs run again with it, on the cache of the build after the change, moved no unit by more than 0.23 of the limit there (sg13g2_mux2_1 A1@A0&S>X rise_transition at typ_1p20V_25C), and its 88 runs took 63.9 s.
 
 At the corners outside CI the deck does not yet meet the limit everywhere. The probes below predate the step rule and compared with the old tight run, reltol 1e-6 at a 0.2 ps step. `adapttables converge` runs every unit's sample at the slowest slew and smallest load with the deck's settings, or with other tolerances given to it, and in the tight run. Its run at eb73906 over every unit of the four cells of each kit gave these largest moves, as fractions of the limit:
 
