@@ -4,6 +4,7 @@ array set role_of {
   combinational combinational
   three_state_enable {tristate enable}
   three_state_disable {tristate disable}
+  rising_edge {Reg Clk to Q on rise}
 }
 
 proc fail { message } {
@@ -127,6 +128,14 @@ proc check_arcs { liberty_path list_path } {
         set from [[$edge from_pin] port_name]
         set to [[$edge to_pin] port_name]
         set role [$edge role]
+        # OpenSTA gives a falling_edge group the same role, so the clock edges its arcs start on are added.
+        if { $role eq "Reg Clk to Q" } {
+          set clock_edges {}
+          foreach arc [$edge timing_arcs] {
+            lappend clock_edges [$arc from_edge_name]
+          }
+          append role " on [join [lsort -unique $clock_edges] { and }]"
+        }
         set when [$edge cond]
         if { $when eq "" } {
           set when "-"

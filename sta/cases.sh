@@ -41,11 +41,25 @@ run fail $cases/complete.lib $cases/wrong_role.arcs \
 run fail $cases/complete.lib $cases/absent_cell.arcs \
   "missing case_nor2 A Y combinational (cell absent)"
 
+# flip-flop clock arcs
+run pass $cases/flop.lib $cases/flop.arcs \
+  "edge case_dfrbp CLK -> Q, Reg Clk to Q on rise, non_unate, when -" \
+  "edge case_dfrbp CLK -> Q_N, Reg Clk to Q on rise, non_unate, when -"
+run fail $cases/flop_no_edge.lib $cases/flop.arcs \
+  "missing case_dfrbp CLK Q rising_edge"
+run fail $cases/flop_falling.lib $cases/flop.arcs \
+  "edge case_dfrbp CLK -> Q, Reg Clk to Q on fall, non_unate, when -" \
+  "missing case_dfrbp CLK Q rising_edge"
+run fail $cases/flop.lib $cases/flop_as_combinational.arcs \
+  "missing case_dfrbp CLK Q combinational"
+run fail $cases/complete.lib $cases/rising_data.arcs \
+  "missing case_nand2 A Y rising_edge"
+
 # garbled or missing inputs
 run fail $cases/complete.lib $cases/garbled_fields.arcs \
   "garbled $cases/garbled_fields.arcs:3 has 3 fields, not 4: case_nand2 B Y"
 run fail $cases/complete.lib $cases/garbled_type.arcs \
-  "garbled $cases/garbled_type.arcs:3 has timing type tristate_enable, not one of combinational three_state_disable three_state_enable: case_ebufn TE_B Z tristate_enable"
+  "garbled $cases/garbled_type.arcs:3 has timing type tristate_enable, not one of combinational rising_edge three_state_disable three_state_enable: case_ebufn TE_B Z tristate_enable"
 run fail $cases/complete.lib $cases/repeated.arcs \
   "garbled $cases/repeated.arcs:3 repeats line 2: case_nand2 A Y combinational"
 run fail $cases/complete.lib $cases/empty.arcs \

@@ -17,6 +17,8 @@ constexpr double kLeadTime = 50e-12;
 constexpr double kSettleFraction = 0.02;
 // Data inputs change while the output is held, so their ramp is short and fixed
 constexpr double kDataRamp = 20e-12;
+// Data set up this long, plus a window, before a clock edge is far outside any setup time
+constexpr double kSetupMargin = 1e-9;
 constexpr double kGap = 50e-12;
 // The fixture turns on or off over this time. At 1 ohm switched in 1 ps, reltol 1e-6 runs of
 // sg13g2_ebufn_2 stopped on a time step too small.
@@ -335,6 +337,111 @@ public:
     double windowFactor() const override { return 0; }
 };
 
+// The clock rises twice, first with data that stores a 1 and then with data that stores a 0, so the
+// output switches on both edges. The data for the first edge stands from the start, and the data
+// for the second changes as the clock falls, a window and kSetupMargin before the second edge.
+class Clocked : public Stimulus {
+public:
+    Schedule schedule(const Context& context, const Unit& unit, const Point& point,
+                      const Timing& timing) const override {
+        const auto& clock = unit.state.pin;
+        const auto [one, zero] = clockedData(context.cell);
+        const double vdd = context.vdd;
+
+        Schedule out;
+        const double first = kLeadTime;
+        const double fall = first + timing.rampRise + timing.window;
+        const double change = fall + timing.rampFall;
+        const double second = change + kDataRamp + timing.window + kSetupMargin;
+        out.stop = second + timing.rampRise + timing.window;
+        out.marks = {{"first", first}, {"fall", fall}, {"change", change}, {"second", second}};
+
+        std::string text = pwl(clock, {{0, 0}, {first, 0}, {first + timing.rampRise, vdd}, {fall, vdd},
+                                       {fall + timing.rampFall, 0}, {second, 0}, {second + timing.rampRise, vdd}});
+        for (const auto& input : context.cell.inputs) {
+            if (input == clock) continue;
+            const double from = one.at(input) ? vdd : 0.0, to = zero.at(input) ? vdd : 0.0;
+            text += from == to ? level(input, from) : pwl(input, step(from, to, change, kDataRamp));
+        }
+        out.sources = text + loads(context, unit, point.load);
+        out.probes = pinProbes(unit);
+        return out;
+    }
+
+    Values evaluate(const Context& context, const Unit& unit, const Schedule& schedule, const measure::Waveform& wave,
+                    bool& settled) const override {
+        const double vdd = context.vdd;
+        const double first = schedule.marks.at("first"), fall = schedule.marks.at("fall");
+        const double change = schedule.marks.at("change"), second = schedule.marks.at("second");
+        const bool follows = outputLevel(context.cell, unit.output, {}, true);
+        Values values;
+        if (!near(valueAt(wave, 1, first), follows ? 0.0 : vdd, vdd))
+            throw measure::MeasureError(unit.label() + ": output not at the stored 0 before the first clock edge");
+        settled = near(valueAt(wave, 1, fall), follows ? vdd : 0.0, vdd) &&
+                  near(valueAt(wave, 1, second), follows ? vdd : 0.0, vdd) &&
+                  near(wave.column(1).back(), follows ? 0.0 : vdd, vdd);
+        if (!settled) return values;
+
+        const auto stored = measure::measureEdge(wave, 0, 1, true, follows, 0.0, vdd,
+                                                 thresholds(context.header, true, follows), first * 0.5, fall);
+        const auto cleared = measure::measureEdge(wave, 0, 1, true, !follows, 0.0, vdd,
+                                                  thresholds(context.header, true, !follows), change, schedule.stop);
+        const auto& rising = follows ? stored : cleared;
+        const auto& falling = follows ? cleared : stored;
+        values["cell_rise"] = rising.delay;
+        values["rise_transition"] = rising.transition;
+        values["cell_fall"] = falling.delay;
+        values["fall_transition"] = falling.transition;
+        values["rise_capacitance"] = charge(wave, 2, first, fall, true, vdd);
+        values["fall_capacitance"] = charge(wave, 2, fall, second, false, vdd);
+        return values;
+    }
+
+    double windowFactor() const override { return 2.5; }
+};
+
+// One input of a flip-flop leaves the level it starts at and comes back, with the clock low. The
+// charge drawn from its source over each edge is its capacitance as a driver sees it.
+class Charge : public Stimulus {
+public:
+    Schedule schedule(const Context& context, const Unit& unit, const Point& point,
+                      const Timing& timing) const override {
+        const auto& pin = unit.state.pin;
+        const bool startHigh = !unit.state.positive;
+        const double vdd = context.vdd;
+        const double start = startHigh ? vdd : 0.0, other = startHigh ? 0.0 : vdd;
+        const double away = startHigh ? timing.rampFall : timing.rampRise;
+        const double back = startHigh ? timing.rampRise : timing.rampFall;
+
+        Schedule out;
+        const double first = kLeadTime;
+        const double second = first + away + timing.window;
+        out.stop = second + back + timing.window;
+        out.marks = {{"first", first}, {"second", second}};
+
+        std::string text = pwl(pin, {{0, start}, {first, start}, {first + away, other}, {second, other},
+                                     {second + back, start}});
+        for (const auto& input : context.cell.inputs)
+            if (input != pin) text += level(input, sideLevel(unit, input) ? vdd : 0.0);
+        out.sources = text + loads(context, unit, point.load);
+        out.probes = pinProbes(unit);
+        return out;
+    }
+
+    Values evaluate(const Context& context, const Unit& unit, const Schedule& schedule, const measure::Waveform& wave,
+                    bool& settled) const override {
+        const double vdd = context.vdd;
+        const double first = schedule.marks.at("first"), second = schedule.marks.at("second");
+        const bool startHigh = !unit.state.positive;
+        settled = true;
+        const double away = charge(wave, 2, first, second, !startHigh, vdd);
+        const double back = charge(wave, 2, second, schedule.stop, startHigh, vdd);
+        return {{"rise_capacitance", startHigh ? back : away}, {"fall_capacitance", startHigh ? away : back}};
+    }
+
+    double windowFactor() const override { return 0; }
+};
+
 }  // namespace
 
 Released measureRelease(const liberty::Header& header, double vdd, const measure::Waveform& wave, bool pinRising,
@@ -364,6 +471,8 @@ std::string Unit::label() const {
         case Kind::enable: return state.pin + "@enable>" + output;
         case Kind::disable: return state.pin + "@disable>" + output;
         case Kind::driverOff: return output + "@off" + (state.others.empty() ? "" : "&" + state.when());
+        case Kind::clocked: return state.pin + ">" + output;
+        case Kind::charge: return state.pin + "@charge" + (state.others.empty() ? "" : "&" + state.when());
         case Kind::combinational: break;
     }
     return state.label() + ">" + output;
@@ -374,19 +483,26 @@ std::string Unit::timingType() const {
         case Kind::combinational: return "combinational";
         case Kind::enable: return "three_state_enable";
         case Kind::disable: return "three_state_disable";
-        case Kind::driverOff: break;
+        case Kind::clocked: return "rising_edge";
+        case Kind::driverOff:
+        case Kind::charge: break;
     }
     throw std::logic_error(label() + " is no timing arc");
 }
 
-std::string Unit::sense() const { return state.positive ? "positive_unate" : "negative_unate"; }
+std::string Unit::sense() const {
+    if (kind == Kind::clocked) return "non_unate";
+    return state.positive ? "positive_unate" : "negative_unate";
+}
 
 std::string Unit::defaultName() const {
     switch (kind) {
         case Kind::enable: return state.pin + "~enable>" + output;
         case Kind::disable: return state.pin + "~disable>" + output;
+        case Kind::clocked: return state.pin + "~rise>" + output;
         case Kind::combinational: return state.pin + "~" + (state.positive ? "pos" : "neg") + ">" + output;
-        case Kind::driverOff: break;
+        case Kind::driverOff:
+        case Kind::charge: break;
     }
     throw std::logic_error(label() + " is no timing arc");
 }
@@ -400,11 +516,15 @@ const Stimulus& stimulusFor(Kind kind) {
     static const Enable enable;
     static const Disable disable;
     static const DriverOff driverOff;
+    static const Clocked clocked;
+    static const Charge charge;
     switch (kind) {
         case Kind::combinational: return combinational;
         case Kind::enable: return enable;
         case Kind::disable: return disable;
         case Kind::driverOff: return driverOff;
+        case Kind::clocked: return clocked;
+        case Kind::charge: return charge;
     }
     throw std::logic_error("unknown stimulus");
 }
@@ -454,6 +574,94 @@ std::pair<logic::Assignment, logic::Assignment> dataStates(const kit::Cell& cell
     }
     if (!high || !low) throw std::runtime_error(cell.name + ": no data state drives " + output + " both ways");
     return {*high, *low};
+}
+
+namespace {
+
+const kit::Flop& flopOf(const kit::Cell& cell) {
+    if (!cell.sequential) throw std::logic_error(cell.name + " is not a flip-flop");
+    return cell.flop;
+}
+
+bool clears(const kit::Cell& cell, const logic::Assignment& inputs) {
+    const auto& flop = flopOf(cell);
+    return !flop.clear.empty() && logic::Expr::parse(flop.clear).eval(inputs);
+}
+
+}  // namespace
+
+std::pair<logic::Assignment, logic::Assignment> clockedData(const kit::Cell& cell) {
+    const auto& flop = flopOf(cell);
+    const auto next = logic::Expr::parse(flop.nextState);
+    std::vector<std::string> data;
+    for (const auto& input : cell.inputs)
+        if (input != flop.clockedOn) data.push_back(input);
+
+    // The first data pin whose change alone flips the next state, first input as lowest bit
+    for (const auto& pin : data)
+        for (std::size_t index = 0; index < (std::size_t{1} << data.size()); ++index) {
+            logic::Assignment one{{flop.clockedOn, false}};
+            for (std::size_t i = 0; i < data.size(); ++i) one[data[i]] = (index >> i) & 1u;
+            if (clears(cell, one) || !next.eval(one)) continue;
+            auto zero = one;
+            zero[pin] = !one[pin];
+            if (clears(cell, zero) || next.eval(zero)) continue;
+            one.erase(flop.clockedOn);
+            zero.erase(flop.clockedOn);
+            return {one, zero};
+        }
+    throw std::runtime_error(cell.name + ": no data pin changes the next state alone with the clear off");
+}
+
+logic::Assignment chargeState(const kit::Cell& cell, const std::string& pin) {
+    const auto& flop = flopOf(cell);
+    if (pin == flop.clockedOn) throw std::logic_error(cell.name + ": the clock's capacitance comes from clocking");
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+        throw std::logic_error(cell.name + " has no input " + pin);
+    const auto next = logic::Expr::parse(flop.nextState);
+    std::vector<std::string> others;
+    for (const auto& input : cell.inputs)
+        if (input != pin && input != flop.clockedOn) others.push_back(input);
+    const bool clearPin = !flop.clear.empty() && logic::Expr::parse(flop.clear).variables() == std::vector<std::string>{pin};
+
+    for (std::size_t index = 0; index < (std::size_t{1} << others.size()); ++index) {
+        logic::Assignment state{{flop.clockedOn, false}};
+        for (std::size_t i = 0; i < others.size(); ++i) state[others[i]] = (index >> i) & 1u;
+        if (clearPin) {
+            // the clear pin starts off, with data that the clear then overrides
+            state[pin] = !logic::Expr::parse(flop.clear).eval({{pin, true}});
+            if (clears(cell, state) || !next.eval(state)) continue;
+            return state;
+        }
+        state[pin] = true;
+        const bool high = next.eval(state);
+        const bool clearedHigh = clears(cell, state);
+        state[pin] = false;
+        if (clearedHigh || clears(cell, state) || high == next.eval(state)) continue;
+        return state;
+    }
+    throw std::runtime_error(cell.name + ": no state with the clock low sensitises " + pin);
+}
+
+std::vector<bool> reachableStates(const kit::Cell& cell, const logic::Assignment& inputs) {
+    if (!cell.sequential) return {false};
+    if (clears(cell, inputs)) return {false};
+    return {false, true};
+}
+
+bool masterLevel(const kit::Cell& cell, const logic::Assignment& inputs, bool stored) {
+    const auto& flop = flopOf(cell);
+    if (inputs.at(flop.clockedOn)) return stored;
+    if (clears(cell, inputs)) return false;
+    return logic::Expr::parse(flop.nextState).eval(inputs);
+}
+
+bool outputLevel(const kit::Cell& cell, const std::string& output, logic::Assignment state, bool stored) {
+    if (cell.sequential) {
+        state[cell.flop.state] = stored;
+        state[cell.flop.stateNegated] = !stored;
+    }
+    return logic::Expr::parse(cell.functions.at(output)).eval(state);
 }
 
 }  // namespace adapt::bench

@@ -12,19 +12,22 @@
 namespace adapt::bench {
 
 // What a transient measures
-enum class Kind { combinational, enable, disable, driverOff };
+enum class Kind { combinational, enable, disable, driverOff, clocked, charge };
 
 // Related pin, state and output. An enable or disable unit has no side inputs: the data inputs
-// change between its two edges. A driverOff unit drives the output pin itself (state.pin).
+// change between its two edges. A driverOff unit drives the output pin itself (state.pin). A
+// clocked unit clocks a flip-flop twice from its clock pin, with the data for a 1 and then a 0
+// set up long before. A charge unit toggles one input of a flip-flop in its side state to measure
+// the input's capacitance, with no output timed; it rises first where state.positive is set.
 struct Unit {
     std::string output;
     logic::SideState state;
     Kind kind = Kind::combinational;
 
-    std::string label() const;          // "A@!B>X", "TE_B@enable>Z"
-    std::string timingType() const;     // combinational, three_state_enable, three_state_disable
-    std::string sense() const;          // positive_unate, negative_unate
-    std::string defaultName() const;    // "A~pos>X", "TE_B~enable>Z"
+    std::string label() const;          // "A@!B>X", "TE_B@enable>Z", "CLK>Q", "D@charge&!CLK&!SCE"
+    std::string timingType() const;     // combinational, three_state_enable, three_state_disable, rising_edge
+    std::string sense() const;          // positive_unate, negative_unate, non_unate
+    std::string defaultName() const;    // "A~pos>X", "TE_B~enable>Z", "CLK~rise>Q"
     std::string when() const;           // empty for enable and disable
     std::string sdfCond() const;
 };
@@ -104,5 +107,24 @@ bool enablingLevel(const kit::Cell& cell, const std::string& output, const std::
 
 // Three-state output floats in state
 bool floats(const kit::Cell& cell, const std::string& output, const logic::Assignment& state);
+
+// Inputs of a flip-flop other than its clock, with the clear off, that make the next state 1
+// (first) and 0 and differ in one data pin
+std::pair<logic::Assignment, logic::Assignment> clockedData(const kit::Cell& cell);
+
+// Side inputs of a flip-flop input for its capacitance, with the clock low so that the master
+// latch is open: a data pin where the next state follows it, a clear pin with the data at 1.
+// The level the pin starts at is its own entry, low for a data pin and off for a clear pin.
+logic::Assignment chargeState(const kit::Cell& cell, const std::string& pin);
+
+// Stored states of a flip-flop that the inputs can leave it in: none at 1 while the clear holds
+std::vector<bool> reachableStates(const kit::Cell& cell, const logic::Assignment& inputs);
+
+// Level of a flip-flop's master latch: the stored state while the clock is high, else the next
+// state that the inputs give, or 0 while the clear holds
+bool masterLevel(const kit::Cell& cell, const logic::Assignment& inputs, bool stored);
+
+// Output function of a cell with the stored state, if any, as its variables
+bool outputLevel(const kit::Cell& cell, const std::string& output, logic::Assignment state, bool stored);
 
 }  // namespace adapt::bench

@@ -31,6 +31,24 @@ double clock() {
 }  // namespace
 
 const char* const kDeckTolerances = "reltol=1e-5 trtol=0.03";
+const char* const kStoredParameter = "adapt_stored";
+const char* const kMasterParameter = "adapt_master";
+
+namespace {
+
+using Latches = std::pair<bool, bool>;   // stored state, master level
+
+// Sets the deck's latch levels; a reset reads the deck again with them, and restores .temp
+std::string latchText(const Latches& latches) {
+    return std::string("alterparam ") + kStoredParameter + "=" + (latches.first ? "1" : "0") + "\nalterparam " +
+           kMasterParameter + "=" + (latches.second ? "1" : "0") + "\nreset\n";
+}
+
+Latches latchesOf(const kit::Cell& cell, const DcState& state) {
+    return {state.stored, bench::masterLevel(cell, state.inputs, state.stored)};
+}
+
+}  // namespace
 
 std::string deckTolerances(double reltol) {
     if (reltol == 1e-5) return kDeckTolerances;
@@ -45,6 +63,17 @@ void checkTemperature(double reported, const std::string& requestedText) {
     if (!std::isfinite(reported) || std::fabs(reported - requested) > 0.01)
         throw std::runtime_error("temper reads " + std::to_string(reported) + " C where " + requestedText +
                                  " C was asked for");
+}
+
+std::string stateLines(const kit::Cell& cell, double vdd) {
+    const auto& flop = cell.flop;
+    const auto at = [&](const std::string& node, const std::string& level) {
+        return " v(xdut." + node + ")={" + level + "*" + number(vdd) + "}";
+    };
+    const std::string stored = kStoredParameter, master = kMasterParameter;
+    return "* latch levels of the flip-flop, set by a DC point\n.param " + stored + "=0 " + master + "=1\n.nodeset" +
+           at(flop.slave.state, stored) + at(flop.slave.negated, "(1-" + stored + ")") +
+           at(flop.master.state, master) + at(flop.master.negated, "(1-" + master + ")") + "\n";
 }
 
 bool converged(double coarse, double fine) {
@@ -86,6 +115,7 @@ Bench::Bench(const std::string& root, const std::string& buildFolder, const kit:
     for (const auto& input : cell.inputs) inputs += "v" + input + " " + input + " 0 pwl(0 0 1 0)\n";
     for (const auto& output : cell.outputs) loads += "cload_" + output + " " + output + " 0 1f\n";
     for (const auto& [output, expression] : cell.threeState) loads += bench::fixtureLines(output);
+    if (cell.sequential) loads += stateLines(cell, corner.vdd);
     for (const auto& port : ports_) {
         bool known = std::find(cell.inputs.begin(), cell.inputs.end(), port) != cell.inputs.end() ||
                      std::find(cell.outputs.begin(), cell.outputs.end(), port) != cell.outputs.end();
@@ -131,6 +161,7 @@ spice::Session& Bench::session() {
 void Bench::finish() {
     if (session_) session_->finish();
     session_.reset();
+    latchesInSession_ = {false, true};
 }
 
 Bench::Plan Bench::plan(const Unit& unit, const Point& point, const Accuracy& accuracy, double windowScale) const {
@@ -185,6 +216,7 @@ std::vector<std::map<std::string, double>> Bench::operatingPoints(const std::vec
     std::vector<std::size_t> run;
     for (std::size_t i = 0; i < states.size(); ++i) {
         std::ostringstream text;
+        if (cell_.sequential) text << latchText(latchesOf(cell_, states[i]));
         text << "option temp=" << spice::temperatureText(corner_.temp) << "\n";
         for (const auto& input : cell_.inputs) {
             const auto level = states[i].inputs.find(input);
@@ -208,15 +240,38 @@ std::vector<std::map<std::string, double>> Bench::operatingPoints(const std::vec
     }
     if (run.empty()) return results;
 
-    // Batch for the misses
+    // Batch for the misses. A flip-flop's latch levels are deck parameters, which take a reset, so its
+    // states run in order of them and the reset is sent only where they change.
+    if (cell_.sequential)
+        std::stable_sort(run.begin(), run.end(), [&](auto a, auto b) {
+            return latchesOf(cell_, states[a]) < latchesOf(cell_, states[b]);
+        });
+    const Latches start{false, true};
+    auto latches = latchesInSession_;
     std::vector<std::string> commands;
-    for (std::size_t k = 0; k < run.size(); ++k) {
-        std::istringstream lines(texts[run[k]]);
+    auto add = [&commands](const std::string& text) {
+        std::istringstream lines(text);
         for (std::string line; std::getline(lines, line);) commands.push_back(line);
+    };
+    for (std::size_t k = 0; k < run.size(); ++k) {
+        const auto& text = texts[run[k]];
+        if (!cell_.sequential) {
+            add(text);
+        } else {
+            const auto wanted = latchesOf(cell_, states[run[k]]);
+            if (wanted != latches) add(latchText(wanted));
+            latches = wanted;
+            add(text.substr(latchText(wanted).size()));
+        }
         commands.push_back("echo adapttables_state_" + std::to_string(k));
+    }
+    if (cell_.sequential && latches != start) {
+        add(latchText(start));
+        latches = start;
     }
     ++counters_.batches;
     const auto output = session().batch(commands);
+    latchesInSession_ = latches;
 
     // Output voltages by state
     std::size_t current = 0;

@@ -25,6 +25,7 @@ using bench::Values;
 struct DcState {
     logic::Assignment inputs;
     double pull = -1;
+    bool stored = false;     // a flip-flop's state, set by .nodeset on its latch nodes
 };
 
 // Step and tolerance overrides
@@ -71,7 +72,8 @@ public:
     // Cache first, then one batch
     std::vector<Values> measure(const Unit& unit, const std::vector<Point>& points, const Accuracy& accuracy = {});
 
-    // DC output voltages per state
+    // DC output voltages per state. A flip-flop's session is left with its state at 0 for the
+    // transients, which start from the operating point.
     std::vector<std::map<std::string, double>> operatingPoints(const std::vector<DcState>& states);
 
     // Checks ngspice ran single-threaded
@@ -109,7 +111,18 @@ private:
     std::unique_ptr<spice::Session> session_;
     std::map<std::string, double> drive_;   // seconds per farad by unit
     Counters counters_;
+    // the deck's stored state and master level in the running session
+    std::pair<bool, bool> latchesInSession_{false, true};
 };
+
+// Deck parameters of a flip-flop's stored state, which its slave latch holds while the clock is low,
+// and of its master latch, which holds the state while the clock is high and follows the data
+// while it is low
+extern const char* const kStoredParameter;
+extern const char* const kMasterParameter;
+// .param and .nodeset lines that set a flip-flop's latch nodes from them. The defaults are the
+// start of the clocked transient: 0 stored, with the master open on data that stores a 1.
+std::string stateLines(const kit::Cell& cell, double vdd);
 
 // temper within 0.01 C
 void checkTemperature(double reported, const std::string& requestedText);

@@ -65,6 +65,15 @@ std::vector<double> edgeLoads(const kit::Cell& cell, const model::Domain& domain
 
 std::vector<Unit> cellUnits(const kit::Cell& cell) {
     std::vector<Unit> units;
+    // A flip-flop's outputs follow its state, so its arcs are from the clock alone
+    if (cell.sequential) {
+        for (const auto& output : cell.outputs) {
+            Unit unit{output, {}, Kind::clocked};
+            unit.state.pin = cell.flop.clockedOn;
+            units.push_back(unit);
+        }
+        return units;
+    }
     for (const auto& output : cell.outputs) {
         const auto function = logic::Expr::parse(cell.functions.at(output));
         for (const auto& pin : cell.inputs)
@@ -119,9 +128,10 @@ std::vector<logic::Assignment> inputStates(const kit::Cell& cell) {
 }
 
 std::string functionMismatch(const kit::Cell& cell, const logic::Assignment& state,
-                             const std::map<std::string, double>& voltages, double vdd, double pull) {
+                             const std::map<std::string, double>& voltages, double vdd, double pull, bool stored) {
     std::string vector;
     for (const auto& input : cell.inputs) vector += input + "=" + (state.at(input) ? "1 " : "0 ");
+    if (cell.sequential) vector += cell.flop.state + "=" + (stored ? "1 " : "0 ");
     for (const auto& output : cell.outputs) {
         const auto found = voltages.find(output);
         if (found == voltages.end() || !std::isfinite(found->second))
@@ -133,11 +143,12 @@ std::string functionMismatch(const kit::Cell& cell, const logic::Assignment& sta
                        " V under a 1 MOhm pull to " + spice::number(pull) + " V, so it is driven where it must float";
             continue;
         }
-        const bool high = logic::Expr::parse(cell.functions.at(output)).eval(state);
+        const bool high = bench::outputLevel(cell, output, state, stored);
         const double rail = high ? vdd : 0.0;
         if (std::fabs(found->second - rail) > 0.1 * vdd)
             return cell.name + " " + vector + ": " + output + " sits at " + spice::number(found->second) +
-                   " V where its function gives " + (high ? "1" : "0");
+                   " V where its function gives " + (high ? "1" : "0") +
+                   (cell.sequential ? ", so the stored state did not hold" : "");
     }
     return "";
 }
@@ -806,6 +817,22 @@ json pinCapacitance(Bench& bench, const kit::Cell& cell, const std::vector<Arc>&
     const LatticePoint centre{model::kLattice / 2, model::kLattice / 2};
     json capacitance;
     for (const auto& pin : cell.inputs) {
+        // a flip-flop's other inputs toggle alone, with the clock low
+        if (cell.sequential && pin != cell.flop.clockedOn) {
+            const auto state = bench::chargeState(cell, pin);
+            Unit unit{cell.outputs.front(), {}, Kind::charge};
+            unit.state.pin = pin;
+            unit.state.positive = !state.at(pin);
+            for (const auto& input : cell.inputs)
+                if (input != pin) unit.state.others.emplace_back(input, state.at(input));
+            const double slew = domain.slewAt(centre.uf());
+            const auto values = bench.measure(unit, {{slew, domain.loadMin}}).front();
+            capacitance[pin] = {{"rise", values.at("rise_capacitance")},
+                                {"fall", values.at("fall_capacitance")},
+                                {"state", unit.label()},
+                                {"slew", slew}};
+            continue;
+        }
         for (const auto& arc : arcs) {
             if (arc.units.front().state.pin != pin) continue;
             const auto at = std::find(arc.set.lattice.begin(), arc.set.lattice.end(), centre);
@@ -839,22 +866,26 @@ json pinCapacitance(Bench& bench, const kit::Cell& cell, const std::vector<Arc>&
     return capacitance;
 }
 
-// DC function check, with a weak pull to each rail where an output floats
+// DC function check of every input state with each stored state it can reach, with a weak pull
+// to each rail where an output floats; returns the states checked
 std::size_t checkFunction(Bench& bench, const kit::Cell& cell, double vdd) {
     std::vector<DcState> runs;
-    const auto states = inputStates(cell);
-    for (const auto& state : states) {
+    std::size_t checked = 0;
+    for (const auto& state : inputStates(cell)) {
         bool floating = false;
         for (const auto& output : cell.outputs) floating = floating || bench::floats(cell, output, state);
-        if (!floating) runs.push_back({state, -1});
-        else for (double pull : {0.0, vdd}) runs.push_back({state, pull});
+        for (bool stored : bench::reachableStates(cell, state)) {
+            ++checked;
+            if (!floating) runs.push_back({state, -1, stored});
+            else for (double pull : {0.0, vdd}) runs.push_back({state, pull, stored});
+        }
     }
     const auto voltages = bench.operatingPoints(runs);
     for (std::size_t i = 0; i < runs.size(); ++i) {
-        const auto mismatch = functionMismatch(cell, runs[i].inputs, voltages[i], vdd, runs[i].pull);
+        const auto mismatch = functionMismatch(cell, runs[i].inputs, voltages[i], vdd, runs[i].pull, runs[i].stored);
         if (!mismatch.empty()) throw std::runtime_error("DC function check: " + mismatch);
     }
-    return states.size();
+    return checked;
 }
 
 void writeModel(const std::string& path, const json& model) {

@@ -72,9 +72,10 @@ CellDomain cellDomain(const kit::Kit& kit, const std::string& corner, const kit:
 std::vector<logic::Assignment> inputStates(const kit::Cell& cell);
 
 // Outputs within 10% of their rail, or of the pull's where three_state holds. pull is the rail
-// a floating output was pulled to, negative when none was.
+// a floating output was pulled to, negative when none was, and stored a flip-flop's state.
 std::string functionMismatch(const kit::Cell& cell, const logic::Assignment& state,
-                             const std::map<std::string, double>& voltages, double vdd, double pull = -1);
+                             const std::map<std::string, double>& voltages, double vdd, double pull = -1,
+                             bool stored = false);
 
 // Capacitance record of a three-state output with its driver off: the larger rise and fall over
 // the data states, which are named by their when text. Throws on no state or a value that is not

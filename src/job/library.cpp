@@ -116,11 +116,16 @@ std::vector<std::string> writeLibrary(const std::string& root, const std::string
             continue;
         }
 
+        if (cell.sequential)
+            out.flops.push_back({cell.flop.state, cell.flop.stateNegated, cell.flop.clockedOn, cell.flop.nextState,
+                                 cell.flop.clear});
+
         // Input and output pins
         for (const auto& input : cell.inputs) {
             liberty::Pin pin;
             pin.name = input;
             pin.direction = "input";
+            pin.clock = cell.sequential && input == cell.flop.clockedOn;
             const auto& charge = model.at("capacitance").at(input);
             pin.riseCapacitance = charge.at("rise");
             pin.fallCapacitance = charge.at("fall");

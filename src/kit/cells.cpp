@@ -25,6 +25,57 @@ std::vector<std::string> strings(const toml::node_view<const toml::node>& node, 
     return out;
 }
 
+bool isInput(const Cell& cell, const std::string& name) {
+    return std::find(cell.inputs.begin(), cell.inputs.end(), name) != cell.inputs.end();
+}
+
+// An expression of the cell's inputs alone
+std::string inputExpression(const toml::table& group, const char* key, const Cell& cell, const std::string& where,
+                            bool required) {
+    auto text = group[key].value<std::string>();
+    if (!text) {
+        if (required || group.contains(key)) throw KitError(where + ": ff needs " + key + " as a string");
+        return "";
+    }
+    for (const auto& variable : logic::Expr::parse(*text).variables())
+        if (!isInput(cell, variable))
+            throw KitError(where + ": ff " + key + " reads '" + variable + "', not an input");
+    return *text;
+}
+
+Flop readFlop(const toml::table& table, const Cell& cell, const std::string& where) {
+    const auto* group = table["ff"].as_table();
+    if (!group) throw KitError(where + ": ff is not a table");
+    for (const auto& [key, value] : *group) {
+        const std::string name(key.str());
+        if (name != "clocked_on" && name != "next_state" && name != "clear")
+            throw KitError(where + ": ff has no key " + name + " (clocked_on, next_state, clear)");
+    }
+    Flop flop;
+    flop.clockedOn = inputExpression(*group, "clocked_on", cell, where, true);
+    if (!isInput(cell, flop.clockedOn)) throw KitError(where + ": ff clocked_on must name one input pin");
+    flop.nextState = inputExpression(*group, "next_state", cell, where, true);
+    flop.clear = inputExpression(*group, "clear", cell, where, false);
+
+    for (const char* key : {"master_nodes", "slave_nodes"}) {
+        const auto* nodes = table[key].as_table();
+        if (!nodes)
+            throw KitError(where + ": a flip-flop needs " + key + ", its latch nodes at " + flop.state + " and " +
+                           flop.stateNegated);
+        for (const auto& [name, value] : *nodes)
+            if (name.str() != flop.state && name.str() != flop.stateNegated)
+                throw KitError(where + ": " + key + " names '" + std::string(name.str()) + "', not " + flop.state +
+                               " or " + flop.stateNegated);
+        auto& latch = std::string(key) == "master_nodes" ? flop.master : flop.slave;
+        for (auto [name, node] : {std::pair{flop.state, &latch.state}, std::pair{flop.stateNegated, &latch.negated}}) {
+            auto text = (*nodes)[name].value<std::string>();
+            if (!text || text->empty()) throw KitError(where + ": " + key + " needs a node name for " + name);
+            *node = *text;
+        }
+    }
+    return flop;
+}
+
 }  // namespace
 
 std::vector<Cell> loadCells(const std::string& root, const std::string& kitName) {
@@ -50,15 +101,23 @@ std::vector<Cell> loadCells(const std::string& root, const std::string& kitName)
         const toml::node_view<const toml::node> view{node};
         cell.inputs = strings(view["inputs"], where + " inputs");
         cell.outputs = strings(view["outputs"], where + " outputs");
+        if (table.contains("ff")) {
+            cell.sequential = true;
+            cell.flop = readFlop(table, cell, where);
+        }
         const auto* functions = table["function"].as_table();
         if (!functions) throw KitError(where + ": no function table");
         for (const auto& output : cell.outputs) {
             auto text = (*functions)[output].value<std::string>();
             if (!text) throw KitError(where + ": no function for output " + output);
             const auto expr = logic::Expr::parse(*text);
-            for (const auto& variable : expr.variables())
-                if (std::find(cell.inputs.begin(), cell.inputs.end(), variable) == cell.inputs.end())
-                    throw KitError(where + ": function of " + output + " reads '" + variable + "', not an input");
+            for (const auto& variable : expr.variables()) {
+                const bool state = cell.sequential &&
+                                   (variable == cell.flop.state || variable == cell.flop.stateNegated);
+                if (!state && std::find(cell.inputs.begin(), cell.inputs.end(), variable) == cell.inputs.end())
+                    throw KitError(where + ": function of " + output + " reads '" + variable +
+                                   "', neither an input nor a state of its ff group");
+            }
             cell.functions[output] = *text;
         }
         if (const auto* states = table["three_state"].as_table()) {

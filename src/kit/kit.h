@@ -55,6 +55,21 @@ Kit load(const std::string& root, const std::string& name);
 
 std::string expand(const std::string& path);   // $PDK_ROOT and $HOME
 
+// ff group of a flip-flop and the netlist nodes that hold its state
+struct Flop {
+    std::string state = "IQ";
+    std::string stateNegated = "IQ_N";
+    std::string clockedOn;           // a clock pin, rising edge
+    std::string nextState;
+    std::string clear;               // empty without one; true where the flop clears
+    // .nodeset nodes of the kit netlist, inside the cell, at the state and at its complement. The
+    // master latch holds the state while the clock is high, the slave while it is low.
+    struct Latch {
+        std::string state, negated;
+    };
+    Latch master, slave;
+};
+
 struct Cell {
     std::string name;
     std::vector<std::string> inputs;
@@ -65,6 +80,8 @@ struct Cell {
     std::vector<std::string> gridCorners;           // corners with dense truth grids
     bool gridEveryUnit = false;                     // else first unit per pin
     double reltol = 1e-5;                           // the deck's, lower where the tight run needs it
+    bool sequential = false;
+    Flop flop;                                      // when sequential
 };
 
 std::vector<Cell> loadCells(const std::string& root, const std::string& kitName);

@@ -190,6 +190,16 @@ private:
             out_ << "    }\n";
         }
 
+        for (const auto& flop : cell.flops) {
+            if (flop.state.empty() || flop.stateNegated.empty() || flop.clockedOn.empty() || flop.nextState.empty())
+                throw std::invalid_argument(cell.name + ": an ff group needs its states, clocked_on and next_state");
+            out_ << "    ff (" << quote(flop.state) << ", " << quote(flop.stateNegated) << ") {\n";
+            simple(3, "clocked_on", quote(flop.clockedOn));
+            simple(3, "next_state", quote(flop.nextState));
+            if (!flop.clear.empty()) simple(3, "clear", quote(flop.clear));
+            out_ << "    }\n";
+        }
+
         for (const auto& pin : cell.pins)
             if (pin.direction == "input") writeInput(pin);
         for (const auto& pin : cell.pins)
@@ -200,6 +210,7 @@ private:
     void writeInput(const Pin& pin) {
         out_ << "    pin (" << quote(pin.name) << ") {\n";
         simple(3, "direction", quote(pin.direction));
+        if (pin.clock) simple(3, "clock", "true");
         capacitances(pin);
         relatedSupplies(pin);
         out_ << "    }\n";

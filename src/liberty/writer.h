@@ -24,6 +24,7 @@ struct Pin {
     std::string direction;              // input, output
     double capacitance = 0, riseCapacitance = 0, fallCapacitance = 0;   // farads, inputs
     std::string function;               // outputs only
+    bool clock = false;                 // inputs that clock a flip-flop
     std::string threeState;             // three-state outputs, with their capacitance driver off
     double maxCapacitance = 0;          // farads, outputs
     double maxTransition = 0;           // in seconds
@@ -37,10 +38,18 @@ struct PgPin {
     std::string relatedBias;            // VPB or VNB on sky130
 };
 
+// ff group of a flip-flop
+struct Flop {
+    std::string state, stateNegated;    // IQ, IQ_N
+    std::string clockedOn, nextState;
+    std::string clear;                  // none when empty
+};
+
 struct Cell {
     std::string name;
     double area = 0;                    // in um^2
     std::vector<PgPin> pgPins;
+    std::vector<Flop> flops;            // one for a flip-flop
     std::vector<Pin> pins;
 };
 

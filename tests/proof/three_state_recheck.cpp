@@ -25,48 +25,11 @@ using adapt::liberty::Group;
 
 namespace {
 
-std::string format(const char* pattern, double value) {
-    char text[64];
-    std::snprintf(text, sizeof text, pattern, value);
-    return text;
-}
+using proof_deck::chargeOverSwing;
+using proof_deck::format;
+using proof_deck::printedValue;
 
 // Comparisons
-
-// Strictly parsed value of ngspice's "name = value" line
-double printedValue(const std::string& output, const std::string& name) {
-    std::istringstream lines(output);
-    std::string line;
-    while (std::getline(lines, line)) {
-        std::istringstream words(line);
-        std::string word, equals, value;
-        if (!(words >> word >> equals) || word != name || equals != "=") continue;
-        if (!(words >> value)) throw std::runtime_error("ngspice printed no value after " + name + " =");
-        errno = 0;
-        char* end = nullptr;
-        const double number = std::strtod(value.c_str(), &end);
-        if (end == value.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(number))
-            throw std::runtime_error("ngspice printed " + name + " = " + value + ", which is not a number");
-        return number;
-    }
-    throw std::runtime_error("ngspice printed no " + name);
-}
-
-// Mean capacitance over the swing, trapezoidal, which is the charge over the swing
-double chargeOverSwing(const std::vector<double>& bias, const std::vector<double>& capacitance) {
-    if (bias.size() < 2 || bias.size() != capacitance.size())
-        throw std::invalid_argument(std::to_string(capacitance.size()) + " capacitances for " +
-                                    std::to_string(bias.size()) + " bias points");
-    if (bias.front() != 0) throw std::invalid_argument("the bias sweep starts at " + format("%g V", bias.front()));
-    double charge = 0;
-    for (std::size_t i = 1; i < bias.size(); ++i) {
-        if (!(bias[i] > bias[i - 1])) throw std::invalid_argument("the bias sweep does not increase");
-        if (!std::isfinite(capacitance[i - 1]) || !std::isfinite(capacitance[i]))
-            throw std::invalid_argument("a capacitance of the sweep is not finite");
-        charge += 0.5 * (capacitance[i - 1] + capacitance[i]) * (bias[i] - bias[i - 1]);
-    }
-    return charge / bias.back();
-}
 
 // C(Vb) with A low and with A high
 struct OffSweep {

@@ -816,7 +816,8 @@ TEST(JobList, MakeRulesListEveryModelOnceWithTheMostUnitsFirst) {
     EXPECT_EQ(std::set<std::string>(models.begin(), models.end()), std::set<std::string>(rules.begin(), rules.end()));
     EXPECT_EQ(models.size(), rules.size());
     EXPECT_NE(models.front().find("a2111oi_2"), std::string::npos);
-    EXPECT_NE(models.back().find("clkinv_8"), std::string::npos);
+    // one-unit jobs last, in the order of the cell files
+    EXPECT_NE(models.back().find("sdfxtp_1"), std::string::npos);
 }
 
 namespace {

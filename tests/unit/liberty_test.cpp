@@ -174,6 +174,44 @@ Library makeLibrary(const Header& header, bool sky130) {
     return library;
 }
 
+// A made-up flip-flop with a clock arc to each output, with or without a clear pin
+Library makeFlopLibrary(const Header& header, bool withClear) {
+    Library library = makeLibrary(header, false);
+    Cell cell;
+    cell.name = "case_dfrbp";
+    cell.area = 20.5;
+    cell.flops.push_back({"IQ", "IQ_N", "CLK", "D", withClear ? "!RESET_B" : ""});
+
+    std::vector<std::string> inputs{"CLK", "D"};
+    if (withClear) inputs.push_back("RESET_B");
+    for (const auto& name : inputs) {
+        Pin pin;
+        pin.name = name;
+        pin.direction = "input";
+        pin.clock = name == "CLK";
+        pin.capacitance = pin.riseCapacitance = pin.fallCapacitance = 2.1e-15;
+        cell.pins.push_back(pin);
+    }
+    for (const auto& [name, function] : {std::pair{"Q", "IQ"}, std::pair{"Q_N", "IQ_N"}}) {
+        Pin output;
+        output.name = name;
+        output.direction = "output";
+        output.function = function;
+        output.maxCapacitance = 118.6e-15;
+        output.maxTransition = 1.1e-9;
+        TimingGroup timing;
+        timing.relatedPin = "CLK";
+        timing.sense = "non_unate";
+        timing.type = "rising_edge";
+        for (const char* type : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+            timing.tables[type] = makeTable(100e-12);
+        output.timing.push_back(timing);
+        cell.pins.push_back(output);
+    }
+    library.cells = {cell};
+    return library;
+}
+
 struct ToolRun {
     int status = -1;
     std::string output;
@@ -774,6 +812,72 @@ TEST(LibertyWriter, RejectsWhatItCannotWrite) {
     EXPECT_THROW(write(quoteInName), std::invalid_argument);
 }
 
+TEST(LibertyWriter, FlipFlopGroupAndClockPin) {
+    const Header header = readHeader(kit(ihpLib));
+    for (bool withClear : {true, false}) {
+        const std::string text = write(makeFlopLibrary(header, withClear));
+        const Group written = parse(text, "flop.lib");
+        const Group* cell = written.child("cell", "case_dfrbp");
+        ASSERT_NE(cell, nullptr);
+
+        const auto flops = cell->children("ff");
+        ASSERT_EQ(flops.size(), 1u);
+        EXPECT_EQ(flops.front()->names, (std::vector<std::string>{"IQ", "IQ_N"}));
+        EXPECT_EQ(flops.front()->value("clocked_on"), "CLK");
+        EXPECT_EQ(flops.front()->value("next_state"), "D");
+        if (withClear)
+            EXPECT_EQ(flops.front()->value("clear"), "!RESET_B");
+        else
+            EXPECT_EQ(flops.front()->attribute("clear"), nullptr);
+        EXPECT_TRUE(contains(text, "    ff (\"IQ\", \"IQ_N\") {\n      clocked_on : \"CLK\";\n")) << text;
+        EXPECT_LT(text.find("ff ("), text.find("pin (\"CLK\")"));
+
+        ASSERT_NE(cell->child("pin", "CLK"), nullptr);
+        EXPECT_EQ(cell->child("pin", "CLK")->value("clock"), "true");
+        for (const char* name : {"D", "Q", "Q_N"}) {
+            ASSERT_NE(cell->child("pin", name), nullptr) << name;
+            EXPECT_EQ(cell->child("pin", name)->attribute("clock"), nullptr) << name;
+        }
+        EXPECT_EQ(cell->child("pin", "RESET_B") != nullptr, withClear);
+        std::size_t clocks = 0;
+        for (auto at = text.find("clock : true;"); at != std::string::npos; at = text.find("clock : true;", at + 1))
+            ++clocks;
+        EXPECT_EQ(clocks, 1u);
+
+        for (const char* name : {"Q", "Q_N"}) {
+            const auto timing = cell->child("pin", name)->children("timing");
+            ASSERT_EQ(timing.size(), 1u) << name;
+            EXPECT_EQ(timing.front()->value("related_pin"), "CLK");
+            EXPECT_EQ(timing.front()->value("timing_type"), "rising_edge");
+            EXPECT_EQ(timing.front()->value("timing_sense"), "non_unate");
+        }
+    }
+
+    // a combinational cell has neither
+    const std::string plain = write(makeLibrary(header, false));
+    EXPECT_FALSE(contains(plain, "ff (")) << plain;
+    EXPECT_FALSE(contains(plain, "clock :")) << plain;
+}
+
+TEST(LibertyWriter, FlipFlopWithoutItsFieldsIsRefused) {
+    const Header header = readHeader(kit(ihpLib));
+    ASSERT_NO_THROW(write(makeFlopLibrary(header, true)));
+    const auto without = [&](std::string Flop::*field) {
+        Library library = makeFlopLibrary(header, true);
+        library.cells.front().flops.front().*field = "";
+        return library;
+    };
+    EXPECT_THROW(write(without(&Flop::nextState)), std::invalid_argument);
+    EXPECT_THROW(write(without(&Flop::clockedOn)), std::invalid_argument);
+    EXPECT_THROW(write(without(&Flop::state)), std::invalid_argument);
+    EXPECT_THROW(write(without(&Flop::stateNegated)), std::invalid_argument);
+    EXPECT_NO_THROW(write(without(&Flop::clear)));
+
+    Library quoted = makeFlopLibrary(header, true);
+    quoted.cells.front().flops.front().nextState = "D\"";
+    EXPECT_THROW(write(quoted), std::invalid_argument);
+}
+
 // OpenSTA and Yosys
 
 TEST(LibertyTools, OpenStaReadsWrittenLibraries) {
@@ -787,6 +891,44 @@ TEST(LibertyTools, OpenStaReadsWrittenLibraries) {
         EXPECT_FALSE(contains(result.output, "Warning")) << result.output;
         EXPECT_FALSE(contains(result.output, "Error")) << result.output;
     }
+}
+
+TEST(LibertyTools, OpenStaReadsWrittenFlipFlops) {
+    ASSERT_EQ(shell("command -v sta").status, 0) << "sta is not on PATH";
+    const ScratchFolder scratch;
+    for (bool withClear : {true, false}) {
+        const std::string file = scratchLibrary(scratch, withClear ? "sta_flop_clear" : "sta_flop",
+                                                write(makeFlopLibrary(readHeader(kit(ihpLib)), withClear)));
+        const ToolRun result = staRead(file);
+        EXPECT_EQ(result.status, 0) << result.output;
+        EXPECT_FALSE(contains(result.output, "Warning")) << result.output;
+        EXPECT_FALSE(contains(result.output, "Error")) << result.output;
+    }
+}
+
+// The project's arcs check on a written flip-flop, once with its list and once with Q's group gone
+TEST(LibertyTools, ArcsCheckFindsTheWrittenClockArcs) {
+    ASSERT_EQ(shell("command -v sta").status, 0) << "sta is not on PATH";
+    const ScratchFolder scratch;
+    const auto list = scratch / "flop.arcs";
+    std::ofstream(list) << "case_dfrbp CLK Q rising_edge\ncase_dfrbp CLK Q_N rising_edge\n";
+    const auto check = [&](const std::string& liberty) {
+        return shell("ARCS_LIBERTY=" + liberty + " ARCS_LIST=" + list.string() + " sta -no_init -no_splash -exit " +
+                     ADAPT_SOURCE_DIR + "/sta/arcs.tcl");
+    };
+
+    Library library = makeFlopLibrary(readHeader(kit(ihpLib)), true);
+    const ToolRun found = check(scratchLibrary(scratch, "arcs_flop", write(library)));
+    EXPECT_EQ(found.status, 0) << found.output;
+    EXPECT_TRUE(contains(found.output, "edge case_dfrbp CLK -> Q, Reg Clk to Q on rise, non_unate, when -"))
+        << found.output;
+    EXPECT_TRUE(contains(found.output, "ARCS PASS: 2 expected arcs, 2 found")) << found.output;
+
+    for (auto& pin : library.cells.front().pins)
+        if (pin.name == "Q") pin.timing.clear();
+    const ToolRun missing = check(scratchLibrary(scratch, "arcs_flop_no_q", write(library)));
+    EXPECT_NE(missing.status, 0) << missing.output;
+    EXPECT_TRUE(contains(missing.output, "missing case_dfrbp CLK Q rising_edge\n")) << missing.output;
 }
 
 TEST(LibertyTools, OpenStaFlagsGarbledLibrary) {

@@ -2,12 +2,12 @@
 
 AdaptTables writes Liberty NLDM timing tables for standard cells from a small number of ngspice runs and proves every written table against direct transistor-level runs. It samples each timing arc at the (slew, load) points where its Gaussian process is least certain, writes tables on a grid dense enough for the bilinear interpolation that STA does, and then looks the table up again at points the fit never saw. A kit's first corner is sampled cold, and every later corner starts each unit from the first corner's model of the same unit, warped in slew and load, which took 20% fewer samples than a cold start on the dense grids of the second CI corners (`make study` at b00bec8). The 52 dense ngspice grids of the first cells, committed under tests/cases/model, check the written tables of their units at 289 points each. The cells, kits and corners it covers, and the measured error of each arc, are in [reports/release1.md](reports/release1.md). The method is described in [doc/method.md](doc/method.md).
 
-Release 1 characterises the combinational cells and one three-state enable buffer a kit at the corners checked in CI:
+Release 1 characterises the combinational cells, one three-state enable buffer and one flip-flop a kit at the corners checked in CI. The flip-flops carry their ff group and clock-to-output arcs, and their setup, hold, pulse width and reset arcs are not built yet:
 
 | Kit | Cells | Corners |
 |---|---|---|
-| sky130hd (kit netlists) | sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__a2111oi_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__ebufn_4 | tt_025C_1v80, ss_125C_1v62 |
-| ihp-sg13g2 | sg13g2_xor2_1, sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_ebufn_2 | typ_1p20V_25C, slow_1p08V_m40C |
+| sky130hd (kit netlists) | sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__clkinv_8, sky130_fd_sc_hd__a2111oi_2, sky130_fd_sc_hd__mux2i_1, sky130_fd_sc_hd__ebufn_4, sky130_fd_sc_hd__sdfxtp_1 | tt_025C_1v80, ss_125C_1v62 |
+| ihp-sg13g2 | sg13g2_xor2_1, sg13g2_buf_8, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_ebufn_2, sg13g2_dfrbp_1 | typ_1p20V_25C, slow_1p08V_m40C |
 
 Everything else of the plan stands in [signoff/pending](signoff/pending), one row each with its reason.
 
@@ -80,17 +80,27 @@ If an anchor job fails, Slurm does not start the later array.
 
 ## Timing arcs in OpenSTA
 
-`make check-sta` reads each written library into OpenSTA with sta/arcs.tcl, links a netlist of one instance per listed cell and compares the timing edges OpenSTA builds with the kit's list of expected arcs, sta/sky130hd.arcs or sta/ihp-sg13g2.arcs. A list line names the cell, the from pin, the to pin and the Liberty timing type (`combinational`, `three_state_enable` or `three_state_disable`), for example:
+`make check-sta` reads each written library into OpenSTA with sta/arcs.tcl, links a netlist of one instance per listed cell and compares the timing edges OpenSTA builds with the kit's list of expected arcs, sta/sky130hd.arcs or sta/ihp-sg13g2.arcs. A list line names the cell, the from pin, the to pin and the Liberty timing type, for example:
 
     sky130_fd_sc_hd__ebufn_4 TE_B Z three_state_disable
+    sg13g2_dfrbp_1 CLK Q_N rising_edge
 
-The script prints a line for every edge OpenSTA reports on the listed cells, with OpenSTA's name for its role (`tristate enable` and `tristate disable` for the three-state arcs), a line for each listed arc it did not find, and a last line of `ARCS PASS` or `ARCS FAIL` with the counts. It fails on a library that OpenSTA does not read, a listed cell that the library does not hold, and a list that is empty or has a line it cannot read. Every input-to-output pair of a cell's function in cells/KIT.toml has a line, so a cell added there needs its lines in the list too. Arcs that OpenSTA reports beyond the list are printed and do not fail the check.
+The script prints a line for every edge OpenSTA reports on the listed cells, with OpenSTA's name for its role, a line for each listed arc it did not find, and a last line of `ARCS PASS` or `ARCS FAIL` with the counts. A listed arc is found when OpenSTA reports an edge between its pins with the role of its timing type:
+
+| Timing type | OpenSTA role |
+|---|---|
+| `combinational` | `combinational` |
+| `three_state_enable` | `tristate enable` |
+| `three_state_disable` | `tristate disable` |
+| `rising_edge` | `Reg Clk to Q on rise` |
+
+OpenSTA gives a flip-flop's rising_edge and falling_edge groups the same role, `Reg Clk to Q`, so the script adds the clock transitions that the edge's arcs start on, and a falling_edge group shows as `Reg Clk to Q on fall`. It fails on a library that OpenSTA does not read, a listed cell that the library does not hold, and a list that is empty or has a line it cannot read. Every input-to-output pair of a cell's function in cells/KIT.toml has a line, and a flip-flop has one from its clock to each output, so a cell added there needs its lines in the list too. Arcs that OpenSTA reports beyond the list are printed and do not fail the check.
 
 The script takes its two files from the environment, because OpenSTA passes no arguments to its command file:
 
     ARCS_LIBERTY=build/lib/sky130hd/plain/tt_025C_1v80.lib ARCS_LIST=sta/sky130hd.arcs sta -no_init -no_splash -exit sta/arcs.tcl
 
-`make check-sta-cases` runs it on the made-up libraries and lists in tests/cases/sta. The complete library must pass, the copy without its three_state_disable group must fail naming that arc, and a garbled, empty or missing list, a missing or unreadable library and an absent cell must each fail.
+`make check-sta-cases` runs it on the made-up libraries and lists in tests/cases/sta. The complete library must pass, the copy without its three_state_disable group must fail naming that arc, and a garbled, empty or missing list, a missing or unreadable library and an absent cell must each fail. The flip-flop library flop.lib must pass, and its copies without the CLK to Q group or with that group as falling_edge must fail naming the arc, as must a clock arc listed as combinational and a data arc listed as rising_edge.
 
 ## Sign-off
 

@@ -113,6 +113,22 @@ On the build of ccb3055 every disable delay lay within 0.21 ps of the written en
 
 Results are cached by key under build/cache. A deck's key covers its text, the ngspice version, the contents of every file it reads (followed through `.include` and `.lib`, plus the OSDI files named in .spiceinit) and the contents of the run folder's .spiceinit under that fixed name, so run folders and build folders share keys. A point's key adds its batch text.
 
+### Flip-flops
+
+A flip-flop's outputs follow its stored state, so its only timing arcs are from the clock, one unit a output (`CLK>Q`, and `CLK>Q_N` on sg13g2_dfrbp_1), written as rising_edge groups with timing_sense non_unate and without `when`. Each is sampled over the kit's CLK slew and Q load index of the cell, fitted, gridded and proven at unseen points like a data arc. The cell group carries the ff group of cells/KIT.toml (clocked_on, next_state and clear), the output functions IQ and IQ_N, and `clock : true` on CLK.
+
+One transient clocks the flop twice. CLK is low at the start and the data inputs stand at levels that store a 1 (D high, with SCE low on sdfxtp_1 and RESET_B high on dfrbp_1), so Q rises on the first rising edge. As CLK falls the data changes to store a 0, and CLK rises again a window and 1 ns later, so Q falls on the second edge. The windows are those of a data arc. The data therefore changes at least 1.2 ns before the second edge and stands from the start for the first, and after each edge it holds through the whole high phase. That is far outside any setup or hold time of these cells. Probed at their slowest CI corners (ngspice runs of the job's batches at this change), with the clock at its fastest slew and the smallest load, moving the data edge from the job's margin (1.46 ns on dfrbp_1 at slow_1p08V_m40C, 1.59 ns on sdfxtp_1 at ss_125C_1v62) to 1 ns before the clock moved clock-to-Q by at most 0.003 ps. It grew by 1 to 10 ps only at 0.3 to 0.2 ns, and the flop failed at 0.15 to 0.1 ns. With the clock at its slowest slew no margin down to 0.1 ns moved it by more than 0.05 ps.
+
+The state is set at DC by `.nodeset` on the latch nodes that cells/KIT.toml names, one node at IQ and one at IQ_N for each latch. The deck carries them as expressions of two parameters, `adapt_stored` for the slave latch, which holds the state while CLK is low, and `adapt_master` for the master latch, which holds it while CLK is high and follows the data while CLK is low. A DC point sets both with `alterparam` and a reset before its operating point, in an order that needs as few resets as it can, and sets the master to the stored state when CLK is high and to the next state the inputs give when it is low (0 while the clear holds). A nodeset that forced the master against the data it follows lost the slave's 0 on dfrbp_1 at slow_1p08V_m40C, where the DC check then read Q at 1.08 V with CLK low, D high and 0 stored. The defaults, 0 stored and the master at 1, are the start of the clocked transient, whose operating point is the state before its first edge.
+
+The DC check runs every input vector with each stored state it can reach, 32 on sdfxtp_1 (16 vectors with each state) and 12 on dfrbp_1, where no state has RESET_B low and 1 stored. Q and Q_N must lie within 10% of the supply of the stored state's rail. A state that settles to the other value fails the cell, and nothing is tried again from another guess.
+
+The other inputs' capacitance comes from a transient of its own on each pin, at the centre slew, with CLK low so that the master is open and the pin's charge is what a driver sees in operation. A data pin rises and falls in a state where the next state follows it (D with SCE low, SCD with SCE high, SCE with D and SCD apart). RESET_B falls and rises with D high, so the clear overrides data that the master holds. The charge drawn from the pin's source over each edge, over the supply, is its rise_capacitance and fall_capacitance.
+
+A flip-flop's CLK capacitance comes from the clock-to-Q transient at the centre sample of its CLK>Q unit. rise_capacitance is the charge over the first rising edge and its window, where the flop goes from storing 0 to storing 1, and fall_capacitance the charge from the falling edge up to the second rising edge. Signoff does not simulate this, so proof_recheck compares it once with an AC analysis of the cell at the input levels of the first edge (FlopRecheck). CLK is held by a DC source at 145 bias points from 0 to the supply, and Im(Y) / (2 pi f) averaged over the swing must lie within 5% of each written edge. Each bias point is a DC state, so the rise reads a copy of the cell that starts from the operating point at CLK low under the job's .nodeset for 0 (D already through the master, the slave at 0) until its slave takes the 1, and a copy set to 1 from there. The fall reads the copy set to 1 throughout. CLK drives only the gates of the first clock inverter, so the charge of a settled edge depends only on its end states, and the AC figure is flat to 0.02% from 1 kHz to 10 MHz. The check runs at 1 MHz. At the ramp's frequency, 1 / (2 pi ramp), it reads about 9% (sky130) and 12% (IHP) lower, because the inverter output stops following near its threshold, while the job's window lets that node settle.
+
+On the build of 3fe43fe sky130_fd_sc_hd__sdfxtp_1 wrote 1.3311 fF (rise) and 1.3310 fF (fall) against an AC figure of 1.3309 fF, and sg13g2_dfrbp_1 wrote 3.7488 fF and 3.7487 fF against 3.7490 fF. The stored state moves C by less than 0.001% at any bias, so a swapped rise and fall cannot show on these cells.
+
 ## Sampling
 
 The sampled domain is the kit's index range of the cell, in u = ln slew and v = ln load scaled to [0, 1]. Samples sit on the nodes of a 33 by 33 candidate lattice, one pitch (1/32) apart. The first round is the 3 by 3 lattice of nodes 0, 16 and 32. After each round the process is fitted to all four quantities, and every node gets a risk: twice the process's posterior standard deviation there over the surrogate's share of the bound (4% or 1.6 ps of the predicted value), worst over the quantities. The process variance is calibrated from the leave-one-out residuals as the mean of e_i^2 Q_ii, where Q is the inverse kriging matrix the fit already forms, and a fit whose variance cannot be calibrated gets an infinite one, so it never ends sampling early. Up to three free nodes of highest risk are sampled a round. A node is free when it lies at least one pitch from every sample and every proof point, and the picks of one round lie at least 0.2 apart, because neighbouring nodes carry nearly the same risk. Sampling stops when the highest free risk is below 0.5, or at 66 samples, which leaves 6 of the cap of 72 for the two refits.
