@@ -19,6 +19,9 @@ constexpr double kSettleFraction = 0.02;
 constexpr double kDataRamp = 20e-12;
 // Data set up this long, plus a window, before a clock edge is far outside any setup time
 constexpr double kSetupMargin = 1e-9;
+// The clock pulse that stores a 1 before a clear pin's edges has no calibrated window, so its
+// high phase adds this to a window of the ramps alone, several clock-to-Q delays at every CI corner
+constexpr double kStoreTime = 2e-9;
 constexpr double kGap = 50e-12;
 // The fixture turns on or off over this time. At 1 ohm switched in 1 ps, reltol 1e-6 runs of
 // sg13g2_ebufn_2 stopped on a time step too small.
@@ -401,12 +404,15 @@ public:
 };
 
 // One input of a flip-flop leaves the level it starts at and comes back, with the clock low. The
-// charge drawn from its source over each edge is its capacitance as a driver sees it.
+// charge drawn from its source over each edge is its capacitance as a driver sees it. A data pin
+// starts where the open master stores a 1 over the 0 the slave holds. A clear pin starts off, and
+// the clock first stores a 1, so that the clear switches both latches and the output.
 class Charge : public Stimulus {
 public:
     Schedule schedule(const Context& context, const Unit& unit, const Point& point,
                       const Timing& timing) const override {
         const auto& pin = unit.state.pin;
+        const auto& clock = context.cell.flop.clockedOn;
         const bool startHigh = !unit.state.positive;
         const double vdd = context.vdd;
         const double start = startHigh ? vdd : 0.0, other = startHigh ? 0.0 : vdd;
@@ -414,15 +420,23 @@ public:
         const double back = startHigh ? timing.rampRise : timing.rampFall;
 
         Schedule out;
-        const double first = kLeadTime;
+        const bool store = isClear(context.cell, pin);
+        const double clockFall = kLeadTime + timing.rampRise + timing.window + kStoreTime;
+        const double first = store ? clockFall + timing.rampFall + timing.window : kLeadTime;
         const double second = first + away + timing.window;
         out.stop = second + back + timing.window;
         out.marks = {{"first", first}, {"second", second}};
 
         std::string text = pwl(pin, {{0, start}, {first, start}, {first + away, other}, {second, other},
                                      {second + back, start}});
-        for (const auto& input : context.cell.inputs)
-            if (input != pin) text += level(input, sideLevel(unit, input) ? vdd : 0.0);
+        for (const auto& input : context.cell.inputs) {
+            if (input == pin) continue;
+            if (input == clock && store)
+                text += pwl(clock, {{0, 0}, {kLeadTime, 0}, {kLeadTime + timing.rampRise, vdd}, {clockFall, vdd},
+                                    {clockFall + timing.rampFall, 0}});
+            else
+                text += level(input, sideLevel(unit, input) ? vdd : 0.0);
+        }
         out.sources = text + loads(context, unit, point.load);
         out.probes = pinProbes(unit);
         return out;
@@ -433,6 +447,10 @@ public:
         const double vdd = context.vdd;
         const double first = schedule.marks.at("first"), second = schedule.marks.at("second");
         const bool startHigh = !unit.state.positive;
+        const bool stored = isClear(context.cell, unit.state.pin);
+        if (!near(valueAt(wave, 1, first), outputLevel(context.cell, unit.output, {}, stored) ? vdd : 0.0, vdd))
+            throw measure::MeasureError(unit.label() + ": output not at the stored " + (stored ? "1" : "0") +
+                                        " before the pin's first edge");
         settled = true;
         const double away = charge(wave, 2, first, second, !startHigh, vdd);
         const double back = charge(wave, 2, second, schedule.stop, startHigh, vdd);
@@ -440,6 +458,12 @@ public:
     }
 
     double windowFactor() const override { return 0; }
+
+private:
+    static bool isClear(const kit::Cell& cell, const std::string& pin) {
+        return !cell.flop.clear.empty() &&
+               logic::Expr::parse(cell.flop.clear).variables() == std::vector<std::string>{pin};
+    }
 };
 
 }  // namespace
@@ -638,6 +662,8 @@ logic::Assignment chargeState(const kit::Cell& cell, const std::string& pin) {
         const bool clearedHigh = clears(cell, state);
         state[pin] = false;
         if (clearedHigh || clears(cell, state) || high == next.eval(state)) continue;
+        // start where the open master agrees with the deck's default master level of 1
+        state[pin] = high;
         return state;
     }
     throw std::runtime_error(cell.name + ": no state with the clock low sensitises " + pin);

@@ -292,10 +292,11 @@ TEST(FlopStimulus, ClockedDataFailsWhereNoPinFlipsTheNextState) {
 
 // Charge states
 
+// A data pin starts where the next state is 1, which the deck's default master level agrees with
 TEST(FlopStimulus, ChargeStatesHoldTheClockLowAndSensitiseThePin) {
     const std::pair<std::string, logic::Assignment> scanCases[] = {
-        {"D", {{"CLK", false}, {"D", false}, {"SCD", false}, {"SCE", false}}},
-        {"SCD", {{"CLK", false}, {"D", false}, {"SCD", false}, {"SCE", true}}},
+        {"D", {{"CLK", false}, {"D", true}, {"SCD", false}, {"SCE", false}}},
+        {"SCD", {{"CLK", false}, {"D", false}, {"SCD", true}, {"SCE", true}}},
         {"SCE", {{"CLK", false}, {"D", true}, {"SCD", false}, {"SCE", false}}},
     };
     const auto scanNext = logic::Expr::parse(scanFlop().flop.nextState);
@@ -305,10 +306,13 @@ TEST(FlopStimulus, ChargeStatesHoldTheClockLowAndSensitiseThePin) {
         auto flipped = state;
         flipped[pin] = !flipped[pin];
         EXPECT_NE(scanNext.eval(state), scanNext.eval(flipped)) << pin;
+        EXPECT_TRUE(scanNext.eval(state)) << pin;
     }
 
     EXPECT_EQ(bench::chargeState(resetFlop(), "D"),
-              (logic::Assignment{{"CLK", false}, {"D", false}, {"RESET_B", true}}));
+              (logic::Assignment{{"CLK", false}, {"D", true}, {"RESET_B", true}}));
+    // with an inverting next state the data pin starts low
+    EXPECT_EQ(bench::chargeState(madeUpFlop({"CLK", "D"}, "!D"), "D"), (logic::Assignment{{"CLK", false}, {"D", false}}));
     // the clear pin starts off, with a 1 for it to clear
     EXPECT_EQ(bench::chargeState(resetFlop(), "RESET_B"),
               (logic::Assignment{{"CLK", false}, {"D", true}, {"RESET_B", true}}));
@@ -379,7 +383,7 @@ TEST(FlopUnits, ClockedUnitIsARisingEdgeArc) {
 TEST(FlopUnits, ChargeUnitIsNoTimingArc) {
     const auto unit = chargeUnit(scanFlop(), "D");
     EXPECT_EQ(unit.label(), "D@charge&!CLK&!SCD&!SCE");
-    EXPECT_TRUE(unit.state.positive);
+    EXPECT_FALSE(unit.state.positive);
     EXPECT_EQ(unit.when(), "");
     EXPECT_THROW(unit.timingType(), std::logic_error);
     EXPECT_THROW(unit.defaultName(), std::logic_error);

@@ -123,7 +123,7 @@ The state is set at DC by `.nodeset` on the latch nodes that cells/KIT.toml name
 
 The DC check runs every input vector with each stored state it can reach, 32 on sdfxtp_1 (16 vectors with each state) and 12 on dfrbp_1, where no state has RESET_B low and 1 stored. Q and Q_N must lie within 10% of the supply of the stored state's rail. A state that settles to the other value fails the cell, and nothing is tried again from another guess.
 
-The other inputs' capacitance comes from a transient of its own on each pin, at the centre slew, with CLK low so that the master is open and the pin's charge is what a driver sees in operation. A data pin rises and falls in a state where the next state follows it (D with SCE low, SCD with SCE high, SCE with D and SCD apart). RESET_B falls and rises with D high, so the clear overrides data that the master holds. The charge drawn from the pin's source over each edge, over the supply, is its rise_capacitance and fall_capacitance.
+The other inputs' capacitance comes from a transient of its own on each pin, at the centre slew, with CLK low so that the master is open and the pin's charge is what a driver sees in operation. A data pin leaves its level and comes back in a state where the next state follows it (D with SCE low, SCD with SCE high, SCE with D and SCD apart), and it starts at the level where the next state is 1, so the open master agrees with the deck's default master level over the 0 the slave holds. Started the other way, D of sg13g2_dfrbp_1 at slow_1p08V_m40C began the transient with 1 stored (the design review, row 56). RESET_B falls and rises with D high, after a clock pulse has stored a 1, so the clear switches both latches and the output. With 0 stored, only the master switched, and RESET_B read 4.33 fF against 4.59 fF with 1 stored at typ_1p20V_25C (row 57). The output must sit at the stored level before the pin's first edge, or the point fails. The charge drawn from the pin's source over each edge, over the supply, is its rise_capacitance and fall_capacitance.
 
 A flip-flop's CLK capacitance comes from the clock-to-Q transient at the centre sample of its CLK>Q unit. rise_capacitance is the charge over the first rising edge and its window, where the flop goes from storing 0 to storing 1, and fall_capacitance the charge from the falling edge up to the second rising edge. Signoff does not simulate this, so proof_recheck compares it once with an AC analysis of the cell at the input levels of the first edge (FlopRecheck). CLK is held by a DC source at 145 bias points from 0 to the supply, and Im(Y) / (2 pi f) averaged over the swing must lie within 5% of each written edge. Each bias point is a DC state, so the rise reads a copy of the cell that starts from the operating point at CLK low under the job's .nodeset for 0 (D already through the master, the slave at 0) until its slave takes the 1, and a copy set to 1 from there. The fall reads the copy set to 1 throughout. CLK drives only the gates of the first clock inverter, so the charge of a settled edge depends only on its end states, and the AC figure is flat to 0.02% from 1 kHz to 10 MHz. The check runs at 1 MHz. At the ramp's frequency, 1 / (2 pi ramp), it reads about 9% (sky130) and 12% (IHP) lower, because the inverter output stops following near its threshold, while the job's window lets that node settle.
 
