@@ -127,7 +127,7 @@ The other inputs' capacitance comes from a transient of its own on each pin, at 
 
 A flip-flop's CLK capacitance comes from the clock-to-Q transient at the centre sample of its CLK>Q unit. rise_capacitance is the charge over the first rising edge and its window, where the flop goes from storing 0 to storing 1, and fall_capacitance the charge from the falling edge up to the second rising edge. Signoff does not simulate this, so proof_recheck compares it once with an AC analysis of the cell at the input levels of the first edge (FlopRecheck). CLK is held by a DC source at 145 bias points from 0 to the supply, and Im(Y) / (2 pi f) averaged over the swing must lie within 5% of each written edge. Each bias point is a DC state, so the rise reads a copy of the cell that starts from the operating point at CLK low under the job's .nodeset for 0 (D already through the master, the slave at 0) until its slave takes the 1, and a copy set to 1 from there. The fall reads the copy set to 1 throughout. CLK drives only the gates of the first clock inverter, so the charge of a settled edge depends only on its end states, and the AC figure is flat to 0.02% from 1 kHz to 10 MHz. The check runs at 1 MHz. At the ramp's frequency, 1 / (2 pi ramp), it reads about 9% (sky130) and 12% (IHP) lower, because the inverter output stops following near its threshold, while the job's window lets that node settle.
 
-On the build of 3fe43fe sky130_fd_sc_hd__sdfxtp_1 wrote 1.3311 fF (rise) and 1.3310 fF (fall) against an AC figure of 1.3309 fF, and sg13g2_dfrbp_1 wrote 3.7488 fF and 3.7487 fF against 3.7490 fF. The stored state moves C by less than 0.001% at any bias, so a swapped rise and fall cannot show on these cells.
+On the CI build of a clean clone of b5a1bd5 sky130_fd_sc_hd__sdfxtp_1 wrote 1.3311 fF (rise) and 1.3310 fF (fall) against an AC figure of 1.3309 fF, and sg13g2_dfrbp_1 wrote 3.7488 fF and 3.7487 fF against 3.7490 fF. The stored state moves C by less than 0.001% at any bias, so a swapped rise and fall cannot show on these cells.
 
 ## Sampling
 
