@@ -1263,3 +1263,73 @@ doubling.
      - LargestStep.OutputEdgeJustPastTheRampSetsTheStep,
        Batch.DriverOffStepFollowsItsRampsAlone,
        Batch.PointLoopAltersSourcesAndSetsTemperatureWithoutReset (half step).
+
+Review of the flip-flop build
+=============================
+
+The flip-flops of 72e5c03 were reviewed once by a reader who had the
+requirement, the method, the code, the cell files and the kits' netlists. The
+reader traced both netlists by hand and found the latch nodes of the cell
+files right, ran the DC check as a script over every reachable state at all
+four CI corners (32 on sdfxtp_1, 12 on dfrbp_1, each on its stored rail),
+showed that a wrong node name fails the job with ngspice's ".nodeset syntax
+error" and that swapped IQ and IQ_N or master and slave nodes fail the
+states with CLK low, swept the data edge of CLK>Q at slow_1p08V_m40C (257.31
+ps at the job's 1.48 ns and at 5 ns, 259.54 ps at 0.3 ns), found the CLK
+charge windows and the AC recheck right, and read the written groups in
+OpenSTA and Yosys. The reader used about 4 minutes of ngspice time. One fault
+had been found in the build before the review, row 59.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - 56
+     - minor
+     - The D charge transient of sg13g2_dfrbp_1 at slow_1p08V_m40C started
+       with 1 stored: D started low, so the deck's default nodeset pushed
+       the master against its data, and at t = 0 Q sat at 1.080 V. Nothing
+       checked the state. The written figure moved by less than 0.01 fF.
+     - A data pin starts at the level where the next state is 1, which the
+       deck's default master level agrees with, and the charge transient
+       fails a point whose output is not at the stored level before the
+       pin's first edge (2edf712).
+     - ChargeStimulus.DataPinStartsHighAndFallsFirst,
+       ChargeStimulus.OutputMustSitAtTheStoredLevelBeforeTheFirstEdge,
+       FlopStimulus.ChargeStatesHoldTheClockLowAndSensitiseThePin.
+   * - 57
+     - minor
+     - RESET_B was measured with 0 stored, so the clear switched only the
+       master. With 1 stored it read 4.59 fF against 4.33 fF falling (+6.0%)
+       and 4.42 fF against 4.33 fF rising at typ_1p20V_25C, and +6.5% and
+       +2.1% at slow_1p08V_m40C.
+     - A clock pulse stores a 1 before the clear pin's edges (2edf712). The
+       CI build of bb16c3a writes 4.414 and 4.592 fF at typ_1p20V_25C.
+     - ChargeStimulus.ClearPinWaitsForAClockPulseThatStoresAOne.
+   * - 58
+     - minor
+     - The clocked and charge stimuli had no unit tests. Six single-line
+       mutants of their schedules and evaluation (edges swapped, the stored-0
+       check or a settle check removed, the second edge 20 ps after the data
+       change, the data stepped at the first clock edge, charge taken in time
+       order) passed every unit test.
+     - Tests added. Each mutant fails at least one of them.
+     - ClockedStimulus.*, ChargeStimulus.*.
+   * - 59
+     - serious
+     - Found in the build. The first nodeset set both latches to the stored
+       state whatever the clock level. With CLK low the master follows the
+       data, so the nodeset forced it against D, and the DC check of
+       sg13g2_dfrbp_1 at slow_1p08V_m40C read Q at 1.08 V with CLK low, D
+       high and 0 stored, which failed the cell.
+     - The slave's nodes take the stored state and the master's take the
+       stored state with CLK high and the next state with CLK low (0 while
+       the clear holds), as two deck parameters set with a reset per change.
+     - FlopDeck.StateLinesSetTheLatchNodesFromTheParameters,
+       FlopDeck.MasterLevelFollowsTheClockPhase; the DC check of both flops
+       at all four CI corners in the reviewer's script and in CI.
