@@ -1269,7 +1269,7 @@ Review of the flip-flop build
 
 The flip-flops of 72e5c03 were reviewed once by a reader who had the
 requirement, the method, the code, the cell files and the kits' netlists. The
-reader traced both netlists by hand and found the latch nodes of the cell
+reader traced the latch nodes through both netlists and found those of the cell
 files right, ran the DC check as a script over every reachable state at all
 four CI corners (32 on sdfxtp_1, 12 on dfrbp_1, each on its stored rail),
 showed that a wrong node name fails the job with ngspice's ".nodeset syntax

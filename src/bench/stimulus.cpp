@@ -77,6 +77,15 @@ measure::Thresholds thresholds(const liberty::Header& header, bool inputRising, 
     return t;
 }
 
+// Delay and transition of the output's two edges
+template <typename Edge>
+void putEdges(Values& values, const Edge& rising, const Edge& falling) {
+    values["cell_rise"] = rising.delay;
+    values["rise_transition"] = rising.transition;
+    values["cell_fall"] = falling.delay;
+    values["fall_transition"] = falling.transition;
+}
+
 // Charge drawn from the pin's source over an edge, as capacitance
 double charge(const measure::Waveform& wave, std::size_t column, double from, double to, bool rising, double vdd) {
     const double q = measure::integrate(wave.time, wave.column(column), from, std::min(to, wave.time.back()));
@@ -138,10 +147,7 @@ public:
                                                  schedule.stop);
         const auto& rising = firstOutputRising ? first : second;
         const auto& falling = firstOutputRising ? second : first;
-        values["cell_rise"] = rising.delay;
-        values["rise_transition"] = rising.transition;
-        values["cell_fall"] = falling.delay;
-        values["fall_transition"] = falling.transition;
+        putEdges(values, rising, falling);
         values["rise_capacitance"] = charge(wave, 2, riseStart, fallStart, true, vdd);
         values["fall_capacitance"] = charge(wave, 2, fallStart, schedule.stop, false, vdd);
         return values;
@@ -217,10 +223,7 @@ public:
                                                  first * 0.5, off);
         const auto falling = measure::measureEdge(wave, 0, 1, on, false, 0.0, vdd,
                                                   thresholds(context.header, on, false), second, schedule.stop);
-        values["cell_rise"] = rising.delay;
-        values["rise_transition"] = rising.transition;
-        values["cell_fall"] = falling.delay;
-        values["fall_transition"] = falling.transition;
+        putEdges(values, rising, falling);
 
         // Enabling edge with the output switching, disabling edge with it let go
         const double enabling = charge(wave, 2, first, off, on, vdd);
@@ -282,10 +285,7 @@ public:
 
         const auto falling = measureRelease(context.header, vdd, wave, !on, false, first, data);
         const auto rising = measureRelease(context.header, vdd, wave, !on, true, second, schedule.stop);
-        values["cell_rise"] = rising.delay;
-        values["rise_transition"] = rising.transition;
-        values["cell_fall"] = falling.delay;
-        values["fall_transition"] = falling.transition;
+        putEdges(values, rising, falling);
 
         const double disabling = charge(wave, 2, first, data, !on, vdd);
         const double enabling = charge(wave, 2, enable, pull, on, vdd);
@@ -391,10 +391,7 @@ public:
                                                   thresholds(context.header, true, !follows), change, schedule.stop);
         const auto& rising = follows ? stored : cleared;
         const auto& falling = follows ? cleared : stored;
-        values["cell_rise"] = rising.delay;
-        values["rise_transition"] = rising.transition;
-        values["cell_fall"] = falling.delay;
-        values["fall_transition"] = falling.transition;
+        putEdges(values, rising, falling);
         values["rise_capacitance"] = charge(wave, 2, first, fall, true, vdd);
         values["fall_capacitance"] = charge(wave, 2, fall, second, false, vdd);
         return values;

@@ -16,6 +16,7 @@
 
 #include "job/bench.h"
 #include "kit/kit.h"
+#include "liberty/parser.h"
 
 namespace proof_deck {
 
@@ -135,6 +136,38 @@ inline double chargeOverSwing(const std::vector<double>& bias, const std::vector
         charge += 0.5 * (capacitance[i - 1] + capacitance[i]) * (bias[i] - bias[i - 1]);
     }
     return charge / bias.back();
+}
+
+// A test case of tests/cases/FOLDER
+inline std::string caseText(const std::string& folder, const std::string& file) {
+    std::ifstream in(std::string(ADAPT_SOURCE_DIR) + "/tests/cases/" + folder + "/" + file);
+    if (!in) throw std::runtime_error("no test case " + folder + "/" + file);
+    std::ostringstream buffer;
+    buffer << in.rdbuf();
+    return buffer.str();
+}
+
+// The same, with every occurrence of from replaced, parsed as Liberty
+inline adapt::liberty::Group caseLibrary(const std::string& folder, const std::string& file,
+                                         const std::string& from = "", const std::string& to = "") {
+    std::string text = caseText(folder, file);
+    if (!from.empty()) {
+        if (text.find(from) == std::string::npos) throw std::runtime_error(file + " has no '" + from + "'");
+        for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+            text.replace(at, from.size(), to);
+    }
+    return adapt::liberty::parse(text, file);
+}
+
+// The message of what call throws, or empty
+template <typename Call>
+std::string failure(Call call) {
+    try {
+        call();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "";
 }
 
 }  // namespace proof_deck

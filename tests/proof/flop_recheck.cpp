@@ -284,34 +284,14 @@ ClockSweep clockSweep(const Flop& flop) {
 
 // Test cases
 
-std::string caseFile(const std::string& name) {
-    std::ifstream in(std::string(ADAPT_SOURCE_DIR) + "/tests/cases/flop/" + name);
-    if (!in) throw std::runtime_error("no test case " + name);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
+std::string caseFile(const std::string& name) { return proof_deck::caseText("flop", name); }
 
 // every occurrence of from replaced
 Group caseLibrary(const std::string& from = "", const std::string& to = "") {
-    std::string text = caseFile("dff.lib");
-    if (!from.empty()) {
-        if (text.find(from) == std::string::npos) throw std::runtime_error("dff.lib has no '" + from + "'");
-        for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-            text.replace(at, from.size(), to);
-    }
-    return adapt::liberty::parse(text, "dff.lib");
+    return proof_deck::caseLibrary("flop", "dff.lib", from, to);
 }
 
-template <typename Call>
-std::string failure(Call call) {
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "";
-}
+using proof_deck::failure;
 
 }  // namespace
 

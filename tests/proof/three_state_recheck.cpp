@@ -271,34 +271,14 @@ DisableDelays disableDelays(const Buffer& buffer, double slew, double load) {
 
 // The tests
 
-std::string caseFile(const std::string& name) {
-    std::ifstream in(std::string(ADAPT_SOURCE_DIR) + "/tests/cases/three_state/" + name);
-    if (!in) throw std::runtime_error("no test case " + name);
-    std::ostringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
+std::string caseFile(const std::string& name) { return proof_deck::caseText("three_state", name); }
 
 // every occurrence of from replaced
 Group caseLibrary(const std::string& from = "", const std::string& to = "") {
-    std::string text = caseFile("ebufn.lib");
-    if (!from.empty()) {
-        if (text.find(from) == std::string::npos) throw std::runtime_error("ebufn.lib has no '" + from + "'");
-        for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
-            text.replace(at, from.size(), to);
-    }
-    return adapt::liberty::parse(text, "ebufn.lib");
+    return proof_deck::caseLibrary("three_state", "ebufn.lib", from, to);
 }
 
-template <typename Call>
-std::string failure(Call call) {
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "";
-}
+using proof_deck::failure;
 
 }  // namespace
 
