@@ -19,7 +19,7 @@ The main job installs what is missing, builds, characterises the CI corners and 
 
     make
 
-The tests run the unit tests, prove every written table with `adapttables prove`, recompute one proof point per kit from the four surrounding table entries and with a second ngspice deck, check one pin capacitance per kit the same way, compare each enable buffer's disable delays with a deck of its own and its output capacitance with an AC analysis (a case that signoff/pending lists as `recheck:SUITE.NAME` runs apart and fails the tests only once it passes or does not run), look every written table of the gridded units up at every node of its dense grid with `adapttables check-grids`, fail on any row of signoff/pending that waives arcs, reference or faults of a configuration with a library (`adapttables check-pending`), read every written library into OpenSTA and fail on a timing arc of its kit's list that OpenSTA does not report (`make check-sta`, see Timing arcs in OpenSTA), and run `signoff run` on each configuration in signoff/:
+The tests run the unit tests, prove every written table with `adapttables prove`, recompute one proof point per kit from the four surrounding table entries and with a second ngspice deck, check one pin capacitance per kit the same way, compare each enable buffer's disable delays with a deck of its own and its output capacitance with an AC analysis, compare each flip-flop's CLK capacitance with an AC analysis (a case that signoff/pending lists as `recheck:SUITE.NAME` runs apart and fails the tests only once it passes or does not run), look every written table of the gridded units up at every node of its dense grid with `adapttables check-grids`, fail on any row of signoff/pending that waives arcs, reference or faults of a configuration with a library (`adapttables check-pending`), read every written library into OpenSTA and fail on a timing arc of its kit's list that OpenSTA does not report (`make check-sta`, see Timing arcs in OpenSTA), and run `signoff run` on each configuration in signoff/:
 
     make check
 
