@@ -703,7 +703,10 @@ grid gate or the refit arithmetic.
        plan). With the step rule (review of the step rule), the two-core run
        on a clone of fcf3c28 took 24 min 0 s and the projection came to
        68.4 CPU minutes, 34.2 on two cores, inside the 45 aimed for, so
-       ``review:budget_at_full_plan`` left signoff/pending.
+       ``review:budget_at_full_plan`` left signoff/pending. With the
+       flip-flops and the second tight run, the two-core run on a clone of
+       4f072c1 took 27 min 56 s, and the projection came to 81.2 CPU
+       minutes, 40.6 on two cores.
    * - 3
      - serious
      - The calibrated deviation is over-confident. In the study loop clkinv_8
