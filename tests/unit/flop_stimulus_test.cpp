@@ -10,30 +10,20 @@
 #include "bench/stimulus.h"
 #include "job/characterise.h"
 #include "kit/kit.h"
+#include "shared.h"
 
 using namespace adapt;
 
 namespace {
 
 const kit::Cell& committed(const std::string& kitName, const std::string& name) {
-    static std::map<std::string, std::vector<kit::Cell>> kits;
-    auto found = kits.find(kitName);
-    if (found == kits.end()) found = kits.emplace(kitName, kit::loadCells(ADAPT_SOURCE_DIR, kitName)).first;
-    return kit::findCell(found->second, name);
+    return test::committedCell(kitName, name);
 }
 
 const kit::Cell& scanFlop() { return committed("sky130hd", "sky130_fd_sc_hd__sdfxtp_1"); }
 const kit::Cell& resetFlop() { return committed("ihp-sg13g2", "sg13g2_dfrbp_1"); }
 
-// Header thresholds of both kits: 50% delays, 20% to 80% slews, derate 1
-liberty::Header header() {
-    liberty::Header h;
-    h.inputRise = h.inputFall = h.outputRise = h.outputFall = 0.5;
-    h.slewLowerRise = h.slewLowerFall = 0.2;
-    h.slewUpperRise = h.slewUpperFall = 0.8;
-    h.slewDerate = 1.0;
-    return h;
-}
+liberty::Header header() { return test::kitThresholds(); }
 
 // Rise and fall ramps differ so that a swapped ramp moves a mark
 const bench::Timing slowRise{100e-12, 80e-12, 500e-12};

@@ -13,6 +13,7 @@
 #include "job/characterise.h"
 #include "kit/kit.h"
 #include "scratch.h"
+#include "shared.h"
 
 using namespace adapt;
 using adapt::test::ScratchFolder;
@@ -22,10 +23,7 @@ namespace {
 const std::string root = ADAPT_SOURCE_DIR;
 
 const kit::Cell& committed(const std::string& kitName, const std::string& name) {
-    static std::map<std::string, std::vector<kit::Cell>> kits;
-    auto found = kits.find(kitName);
-    if (found == kits.end()) found = kits.emplace(kitName, kit::loadCells(root, kitName)).first;
-    return kit::findCell(found->second, name);
+    return test::committedCell(kitName, name);
 }
 
 const kit::Cell& scanFlop() { return committed("sky130hd", "sky130_fd_sc_hd__sdfxtp_1"); }

@@ -12,6 +12,7 @@
 #include "job/library.h"
 #include "liberty/parser.h"
 #include "scratch.h"
+#include "shared.h"
 
 using namespace adapt::job;
 namespace fs = std::filesystem;
@@ -21,14 +22,7 @@ namespace {
 
 const std::string sourceRoot = ADAPT_SOURCE_DIR;
 
-std::string failure(const std::function<void()>& call) {
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "no failure";
-}
+using adapt::test::failure;
 
 // A tight run of a made-up job: the deck reads 100 ps, and the tight run moves it by move
 // at each reltol, so the job misses where converged() does.

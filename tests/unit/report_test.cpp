@@ -15,6 +15,7 @@
 
 #include "report/report.h"
 #include "scratch.h"
+#include "shared.h"
 
 namespace fs = std::filesystem;
 using namespace adapt::report;
@@ -27,14 +28,7 @@ namespace {
 
 const std::string cases = std::string(ADAPT_SOURCE_DIR) + "/tests/cases/report/";
 
-std::string failure(const std::function<void()>& call) {
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "no failure";
-}
+using adapt::test::failure;
 
 // A test's own folder, with a path for each file
 struct Scratch : adapt::test::ScratchFolder {

@@ -8,6 +8,7 @@
 #include <string>
 
 #include "scratch.h"
+#include "shared.h"
 
 namespace fs = std::filesystem;
 using namespace adapt::job;
@@ -38,14 +39,7 @@ std::vector<Values> kitValues() {
     return values;
 }
 
-std::string failure(const std::function<void()>& call) {
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "no failure";
-}
+using adapt::test::failure;
 
 SideBySideRequest clkinv(const std::string& build) {
     return {root, build, "sky130hd", "ss_125C_1v62", "sky130_fd_sc_hd__clkinv_8", "A>Y"};

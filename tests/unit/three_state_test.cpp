@@ -15,6 +15,7 @@
 #include "kit/kit.h"
 #include "scratch.h"
 #include "spice/deck.h"
+#include "shared.h"
 
 using namespace adapt;
 
@@ -30,15 +31,7 @@ kit::Cell enableBuffer() {
     return cell;
 }
 
-// Header thresholds of both kits: 50% delays, 20% to 80% slews, derate 1
-liberty::Header header() {
-    liberty::Header h;
-    h.inputRise = h.inputFall = h.outputRise = h.outputFall = 0.5;
-    h.slewLowerRise = h.slewLowerFall = 0.2;
-    h.slewUpperRise = h.slewUpperFall = 0.8;
-    h.slewDerate = 1.0;
-    return h;
-}
+liberty::Header header() { return test::kitThresholds(); }
 
 // Input ramp from start over ramp, and an output that holds its level until release and then
 // decays as exp(-(t - release) / tau) toward rail
