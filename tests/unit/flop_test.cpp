@@ -20,8 +20,6 @@ using adapt::test::ScratchFolder;
 
 namespace {
 
-const std::string root = ADAPT_SOURCE_DIR;
-
 const kit::Cell& committed(const std::string& kitName, const std::string& name) {
     return test::committedCell(kitName, name);
 }
