@@ -935,9 +935,11 @@ reader also found ``make corner`` failing on an unlisted left-out cell,
        every unit is in the method's table. A job whose key is listed makes
        the tight run once, on the unit that settles last. Any other job makes
        it on every unit, so a new corner, a changed deck or a changed model
-       file is measured in full.
-     - TightRunKeys.ListedKeyFoundAndGarbledOrMissingFileFails. The keys
-       equal those of the models of the b5cb42d and 254d8b3 CI runs.
+       file is measured in full. Since the step rule (e05eb1e) the tight run
+       is cheap enough to make on every unit of every job, so the list and
+       the once-a-job pick are gone and each unit is bounded.
+     - The method's table of moves of every unit before and after the step
+       rule, on the twenty CI jobs. TightRunKeys.* went with the list.
    * - 33
      - serious
      - The projection priced the convergence runs per unit, but the tight
