@@ -1338,3 +1338,24 @@ had been found in the build before the review, row 59.
      - FlopDeck.StateLinesSetTheLatchNodesFromTheParameters,
        FlopDeck.MasterLevelFollowsTheClockPhase; the DC check of both flops
        at all four CI corners in the reviewer's script and in CI.
+
+
+Found after the flip-flop build
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix as built
+     - Test or run
+   * - 60
+     - serious
+     - OpenSTA times an enabled ebufn with the disable slew and Z's
+       driver-off capacitance in its load, and whole paths miss 10%. Yosys
+       maps no written library.
+     - None yet (study:routed_load in signoff/pending).
+     - The path study, not built yet.

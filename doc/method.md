@@ -101,11 +101,11 @@ A three-state output has a fixture in the deck, a behavioural current source `bf
 
 In the enable transient the fixture holds Z at the rail opposite to where it will go and lets go over the 10 ps before the TE_B ramp starts, so an enabled output starts at the other rail as signoff expects. Between the two enabling edges TE_B rises again, Z floats high, the fixture takes it at the supply and A changes under it. Delay and transition are then measured as for a data arc. The TE_B capacitance comes from this transient: fall_capacitance from the enabling edge, where Z switches, and rise_capacitance from the disabling edge between the two.
 
-The disable delay runs from TE_B at its input threshold to Z having moved 10% of the supply from the level it was driven to, toward the rail of a 10 kOhm pull, with the load capacitance on Z. The resistor stands for the bus keeper or the other drivers that take a released net. A move of 10% lies well clear of numerical noise on a node that was held, yet takes only 0.11 to 0.14 RC of the pull (0.14 from the 1.42 V below), so at small loads the delay shows the driver's turn-off. At ebufn_4's largest load of 225 fF that is 250 to 310 ps of the fixture's own time constant, against the written 296 ps (0 to Z) and 336 ps (1 to Z) at the smallest slew in the build of ccb3055. The 10% is measured from the driven level, not from the rail, because the sky130 ebufn_4 holds Z only at 1.42 V against the pull at tt_025C_1v80 (an ngspice operating point of the kit netlist with TE_B low, A high and the pull, run at 2785fec). The disable transition is the time between the slew thresholds taken as shares of the way from the driven level to the pull's rail (20% and 80% on both kits), divided by the derate. It describes the net under the 10 kOhm pull more than the cell, which is why it grows with load as 1.39 x 10 kOhm x C. Neither kit's tables carry this meaning (sky130 writes 0 and IHP repeats the disable delay), and signoff does not simulate three_state_disable tables, so the disable delay is compared once with a deck of its own, as described below. At slow TE_B ramps the driver turns off before TE_B reaches its threshold, and the 1 to Z delay of ebufn_4 at tt_025C_1v80 is then negative, -611 ps at 1.5 ns and the smallest load in the build of ccb3055.
+The disable delay runs from TE_B at its input threshold to Z having moved 10% of the supply from the level it was driven to, toward the rail of a 10 kOhm pull, with the load capacitance on Z. The resistor stands for the bus keeper or the other drivers that take a released net. A move of 10% lies well clear of numerical noise on a node that was held, yet takes only 0.11 to 0.14 RC of the pull (0.14 from the 1.42 V below), so at small loads the delay shows the driver's turn-off. At ebufn_4's largest load of 225 fF that is 250 to 310 ps of the fixture's own time constant, against the written 296 ps (0 to Z) and 336 ps (1 to Z) at the smallest slew in the build of ccb3055. The 10% is measured from the driven level, not from the rail, because the sky130 ebufn_4 holds Z only at 1.42 V against the pull at tt_025C_1v80 (an ngspice operating point of the kit netlist with TE_B low, A high and the pull, run at 2785fec). The disable transition is the time between the slew thresholds taken as shares of the way from the driven level to the pull's rail (20% and 80% on both kits), divided by the derate. It describes the net under the 10 kOhm pull more than the cell, which is why it grows with load as 1.39 x 10 kOhm x C. OpenSTA takes the largest transition of every arc into Z as Z's slew, this one included, even with TE_B held low. Every cell that an enabled buffer drives is therefore timed with the pull's slew, far slower than the driver's. Neither kit's tables carry this meaning (sky130 writes 0 and IHP repeats the disable delay), and signoff does not simulate three_state_disable tables, so the disable delay is compared once with a deck of its own, as described below. At slow TE_B ramps the driver turns off before TE_B reaches its threshold, and the 1 to Z delay of ebufn_4 at tt_025C_1v80 is then negative, -611 ps at 1.5 ns and the smallest load in the build of ccb3055.
 
 The window after a disable edge is 4 x (delay + transition) per farad rather than 2.5, because Z must come within 2% of the pull's rail, about 3.9 RC, before the next edge.
 
-Z's capacitance is measured with the driver off, as a three-state output pin's must be. TE_B is high, the load capacitor is removed and the fixture ramps Z at the centre slew from ground to the supply and back twice, once with A low and once with A high. The first pair of edges is not measured, because the first rise also charges internal nodes from their DC state, which on sky130 ebufn_4 drew 6.35 fF against 6.03 fF on every later edge (the design review, review of the three-state build, finding 43). The charge drawn from the fixture over each edge of the second pair divided by the supply gives rise_capacitance and fall_capacitance, the larger over the two states of A is written, and capacitance is the larger of the two.
+Z's capacitance is measured with the driver off, as a three-state output pin's must be. TE_B is high, the load capacitor is removed and the fixture ramps Z at the centre slew from ground to the supply and back twice, once with A low and once with A high. The first pair of edges is not measured, because the first rise also charges internal nodes from their DC state, which on sky130 ebufn_4 drew 6.35 fF against 6.03 fF on every later edge (the design review, review of the three-state build, finding 43). The charge drawn from the fixture over each edge of the second pair divided by the supply gives rise_capacitance and fall_capacitance, the larger over the two states of A is written, and capacitance is the larger of the two. OpenSTA adds this capacitance to the load of the buffer's own A to Z and enable arcs, whose tables were measured with the index as the external load only, so STA reads an enabled buffer's delay too long at small loads.
 
 The three-state figures that signoff does not simulate are compared once with a second simulation of another kind in proof_recheck, each on decks written apart from the job's. Z's capacitance with the driver off comes from an AC analysis with TE_B high, A low and then high, and Z held by a DC source at 73 bias points from 0 to the supply. Im(Y) / (2 pi f) averaged over the swing is the charge over the swing, and the larger over A must lie within 5% of the written rise_capacitance and fall_capacitance. The disable delays are measured with `meas` at the first and last entries of the written cell_rise and cell_fall tables, both edges in one deck, and each must lie within the proof bound. At those entries the two edges lie at least 10 ps apart, so a swapped edge fails.
 
