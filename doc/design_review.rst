@@ -1355,7 +1355,7 @@ Found after the flip-flop build
    * - 60
      - serious
      - OpenSTA times an enabled ebufn with the disable slew and Z's
-       driver-off capacitance in its load, and whole paths miss 10%. Yosys
-       maps no written library.
-     - None yet (study:routed_load in signoff/pending).
+       driver-off capacitance in its load, and whole paths miss the 10%
+       bound. Yosys maps no written library.
+     - None yet (study:routed_load).
      - The path study, not built yet.
